@@ -1,0 +1,61 @@
+"""Phase margin of a loop gain taken as the ratio of return to injected signal, one file a case."""
+
+import glob
+import math
+import os
+import sys
+
+import numpy
+
+from waves import MeasureError, figure, run_folder, table
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain, and that frequency."""
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasureError("the frequencies do not rise")
+    magnitude = numpy.abs(gain)
+    if not magnitude[0] > 1.0:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, so the loop is open")
+    below = numpy.nonzero(magnitude <= 1.0)[0]
+    if not len(below):
+        raise MeasureError(f"the loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
+    index = below[0]
+    phase = numpy.unwrap(numpy.angle(gain))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    if not -135.0 <= math.degrees(phase[0]) <= 45.0:
+        raise MeasureError(f"the loop gain's phase is {math.degrees(phase[0]):.0f} degrees at {frequency[0]:.3g} Hz, so the feedback has the wrong sign")
+    low, high = numpy.log(magnitude[index - 1]), numpy.log(magnitude[index])
+    fraction = low / (low - high)
+    crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    where = math.exp(math.log(frequency[index - 1]) + fraction * math.log(frequency[index] / frequency[index - 1]))
+    return 180.0 + math.degrees(crossing), where
+
+
+def worst(folder, prefix):
+    margins = {}
+    for path in sorted(glob.glob(os.path.join(folder, f"{prefix}_*.txt"))):
+        data = table(path, ["frequency", "re", "im"])
+        margins[os.path.basename(path)[len(prefix) + 1:-4]] = phase_margin(data["frequency"], data["re"] + 1j * data["im"])
+    if not margins:
+        raise MeasureError(f"no {prefix}_*.txt loop-gain file in {folder}")
+    case = min(margins, key=lambda name: margins[name][0])
+    return margins[case], case
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise MeasureError("usage: loop.py PREFIX EXPECTED_CASES")
+    (margin, frequency), _ = worst(run_folder(), argv[1])
+    cases = len(glob.glob(os.path.join(run_folder(), f"{argv[1]}_*.txt")))
+    if cases != int(argv[2]):
+        raise MeasureError(f"{cases} loop-gain files, not {argv[2]}")
+    figure("pm_deg", margin)
+    figure("crossover_hz", frequency)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, ValueError) as error:
+        sys.exit(f"loop: {error}")

@@ -1,0 +1,125 @@
+"""Knee and tempco of the modulation current against temperature, one sweep file a start code."""
+
+import os
+import sys
+
+import numpy
+
+from waves import MeasureError, device_table, figure, run_folder, table
+
+CODES = 16
+
+
+def coded_temperature(code):
+    return 20.0 + code * 55.0 / 15.0
+
+
+def knee(temp, imod, coded):
+    """First temperature where imod exceeds by 1 % the least-squares line fitted from the coldest point to coded - 20 C."""
+    if numpy.any(numpy.diff(temp) <= 0):
+        raise MeasureError("the temperatures do not rise")
+    fit = temp <= coded - 20.0
+    if fit.sum() < 3:
+        raise MeasureError(f"fewer than three points below {coded - 20:g} C to fit")
+    slope, offset = numpy.polyfit(temp[fit], imod[fit], 1)
+    ratio = imod / (slope * temp + offset) - 1.0
+    above = numpy.nonzero(ratio > 0.01)[0]
+    if not len(above):
+        raise MeasureError(f"no knee below {temp[-1]:g} C for {coded:g} C")
+    index = above[0]
+    if index == 0:
+        raise MeasureError("the current is already 1 % above its line at the coldest point")
+    fraction = (0.01 - ratio[index - 1]) / (ratio[index] - ratio[index - 1])
+    return temp[index - 1] + fraction * (temp[index] - temp[index - 1])
+
+
+def sweeps(paths):
+    """{code: (temperature, imod)} from tables of one row a code and temperature, in any order."""
+    if isinstance(paths, str):
+        paths = [paths]
+    parts = [table(path, ["code", "temperature", "imod"]) for path in paths]
+    path = ", ".join(paths)
+    data = {name: numpy.concatenate([part[name] for part in parts]) for name in ("code", "temperature", "imod")}
+    codes = numpy.round(data["code"])
+    if numpy.any(numpy.abs(codes - data["code"]) > 1e-6):
+        raise MeasureError(f"{path}: a start code is not a whole number")
+    found = {}
+    for code in range(CODES):
+        rows = codes == code
+        if rows.sum() < 3:
+            raise MeasureError(f"{path}: no sweep for start code {code}")
+        order = numpy.argsort(data["temperature"][rows])
+        found[code] = (data["temperature"][rows][order], data["imod"][rows][order])
+    if len(codes) != sum(len(temp) for temp, _ in found.values()):
+        raise MeasureError(f"{path}: rows with a start code outside 0 to {CODES - 1}")
+    return found
+
+
+def knee_error(found):
+    """Worst distance of the knee from its coded temperature, and the code where it is."""
+    errors = {code: abs(knee(temp, imod, coded_temperature(code)) - coded_temperature(code)) for code, (temp, imod) in found.items()}
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst
+
+
+def tempco(temp, imod, coded, target=None, tolerance=0.02):
+    """Mean tempco in %/C over the 30 C above the knee."""
+    at = knee(temp, imod, coded)
+    if at + 30.0 > temp[-1]:
+        raise MeasureError(f"the sweep ends at {temp[-1]:g} C, short of the knee at {at:.1f} C plus 30 C")
+    start, end = numpy.interp([at, at + 30.0], temp, imod)
+    if target is not None and abs(start / target - 1.0) > tolerance:
+        raise MeasureError(f"the current at the knee is {start * 1e3:.3f} mA, not within {tolerance:.0%} of {target * 1e3:g} mA")
+    return (end / start - 1.0) / 30.0 * 100.0
+
+
+def nearest(variants, coded, target):
+    """The sweep whose current at its knee is nearest the target."""
+    def distance(sweep):
+        temp, imod = sweep
+        return abs(numpy.interp(knee(temp, imod, coded), temp, imod) / target - 1.0)
+    return min(variants, key=distance)
+
+
+def worst_tempco(found, target=None):
+    """Lowest tempco over the codes. With a target, each code takes its sweep nearest the target at the knee."""
+    values = {}
+    for code, sweep in found.items():
+        if target is not None:
+            sweep = nearest(sweep, coded_temperature(code), target)
+        values[code] = tempco(*sweep, coded_temperature(code), target)
+    worst = min(values, key=values.get)
+    return values[worst], worst
+
+
+def highest_vce(folder, expected=("vce_cold.txt", "vce_hot.txt")):
+    paths = [os.path.join(folder, name) for name in expected]
+    highest = None
+    for path in paths:
+        for values in device_table(path, ["vbe", "vbc"]).values():
+            vce = values["vbe"] - values["vbc"]
+            highest = vce if highest is None else max(highest, vce)
+    return highest
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("knee", "tempco"):
+        raise MeasureError("usage: temperature.py knee|tempco")
+    folder = run_folder()
+    if argv[1] == "knee":
+        error, code = knee_error(sweeps([os.path.join(folder, f"knee_{code}.txt") for code in range(CODES)]))
+        figure("error_c", error)
+        figure("worst_code", code)
+        figure("vce_max_v", highest_vce(folder))
+    else:
+        found = sweeps([os.path.join(folder, f"tempco_{code}.txt") for code in range(CODES)])
+        value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)
+        figure("tc_pct_per_c", value)
+        figure("worst_code", code)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        sys.exit(f"temperature: {error}")

@@ -1,0 +1,107 @@
+import numpy
+import pytest
+
+import temperature
+from waves import MeasureError
+
+
+def hinge(knee_c, slope=0.01, base=6e-3, step=1.0):
+    """A line from -40 C that bends up by slope (1/C, relative) above knee_c."""
+    temp = numpy.arange(-40.0, 140.0 + step / 2, step)
+    line = base * (1 + 0.003 * (temp - knee_c))
+    return temp, line * (1 + slope * numpy.clip(temp - knee_c, 0, None))
+
+
+def test_knee_of_a_hinge():
+    temp, imod = hinge(50.0, slope=0.01)
+    # the bend reaches 1 % one degree above the hinge
+    assert temperature.knee(temp, imod, 50.0) == pytest.approx(51.0, abs=0.1)
+
+
+def test_knee_error_takes_the_worst_code_in_either_order():
+    found = {code: hinge(temperature.coded_temperature(code)) for code in range(16)}
+    found[3] = hinge(temperature.coded_temperature(3) + 8.0)
+    found[12] = hinge(temperature.coded_temperature(12) - 5.0)
+    error, code = temperature.knee_error(found)
+    assert code == 3 and error == pytest.approx(9.0, abs=0.2)
+    found[3], found[12] = hinge(temperature.coded_temperature(3) - 5.0), hinge(temperature.coded_temperature(12) + 8.0)
+    error, code = temperature.knee_error(found)
+    assert code == 12 and error == pytest.approx(9.0, abs=0.2)
+
+
+def test_no_knee_fails():
+    temp, imod = hinge(200.0)
+    with pytest.raises(MeasureError):
+        temperature.knee(temp, imod, 50.0)
+
+
+def test_falling_temperatures_fail():
+    temp, imod = hinge(50.0)
+    with pytest.raises(MeasureError):
+        temperature.knee(temp[::-1], imod[::-1], 50.0)
+
+
+def test_tempco_of_a_hinge():
+    temp, imod = hinge(40.0, slope=0.012, base=6e-3)
+    value = temperature.tempco(temp, imod, 40.0)
+    start, end = numpy.interp([temperature.knee(temp, imod, 40.0), temperature.knee(temp, imod, 40.0) + 30], temp, imod)
+    assert value == pytest.approx((end / start - 1) / 30 * 100, rel=1e-6)
+    assert 1.3 < value < 1.7
+
+
+def test_nearest_variant_is_taken():
+    found = {code: [hinge(temperature.coded_temperature(code), slope=0.012, base=base) for base in (5.5e-3, 6.02e-3, 6.6e-3)] for code in range(16)}
+    found[4] = [hinge(temperature.coded_temperature(4), slope=0.012, base=base) for base in (6.6e-3, 5.5e-3, 5.95e-3)]
+    value, _ = temperature.worst_tempco(found, target=6e-3)
+    assert 1.3 < value < 1.7
+    found[4] = [hinge(temperature.coded_temperature(4), slope=0.012, base=base) for base in (6.6e-3, 5.5e-3)]
+    with pytest.raises(MeasureError):
+        temperature.worst_tempco(found, target=6e-3)
+
+
+def test_tempco_off_target_fails():
+    temp, imod = hinge(40.0, base=3e-3)
+    with pytest.raises(MeasureError):
+        temperature.tempco(temp, imod, 40.0, target=6e-3)
+
+
+def test_worst_tempco_in_either_order():
+    found = {code: hinge(temperature.coded_temperature(code), slope=0.02) for code in range(16)}
+    found[2] = hinge(temperature.coded_temperature(2), slope=0.008)
+    found[9] = hinge(temperature.coded_temperature(9), slope=0.012)
+    assert temperature.worst_tempco(found)[1] == 2
+    found[2], found[9] = found[9], hinge(temperature.coded_temperature(9), slope=0.008)
+    assert temperature.worst_tempco(found)[1] == 9
+
+
+def write_table(path, found):
+    lines = ["code temperature imod"]
+    for code, (temp, imod) in found.items():
+        lines += [f"{code} {t:g} {i:.12e}" for t, i in zip(temp[::-1], imod[::-1])]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_table(tmp_path):
+    found = {code: hinge(temperature.coded_temperature(code)) for code in range(16)}
+    write_table(tmp_path / "knee.txt", found)
+    read = temperature.sweeps(str(tmp_path / "knee.txt"))
+    assert list(read[5][0]) == list(found[5][0]) and read[5][1] == pytest.approx(found[5][1], rel=1e-9)
+    del found[7]
+    write_table(tmp_path / "knee.txt", found)
+    with pytest.raises(MeasureError):
+        temperature.sweeps(str(tmp_path / "knee.txt"))
+    (tmp_path / "knee.txt").write_text("code temperature imod\n1 2 3\n1 3 garbage\n")
+    with pytest.raises(MeasureError):
+        temperature.sweeps(str(tmp_path / "knee.txt"))
+    (tmp_path / "knee.txt").write_text("code temperature imod\n1.5 2 3\n")
+    with pytest.raises(MeasureError):
+        temperature.sweeps(str(tmp_path / "knee.txt"))
+
+
+def test_highest_vce(tmp_path):
+    (tmp_path / "vce_cold.txt").write_text(" BJT: model\n     device q.a q.b\n        vbe 0.70 0.72\n        vbc 0.0 -0.45\n")
+    (tmp_path / "vce_hot.txt").write_text("     device q.a q.b\n        vbe 0.60 0.62\n        vbc -0.30 0.01\n")
+    assert temperature.highest_vce(str(tmp_path)) == pytest.approx(1.17)
+    (tmp_path / "vce_hot.txt").write_text("     device q.a q.b\n        vbe 0.60\n        vbc -0.30 0.01\n")
+    with pytest.raises(MeasureError):
+        temperature.highest_vce(str(tmp_path))

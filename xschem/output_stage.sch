@@ -1,0 +1,225 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -1200 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -600 -1160 0 0 {name=p2 lab=VDDC}
+C {iopin.sym} -600 -1120 0 0 {name=p3 lab=VSS}
+C {ipin.sym} -600 -1080 0 0 {name=p4 lab=GP}
+C {ipin.sym} -600 -1040 0 0 {name=p5 lab=GN}
+C {ipin.sym} -600 -1000 0 0 {name=p6 lab=IMODREF}
+C {ipin.sym} -600 -960 0 0 {name=p7 lab=IBIASREF}
+C {ipin.sym} -600 -920 0 0 {name=p8 lab=ICOMPT}
+C {iopin.sym} -600 -880 0 0 {name=p9 lab=OUTP}
+C {iopin.sym} -600 -840 0 0 {name=p10 lab=OUTN}
+C {opin.sym} -600 -800 0 0 {name=p11 lab=VCAS}
+C {iopin.sym} -600 -760 0 0 {name=p12 lab=RTAIL}
+C {iopin.sym} -600 -720 0 0 {name=p13 lab=RBIAS}
+C {iopin.sym} -600 -680 0 0 {name=p14 lab=RCOMP}
+T {modulation stack} 0 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1150 0 0 {name=MCASP l=0.45u w=1360u ng=68 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -1180 0 0 {name=l15 lab=OUTP}
+C {lab_pin.sym} -20 -1150 0 0 {name=l16 lab=VCAS}
+C {lab_pin.sym} 20 -1120 0 0 {name=l17 lab=MIDP}
+C {lab_pin.sym} 20 -1150 0 0 {name=l18 lab=VSS}
+T {hv cascode, 0.22 v vdsat at 12 ma, small source cap for the falling edge} 50 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -950 0 0 {name=MCASN l=0.45u w=1360u ng=68 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -980 0 0 {name=l19 lab=OUTN}
+C {lab_pin.sym} -20 -950 0 0 {name=l20 lab=VCAS}
+C {lab_pin.sym} 20 -920 0 0 {name=l21 lab=MIDN}
+C {lab_pin.sym} 20 -950 0 0 {name=l22 lab=VSS}
+T {matches outp side} 50 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -780 0 0 {name=l23 lab=MIDP}
+C {lab_pin.sym} -20 -750 0 0 {name=l24 lab=GP}
+C {lab_pin.sym} 20 -720 0 0 {name=l25 lab=TAIL}
+C {lab_pin.sym} 20 -750 0 0 {name=l26 lab=VSS}
+T {switch, minimum l for the highest vgs - vdsat, 0.25 pf of gate} 50 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -580 0 0 {name=l27 lab=MIDN}
+C {lab_pin.sym} -20 -550 0 0 {name=l28 lab=GN}
+C {lab_pin.sym} 20 -520 0 0 {name=l29 lab=TAIL}
+C {lab_pin.sym} 20 -550 0 0 {name=l30 lab=VSS}
+T {matches gp side} 50 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -350 0 0 {name=MTAIL l=0.5u w=30u ng=5 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -380 0 0 {name=l31 lab=TAIL}
+C {lab_pin.sym} -20 -350 0 0 {name=l32 lab=VBN}
+C {lab_pin.sym} 20 -320 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 20 -350 0 0 {name=l34 lab=VSS}
+T {tail, 100 units, 0.13 v vdsat at 12 ma, sets the switch room} 50 -360 0 0 0.2 0.2 {}
+C {capa.sym} 500 -750 0 0 {name=CWGP value=40f m=1}
+C {lab_pin.sym} 500 -780 0 0 {name=l35 lab=GP}
+C {lab_pin.sym} 500 -720 0 0 {name=l36 lab=VSS}
+T {wire estimate} 530 -760 0 0 0.2 0.2 {}
+C {capa.sym} 500 -550 0 0 {name=CWGN value=40f m=1}
+C {lab_pin.sym} 500 -580 0 0 {name=l37 lab=GN}
+C {lab_pin.sym} 500 -520 0 0 {name=l38 lab=VSS}
+T {wire estimate} 530 -560 0 0 0.2 0.2 {}
+C {capa.sym} 500 -350 0 0 {name=CWTAIL value=30f m=1}
+C {lab_pin.sym} 500 -380 0 0 {name=l39 lab=TAIL}
+C {lab_pin.sym} 500 -320 0 0 {name=l40 lab=VSS}
+T {wire estimate} 530 -360 0 0 0.2 0.2 {}
+C {capa.sym} 500 -1150 0 0 {name=CWOUTP value=60f m=1}
+C {lab_pin.sym} 500 -1180 0 0 {name=l41 lab=OUTP}
+C {lab_pin.sym} 500 -1120 0 0 {name=l42 lab=VSS}
+T {wire estimate} 530 -1160 0 0 0.2 0.2 {}
+C {capa.sym} 500 -950 0 0 {name=CWOUTN value=60f m=1}
+C {lab_pin.sym} 500 -980 0 0 {name=l43 lab=OUTN}
+C {lab_pin.sym} 500 -920 0 0 {name=l44 lab=VSS}
+T {wire estimate} 530 -960 0 0 0.2 0.2 {}
+T {bias sink} 900 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -1150 0 0 {name=MCASB l=0.45u w=500u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -1180 0 0 {name=l45 lab=OUTP}
+C {lab_pin.sym} 880 -1150 0 0 {name=l46 lab=VCAS}
+C {lab_pin.sym} 920 -1120 0 0 {name=l47 lab=BMID}
+C {lab_pin.sym} 920 -1150 0 0 {name=l48 lab=VSS}
+T {bias cascode, narrow to keep outp light} 950 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -950 0 0 {name=MBIAS l=0.5u w=4u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -980 0 0 {name=l49 lab=BMID}
+C {lab_pin.sym} 880 -950 0 0 {name=l50 lab=VBB}
+C {lab_pin.sym} 920 -920 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 920 -950 0 0 {name=l52 lab=VSS}
+T {bias sink, 100 units} 950 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -750 0 0 {name=MBSHIFT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -780 0 0 {name=l53 lab=IBIASREF}
+C {lab_pin.sym} 880 -750 0 0 {name=l54 lab=IBIASREF}
+C {lab_pin.sym} 920 -720 0 0 {name=l55 lab=VBB}
+C {lab_pin.sym} 920 -750 0 0 {name=l56 lab=VSS}
+T {lifts the ibiasref pin above 0.5 v} 950 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -550 0 0 {name=MBREF l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -580 0 0 {name=l57 lab=VBB}
+C {lab_pin.sym} 880 -550 0 0 {name=l58 lab=VBB}
+C {lab_pin.sym} 920 -520 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 920 -550 0 0 {name=l60 lab=VSS}
+T {bias reference unit} 950 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -350 0 0 {name=CVBB model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -380 0 0 {name=l61 lab=VBB}
+C {lab_pin.sym} 900 -320 0 0 {name=l62 lab=VSS}
+T {gate decoupling} 930 -360 0 0 0.2 0.2 {}
+T {modulation reference} 1800 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1150 0 0 {name=MMSHIFT l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -1180 0 0 {name=l63 lab=IMODREF}
+C {lab_pin.sym} 1780 -1150 0 0 {name=l64 lab=IMODREF}
+C {lab_pin.sym} 1820 -1120 0 0 {name=l65 lab=VBN}
+C {lab_pin.sym} 1820 -1150 0 0 {name=l66 lab=VSS}
+T {lifts the imodref pin above 0.5 v} 1850 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=1.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -980 0 0 {name=l67 lab=VBN}
+C {lab_pin.sym} 1780 -950 0 0 {name=l68 lab=VDDC}
+C {lab_pin.sym} 1820 -920 0 0 {name=l69 lab=TREF}
+C {lab_pin.sym} 1820 -950 0 0 {name=l70 lab=VSS}
+T {switch slice, 1.34x wide for the narrow-width vth} 1850 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -750 0 0 {name=MTREF l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -780 0 0 {name=l71 lab=TREF}
+C {lab_pin.sym} 1780 -750 0 0 {name=l72 lab=VBN}
+C {lab_pin.sym} 1820 -720 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 1820 -750 0 0 {name=l74 lab=VSS}
+T {tail reference unit} 1850 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 -550 0 0 {name=CVBN model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -580 0 0 {name=l75 lab=VBN}
+C {lab_pin.sym} 1800 -520 0 0 {name=l76 lab=VSS}
+T {gate decoupling} 1830 -560 0 0 0.2 0.2 {}
+T {cascode gate} 2700 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -1150 0 0 {name=MPREF l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -1120 0 0 {name=l77 lab=PGATE}
+C {lab_pin.sym} 2680 -1150 0 0 {name=l78 lab=PGATE}
+C {lab_pin.sym} 2720 -1180 0 0 {name=l79 lab=VDDA}
+C {lab_pin.sym} 2720 -1150 0 0 {name=l80 lab=VDDA}
+T {copy of imodref / 5} 2750 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -950 0 0 {name=MPOUT l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -920 0 0 {name=l81 lab=VCAS}
+C {lab_pin.sym} 2680 -950 0 0 {name=l82 lab=PGATE}
+C {lab_pin.sym} 2720 -980 0 0 {name=l83 lab=VDDA}
+C {lab_pin.sym} 2720 -950 0 0 {name=l84 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -750 0 0 {name=MPDROP l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -780 0 0 {name=l85 lab=PGATE}
+C {lab_pin.sym} 2680 -750 0 0 {name=l86 lab=PGATE}
+C {lab_pin.sym} 2720 -720 0 0 {name=l87 lab=PDROP}
+C {lab_pin.sym} 2720 -750 0 0 {name=l88 lab=VSS}
+T {drops the slice drain into the lv range} 2750 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -580 0 0 {name=l89 lab=PDROP}
+C {lab_pin.sym} 2680 -550 0 0 {name=l90 lab=VDDC}
+C {lab_pin.sym} 2720 -520 0 0 {name=l91 lab=PTAIL}
+C {lab_pin.sym} 2720 -550 0 0 {name=l92 lab=VSS}
+T {switch slice / 5} 2750 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -350 0 0 {name=MTCOPY l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -380 0 0 {name=l93 lab=PTAIL}
+C {lab_pin.sym} 2680 -350 0 0 {name=l94 lab=VBN}
+C {lab_pin.sym} 2720 -320 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 2720 -350 0 0 {name=l96 lab=VSS}
+T {tail slice / 5, one finger} 2750 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -1150 0 0 {name=MCASREF l=0.45u w=2.72u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -1180 0 0 {name=l97 lab=VCAS}
+C {lab_pin.sym} 3480 -1150 0 0 {name=l98 lab=VCAS}
+C {lab_pin.sym} 3520 -1120 0 0 {name=l99 lab=CASREF}
+C {lab_pin.sym} 3520 -1150 0 0 {name=l100 lab=VSS}
+T {cascode replica at the output density} 3550 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 -950 0 0 {name=RDROP w=1e-6 l=63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 -980 0 0 {name=l101 lab=CASREF}
+C {lab_pin.sym} 3500 -920 0 0 {name=l102 lab=TFOLLOW}
+T {switch drain-source room, about 0.35 v at 12 ma} 3530 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -750 0 0 {name=MSWFOLLOW l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -780 0 0 {name=l103 lab=VDDC}
+C {lab_pin.sym} 3480 -750 0 0 {name=l104 lab=VDDC}
+C {lab_pin.sym} 3520 -720 0 0 {name=l105 lab=TFOLLOW}
+C {lab_pin.sym} 3520 -750 0 0 {name=l106 lab=VSS}
+T {switch replica as follower, gives the tail voltage} 3550 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -550 0 0 {name=MTFOLLOW l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -580 0 0 {name=l107 lab=TFOLLOW}
+C {lab_pin.sym} 3480 -550 0 0 {name=l108 lab=VBN}
+C {lab_pin.sym} 3520 -520 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 3520 -550 0 0 {name=l110 lab=VSS}
+T {tail unit} 3550 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 -350 0 0 {name=CVCAS model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 -380 0 0 {name=l111 lab=VCAS}
+C {lab_pin.sym} 3500 -320 0 0 {name=l112 lab=VSS}
+T {cascode gate decoupling} 3530 -360 0 0 0.2 0.2 {}
+C {capa.sym} 3900 -350 0 0 {name=CWVCAS value=50f m=1}
+C {lab_pin.sym} 3900 -380 0 0 {name=l113 lab=VCAS}
+C {lab_pin.sym} 3900 -320 0 0 {name=l114 lab=VSS}
+T {wire estimate} 3930 -360 0 0 0.2 0.2 {}
+T {test replicas} 4400 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=1.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -1180 0 0 {name=l115 lab=RTAIL}
+C {lab_pin.sym} 4380 -1150 0 0 {name=l116 lab=VDDC}
+C {lab_pin.sym} 4420 -1120 0 0 {name=l117 lab=TRT}
+C {lab_pin.sym} 4420 -1150 0 0 {name=l118 lab=VSS}
+T {switch slice, holds the slice drain at the tail voltage} 4450 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -950 0 0 {name=MRTAIL l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -980 0 0 {name=l119 lab=TRT}
+C {lab_pin.sym} 4380 -950 0 0 {name=l120 lab=VBN}
+C {lab_pin.sym} 4420 -920 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 4420 -950 0 0 {name=l122 lab=VSS}
+T {tail slice} 4450 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -750 0 0 {name=MRBIAS l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -780 0 0 {name=l123 lab=RBIAS}
+C {lab_pin.sym} 4380 -750 0 0 {name=l124 lab=VBB}
+C {lab_pin.sym} 4420 -720 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 4420 -750 0 0 {name=l126 lab=VSS}
+T {bias slice} 4450 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -1150 0 0 {name=MCOMPTOP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -1180 0 0 {name=l127 lab=ICOMPT}
+C {lab_pin.sym} 5180 -1150 0 0 {name=l128 lab=ICOMPT}
+C {lab_pin.sym} 5220 -1120 0 0 {name=l129 lab=CDIODE}
+C {lab_pin.sym} 5220 -1150 0 0 {name=l130 lab=VSS}
+T {self-cascoded diode, long-l top at low vgs} 5250 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -950 0 0 {name=MCOMPBOT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -980 0 0 {name=l131 lab=CDIODE}
+C {lab_pin.sym} 5180 -950 0 0 {name=l132 lab=ICOMPT}
+C {lab_pin.sym} 5220 -920 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 5220 -950 0 0 {name=l134 lab=VSS}
+T {short-l bottom, higher vth keeps it saturated} 5250 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -750 0 0 {name=MRCOMPTOP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -780 0 0 {name=l135 lab=RCOMP}
+C {lab_pin.sym} 5180 -750 0 0 {name=l136 lab=ICOMPT}
+C {lab_pin.sym} 5220 -720 0 0 {name=l137 lab=RCD}
+C {lab_pin.sym} 5220 -750 0 0 {name=l138 lab=VSS}
+T {compensation slice} 5250 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -550 0 0 {name=MRCOMPBOT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -580 0 0 {name=l139 lab=RCD}
+C {lab_pin.sym} 5180 -550 0 0 {name=l140 lab=ICOMPT}
+C {lab_pin.sym} 5220 -520 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 5220 -550 0 0 {name=l142 lab=VSS}

@@ -1,0 +1,475 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p0 lab=VDDA}
+C {iopin.sym} -400 40 0 0 {name=p1 lab=VSS}
+C {ipin.sym} -400 80 0 0 {name=p2 lab=TCSLOPE0}
+C {ipin.sym} -400 120 0 0 {name=p3 lab=TCSLOPE1}
+C {ipin.sym} -400 160 0 0 {name=p4 lab=TCSLOPE2}
+C {ipin.sym} -400 200 0 0 {name=p5 lab=TCSLOPE3}
+C {ipin.sym} -400 240 0 0 {name=p6 lab=ICOMP}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=IBASE}
+C {ipin.sym} -400 320 0 0 {name=p8 lab=IP_SHAPER}
+C {opin.sym} -400 360 0 0 {name=p9 lab=IMODREF}
+C {opin.sym} -400 400 0 0 {name=p10 lab=IMODCOPY}
+C {opin.sym} -400 440 0 0 {name=p11 lab=ICOMPT}
+T {r_slope ladder, icomp enters at the top and flows through all of it} -40 -75 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSL0 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=SL1}
+C {lab_pin.sym} 0 30 0 0 {name=l13 lab=G0}
+T {r_slope step, 0.92 kohm} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 160 0 0 {name=RSL1 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 130 0 0 {name=l14 lab=SL2}
+C {lab_pin.sym} 0 190 0 0 {name=l15 lab=SL1}
+C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=RSL2 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 290 0 0 {name=l16 lab=SL3}
+C {lab_pin.sym} 0 350 0 0 {name=l17 lab=SL2}
+C {sg13g2_pr/rppd.sym} 0 480 0 0 {name=RSL3 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 450 0 0 {name=l18 lab=SL4}
+C {lab_pin.sym} 0 510 0 0 {name=l19 lab=SL3}
+C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=RSL4 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 610 0 0 {name=l20 lab=SL5}
+C {lab_pin.sym} 0 670 0 0 {name=l21 lab=SL4}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RSL5 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l22 lab=SL6}
+C {lab_pin.sym} 0 830 0 0 {name=l23 lab=SL5}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=RSL6 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 930 0 0 {name=l24 lab=SL7}
+C {lab_pin.sym} 0 990 0 0 {name=l25 lab=SL6}
+C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=RSL7 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1090 0 0 {name=l26 lab=SL8}
+C {lab_pin.sym} 0 1150 0 0 {name=l27 lab=SL7}
+C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=RSL8 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1250 0 0 {name=l28 lab=SL9}
+C {lab_pin.sym} 0 1310 0 0 {name=l29 lab=SL8}
+C {sg13g2_pr/rppd.sym} 0 1440 0 0 {name=RSL9 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1410 0 0 {name=l30 lab=SL10}
+C {lab_pin.sym} 0 1470 0 0 {name=l31 lab=SL9}
+C {sg13g2_pr/rppd.sym} 0 1600 0 0 {name=RSL10 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l32 lab=SL11}
+C {lab_pin.sym} 0 1630 0 0 {name=l33 lab=SL10}
+C {sg13g2_pr/rppd.sym} 0 1760 0 0 {name=RSL11 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1730 0 0 {name=l34 lab=SL12}
+C {lab_pin.sym} 0 1790 0 0 {name=l35 lab=SL11}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RSL12 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l36 lab=SL13}
+C {lab_pin.sym} 600 30 0 0 {name=l37 lab=SL12}
+C {sg13g2_pr/rppd.sym} 600 160 0 0 {name=RSL13 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 130 0 0 {name=l38 lab=SL14}
+C {lab_pin.sym} 600 190 0 0 {name=l39 lab=SL13}
+C {sg13g2_pr/rppd.sym} 600 320 0 0 {name=RSL14 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 290 0 0 {name=l40 lab=ICOMP}
+C {lab_pin.sym} 600 350 0 0 {name=l41 lab=SL14}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 480 0 0 {name=MD l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 450 0 0 {name=l42 lab=G0}
+C {lab_pin.sym} 580 480 0 0 {name=l43 lab=G0}
+C {lab_pin.sym} 620 510 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 620 480 0 0 {name=l45 lab=VSS}
+T {square-law diode, strong inversion} 660 460 0 0 0.2 0.2 {}
+C {capa.sym} 600 640 0 0 {name=CW1 value=30f m=1}
+C {lab_pin.sym} 600 610 0 0 {name=l46 lab=VSL}
+C {lab_pin.sym} 600 670 0 0 {name=l47 lab=VSS}
+T {wire estimate, tap line} 660 620 0 0 0.2 0.2 {}
+T {code complements and tap selector} 560 725 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MIP0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l48 lab=VDDA}
+C {lab_pin.sym} 580 800 0 0 {name=l49 lab=TCSLOPE0}
+C {lab_pin.sym} 620 830 0 0 {name=l50 lab=TB0}
+C {lab_pin.sym} 620 800 0 0 {name=l51 lab=VDDA}
+T {code inverter} 660 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 960 0 0 {name=MIN0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 0 {name=l52 lab=TB0}
+C {lab_pin.sym} 580 960 0 0 {name=l53 lab=TCSLOPE0}
+C {lab_pin.sym} 620 990 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 620 960 0 0 {name=l55 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1120 0 0 {name=MIP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1090 0 0 {name=l56 lab=VDDA}
+C {lab_pin.sym} 580 1120 0 0 {name=l57 lab=TCSLOPE1}
+C {lab_pin.sym} 620 1150 0 0 {name=l58 lab=TB1}
+C {lab_pin.sym} 620 1120 0 0 {name=l59 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1280 0 0 {name=MIN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1250 0 0 {name=l60 lab=TB1}
+C {lab_pin.sym} 580 1280 0 0 {name=l61 lab=TCSLOPE1}
+C {lab_pin.sym} 620 1310 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 620 1280 0 0 {name=l63 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1440 0 0 {name=MIP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1410 0 0 {name=l64 lab=VDDA}
+C {lab_pin.sym} 580 1440 0 0 {name=l65 lab=TCSLOPE2}
+C {lab_pin.sym} 620 1470 0 0 {name=l66 lab=TB2}
+C {lab_pin.sym} 620 1440 0 0 {name=l67 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=MIN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 0 {name=l68 lab=TB2}
+C {lab_pin.sym} 580 1600 0 0 {name=l69 lab=TCSLOPE2}
+C {lab_pin.sym} 620 1630 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 620 1600 0 0 {name=l71 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1760 0 0 {name=MIP3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1730 0 0 {name=l72 lab=VDDA}
+C {lab_pin.sym} 580 1760 0 0 {name=l73 lab=TCSLOPE3}
+C {lab_pin.sym} 620 1790 0 0 {name=l74 lab=TB3}
+C {lab_pin.sym} 620 1760 0 0 {name=l75 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MIN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l76 lab=TB3}
+C {lab_pin.sym} 1180 0 0 0 {name=l77 lab=TCSLOPE3}
+C {lab_pin.sym} 1220 30 0 0 {name=l78 lab=VSS}
+C {lab_pin.sym} 1220 0 0 0 {name=l79 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 160 0 0 {name=MX0_0a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 130 0 0 {name=l80 lab=G0}
+C {lab_pin.sym} 1180 160 0 0 {name=l81 lab=TB0}
+C {lab_pin.sym} 1220 190 0 0 {name=l82 lab=S0_0}
+C {lab_pin.sym} 1220 160 0 0 {name=l83 lab=VSS}
+T {tap switch, gate only load} 1260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 320 0 0 {name=MX0_0b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 0 {name=l84 lab=SL1}
+C {lab_pin.sym} 1180 320 0 0 {name=l85 lab=TCSLOPE0}
+C {lab_pin.sym} 1220 350 0 0 {name=l86 lab=S0_0}
+C {lab_pin.sym} 1220 320 0 0 {name=l87 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 480 0 0 {name=MX0_1a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 0 {name=l88 lab=SL2}
+C {lab_pin.sym} 1180 480 0 0 {name=l89 lab=TB0}
+C {lab_pin.sym} 1220 510 0 0 {name=l90 lab=S0_1}
+C {lab_pin.sym} 1220 480 0 0 {name=l91 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 640 0 0 {name=MX0_1b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 610 0 0 {name=l92 lab=SL3}
+C {lab_pin.sym} 1180 640 0 0 {name=l93 lab=TCSLOPE0}
+C {lab_pin.sym} 1220 670 0 0 {name=l94 lab=S0_1}
+C {lab_pin.sym} 1220 640 0 0 {name=l95 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MX0_2a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l96 lab=SL4}
+C {lab_pin.sym} 1180 800 0 0 {name=l97 lab=TB0}
+C {lab_pin.sym} 1220 830 0 0 {name=l98 lab=S0_2}
+C {lab_pin.sym} 1220 800 0 0 {name=l99 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 960 0 0 {name=MX0_2b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 0 {name=l100 lab=SL5}
+C {lab_pin.sym} 1180 960 0 0 {name=l101 lab=TCSLOPE0}
+C {lab_pin.sym} 1220 990 0 0 {name=l102 lab=S0_2}
+C {lab_pin.sym} 1220 960 0 0 {name=l103 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1120 0 0 {name=MX0_3a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1090 0 0 {name=l104 lab=SL6}
+C {lab_pin.sym} 1180 1120 0 0 {name=l105 lab=TB0}
+C {lab_pin.sym} 1220 1150 0 0 {name=l106 lab=S0_3}
+C {lab_pin.sym} 1220 1120 0 0 {name=l107 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1280 0 0 {name=MX0_3b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1250 0 0 {name=l108 lab=SL7}
+C {lab_pin.sym} 1180 1280 0 0 {name=l109 lab=TCSLOPE0}
+C {lab_pin.sym} 1220 1310 0 0 {name=l110 lab=S0_3}
+C {lab_pin.sym} 1220 1280 0 0 {name=l111 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1440 0 0 {name=MX0_4a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1410 0 0 {name=l112 lab=SL8}
+C {lab_pin.sym} 1180 1440 0 0 {name=l113 lab=TB0}
+C {lab_pin.sym} 1220 1470 0 0 {name=l114 lab=S0_4}
+C {lab_pin.sym} 1220 1440 0 0 {name=l115 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=MX0_4b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l116 lab=SL9}
+C {lab_pin.sym} 1180 1600 0 0 {name=l117 lab=TCSLOPE0}
+C {lab_pin.sym} 1220 1630 0 0 {name=l118 lab=S0_4}
+C {lab_pin.sym} 1220 1600 0 0 {name=l119 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1760 0 0 {name=MX0_5a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1730 0 0 {name=l120 lab=SL10}
+C {lab_pin.sym} 1180 1760 0 0 {name=l121 lab=TB0}
+C {lab_pin.sym} 1220 1790 0 0 {name=l122 lab=S0_5}
+C {lab_pin.sym} 1220 1760 0 0 {name=l123 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MX0_5b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l124 lab=SL11}
+C {lab_pin.sym} 1780 0 0 0 {name=l125 lab=TCSLOPE0}
+C {lab_pin.sym} 1820 30 0 0 {name=l126 lab=S0_5}
+C {lab_pin.sym} 1820 0 0 0 {name=l127 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 160 0 0 {name=MX0_6a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 0 {name=l128 lab=SL12}
+C {lab_pin.sym} 1780 160 0 0 {name=l129 lab=TB0}
+C {lab_pin.sym} 1820 190 0 0 {name=l130 lab=S0_6}
+C {lab_pin.sym} 1820 160 0 0 {name=l131 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 320 0 0 {name=MX0_6b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 290 0 0 {name=l132 lab=SL13}
+C {lab_pin.sym} 1780 320 0 0 {name=l133 lab=TCSLOPE0}
+C {lab_pin.sym} 1820 350 0 0 {name=l134 lab=S0_6}
+C {lab_pin.sym} 1820 320 0 0 {name=l135 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 480 0 0 {name=MX0_7a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 450 0 0 {name=l136 lab=SL14}
+C {lab_pin.sym} 1780 480 0 0 {name=l137 lab=TB0}
+C {lab_pin.sym} 1820 510 0 0 {name=l138 lab=S0_7}
+C {lab_pin.sym} 1820 480 0 0 {name=l139 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 640 0 0 {name=MX0_7b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 610 0 0 {name=l140 lab=ICOMP}
+C {lab_pin.sym} 1780 640 0 0 {name=l141 lab=TCSLOPE0}
+C {lab_pin.sym} 1820 670 0 0 {name=l142 lab=S0_7}
+C {lab_pin.sym} 1820 640 0 0 {name=l143 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=MX1_0a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l144 lab=S0_0}
+C {lab_pin.sym} 1780 800 0 0 {name=l145 lab=TB1}
+C {lab_pin.sym} 1820 830 0 0 {name=l146 lab=S1_0}
+C {lab_pin.sym} 1820 800 0 0 {name=l147 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 960 0 0 {name=MX1_0b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 0 {name=l148 lab=S0_1}
+C {lab_pin.sym} 1780 960 0 0 {name=l149 lab=TCSLOPE1}
+C {lab_pin.sym} 1820 990 0 0 {name=l150 lab=S1_0}
+C {lab_pin.sym} 1820 960 0 0 {name=l151 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1120 0 0 {name=MX1_1a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1090 0 0 {name=l152 lab=S0_2}
+C {lab_pin.sym} 1780 1120 0 0 {name=l153 lab=TB1}
+C {lab_pin.sym} 1820 1150 0 0 {name=l154 lab=S1_1}
+C {lab_pin.sym} 1820 1120 0 0 {name=l155 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1280 0 0 {name=MX1_1b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1250 0 0 {name=l156 lab=S0_3}
+C {lab_pin.sym} 1780 1280 0 0 {name=l157 lab=TCSLOPE1}
+C {lab_pin.sym} 1820 1310 0 0 {name=l158 lab=S1_1}
+C {lab_pin.sym} 1820 1280 0 0 {name=l159 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1440 0 0 {name=MX1_2a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1410 0 0 {name=l160 lab=S0_4}
+C {lab_pin.sym} 1780 1440 0 0 {name=l161 lab=TB1}
+C {lab_pin.sym} 1820 1470 0 0 {name=l162 lab=S1_2}
+C {lab_pin.sym} 1820 1440 0 0 {name=l163 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1600 0 0 {name=MX1_2b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1570 0 0 {name=l164 lab=S0_5}
+C {lab_pin.sym} 1780 1600 0 0 {name=l165 lab=TCSLOPE1}
+C {lab_pin.sym} 1820 1630 0 0 {name=l166 lab=S1_2}
+C {lab_pin.sym} 1820 1600 0 0 {name=l167 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1760 0 0 {name=MX1_3a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1730 0 0 {name=l168 lab=S0_6}
+C {lab_pin.sym} 1780 1760 0 0 {name=l169 lab=TB1}
+C {lab_pin.sym} 1820 1790 0 0 {name=l170 lab=S1_3}
+C {lab_pin.sym} 1820 1760 0 0 {name=l171 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MX1_3b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l172 lab=S0_7}
+C {lab_pin.sym} 2380 0 0 0 {name=l173 lab=TCSLOPE1}
+C {lab_pin.sym} 2420 30 0 0 {name=l174 lab=S1_3}
+C {lab_pin.sym} 2420 0 0 0 {name=l175 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 160 0 0 {name=MX2_0a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 130 0 0 {name=l176 lab=S1_0}
+C {lab_pin.sym} 2380 160 0 0 {name=l177 lab=TB2}
+C {lab_pin.sym} 2420 190 0 0 {name=l178 lab=S2_0}
+C {lab_pin.sym} 2420 160 0 0 {name=l179 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 320 0 0 {name=MX2_0b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 290 0 0 {name=l180 lab=S1_1}
+C {lab_pin.sym} 2380 320 0 0 {name=l181 lab=TCSLOPE2}
+C {lab_pin.sym} 2420 350 0 0 {name=l182 lab=S2_0}
+C {lab_pin.sym} 2420 320 0 0 {name=l183 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 480 0 0 {name=MX2_1a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 450 0 0 {name=l184 lab=S1_2}
+C {lab_pin.sym} 2380 480 0 0 {name=l185 lab=TB2}
+C {lab_pin.sym} 2420 510 0 0 {name=l186 lab=S2_1}
+C {lab_pin.sym} 2420 480 0 0 {name=l187 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 640 0 0 {name=MX2_1b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 610 0 0 {name=l188 lab=S1_3}
+C {lab_pin.sym} 2380 640 0 0 {name=l189 lab=TCSLOPE2}
+C {lab_pin.sym} 2420 670 0 0 {name=l190 lab=S2_1}
+C {lab_pin.sym} 2420 640 0 0 {name=l191 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=MX3_0a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=l192 lab=S2_0}
+C {lab_pin.sym} 2380 800 0 0 {name=l193 lab=TB3}
+C {lab_pin.sym} 2420 830 0 0 {name=l194 lab=VSL}
+C {lab_pin.sym} 2420 800 0 0 {name=l195 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 960 0 0 {name=MX3_0b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 930 0 0 {name=l196 lab=S2_1}
+C {lab_pin.sym} 2380 960 0 0 {name=l197 lab=TCSLOPE3}
+C {lab_pin.sym} 2420 990 0 0 {name=l198 lab=VSL}
+C {lab_pin.sym} 2420 960 0 0 {name=l199 lab=VSS}
+T {shaped current, n1 times the diode, gate raised by i_c*r_slope} 2360 1045 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1120 0 0 {name=MSA l=4u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1090 0 0 {name=l200 lab=IBASE}
+C {lab_pin.sym} 2380 1120 0 0 {name=l201 lab=VSL}
+C {lab_pin.sym} 2420 1150 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 2420 1120 0 0 {name=l203 lab=VSS}
+T {n1 = 2 copies of the diode into the sum} 2460 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1280 0 0 {name=MSB l=4u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1250 0 0 {name=l204 lab=NK}
+C {lab_pin.sym} 2380 1280 0 0 {name=l205 lab=VSL}
+C {lab_pin.sym} 2420 1310 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 2420 1280 0 0 {name=l207 lab=VSS}
+T {same again for icompt} 2460 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1440 0 0 {name=MPK l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1410 0 0 {name=l208 lab=VDDA}
+C {lab_pin.sym} 2380 1440 0 0 {name=l209 lab=NK}
+C {lab_pin.sym} 2420 1470 0 0 {name=l210 lab=NK}
+C {lab_pin.sym} 2420 1440 0 0 {name=l211 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1600 0 0 {name=MPKO l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1570 0 0 {name=l212 lab=VDDA}
+C {lab_pin.sym} 2380 1600 0 0 {name=l213 lab=NK}
+C {lab_pin.sym} 2420 1630 0 0 {name=l214 lab=ICOMPT}
+C {lab_pin.sym} 2420 1600 0 0 {name=l215 lab=VDDA}
+T {icompt out} 2460 1580 0 0 0.2 0.2 {}
+T {summing mirror, mod_dac sinks ibase from this line} 2360 1685 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1760 0 0 {name=MPS l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1730 0 0 {name=l216 lab=VDDA}
+C {lab_pin.sym} 2380 1760 0 0 {name=l217 lab=IBASE}
+C {lab_pin.sym} 2420 1790 0 0 {name=l218 lab=IBASE}
+C {lab_pin.sym} 2420 1760 0 0 {name=l219 lab=VDDA}
+T {summing diode on the ibase line, up to 0.35 ma} 2460 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MPOA l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l220 lab=VDDA}
+C {lab_pin.sym} 2980 0 0 0 {name=l221 lab=IBASE}
+C {lab_pin.sym} 3020 30 0 0 {name=l222 lab=IMODREF}
+C {lab_pin.sym} 3020 0 0 0 {name=l223 lab=VDDA}
+T {imodref 1:1} 3060 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 160 0 0 {name=MPOB l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 130 0 0 {name=l224 lab=VDDA}
+C {lab_pin.sym} 2980 160 0 0 {name=l225 lab=IBASE}
+C {lab_pin.sym} 3020 190 0 0 {name=l226 lab=IMODCOPY}
+C {lab_pin.sym} 3020 160 0 0 {name=l227 lab=VDDA}
+T {imodcopy 1:1} 3060 140 0 0 0.2 0.2 {}
+C {capa.sym} 3000 320 0 0 {name=CW2 value=50f m=1}
+C {lab_pin.sym} 3000 290 0 0 {name=l228 lab=IBASE}
+C {lab_pin.sym} 3000 350 0 0 {name=l229 lab=VSS}
+T {wire estimate, summing line} 3060 300 0 0 0.2 0.2 {}
+T {clamp, the overflow above i_max is taken back at both pins} 2960 405 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 480 0 0 {name=MPZ l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 450 0 0 {name=l230 lab=VDDA}
+C {lab_pin.sym} 2980 480 0 0 {name=l231 lab=IBASE}
+C {lab_pin.sym} 3020 510 0 0 {name=l232 lab=Z}
+C {lab_pin.sym} 3020 480 0 0 {name=l233 lab=VDDA}
+T {quarter copy of the sum} 3060 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 640 0 0 {name=MNM l=2u w=4u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 610 0 0 {name=l234 lab=Z}
+C {lab_pin.sym} 2980 640 0 0 {name=l235 lab=NR}
+C {lab_pin.sym} 3020 670 0 0 {name=l236 lab=VSS}
+C {lab_pin.sym} 3020 640 0 0 {name=l237 lab=VSS}
+T {i_max/4 sink} 3060 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 800 0 0 {name=MNO l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 0 {name=l238 lab=Z}
+C {lab_pin.sym} 2980 800 0 0 {name=l239 lab=Z}
+C {lab_pin.sym} 3020 830 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 3020 800 0 0 {name=l241 lab=VSS}
+T {overflow diode, off below the clamp} 3060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 960 0 0 {name=MNOA l=1u w=4.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 930 0 0 {name=l242 lab=IMODREF}
+C {lab_pin.sym} 2980 960 0 0 {name=l243 lab=Z}
+C {lab_pin.sym} 3020 990 0 0 {name=l244 lab=VSS}
+C {lab_pin.sym} 3020 960 0 0 {name=l245 lab=VSS}
+T {overflow x4.2, the extra 5 % flattens the clamp} 3060 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1120 0 0 {name=MNOB l=1u w=4.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1090 0 0 {name=l246 lab=IMODCOPY}
+C {lab_pin.sym} 2980 1120 0 0 {name=l247 lab=Z}
+C {lab_pin.sym} 3020 1150 0 0 {name=l248 lab=VSS}
+C {lab_pin.sym} 3020 1120 0 0 {name=l249 lab=VSS}
+T {clamp reference, vgs/r plus a ptat share for a flat i_max} 2960 1205 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1280 0 0 {name=MR0 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1250 0 0 {name=l250 lab=IP_SHAPER}
+C {lab_pin.sym} 2980 1280 0 0 {name=l251 lab=IP_SHAPER}
+C {lab_pin.sym} 3020 1310 0 0 {name=l252 lab=VSS}
+C {lab_pin.sym} 3020 1280 0 0 {name=l253 lab=VSS}
+T {receive ip_shaper} 3060 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1440 0 0 {name=MR1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1410 0 0 {name=l254 lab=NQP}
+C {lab_pin.sym} 2980 1440 0 0 {name=l255 lab=IP_SHAPER}
+C {lab_pin.sym} 3020 1470 0 0 {name=l256 lab=VSS}
+C {lab_pin.sym} 3020 1440 0 0 {name=l257 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1600 0 0 {name=MPQ l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1570 0 0 {name=l258 lab=VDDA}
+C {lab_pin.sym} 2980 1600 0 0 {name=l259 lab=NQP}
+C {lab_pin.sym} 3020 1630 0 0 {name=l260 lab=NQP}
+C {lab_pin.sym} 3020 1600 0 0 {name=l261 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1760 0 0 {name=MPQ1 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1730 0 0 {name=l262 lab=VDDA}
+C {lab_pin.sym} 2980 1760 0 0 {name=l263 lab=NQP}
+C {lab_pin.sym} 3020 1790 0 0 {name=l264 lab=Q}
+C {lab_pin.sym} 3020 1760 0 0 {name=l265 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=MPQ2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 0 {name=l266 lab=VDDA}
+C {lab_pin.sym} 3580 0 0 0 {name=l267 lab=NQP}
+C {lab_pin.sym} 3620 30 0 0 {name=l268 lab=NR}
+C {lab_pin.sym} 3620 0 0 0 {name=l269 lab=VDDA}
+T {ptat share} 3660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 160 0 0 {name=MCA l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 130 0 0 {name=l270 lab=Q}
+C {lab_pin.sym} 3580 160 0 0 {name=l271 lab=P}
+C {lab_pin.sym} 3620 190 0 0 {name=l272 lab=VSS}
+C {lab_pin.sym} 3620 160 0 0 {name=l273 lab=VSS}
+T {vgs reference} 3660 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 320 0 0 {name=RV0 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 290 0 0 {name=l274 lab=P}
+C {lab_pin.sym} 3600 350 0 0 {name=l275 lab=PV1}
+T {vgs/r resistor} 3660 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 480 0 0 {name=RV1 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 450 0 0 {name=l276 lab=PV1}
+C {lab_pin.sym} 3600 510 0 0 {name=l277 lab=PV2}
+C {sg13g2_pr/rppd.sym} 3600 640 0 0 {name=RV2 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 610 0 0 {name=l278 lab=PV2}
+C {lab_pin.sym} 3600 670 0 0 {name=l279 lab=PV3}
+C {sg13g2_pr/rppd.sym} 3600 800 0 0 {name=RV3 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 770 0 0 {name=l280 lab=PV3}
+C {lab_pin.sym} 3600 830 0 0 {name=l281 lab=PV4}
+C {sg13g2_pr/rppd.sym} 3600 960 0 0 {name=RV4 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 930 0 0 {name=l282 lab=PV4}
+C {lab_pin.sym} 3600 990 0 0 {name=l283 lab=PV5}
+C {sg13g2_pr/rppd.sym} 3600 1120 0 0 {name=RV5 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1090 0 0 {name=l284 lab=PV5}
+C {lab_pin.sym} 3600 1150 0 0 {name=l285 lab=PV6}
+C {sg13g2_pr/rppd.sym} 3600 1280 0 0 {name=RV6 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1250 0 0 {name=l286 lab=PV6}
+C {lab_pin.sym} 3600 1310 0 0 {name=l287 lab=PV7}
+C {sg13g2_pr/rppd.sym} 3600 1440 0 0 {name=RV7 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1410 0 0 {name=l288 lab=PV7}
+C {lab_pin.sym} 3600 1470 0 0 {name=l289 lab=PV8}
+C {sg13g2_pr/rppd.sym} 3600 1600 0 0 {name=RV8 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1570 0 0 {name=l290 lab=PV8}
+C {lab_pin.sym} 3600 1630 0 0 {name=l291 lab=PV9}
+C {sg13g2_pr/rppd.sym} 3600 1760 0 0 {name=RV9 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 1730 0 0 {name=l292 lab=PV9}
+C {lab_pin.sym} 3600 1790 0 0 {name=l293 lab=PV10}
+C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=RV10 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 -30 0 0 {name=l294 lab=PV10}
+C {lab_pin.sym} 4200 30 0 0 {name=l295 lab=PV11}
+C {sg13g2_pr/rppd.sym} 4200 160 0 0 {name=RV11 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 130 0 0 {name=l296 lab=PV11}
+C {lab_pin.sym} 4200 190 0 0 {name=l297 lab=PV12}
+C {sg13g2_pr/rppd.sym} 4200 320 0 0 {name=RV12 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 290 0 0 {name=l298 lab=PV12}
+C {lab_pin.sym} 4200 350 0 0 {name=l299 lab=PV13}
+C {sg13g2_pr/rppd.sym} 4200 480 0 0 {name=RV13 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 450 0 0 {name=l300 lab=PV13}
+C {lab_pin.sym} 4200 510 0 0 {name=l301 lab=PV14}
+C {sg13g2_pr/rppd.sym} 4200 640 0 0 {name=RV14 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 610 0 0 {name=l302 lab=PV14}
+C {lab_pin.sym} 4200 670 0 0 {name=l303 lab=PV15}
+C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=RV15 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 770 0 0 {name=l304 lab=PV15}
+C {lab_pin.sym} 4200 830 0 0 {name=l305 lab=PV16}
+C {sg13g2_pr/rppd.sym} 4200 960 0 0 {name=RV16 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 930 0 0 {name=l306 lab=PV16}
+C {lab_pin.sym} 4200 990 0 0 {name=l307 lab=PV17}
+C {sg13g2_pr/rppd.sym} 4200 1120 0 0 {name=RV17 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 1090 0 0 {name=l308 lab=PV17}
+C {lab_pin.sym} 4200 1150 0 0 {name=l309 lab=PV18}
+C {sg13g2_pr/rppd.sym} 4200 1280 0 0 {name=RV18 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 1250 0 0 {name=l310 lab=PV18}
+C {lab_pin.sym} 4200 1310 0 0 {name=l311 lab=PV19}
+C {sg13g2_pr/rppd.sym} 4200 1440 0 0 {name=RV19 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 1410 0 0 {name=l312 lab=PV19}
+C {lab_pin.sym} 4200 1470 0 0 {name=l313 lab=PV20}
+C {sg13g2_pr/rppd.sym} 4200 1600 0 0 {name=RV20 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 1570 0 0 {name=l314 lab=PV20}
+C {lab_pin.sym} 4200 1630 0 0 {name=l315 lab=PV21}
+C {sg13g2_pr/rppd.sym} 4200 1760 0 0 {name=RV21 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 1730 0 0 {name=l316 lab=PV21}
+C {lab_pin.sym} 4200 1790 0 0 {name=l317 lab=PV22}
+C {sg13g2_pr/rppd.sym} 4800 0 0 0 {name=RV22 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 -30 0 0 {name=l318 lab=PV22}
+C {lab_pin.sym} 4800 30 0 0 {name=l319 lab=PV23}
+C {sg13g2_pr/rppd.sym} 4800 160 0 0 {name=RV23 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 130 0 0 {name=l320 lab=PV23}
+C {lab_pin.sym} 4800 190 0 0 {name=l321 lab=PV24}
+C {sg13g2_pr/rppd.sym} 4800 320 0 0 {name=RV24 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 290 0 0 {name=l322 lab=PV24}
+C {lab_pin.sym} 4800 350 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 480 0 0 {name=MCB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 450 0 0 {name=l324 lab=NCD}
+C {lab_pin.sym} 4780 480 0 0 {name=l325 lab=Q}
+C {lab_pin.sym} 4820 510 0 0 {name=l326 lab=P}
+C {lab_pin.sym} 4820 480 0 0 {name=l327 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 640 0 0 {name=MCD l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 610 0 0 {name=l328 lab=VDDA}
+C {lab_pin.sym} 4780 640 0 0 {name=l329 lab=NCD}
+C {lab_pin.sym} 4820 670 0 0 {name=l330 lab=NCD}
+C {lab_pin.sym} 4820 640 0 0 {name=l331 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 800 0 0 {name=MCE l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 770 0 0 {name=l332 lab=VDDA}
+C {lab_pin.sym} 4780 800 0 0 {name=l333 lab=NCD}
+C {lab_pin.sym} 4820 830 0 0 {name=l334 lab=NR}
+C {lab_pin.sym} 4820 800 0 0 {name=l335 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 960 0 0 {name=MNR l=2u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 930 0 0 {name=l336 lab=NR}
+C {lab_pin.sym} 4780 960 0 0 {name=l337 lab=NR}
+C {lab_pin.sym} 4820 990 0 0 {name=l338 lab=VSS}
+C {lab_pin.sym} 4820 960 0 0 {name=l339 lab=VSS}

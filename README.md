@@ -1,0 +1,77 @@
+# drift-lantern: VCSEL driver macro on IHP SG13G2
+
+drift-lantern is a VCSEL driver macro for a 1.25 Gb/s short-reach optical transceiver on IHP SG13G2. It sinks
+bias plus modulation current, at most 20 mA in all, from the cathode of a common-anode VCSEL. An average-power-control
+loop sets the bias from a monitor photodiode. A temperature-compensation circuit raises the modulation current above
+a coded start temperature to follow the VCSEL's falling slope efficiency, which holds the extinction ratio from -40
+to 105 C on a 3.0 to 3.6 V supply with a 1.08 to 1.32 V core supply.
+
+The compensation circuit compares a diode-connected npn13G2's VBE plus a PTAT drop across a fixed rppd resistor
+with a tap of a PTAT-biased rppd ladder, at a two-stage Miller error amplifier. Below the start temperature the
+amplifier output sits at ground. Above it the loop closes and feeds the compensation current that holds the two
+nodes together, so that current grows with the temperature above the start. TCSTART[3:0] selects the ladder tap
+(20 C + code x 55/15 C), and TCSLOPE[3:0] sets the gain of a square-law shaper after it.
+
+## Block diagram
+
+```
+  VBG  MPD  CAPC  APCSET[4:0]                         VLASER (VCSEL anode)
+   |    |    |     |                                     |           |
+ +-------------------+  ibiasref                      [VCSEL]    [dummy]
+ | apc_amp           |-------------------------+         |           |
+ +-------------------+                         |        OUTP        OUTN
+        ^ imodcopy                             v         |           |
+ +----------+  ip  +----------+ icomp +--------------+ imodref +--------------+
+ | ptat_gen |----->| tcc_core |------>| slope_shaper |-------->| output_stage |
+ +----------+      +----------+       +--------------+         +--------------+
+   EN          TCSTART[3:0]   TCSLOPE[3:0] ^ ibase   | icompt    ^ gp, gn   | replicas
+                                    +---------+      |      +-----------+   v
+                                    | mod_dac |      |      | predriver |  +-------------+
+                                    +---------+      |      +-----------+  | test_mirror |--> ATEST
+                                     MODSET[6:0]     |       DINP, DINN    +-------------+
+                                                     +-----------------------> SEL[1:0], EN
+```
+
+The leaf cells are xschem schematics in `xschem/`, one block a file. The levels above are SPICE
+(`spice/modulation.spice`, `spice/vcsel_driver.spice`). Until the test-mode controller is built, the selection
+SEL[1:0] is a pin of the macro at VDDC levels.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem and the IHP
+SG13G2 kit under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+A fresh machine is set up and tested with
+
+    python3 -m pip install -r requirements.txt
+    make test
+
+`bash .ci/run` does the same from a clean clone, and installs any system package that it lacks first.
+
+| Target | What it does |
+|---|---|
+| `make netlist` | netlists every xschem cell into `build/xschem`, failing on any missing symbol |
+| `make sim` | the main job: the PRBS7 testbench at typical, printing its figures |
+| `make unit` | the measurement scripts' own tests |
+| `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells |
+| `spice/` | the levels above the leaf cells |
+| `benches/` | ngspice testbenches, the VCSEL and photodiode models, and the measurement scripts in `measure/` |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `tools/` | the PRBS7 stimulus generator |
+| `tests/` | tests of the measurement scripts and the stimulus |
+| `doc/` | design review and design failures |
+
+## Run times
+
+RUN_TIMES

@@ -11,7 +11,7 @@ xpd vlaser mpd light_pd photodiode resp={resp}
 ccapc capc 0 10n
 vatest atest 0 1.0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(light) v(light_pd)
 op

@@ -8,7 +8,7 @@ total sink current with the largest codes and the photodiode open
 ccapc capc 0 10n
 vatest atest 0 1.0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 let total = 0
 op

@@ -12,7 +12,7 @@ vmeas_n vlaser dummy_anode 0
 xdummy dummy_anode outn vcsel_dummy
 vatest atest 0 1.0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 * modset for 12 ma, read at outn with data low
 let force = 0

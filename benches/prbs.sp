@@ -16,7 +16,7 @@ xpd vlaser mpd light photodiode resp=0.15
 ccapc capc 0 10n
 vatest atest 0 1.0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 * modset for 10 ma, data held low
 let target = 10m

@@ -10,7 +10,7 @@ xpd vlaser mpd light photodiode resp=0.15
 ccapc capc 0 10n
 vatest atest 0 1.0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 * ptat copy that feeds the predriver
 save v(vdda) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]

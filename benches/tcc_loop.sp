@@ -69,7 +69,7 @@ rcomp_open rcomp 0 1meg
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,7 @@ vatest atest 0 1.0
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

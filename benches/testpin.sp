@@ -11,7 +11,7 @@ vatest atest 0 1.0
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 * bias and modulation at the power-control operating point
 let bias_out = 0

@@ -8,8 +8,8 @@ compliance of 20 ma total sink current with the cathode at 0.8 v
 vforce capc_force 0 {force}
 rforce capc_force capc 1k
 vcathode outp 0 {cathode}
-vmeas_n vlaser dummy_anode 0
-xdummy dummy_anode outn vcsel_dummy
+xdummy vlaser dummy_cathode vcsel_dummy
+vmeas_n dummy_cathode outn 0
 vatest atest 0 1.0
 
 .options method=gear reltol=1e-4 rshunt=1e12

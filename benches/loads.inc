@@ -1,6 +1,6 @@
-* vcsel on outp and dummy load on outn, each through an ammeter
+* vcsel on outp and dummy load on outn, each with an ammeter at the pin
 
-vmeas_p vlaser laser_anode 0
-vmeas_n vlaser dummy_anode 0
-xlaser laser_anode outp light vcsel
-xdummy dummy_anode outn vcsel_dummy
+xlaser vlaser laser_cathode light vcsel
+vmeas_p laser_cathode outp 0
+xdummy vlaser dummy_cathode vcsel_dummy
+vmeas_n dummy_cathode outn 0

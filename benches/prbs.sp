@@ -4,7 +4,8 @@ prbs7 at 10 ma modulation from the power-control loop's operating point
 .include ../build/stimulus/prbs7.inc
 
 * apcset 7 targets 310 ua of monitor current, 2.06 mw at 0.15 a/w
-.param apcset=7 hold=-1
+* the latest start code and the flattest slope, so that 10 ma can be found at 105 c too
+.param apcset=7 hold=-1 tcstart=15 tcslope=0
 vdata_cm data_cm 0 {vcore-0.2}
 vhold_p data_p_held data_p_src {0.1*hold}
 vhold_n data_n_held data_n_src {-0.1*hold}

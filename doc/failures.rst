@@ -19,3 +19,22 @@ Compensation replica off at fast_cold
   The compensation replica, a plain lv diode and slice, read 3 % off at fast_cold. The diode and its replica are
   now self-cascoded pairs, a long-L device over a short-L one, which hold the replica's drain close to the
   diode's.
+
+Operating point lost when hot
+  With the npn13G2 self-heating network on, the whole driver's operating point at 105 C stalled in gmin stepping,
+  with a NaN in the thermal node, and some start codes fell back to a transient operating point that then failed.
+  The arrays run at microamps, so self-heating warms them by far less than 0.1 K. Every npn13G2 in ptat_gen and
+  tcc_core now has self-heating off (selft=0), and the testbenches sweep temperature downward from the hot end,
+  which converges in a few iterations a step where an upward sweep from -40 C needed gmin stepping.
+
+Floating ladder nodes
+  Segments of the TCSLOPE ladder that the open switches isolate gave singular matrices at some codes, and one start
+  code's operating point failed from them. The testbenches give every node 1 Tohm to ground (rshunt), which moves
+  no figure measurably and lets the operating point converge.
+
+Bias ceiling below the rated total
+  The bias reference's ceiling, 210 uA less IMODCOPY, is derived from VBG across rppd, and rppd spreads by about
+  11 % each way over the corners. Set so that fast_cold stays at or under 21 mA with the photodiode open (20.7 mA),
+  the ceiling leaves typical and the slow corners short of the 20 mA that the compliance bench asks for at 12 mA of
+  modulation (IBIASREF reaches about 64 uA at typical where 80 uA is needed). The window from 20 to 21 mA needs
+  the ceiling within 2.5 %, so it needs a trim code or a resistor with less spread. This is open.

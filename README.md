@@ -74,4 +74,19 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-RUN_TIMES
+One whole CI run (`bash .ci/run` on a clean clone, 8 cores) took about 95 minutes, against an aim of 30. The
+budgets were 6 CPU minutes for a PRBS7 run, 1 for knee and tempco and half a minute for the rest. Measured CPU
+times a run, with eight runs side by side:
+
+| Bench | CPU minutes a run |
+|---|---|
+| prbs | 5 to 9 |
+| knee | 8 to 10 |
+| tempco | 6 to 7 |
+| testpin | 2 to 3, 14 at slow_cold |
+| compliance, stack, supply | 3 to 5, 20 to 25 at slow_cold, now stopped at 12 |
+| apc_loop, startup, tcc_loop, ceiling, sequence | under 2, apc_loop 9 at slow_cold |
+
+Each temperature step costs about half a second, because the kit's npn13G2 card depends on the temperature and
+is evaluated again for each of the 233 instances. Operating points at ss and -40 C converge slowly or not at all,
+which is the main cost at slow_cold.

@@ -38,7 +38,29 @@ SEL[1:0] is a pin of the macro at VDDC levels.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the clean-clone CI run of commit 2d2e28b (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`), all from schematic netlists with junction areas and estimated wire loads. No figure yet comes from an extracted layout or from the model. The verdict of that run is SIGNOFF OPEN: everything that fails stands in `signoff/pending`. (a) is from `signoff sim ... prbs --corner slow_hot` after the PRBS deck moved to TCSTART 15 and TCSLOPE 0, with which the same deck gives 0 errors and 90 ps at typical. 
+
+| row | typical | slow_hot | slow_cold | fast_cold | state |
+|---|---|---|---|---|---|
+| function_typical (bits) | 0 | | | | met |
+| function (bits) | 0 | 0 (a) | no value | 0 | pending |
+| rise_fall (ps, 200) | 90 | 164 (a) | no value | 86 | pending |
+| rise_fall_stretch (140) | 90 | 164 | | 86 | stretch, missed at slow_hot |
+| supply_current (mA, 5) | 3.06 | | | | met |
+| knee (C, 12) | 0.93 | 2.22 | 2.22 | 0.67 | met |
+| knee_mismatch (20 draws) | 0.3 to 11.3, two draws no value | | | | pending |
+| npn_vce (V, 1.2) | 0.76 | 0.76 | 0.76 | 0.75 | met |
+| tempco (%/C, 1.2) | no value (an operating point failed) | no value (6.12 mA at the knee, 2.07 % off) | no value (same) | no value (6.23 mA at the knee) | pending |
+| tcc_stability (deg, 50) | 90.1 to 92.5 | 90.0 to 93.3 | 90.0 to 93.3 | 89.7 to 91.5 | met |
+| compliance (%, 2) | no value (20 mA not reached) | no value | no value | 1.28 | pending |
+| apc_stability (deg, 50) | 89.8 to 89.9 | 90.1, open at resp 0.5 | open at resp 0.5 | 89.7 to 89.8 | pending |
+| ptat_startup (us, 20) | 1.25 | 2.24 | 0.44 | 0.62 | met |
+| test_pin (%, 3) | 2.43 | 69.5 | no value | no value | pending |
+| total_ceiling (mA, 21) | 18.6 | 15.7 | 16.0 | 21.8 | pending |
+| test_pin_sequence (uA, 0.1) | 1.7e-6 | 2.8e-5 | 1.0e-6 | 1.0e-6 | met |
+| stack_margin (V, 0.05) | no value | no value | no value | no value | pending |
+| modulation_supply_stretch (%, 2) | 6.66 | 5.59 | no value | 7.70 | stretch, missed |
+| extinction_ratio, model_agreement, logic_* | no bench | | | | pending, parts not built |
 
 ## Tools
 

@@ -96,7 +96,7 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone, 8 cores) took about 95 minutes, against an aim of 30. The
+One whole CI run (`bash .ci/run` on a clean clone, 8 cores, with other simulations sharing the machine) took 105 minutes, 102 of them in the spec check, against an aim of 30. The
 budgets were 6 CPU minutes for a PRBS7 run, 1 for knee and tempco and half a minute for the rest. Measured CPU
 times a run, with eight runs side by side:
 

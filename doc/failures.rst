@@ -38,3 +38,10 @@ Bias ceiling below the rated total
   the ceiling leaves typical and the slow corners short of the 20 mA that the compliance bench asks for at 12 mA of
   modulation (IBIASREF reaches about 64 uA at typical where 80 uA is needed). The window from 20 to 21 mA needs
   the ceiling within 2.5 %, so it needs a trim code or a resistor with less spread. This is open.
+
+Operating point lost at slow_cold
+  At ss and -40 C the whole driver's operating point from zero often fails in ngspice, with gmin stepping, source
+  stepping and the transient fallback all failing, so the slow_cold runs of the PRBS, test-pin, compliance and
+  supply testbenches are voided. Temperature sweeps that come down from the hot end converge there. This is open:
+  the next step is to find the node that has no defined value at the cold corner (the start-up path of ptat_gen is
+  the first suspect) rather than to loosen the solver.

@@ -6,17 +6,43 @@ power-control loop gain, broken in the optical path
 
 * apcset for 2 mw of average light at the responsivity
 .param data=0 resp=0.15 apcset={floor((resp*2m - 50u)/37.1u + 0.5)}
+.csparam corner_vdd={vdd} corner_vcore={vcore}
+.csparam apc_code={apcset}
+.csparam responsivity={resp}
+.csparam deck_data={data} deck_modset={modset} deck_tcstart={tcstart} deck_tcslope={tcslope} deck_resp={resp}
 vinject light_pd light dc 0 ac 1
 xpd vlaser mpd light_pd photodiode resp={resp}
 ccapc capc 0 10n
 vatest atest 0 1.0
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1k
+
+* holds outp at 1.0 v only while ceilset is trimmed
+.param hold=1e12
+vtrim trim_hold 0 1.0
+rtrim outp trim_hold {hold}
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
-save v(light) v(light_pd)
+save v(light) v(light_pd) i(vmeas_p) i(vtrim) v(temperature)
+
+* ceilset as the tester sets it, outp held at 1.0 v and the photodiode open
+let resp_deck = deck_resp
+set trim_total = "i(vmeas_p) - i(vtrim)"
+alterparam hold = 1m
+alterparam resp = 0
+.include ceilset_search.inc
+alterparam hold = 1e12
+alterparam resp = $&resp_deck
+
+reset
 op
 let light_mw = v(light) * 1000
+let target_mw = (50u + apc_code * 37.1u) / responsivity * 1000
+let light_error_pct = 100 * abs(light_mw / target_mw - 1)
 echo "light_mw = $&light_mw"
+echo "target_mw = $&target_mw"
+echo "light_error_pct = $&light_error_pct"
 ac dec 20 1 100meg
 let gain = -v(light) / v(light_pd)
 let re = real(gain)

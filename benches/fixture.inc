@@ -4,33 +4,36 @@
 .include models/vcsel.inc
 
 .func bit(code, index) {floor(code/pow(2, index)) - 2*floor(code/pow(2, index+1))}
-.param enable=1 tcstart=0 tcslope=15 modset=40 apcset=7 select=0
+.param enable=1 tcstart=0 tcslope=15 modset=40 apcset=7 ceilset=31 select=0
 
 * supplies start at supply_start of their value and reach it at ramp_us
 .param supply_start=1 vddc_start=1 ramp_us=1 vddc_delay_us=0
 vdda vdda 0 pwl(0 {vdd*supply_start} {ramp_us*1u} {vdd})
 vddc vddc 0 pwl(0 {vcore*vddc_start} {vddc_delay_us*1u + 1n} {vcore*vddc_start} {vddc_delay_us*1u + ramp_us*1u + 1n} {vcore})
-vlaser vlaser 0 pwl(0 {vdd*supply_start} {ramp_us*1u} {vdd})
+* the vcsel's anode, en and the code pins follow vdda, also when a dc analysis sweeps it
+blaser vlaser 0 v=v(vdda)
 vbg_host vbg_host 0 1.2
 rbg_host vbg_host vbg 10k
 
 * static pins, vdda or vss through 1 kohm
-ven en_drive 0 pwl(0 {vdd*enable*supply_start} {ramp_us*1u} {vdd*enable})
+* en_level is the share of vdda on en, which a deck may reshape with alter @ven[pwl]
+ven en_level 0 pwl(0 {enable} 1 {enable})
+ben en_drive 0 v=v(vdda)*v(en_level)
 ren en_drive en 1k
 * tcstart and modset come from one code node each, so that a dc analysis can sweep a whole code
 vtcstart tcstart_code 0 {tcstart}
-bts0 ts0_drive 0 v={vdd}*(floor(v(tcstart_code)+0.25) - 2*floor((v(tcstart_code)+0.25)/2))
-bts1 ts1_drive 0 v={vdd}*(floor((v(tcstart_code)+0.25)/2) - 2*floor((v(tcstart_code)+0.25)/4))
-bts2 ts2_drive 0 v={vdd}*(floor((v(tcstart_code)+0.25)/4) - 2*floor((v(tcstart_code)+0.25)/8))
-bts3 ts3_drive 0 v={vdd}*(floor((v(tcstart_code)+0.25)/8) - 2*floor((v(tcstart_code)+0.25)/16))
+bts0 ts0_drive 0 v=v(vdda)*(floor(v(tcstart_code)+0.25) - 2*floor((v(tcstart_code)+0.25)/2))
+bts1 ts1_drive 0 v=v(vdda)*(floor((v(tcstart_code)+0.25)/2) - 2*floor((v(tcstart_code)+0.25)/4))
+bts2 ts2_drive 0 v=v(vdda)*(floor((v(tcstart_code)+0.25)/4) - 2*floor((v(tcstart_code)+0.25)/8))
+bts3 ts3_drive 0 v=v(vdda)*(floor((v(tcstart_code)+0.25)/8) - 2*floor((v(tcstart_code)+0.25)/16))
 rts0 ts0_drive ts0 1k
 rts1 ts1_drive ts1 1k
 rts2 ts2_drive ts2 1k
 rts3 ts3_drive ts3 1k
-vsl0 sl0_drive 0 {vdd*bit(tcslope, 0)}
-vsl1 sl1_drive 0 {vdd*bit(tcslope, 1)}
-vsl2 sl2_drive 0 {vdd*bit(tcslope, 2)}
-vsl3 sl3_drive 0 {vdd*bit(tcslope, 3)}
+bsl0 sl0_drive 0 v=v(vdda)*{bit(tcslope, 0)}
+bsl1 sl1_drive 0 v=v(vdda)*{bit(tcslope, 1)}
+bsl2 sl2_drive 0 v=v(vdda)*{bit(tcslope, 2)}
+bsl3 sl3_drive 0 v=v(vdda)*{bit(tcslope, 3)}
 rsl0 sl0_drive sl0 1k
 rsl1 sl1_drive sl1 1k
 rsl2 sl2_drive sl2 1k
@@ -39,13 +42,13 @@ rsl3 sl3_drive sl3 1k
 .param modset_0={modset} modset_1={modset} modset_2={modset} modset_3={modset} modset_4={modset} modset_5={modset} modset_6={modset} modset_7={modset} modset_8={modset} modset_9={modset} modset_10={modset} modset_11={modset} modset_12={modset} modset_13={modset} modset_14={modset} modset_15={modset}
 vmodset_offset modset_offset 0 0
 bmodset modset_code 0 v=v(modset_offset) + pwl(v(tcstart_code), 0, {modset_0}, 1, {modset_1}, 2, {modset_2}, 3, {modset_3}, 4, {modset_4}, 5, {modset_5}, 6, {modset_6}, 7, {modset_7}, 8, {modset_8}, 9, {modset_9}, 10, {modset_10}, 11, {modset_11}, 12, {modset_12}, 13, {modset_13}, 14, {modset_14}, 15, {modset_15})
-bms0 ms0_drive 0 v={vdd}*(floor(v(modset_code)+0.25) - 2*floor((v(modset_code)+0.25)/2))
-bms1 ms1_drive 0 v={vdd}*(floor((v(modset_code)+0.25)/2) - 2*floor((v(modset_code)+0.25)/4))
-bms2 ms2_drive 0 v={vdd}*(floor((v(modset_code)+0.25)/4) - 2*floor((v(modset_code)+0.25)/8))
-bms3 ms3_drive 0 v={vdd}*(floor((v(modset_code)+0.25)/8) - 2*floor((v(modset_code)+0.25)/16))
-bms4 ms4_drive 0 v={vdd}*(floor((v(modset_code)+0.25)/16) - 2*floor((v(modset_code)+0.25)/32))
-bms5 ms5_drive 0 v={vdd}*(floor((v(modset_code)+0.25)/32) - 2*floor((v(modset_code)+0.25)/64))
-bms6 ms6_drive 0 v={vdd}*(floor((v(modset_code)+0.25)/64) - 2*floor((v(modset_code)+0.25)/128))
+bms0 ms0_drive 0 v=v(vdda)*(floor(v(modset_code)+0.25) - 2*floor((v(modset_code)+0.25)/2))
+bms1 ms1_drive 0 v=v(vdda)*(floor((v(modset_code)+0.25)/2) - 2*floor((v(modset_code)+0.25)/4))
+bms2 ms2_drive 0 v=v(vdda)*(floor((v(modset_code)+0.25)/4) - 2*floor((v(modset_code)+0.25)/8))
+bms3 ms3_drive 0 v=v(vdda)*(floor((v(modset_code)+0.25)/8) - 2*floor((v(modset_code)+0.25)/16))
+bms4 ms4_drive 0 v=v(vdda)*(floor((v(modset_code)+0.25)/16) - 2*floor((v(modset_code)+0.25)/32))
+bms5 ms5_drive 0 v=v(vdda)*(floor((v(modset_code)+0.25)/32) - 2*floor((v(modset_code)+0.25)/64))
+bms6 ms6_drive 0 v=v(vdda)*(floor((v(modset_code)+0.25)/64) - 2*floor((v(modset_code)+0.25)/128))
 rms0 ms0_drive ms0 1k
 rms1 ms1_drive ms1 1k
 rms2 ms2_drive ms2 1k
@@ -53,22 +56,37 @@ rms3 ms3_drive ms3 1k
 rms4 ms4_drive ms4 1k
 rms5 ms5_drive ms5 1k
 rms6 ms6_drive ms6 1k
-vas0 as0_drive 0 {vdd*bit(apcset, 0)}
-vas1 as1_drive 0 {vdd*bit(apcset, 1)}
-vas2 as2_drive 0 {vdd*bit(apcset, 2)}
-vas3 as3_drive 0 {vdd*bit(apcset, 3)}
-vas4 as4_drive 0 {vdd*bit(apcset, 4)}
+bas0 as0_drive 0 v=v(vdda)*{bit(apcset, 0)}
+bas1 as1_drive 0 v=v(vdda)*{bit(apcset, 1)}
+bas2 as2_drive 0 v=v(vdda)*{bit(apcset, 2)}
+bas3 as3_drive 0 v=v(vdda)*{bit(apcset, 3)}
+bas4 as4_drive 0 v=v(vdda)*{bit(apcset, 4)}
 ras0 as0_drive as0 1k
 ras1 as1_drive as1 1k
 ras2 as2_drive as2 1k
 ras3 as3_drive as3 1k
 ras4 as4_drive as4 1k
+* ceilset from one code node as well, which the trim search alters. at the default of 31 the ceiling and the
+* clamp stand at or above a trimmed die's, for the benches that do not trim
+vceilset ceilset_code 0 {ceilset}
+bcs0 cs0_drive 0 v=v(vdda)*(floor(v(ceilset_code)+0.25) - 2*floor((v(ceilset_code)+0.25)/2))
+bcs1 cs1_drive 0 v=v(vdda)*(floor((v(ceilset_code)+0.25)/2) - 2*floor((v(ceilset_code)+0.25)/4))
+bcs2 cs2_drive 0 v=v(vdda)*(floor((v(ceilset_code)+0.25)/4) - 2*floor((v(ceilset_code)+0.25)/8))
+bcs3 cs3_drive 0 v=v(vdda)*(floor((v(ceilset_code)+0.25)/8) - 2*floor((v(ceilset_code)+0.25)/16))
+bcs4 cs4_drive 0 v=v(vdda)*(floor((v(ceilset_code)+0.25)/16) - 2*floor((v(ceilset_code)+0.25)/32))
+rcs0 cs0_drive cs0 1k
+rcs1 cs1_drive cs1 1k
+rcs2 cs2_drive cs2 1k
+rcs3 cs3_drive cs3 1k
+rcs4 cs4_drive cs4 1k
 
 * test selection at vddc levels
 vse0 se0_drive 0 pwl(0 {vcore*vddc_start*bit(select, 0)} {vddc_delay_us*1u + 1n} {vcore*vddc_start*bit(select, 0)} {vddc_delay_us*1u + ramp_us*1u + 1n} {vcore*bit(select, 0)})
 vse1 se1_drive 0 pwl(0 {vcore*vddc_start*bit(select, 1)} {vddc_delay_us*1u + 1n} {vcore*vddc_start*bit(select, 1)} {vddc_delay_us*1u + ramp_us*1u + 1n} {vcore*bit(select, 1)})
+vse2 se2_drive 0 pwl(0 {vcore*vddc_start*bit(select, 2)} {vddc_delay_us*1u + 1n} {vcore*vddc_start*bit(select, 2)} {vddc_delay_us*1u + ramp_us*1u + 1n} {vcore*bit(select, 2)})
 rse0 se0_drive sel0 1k
 rse1 se1_drive sel1 1k
+rse2 se2_drive sel2 1k
 
 xdut vdda vddc 0 dinp dinn outp outn mpd capc vbg en ts0 ts1 ts2 ts3 sl0 sl1 sl2 sl3
-+ ms0 ms1 ms2 ms3 ms4 ms5 ms6 as0 as1 as2 as3 as4 sel0 sel1 atest vcsel_driver
++ ms0 ms1 ms2 ms3 ms4 ms5 ms6 as0 as1 as2 as3 as4 cs0 cs1 cs2 cs3 cs4 sel0 sel1 sel2 atest vcsel_driver

@@ -21,6 +21,7 @@ set wr_vecnames
 save i(vmeas_n) v(temperature) v(tcstart_code)
 let index = 0
 let top = 0
+let bottom = 0
 
 * npn13g2 operating points at the hot end
 alterparam tcstart = 0
@@ -28,23 +29,27 @@ reset
 dc temp 105 105 1
 show q : vbe vbc > vce_hot.txt
 
-* one sweep a start code, downward, which converges far faster than upward from the cold end
-* the sweep starts 14 c above the coded temperature, where a knee would already fail its limit, or at 104 c
-while index lt 16
-  let const.top = 2 * floor((20 + index * 55 / 15 + 15) / 2)
-  if top gt 104
-    let const.top = 104
-  end
+* the latest code from 16 c above its coded temperature down to -40 c, which gives the shared ptat line
+alterparam tcstart = 15
+reset
+dc temp 90 -40 -2
+let code = v(tcstart_code)
+let temperature = v(temperature)
+let imod = i(vmeas_n)
+wrdata knee_15.txt code temperature imod
+show q : vbe vbc > vce_cold.txt
+
+* every other code from 16 c above to 20 c below its coded temperature, swept downward, which converges far faster
+while index lt 15
+  let const.top = 2 * floor((20 + index * 55 / 15 + 16) / 2)
+  let const.bottom = top - 38
   alterparam tcstart = $&index
   reset
-  dc temp $&top -40 -2
+  dc temp $&top $&bottom -2
   let code = v(tcstart_code)
   let temperature = v(temperature)
   let imod = i(vmeas_n)
   wrdata knee_{$&index}.txt code temperature imod
-  if index eq 0
-    show q : vbe vbc > vce_cold.txt
-  end
   let const.index = index + 1
 end
 .endc

@@ -1,32 +1,85 @@
-test pin with the core supply late or absent and en high
+supply and enable sequences: vddc late or absent with en high, and en rising on settled supplies
 
 .include fixture.inc
 .include loads.inc
 .include data_static.inc
 
-* modulation selected, so a replica would turn on once vddc is good
-.param data=-1 select=2 vddc_start=0 vddc_delay_us=100
+* the selection in its reset state, vddc arriving 100 us late in 1 us
+.param data=-1 select=0 vddc_start=0 vddc_delay_us=100
 xpd vlaser mpd light photodiode resp=0.15
 ccapc capc 0 10n
 vatest atest 0 1.0
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
-let late_ua = 0
-let atest_ua = 0
-save i(vatest)
-tran 100n 95u 0 200n
-let const.late_ua = 1e6 * vecmax(abs(i(vatest)))
+let late_atest_ua = 0
+let late_peak_ma = 0
+let late_vbn_v = 0
+let absent_atest_ua = 0
+let absent_peak_ma = 0
+let absent_vbn_v = 0
+
+* vddc late, run until 50 us after it has settled
+save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn)
+tran 100n 151u 0 20n
+let const.late_atest_ua = 1e6 * vecmax(abs(i(vatest)))
+let const.late_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
+let const.late_vbn_v = vecmax(v(xdut.xoutput.vbn))
+
+* vddc absent
 alterparam vddc_delay_us = 1e6
 reset
-tran 100n 150u 0 200n
-let absent_ua = 1e6 * vecmax(abs(i(vatest)))
-let const.atest_ua = late_ua
-if absent_ua gt late_ua
-  let const.atest_ua = absent_ua
+save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn)
+tran 500n 150u 0 500n
+let const.absent_atest_ua = 1e6 * vecmax(abs(i(vatest)))
+let const.absent_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
+let const.absent_vbn_v = vecmax(v(xdut.xoutput.vbn))
+
+* supplies settled with en low, en rising at 5 us
+alterparam vddc_delay_us = 0
+alterparam vddc_start = 1
+reset
+save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn)
+alter @ven[pwl] = [ 0 0 5u 0 5.01u 1 ]
+tran 100n 55u 0 20n
+let enable_atest_ua = 1e6 * vecmax(abs(i(vatest)))
+let enable_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
+let enable_vbn_v = vecmax(v(xdut.xoutput.vbn))
+
+echo "late_atest_ua = $&late_atest_ua"
+echo "late_peak_ma = $&late_peak_ma"
+echo "late_vbn_v = $&late_vbn_v"
+echo "absent_atest_ua = $&absent_atest_ua"
+echo "absent_peak_ma = $&absent_peak_ma"
+echo "absent_vbn_v = $&absent_vbn_v"
+echo "enable_atest_ua = $&enable_atest_ua"
+echo "enable_peak_ma = $&enable_peak_ma"
+echo "enable_vbn_v = $&enable_vbn_v"
+
+* worst of the three cases
+let atest_ua = late_atest_ua
+let peak_ma = late_peak_ma
+let vbn_v = late_vbn_v
+if absent_atest_ua gt atest_ua
+  let atest_ua = absent_atest_ua
 end
-echo "late_ua = $&late_ua"
-echo "absent_ua = $&absent_ua"
+if enable_atest_ua gt atest_ua
+  let atest_ua = enable_atest_ua
+end
+if absent_peak_ma gt peak_ma
+  let peak_ma = absent_peak_ma
+end
+if enable_peak_ma gt peak_ma
+  let peak_ma = enable_peak_ma
+end
+if absent_vbn_v gt vbn_v
+  let vbn_v = absent_vbn_v
+end
+if enable_vbn_v gt vbn_v
+  let vbn_v = enable_vbn_v
+end
 echo "atest_ua = $&atest_ua"
+echo "peak_ma = $&peak_ma"
+echo "vbn_v = $&vbn_v"
 .endc
 .end

@@ -21,9 +21,11 @@ save i(vmeas_n) v(temperature) v(tcstart_code)
 let cold = 0
 let warm = 0
 let index = 0
-let lsb = 0
+let coded = 0
 let nearest = 0
 let top = 0
+let near_index = 0
+let at_coded = 0
 alterparam tcstart = 15
 alterparam modset = 40
 reset
@@ -31,19 +33,29 @@ dc temp 55 -40 -5
 let const.warm = i(vmeas_n)[0] / 40
 let const.cold = i(vmeas_n)[19] / 40
 
-* each code at the modset nearest 6 ma just above its coded temperature, swept down from 40 c above it
+* each code at the modset nearest 6 ma at its coded temperature, swept down from 44 c above it on a 2 c grid;
+* a code more than 1.2 % off 6 mA there is swept once more at the corrected modset
 while index lt 16
-  let const.lsb = cold + (warm - cold) * (20 + index * 55 / 15 + 1 + 40) / 95
-  let const.nearest = floor(6m / lsb + 0.5)
-  let const.top = 4 * floor((20 + index * 55 / 15 + 40) / 4)
+  let const.coded = 20 + index * 55 / 15
+  let const.nearest = floor(6m / (cold + (warm - cold) * (coded + 40) / 95) + 0.5)
+  let const.top = 2 * floor((coded + 44) / 2)
+  let const.near_index = floor((top - coded) / 2 + 0.5)
   alterparam tcstart = $&index
   alterparam modset = $&nearest
   reset
-  dc temp $&top -40 -4
+  dc temp $&top -40 -2
+  let const.at_coded = i(vmeas_n)[near_index]
+  if abs(at_coded / 6m - 1) gt 0.012
+    let const.nearest = floor(nearest * 6m / at_coded + 0.5)
+    alterparam modset = $&nearest
+    reset
+    dc temp $&top -40 -2
+  end
   let code = v(tcstart_code)
   let temperature = v(temperature)
   let imod = i(vmeas_n)
   wrdata tempco_{$&index}.txt code temperature imod
+  echo "modset_$&index = $&nearest"
   let const.index = index + 1
 end
 .endc

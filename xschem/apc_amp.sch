@@ -19,6 +19,12 @@ C {ipin.sym} -600 440 0 0 {name=p11 lab=IP_APC1}
 C {ipin.sym} -600 480 0 0 {name=p12 lab=IP_APC2}
 C {ipin.sym} -600 520 0 0 {name=p13 lab=IMODCOPY}
 C {opin.sym} -600 560 0 0 {name=p14 lab=IBIASREF}
+C {opin.sym} -600 600 0 0 {name=p15 lab=ICLAMP}
+C {ipin.sym} -600 640 0 0 {name=p16 lab=CEILSET0}
+C {ipin.sym} -600 680 0 0 {name=p17 lab=CEILSET1}
+C {ipin.sym} -600 720 0 0 {name=p18 lab=CEILSET2}
+C {ipin.sym} -600 760 0 0 {name=p19 lab=CEILSET3}
+C {ipin.sym} -600 800 0 0 {name=p20 lab=CEILSET4}
 T {enable} -40 -60 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l1 lab=ENB}
@@ -186,12 +192,12 @@ C {lab_pin.sym} 1700 2010 0 0 {name=l113 lab=VI}
 C {lab_pin.sym} 1660 1980 0 1 {name=l114 lab=DA}
 C {lab_pin.sym} 1700 1950 0 0 {name=l115 lab=VDDA}
 C {lab_pin.sym} 1700 1980 0 0 {name=l116 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1980 0 0 {name=M30 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1980 0 0 {name=M30 l=4u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2010 0 0 {name=l117 lab=TOP}
 C {lab_pin.sym} 2080 1980 0 1 {name=l118 lab=VI}
 C {lab_pin.sym} 2120 1950 0 0 {name=l119 lab=VDDA}
 C {lab_pin.sym} 2120 1980 0 0 {name=l120 lab=VDDA}
-T {forces vbg across the string} 2170 2020 0 0 0.16 0.16 {}
+T {forces vbg across the string, four array units} 2170 2020 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2280 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2250 0 0 {name=l121 lab=VI}
 C {lab_pin.sym} 0 2310 0 0 {name=l122 lab=NZ}
@@ -225,149 +231,306 @@ C {lab_pin.sym} 840 2610 0 0 {name=l138 lab=S7}
 C {sg13g2_pr/rppd.sym} 1260 2580 0 0 {name=R8 w=1e-6 l=63u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2550 0 0 {name=l139 lab=S7}
 C {lab_pin.sym} 1260 2610 0 0 {name=l140 lab=VSS}
-T {ceiling, 210 ua less imodcopy} -40 2820 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3000 0 0 {name=M31 l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3030 0 0 {name=l141 lab=X}
-C {lab_pin.sym} -20 3000 0 1 {name=l142 lab=VI}
-C {lab_pin.sym} 20 2970 0 0 {name=l143 lab=VDDA}
-C {lab_pin.sym} 20 3000 0 0 {name=l144 lab=VDDA}
-T {copy of vbg over the string} 70 3040 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3000 0 0 {name=M32 l=2u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2970 0 0 {name=l145 lab=IMODCOPY}
-C {lab_pin.sym} 400 3000 0 1 {name=l146 lab=IMODCOPY}
-C {lab_pin.sym} 440 3030 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 440 3000 0 0 {name=l148 lab=VSS}
-T {20 units, 1/20 copy} 490 3040 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3000 0 0 {name=M33 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2970 0 0 {name=l149 lab=X}
-C {lab_pin.sym} 820 3000 0 1 {name=l150 lab=IMODCOPY}
-C {lab_pin.sym} 860 3030 0 0 {name=l151 lab=VSS}
-C {lab_pin.sym} 860 3000 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3000 0 0 {name=M34 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2970 0 0 {name=l153 lab=X}
-C {lab_pin.sym} 1240 3000 0 1 {name=l154 lab=X}
-C {lab_pin.sym} 1280 3030 0 0 {name=l155 lab=VSS}
-C {lab_pin.sym} 1280 3000 0 0 {name=l156 lab=VSS}
-T {long, holds the copy within 1.3 % over vds} 1330 3040 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3000 0 0 {name=M35 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 2970 0 0 {name=l157 lab=VC}
-C {lab_pin.sym} 1660 3000 0 1 {name=l158 lab=X}
-C {lab_pin.sym} 1700 3030 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 1700 3000 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3000 0 0 {name=M36 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 3030 0 0 {name=l161 lab=VC}
-C {lab_pin.sym} 2080 3000 0 1 {name=l162 lab=VC}
-C {lab_pin.sym} 2120 2970 0 0 {name=l163 lab=VDDA}
-C {lab_pin.sym} 2120 3000 0 0 {name=l164 lab=VDDA}
-T {unit of the ceiling device} 2170 3040 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3300 0 0 {name=M37 l=2u w=20u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3330 0 0 {name=l165 lab=Y}
-C {lab_pin.sym} -20 3300 0 1 {name=l166 lab=VC}
-C {lab_pin.sym} 20 3270 0 0 {name=l167 lab=VDDA}
-C {lab_pin.sym} 20 3300 0 0 {name=l168 lab=VDDA}
-T {20 units, triode below the ceiling} 70 3340 0 0 0.16 0.16 {}
-T {transconductor and output} -40 3540 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3720 0 0 {name=M38 l=1u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3690 0 0 {name=l169 lab=VCTRL}
-C {lab_pin.sym} -20 3720 0 1 {name=l170 lab=CAPC}
-C {lab_pin.sym} 20 3750 0 0 {name=l171 lab=SL}
-C {lab_pin.sym} 20 3720 0 0 {name=l172 lab=VSS}
-T {wide for gm in weak inversion} 70 3760 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3720 0 0 {name=M39 l=2u w=4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 3690 0 0 {name=l173 lab=SL}
-C {lab_pin.sym} 400 3720 0 1 {name=l174 lab=IP_APC2}
-C {lab_pin.sym} 440 3750 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 440 3720 0 0 {name=l176 lab=VSS}
-T {80 ua, drives the ceiling device into saturation} 490 3760 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 3720 0 0 {name=M40 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 3750 0 0 {name=l177 lab=VCTRL}
-C {lab_pin.sym} 820 3720 0 1 {name=l178 lab=VCTRL}
-C {lab_pin.sym} 860 3690 0 0 {name=l179 lab=VDDA}
-C {lab_pin.sym} 860 3720 0 0 {name=l180 lab=VDDA}
-T {half unit, 1/32 of the output} 910 3760 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3720 0 0 {name=M41 l=1u w=10u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 3750 0 0 {name=l181 lab=IBIASREF}
-C {lab_pin.sym} 1240 3720 0 1 {name=l182 lab=VCTRL}
-C {lab_pin.sym} 1280 3690 0 0 {name=l183 lab=Y}
-C {lab_pin.sym} 1280 3720 0 0 {name=l184 lab=VDDA}
-T {16 units, cascodes the ceiling device} 1330 3760 0 0 0.16 0.16 {}
-T {mpd ladder} -40 3960 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 0 4140 0 0 {name=R9 w=1e-6 l=46.44u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 4110 0 0 {name=l185 lab=MPD}
-C {lab_pin.sym} 0 4170 0 0 {name=l186 lab=VSS}
-T {12 kohm, 50 ua at vref} 70 4180 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 420 4140 0 0 {name=R10 w=2e-6 l=122.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 4110 0 0 {name=l187 lab=MPD}
-C {lab_pin.sym} 420 4170 0 0 {name=l188 lab=L0}
-T {37.1 ua at vref with its switch} 490 4180 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 4140 0 0 {name=M42 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 4110 0 0 {name=l189 lab=L0}
-C {lab_pin.sym} 820 4140 0 1 {name=l190 lab=APCSET0}
-C {lab_pin.sym} 860 4170 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 860 4140 0 0 {name=l192 lab=VSS}
-T {ron 2.3 % of its leg} 910 4180 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 1260 4140 0 0 {name=R11 w=2e-6 l=60.96u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 4110 0 0 {name=l193 lab=MPD}
-C {lab_pin.sym} 1260 4170 0 0 {name=l194 lab=L1}
-T {74.2 ua at vref with its switch} 1330 4180 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4140 0 0 {name=M43 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 4110 0 0 {name=l195 lab=L1}
-C {lab_pin.sym} 1660 4140 0 1 {name=l196 lab=APCSET1}
-C {lab_pin.sym} 1700 4170 0 0 {name=l197 lab=VSS}
-C {lab_pin.sym} 1700 4140 0 0 {name=l198 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2100 4140 0 0 {name=R12 w=2e-6 l=30.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 4110 0 0 {name=l199 lab=MPD}
-C {lab_pin.sym} 2100 4170 0 0 {name=l200 lab=L2}
-T {148.4 ua at vref with its switch} 2170 4180 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4440 0 0 {name=M44 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4410 0 0 {name=l201 lab=L2}
-C {lab_pin.sym} -20 4440 0 1 {name=l202 lab=APCSET2}
-C {lab_pin.sym} 20 4470 0 0 {name=l203 lab=VSS}
-C {lab_pin.sym} 20 4440 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/rppd.sym} 420 4440 0 0 {name=R13 w=2e-6 l=15.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 420 4410 0 0 {name=l205 lab=MPD}
-C {lab_pin.sym} 420 4470 0 0 {name=l206 lab=L3}
-T {296.8 ua at vref with its switch} 490 4480 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 4440 0 0 {name=M45 l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 4410 0 0 {name=l207 lab=L3}
-C {lab_pin.sym} 820 4440 0 1 {name=l208 lab=APCSET3}
-C {lab_pin.sym} 860 4470 0 0 {name=l209 lab=VSS}
-C {lab_pin.sym} 860 4440 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1260 4440 0 0 {name=R14 w=2e-6 l=7.39u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 4410 0 0 {name=l211 lab=MPD}
-C {lab_pin.sym} 1260 4470 0 0 {name=l212 lab=L4}
-T {593.6 ua at vref with its switch} 1330 4480 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4440 0 0 {name=M46 l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 4410 0 0 {name=l213 lab=L4}
-C {lab_pin.sym} 1660 4440 0 1 {name=l214 lab=APCSET4}
-C {lab_pin.sym} 1700 4470 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 1700 4440 0 0 {name=l216 lab=VSS}
-T {wire estimates} -40 4680 0 0 0.35 0.35 {}
-C {capa.sym} 0 4860 0 0 {name=C2 value=60f m=1}
-C {lab_pin.sym} 0 4830 0 0 {name=l217 lab=CAPC}
-C {lab_pin.sym} 0 4890 0 0 {name=l218 lab=VSS}
-T {wire estimate} 70 4900 0 0 0.16 0.16 {}
-C {capa.sym} 420 4860 0 0 {name=C3 value=60f m=1}
-C {lab_pin.sym} 420 4830 0 0 {name=l219 lab=MPD}
-C {lab_pin.sym} 420 4890 0 0 {name=l220 lab=VSS}
-T {wire estimate} 490 4900 0 0 0.16 0.16 {}
-C {capa.sym} 840 4860 0 0 {name=C4 value=120f m=1}
-C {lab_pin.sym} 840 4830 0 0 {name=l221 lab=IBIASREF}
-C {lab_pin.sym} 840 4890 0 0 {name=l222 lab=VSS}
-T {wire estimate} 910 4900 0 0 0.16 0.16 {}
-C {capa.sym} 1260 4860 0 0 {name=C5 value=120f m=1}
-C {lab_pin.sym} 1260 4830 0 0 {name=l223 lab=IMODCOPY}
-C {lab_pin.sym} 1260 4890 0 0 {name=l224 lab=VSS}
-T {wire estimate} 1330 4900 0 0 0.16 0.16 {}
-C {capa.sym} 1680 4860 0 0 {name=C6 value=60f m=1}
-C {lab_pin.sym} 1680 4830 0 0 {name=l225 lab=VBG}
-C {lab_pin.sym} 1680 4890 0 0 {name=l226 lab=VSS}
-T {wire estimate} 1750 4900 0 0 0.16 0.16 {}
-C {capa.sym} 2100 4860 0 0 {name=C7 value=80f m=1}
-C {lab_pin.sym} 2100 4830 0 0 {name=l227 lab=IP_APC1}
-C {lab_pin.sym} 2100 4890 0 0 {name=l228 lab=VSS}
-T {wire estimate} 2170 4900 0 0 0.16 0.16 {}
-C {capa.sym} 0 5160 0 0 {name=C8 value=80f m=1}
-C {lab_pin.sym} 0 5130 0 0 {name=l229 lab=IP_APC2}
-C {lab_pin.sym} 0 5190 0 0 {name=l230 lab=VSS}
-T {wire estimate} 70 5200 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2580 0 0 {name=M47 l=14u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 2550 0 0 {name=l231 lab=TOP}
+C {lab_pin.sym} 1660 2580 0 1 {name=l232 lab=IP_APC1}
+C {lab_pin.sym} 1700 2610 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 1700 2580 0 0 {name=l234 lab=VSS}
+T {ptat share, 3.4 %, ip_apc1 rises faster than t} 1750 2620 0 0 0.16 0.16 {}
+T {ceiling, trimmed reference less imodcopy} -40 2820 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=M32 l=2u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l235 lab=IMODCOPY}
+C {lab_pin.sym} -20 3000 0 1 {name=l236 lab=IMODCOPY}
+C {lab_pin.sym} 20 3030 0 0 {name=l237 lab=VSS}
+C {lab_pin.sym} 20 3000 0 0 {name=l238 lab=VSS}
+T {imodcopy diode, 20 units} 70 3040 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3000 0 0 {name=M33 l=2u w=4u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2970 0 0 {name=l239 lab=IBIASREF}
+C {lab_pin.sym} 400 3000 0 1 {name=l240 lab=IMODCOPY}
+C {lab_pin.sym} 440 3030 0 0 {name=l241 lab=VSS}
+C {lab_pin.sym} 440 3000 0 0 {name=l242 lab=VSS}
+T {at ibiasref its drain sits as m32's does} 490 3040 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3000 0 0 {name=M31 l=4u w=5u ng=1 m=66 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2970 0 0 {name=l243 lab=VDDA}
+C {lab_pin.sym} 820 3000 0 1 {name=l244 lab=VI}
+C {lab_pin.sym} 860 3030 0 0 {name=l245 lab=Y}
+C {lab_pin.sym} 860 3000 0 0 {name=l246 lab=VDDA}
+T {fixed part, 66 units} 910 3040 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3000 0 0 {name=M34 l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2970 0 0 {name=l247 lab=VDDA}
+C {lab_pin.sym} 1240 3000 0 1 {name=l248 lab=VI}
+C {lab_pin.sym} 1280 3030 0 0 {name=l249 lab=YS0}
+C {lab_pin.sym} 1280 3000 0 0 {name=l250 lab=VDDA}
+T {ceilset0, one unit} 1330 3040 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 3000 0 0 {name=M35 l=4u w=5u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 2970 0 0 {name=l251 lab=VDDA}
+C {lab_pin.sym} 1660 3000 0 1 {name=l252 lab=VI}
+C {lab_pin.sym} 1700 3030 0 0 {name=l253 lab=YS1}
+C {lab_pin.sym} 1700 3000 0 0 {name=l254 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3000 0 0 {name=M36 l=4u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2970 0 0 {name=l255 lab=VDDA}
+C {lab_pin.sym} 2080 3000 0 1 {name=l256 lab=VI}
+C {lab_pin.sym} 2120 3030 0 0 {name=l257 lab=YS2}
+C {lab_pin.sym} 2120 3000 0 0 {name=l258 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3300 0 0 {name=M37 l=4u w=5u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 0 {name=l259 lab=VDDA}
+C {lab_pin.sym} -20 3300 0 1 {name=l260 lab=VI}
+C {lab_pin.sym} 20 3330 0 0 {name=l261 lab=YS3}
+C {lab_pin.sym} 20 3300 0 0 {name=l262 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3300 0 0 {name=M48 l=4u w=5u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3270 0 0 {name=l263 lab=VDDA}
+C {lab_pin.sym} 400 3300 0 1 {name=l264 lab=VI}
+C {lab_pin.sym} 440 3330 0 0 {name=l265 lab=YS4}
+C {lab_pin.sym} 440 3300 0 0 {name=l266 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3300 0 0 {name=M49 l=4u w=1.25u ng=1 m=66 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3270 0 0 {name=l267 lab=VDDA}
+C {lab_pin.sym} 820 3300 0 1 {name=l268 lab=VI}
+C {lab_pin.sym} 860 3330 0 0 {name=l269 lab=ICLAMP}
+C {lab_pin.sym} 860 3300 0 0 {name=l270 lab=VDDA}
+T {clamp copy, quarter-width units} 910 3340 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3300 0 0 {name=M50 l=4u w=1.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 3270 0 0 {name=l271 lab=VDDA}
+C {lab_pin.sym} 1240 3300 0 1 {name=l272 lab=VI}
+C {lab_pin.sym} 1280 3330 0 0 {name=l273 lab=KS0}
+C {lab_pin.sym} 1280 3300 0 0 {name=l274 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 3300 0 0 {name=M51 l=4u w=1.25u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 3270 0 0 {name=l275 lab=VDDA}
+C {lab_pin.sym} 1660 3300 0 1 {name=l276 lab=VI}
+C {lab_pin.sym} 1700 3330 0 0 {name=l277 lab=KS1}
+C {lab_pin.sym} 1700 3300 0 0 {name=l278 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3300 0 0 {name=M52 l=4u w=1.25u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 3270 0 0 {name=l279 lab=VDDA}
+C {lab_pin.sym} 2080 3300 0 1 {name=l280 lab=VI}
+C {lab_pin.sym} 2120 3330 0 0 {name=l281 lab=KS2}
+C {lab_pin.sym} 2120 3300 0 0 {name=l282 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=M53 l=4u w=1.25u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 0 {name=l283 lab=VDDA}
+C {lab_pin.sym} -20 3600 0 1 {name=l284 lab=VI}
+C {lab_pin.sym} 20 3630 0 0 {name=l285 lab=KS3}
+C {lab_pin.sym} 20 3600 0 0 {name=l286 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3600 0 0 {name=M54 l=4u w=1.25u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3570 0 0 {name=l287 lab=VDDA}
+C {lab_pin.sym} 400 3600 0 1 {name=l288 lab=VI}
+C {lab_pin.sym} 440 3630 0 0 {name=l289 lab=KS4}
+C {lab_pin.sym} 440 3600 0 0 {name=l290 lab=VDDA}
+T {ceilset switches} -40 3840 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4020 0 0 {name=M55 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3990 0 0 {name=l291 lab=VDDA}
+C {lab_pin.sym} -20 4020 0 1 {name=l292 lab=CEILSET0}
+C {lab_pin.sym} 20 4050 0 0 {name=l293 lab=CEILSETB0}
+C {lab_pin.sym} 20 4020 0 0 {name=l294 lab=VDDA}
+T {code inverter} 70 4060 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4020 0 0 {name=M56 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3990 0 0 {name=l295 lab=CEILSETB0}
+C {lab_pin.sym} 400 4020 0 1 {name=l296 lab=CEILSET0}
+C {lab_pin.sym} 440 4050 0 0 {name=l297 lab=VSS}
+C {lab_pin.sym} 440 4020 0 0 {name=l298 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4020 0 0 {name=M57 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3990 0 0 {name=l299 lab=YS0}
+C {lab_pin.sym} 820 4020 0 1 {name=l300 lab=CEILSETB0}
+C {lab_pin.sym} 860 4050 0 0 {name=l301 lab=Y}
+C {lab_pin.sym} 860 4020 0 0 {name=l302 lab=VDDA}
+T {width in step with the group} 910 4060 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4020 0 0 {name=M58 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3990 0 0 {name=l303 lab=KS0}
+C {lab_pin.sym} 1240 4020 0 1 {name=l304 lab=CEILSET0}
+C {lab_pin.sym} 1280 4050 0 0 {name=l305 lab=ICLAMP}
+C {lab_pin.sym} 1280 4020 0 0 {name=l306 lab=VSS}
+T {nmos, iclamp sits near 0.8 v} 1330 4060 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 4020 0 0 {name=M59 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 3990 0 0 {name=l307 lab=VDDA}
+C {lab_pin.sym} 1660 4020 0 1 {name=l308 lab=CEILSET1}
+C {lab_pin.sym} 1700 4050 0 0 {name=l309 lab=CEILSETB1}
+C {lab_pin.sym} 1700 4020 0 0 {name=l310 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4020 0 0 {name=M60 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3990 0 0 {name=l311 lab=CEILSETB1}
+C {lab_pin.sym} 2080 4020 0 1 {name=l312 lab=CEILSET1}
+C {lab_pin.sym} 2120 4050 0 0 {name=l313 lab=VSS}
+C {lab_pin.sym} 2120 4020 0 0 {name=l314 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4320 0 0 {name=M61 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4290 0 0 {name=l315 lab=YS1}
+C {lab_pin.sym} -20 4320 0 1 {name=l316 lab=CEILSETB1}
+C {lab_pin.sym} 20 4350 0 0 {name=l317 lab=Y}
+C {lab_pin.sym} 20 4320 0 0 {name=l318 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4320 0 0 {name=M62 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4290 0 0 {name=l319 lab=KS1}
+C {lab_pin.sym} 400 4320 0 1 {name=l320 lab=CEILSET1}
+C {lab_pin.sym} 440 4350 0 0 {name=l321 lab=ICLAMP}
+C {lab_pin.sym} 440 4320 0 0 {name=l322 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4320 0 0 {name=M63 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 4290 0 0 {name=l323 lab=VDDA}
+C {lab_pin.sym} 820 4320 0 1 {name=l324 lab=CEILSET2}
+C {lab_pin.sym} 860 4350 0 0 {name=l325 lab=CEILSETB2}
+C {lab_pin.sym} 860 4320 0 0 {name=l326 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4320 0 0 {name=M64 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4290 0 0 {name=l327 lab=CEILSETB2}
+C {lab_pin.sym} 1240 4320 0 1 {name=l328 lab=CEILSET2}
+C {lab_pin.sym} 1280 4350 0 0 {name=l329 lab=VSS}
+C {lab_pin.sym} 1280 4320 0 0 {name=l330 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 4320 0 0 {name=M65 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 4290 0 0 {name=l331 lab=YS2}
+C {lab_pin.sym} 1660 4320 0 1 {name=l332 lab=CEILSETB2}
+C {lab_pin.sym} 1700 4350 0 0 {name=l333 lab=Y}
+C {lab_pin.sym} 1700 4320 0 0 {name=l334 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4320 0 0 {name=M66 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 4290 0 0 {name=l335 lab=KS2}
+C {lab_pin.sym} 2080 4320 0 1 {name=l336 lab=CEILSET2}
+C {lab_pin.sym} 2120 4350 0 0 {name=l337 lab=ICLAMP}
+C {lab_pin.sym} 2120 4320 0 0 {name=l338 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4620 0 0 {name=M67 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4590 0 0 {name=l339 lab=VDDA}
+C {lab_pin.sym} -20 4620 0 1 {name=l340 lab=CEILSET3}
+C {lab_pin.sym} 20 4650 0 0 {name=l341 lab=CEILSETB3}
+C {lab_pin.sym} 20 4620 0 0 {name=l342 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4620 0 0 {name=M68 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4590 0 0 {name=l343 lab=CEILSETB3}
+C {lab_pin.sym} 400 4620 0 1 {name=l344 lab=CEILSET3}
+C {lab_pin.sym} 440 4650 0 0 {name=l345 lab=VSS}
+C {lab_pin.sym} 440 4620 0 0 {name=l346 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4620 0 0 {name=M69 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 4590 0 0 {name=l347 lab=YS3}
+C {lab_pin.sym} 820 4620 0 1 {name=l348 lab=CEILSETB3}
+C {lab_pin.sym} 860 4650 0 0 {name=l349 lab=Y}
+C {lab_pin.sym} 860 4620 0 0 {name=l350 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4620 0 0 {name=M70 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4590 0 0 {name=l351 lab=KS3}
+C {lab_pin.sym} 1240 4620 0 1 {name=l352 lab=CEILSET3}
+C {lab_pin.sym} 1280 4650 0 0 {name=l353 lab=ICLAMP}
+C {lab_pin.sym} 1280 4620 0 0 {name=l354 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 4620 0 0 {name=M71 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 4590 0 0 {name=l355 lab=VDDA}
+C {lab_pin.sym} 1660 4620 0 1 {name=l356 lab=CEILSET4}
+C {lab_pin.sym} 1700 4650 0 0 {name=l357 lab=CEILSETB4}
+C {lab_pin.sym} 1700 4620 0 0 {name=l358 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4620 0 0 {name=M72 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 4590 0 0 {name=l359 lab=CEILSETB4}
+C {lab_pin.sym} 2080 4620 0 1 {name=l360 lab=CEILSET4}
+C {lab_pin.sym} 2120 4650 0 0 {name=l361 lab=VSS}
+C {lab_pin.sym} 2120 4620 0 0 {name=l362 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4920 0 0 {name=M73 l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4890 0 0 {name=l363 lab=YS4}
+C {lab_pin.sym} -20 4920 0 1 {name=l364 lab=CEILSETB4}
+C {lab_pin.sym} 20 4950 0 0 {name=l365 lab=Y}
+C {lab_pin.sym} 20 4920 0 0 {name=l366 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4920 0 0 {name=M74 l=0.45u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4890 0 0 {name=l367 lab=KS4}
+C {lab_pin.sym} 400 4920 0 1 {name=l368 lab=CEILSET4}
+C {lab_pin.sym} 440 4950 0 0 {name=l369 lab=ICLAMP}
+C {lab_pin.sym} 440 4920 0 0 {name=l370 lab=VSS}
+T {transconductor and output} -40 5160 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5340 0 0 {name=M38 l=1u w=80u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5310 0 0 {name=l169 lab=VCTRL}
+C {lab_pin.sym} -20 5340 0 1 {name=l170 lab=CAPC}
+C {lab_pin.sym} 20 5370 0 0 {name=l171 lab=SL}
+C {lab_pin.sym} 20 5340 0 0 {name=l172 lab=VSS}
+T {wide for gm in weak inversion} 70 5380 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 5340 0 0 {name=M39 l=2u w=4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 5310 0 0 {name=l173 lab=SL}
+C {lab_pin.sym} 400 5340 0 1 {name=l174 lab=IP_APC2}
+C {lab_pin.sym} 440 5370 0 0 {name=l175 lab=VSS}
+C {lab_pin.sym} 440 5340 0 0 {name=l176 lab=VSS}
+T {80 ua, drives the ceiling device into saturation} 490 5380 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 5340 0 0 {name=M40 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 5370 0 0 {name=l177 lab=VCTRL}
+C {lab_pin.sym} 820 5340 0 1 {name=l178 lab=VCTRL}
+C {lab_pin.sym} 860 5310 0 0 {name=l179 lab=VDDA}
+C {lab_pin.sym} 860 5340 0 0 {name=l180 lab=VDDA}
+T {half unit, 1/32 of the output} 910 5380 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 5340 0 0 {name=M41 l=1u w=10u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 5370 0 0 {name=l181 lab=IBIASREF}
+C {lab_pin.sym} 1240 5340 0 1 {name=l182 lab=VCTRL}
+C {lab_pin.sym} 1280 5310 0 0 {name=l183 lab=Y}
+C {lab_pin.sym} 1280 5340 0 0 {name=l184 lab=VDDA}
+T {16 units, cascodes the ceiling device} 1330 5380 0 0 0.16 0.16 {}
+T {mpd ladder} -40 5580 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 0 5760 0 0 {name=R9 w=1e-6 l=46.44u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5730 0 0 {name=l185 lab=MPD}
+C {lab_pin.sym} 0 5790 0 0 {name=l186 lab=VSS}
+T {12 kohm, 50 ua at vref} 70 5800 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 420 5760 0 0 {name=R10 w=2e-6 l=122.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 5730 0 0 {name=l187 lab=MPD}
+C {lab_pin.sym} 420 5790 0 0 {name=l188 lab=L0}
+T {37.1 ua at vref with its switch} 490 5800 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 5760 0 0 {name=M42 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 5730 0 0 {name=l189 lab=L0}
+C {lab_pin.sym} 820 5760 0 1 {name=l190 lab=APCSET0}
+C {lab_pin.sym} 860 5790 0 0 {name=l191 lab=VSS}
+C {lab_pin.sym} 860 5760 0 0 {name=l192 lab=VSS}
+T {ron 2.3 % of its leg} 910 5800 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 1260 5760 0 0 {name=R11 w=2e-6 l=60.96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 5730 0 0 {name=l193 lab=MPD}
+C {lab_pin.sym} 1260 5790 0 0 {name=l194 lab=L1}
+T {74.2 ua at vref with its switch} 1330 5800 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 5760 0 0 {name=M43 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 5730 0 0 {name=l195 lab=L1}
+C {lab_pin.sym} 1660 5760 0 1 {name=l196 lab=APCSET1}
+C {lab_pin.sym} 1700 5790 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 1700 5760 0 0 {name=l198 lab=VSS}
+C {sg13g2_pr/rppd.sym} 2100 5760 0 0 {name=R12 w=2e-6 l=30.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 5730 0 0 {name=l199 lab=MPD}
+C {lab_pin.sym} 2100 5790 0 0 {name=l200 lab=L2}
+T {148.4 ua at vref with its switch} 2170 5800 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6060 0 0 {name=M44 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6030 0 0 {name=l201 lab=L2}
+C {lab_pin.sym} -20 6060 0 1 {name=l202 lab=APCSET2}
+C {lab_pin.sym} 20 6090 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} 20 6060 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/rppd.sym} 420 6060 0 0 {name=R13 w=2e-6 l=15.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 6030 0 0 {name=l205 lab=MPD}
+C {lab_pin.sym} 420 6090 0 0 {name=l206 lab=L3}
+T {296.8 ua at vref with its switch} 490 6100 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 6060 0 0 {name=M45 l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 6030 0 0 {name=l207 lab=L3}
+C {lab_pin.sym} 820 6060 0 1 {name=l208 lab=APCSET3}
+C {lab_pin.sym} 860 6090 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 860 6060 0 0 {name=l210 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1260 6060 0 0 {name=R14 w=2e-6 l=7.39u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 6030 0 0 {name=l211 lab=MPD}
+C {lab_pin.sym} 1260 6090 0 0 {name=l212 lab=L4}
+T {593.6 ua at vref with its switch} 1330 6100 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 6060 0 0 {name=M46 l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 6030 0 0 {name=l213 lab=L4}
+C {lab_pin.sym} 1660 6060 0 1 {name=l214 lab=APCSET4}
+C {lab_pin.sym} 1700 6090 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 1700 6060 0 0 {name=l216 lab=VSS}
+T {wire estimates} -40 6300 0 0 0.35 0.35 {}
+C {capa.sym} 0 6480 0 0 {name=C2 value=60f m=1}
+C {lab_pin.sym} 0 6450 0 0 {name=l217 lab=CAPC}
+C {lab_pin.sym} 0 6510 0 0 {name=l218 lab=VSS}
+T {wire estimate} 70 6520 0 0 0.16 0.16 {}
+C {capa.sym} 420 6480 0 0 {name=C3 value=60f m=1}
+C {lab_pin.sym} 420 6450 0 0 {name=l219 lab=MPD}
+C {lab_pin.sym} 420 6510 0 0 {name=l220 lab=VSS}
+T {wire estimate} 490 6520 0 0 0.16 0.16 {}
+C {capa.sym} 840 6480 0 0 {name=C4 value=120f m=1}
+C {lab_pin.sym} 840 6450 0 0 {name=l221 lab=IBIASREF}
+C {lab_pin.sym} 840 6510 0 0 {name=l222 lab=VSS}
+T {wire estimate} 910 6520 0 0 0.16 0.16 {}
+C {capa.sym} 1260 6480 0 0 {name=C5 value=120f m=1}
+C {lab_pin.sym} 1260 6450 0 0 {name=l223 lab=IMODCOPY}
+C {lab_pin.sym} 1260 6510 0 0 {name=l224 lab=VSS}
+T {wire estimate} 1330 6520 0 0 0.16 0.16 {}
+C {capa.sym} 1680 6480 0 0 {name=C6 value=60f m=1}
+C {lab_pin.sym} 1680 6450 0 0 {name=l225 lab=VBG}
+C {lab_pin.sym} 1680 6510 0 0 {name=l226 lab=VSS}
+T {wire estimate} 1750 6520 0 0 0.16 0.16 {}
+C {capa.sym} 2100 6480 0 0 {name=C7 value=80f m=1}
+C {lab_pin.sym} 2100 6450 0 0 {name=l227 lab=IP_APC1}
+C {lab_pin.sym} 2100 6510 0 0 {name=l228 lab=VSS}
+T {wire estimate} 2170 6520 0 0 0.16 0.16 {}
+C {capa.sym} 0 6780 0 0 {name=C8 value=80f m=1}
+C {lab_pin.sym} 0 6750 0 0 {name=l229 lab=IP_APC2}
+C {lab_pin.sym} 0 6810 0 0 {name=l230 lab=VSS}
+T {wire estimate} 70 6820 0 0 0.16 0.16 {}
+C {capa.sym} 420 6780 0 0 {name=C9 value=80f m=1}
+C {lab_pin.sym} 420 6750 0 0 {name=l371 lab=VI}
+C {lab_pin.sym} 420 6810 0 0 {name=l372 lab=VSS}
+T {wire estimate} 490 6820 0 0 0.16 0.16 {}
+C {capa.sym} 840 6780 0 0 {name=C10 value=60f m=1}
+C {lab_pin.sym} 840 6750 0 0 {name=l373 lab=Y}
+C {lab_pin.sym} 840 6810 0 0 {name=l374 lab=VSS}
+T {wire estimate} 910 6820 0 0 0.16 0.16 {}
+C {capa.sym} 1260 6780 0 0 {name=C11 value=60f m=1}
+C {lab_pin.sym} 1260 6750 0 0 {name=l375 lab=ICLAMP}
+C {lab_pin.sym} 1260 6810 0 0 {name=l376 lab=VSS}
+T {wire estimate} 1330 6820 0 0 0.16 0.16 {}

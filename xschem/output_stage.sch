@@ -31,13 +31,13 @@ C {lab_pin.sym} -20 -950 0 0 {name=l20 lab=VCAS}
 C {lab_pin.sym} 20 -920 0 0 {name=l21 lab=MIDN}
 C {lab_pin.sym} 20 -950 0 0 {name=l22 lab=VSS}
 T {matches outp side} 50 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=1.1u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -780 0 0 {name=l23 lab=MIDP}
 C {lab_pin.sym} -20 -750 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 20 -720 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 20 -750 0 0 {name=l26 lab=VSS}
-T {switch, minimum l for the highest vgs - vdsat, 0.25 pf of gate} 50 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch, minimum l for the highest vgs - vdsat, 0.25 pf of gate, 100 units of the slice} 50 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=1.1u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 0 {name=l27 lab=MIDN}
 C {lab_pin.sym} -20 -550 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 20 -520 0 0 {name=l29 lab=TAIL}
@@ -76,19 +76,19 @@ C {lab_pin.sym} 880 -1150 0 0 {name=l46 lab=VCAS}
 C {lab_pin.sym} 920 -1120 0 0 {name=l47 lab=BMID}
 C {lab_pin.sym} 920 -1150 0 0 {name=l48 lab=VSS}
 T {bias cascode, narrow to keep outp light} 950 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -950 0 0 {name=MBIAS l=0.5u w=4u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -950 0 0 {name=MBIAS l=2u w=32u ng=4 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -980 0 0 {name=l49 lab=BMID}
 C {lab_pin.sym} 880 -950 0 0 {name=l50 lab=VBB}
 C {lab_pin.sym} 920 -920 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 -950 0 0 {name=l52 lab=VSS}
-T {bias sink, 100 units} 950 -960 0 0 0.2 0.2 {}
+T {bias sink, 100 units, large units so that the 1/100 test slice matches within 1 % at 1 ma} 950 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -750 0 0 {name=MBSHIFT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -780 0 0 {name=l53 lab=IBIASREF}
 C {lab_pin.sym} 880 -750 0 0 {name=l54 lab=IBIASREF}
 C {lab_pin.sym} 920 -720 0 0 {name=l55 lab=VBB}
 C {lab_pin.sym} 920 -750 0 0 {name=l56 lab=VSS}
 T {lifts the ibiasref pin above 0.5 v} 950 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -550 0 0 {name=MBREF l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -550 0 0 {name=MBREF l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -580 0 0 {name=l57 lab=VBB}
 C {lab_pin.sym} 880 -550 0 0 {name=l58 lab=VBB}
 C {lab_pin.sym} 920 -520 0 0 {name=l59 lab=VSS}
@@ -105,12 +105,12 @@ C {lab_pin.sym} 1780 -1150 0 0 {name=l64 lab=IMODREF}
 C {lab_pin.sym} 1820 -1120 0 0 {name=l65 lab=VBN}
 C {lab_pin.sym} 1820 -1150 0 0 {name=l66 lab=VSS}
 T {lifts the imodref pin above 0.5 v} 1850 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=1.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -980 0 0 {name=l67 lab=VBN}
 C {lab_pin.sym} 1780 -950 0 0 {name=l68 lab=VDDC}
 C {lab_pin.sym} 1820 -920 0 0 {name=l69 lab=TREF}
 C {lab_pin.sym} 1820 -950 0 0 {name=l70 lab=VSS}
-T {switch slice, 1.34x wide for the narrow-width vth} 1850 -960 0 0 0.2 0.2 {}
+T {switch slice, one unit of the pair} 1850 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -750 0 0 {name=MTREF l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -780 0 0 {name=l71 lab=TREF}
 C {lab_pin.sym} 1780 -750 0 0 {name=l72 lab=VBN}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 3900 -380 0 0 {name=l113 lab=VCAS}
 C {lab_pin.sym} 3900 -320 0 0 {name=l114 lab=VSS}
 T {wire estimate} 3930 -360 0 0 0.2 0.2 {}
 T {test replicas} 4400 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=1.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -1180 0 0 {name=l115 lab=RTAIL}
 C {lab_pin.sym} 4380 -1150 0 0 {name=l116 lab=VDDC}
 C {lab_pin.sym} 4420 -1120 0 0 {name=l117 lab=TRT}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 4380 -950 0 0 {name=l120 lab=VBN}
 C {lab_pin.sym} 4420 -920 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 4420 -950 0 0 {name=l122 lab=VSS}
 T {tail slice} 4450 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -750 0 0 {name=MRBIAS l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -750 0 0 {name=MRBIAS l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -780 0 0 {name=l123 lab=RBIAS}
 C {lab_pin.sym} 4380 -750 0 0 {name=l124 lab=VBB}
 C {lab_pin.sym} 4420 -720 0 0 {name=l125 lab=VSS}
@@ -223,3 +223,22 @@ C {lab_pin.sym} 5220 -580 0 0 {name=l139 lab=RCD}
 C {lab_pin.sym} 5180 -550 0 0 {name=l140 lab=ICOMPT}
 C {lab_pin.sym} 5220 -520 0 0 {name=l141 lab=VSS}
 C {lab_pin.sym} 5220 -550 0 0 {name=l142 lab=VSS}
+T {tail gate hold} 6000 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -1150 0 0 {name=MPULL l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -1120 0 0 {name=l143 lab=VDDCLOW}
+C {lab_pin.sym} 5980 -1150 0 0 {name=l144 lab=VSS}
+C {lab_pin.sym} 6020 -1180 0 0 {name=l145 lab=VDDA}
+C {lab_pin.sym} 6020 -1150 0 0 {name=l146 lab=VDDA}
+T {about 3 ua, from vdda alone} 6050 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -950 0 0 {name=MSENSE l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -980 0 0 {name=l147 lab=VDDCLOW}
+C {lab_pin.sym} 5980 -950 0 0 {name=l148 lab=VDDC}
+C {lab_pin.sym} 6020 -920 0 0 {name=l149 lab=VSS}
+C {lab_pin.sym} 6020 -950 0 0 {name=l150 lab=VSS}
+T {trips near 0.8 v of vddc} 6050 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -750 0 0 {name=MHOLD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -780 0 0 {name=l151 lab=VBN}
+C {lab_pin.sym} 5980 -750 0 0 {name=l152 lab=VDDCLOW}
+C {lab_pin.sym} 6020 -720 0 0 {name=l153 lab=VSS}
+C {lab_pin.sym} 6020 -750 0 0 {name=l154 lab=VSS}
+T {vbn to vss while vddc is absent, because the reference switch is then off and imodref would lift the thin-oxide tail gate to vdda. the detector sees vddc alone: a hold driven from the ptat-biased vddc-good logic left the operating point from zero unsolvable} 6050 -760 0 0 0.2 0.2 {}

@@ -12,10 +12,10 @@ C {ipin.sym} -400 160 0 0 {name=p4 lab=TCSLOPE2}
 C {ipin.sym} -400 200 0 0 {name=p5 lab=TCSLOPE3}
 C {ipin.sym} -400 240 0 0 {name=p6 lab=ICOMP}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=IBASE}
-C {ipin.sym} -400 320 0 0 {name=p8 lab=IP_SHAPER}
 C {opin.sym} -400 360 0 0 {name=p9 lab=IMODREF}
 C {opin.sym} -400 400 0 0 {name=p10 lab=IMODCOPY}
 C {opin.sym} -400 440 0 0 {name=p11 lab=ICOMPT}
+C {ipin.sym} -400 480 0 0 {name=p12 lab=ICLAMP}
 T {r_slope ladder, icomp enters at the top and flows through all of it} -40 -75 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSL0 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=SL1}
@@ -279,12 +279,13 @@ C {lab_pin.sym} 2380 1280 0 0 {name=l205 lab=VSL}
 C {lab_pin.sym} 2420 1310 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 2420 1280 0 0 {name=l207 lab=VSS}
 T {same again for icompt} 2460 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1440 0 0 {name=MPK l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1440 0 0 {name=MPK l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1410 0 0 {name=l208 lab=VDDA}
 C {lab_pin.sym} 2380 1440 0 0 {name=l209 lab=NK}
 C {lab_pin.sym} 2420 1470 0 0 {name=l210 lab=NK}
 C {lab_pin.sym} 2420 1440 0 0 {name=l211 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1600 0 0 {name=MPKO l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sized as mps, so msb's drain sits as msa's} 2460 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1600 0 0 {name=MPKO l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1570 0 0 {name=l212 lab=VDDA}
 C {lab_pin.sym} 2380 1600 0 0 {name=l213 lab=NK}
 C {lab_pin.sym} 2420 1630 0 0 {name=l214 lab=ICOMPT}
@@ -313,19 +314,19 @@ C {capa.sym} 3000 320 0 0 {name=CW2 value=50f m=1}
 C {lab_pin.sym} 3000 290 0 0 {name=l228 lab=IBASE}
 C {lab_pin.sym} 3000 350 0 0 {name=l229 lab=VSS}
 T {wire estimate, summing line} 3060 300 0 0 0.2 0.2 {}
-T {clamp, the overflow above i_max is taken back at both pins} 2960 405 0 0 0.35 0.35 {}
+T {clamp, the overflow above i_max is taken back at every output} 2960 405 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 480 0 0 {name=MPZ l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 450 0 0 {name=l230 lab=VDDA}
 C {lab_pin.sym} 2980 480 0 0 {name=l231 lab=IBASE}
 C {lab_pin.sym} 3020 510 0 0 {name=l232 lab=Z}
 C {lab_pin.sym} 3020 480 0 0 {name=l233 lab=VDDA}
 T {quarter copy of the sum} 3060 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 640 0 0 {name=MNM l=2u w=4u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 640 0 0 {name=MNM l=2u w=4u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 610 0 0 {name=l234 lab=Z}
-C {lab_pin.sym} 2980 640 0 0 {name=l235 lab=NR}
+C {lab_pin.sym} 2980 640 0 0 {name=l235 lab=ICLAMP}
 C {lab_pin.sym} 3020 670 0 0 {name=l236 lab=VSS}
 C {lab_pin.sym} 3020 640 0 0 {name=l237 lab=VSS}
-T {i_max/4 sink} 3060 620 0 0 0.2 0.2 {}
+T {i_max/4 sink, three quarters of iclamp} 3060 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 800 0 0 {name=MNO l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 770 0 0 {name=l238 lab=Z}
 C {lab_pin.sym} 2980 800 0 0 {name=l239 lab=Z}
@@ -343,133 +344,16 @@ C {lab_pin.sym} 3020 1090 0 0 {name=l246 lab=IMODCOPY}
 C {lab_pin.sym} 2980 1120 0 0 {name=l247 lab=Z}
 C {lab_pin.sym} 3020 1150 0 0 {name=l248 lab=VSS}
 C {lab_pin.sym} 3020 1120 0 0 {name=l249 lab=VSS}
-T {clamp reference, vgs/r plus a ptat share for a flat i_max} 2960 1205 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1280 0 0 {name=MR0 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1250 0 0 {name=l250 lab=IP_SHAPER}
-C {lab_pin.sym} 2980 1280 0 0 {name=l251 lab=IP_SHAPER}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1280 0 0 {name=MNOC l=1u w=4.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1250 0 0 {name=l250 lab=ICOMPT}
+C {lab_pin.sym} 2980 1280 0 1 {name=l251 lab=Z}
 C {lab_pin.sym} 3020 1310 0 0 {name=l252 lab=VSS}
 C {lab_pin.sym} 3020 1280 0 0 {name=l253 lab=VSS}
-T {receive ip_shaper} 3060 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1440 0 0 {name=MR1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1410 0 0 {name=l254 lab=NQP}
-C {lab_pin.sym} 2980 1440 0 0 {name=l255 lab=IP_SHAPER}
+T {overflow off icompt too} 3070 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1440 0 0 {name=MNR l=2u w=4u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 1410 0 0 {name=l254 lab=ICLAMP}
+C {lab_pin.sym} 2980 1440 0 1 {name=l255 lab=ICLAMP}
 C {lab_pin.sym} 3020 1470 0 0 {name=l256 lab=VSS}
 C {lab_pin.sym} 3020 1440 0 0 {name=l257 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1600 0 0 {name=MPQ l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1570 0 0 {name=l258 lab=VDDA}
-C {lab_pin.sym} 2980 1600 0 0 {name=l259 lab=NQP}
-C {lab_pin.sym} 3020 1630 0 0 {name=l260 lab=NQP}
-C {lab_pin.sym} 3020 1600 0 0 {name=l261 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 1760 0 0 {name=MPQ1 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1730 0 0 {name=l262 lab=VDDA}
-C {lab_pin.sym} 2980 1760 0 0 {name=l263 lab=NQP}
-C {lab_pin.sym} 3020 1790 0 0 {name=l264 lab=Q}
-C {lab_pin.sym} 3020 1760 0 0 {name=l265 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 0 0 0 {name=MPQ2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 -30 0 0 {name=l266 lab=VDDA}
-C {lab_pin.sym} 3580 0 0 0 {name=l267 lab=NQP}
-C {lab_pin.sym} 3620 30 0 0 {name=l268 lab=NR}
-C {lab_pin.sym} 3620 0 0 0 {name=l269 lab=VDDA}
-T {ptat share} 3660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 160 0 0 {name=MCA l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 130 0 0 {name=l270 lab=Q}
-C {lab_pin.sym} 3580 160 0 0 {name=l271 lab=P}
-C {lab_pin.sym} 3620 190 0 0 {name=l272 lab=VSS}
-C {lab_pin.sym} 3620 160 0 0 {name=l273 lab=VSS}
-T {vgs reference} 3660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 320 0 0 {name=RV0 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 290 0 0 {name=l274 lab=P}
-C {lab_pin.sym} 3600 350 0 0 {name=l275 lab=PV1}
-T {vgs/r resistor} 3660 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 480 0 0 {name=RV1 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 450 0 0 {name=l276 lab=PV1}
-C {lab_pin.sym} 3600 510 0 0 {name=l277 lab=PV2}
-C {sg13g2_pr/rppd.sym} 3600 640 0 0 {name=RV2 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 610 0 0 {name=l278 lab=PV2}
-C {lab_pin.sym} 3600 670 0 0 {name=l279 lab=PV3}
-C {sg13g2_pr/rppd.sym} 3600 800 0 0 {name=RV3 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 770 0 0 {name=l280 lab=PV3}
-C {lab_pin.sym} 3600 830 0 0 {name=l281 lab=PV4}
-C {sg13g2_pr/rppd.sym} 3600 960 0 0 {name=RV4 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 930 0 0 {name=l282 lab=PV4}
-C {lab_pin.sym} 3600 990 0 0 {name=l283 lab=PV5}
-C {sg13g2_pr/rppd.sym} 3600 1120 0 0 {name=RV5 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 1090 0 0 {name=l284 lab=PV5}
-C {lab_pin.sym} 3600 1150 0 0 {name=l285 lab=PV6}
-C {sg13g2_pr/rppd.sym} 3600 1280 0 0 {name=RV6 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 1250 0 0 {name=l286 lab=PV6}
-C {lab_pin.sym} 3600 1310 0 0 {name=l287 lab=PV7}
-C {sg13g2_pr/rppd.sym} 3600 1440 0 0 {name=RV7 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 1410 0 0 {name=l288 lab=PV7}
-C {lab_pin.sym} 3600 1470 0 0 {name=l289 lab=PV8}
-C {sg13g2_pr/rppd.sym} 3600 1600 0 0 {name=RV8 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 1570 0 0 {name=l290 lab=PV8}
-C {lab_pin.sym} 3600 1630 0 0 {name=l291 lab=PV9}
-C {sg13g2_pr/rppd.sym} 3600 1760 0 0 {name=RV9 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 1730 0 0 {name=l292 lab=PV9}
-C {lab_pin.sym} 3600 1790 0 0 {name=l293 lab=PV10}
-C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=RV10 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 -30 0 0 {name=l294 lab=PV10}
-C {lab_pin.sym} 4200 30 0 0 {name=l295 lab=PV11}
-C {sg13g2_pr/rppd.sym} 4200 160 0 0 {name=RV11 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 130 0 0 {name=l296 lab=PV11}
-C {lab_pin.sym} 4200 190 0 0 {name=l297 lab=PV12}
-C {sg13g2_pr/rppd.sym} 4200 320 0 0 {name=RV12 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 290 0 0 {name=l298 lab=PV12}
-C {lab_pin.sym} 4200 350 0 0 {name=l299 lab=PV13}
-C {sg13g2_pr/rppd.sym} 4200 480 0 0 {name=RV13 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 450 0 0 {name=l300 lab=PV13}
-C {lab_pin.sym} 4200 510 0 0 {name=l301 lab=PV14}
-C {sg13g2_pr/rppd.sym} 4200 640 0 0 {name=RV14 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 610 0 0 {name=l302 lab=PV14}
-C {lab_pin.sym} 4200 670 0 0 {name=l303 lab=PV15}
-C {sg13g2_pr/rppd.sym} 4200 800 0 0 {name=RV15 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 770 0 0 {name=l304 lab=PV15}
-C {lab_pin.sym} 4200 830 0 0 {name=l305 lab=PV16}
-C {sg13g2_pr/rppd.sym} 4200 960 0 0 {name=RV16 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 930 0 0 {name=l306 lab=PV16}
-C {lab_pin.sym} 4200 990 0 0 {name=l307 lab=PV17}
-C {sg13g2_pr/rppd.sym} 4200 1120 0 0 {name=RV17 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 1090 0 0 {name=l308 lab=PV17}
-C {lab_pin.sym} 4200 1150 0 0 {name=l309 lab=PV18}
-C {sg13g2_pr/rppd.sym} 4200 1280 0 0 {name=RV18 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 1250 0 0 {name=l310 lab=PV18}
-C {lab_pin.sym} 4200 1310 0 0 {name=l311 lab=PV19}
-C {sg13g2_pr/rppd.sym} 4200 1440 0 0 {name=RV19 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 1410 0 0 {name=l312 lab=PV19}
-C {lab_pin.sym} 4200 1470 0 0 {name=l313 lab=PV20}
-C {sg13g2_pr/rppd.sym} 4200 1600 0 0 {name=RV20 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 1570 0 0 {name=l314 lab=PV20}
-C {lab_pin.sym} 4200 1630 0 0 {name=l315 lab=PV21}
-C {sg13g2_pr/rppd.sym} 4200 1760 0 0 {name=RV21 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 1730 0 0 {name=l316 lab=PV21}
-C {lab_pin.sym} 4200 1790 0 0 {name=l317 lab=PV22}
-C {sg13g2_pr/rppd.sym} 4800 0 0 0 {name=RV22 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4800 -30 0 0 {name=l318 lab=PV22}
-C {lab_pin.sym} 4800 30 0 0 {name=l319 lab=PV23}
-C {sg13g2_pr/rppd.sym} 4800 160 0 0 {name=RV23 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4800 130 0 0 {name=l320 lab=PV23}
-C {lab_pin.sym} 4800 190 0 0 {name=l321 lab=PV24}
-C {sg13g2_pr/rppd.sym} 4800 320 0 0 {name=RV24 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4800 290 0 0 {name=l322 lab=PV24}
-C {lab_pin.sym} 4800 350 0 0 {name=l323 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 480 0 0 {name=MCB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 450 0 0 {name=l324 lab=NCD}
-C {lab_pin.sym} 4780 480 0 0 {name=l325 lab=Q}
-C {lab_pin.sym} 4820 510 0 0 {name=l326 lab=P}
-C {lab_pin.sym} 4820 480 0 0 {name=l327 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 640 0 0 {name=MCD l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 610 0 0 {name=l328 lab=VDDA}
-C {lab_pin.sym} 4780 640 0 0 {name=l329 lab=NCD}
-C {lab_pin.sym} 4820 670 0 0 {name=l330 lab=NCD}
-C {lab_pin.sym} 4820 640 0 0 {name=l331 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 800 0 0 {name=MCE l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 770 0 0 {name=l332 lab=VDDA}
-C {lab_pin.sym} 4780 800 0 0 {name=l333 lab=NCD}
-C {lab_pin.sym} 4820 830 0 0 {name=l334 lab=NR}
-C {lab_pin.sym} 4820 800 0 0 {name=l335 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 960 0 0 {name=MNR l=2u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4820 930 0 0 {name=l336 lab=NR}
-C {lab_pin.sym} 4780 960 0 0 {name=l337 lab=NR}
-C {lab_pin.sym} 4820 990 0 0 {name=l338 lab=VSS}
-C {lab_pin.sym} 4820 960 0 0 {name=l339 lab=VSS}
+T {iclamp diode, 16 units} 3070 1480 0 0 0.2 0.2 {}
+T {clamp reference from apc_amp} 2960 1365 0 0 0.35 0.35 {}

@@ -17,7 +17,9 @@ C {ipin.sym} -400 360 0 0 {name=p9 lab=IP_AMP2}
 C {opin.sym} -400 400 0 0 {name=p10 lab=ICOMP}
 C {opin.sym} -400 440 0 0 {name=p11 lab=AMP_OUT}
 C {ipin.sym} -400 480 0 0 {name=p12 lab=MN_GATE}
-T {amplifier and mn1 are joined at the level above, so that a testbench can break the loop there} -380 500 0 0 0.2 0.2 {}
+C {ipin.sym} -400 520 0 0 {name=p13 lab=TAPA}
+C {ipin.sym} -400 560 0 0 {name=p14 lab=TAPB}
+T {amplifier and mn1 are joined at the level above, so that a testbench can break the loop there} -380 600 0 0 0.2 0.2 {}
 T {start diode and r_start} -40 -75 0 0 0.35 0.35 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QD0 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 T {self-heating off in every npn13g2, since microamp currents heat them by far under 0.1 k and the thermal node stalls the operating point when hot} -200 -120 0 0 0.2 0.2 {}
@@ -78,7 +80,7 @@ C {capa.sym} 600 0 0 0 {name=CW1 value=50f m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l51 lab=IP_START}
 C {lab_pin.sym} 600 30 0 0 {name=l52 lab=VSS}
 T {wire estimate, vn (ip_start node) to amplifier and mp3b} 660 -20 0 0 0.2 0.2 {}
-T {r_ref ladder, tap k sets t_start = 20 + k*55/15 c} 560 85 0 0 0.35 0.35 {}
+T {r_ref ladder, tap k sets t_start = 20 + k*55/15 c, code 0 at tap0} 560 85 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 600 160 0 0 {name=RL0_0 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 130 0 0 {name=l53 lab=RB1}
 C {lab_pin.sym} 600 190 0 0 {name=l54 lab=VSS}
@@ -193,7 +195,7 @@ C {sg13g2_pr/rppd.sym} 2400 160 0 0 {name=RL14 w=1e-6 l=5.021e-6 model=rppd body
 C {lab_pin.sym} 2400 130 0 0 {name=l125 lab=TAP1}
 C {lab_pin.sym} 2400 190 0 0 {name=l126 lab=TAP2}
 C {sg13g2_pr/rppd.sym} 2400 320 0 0 {name=RL15 w=1e-6 l=5.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 290 0 0 {name=l127 lab=IP_REF}
+C {lab_pin.sym} 2400 290 0 0 {name=l127 lab=TAP0}
 C {lab_pin.sym} 2400 350 0 0 {name=l128 lab=TAP1}
 T {code complements} 2360 405 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 480 0 0 {name=MIP0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -239,7 +241,7 @@ C {lab_pin.sym} 2420 1630 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 2420 1600 0 0 {name=l160 lab=VSS}
 T {tap selector, binary tree of hv nmos, no dc current in any switch} 2360 1685 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1760 0 0 {name=MX0_0a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1730 0 0 {name=l161 lab=IP_REF}
+C {lab_pin.sym} 2420 1730 0 0 {name=l161 lab=TAP0}
 C {lab_pin.sym} 2380 1760 0 0 {name=l162 lab=TB0}
 C {lab_pin.sym} 2420 1790 0 0 {name=l163 lab=S0_0}
 C {lab_pin.sym} 2420 1760 0 0 {name=l164 lab=VSS}
@@ -382,12 +384,12 @@ C {lab_pin.sym} 4220 320 0 0 {name=l272 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 480 0 0 {name=MX3_0a l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 450 0 0 {name=l273 lab=S2_0}
 C {lab_pin.sym} 4180 480 0 0 {name=l274 lab=TB3}
-C {lab_pin.sym} 4220 510 0 0 {name=l275 lab=VPTAT}
+C {lab_pin.sym} 4220 510 0 0 {name=l275 lab=VCODE}
 C {lab_pin.sym} 4220 480 0 0 {name=l276 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 640 0 0 {name=MX3_0b l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 610 0 0 {name=l277 lab=S2_1}
 C {lab_pin.sym} 4180 640 0 0 {name=l278 lab=TCSTART3}
-C {lab_pin.sym} 4220 670 0 0 {name=l279 lab=VPTAT}
+C {lab_pin.sym} 4220 670 0 0 {name=l279 lab=VCODE}
 C {lab_pin.sym} 4220 640 0 0 {name=l280 lab=VSS}
 C {capa.sym} 4200 800 0 0 {name=CW2 value=40f m=1}
 C {lab_pin.sym} 4200 770 0 0 {name=l281 lab=VPTAT}
@@ -501,3 +503,141 @@ C {lab_pin.sym} 5380 0 0 0 {name=l352 lab=NM3}
 C {lab_pin.sym} 5420 30 0 0 {name=l353 lab=ICOMP}
 C {lab_pin.sym} 5420 0 0 0 {name=l354 lab=VDDA}
 T {icomp copy} 5460 -20 0 0 0.2 0.2 {}
+T {test taps above code 0} 5960 -75 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} 6000 0 0 0 {name=RLB_0 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 -30 0 0 {name=l355 lab=LB1}
+C {lab_pin.sym} 6000 30 0 0 {name=l356 lab=TAP0}
+T {tap b step, unit pieces} 6060 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6000 160 0 0 {name=RLB_1 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 130 0 0 {name=l357 lab=LB2}
+C {lab_pin.sym} 6000 190 0 0 {name=l358 lab=LB1}
+C {sg13g2_pr/rppd.sym} 6000 320 0 0 {name=RLB_2 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 290 0 0 {name=l359 lab=LB3}
+C {lab_pin.sym} 6000 350 0 0 {name=l360 lab=LB2}
+C {sg13g2_pr/rppd.sym} 6000 480 0 0 {name=RLB_3 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 450 0 0 {name=l361 lab=LB4}
+C {lab_pin.sym} 6000 510 0 0 {name=l362 lab=LB3}
+C {sg13g2_pr/rppd.sym} 6000 640 0 0 {name=RLB w=1e-6 l=6.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 610 0 0 {name=l363 lab=VTAPB}
+C {lab_pin.sym} 6000 670 0 0 {name=l364 lab=LB4}
+T {tap b, start near -10 c} 6060 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6000 800 0 0 {name=RLA_0 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 770 0 0 {name=l365 lab=LA1}
+C {lab_pin.sym} 6000 830 0 0 {name=l366 lab=VTAPB}
+C {sg13g2_pr/rppd.sym} 6000 960 0 0 {name=RLA_1 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 930 0 0 {name=l367 lab=LA2}
+C {lab_pin.sym} 6000 990 0 0 {name=l368 lab=LA1}
+C {sg13g2_pr/rppd.sym} 6000 1120 0 0 {name=RLA_2 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 1090 0 0 {name=l369 lab=LA3}
+C {lab_pin.sym} 6000 1150 0 0 {name=l370 lab=LA2}
+C {sg13g2_pr/rppd.sym} 6000 1280 0 0 {name=RLA_3 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 1250 0 0 {name=l371 lab=LA4}
+C {lab_pin.sym} 6000 1310 0 0 {name=l372 lab=LA3}
+C {sg13g2_pr/rppd.sym} 6000 1440 0 0 {name=RLA_4 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 1410 0 0 {name=l373 lab=LA5}
+C {lab_pin.sym} 6000 1470 0 0 {name=l374 lab=LA4}
+C {sg13g2_pr/rppd.sym} 6000 1600 0 0 {name=RLA_5 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 1570 0 0 {name=l375 lab=LA6}
+C {lab_pin.sym} 6000 1630 0 0 {name=l376 lab=LA5}
+C {sg13g2_pr/rppd.sym} 6000 1760 0 0 {name=RLA_6 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 1730 0 0 {name=l377 lab=LA7}
+C {lab_pin.sym} 6000 1790 0 0 {name=l378 lab=LA6}
+C {sg13g2_pr/rppd.sym} 6600 0 0 0 {name=RLA_7 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6600 -30 0 0 {name=l379 lab=LA8}
+C {lab_pin.sym} 6600 30 0 0 {name=l380 lab=LA7}
+C {sg13g2_pr/rppd.sym} 6600 160 0 0 {name=RLA_8 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6600 130 0 0 {name=l381 lab=LA9}
+C {lab_pin.sym} 6600 190 0 0 {name=l382 lab=LA8}
+C {sg13g2_pr/rppd.sym} 6600 320 0 0 {name=RLA_9 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6600 290 0 0 {name=l383 lab=LA10}
+C {lab_pin.sym} 6600 350 0 0 {name=l384 lab=LA9}
+C {sg13g2_pr/rppd.sym} 6600 480 0 0 {name=RLA w=1e-6 l=5.92e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6600 450 0 0 {name=l385 lab=IP_REF}
+C {lab_pin.sym} 6600 510 0 0 {name=l386 lab=LA10}
+T {tap a at the top, start near -60 c} 6660 460 0 0 0.2 0.2 {}
+T {test tap selection, a tap overrides the code} 7160 -75 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7200 0 0 0 {name=MTAP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7220 -30 0 0 {name=l387 lab=VDDA}
+C {lab_pin.sym} 7180 0 0 0 {name=l388 lab=TAPA}
+C {lab_pin.sym} 7220 30 0 0 {name=l389 lab=TAPAN}
+C {lab_pin.sym} 7220 0 0 0 {name=l390 lab=VDDA}
+T {tapa inverter} 7260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 160 0 0 {name=MTAN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 130 0 0 {name=l391 lab=TAPAN}
+C {lab_pin.sym} 7180 160 0 0 {name=l392 lab=TAPA}
+C {lab_pin.sym} 7220 190 0 0 {name=l393 lab=VSS}
+C {lab_pin.sym} 7220 160 0 0 {name=l394 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7200 320 0 0 {name=MTBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7220 290 0 0 {name=l395 lab=VDDA}
+C {lab_pin.sym} 7180 320 0 0 {name=l396 lab=TAPB}
+C {lab_pin.sym} 7220 350 0 0 {name=l397 lab=TAPBN}
+C {lab_pin.sym} 7220 320 0 0 {name=l398 lab=VDDA}
+T {tapb inverter} 7260 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 480 0 0 {name=MTBN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 450 0 0 {name=l399 lab=TAPBN}
+C {lab_pin.sym} 7180 480 0 0 {name=l400 lab=TAPB}
+C {lab_pin.sym} 7220 510 0 0 {name=l401 lab=VSS}
+C {lab_pin.sym} 7220 480 0 0 {name=l402 lab=VSS}
+T {code is high while both taps are low. the weak pull-up replaces a cmos nor, so no stacked node rests on leakage, and it draws current only in test mode} 7260 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7200 800 0 0 {name=MCP l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7220 770 0 0 {name=l403 lab=VDDA}
+C {lab_pin.sym} 7180 800 0 0 {name=l404 lab=VSS}
+C {lab_pin.sym} 7220 830 0 0 {name=l405 lab=CODE}
+C {lab_pin.sym} 7220 800 0 0 {name=l406 lab=VDDA}
+T {weak pull-up} 7260 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 960 0 0 {name=MCNA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 930 0 0 {name=l407 lab=CODE}
+C {lab_pin.sym} 7180 960 0 0 {name=l408 lab=TAPA}
+C {lab_pin.sym} 7220 990 0 0 {name=l409 lab=VSS}
+C {lab_pin.sym} 7220 960 0 0 {name=l410 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1120 0 0 {name=MCNB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1090 0 0 {name=l411 lab=CODE}
+C {lab_pin.sym} 7180 1120 0 0 {name=l412 lab=TAPB}
+C {lab_pin.sym} 7220 1150 0 0 {name=l413 lab=VSS}
+C {lab_pin.sym} 7220 1120 0 0 {name=l414 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1280 0 0 {name=MXC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1250 0 0 {name=l415 lab=VCODE}
+C {lab_pin.sym} 7180 1280 0 0 {name=l416 lab=CODE}
+C {lab_pin.sym} 7220 1310 0 0 {name=l417 lab=VPTAT}
+C {lab_pin.sym} 7220 1280 0 0 {name=l418 lab=VSS}
+T {code tap switch} 7260 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1440 0 0 {name=MXAN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1410 0 0 {name=l419 lab=IP_REF}
+C {lab_pin.sym} 7180 1440 0 0 {name=l420 lab=TAPA}
+C {lab_pin.sym} 7220 1470 0 0 {name=l421 lab=VPTAT}
+C {lab_pin.sym} 7220 1440 0 0 {name=l422 lab=VSS}
+T {transmission gates, the taps reach 1.6 v} 7260 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7200 1600 0 0 {name=MXAP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7220 1570 0 0 {name=l423 lab=VPTAT}
+C {lab_pin.sym} 7180 1600 0 0 {name=l424 lab=TAPAN}
+C {lab_pin.sym} 7220 1630 0 0 {name=l425 lab=IP_REF}
+C {lab_pin.sym} 7220 1600 0 0 {name=l426 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1760 0 0 {name=MXBN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1730 0 0 {name=l427 lab=VTAPB}
+C {lab_pin.sym} 7180 1760 0 0 {name=l428 lab=TAPB}
+C {lab_pin.sym} 7220 1790 0 0 {name=l429 lab=VPTAT}
+C {lab_pin.sym} 7220 1760 0 0 {name=l430 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7800 0 0 0 {name=MXBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7820 -30 0 0 {name=l431 lab=VPTAT}
+C {lab_pin.sym} 7780 0 0 0 {name=l432 lab=TAPBN}
+C {lab_pin.sym} 7820 30 0 0 {name=l433 lab=VTAPB}
+C {lab_pin.sym} 7820 0 0 0 {name=l434 lab=VDDA}
+T {keep-alive} 8360 -75 0 0 0.35 0.35 {}
+T {sinks about 1 na from the mp3 mirror, so that mp3, icomp and the shaper below it carry current under the start temperature instead of resting on leakage} 8360 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8400 160 0 0 {name=MK1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8420 130 0 0 {name=l435 lab=VDDA}
+C {lab_pin.sym} 8380 160 0 0 {name=l436 lab=VBP1}
+C {lab_pin.sym} 8420 190 0 0 {name=l437 lab=KA}
+C {lab_pin.sym} 8420 160 0 0 {name=l438 lab=VDDA}
+T {1/160 of the tail bias} 8460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8400 320 0 0 {name=MK2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8420 290 0 0 {name=l439 lab=KA}
+C {lab_pin.sym} 8380 320 0 0 {name=l440 lab=KA}
+C {lab_pin.sym} 8420 350 0 0 {name=l441 lab=VSS}
+C {lab_pin.sym} 8420 320 0 0 {name=l442 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8400 480 0 0 {name=MK3 l=24u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8420 450 0 0 {name=l443 lab=NM3}
+C {lab_pin.sym} 8380 480 0 0 {name=l444 lab=KA}
+C {lab_pin.sym} 8420 510 0 0 {name=l445 lab=VSS}
+C {lab_pin.sym} 8420 480 0 0 {name=l446 lab=VSS}
+T {1/190, about 1 na} 8460 460 0 0 0.2 0.2 {}

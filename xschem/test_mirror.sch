@@ -10,6 +10,7 @@ C {iopin.sym} -600 80 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 120 0 0 {name=p3 lab=EN}
 C {ipin.sym} -600 160 0 0 {name=p4 lab=SEL0}
 C {ipin.sym} -600 200 0 0 {name=p5 lab=SEL1}
+C {ipin.sym} -600 520 0 0 {name=p13 lab=SEL2}
 C {ipin.sym} -600 240 0 0 {name=p6 lab=VCAS}
 C {iopin.sym} -600 280 0 0 {name=p7 lab=RTAIL}
 C {iopin.sym} -600 320 0 0 {name=p8 lab=RBIAS}
@@ -17,6 +18,8 @@ C {iopin.sym} -600 360 0 0 {name=p9 lab=RCOMP}
 C {ipin.sym} -600 400 0 0 {name=p10 lab=IP_TEST}
 C {iopin.sym} -600 440 0 0 {name=p11 lab=ATEST}
 C {opin.sym} -600 480 0 0 {name=p12 lab=ENC}
+C {opin.sym} -600 560 0 0 {name=p14 lab=TAPA}
+C {opin.sym} -600 600 0 0 {name=p15 lab=TAPB}
 T {en down to vddc} -40 -60 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l1 lab=ENBC}
@@ -47,20 +50,10 @@ C {lab_pin.sym} -20 540 0 1 {name=l18 lab=IP_TEST}
 C {lab_pin.sym} 20 570 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 540 0 0 {name=l20 lab=VSS}
 T {5 units, 2 ua each} 70 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 540 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 510 0 0 {name=l21 lab=PD}
-C {lab_pin.sym} 400 540 0 1 {name=l22 lab=IP_TEST}
-C {lab_pin.sym} 440 570 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 440 540 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 540 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 570 0 0 {name=l25 lab=PD}
-C {lab_pin.sym} 820 540 0 1 {name=l26 lab=PD}
-C {lab_pin.sym} 860 510 0 0 {name=l27 lab=VDDA}
-C {lab_pin.sym} 860 540 0 0 {name=l28 lab=VDDA}
-T {2 ua ptat pull-up} 910 580 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 540 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fixed pull-up of about 2 ua, kept off the ptat loop so that the operating point from zero converges} 1310 580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 540 0 0 {name=M7 l=25u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 570 0 0 {name=l29 lab=VBAD}
-C {lab_pin.sym} 1240 540 0 1 {name=l30 lab=PD}
+C {lab_pin.sym} 1240 540 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1280 510 0 0 {name=l31 lab=VDDA}
 C {lab_pin.sym} 1280 540 0 0 {name=l32 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 540 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -68,7 +61,7 @@ C {lab_pin.sym} 1700 510 0 0 {name=l33 lab=VBAD}
 C {lab_pin.sym} 1660 540 0 1 {name=l34 lab=VDDC}
 C {lab_pin.sym} 1700 570 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1700 540 0 0 {name=l36 lab=VSS}
-T {vgs near 0.9 v at 2 ua sets the trip} 1750 580 0 0 0.16 0.16 {}
+T {vgs near 0.9 v at the pull-up current sets the trip} 1750 580 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 540 0 0 {name=M9P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l37 lab=VGOOD}
 C {lab_pin.sym} 2080 540 0 1 {name=l38 lab=VBAD}
@@ -180,7 +173,7 @@ C {lab_pin.sym} 20 2310 0 0 {name=l117 lab=SBB}
 C {lab_pin.sym} -20 2280 0 1 {name=l118 lab=Q1B}
 C {lab_pin.sym} 20 2250 0 0 {name=l119 lab=VDDA}
 C {lab_pin.sym} 20 2280 0 0 {name=l120 lab=VDDA}
-T {01 bias, act at the bottom avoids charge sharing} 70 2320 0 0 0.16 0.16 {}
+T {001 bias, act at the bottom avoids charge sharing} 70 2320 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 2280 0 0 {name=M25PB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 2310 0 0 {name=l121 lab=SBB}
 C {lab_pin.sym} 400 2280 0 1 {name=l122 lab=Q0}
@@ -192,7 +185,7 @@ C {lab_pin.sym} 820 2280 0 1 {name=l126 lab=ACT}
 C {lab_pin.sym} 860 2250 0 0 {name=l127 lab=VDDA}
 C {lab_pin.sym} 860 2280 0 0 {name=l128 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2280 0 0 {name=M25NA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 2250 0 0 {name=l129 lab=SBB}
+C {lab_pin.sym} 1280 2250 0 0 {name=l129 lab=250}
 C {lab_pin.sym} 1240 2280 0 1 {name=l130 lab=Q1B}
 C {lab_pin.sym} 1280 2310 0 0 {name=l131 lab=251}
 C {lab_pin.sym} 1280 2280 0 0 {name=l132 lab=VSS}
@@ -221,7 +214,7 @@ C {lab_pin.sym} 860 2610 0 0 {name=l149 lab=STB}
 C {lab_pin.sym} 820 2580 0 1 {name=l150 lab=Q1}
 C {lab_pin.sym} 860 2550 0 0 {name=l151 lab=VDDA}
 C {lab_pin.sym} 860 2580 0 0 {name=l152 lab=VDDA}
-T {10 modulation} 910 2620 0 0 0.16 0.16 {}
+T {010 modulation} 910 2620 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2580 0 0 {name=M27PB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2610 0 0 {name=l153 lab=STB}
 C {lab_pin.sym} 1240 2580 0 1 {name=l154 lab=Q0B}
@@ -233,7 +226,7 @@ C {lab_pin.sym} 1660 2580 0 1 {name=l158 lab=ACT}
 C {lab_pin.sym} 1700 2550 0 0 {name=l159 lab=VDDA}
 C {lab_pin.sym} 1700 2580 0 0 {name=l160 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2580 0 0 {name=M27NA l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 2550 0 0 {name=l161 lab=STB}
+C {lab_pin.sym} 2120 2550 0 0 {name=l161 lab=270}
 C {lab_pin.sym} 2080 2580 0 1 {name=l162 lab=Q1}
 C {lab_pin.sym} 2120 2610 0 0 {name=l163 lab=271}
 C {lab_pin.sym} 2120 2580 0 0 {name=l164 lab=VSS}
@@ -262,7 +255,7 @@ C {lab_pin.sym} 1700 2910 0 0 {name=l181 lab=SCB}
 C {lab_pin.sym} 1660 2880 0 1 {name=l182 lab=Q1}
 C {lab_pin.sym} 1700 2850 0 0 {name=l183 lab=VDDA}
 C {lab_pin.sym} 1700 2880 0 0 {name=l184 lab=VDDA}
-T {11 compensation} 1750 2920 0 0 0.16 0.16 {}
+T {011 and 111 compensation} 1750 2920 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2880 0 0 {name=M29PB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2910 0 0 {name=l185 lab=SCB}
 C {lab_pin.sym} 2080 2880 0 1 {name=l186 lab=Q0}
@@ -387,3 +380,99 @@ C {capa.sym} 2100 4320 0 0 {name=C6 value=80f m=1}
 C {lab_pin.sym} 2100 4290 0 0 {name=l271 lab=IP_TEST}
 C {lab_pin.sym} 2100 4350 0 0 {name=l272 lab=VSS}
 T {wire estimate} 2170 4360 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1560 0 0 {name=M35P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1530 0 0 {name=l273 lab=VDDC}
+C {lab_pin.sym} 2500 1560 0 1 {name=l274 lab=SEL2}
+C {lab_pin.sym} 2540 1590 0 0 {name=l275 lab=SELB2C}
+C {lab_pin.sym} 2540 1560 0 0 {name=l276 lab=VDDC}
+T {sel2, as sel0 and sel1} 2590 1600 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1560 0 0 {name=M35N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 1530 0 0 {name=l277 lab=SELB2C}
+C {lab_pin.sym} 2920 1560 0 1 {name=l278 lab=SEL2}
+C {lab_pin.sym} 2960 1590 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 2960 1560 0 0 {name=l280 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 1560 0 0 {name=M36 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 1530 0 0 {name=l281 lab=Q2B}
+C {lab_pin.sym} 3340 1560 0 1 {name=l282 lab=SEL2}
+C {lab_pin.sym} 3380 1590 0 0 {name=l283 lab=VSS}
+C {lab_pin.sym} 3380 1560 0 0 {name=l284 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3780 1560 0 0 {name=M37 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 1530 0 0 {name=l285 lab=Q2}
+C {lab_pin.sym} 3760 1560 0 1 {name=l286 lab=SELB2C}
+C {lab_pin.sym} 3800 1590 0 0 {name=l287 lab=VSS}
+C {lab_pin.sym} 3800 1560 0 0 {name=l288 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1560 0 0 {name=M38 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1530 0 0 {name=l289 lab=VDDA}
+C {lab_pin.sym} 4180 1560 0 1 {name=l290 lab=Q2}
+C {lab_pin.sym} 4220 1590 0 0 {name=l291 lab=Q2B}
+C {lab_pin.sym} 4220 1560 0 0 {name=l292 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 1560 0 0 {name=M39 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4640 1530 0 0 {name=l293 lab=VDDA}
+C {lab_pin.sym} 4600 1560 0 1 {name=l294 lab=Q2B}
+C {lab_pin.sym} 4640 1590 0 0 {name=l295 lab=Q2}
+C {lab_pin.sym} 4640 1560 0 0 {name=l296 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 2280 0 0 {name=M25PD l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 2250 0 0 {name=l297 lab=VDDA}
+C {lab_pin.sym} 2500 2280 0 1 {name=l298 lab=Q2B}
+C {lab_pin.sym} 2540 2310 0 0 {name=l299 lab=SBB}
+C {lab_pin.sym} 2540 2280 0 0 {name=l300 lab=VDDA}
+T {sel2 input} 2590 2320 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 2280 0 0 {name=M25ND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 2250 0 0 {name=l301 lab=SBB}
+C {lab_pin.sym} 2920 2280 0 1 {name=l302 lab=Q2B}
+C {lab_pin.sym} 2960 2310 0 0 {name=l303 lab=250}
+C {lab_pin.sym} 2960 2280 0 0 {name=l304 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 2580 0 0 {name=M27PD l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 2550 0 0 {name=l305 lab=VDDA}
+C {lab_pin.sym} 2500 2580 0 1 {name=l306 lab=Q2B}
+C {lab_pin.sym} 2540 2610 0 0 {name=l307 lab=STB}
+C {lab_pin.sym} 2540 2580 0 0 {name=l308 lab=VDDA}
+T {sel2 input} 2590 2620 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 2580 0 0 {name=M27ND l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 2550 0 0 {name=l309 lab=STB}
+C {lab_pin.sym} 2920 2580 0 1 {name=l310 lab=Q2B}
+C {lab_pin.sym} 2960 2610 0 0 {name=l311 lab=270}
+C {lab_pin.sym} 2960 2580 0 0 {name=l312 lab=VSS}
+T {test taps, compensation with sel2 low for a and high for b} 2480 2760 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 2880 0 0 {name=M40PA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 2850 0 0 {name=l313 lab=VDDA}
+C {lab_pin.sym} 2500 2880 0 1 {name=l314 lab=SCB}
+C {lab_pin.sym} 2540 2910 0 0 {name=l315 lab=NTA}
+C {lab_pin.sym} 2540 2880 0 0 {name=l316 lab=VDDA}
+T {tapa, nor of scb and q2} 2590 2920 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 2880 0 0 {name=M40PB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 2850 0 0 {name=l317 lab=NTA}
+C {lab_pin.sym} 2920 2880 0 1 {name=l318 lab=Q2}
+C {lab_pin.sym} 2960 2910 0 0 {name=l319 lab=TAPA}
+C {lab_pin.sym} 2960 2880 0 0 {name=l320 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 2880 0 0 {name=M40NA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 2850 0 0 {name=l321 lab=TAPA}
+C {lab_pin.sym} 3340 2880 0 1 {name=l322 lab=SCB}
+C {lab_pin.sym} 3380 2910 0 0 {name=l323 lab=VSS}
+C {lab_pin.sym} 3380 2880 0 0 {name=l324 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3780 2880 0 0 {name=M40NB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 2850 0 0 {name=l325 lab=TAPA}
+C {lab_pin.sym} 3760 2880 0 1 {name=l326 lab=Q2}
+C {lab_pin.sym} 3800 2910 0 0 {name=l327 lab=VSS}
+C {lab_pin.sym} 3800 2880 0 0 {name=l328 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 3180 0 0 {name=M41PA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 3150 0 0 {name=l329 lab=VDDA}
+C {lab_pin.sym} 2500 3180 0 1 {name=l330 lab=SCB}
+C {lab_pin.sym} 2540 3210 0 0 {name=l331 lab=NTB}
+C {lab_pin.sym} 2540 3180 0 0 {name=l332 lab=VDDA}
+T {tapb, nor of scb and q2b} 2590 3220 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 3180 0 0 {name=M41PB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 3150 0 0 {name=l333 lab=NTB}
+C {lab_pin.sym} 2920 3180 0 1 {name=l334 lab=Q2B}
+C {lab_pin.sym} 2960 3210 0 0 {name=l335 lab=TAPB}
+C {lab_pin.sym} 2960 3180 0 0 {name=l336 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 3180 0 0 {name=M41NA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3380 3150 0 0 {name=l337 lab=TAPB}
+C {lab_pin.sym} 3340 3180 0 1 {name=l338 lab=SCB}
+C {lab_pin.sym} 3380 3210 0 0 {name=l339 lab=VSS}
+C {lab_pin.sym} 3380 3180 0 0 {name=l340 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3780 3180 0 0 {name=M41NB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 3150 0 0 {name=l341 lab=TAPB}
+C {lab_pin.sym} 3760 3180 0 1 {name=l342 lab=Q2B}
+C {lab_pin.sym} 3800 3210 0 0 {name=l343 lab=VSS}
+C {lab_pin.sym} 3800 3180 0 0 {name=l344 lab=VSS}

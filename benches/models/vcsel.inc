@@ -1,11 +1,18 @@
 * vcsel, dummy load and monitor photodiode for the driver's testbenches
 
+* the junction is 1.5 v at 10 ma and steep, 5 mv a decade at 27 c, so the 35 ohm series resistor sets the slope
+* and 20 ma puts the cathode at 0.8 v on 3.0 v. a diode carries the steep part, because its junction limiting
+* keeps newton steady where an exponential in a behavioural source made most operating points fall back to
+* gmin stepping; eg and xti are zero so that only the thermal voltage moves it with temperature
+.model vcsel_junction d is=1e-22 n=0.084 eg=0 xti=0
+
 .subckt vcsel anode cathode light
 rs anode junction 35
 cj junction cathode 0.4p
 ck cathode 0 0.15p
-vsense junction diode 0
-bj diode cathode i = 0.02/35*ln(1+exp((v(diode,cathode)-1.5)/0.02))
+vsense junction knee 0
+vknee knee diode 1.4
+dj diode cathode vcsel_junction
 
 * light in watts, p = se(t) (ij - ith(t)), with a 0.2 ma soft knee at threshold
 bp light 0 v = 0.30*(1-(temper-25)/250)*0.2m*ln(1+exp((i(vsense)-0.8m-1e-7*(temper-20)*(temper-20))/0.2m))
@@ -15,7 +22,8 @@ bp light 0 v = 0.30*(1-(temper-25)/250)*0.2m*ln(1+exp((i(vsense)-0.8m-1e-7*(temp
 rs anode junction 35
 cj junction cathode 0.4p
 ck cathode 0 0.15p
-bj junction cathode i = 0.02/35*ln(1+exp((v(junction,cathode)-1.5)/0.02))
+vknee junction diode 1.4
+dj diode cathode vcsel_junction
 .ends vcsel_dummy
 
 .subckt photodiode cathode anode light resp=0.15

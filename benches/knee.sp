@@ -19,15 +19,11 @@ rtemperature temperature 0 1k
 set wr_singlescale
 set wr_vecnames
 save i(vmeas_n) v(temperature) v(tcstart_code)
+* every npn13g2 is diode-connected with its emitter on vss, so these nodes are the collector-emitter voltages
+save v(xdut.xmodulation.xptat.va) v(xdut.xmodulation.xptat.vqb) v(xdut.xmodulation.xtcc.vnd)
 let index = 0
 let top = 0
 let bottom = 0
-
-* npn13g2 operating points at the hot end
-alterparam tcstart = 0
-reset
-dc temp 105 105 1
-show q : vbe vbc > vce_hot.txt
 
 * the latest code from 16 c above its coded temperature down to -40 c, which gives the shared ptat line
 alterparam tcstart = 15
@@ -36,8 +32,10 @@ dc temp 90 -40 -2
 let code = v(tcstart_code)
 let temperature = v(temperature)
 let imod = i(vmeas_n)
-wrdata knee_15.txt code temperature imod
-show q : vbe vbc > vce_cold.txt
+let vce_a = v(xdut.xmodulation.xptat.va)
+let vce_b = v(xdut.xmodulation.xptat.vqb)
+let vce_d = v(xdut.xmodulation.xtcc.vnd)
+wrdata knee_15.txt code temperature imod vce_a vce_b vce_d
 
 * every other code from 16 c above to 20 c below its coded temperature, swept downward, which converges far faster
 while index lt 15
@@ -49,7 +47,10 @@ while index lt 15
   let code = v(tcstart_code)
   let temperature = v(temperature)
   let imod = i(vmeas_n)
-  wrdata knee_{$&index}.txt code temperature imod
+  let vce_a = v(xdut.xmodulation.xptat.va)
+  let vce_b = v(xdut.xmodulation.xptat.vqb)
+  let vce_d = v(xdut.xmodulation.xtcc.vnd)
+  wrdata knee_{$&index}.txt code temperature imod vce_a vce_b vce_d
   let const.index = index + 1
 end
 .endc

@@ -130,10 +130,11 @@ def test_sweep_table(tmp_path):
         temperature.sweeps(str(tmp_path / "knee.txt"))
 
 
-def test_highest_vce(tmp_path):
-    (tmp_path / "vce_cold.txt").write_text(" BJT: model\n     device q.a q.b\n        vbe 0.70 0.72\n        vbc 0.0 -0.45\n")
-    (tmp_path / "vce_hot.txt").write_text("     device q.a q.b\n        vbe 0.60 0.62\n        vbc -0.30 0.01\n")
-    assert temperature.highest_vce(str(tmp_path)) == pytest.approx(1.17)
-    (tmp_path / "vce_hot.txt").write_text("     device q.a q.b\n        vbe 0.60\n        vbc -0.30 0.01\n")
+def test_highest_vce_over_every_point(tmp_path):
+    (tmp_path / "a.txt").write_text("code temperature imod vce_a vce_b vce_d\n0 -40 1e-3 0.80 0.70 0.75\n0 20 1e-3 0.70 0.60 0.65\n")
+    (tmp_path / "b.txt").write_text("code temperature imod vce_a vce_b vce_d\n1 -40 1e-3 0.79 0.71 0.93\n1 20 1e-3 0.70 0.60 0.65\n")
+    assert temperature.highest_vce([str(tmp_path / "a.txt"), str(tmp_path / "b.txt")]) == pytest.approx(0.93)
+    assert temperature.highest_vce([str(tmp_path / "b.txt"), str(tmp_path / "a.txt")]) == pytest.approx(0.93)
+    (tmp_path / "b.txt").write_text("code temperature imod vce_a vce_b\n1 -40 1e-3 0.79 0.71\n")
     with pytest.raises(MeasureError):
-        temperature.highest_vce(str(tmp_path))
+        temperature.highest_vce([str(tmp_path / "a.txt"), str(tmp_path / "b.txt")])

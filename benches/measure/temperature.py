@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from waves import MeasureError, device_table, figure, run_folder, table
+from waves import MeasureError, figure, run_folder, table
 
 CODES = 16
 
@@ -131,14 +131,9 @@ def worst_tempco(found, target=None):
     return values[worst], worst
 
 
-def highest_vce(folder, expected=("vce_cold.txt", "vce_hot.txt")):
-    paths = [os.path.join(folder, name) for name in expected]
-    highest = None
-    for path in paths:
-        for values in device_table(path, ["vbe", "vbc"]).values():
-            vce = values["vbe"] - values["vbc"]
-            highest = vce if highest is None else max(highest, vce)
-    return highest
+def highest_vce(paths, columns=("vce_a", "vce_b", "vce_d")):
+    """Highest collector-emitter voltage over every point of every sweep."""
+    return max(float(numpy.max(values)) for path in paths for values in table(path, list(columns)).values())
 
 
 def main(argv):
@@ -146,10 +141,11 @@ def main(argv):
         raise MeasureError("usage: temperature.py knee|tempco")
     folder = run_folder()
     if argv[1] == "knee":
-        error, code = knee_error(sweeps([os.path.join(folder, f"knee_{code}.txt") for code in range(CODES)]))
+        paths = [os.path.join(folder, f"knee_{code}.txt") for code in range(CODES)]
+        error, code = knee_error(sweeps(paths))
         figure("error_c", error)
         figure("worst_code", code)
-        figure("vce_max_v", highest_vce(folder))
+        figure("vce_max_v", highest_vce(paths))
     else:
         found = sweeps([os.path.join(folder, f"tempco_{code}.txt") for code in range(CODES)])
         value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)

@@ -1,4 +1,4 @@
-"""Readers for what the testbenches write: wrdata tables and ngspice device tables."""
+"""Readers for what the testbenches write."""
 
 import math
 import os
@@ -39,36 +39,6 @@ def table(path, columns):
     if not numpy.all(numpy.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not finite")
     return {name: rows[:, header.index(name.lower())] for name in columns}
-
-
-def device_table(path, quantities):
-    """{device: {quantity: value}} from the output of ngspice's 'show' command."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    found, devices = {}, []
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            if words[0] == "device":
-                devices = words[1:]
-                for name in devices:
-                    found.setdefault(name, {})
-            elif words[0] in quantities and devices:
-                if len(words) != len(devices) + 1:
-                    raise MeasureError(f"{path}: the row {words[0]} has {len(words) - 1} values for {len(devices)} devices")
-                for name, word in zip(devices, words[1:]):
-                    try:
-                        found[name][words[0]] = float(word)
-                    except ValueError:
-                        raise MeasureError(f"{path}: unreadable value {word} of {name}") from None
-    if not found:
-        raise MeasureError(f"{path}: no device table")
-    incomplete = [name for name, values in found.items() if set(values) != set(quantities)]
-    if incomplete:
-        raise MeasureError(f"{path}: {incomplete[0]} lacks some of {', '.join(quantities)}")
-    return found
 
 
 def crossing(time, signal, level, start, rising):

@@ -25,7 +25,7 @@ let index = 0
 let top = 0
 let bottom = 0
 
-* the latest code from 16 c above its coded temperature down to -40 c, which gives the shared ptat line
+* the latest code from 16 c above its coded temperature down to -40 c
 alterparam tcstart = 15
 reset
 dc temp 90 -40 -2
@@ -37,10 +37,11 @@ let vce_b = v(xdut.xmodulation.xptat.vqb)
 let vce_d = v(xdut.xmodulation.xtcc.vnd)
 wrdata knee_15.txt code temperature imod vce_a vce_b vce_d
 
-* every other code from 16 c above to 20 c below its coded temperature, swept downward, which converges far faster
+* every other code from 16 c above to 38 c below its coded temperature, swept downward, which converges far faster;
+* each knee's line is fitted over that code's own points from 38 to 20 c below its coded temperature
 while index lt 15
   let const.top = 2 * floor((20 + index * 55 / 15 + 16) / 2)
-  let const.bottom = top - 38
+  let const.bottom = 2 * floor((20 + index * 55 / 15 - 38) / 2)
   alterparam tcstart = $&index
   reset
   dc temp $&top $&bottom -2

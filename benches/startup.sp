@@ -1,4 +1,4 @@
-ptat generator start-up with the supplies ramping from zero
+ptat generator start-up: supplies ramping from zero with EN high, and EN rising on settled supplies
 
 .include fixture.inc
 .include loads.inc
@@ -6,19 +6,43 @@ ptat generator start-up with the supplies ramping from zero
 
 .param data=0 ramp_us=1 supply_start=0 vddc_start=0
 .csparam stop_time={ramp_us*1u + 60u}
+* the EN case does not depend on ramp_us, so it runs once, with the short ramp, for three cases in all
+.csparam en_case={ramp_us < 10}
 xpd vlaser mpd light photodiode resp=0.15
 ccapc capc 0 10n
 vatest atest 0 1.0
 
+* a 100 ns step limit and the default sparse solver: a slow ramp passes the switching of the test mirror's vddc-good
+* detector near vdda = 2.4 to 2.6 v, where klu, and other step limits, stopped some runs with 'timestep too small'
+* (blamed on vbg or a ptat npn)
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 * ptat copy that feeds the predriver
-save v(vdda) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
-tran 10n $&stop_time 0 20n uic
-let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
-let vdda = v(vdda)
+save v(vdda) v(en) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
+
+* case 1: every supply and EN ramp together from 0 in ramp_us
+tran 10n $&stop_time 0 100n uic
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let vdda = v(vdda)
 wrdata startup.txt iptat vdda
+* the cases of this run, one table and its clock signal a line, for settle.py
+echo "startup.txt vdda" > startup_cases.txt
+
+* case 2: supplies settled with EN low, so the operating point holds the ptat loop at zero current, and EN rises
+* 100 us later in 10 ns; the time counts from EN's 90 %. reset drops the saved vectors, so they are saved again
+if $&en_case > 0
+  alterparam supply_start=1
+  alterparam vddc_start=1
+  reset
+  save v(vdda) v(en) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
+  alter @ven[pwl] = [ 0 0 100u 0 100.01u 1 ]
+  tran 250n 160u
+  let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+  let en = v(en)
+  wrdata startup_en.txt iptat en
+  echo "startup_en.txt en" >> startup_cases.txt
+end
 .endc
 .end

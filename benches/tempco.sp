@@ -24,6 +24,7 @@ let index = 0
 let coded = 0
 let nearest = 0
 let top = 0
+let bottom = 0
 let near_index = 0
 let at_coded = 0
 alterparam tcstart = 15
@@ -33,23 +34,29 @@ dc temp 55 -40 -5
 let const.warm = i(vmeas_n)[0] / 40
 let const.cold = i(vmeas_n)[19] / 40
 
-* each code at the modset nearest 6 ma at its coded temperature, swept down from 44 c above it on a 2 c grid;
-* a code more than 1.2 % off 6 mA there is swept once more at the corrected modset
+* each code at the modset nearest 6 ma at its coded temperature, swept down on a 2 c grid from 44 c above to 40 c
+* below it, so the knee's line is fitted over the 20 c below coded - 20 c and not from -40 c; the ptat base is
+* straight to within 0.1 % there, which the knee bench checks on every code. a code more than 1.2 % off 6 ma is
+* swept once more at the corrected modset
 while index lt 16
   let const.coded = 20 + index * 55 / 15
   let const.nearest = floor(6m / (cold + (warm - cold) * (coded + 40) / 95) + 0.5)
   let const.top = 2 * floor((coded + 44) / 2)
+  let const.bottom = 2 * floor((coded - 40) / 2)
+  if bottom lt -40
+    let const.bottom = -40
+  end
   let const.near_index = floor((top - coded) / 2 + 0.5)
   alterparam tcstart = $&index
   alterparam modset = $&nearest
   reset
-  dc temp $&top -40 -2
+  dc temp $&top $&bottom -2
   let const.at_coded = i(vmeas_n)[near_index]
   if abs(at_coded / 6m - 1) gt 0.012
     let const.nearest = floor(nearest * 6m / at_coded + 0.5)
     alterparam modset = $&nearest
     reset
-    dc temp $&top -40 -2
+    dc temp $&top $&bottom -2
   end
   let code = v(tcstart_code)
   let temperature = v(temperature)

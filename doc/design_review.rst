@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit was designed, by reviewers who had only the requirements and the
-plan. Each fault below comes with the case that breaks it. Every fix is carried in the architecture and in the
-blocks as built, and no requirement was eased. The last column names the row or test that covers the fault. The
-runs that show each row are listed in the README's results table.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan,
+and again after the first cut had been built and run at every corner. Each fault below comes with the case that
+breaks it. No requirement was eased. The last column names the row or test that covers the fault, and the README's
+results table gives the run that shows each row, with its state.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +52,7 @@ runs that show each row are listed in the README's results table.
      - serious
      - R_START is fixed and TCSTART taps R_REF, so the slope varies under 1.3 times. IMODREF is clamped at 140 uA
        and the bias reference has a ceiling of 210 uA less IMODREF.
-     - project row total_ceiling, row model_agreement
+     - project rows ceiling_total, ceiling_reach, clamp_imod_min and clamp_imod_max, row model_agreement
    * - R6
      - Test pin, modulation selection. An hv replica on the lv tail's gate sits under threshold, and an lv replica
        at 1.0 V against the tail's 0.25 V drain shifts by DIBL.
@@ -70,7 +73,7 @@ runs that show each row are listed in the README's results table.
      - serious
      - EN is shifted down by an hv-input inverter on VDDC. In VDDA a replica turns on only while EN is high and a
        VDDC-good detector agrees. The controller resets on EN low or VDDC power-on.
-     - project row test_pin_sequence, row logic_reset
+     - project rows test_pin_sequence, sequence_peak and sequence_tail_gate, row logic_reset
    * - R9
      - Knee at TCSTART 15 with hbt wcs. The shaper starts at unit slope, so IMOD crosses the 1 % line 3 to 5 C
        late, and the total reached 10.7 to 12.7 C.
@@ -95,9 +98,170 @@ runs that show each row are listed in the README's results table.
      - CI time. The first per-bench times came to about 209 CPU minutes for the benches and 30 for the faults, which
        fills 8 cores for 30 minutes with nothing left for the build.
      - moderate
-     - knee and tempco are held to a CPU minute a run and small benches to half a minute, about 150 CPU minutes in
-       all.
-     - CI wall time in the README
+     - Bench cost is cut at its causes: fewer npn13G2 instances in ptat_gen, knee sweeps that cover only the
+       window around each code, no deck that sweeps a code where single operating points serve.
+     - CPU minutes a run and CI wall time in the README
 
 The reading that OUTN's current counts with IMOD and not with the supply current was kept. A current switch must
 steer IMOD somewhere during zeros, and laser-driver datasheets state their supply current without IBIAS and IMOD.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - IMOD moved 6 to 8 % across supply, because the 100:1 reference's drain sat near 0.25 V while the tail node
+       follows VDDC from 0.32 to 0.52 V. The switch slice was 1.48 um for a 1.1 um share, so the ratio was 113:1.
+     - serious
+     - The switch pair is now 100 units of the reference's 1.1 um slice. The regulated reference, whose amplifier
+       holds the slice's drain at a replica of the tail node, is the next step and still open.
+     - stretch row modulation_supply_stretch, project row modref_stability (pending)
+   * - C2
+     - The bias ceiling came to 183 uA, not 210 uA, and spread the total from 15.7 to 21.8 mA over the corners. It
+       subtracted the reference current rather than the output's.
+     - serious
+     - CEILSET[4:0] trims the ceiling in 1.25 % steps, with a PTAT share that holds the reference within 0.4 %
+       from -40 to 105 C. IMODCOPY is subtracted at IBIASREF, where its drain sits as its diode's does.
+     - project rows ceiling_total and ceiling_reach, rows compliance and apc_stability
+   * - C3
+     - The IMOD clamp fell to about 12 mA at slow_hot, and the compensation replica was tapped ahead of the clamp,
+       so the test pin read 1.7 times the delivered compensation.
+     - serious
+     - The clamp is three quarters of the trimmed reference. ICOMPT is taken after the clamp by its own overflow
+       device.
+     - project rows clamp_imod_min and clamp_imod_max, row test_pin
+   * - C4
+     - The bias replica was one 4 x 0.5 um device, about 5.5 % sigma at 1 mA of bias.
+     - serious
+     - The bias sink is built of 32 x 2 um units and the replica is one of them, with 16 times the area.
+     - row test_pin_mismatch, at 1 mA of bias
+   * - C5
+     - The bench VCSEL was 1.5 V plus 70 ohm, because its junction added its own 35 ohm slope, so 20 mA put the
+       cathode at 0.1 V on 3.0 V.
+     - serious
+     - The junction is a diode of 5 mV a decade behind 1.4 V, and a test of the bench part checks 0.8 V at 20 mA.
+     - every row with the VCSEL, tests/test_vcsel.py
+   * - C6
+     - The test-pin deck's reset undid option temp, the sequence deck stopped before VDDC arrived, and the TCC loop
+       deck replaced the neighbouring blocks by ideal sources.
+     - serious
+     - The test-pin deck runs every case at the corner's own temperature and prints it. The sequence deck runs
+       50 us past VDDC's arrival. The TCC loop deck runs the whole macro, with a zero-volt probe in the level above
+       tcc_core as its only addition.
+     - rows test_pin, tcc_stability, project rows test_pin_sequence, sequence_peak and sequence_tail_gate
+   * - C7
+     - CI took 105 minutes, and its first step, signoff lock, fails in a clone with nothing beside it.
+     - serious
+     - The lock step is gone, because signoff run compares the lock whenever it is there. Bench cost is cut at
+       its causes.
+     - CI wall time in the README
+   * - C8
+     - The output stack's margins all sat at 0.05 V at slow_cold, and the stack row counted the switch, which may
+       sit in triode.
+     - moderate
+     - The switch is left out of the margin, which now comes from the compliance bench's own run. Moving more of the
+       drop onto the hv cascode is open with C1.
+     - project row stack_margin
+   * - C9
+     - knee and tempco took 5 to 6 CPU minutes a run for the 233 npn13G2 instances, and the PTAT loop's offset set
+       most of I_PTAT's 3.3 % sigma, so knees reached 11.3 C in 18 draws.
+     - serious
+     - The PTAT core has an area and a current ratio on 8 and 64 instances, with a larger input pair and loads.
+     - rows knee, knee_mismatch, tempco, tempco_mismatch
+   * - C10
+     - At ss and -40 C the whole driver's operating point from zero failed in gmin stepping, source stepping and the
+       transient fallback, and 1 nA flipped the outcome.
+     - serious
+     - The compensation path has a keep-alive of about 1 nA. The new PTAT core's operating point converges there.
+       Two couplings of high-gain logic into analog paths (the VDDC-good detector, biased from the PTAT loop, on
+       the test taps and on the tail gate hold) were found and removed.
+     - every row at slow_cold
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At 27 C the loop is closed only for the lowest start codes, so the tester reads no compensation from a good
+       die or a dead one.
+     - serious
+     - Test taps A and B of R_REF, with starts near -60 C and -10 C, override TCSTART while selected.
+     - row test_pin, trim procedure
+   * - P2
+     - The ER row passes with no compensation if the fit picks a small MODSET.
+     - serious
+     - MODSET is fixed at the code nearest 10 mA at 27 C, only TCSTART and TCSLOPE are fitted, and the run fails
+       under 7 dB at 27 C. The model is not built yet.
+     - row extinction_ratio (pending)
+   * - P3
+     - An untrimmed ceiling cannot let 20 mA through at slow and stay under 21 mA at fast.
+     - serious
+     - CEILSET, set by the tester at 27 C (C2).
+     - project rows ceiling_total and ceiling_reach
+   * - P4
+     - Start-up was shown only while the supplies ramp, and EN rising on settled supplies gives no kick to a
+       start-up that couples from the ramp.
+     - serious
+     - The start-up bench's third case raises EN 100 us after the supplies have settled, with the PTAT loop at zero
+       current.
+     - row ptat_startup
+   * - P5
+     - Test-pin accuracy was judged only near 7.5 mA of bias, while gm/I nearly doubles at 1 mA.
+     - serious
+     - The bench takes bias at 1 and 10 mA and modulation at 2 mA and at the largest code.
+     - rows test_pin, test_pin_mismatch
+
+Review of the plan's changes
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - VDDC absent with EN high: the reference drives the thin-oxide tail gate to 2.57 V, and VDDC's arrival sinks
+       29.9 mA for about 90 ns.
+     - serious
+     - A hold pulls VBN to VSS while VDDC is absent. Its detector sees VDDC alone, from a fixed pull-up on VDDA.
+     - project rows sequence_peak and sequence_tail_gate
+   * - V2
+     - A 2.5 % trim step is wider than what rppd's drift leaves at 27 C.
+     - serious
+     - 1.25 % steps over five bits, with the PTAT share of C2.
+     - project rows ceiling_total and ceiling_reach
+   * - V3
+     - One tap read at two TCSLOPE codes cannot tell a late knee from a steep slope.
+     - serious
+     - Two taps 50 C apart, read at TCSLOPE 0 and MODSET 0. The test-pin bench takes the change between them.
+     - row test_pin, trim procedure
+   * - V4
+     - The regulated reference's loop had about 2 degrees of margin with a 5 uA input pair.
+     - serious
+     - Amplifier transconductance of a few uS, crossover under half the drain pole. Open with C1.
+     - project row modref_stability (pending)
+   * - V5
+     - An untrimmed clamp spreads 1.25 times from rppd alone.
+     - moderate
+     - The clamp is three quarters of the trimmed reference.
+     - project rows clamp_imod_min and clamp_imod_max

@@ -33,15 +33,74 @@ Floating ladder nodes
   no figure measurably and lets the operating point converge.
 
 Bias ceiling below the rated total
-  The bias reference's ceiling, 210 uA less IMODCOPY, is derived from VBG across rppd, and rppd spreads by about
-  11 % each way over the corners. Set so that fast_cold stays at or under 21 mA with the photodiode open (20.7 mA),
-  the ceiling leaves typical and the slow corners short of the 20 mA that the compliance bench asks for at 12 mA of
-  modulation (IBIASREF reaches about 64 uA at typical where 80 uA is needed). The window from 20 to 21 mA needs
-  the ceiling within 2.5 %, so it needs a trim code or a resistor with less spread. This is open.
+  The bias reference's ceiling, 210 uA less IMODCOPY, was derived from VBG across rppd, and rppd spreads by about
+  11 % each way over the corners, so no sizing kept the total between 20 and 21 mA everywhere. The ceiling is now a
+  copy of the VBG buffer's output device in units (66 fixed and 31 switched by CEILSET[4:0]), and the buffer's
+  current carries a PTAT share that keeps the reference within 0.4 % from -40 to 105 C. The clamp takes a
+  quarter-width copy of the same units. IMODCOPY is taken back at IBIASREF, where its sink's drain sits as its
+  diode's does. At the ceiling 19.3 to 19.5 mA would flow with exact 100:1 output mirrors at typical, but the
+  total at OUTP still moves with the output stage's ratios, about 99 to 116 for the bias and 101 to 108 for the
+  modulation over VDDC, temperature and bias level, and at VDDC 1.08 V and 1.32 V that alone takes the trimmed
+  total out of the window. This is open in the output stage.
+
+Trim switched at the gates
+  The first trim switched each group's gate between VI and VDDA. While a code changed, the pass and pull-up devices
+  conducted together and pulled VI, the VBG buffer's high-impedance output, up to VDDA, so the reference collapsed
+  and the code sweep fell back to gmin stepping at every code. The groups now share VI and are switched at their
+  drains. A dc sweep of the code still falls back to gmin stepping at most codes, about 4 s each, so the trim
+  search takes single operating points from a line through both ends of the trim instead.
+
+Compensation replica ahead of the clamp
+  The ICOMPT replica copied the shaped current before the clamp, so the test pin read 1.7 times the delivered
+  compensation wherever the clamp was active. A third overflow device now takes the overflow from ICOMPT as from
+  IMODREF and IMODCOPY. The replica's diode was also too small, which left its shaper copy near triode and 4 % low
+  at slow_hot. It now has the size of the summing diode, and the replica follows the delivered change within 1 %.
+
+PTAT spread set by the loop offset
+  The first cut's PTAT core, a plain area ratio of 8 on 25 and 200 npn13G2 instances with a 20/2 um input pair over
+  4/4 um loads, gave I_PTAT a sigma of 3.3 % over 20 draws at typical, with 1.71 mV of loop offset, and each of
+  its 233 instances cost most of a temperature step. The core now has an area ratio of 8 and a current ratio of 4
+  on 10 and 80 instances, an 80/8 um pair over 24/24 um loads, and gives 1.03 % over the same 20 draws (0.43 mV of
+  offset). A first try with 8 and 64 instances read 1.24 % over 100 draws but up to 1.59 % on the 20 fixed seeds.
+  Over 100 draws, one source at a time, the npn13G2 arrays give 0.93 %, the amplifier 0.46 %, the mirrors 0.38 %
+  and the rest 0.13 %.
+
+Knee spread by contributor
+  The knee moves about 2 C for each percent of I_PTAT, so the PTAT core's 1.03 % gives about 2.1 C (1 sigma). The
+  TCC amplifier's offset, about 1.7 mV against 4.5 mV/C at VN, gives about 0.4 C, the TCC diode's eight instances
+  about 0.1 C and the ladder's resistor ratios about 0.3 C. Together that is about 6.5 C at 3 sigma against the
+  12 C limit. The PTAT part is from the 100-draw split above. The other three are estimates from the budget and
+  were not simulated one at a time.
+
+PTAT mirror ratio drifting with temperature
+  A single 16/16 um device for the 1:4 branch of the PTAT core drifted the ratio by 1.4 % over the corners and
+  doubled the typical knee error. Four 16/4 um output units in series, with their bodies at VDDA, hold it within
+  0.01 %.
+
+Start-up dead when EN rose on settled supplies
+  The first cascode bias of the new PTAT core came from the amplifier output, which left the loop at zero current
+  when EN rose on settled supplies. The cascode bias is now taken from the gate line with a keep-alive, and the
+  start-up kicks the amplifier output below about a third of the nominal current.
+
+Behavioural VCSEL junction
+  The bench VCSEL's junction was first made steep with an exponential in a behavioural source. Newton then failed
+  at most operating points and in most steps of a code sweep, because the source has no junction limiting. The
+  junction is now a diode of n = 0.084 behind 1.4 V, which gives the same 5 mV a decade.
+
+Logic coupled into the analog paths
+  Two nodes driven from the test mirror's VDDC-good detector made the whole driver's operating point from zero fail
+  at typical in every fallback: the first tail gate hold, and the test taps' selection. The detector's pull-up was
+  a PTAT copy, so its high-gain output depended on the loop that the solver was still finding. The detector now
+  has a fixed pull-up from VDDA, and the tail gate hold has its own detector that sees VDDC alone, with a fixed
+  pull-up. Both operating points then converge.
+
+Shared line of the knee
+  The knee bench first fitted one line, on the sweep of start code 15, for every code, with each code checked to
+  lie within 0.1 % of it at 20 C below its coded temperature. Code 12 read 0.12 % off at typical, so each code now
+  fits its own line over its own points from 38 C to 20 C below its coded temperature.
 
 Operating point lost at slow_cold
-  At ss and -40 C the whole driver's operating point from zero often fails in ngspice, with gmin stepping, source
-  stepping and the transient fallback all failing, so the slow_cold runs of the PRBS, test-pin, compliance and
-  supply testbenches are voided. Temperature sweeps that come down from the hot end converge there. This is open:
-  the next step is to find the node that has no defined value at the cold corner (the start-up path of ptat_gen is
-  the first suspect) rather than to loosen the solver.
+  At ss and -40 C the first cut's operating point from zero often failed in gmin stepping, source stepping and the
+  transient fallback. With the new PTAT core the test-pin bench's first operating point at slow_cold converges by
+  dynamic gmin stepping, where the first cut's failed. The slow_cold results of the last whole run are in the
+  README.

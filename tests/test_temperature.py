@@ -18,47 +18,35 @@ def test_knee_of_a_hinge():
     assert temperature.knee(temp, imod, 50.0) == pytest.approx(51.0, abs=0.1)
 
 
-def shared(knee_c, **options):
-    return hinge(knee_c, line_at=25.0, **options)
-
-
-def window(sweep, coded, below=20.0, above=16.0):
+def window(sweep, coded, below=38.0, above=16.0):
     temp, imod = sweep
-    keep = (temp >= coded - below - 2) & (temp <= coded + above)
+    keep = (temp >= coded - below) & (temp <= coded + above)
     return temp[keep], imod[keep]
 
 
 def test_knee_error_takes_the_worst_code_in_either_order():
-    found = {code: shared(temperature.coded_temperature(code)) for code in range(16)}
-    found[3] = shared(temperature.coded_temperature(3) + 8.0)
-    found[12] = shared(temperature.coded_temperature(12) - 5.0)
+    found = {code: hinge(temperature.coded_temperature(code)) for code in range(16)}
+    found[3] = hinge(temperature.coded_temperature(3) + 8.0)
+    found[12] = hinge(temperature.coded_temperature(12) - 5.0)
     error, code = temperature.knee_error(found)
     assert code == 3 and error == pytest.approx(9.0, abs=0.2)
-    found[3], found[12] = shared(temperature.coded_temperature(3) - 5.0), shared(temperature.coded_temperature(12) + 8.0)
+    found[3], found[12] = hinge(temperature.coded_temperature(3) - 5.0), hinge(temperature.coded_temperature(12) + 8.0)
     error, code = temperature.knee_error(found)
     assert code == 12 and error == pytest.approx(9.0, abs=0.2)
 
 
 def test_knee_error_from_windows_around_each_code():
-    found = {code: shared(temperature.coded_temperature(code)) for code in range(16)}
-    found = {code: (sweep if code == 15 else window(sweep, temperature.coded_temperature(code))) for code, sweep in found.items()}
+    found = {code: window(hinge(temperature.coded_temperature(code)), temperature.coded_temperature(code)) for code in range(16)}
     error, _ = temperature.knee_error(found)
     assert error == pytest.approx(1.0, abs=0.1)
 
 
 def test_knee_beyond_the_window_counts_from_its_top():
-    found = {code: shared(temperature.coded_temperature(code)) for code in range(16)}
+    found = {code: hinge(temperature.coded_temperature(code)) for code in range(16)}
     coded = temperature.coded_temperature(4)
-    found[4] = window(shared(coded + 30.0), coded)
+    found[4] = window(hinge(coded + 30.0, line_at=coded), coded)
     error, code = temperature.knee_error(found)
     assert code == 4 and error == pytest.approx(found[4][0][-1] - coded)
-
-
-def test_code_off_the_shared_line_fails():
-    found = {code: shared(temperature.coded_temperature(code)) for code in range(16)}
-    found[6] = shared(temperature.coded_temperature(6), base=6.02e-3)
-    with pytest.raises(MeasureError):
-        temperature.knee_error(found)
 
 
 def test_no_knee_fails():

@@ -14,8 +14,10 @@ def coded_temperature(code):
     return 20.0 + code * 55.0 / 15.0
 
 
-def knee(temp, imod, coded):
-    """First temperature where imod exceeds by 1 % the least-squares line fitted from the coldest point to coded - 20 C."""
+def knee(temp, imod, coded, bound=False):
+    """First temperature where imod exceeds by 1 % the least-squares line fitted from the coldest point to coded - 20 C.
+
+    Where imod never does, the sweep's top is returned if bound is set, since the knee lies above it."""
     if numpy.any(numpy.diff(temp) <= 0):
         raise MeasureError("the temperatures do not rise")
     fit = temp <= coded - 20.0
@@ -25,6 +27,8 @@ def knee(temp, imod, coded):
     ratio = imod / (slope * temp + offset) - 1.0
     above = numpy.nonzero(ratio > 0.01)[0]
     if not len(above):
+        if bound:
+            return temp[-1]
         raise MeasureError(f"no knee below {temp[-1]:g} C for {coded:g} C")
     index = above[0]
     if index == 0:
@@ -55,48 +59,11 @@ def sweeps(paths):
     return found
 
 
-def base_line(temp, imod, upto):
-    """Least-squares line through imod from the coldest point to upto."""
-    fit = temp <= upto
-    if fit.sum() < 3:
-        raise MeasureError(f"fewer than three points below {upto:g} C to fit")
-    return numpy.polyfit(temp[fit], imod[fit], 1)
-
-
-def knee_on_line(temp, imod, line):
-    """First temperature where imod exceeds the line by 1 %. Where it never does, the sweep's top is returned as a bound."""
-    ratio = imod / numpy.polyval(line, temp) - 1.0
-    above = numpy.nonzero(ratio > 0.01)[0]
-    if not len(above):
-        return temp[-1]
-    index = above[0]
-    if index == 0:
-        raise MeasureError(f"the current is already 1 % above its line at {temp[0]:g} C")
-    fraction = (0.01 - ratio[index - 1]) / (ratio[index] - ratio[index - 1])
-    return temp[index - 1] + fraction * (temp[index] - temp[index - 1])
-
-
-def on_line(temp, imod, line, at, tolerance=0.001):
-    if not temp[0] <= at <= temp[-1]:
-        raise MeasureError(f"the sweep from {temp[0]:g} to {temp[-1]:g} C does not reach {at:.1f} C")
-    value = numpy.interp(at, temp, imod)
-    if abs(value / numpy.polyval(line, at) - 1.0) > tolerance:
-        raise MeasureError(f"at {at:.1f} C the current is {100 * (value / numpy.polyval(line, at) - 1):.3f} % off the shared line")
-
-
-def knee_error(found, reference=CODES - 1):
+def knee_error(found):
     """Worst distance of the knee from its coded temperature, and the code where it is.
 
-    The line is fitted once, on the reference code's sweep, and every code must lie on it 20 C below its own
-    coded temperature. A code whose current never leaves the line counts from its sweep's top, a lower bound."""
-    if numpy.any([numpy.any(numpy.diff(temp) <= 0) for temp, _ in found.values()]):
-        raise MeasureError("the temperatures do not rise")
-    line = base_line(*found[reference], coded_temperature(reference) - 20.0)
-    errors = {}
-    for code, (temp, imod) in found.items():
-        coded = coded_temperature(code)
-        on_line(temp, imod, line, coded - 20.0)
-        errors[code] = abs(knee_on_line(temp, imod, line) - coded)
+    A code whose current never leaves its line counts from its sweep's top, a lower bound of its error."""
+    errors = {code: abs(knee(temp, imod, coded_temperature(code), bound=True) - coded_temperature(code)) for code, (temp, imod) in found.items()}
     worst = max(errors, key=errors.get)
     return errors[worst], worst
 

@@ -25,23 +25,24 @@ let index = 0
 let top = 0
 let bottom = 0
 
-* the latest code from 16 c above its coded temperature down to -40 c
-alterparam tcstart = 15
+* collector-emitter voltages over the whole range, at the earliest code
+alterparam tcstart = 0
 reset
-dc temp 90 -40 -2
+dc temp 105 -40 -14.5
 let code = v(tcstart_code)
 let temperature = v(temperature)
 let imod = i(vmeas_n)
 let vce_a = v(xdut.xmodulation.xptat.va)
 let vce_b = v(xdut.xmodulation.xptat.vqb)
 let vce_d = v(xdut.xmodulation.xtcc.vnd)
-wrdata knee_15.txt code temperature imod vce_a vce_b vce_d
+wrdata vce_range.txt code temperature imod vce_a vce_b vce_d
 
-* every other code from 16 c above to 38 c below its coded temperature, swept downward, which converges far faster;
-* each knee's line is fitted over that code's own points from 38 to 20 c below its coded temperature
-while index lt 15
-  let const.top = 2 * floor((20 + index * 55 / 15 + 16) / 2)
-  let const.bottom = 2 * floor((20 + index * 55 / 15 - 38) / 2)
+* every code from 14 c above to 26 c below its coded temperature, swept downward, which converges far faster;
+* each knee's line is fitted over that code's own points from 26 to 20 c below its coded temperature, and not from
+* -40 c, because each temperature step of the whole driver costs about a second
+while index lt 16
+  let const.top = 2 * floor((20 + index * 55 / 15 + 14) / 2)
+  let const.bottom = 2 * floor((20 + index * 55 / 15 - 26) / 2)
   alterparam tcstart = $&index
   reset
   dc temp $&top $&bottom -2

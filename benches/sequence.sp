@@ -6,12 +6,33 @@ supply and enable sequences: vddc late or absent with en high, and en rising on 
 
 * the selection in its reset state, vddc arriving 100 us late in 1 us
 .param data=-1 select=0 vddc_start=0 vddc_delay_us=100
-xpd vlaser mpd light photodiode resp=0.15
+.csparam corner_vdd={vdd} corner_vcore={vcore}
+.csparam deck_data={data} deck_modset={modset} deck_tcstart={tcstart} deck_tcslope={tcslope}
+xpd vlaser mpd light photodiode resp={resp}
 ccapc capc 0 10n
 vatest atest 0 1.0
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1k
+
+* holds outp at 1.0 v only while ceilset is trimmed
+.param hold=1e12 resp=0.15
+vtrim trim_hold 0 1.0
+rtrim outp trim_hold {hold}
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
+* ceilset as the tester sets it, outp held at 1.0 v and the photodiode open, then the sequences on that die
+save i(vmeas_p) i(vtrim) v(temperature)
+set trim_total = "i(vmeas_p) - i(vtrim)"
+alterparam hold = 1m
+alterparam resp = 0
+alterparam vddc_start = 1
+.include ceilset_search.inc
+alterparam hold = 1e12
+alterparam resp = 0.15
+alterparam vddc_start = 0
+reset
+
 let late_atest_ua = 0
 let late_peak_ma = 0
 let late_vbn_v = 0

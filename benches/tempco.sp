@@ -27,6 +27,7 @@ let top = 0
 let bottom = 0
 let near_index = 0
 let at_coded = 0
+let corrected = 0
 alterparam tcstart = 15
 alterparam modset = 40
 reset
@@ -34,15 +35,16 @@ dc temp 55 -40 -5
 let const.warm = i(vmeas_n)[0] / 40
 let const.cold = i(vmeas_n)[19] / 40
 
-* each code at the modset nearest 6 ma at its coded temperature, swept down on a 2 c grid from 44 c above to 40 c
-* below it, so the knee's line is fitted over the 20 c below coded - 20 c and not from -40 c; the ptat base is
-* straight to within 0.1 % there, which the knee bench checks on every code. a code more than 1.2 % off 6 ma is
-* swept once more at the corrected modset
+* each code at the modset nearest 6 ma at its coded temperature, swept down on a 2 c grid from 34 c above to 26 c
+* below it. the knee's line is then fitted over the 6 c below coded - 20 c and not from -40 c, which keeps the run
+* near its budget, because each temperature step of the whole driver costs about a second. the current at the knee
+* is foretold from the ptat base 4 c below the coded temperature, 1 % up, and the sweep is run once more where
+* that gives another modset
 while index lt 16
   let const.coded = 20 + index * 55 / 15
-  let const.nearest = floor(6m / (cold + (warm - cold) * (coded + 40) / 95) + 0.5)
-  let const.top = 2 * floor((coded + 44) / 2)
-  let const.bottom = 2 * floor((coded - 40) / 2)
+  let const.nearest = floor(6m / (1.01 * (cold + (warm - cold) * (coded + 40) / 95)) + 0.5)
+  let const.top = 2 * floor((coded + 34) / 2)
+  let const.bottom = 2 * floor((coded - 26) / 2)
   if bottom lt -40
     let const.bottom = -40
   end
@@ -51,9 +53,10 @@ while index lt 16
   alterparam modset = $&nearest
   reset
   dc temp $&top $&bottom -2
-  let const.at_coded = i(vmeas_n)[near_index]
-  if abs(at_coded / 6m - 1) gt 0.012
-    let const.nearest = floor(nearest * 6m / at_coded + 0.5)
+  let const.at_coded = 1.01 * i(vmeas_n)[near_index + 2] * (coded + 273.15) / (coded - 4 + 273.15)
+  let const.corrected = floor(nearest * 6m / at_coded + 0.5)
+  if corrected ne nearest
+    let const.nearest = corrected
     alterparam modset = $&nearest
     reset
     dc temp $&top $&bottom -2

@@ -49,6 +49,15 @@ def test_knee_beyond_the_window_counts_from_its_top():
     assert code == 4 and error == pytest.approx(found[4][0][-1] - coded)
 
 
+def test_knee_below_the_window_counts_from_its_bottom():
+    found = {code: hinge(temperature.coded_temperature(code)) for code in range(16)}
+    coded = temperature.coded_temperature(9)
+    temp, imod = window(hinge(coded - 40.0, line_at=coded), coded)
+    found[9] = (temp, imod)
+    error, code = temperature.knee_error(found)
+    assert code == 9 and error >= coded - temp[0] - 1e-9
+
+
 def test_no_knee_fails():
     temp, imod = hinge(200.0)
     with pytest.raises(MeasureError):

@@ -8,6 +8,7 @@ import numpy
 from waves import MeasureError, figure, run_folder, table
 
 CODES = 16
+STRAIGHT = 0.002
 
 
 def coded_temperature(code):
@@ -17,7 +18,10 @@ def coded_temperature(code):
 def knee(temp, imod, coded, bound=False):
     """First temperature where imod exceeds by 1 % the least-squares line fitted from the coldest point to coded - 20 C.
 
-    Where imod never does, the sweep's top is returned if bound is set, since the knee lies above it."""
+    With bound set, a knee above the sweep returns its top, and one at or below its coldest point returns that
+    point, each a bound of where the knee lies. A fit whose points leave the line by more than STRAIGHT, or whose
+    line rises more than twice as fast as a PTAT current, has the knee inside it, which counts as the coldest point
+    too."""
     if numpy.any(numpy.diff(temp) <= 0):
         raise MeasureError("the temperatures do not rise")
     fit = temp <= coded - 20.0
@@ -25,6 +29,9 @@ def knee(temp, imod, coded, bound=False):
         raise MeasureError(f"fewer than three points below {coded - 20:g} C to fit")
     slope, offset = numpy.polyfit(temp[fit], imod[fit], 1)
     ratio = imod / (slope * temp + offset) - 1.0
+    steep = slope / (slope * (coded - 20.0) + offset) > 2.0 / (coded - 20.0 + 273.15)
+    if bound and (steep or numpy.max(numpy.abs(ratio[fit])) > STRAIGHT):
+        return temp[0]
     above = numpy.nonzero(ratio > 0.01)[0]
     if not len(above):
         if bound:
@@ -32,6 +39,8 @@ def knee(temp, imod, coded, bound=False):
         raise MeasureError(f"no knee below {temp[-1]:g} C for {coded:g} C")
     index = above[0]
     if index == 0:
+        if bound:
+            return temp[0]
         raise MeasureError("the current is already 1 % above its line at the coldest point")
     fraction = (0.01 - ratio[index - 1]) / (ratio[index] - ratio[index - 1])
     return temp[index - 1] + fraction * (temp[index] - temp[index - 1])
@@ -62,7 +71,7 @@ def sweeps(paths):
 def knee_error(found):
     """Worst distance of the knee from its coded temperature, and the code where it is.
 
-    A code whose current never leaves its line counts from its sweep's top, a lower bound of its error."""
+    A code whose knee lies outside its sweep counts from the sweep's end, a lower bound of its error."""
     errors = {code: abs(knee(temp, imod, coded_temperature(code), bound=True) - coded_temperature(code)) for code, (temp, imod) in found.items()}
     worst = max(errors, key=errors.get)
     return errors[worst], worst
@@ -112,7 +121,7 @@ def main(argv):
         error, code = knee_error(sweeps(paths))
         figure("error_c", error)
         figure("worst_code", code)
-        figure("vce_max_v", highest_vce(paths))
+        figure("vce_max_v", highest_vce(paths + [os.path.join(folder, "vce_range.txt")]))
     else:
         found = sweeps([os.path.join(folder, f"tempco_{code}.txt") for code in range(CODES)])
         value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)

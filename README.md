@@ -15,26 +15,29 @@ nodes together, so that current grows with the temperature above the start. TCST
 ## Block diagram
 
 ```
-  VBG  MPD  CAPC  APCSET[4:0]                         VLASER (VCSEL anode)
-   |    |    |     |                                     |           |
- +-------------------+  ibiasref                      [VCSEL]    [dummy]
- | apc_amp           |-------------------------+         |           |
- +-------------------+                         |        OUTP        OUTN
-        ^ imodcopy                             v         |           |
+  VBG  MPD  CAPC  APCSET[4:0]  CEILSET[4:0]           VLASER (VCSEL anode)
+   |    |    |     |            |                        |           |
+ +--------------------------------+  ibiasref         [VCSEL]    [dummy]
+ | apc_amp                        |------------+         |           |
+ +--------------------------------+            |        OUTP        OUTN
+        ^ imodcopy  v iclamp                   v         |           |
  +----------+  ip  +----------+ icomp +--------------+ imodref +--------------+
  | ptat_gen |----->| tcc_core |------>| slope_shaper |-------->| output_stage |
  +----------+      +----------+       +--------------+         +--------------+
    EN          TCSTART[3:0]   TCSLOPE[3:0] ^ ibase   | icompt    ^ gp, gn   | replicas
-                                    +---------+      |      +-----------+   v
-                                    | mod_dac |      |      | predriver |  +-------------+
-                                    +---------+      |      +-----------+  | test_mirror |--> ATEST
-                                     MODSET[6:0]     |       DINP, DINN    +-------------+
-                                                     +-----------------------> SEL[1:0], EN
+                     ^ tapa, tapb   +---------+      |      +-----------+   v
+                     |              | mod_dac |      |      | predriver |  +-------------+
+                     |              +---------+      |      +-----------+  | test_mirror |--> ATEST
+                     |               MODSET[6:0]     |       DINP, DINN    +-------------+
+                     +-------------------------------+-----------------------< SEL[2:0], EN
 ```
 
 The leaf cells are xschem schematics in `xschem/`, one block a file. The levels above are SPICE
 (`spice/modulation.spice`, `spice/vcsel_driver.spice`). Until the test-mode controller is built, the selection
-SEL[1:0] is a pin of the macro at VDDC levels.
+SEL[2:0] is a pin of the macro at VDDC levels: 1 selects the bias, 2 the modulation, 3 the compensation on test
+tap A and 7 the compensation on test tap B, and every other code is off. The test taps of the compensation ladder
+start the loop near -60 C and -10 C, so that the tester can read the compensation at 27 C. CEILSET[4:0] trims the
+total-current ceiling in 1.25 % steps and is set by the tester at 27 C for 20.5 mA at OUTP with the photodiode open.
 
 ## Results
 

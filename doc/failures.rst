@@ -104,3 +104,12 @@ Operating point lost at slow_cold
   transient fallback. With the new PTAT core the test-pin bench's first operating point at slow_cold converges by
   dynamic gmin stepping, where the first cut's failed. The slow_cold results of the last whole run are in the
   README.
+
+Temperature sweeps over budget
+  A knee run takes about 6 CPU minutes and a tempco run about 10, against 2 each. Each start code costs an
+  operating point from zero (about 5 s at typical) and a few points of its sweep that fall back to gmin stepping
+  (about 4 s each), while an ordinary step costs well under a second. The fallbacks come with singular-matrix
+  warnings at the output stage's TFOLLOW node, and neither finer steps, more iterations, KLU against Sparse nor
+  other pivot settings removed them. The sweeps were cut to the window around each knee, which did not change the
+  cost much. This is open: the next step is the TFOLLOW branch of the cascode-gate replica, which the regulated
+  reference replaces.

@@ -41,29 +41,40 @@ total-current ceiling in 1.25 % steps and is set by the tester at 27 C for 20.5 
 
 ## Results
 
-Figures from the clean-clone CI run of commit 2d2e28b (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`), all from schematic netlists with junction areas and estimated wire loads. No figure yet comes from an extracted layout or from the model. The verdict of that run is SIGNOFF OPEN: everything that fails stands in `signoff/pending`. (a) is from `signoff sim ... prbs --corner slow_hot` after the PRBS deck moved to TCSTART 15 and TCSLOPE 0, with which the same deck gives 0 errors and 90 ps at typical. 
+Figures from the clean-clone run of commit 0df54cc (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`), all
+from schematic netlists with junction areas and estimated wire loads. No figure yet comes from an extracted layout
+or from the model. Everything that fails stands in `signoff/pending`, with its reason. Mismatch rows take 20
+fixed-seed draws at typical.
 
-| row | typical | slow_hot | slow_cold | fast_cold | state |
+| row (limit) | typical | slow_hot | slow_cold | fast_cold | state |
 |---|---|---|---|---|---|
-| function_typical (bits) | 0 | | | | met |
-| function (bits) | 0 | 0 (a) | no value | 0 | pending |
-| rise_fall (ps, 200) | 90 | 164 (a) | no value | 86 | pending |
-| rise_fall_stretch (140) | 90 | 164 | | 86 | stretch, missed at slow_hot |
-| supply_current (mA, 5) | 3.06 | | | | met |
-| knee (C, 12) | 0.93 | 2.22 | 2.22 | 0.67 | met |
-| knee_mismatch (20 draws) | 0.3 to 11.3, two draws no value | | | | pending |
-| npn_vce (V, 1.2) | 0.76 | 0.76 | 0.76 | 0.75 | met |
-| tempco (%/C, 1.2) | no value (an operating point failed) | no value (6.12 mA at the knee, 2.07 % off) | no value (same) | no value (6.23 mA at the knee) | pending |
-| tcc_stability (deg, 50) | 90.1 to 92.5 | 90.0 to 93.3 | 90.0 to 93.3 | 89.7 to 91.5 | met |
-| compliance (%, 2) | no value (20 mA not reached) | no value | no value | 1.28 | pending |
-| apc_stability (deg, 50) | 89.8 to 89.9 | 90.1, open at resp 0.5 | open at resp 0.5 | 89.7 to 89.8 | pending |
-| ptat_startup (us, 20) | 1.25 | 2.24 | 0.44 | 0.62 | met |
-| test_pin (%, 3) | 2.43 | 69.5 | no value | no value | pending |
-| total_ceiling (mA, 21) | 18.6 | 15.7 | 16.0 | 21.8 | pending |
-| test_pin_sequence (uA, 0.1) | 1.7e-6 | 2.8e-5 | 1.0e-6 | 1.0e-6 | met |
-| stack_margin (V, 0.05) | no value | no value | no value | no value | pending |
-| modulation_supply_stretch (%, 2) | 6.66 | 5.59 | no value | 7.70 | stretch, missed |
+| function_typical (0 bits) | 0 | | | | met |
+| function (0 bits) | 0 | 0 | 0 | 0 | met |
+| rise_fall (200 ps) | 89.5 | 84.8 | 94.5 | 93.9 | met |
+| rise_fall_stretch (140 ps) | 89.5 | 84.8 | 94.5 | 93.9 | stretch, met |
+| supply_current (5 mA) | 3.13 | | | | met |
+| knee (12 C) | 0.29 | 2.09 | 2.09 | 1.01 | met |
+| knee_mismatch (12 C) | 0.33 to 5.78 | | | | met |
+| npn_vce (1.2 V) | 0.76 | 0.76 | 0.76 | 0.75 | met |
+| tempco (1.2 %/C) | 1.39 | no value (6.12 mA at the knee) | no value (same) | 1.55 | pending |
+| tempco_mismatch (1.2 %/C) | 11 draws 1.36 to 1.42, 9 draws no value | | | | pending |
+| tcc_stability (50 deg) | 90.0 to 92.5 | 90.0 to 93.3 | 90.0 to 93.3 | 89.7 to 91.4 | met |
+| compliance (2 %) | 0.70 | 0.71 | no value (20 mA not reached) | 1.23 | pending |
+| apc_stability (50 deg) | 89.4 to 89.6 | no value (light 10.6 % off its code) | no value (7.8 %) | no value (12.4 %) | pending |
+| ptat_startup (20 us) | 3.30 | 5.15 | see the run | see the run | see the run |
+| test_pin (3 %) | 2.19 | no value (2 mA case at 3.03 mA) | 4.52 | 28.4 | pending |
+| test_pin_mismatch (3 %) | 1.67 to 12.5 | | | | pending |
+| modulation_supply_stretch (2 %) | 7.15 | 5.94 | 6.05 | 8.02 | stretch, missed |
+| ceiling_total (21 mA) | 20.83 | 20.63 | 20.63 | 21.70 | pending |
+| ceiling_reach (20 mA) | 19.92 | 19.60 | 19.60 | 20.84 | pending |
+| test_pin_sequence (0.1 uA) | 0.065 | 0.040 | see the run | see the run | see the run |
+| sequence_peak (21 mA) | 19.7 | 23.9 | see the run | see the run | pending |
+| sequence_tail_gate (1.2 V) | 0.37 | 1.02 | see the run | see the run | see the run |
+| stack_margin (0.05 V) | -0.14 | -0.11 | no value | -0.19 | pending |
 | extinction_ratio, model_agreement, logic_* | no bench | | | | pending, parts not built |
+
+The planted fault fault_knee (the start-code bus wired MSB first) gave a knee error of 27.3 C at typical in a
+`signoff sim` run on a patched copy.
 
 ## Tools
 
@@ -94,24 +105,28 @@ A fresh machine is set up and tested with
 | `benches/` | ngspice testbenches, the VCSEL and photodiode models, and the measurement scripts in `measure/` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tools/` | the PRBS7 stimulus generator |
-| `tests/` | tests of the measurement scripts and the stimulus |
+| `tests/` | tests of the measurement scripts, the stimulus and the VCSEL model, and in `faults/` the planted faults |
 | `doc/` | design review and design failures |
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone, 8 cores, with other simulations sharing the machine) took 105 minutes, 102 of them in the spec check, against an aim of 30. The
-budgets were 6 CPU minutes for a PRBS7 run, 1 for knee and tempco and half a minute for the rest. Measured CPU
-times a run, with eight runs side by side:
+One whole CI run (`bash .ci/run` on a clean clone, 8 cores) took more than 72 minutes, against an aim of 30. Minutes a
+run, read from that run's files, each run on one thread with eight runs side by side:
 
-| Bench | CPU minutes a run |
-|---|---|
-| prbs | 5 to 9 |
-| knee | 8 to 10 |
-| tempco | 6 to 7 |
-| testpin | 2 to 3, 14 at slow_cold |
-| compliance, stack, supply | 3 to 5, 20 to 25 at slow_cold, now stopped at 12 |
-| apc_loop, startup, tcc_loop, ceiling, sequence | under 2, apc_loop 9 at slow_cold |
+| Bench | typical | slow_cold | budget |
+|---|---|---|---|
+| prbs | 3.4 | 3.7 | 5 |
+| knee | 8.7 | 7.0 | 2 |
+| tempco | 13.9 | 8.8 | 2 |
+| testpin | 1.3 | 1.8 | 1 |
+| compliance | 1.3 | 2.1 | 1 |
+| supply | 1.9 | 2.1 | 1 |
+| sequence | 2.5 | 2.6 | 1 |
+| ceiling | 1.1 | 0.8 | 1 |
+| startup | 0.7 | 1.0 | 1 |
+| apc_loop | 0.6 | 0.7 | 1 |
+| tcc_loop | 0.5 | 0.5 | 1 |
 
-Each temperature step costs about half a second, because the kit's npn13G2 card depends on the temperature and
-is evaluated again for each of the 233 instances. Operating points at ss and -40 C converge slowly or not at all,
-which is the main cost at slow_cold.
+knee and tempco are over their budgets by three to seven times. Each start code costs an operating point from
+zero and a few sweep points that fall back to gmin stepping, at about 4 s each, as the design failures record
+under Temperature sweeps over budget. The operating points at ss and -40 C now converge.

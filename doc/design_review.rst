@@ -244,7 +244,9 @@ Review of the plan's changes
        29.9 mA for about 90 ns.
      - serious
      - A hold pulls VBN to VSS while VDDC is absent. Its detector sees VDDC alone, from a fixed pull-up on VDDA.
-     - project rows sequence_peak and sequence_tail_gate
+       At slow_hot VBN still reaches 1.02 V as VDDC arrives and the outputs peak at 23.9 mA, so the fix is not
+       complete. The fixed-current feed of VBN with the regulated reference is open.
+     - project rows sequence_peak (pending) and sequence_tail_gate
    * - V2
      - A 2.5 % trim step is wider than what rppd's drift leaves at 27 C.
      - serious

@@ -113,3 +113,8 @@ Temperature sweeps over budget
   other pivot settings removed them. The sweeps were cut to the window around each knee, which did not change the
   cost much. This is open: the next step is the TFOLLOW branch of the cascode-gate replica, which the regulated
   reference replaces.
+
+Start-up transient stopped at fast_cold
+  In the whole run both start-up ramps at fast_cold stopped with 'timestep too small', once on a tcc_core npn13G2
+  during the 1 us ramp and once on the bench VCSEL's junction diode during the 100 us ramp, where the other corners
+  settle in 3 to 5 us. This is open.

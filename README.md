@@ -61,15 +61,17 @@ fixed-seed draws at typical.
 | tcc_stability (50 deg) | 90.0 to 92.5 | 90.0 to 93.3 | 90.0 to 93.3 | 89.7 to 91.4 | met |
 | compliance (2 %) | 0.70 | 0.71 | no value (20 mA not reached) | 1.23 | pending |
 | apc_stability (50 deg) | 89.4 to 89.6 | no value (light 10.6 % off its code) | no value (7.8 %) | no value (12.4 %) | pending |
-| ptat_startup (20 us) | 3.30 | 5.15 | see the run | see the run | see the run |
+| ptat_startup (20 us) | 3.30 | 5.15 | 4.24 | no value (timestep too small) | pending |
 | test_pin (3 %) | 2.19 | no value (2 mA case at 3.03 mA) | 4.52 | 28.4 | pending |
 | test_pin_mismatch (3 %) | 1.67 to 12.5 | | | | pending |
 | modulation_supply_stretch (2 %) | 7.15 | 5.94 | 6.05 | 8.02 | stretch, missed |
 | ceiling_total (21 mA) | 20.83 | 20.63 | 20.63 | 21.70 | pending |
 | ceiling_reach (20 mA) | 19.92 | 19.60 | 19.60 | 20.84 | pending |
-| test_pin_sequence (0.1 uA) | 0.065 | 0.040 | see the run | see the run | see the run |
-| sequence_peak (21 mA) | 19.7 | 23.9 | see the run | see the run | pending |
-| sequence_tail_gate (1.2 V) | 0.37 | 1.02 | see the run | see the run | see the run |
+| clamp_imod_min (14 mA) | 14.88 | 13.08 | 13.08 | 16.12 | pending |
+| clamp_imod_max (17 mA) | 15.49 | 15.64 | 15.64 | 16.28 | met |
+| test_pin_sequence (0.1 uA) | 0.065 | 0.040 | 0.085 | 0.096 | met |
+| sequence_peak (21 mA) | 19.7 | 23.9 | 4.20 | 20.2 | pending |
+| sequence_tail_gate (1.2 V) | 0.37 | 1.02 | 0.40 | 0.32 | met |
 | stack_margin (0.05 V) | -0.14 | -0.11 | no value | -0.19 | pending |
 | extinction_ratio, model_agreement, logic_* | no bench | | | | pending, parts not built |
 

@@ -12,10 +12,10 @@ xpd vlaser mpd light photodiode resp=0.15
 ccapc capc 0 10n
 vatest atest 0 1.0
 
-* a 100 ns step limit and the default sparse solver: a slow ramp passes the switching of the test mirror's vddc-good
-* detector near vdda = 2.4 to 2.6 v, where klu, and other step limits, stopped some runs with 'timestep too small'
-* (blamed on vbg or a ptat npn)
-.options method=gear reltol=1e-4 rshunt=1e12
+* trtol 3 shortens the step ahead of the trip of the test mirror's vddc-good detector, which comes during a ramp
+* (vdda 2.0 to 2.6 v) with edges of about 1 ns and no source breakpoint. at the default of 7 a 100 ns step ran
+* into the trip, newton went to nan, and ngspice keeps that iterate through every shorter retry
+.options method=gear reltol=1e-4 trtol=3 rshunt=1e12
 .control
 * ptat copy that feeds the predriver
 save v(vdda) v(en) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]

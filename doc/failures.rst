@@ -115,6 +115,9 @@ Temperature sweeps over budget
   reference replaces.
 
 Start-up transient stopped at fast_cold
-  In the whole run both start-up ramps at fast_cold stopped with 'timestep too small', once on a tcc_core npn13G2
-  during the 1 us ramp and once on the bench VCSEL's junction diode during the 100 us ramp, where the other corners
-  settle in 3 to 5 us. This is open.
+  Both start-up ramps at fast_cold stopped with 'timestep too small' at the trip of the test mirror's VDDC-good
+  detector near 2.1 V of VDDA, whose logic edges last about 1 ns and have no source breakpoint. A 100 ns step ran
+  into the trip and Newton went to NaN, and because ngspice retries a failed step from its last iterate, every
+  shorter retry failed until the run named the junction it checked first (a tcc_core npn13G2 in the 1 us ramp, the
+  bench VCSEL's diode in the 100 us ramp). The start-up bench now runs at trtol 3 in place of ngspice's 7, which
+  shortens the step ahead of the trip.

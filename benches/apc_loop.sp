@@ -4,11 +4,9 @@ power-control loop gain, broken in the optical path
 .include loads.inc
 .include data_static.inc
 
-* apcset for 2 mw of average light at the responsivity
+* nominal apcset for 2 mw of average light at the responsivity, where the tester's search starts
 .param data=0 resp=0.15 apcset={floor((resp*2m - 50u)/37.1u + 0.5)}
 .csparam corner_vdd={vdd} corner_vcore={vcore}
-.csparam apc_code={apcset}
-.csparam responsivity={resp}
 .csparam deck_data={data} deck_modset={modset} deck_tcstart={tcstart} deck_tcslope={tcslope} deck_resp={resp}
 vinject light_pd light dc 0 ac 1
 xpd vlaser mpd light_pd photodiode resp={resp}
@@ -26,22 +24,25 @@ rtrim outp trim_hold {hold}
 .control
 save v(light) v(light_pd) i(vmeas_p) i(vtrim) v(temperature)
 
+let apc_vdd = corner_vdd
+let apc_vcore = corner_vcore
+let apc_resp = deck_resp
+
 * ceilset as the tester sets it, outp held at 1.0 v and the photodiode open
-let resp_deck = deck_resp
 set trim_total = "i(vmeas_p) - i(vtrim)"
 alterparam hold = 1m
 alterparam resp = 0
 .include ceilset_search.inc
 alterparam hold = 1e12
-alterparam resp = $&resp_deck
+alterparam resp = $&apc_resp
+.include apcset_search.inc
 
+* the light at the corner against what the trimmed code gave at 27 c
 reset
 op
 let light_mw = v(light) * 1000
-let target_mw = (50u + apc_code * 37.1u) / responsivity * 1000
-let light_error_pct = 100 * abs(light_mw / target_mw - 1)
+let light_error_pct = 100 * abs(light_mw / apc_trim_mw - 1)
 echo "light_mw = $&light_mw"
-echo "target_mw = $&target_mw"
 echo "light_error_pct = $&light_error_pct"
 ac dec 20 1 100meg
 let gain = -v(light) / v(light_pd)

@@ -56,11 +56,13 @@ rms3 ms3_drive ms3 1k
 rms4 ms4_drive ms4 1k
 rms5 ms5_drive ms5 1k
 rms6 ms6_drive ms6 1k
-bas0 as0_drive 0 v=v(vdda)*{bit(apcset, 0)}
-bas1 as1_drive 0 v=v(vdda)*{bit(apcset, 1)}
-bas2 as2_drive 0 v=v(vdda)*{bit(apcset, 2)}
-bas3 as3_drive 0 v=v(vdda)*{bit(apcset, 3)}
-bas4 as4_drive 0 v=v(vdda)*{bit(apcset, 4)}
+* apcset from one code node too, which the tester's search alters
+vapcset apcset_code 0 {apcset}
+bas0 as0_drive 0 v=v(vdda)*(floor(v(apcset_code)+0.25) - 2*floor((v(apcset_code)+0.25)/2))
+bas1 as1_drive 0 v=v(vdda)*(floor((v(apcset_code)+0.25)/2) - 2*floor((v(apcset_code)+0.25)/4))
+bas2 as2_drive 0 v=v(vdda)*(floor((v(apcset_code)+0.25)/4) - 2*floor((v(apcset_code)+0.25)/8))
+bas3 as3_drive 0 v=v(vdda)*(floor((v(apcset_code)+0.25)/8) - 2*floor((v(apcset_code)+0.25)/16))
+bas4 as4_drive 0 v=v(vdda)*(floor((v(apcset_code)+0.25)/16) - 2*floor((v(apcset_code)+0.25)/32))
 ras0 as0_drive as0 1k
 ras1 as1_drive as1 1k
 ras2 as2_drive as2 1k

@@ -17,55 +17,112 @@ set wr_singlescale
 set wr_vecnames
 save i(vmeas_n) v(temperature) v(tcstart_code)
 
-* ptat base per modset step, with start code 15 so that no compensation flows below 55 c
-let cold = 0
-let warm = 0
 let index = 0
 let coded = 0
-let nearest = 0
 let top = 0
 let bottom = 0
-let near_index = 0
-let at_coded = 0
+* 40 gives 6 ma at 27 c, so its ptat share at 20 c
+let chosen = floor(40 * 300.15 / 293.15 + 0.5)
+let runs = 0
+let at_knee = 0
 let corrected = 0
-alterparam tcstart = 15
-alterparam modset = 40
-reset
-dc temp 55 -40 -5
-let const.warm = i(vmeas_n)[0] / 40
-let const.cold = i(vmeas_n)[19] / 40
+let point = 0
+let last = 0
+let count = 0
+let sum_t = 0
+let sum_i = 0
+let sum_tt = 0
+let sum_ti = 0
+let slope = 0
+let offset = 0
+let ratio = 0
+let ratio_warm = 0
+let ratio_cold = 0
+let found = 0
+let knee_ma = 0
 
-* each code at the modset nearest 6 ma at its coded temperature, swept down on a 2 c grid from 34 c above to 26 c
-* below it. the knee's line is then fitted over the 6 c below coded - 20 c and not from -40 c, which keeps the run
-* near its budget, because each temperature step of the whole driver costs about a second. the current at the knee
-* is foretold from the ptat base 4 c below the coded temperature, 1 % up, and the sweep is run once more where
-* that gives another modset
+* each code at the modset nearest 6 ma at its knee, swept down on a 2 c grid from 34 c above to 26 c below its
+* coded temperature. the knee is found here as the post finds it (1 % over the line fitted below coded - 20 c), and
+* a sweep whose current there is more than 1.3 % off 6 ma is run once more with the nearest modset. the first guess
+* of each code scales the last code's knee current as a ptat current, which is within a fraction of a step
 while index lt 16
   let const.coded = 20 + index * 55 / 15
-  let const.nearest = floor(6m / (1.01 * (cold + (warm - cold) * (coded + 40) / 95)) + 0.5)
   let const.top = 2 * floor((coded + 34) / 2)
   let const.bottom = 2 * floor((coded - 26) / 2)
   if bottom lt -40
     let const.bottom = -40
   end
-  let const.near_index = floor((top - coded) / 2 + 0.5)
   alterparam tcstart = $&index
-  alterparam modset = $&nearest
-  reset
-  dc temp $&top $&bottom -2
-  let const.at_coded = 1.01 * i(vmeas_n)[near_index + 2] * (coded + 273.15) / (coded - 4 + 273.15)
-  let const.corrected = floor(nearest * 6m / at_coded + 0.5)
-  if corrected ne nearest
-    let const.nearest = corrected
-    alterparam modset = $&nearest
+  let const.runs = 0
+  let const.found = 0
+  while runs lt 2
+    alterparam modset = $&chosen
     reset
     dc temp $&top $&bottom -2
+
+    * line through the points at or below coded - 20 c, then the first point from the cold end above it by 1 %
+    let const.last = length(v(temperature)) - 1
+    let const.count = 0
+    let const.sum_t = 0
+    let const.sum_i = 0
+    let const.sum_tt = 0
+    let const.sum_ti = 0
+    let const.point = last
+    while point ge 0
+      if v(temperature)[point] le coded - 20
+        let const.count = count + 1
+        let const.sum_t = sum_t + v(temperature)[point]
+        let const.sum_i = sum_i + i(vmeas_n)[point]
+        let const.sum_tt = sum_tt + v(temperature)[point] * v(temperature)[point]
+        let const.sum_ti = sum_ti + v(temperature)[point] * i(vmeas_n)[point]
+      end
+      let const.point = point - 1
+    end
+    let const.slope = (count * sum_ti - sum_t * sum_i) / (count * sum_tt - sum_t * sum_t)
+    let const.offset = (sum_i - slope * sum_t) / count
+    let const.found = 0
+    let const.ratio_cold = i(vmeas_n)[last] / (slope * v(temperature)[last] + offset) - 1
+    let const.point = last - 1
+    while point ge 0
+      let const.ratio_warm = i(vmeas_n)[point] / (slope * v(temperature)[point] + offset) - 1
+      if found eq 0
+        if ratio_warm gt 0.01
+          let const.ratio = (0.01 - ratio_cold) / (ratio_warm - ratio_cold)
+          let const.at_knee = i(vmeas_n)[point + 1] + ratio * (i(vmeas_n)[point] - i(vmeas_n)[point + 1])
+          let const.found = 1
+        end
+      end
+      let const.ratio_cold = ratio_warm
+      let const.point = point - 1
+    end
+    if found eq 0
+      echo "tempco: no knee for start code $&index in its sweep"
+      quit 1
+    end
+
+    let const.corrected = floor(chosen * 6m / at_knee + 0.5)
+    let const.runs = runs + 1
+    if abs(at_knee / 6m - 1) le 0.013
+      let const.runs = 2
+    end
+    if corrected eq chosen
+      let const.runs = 2
+    end
+    if runs lt 2
+      let const.chosen = corrected
+    end
   end
   let code = v(tcstart_code)
   let temperature = v(temperature)
   let imod = i(vmeas_n)
   wrdata tempco_{$&index}.txt code temperature imod
-  echo "modset_$&index = $&nearest"
+  let const.knee_ma = at_knee * 1000
+  echo "modset_$&index = $&chosen"
+  echo "knee_ma_$&index = $&knee_ma"
+
+  * next code's first guess
+  let const.coded = 20 + (index + 1) * 55 / 15
+  let const.chosen = floor(chosen * 6m / (at_knee * (coded + 273.15) / (coded - 55 / 15 + 273.15)) + 0.5)
   let const.index = index + 1
 end
 .endc

@@ -106,13 +106,17 @@ Operating point lost at slow_cold
   README.
 
 Temperature sweeps over budget
-  A knee run takes about 6 CPU minutes and a tempco run about 10, against 2 each. Each start code costs an
-  operating point from zero (about 5 s at typical) and a few points of its sweep that fall back to gmin stepping
-  (about 4 s each), while an ordinary step costs well under a second. The fallbacks come with singular-matrix
-  warnings at the output stage's TFOLLOW node, and neither finer steps, more iterations, KLU against Sparse nor
-  other pivot settings removed them. The sweeps were cut to the window around each knee, which did not change the
-  cost much. This is open: the next step is the TFOLLOW branch of the cascode-gate replica, which the regulated
-  reference replaces.
+  A knee run takes about 5.5 CPU minutes at typical and a tempco run about 10, against 2 each. Profiling with
+  rusage showed that nearly every point of a DC sweep of the whole driver costs about 600 Newton iterations
+  (about 0.85 s), even when the swept source is a dummy resistor that changes nothing, because the continuation
+  from the last point never converges within its iteration limit and each point is found again as an operating
+  point. A raised limit (500) did not converge either. A single current-fed, diode-connected sg13_hv_nmos takes 6
+  to 8 iterations a point in a DC sweep against 2 a time point in a transient, while an rppd or an npn13G2 alone
+  takes 2 to 3, so the PSP devices' continuation sets the count. Other tolerances (vntol, gmin, reltol, rshunt,
+  itl2) moved the count by up to ten times on one short sweep, but in no order, and none of them shortened a
+  whole knee run. The knee's points are the 2 C grid of its definition, so this stays open. The tempco bench
+  no longer runs most codes twice, because it now finds each knee current as the post does and foretells the next
+  code's MODSET from it.
 
 Start-up transient stopped at fast_cold
   Both start-up ramps at fast_cold stopped with 'timestep too small' at the trip of the test mirror's VDDC-good
@@ -121,3 +125,19 @@ Start-up transient stopped at fast_cold
   shorter retry failed until the run named the junction it checked first (a tcc_core npn13G2 in the 1 us ramp, the
   bench VCSEL's diode in the 100 us ramp). The start-up bench now runs at trtol 3 in place of ngspice's 7, which
   shortens the step ahead of the trip.
+
+MODSET of the tempco bench off at the slow corners
+  The tempco bench chose each code's MODSET from the PTAT base 4 C below the coded temperature, 1 % up, and ran a
+  second sweep where the first disagreed. At the slow corners the guess gave 6.12 mA at the knee, 2.0 % off the
+  6 mA of the definition, so those corners and 9 of the 20 mismatch draws had no value, and the second sweeps
+  doubled the run. The deck now finds each knee current as the post does, runs a code again only when that
+  current is more than 1.3 % off, and foretells the next code from the last code's knee current as a PTAT
+  current. slow_cold then gives 1.30 %/C at knee currents of 5.95 to 6.06 mA, in 4.6 CPU minutes against 8.8.
+
+APCSET fixed at its nominal code
+  The power-control bench set APCSET to its nominal code for 2 mW and failed any run whose light was more than
+  5 % off that code's nominal target, which the reference ladder's spread took it at every corner but typical
+  (7.8 to 12.4 %). The bench now sets APCSET as the tester does, at 27 C, 3.3 V and 1.2 V on the corner's die
+  for the code nearest 2 mW, and checks the light at the corner's own temperature and supplies against what that
+  code gave at 27 C. A first version read the supplies and responsivity from .csparam values after the ceiling
+  search's resets, which evaluate them again with the altered parameters, so it trimmed at zero responsivity.

@@ -6,6 +6,8 @@
 * gmin stepping; eg and xti are zero so that only the thermal voltage moves it with temperature
 .model vcsel_junction d is=1e-22 n=0.084 eg=0 xti=0
 
+.func x_knee(current, celsius) {(current - 0.8m - 1e-7*(celsius - 20)*(celsius - 20))/0.2m}
+
 .subckt vcsel anode cathode light
 rs anode junction 35
 cj junction cathode 0.4p
@@ -14,8 +16,9 @@ vsense junction knee 0
 vknee knee diode 1.4
 dj diode cathode vcsel_junction
 
-* light in watts, p = se(t) (ij - ith(t)), with a 0.2 ma soft knee at threshold
-bp light 0 v = 0.30*(1-(temper-25)/250)*0.2m*ln(1+exp((i(vsense)-0.8m-1e-7*(temper-20)*(temper-20))/0.2m))
+* light in watts, p = se(t) (ij - ith(t)), with a 0.2 ma soft knee at threshold. the soft knee is written as
+* max(x, 0) + ln(1 + exp(-|x|)), because exp(x) overflows once a newton iterate passes about 142 ma
+bp light 0 v = 0.30*(1-(temper-25)/250)*0.2m*(max(x_knee(i(vsense), temper), 0) + ln(1+exp(-abs(x_knee(i(vsense), temper)))))
 .ends vcsel
 
 .subckt vcsel_dummy anode cathode

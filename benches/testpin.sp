@@ -18,6 +18,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature)
 let low_code = 0
+let first_out = 0
 let low_out = 0
 let low_atest = 0
 let comp_imod = 0
@@ -34,12 +35,20 @@ wrdata testpin_bias.txt output atest
 let analysis_temp = v(temperature)[0]
 echo "analysis_temp = $&analysis_temp"
 
-* modulation near 2 ma, from a first guess at code 13, and at the largest code
+* modulation near 2 ma and at the largest code. the code for 2 ma comes from the line through codes 13 and 26,
+* because above its knee the compensation adds a share that does not scale with the code
 alterparam select = 2
 alterparam modset = 13
 reset
 op
-let const.low_code = floor(13 * 2m / i(vmeas_n) + 0.5)
+let const.first_out = i(vmeas_n)
+alterparam modset = 26
+reset
+op
+let const.low_code = floor(13 + 13 * (2m - first_out) / (i(vmeas_n) - first_out) + 0.5)
+if low_code lt 0
+  let const.low_code = 0
+end
 alterparam modset = $&low_code
 reset
 op

@@ -141,3 +141,10 @@ APCSET fixed at its nominal code
   for the code nearest 2 mW, and checks the light at the corner's own temperature and supplies against what that
   code gave at 27 C. A first version read the supplies and responsivity from .csparam values after the ceiling
   search's resets, which evaluate them again with the altered parameters, so it trimmed at zero responsivity.
+
+Decode stacks of the test mirror on leakage
+  The inner nodes of the test mirror's three- and four-input NAND stacks and of its two NOR stacks had no DC path
+  while the devices on both sides were off, and sat on leakage (one at -0.146 V at fast_cold), against the rule
+  that every node has a DC path and a current. Each inner node now has a 0.3/100 um device to its rail, gated on,
+  which passes at most about 0.3 uA where the device above conducts. The test pin and the start-up at fast_cold
+  were run again with them (2.19 % and 2.78 us).

@@ -476,3 +476,55 @@ C {lab_pin.sym} 3800 3150 0 0 {name=l341 lab=TAPB}
 C {lab_pin.sym} 3760 3180 0 1 {name=l342 lab=Q2B}
 C {lab_pin.sym} 3800 3210 0 0 {name=l343 lab=VSS}
 C {lab_pin.sym} 3800 3180 0 0 {name=l344 lab=VSS}
+T {stack keepers} -40 4500 0 0 0.35 0.35 {}
+T {each node inside a nand or nor stack gets a weak path to its rail, so that no node rests on leakage; about 0.3 ua at most where the device above conducts} 70 4580 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4700 0 0 {name=MK0 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4670 0 0 {name=l345 lab=250}
+C {lab_pin.sym} -20 4700 0 1 {name=l346 lab=VDDA}
+C {lab_pin.sym} 20 4730 0 0 {name=l347 lab=VSS}
+C {lab_pin.sym} 20 4700 0 0 {name=l348 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 4700 0 0 {name=MK1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4670 0 0 {name=l349 lab=251}
+C {lab_pin.sym} 400 4700 0 1 {name=l350 lab=VDDA}
+C {lab_pin.sym} 440 4730 0 0 {name=l351 lab=VSS}
+C {lab_pin.sym} 440 4700 0 0 {name=l352 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 4700 0 0 {name=MK2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 4670 0 0 {name=l353 lab=252}
+C {lab_pin.sym} 820 4700 0 1 {name=l354 lab=VDDA}
+C {lab_pin.sym} 860 4730 0 0 {name=l355 lab=VSS}
+C {lab_pin.sym} 860 4700 0 0 {name=l356 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4700 0 0 {name=MK3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4670 0 0 {name=l357 lab=270}
+C {lab_pin.sym} 1240 4700 0 1 {name=l358 lab=VDDA}
+C {lab_pin.sym} 1280 4730 0 0 {name=l359 lab=VSS}
+C {lab_pin.sym} 1280 4700 0 0 {name=l360 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4700 0 0 {name=MK4 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 4670 0 0 {name=l361 lab=271}
+C {lab_pin.sym} 1660 4700 0 1 {name=l362 lab=VDDA}
+C {lab_pin.sym} 1700 4730 0 0 {name=l363 lab=VSS}
+C {lab_pin.sym} 1700 4700 0 0 {name=l364 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4700 0 0 {name=MK5 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 4670 0 0 {name=l365 lab=272}
+C {lab_pin.sym} 2080 4700 0 1 {name=l366 lab=VDDA}
+C {lab_pin.sym} 2120 4730 0 0 {name=l367 lab=VSS}
+C {lab_pin.sym} 2120 4700 0 0 {name=l368 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 4700 0 0 {name=MK6 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 4670 0 0 {name=l369 lab=291}
+C {lab_pin.sym} 2500 4700 0 1 {name=l370 lab=VDDA}
+C {lab_pin.sym} 2540 4730 0 0 {name=l371 lab=VSS}
+C {lab_pin.sym} 2540 4700 0 0 {name=l372 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 4700 0 0 {name=MK7 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 4670 0 0 {name=l373 lab=292}
+C {lab_pin.sym} 2920 4700 0 1 {name=l374 lab=VDDA}
+C {lab_pin.sym} 2960 4730 0 0 {name=l375 lab=VSS}
+C {lab_pin.sym} 2960 4700 0 0 {name=l376 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 4700 0 0 {name=MK8 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3380 4730 0 0 {name=l377 lab=NTA}
+C {lab_pin.sym} 3340 4700 0 1 {name=l378 lab=VSS}
+C {lab_pin.sym} 3380 4670 0 0 {name=l379 lab=VDDA}
+C {lab_pin.sym} 3380 4700 0 0 {name=l380 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3780 4700 0 0 {name=MK9 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3800 4730 0 0 {name=l381 lab=NTB}
+C {lab_pin.sym} 3760 4700 0 1 {name=l382 lab=VSS}
+C {lab_pin.sym} 3800 4670 0 0 {name=l383 lab=VDDA}
+C {lab_pin.sym} 3800 4700 0 0 {name=l384 lab=VDDA}

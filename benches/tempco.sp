@@ -40,11 +40,14 @@ let ratio_warm = 0
 let ratio_cold = 0
 let found = 0
 let knee_ma = 0
+let previous_code = 0
+let previous_current = 0
 
 * each code at the modset nearest 6 ma at its knee, swept down on a 2 c grid from 34 c above to 26 c below its
 * coded temperature. the knee is found here as the post finds it (1 % over the line fitted below coded - 20 c), and
-* a sweep whose current there is more than 1.3 % off 6 ma is run once more with the nearest modset. the first guess
-* of each code scales the last code's knee current as a ptat current, which is within a fraction of a step
+* a sweep whose current there is more than 1.3 % off 6 ma is run again with the modset that its current foretells,
+* twice at most, the second time on the line through both runs, because the current is not quite proportional to
+* the code. the first guess of each code scales the last code's knee current as a ptat current
 while index lt 16
   let const.coded = 20 + index * 55 / 15
   let const.top = 2 * floor((coded + 34) / 2)
@@ -55,7 +58,7 @@ while index lt 16
   alterparam tcstart = $&index
   let const.runs = 0
   let const.found = 0
-  while runs lt 2
+  while runs lt 3
     alterparam modset = $&chosen
     reset
     dc temp $&top $&bottom -2
@@ -101,14 +104,21 @@ while index lt 16
     end
 
     let const.corrected = floor(chosen * 6m / at_knee + 0.5)
+    if runs gt 0
+      if at_knee ne previous_current
+        let const.corrected = floor(chosen + (6m - at_knee) * (chosen - previous_code) / (at_knee - previous_current) + 0.5)
+      end
+    end
+    let const.previous_code = chosen
+    let const.previous_current = at_knee
     let const.runs = runs + 1
     if abs(at_knee / 6m - 1) le 0.013
-      let const.runs = 2
+      let const.runs = 3
     end
     if corrected eq chosen
-      let const.runs = 2
+      let const.runs = 3
     end
-    if runs lt 2
+    if runs lt 3
       let const.chosen = corrected
     end
   end

@@ -132,7 +132,9 @@ MODSET of the tempco bench off at the slow corners
   6 mA of the definition, so those corners and 9 of the 20 mismatch draws had no value, and the second sweeps
   doubled the run. The deck now finds each knee current as the post does, runs a code again only when that
   current is more than 1.3 % off, and foretells the next code from the last code's knee current as a PTAT
-  current. slow_cold then gives 1.30 %/C at knee currents of 5.95 to 6.06 mA, in 4.6 CPU minutes against 8.8.
+  current. slow_cold then gives 1.30 %/C at knee currents of 5.95 to 6.06 mA, in 4.6 CPU minutes against 8.8. At
+  fast_cold one proportional correction left code 0 at 6.30 mA, because the current is not quite proportional to
+  the code, so a second correction takes the line through both runs (1.55 %/C, 4.2 CPU minutes).
 
 APCSET fixed at its nominal code
   The power-control bench set APCSET to its nominal code for 2 mW and failed any run whose light was more than

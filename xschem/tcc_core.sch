@@ -76,10 +76,6 @@ C {lab_pin.sym} 0 1630 0 0 {name=l48 lab=VS3}
 C {sg13g2_pr/rppd.sym} 0 1760 0 0 {name=RS3 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1730 0 0 {name=l49 lab=VS3}
 C {lab_pin.sym} 0 1790 0 0 {name=l50 lab=VND}
-C {capa.sym} 600 0 0 0 {name=CW1 value=50f m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l51 lab=IP_START}
-C {lab_pin.sym} 600 30 0 0 {name=l52 lab=VSS}
-T {wire estimate, vn (ip_start node) to amplifier and mp3b} 660 -20 0 0 0.2 0.2 {}
 T {r_ref ladder, tap k sets t_start = 20 + k*55/15 c, code 0 at tap0} 560 85 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 600 160 0 0 {name=RL0_0 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 130 0 0 {name=l53 lab=RB1}
@@ -148,50 +144,50 @@ C {lab_pin.sym} 1200 1470 0 0 {name=l94 lab=RB20}
 C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RL0_21 w=1e-6 l=10.45e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1570 0 0 {name=l95 lab=RB22}
 C {lab_pin.sym} 1200 1630 0 0 {name=l96 lab=RB21}
-C {sg13g2_pr/rppd.sym} 1200 1760 0 0 {name=RL0 w=1e-6 l=10.609e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1760 0 0 {name=RL0 w=1e-6 l=10.61e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1730 0 0 {name=l97 lab=TAP15}
 C {lab_pin.sym} 1200 1790 0 0 {name=l98 lab=RB22}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RL1 w=1e-6 l=3.642e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RL1 w=1e-6 l=3.64e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l99 lab=TAP14}
 C {lab_pin.sym} 1800 30 0 0 {name=l100 lab=TAP15}
-C {sg13g2_pr/rppd.sym} 1800 160 0 0 {name=RL2 w=1e-6 l=3.726e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 160 0 0 {name=RL2 w=1e-6 l=3.73e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 130 0 0 {name=l101 lab=TAP13}
 C {lab_pin.sym} 1800 190 0 0 {name=l102 lab=TAP14}
-T {tap step for 55/15 c} 1860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 320 0 0 {name=RL3 w=1e-6 l=3.813e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap step for 55/15 c, lengths rounded to the 5 nm drawing grid} 1860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 320 0 0 {name=RL3 w=1e-6 l=3.81e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 290 0 0 {name=l103 lab=TAP12}
 C {lab_pin.sym} 1800 350 0 0 {name=l104 lab=TAP13}
-C {sg13g2_pr/rppd.sym} 1800 480 0 0 {name=RL4 w=1e-6 l=3.903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 480 0 0 {name=RL4 w=1e-6 l=3.905e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 450 0 0 {name=l105 lab=TAP11}
 C {lab_pin.sym} 1800 510 0 0 {name=l106 lab=TAP12}
-C {sg13g2_pr/rppd.sym} 1800 640 0 0 {name=RL5 w=1e-6 l=3.997e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 640 0 0 {name=RL5 w=1e-6 l=3.995e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 610 0 0 {name=l107 lab=TAP10}
 C {lab_pin.sym} 1800 670 0 0 {name=l108 lab=TAP11}
-C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RL6 w=1e-6 l=4.094e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RL6 w=1e-6 l=4.095e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 770 0 0 {name=l109 lab=TAP9}
 C {lab_pin.sym} 1800 830 0 0 {name=l110 lab=TAP10}
-C {sg13g2_pr/rppd.sym} 1800 960 0 0 {name=RL7 w=1e-6 l=4.194e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 960 0 0 {name=RL7 w=1e-6 l=4.195e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 930 0 0 {name=l111 lab=TAP8}
 C {lab_pin.sym} 1800 990 0 0 {name=l112 lab=TAP9}
-C {sg13g2_pr/rppd.sym} 1800 1120 0 0 {name=RL8 w=1e-6 l=4.299e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1120 0 0 {name=RL8 w=1e-6 l=4.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1090 0 0 {name=l113 lab=TAP7}
 C {lab_pin.sym} 1800 1150 0 0 {name=l114 lab=TAP8}
-C {sg13g2_pr/rppd.sym} 1800 1280 0 0 {name=RL9 w=1e-6 l=4.408e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1280 0 0 {name=RL9 w=1e-6 l=4.405e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1250 0 0 {name=l115 lab=TAP6}
 C {lab_pin.sym} 1800 1310 0 0 {name=l116 lab=TAP7}
-C {sg13g2_pr/rppd.sym} 1800 1440 0 0 {name=RL10 w=1e-6 l=4.521e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1440 0 0 {name=RL10 w=1e-6 l=4.52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1410 0 0 {name=l117 lab=TAP5}
 C {lab_pin.sym} 1800 1470 0 0 {name=l118 lab=TAP6}
-C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=RL11 w=1e-6 l=4.638e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=RL11 w=1e-6 l=4.64e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1570 0 0 {name=l119 lab=TAP4}
 C {lab_pin.sym} 1800 1630 0 0 {name=l120 lab=TAP5}
-C {sg13g2_pr/rppd.sym} 1800 1760 0 0 {name=RL12 w=1e-6 l=4.761e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1760 0 0 {name=RL12 w=1e-6 l=4.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1730 0 0 {name=l121 lab=TAP3}
 C {lab_pin.sym} 1800 1790 0 0 {name=l122 lab=TAP4}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RL13 w=1e-6 l=4.889e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RL13 w=1e-6 l=4.89e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l123 lab=TAP2}
 C {lab_pin.sym} 2400 30 0 0 {name=l124 lab=TAP3}
-C {sg13g2_pr/rppd.sym} 2400 160 0 0 {name=RL14 w=1e-6 l=5.021e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 160 0 0 {name=RL14 w=1e-6 l=5.02e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 130 0 0 {name=l125 lab=TAP1}
 C {lab_pin.sym} 2400 190 0 0 {name=l126 lab=TAP2}
 C {sg13g2_pr/rppd.sym} 2400 320 0 0 {name=RL15 w=1e-6 l=5.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -391,10 +387,6 @@ C {lab_pin.sym} 4220 610 0 0 {name=l277 lab=S2_1}
 C {lab_pin.sym} 4180 640 0 0 {name=l278 lab=TCSTART3}
 C {lab_pin.sym} 4220 670 0 0 {name=l279 lab=VCODE}
 C {lab_pin.sym} 4220 640 0 0 {name=l280 lab=VSS}
-C {capa.sym} 4200 800 0 0 {name=CW2 value=40f m=1}
-C {lab_pin.sym} 4200 770 0 0 {name=l281 lab=VPTAT}
-C {lab_pin.sym} 4200 830 0 0 {name=l282 lab=VSS}
-T {wire estimate, tap line} 4260 780 0 0 0.2 0.2 {}
 T {amplifier bias} 4160 885 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 960 0 0 {name=MB1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 930 0 0 {name=l283 lab=IP_AMP1}

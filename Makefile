@@ -4,12 +4,16 @@ CELLS := ptat_gen tcc_core slope_shaper mod_dac apc_amp predriver output_stage t
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+# the kit's PCells run under a Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KIT := $(PDK_ROOT)/ihp-sg13g2
+LAYOUTS := build/layout/tcc_core.gds build/layout/tcc_core.spice
 
-.PHONY: all netlist stimulus sim test unit signoff clean
+.PHONY: all netlist stimulus layout picture sim test unit signoff clean
 
-all: netlist stimulus
+all: netlist stimulus layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/fixture.spice
 
 # xschem exits 0 even where a symbol is missing, so the netlist is checked for it
 build/xschem/%.spice: xschem/%.sch
@@ -19,6 +23,41 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 	@if grep -n 'IS MISSING' $@; then echo "$*: missing symbols"; rm -f $@; exit 1; fi
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$*: no subcircuit $* in the netlist"; rm -f $@; exit 1; }
+
+# the leaf cells as plain subcircuits, for decks that simulate a drawn block among them
+build/xschem/fixture.spice: $(filter-out build/xschem/tcc_core.spice,$(NETLISTS))
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+layout: $(LAYOUTS)
+
+build/layout/devices.gds: layout/devices.py build/xschem/tcc_core.spice
+	@mkdir -p $(@D)
+	@command -v klayout >/dev/null || { echo "layout: klayout is not installed"; exit 1; }
+	@$(KLAYOUT_PYTHON) -c 'import klayout.db' || { echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE"; exit 1; }
+	@test -d $(KIT)/libs.tech/klayout || { echo "layout: no KLayout PCells under $(KIT)"; exit 1; }
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT_PYTHON) layout/devices.py build/xschem/tcc_core.spice $@ build/layout/devices.tcl
+
+# Magic exits 0 after a Tcl error, so the script's last line is looked for
+build/layout/tcc_core.gds: layout/tcc_core.tcl build/layout/devices.gds
+	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
+	@test -f $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc || { echo "layout: no Magic technology under $(KIT)"; exit 1; }
+	@test -f $(KIT)/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds || { echo "layout: no sg13g2_pr.gds under $(KIT)"; exit 1; }
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/tcc_core.tcl < /dev/null > build/layout/tcc_core.log 2>&1
+	@grep '^tcc_core:' build/layout/tcc_core.log || { grep -i error build/layout/tcc_core.log; echo "layout: magic stopped, see build/layout/tcc_core.log"; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+
+# Magic's netlist with selft=0 on each npn13G2, as the schematic has it, since Magic's drops instance parameters
+build/layout/tcc_core.spice: build/layout/tcc_core.gds build/xschem/tcc_core.spice
+	signoff extract signoff/tcc_core.toml tcc_core -D extracted= --to build/layout/magic > build/layout/extract.log 2>&1 \
+		|| { cat build/layout/extract.log; exit 1; }
+	sed -e '1s/.*/* tcc_core, extracted by Magic, with selft=0 on each npn13G2/' -e '/ npn13g2 /s/$$/ selft=0/' \
+		build/layout/magic/tcc_core.spice > $@
+
+picture: doc/tcc_core_layout.png
+
+doc/tcc_core_layout.png: build/layout/tcc_core.gds tools/layout_picture.py
+	$(KLAYOUT_PYTHON) tools/layout_picture.py $< tcc_core $@
 
 stimulus: build/stimulus/prbs7.inc
 

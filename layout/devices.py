@@ -13,23 +13,23 @@ sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4kl
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# name: (PCell, total width, length, fingers)
+# name: (PCell, total width, length, fingers), the schematic's sizes folded to the rows' heights
 TRANSISTORS = {
-    "nsw": ("nmosHV", 1, 0.45, 1),
-    "psw": ("pmosHV", 1, 0.45, 1),
-    "nbias": ("nmosHV", 2, 4, 1),
-    "pbias": ("pmosHV", 16, 4, 2),  # 8 um fingers, the height of the pmos rows
-    "ppair": ("pmosHV", 4, 4, 1),  # one quarter of the common-centroid pair
-    "nload": ("nmosHV", 4, 4, 1),
-    "nstage": ("nmosHV", 8, 4, 2),
-    "nsink": ("nmosHV", 4, 1, 1),
-    "pmirror": ("pmosHV", 8, 2, 1),
-    "pcode": ("pmosHV", 0.5, 10, 1),
-    "pkeep": ("pmosHV", 0.5, 20, 1),
-    "nkeep": ("nmosHV", 0.5, 24, 1),
+    "nsw": ("nmosHV", 1, 0.45, 1),  # tap switches and logic, the least hv size
+    "psw": ("pmosHV", 1, 0.45, 1),  # logic and transmission gates
+    "nbias": ("nmosHV", 2, 4, 1),  # mb1, mb2, mb4, mb5
+    "pbias": ("pmosHV", 16, 4, 2),  # mb3, mb6, mat, map2 in 8 um fingers, the height of the pmos rows
+    "ppair": ("pmosHV", 4, 4, 1),  # a quarter of the common-centroid input pair
+    "nload": ("nmosHV", 4, 4, 1),  # first-stage loads
+    "nstage": ("nmosHV", 8, 4, 2),  # mn2 in 4 um fingers, the height of its row
+    "nsink": ("nmosHV", 4, 1, 1),  # mn1 and mk2
+    "pmirror": ("pmosHV", 8, 2, 1),  # mp3a to mp3c
+    "pcode": ("pmosHV", 0.5, 10, 1),  # weak pull-up of code
+    "pkeep": ("pmosHV", 0.5, 20, 1),  # keep-alive source
+    "nkeep": ("nmosHV", 0.5, 24, 1),  # keep-alive sink
 }
-TIES = {"ptap": "ptap1", "ntap": "ntap1"}  # 1 um square, since a smaller ntap1 draws nBuLay under NBL.a
-CAPACITOR = ("cmim", 45, 45)
+TIES = {"ptap": "ptap1", "ntap": "ntap1"}
+CAPACITOR = ("cmim", 45, 45)  # the 3 pF miller capacitor
 LAYERS = {"metal1": (8, 0), "metal5": (67, 0), "topmetal1": (126, 0), "poly": (5, 0), "active": (1, 0), "thickox": (44, 0),
           "nwell": (31, 0), "resistor": (128, 0), "mim": (36, 0)}
 
@@ -109,7 +109,7 @@ def main(argv=None):
              body=boxes(cell, "resistor")[0])
 
     for name, pcell in TIES.items():
-        cell = made(pcell, {"w": "1u", "l": "1u"})
+        cell = made(pcell, {})
         keep(name, cell, "tie", pad=boxes(cell, "metal1")[0])
 
     pcell, width, length = CAPACITOR

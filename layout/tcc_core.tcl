@@ -1,7 +1,3 @@
-# tcc_core from the kit's own device cells, in rows with a routing channel between each two. Down pins reach the
-# channel below on metal2, up pins the channel above on metal4, and each channel's tracks are metal3, so no two
-# stubs can meet; nets that use more than one channel rise on metal2 trunks beside the rows.
-
 set built build/layout
 source $built/devices.tcl
 gds readonly true
@@ -13,19 +9,22 @@ drc off
 set ports {VDDA VSS TCSTART0 TCSTART1 TCSTART2 TCSTART3 IP_START IP_REF IP_AMP1 IP_AMP2 ICOMP AMP_OUT MN_GATE TAPA TAPB}
 set probed {VND}
 set pitch 0.6
+set dx 0
 set dy 0
 
-# drawing, in microns on the 5 nm grid
+# drawing in microns
 proc um {value} { format %.3fum [expr {round($value * 200.0) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
+    set x0 [expr {$x0 + $::dx}]
+    set x1 [expr {$x1 + $::dx}]
     set y0 [expr {$y0 + $::dy}]
     set y1 [expr {$y1 + $::dy}]
     box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
 }
 
-# pads between two vias are 0.4 um square, the least that meets the metals' minimum area
+# Pads between two vias are 0.4 um square, the least that meets the middle metals' minimum area.
 proc stack {low high x y} {
     for {set level $low} {$level <= $high} {incr level} {
         set half [expr {$level > $low && $level < $high ? 0.2 : 0.15}]
@@ -37,12 +36,13 @@ proc stack {low high x y} {
 }
 
 proc place {cell x y {turn 0}} {
+    set x [expr {$x + $::dx}]
     set y [expr {$y + $::dy}]
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell $turn child 0 0 parent [um $x] [um $y]
 }
 
-# rows: drawing is recorded with the row's own y and replayed once the channels are sized
+# Each row records its drawing at its own height, and is replayed once the channels are sized.
 proc row {name} {
     lappend ::rows $name
     set ::row $name
@@ -50,6 +50,7 @@ proc row {name} {
     set ::lowest($name) 0
     set ::highest($name) 0
     set ::cursor 0
+    set ::width($name) 0
     set ::last none
 }
 
@@ -62,13 +63,14 @@ proc reach {y0 y1} {
 
 proc pin {net side layer x y} { lappend ::pins [list $net $side $layer $x $y $::row] }
 
-# thick-oxide devices of one type share their ThickGateOx, and npn13G2 rings abut
+# Neighbouring thick-oxide devices overlap their ThickGateOx, since a gap under 0.86 um breaks TGO.e, and
+# npn13G2 rings abut.
 proc pack {left right class} {
     set space [expr {$class eq $::last && $class in {n p npn} ? ($class eq "npn" ? 0 : -0.1) : ($class eq "npn" || $::last eq "npn" ? 1.0 : 0.6)}]
     if {$::last eq "none" || $::last eq "gap"} { set space 0 }
     set origin [expr {$::cursor + $space - $left}]
     set ::cursor [expr {$origin + $right}]
-    set ::widest [expr {max($::widest, $::cursor)}]
+    set ::width($::row) [expr {max($::width($::row), $::cursor)}]
     set ::last $class
     return $origin
 }
@@ -84,7 +86,7 @@ proc endwell {top} {
     record rect nwell [expr {$::well - 0.62}] -0.62 [expr {$::cursor + 0.62}] [expr {$top + 0.62}]
 }
 
-# a transistor: sources and drains alternate from the left (flipped, drains first), gate contacts above each finger
+# transistor, source strip first
 proc mos {kind drain gate source {flipped 0}} {
     set shape [dict get $::device $kind]
     lassign [dict get $shape extent] left bottom right
@@ -128,11 +130,12 @@ proc tie {kind net} {
     lassign [dict get $::device $kind extent] left bottom right top
     set x [pack $left $right tie]
     record place tcc_$kind $x 0
-    pin $net down 1 [expr {$x + 0.5}] 0.5
+    lassign [dict get $::device $kind pad] x0 y0 x1 y1
+    pin $net down 1 [expr {$x + ($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
     reach $bottom $top
 }
 
-# diode-connected npn13G2 (collector and base tied on the left), or a dummy with every terminal on VSS
+# npn13G2 as a diode
 proc npn {net} {
     set x [pack -3.15 3.15 npn]
     record place npn13G2 $x 0
@@ -143,7 +146,7 @@ proc npn {net} {
     reach -3.33 3.78
 }
 
-# a long rppd laid along the row, its ends reaching up
+# long rppd along the row
 proc across {name first second} {
     set length [expr {[dict get $::resistor $name] / 1000.0}]
     set x [pack -0.61 [expr {$length + 0.61}] res]
@@ -153,7 +156,7 @@ proc across {name first second} {
     reach -1.2 0.2
 }
 
-# the Miller capacitor: Metal5 plate and, through a Metal5 island, the TopMetal1 plate reach down
+# Miller capacitor
 proc capacitor {bottom top} {
     set x [pack -0.6 45.6 cap]
     record place tcc_cmim $x 0
@@ -166,13 +169,14 @@ proc capacitor {bottom top} {
     reach -4.6 45.6
 }
 
-# the ladder: rppd strips side by side, each {length bottom-net top-net}; neighbours that share a net at an end
-# are bridged there on metal1, and each group of joined ends that reaches anything else gets one stub
+# ladder strips side by side
 proc find {key} {
     while {$::joined($key) ne $key} { set key $::joined($key) }
     return $key
 }
 
+# Neighbouring strips that share a net at an end are bridged there on metal1, and each group of joined ends
+# that reaches anything else gets one stub.
 proc ladder {strips} {
     set count [llength $strips]
     set tallest 0
@@ -235,10 +239,9 @@ proc ladder {strips} {
     reach -0.61 [expr {$bar + 0.3}]
 }
 
-# rows, bottom to top; the ladder is filled last, once every other pin is known
+# rows from the bottom
 set rows {}
 set pins {}
-set widest 0
 set tracks {}
 set levels {}
 row ladder
@@ -253,7 +256,7 @@ mos nsw TAPBN TAPB VSS
 mos nsw CODE TAPA VSS
 mos nsw CODE TAPB VSS
 tie ptap VSS
-# the tap tree, each pair of first-level switches beside the second-level switch that it feeds
+# tap tree
 foreach group {0 1 2 3} {
     foreach pair [list [expr {2 * $group}] [expr {2 * $group + 1}]] {
         mos nsw TAP[expr {2 * $pair}] TB0 S0_$pair 1
@@ -307,7 +310,7 @@ mos pbias AMP_OUT VBP2 VDDA
 tie ntap VDDA
 endwell 8
 gap 3.2
-# the input pair in its own well on the tail, as A B B A
+# input pair A B B A, on its tail's well
 well
 tie ntap VTL
 mos ppair NLD IP_START VTL
@@ -333,7 +336,7 @@ mos nsink KA KA VSS
 mos nkeep NM3 KA VSS
 tie ptap VSS
 
-# the diode array with a dummy at each end
+# diode array between dummies
 row diodes
 tie ptap VSS
 npn VSS
@@ -342,14 +345,12 @@ npn VSS
 tie ptap VSS
 
 row zero
-gap 20
 across XRZ AMP_OUT NCZ
 
 row miller
-gap 55
 capacitor O1 NCZ
 
-# R_REF from IP_REF down to RB11, then R_START, then the rest of R_REF down to VSS, with a dummy at each end
+# The ladder is filled last, once every other pin is known. R_START lies among the unit segments of R_REF.
 set strips [list {10450 VSS VSS}]
 proc segment {name first second} {
     upvar strips strips
@@ -370,9 +371,14 @@ for {set k 10} {$k >= 0} {incr k -1} { segment XRL0_$k RB[expr {$k + 1}] [expr {
 lappend strips {10450 VSS VSS}
 set row ladder
 ladder $strips
-set widest [expr {max($widest, 2.0 * [llength $strips])}]
+set width(ladder) [expr {2.0 * [llength $strips]}]
 
-# channels: channel k lies below row k, so down pins of row k and up pins of row k - 1 meet there
+# rows centred
+set widest [tcl::mathfunc::max {*}[lmap name $rows {set width($name)}]]
+foreach name $rows { set shift($name) [expr {($widest - $width($name)) / 2.0}] }
+set pins [lmap one $pins {lset one 3 [expr {[lindex $one 3] + $shift([lindex $one 5])}]}]
+
+# channel k below row k
 set count [llength $rows]
 foreach one $pins {
     lassign $one net side layer x y name
@@ -382,7 +388,7 @@ foreach one $pins {
     lappend along($net) $x
 }
 
-# trunks on the side nearer the net's pins, outside every row
+# trunks beside the rows
 set left -1.5
 set right [expr {$widest + 1.5}]
 set trunk {}
@@ -397,7 +403,7 @@ foreach net [lsort [array names reaches]] {
     }
 }
 
-# tracks, packed from the left in each channel
+# tracks packed from the left
 for {set channel 0} {$channel <= $count} {incr channel} {
     set intervals {}
     foreach key [array names span $channel,*] {
@@ -420,7 +426,7 @@ for {set channel 0} {$channel <= $count} {incr channel} {
     set height($channel) [expr {max(2.5, $pitch * ([llength $ends] + 1))}]
 }
 
-# rows and channels stacked from the bottom
+# rows and channels stacked
 set y 0
 for {set k 0} {$k <= $count} {incr k} {
     set base($k) $y
@@ -432,12 +438,15 @@ for {set k 0} {$k <= $count} {incr k} {
 }
 
 foreach name $rows {
+    set dx $shift($name)
     set dy $origin($name)
     foreach command $draw($name) { {*}$command }
 }
+set dx 0
 set dy 0
 
-# stubs from each pin to its track
+# Down pins drop to their channel on metal2 and up pins rise on metal4, across metal3 tracks, so no two stubs
+# can meet.
 proc track_y {channel net} {
     return [expr {$::base($channel) + $::pitch * ([lindex [dict get $::tracks $channel $net] 0] + 1)}]
 }

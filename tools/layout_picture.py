@@ -15,7 +15,7 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900, help="pixels across")
+    parser.add_argument("--width", type=int, default=700, help="pixels across")
     args = parser.parse_args(argv)
 
     view = lay.LayoutView()

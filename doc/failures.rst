@@ -27,6 +27,12 @@ Operating point lost when hot
   tcc_core now has self-heating off (selft=0), and the testbenches sweep temperature downward from the hot end,
   which converges in a few iterations a step where an upward sweep from -40 C needed gmin stepping.
 
+Self-heating back in the extracted core
+  Magic's extraction writes each npn13G2 without the schematic's selft=0, so the drawn core's diodes had their
+  self-heating network on again. The knee deck then lost the operating point of some start codes at typical, and
+  the loop deck lost its operating point at 105 C. make layout now adds selft=0 to each npn13G2 of Magic's netlist,
+  and both configurations simulate that netlist as the core's extraction.
+
 Floating ladder nodes
   Segments of the TCSLOPE ladder that the open switches isolate gave singular matrices at some codes, and one start
   code's operating point failed from them. The testbenches give every node 1 Tohm to ground (rshunt), which moves

@@ -39,6 +39,33 @@ tap A and 7 the compensation on test tap B, and every other code is off. The tes
 start the loop near -60 C and -10 C, so that the tester can read the compensation at 27 C. CEILSET[4:0] trims the
 total-current ceiling in 1.25 % steps and is set by the tester at 27 C for 20.5 mA at OUTP with the photodiode open.
 
+## Drawn core
+
+tcc_core is drawn by `layout/tcc_core.tcl`, a Magic script that places the kit's own devices and wires them. The
+transistors, resistors, ties and the Miller capacitor come from the kit's KLayout PCells (`layout/devices.py`), and
+the npn13G2 is the kit's cell from sg13g2_pr.gds. The devices stand in rows with a routing channel between each two.
+R_START and R_REF form one array of 1 um rppd strips with a dummy at each end, R_START lying among the unit segments
+of R_REF. The amplifier's input pair is common-centroid (A B B A) in its own well on the tail, and the eight diodes
+stand in one row between two dummies. The graded tap segments of R_REF are rounded to the 5 nm drawing grid, which
+moves none by more than 2.5 nm.
+
+`make layout` builds the GDS and the netlist that is simulated in place of the schematic, in the whole driver too.
+That netlist is Magic's capacitance-only extraction with selft=0 on each npn13G2, as the schematic has it, because
+Magic's netlist drops instance parameters, and with self-heating on the knee and loop decks lose their operating
+points. `signoff/tcc_core.toml` judges the drawn core by DRC, LVS, extraction and its knee at every corner. Its deck,
+`benches/core_knee.sp`, runs the analysis of the knee bench with every other block as its schematic. The planted
+fault gives each pair of first-level tap switches the other's tap, and LVS finds it. The layout is in
+`doc/tcc_core_layout.png`.
+
+| Row or figure (limit) | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| core_knee (12 C), extracted core | 0.28 | 2.08 | 2.08 | 1.02 |
+| tcc_core.area_um2 | 20618 | | | |
+| tcc_core.wiring_fF | 1107 | | | |
+
+The knee lies within 0.02 C of the schematic's at every corner. One `signoff run signoff/tcc_core.toml` takes 15.3
+CPU minutes (8.6 minutes on two cores), nearly all of it in the four knee runs of 3.2 to 4.7 minutes each.
+
 ## Results
 
 Figures from the clean-clone run of commit 0df54cc (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`), all
@@ -83,8 +110,8 @@ settings), and that deck does not check its PTAT current yet, which is open.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem and the IHP
-SG13G2 kit under `$PDK_ROOT`. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem, Magic, KLayout and
+the IHP SG13G2 kit under `$PDK_ROOT`. The kit's PCells run under `$PYTHON_EXE`, a Python with the klayout module. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 A fresh machine is set up and tested with
@@ -97,6 +124,8 @@ A fresh machine is set up and tested with
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/xschem`, failing on any missing symbol |
+| `make layout` | draws tcc_core into `build/layout` and extracts it |
+| `make picture` | redraws `doc/tcc_core_layout.png` from the built layout |
 | `make sim` | the main job: the PRBS7 testbench at typical, printing its figures |
 | `make unit` | the measurement scripts' own tests |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
@@ -107,11 +136,12 @@ A fresh machine is set up and tested with
 |---|---|
 | `xschem/` | leaf cells |
 | `spice/` | the levels above the leaf cells |
+| `layout/` | the Magic script of tcc_core and the maker of its device cells |
 | `benches/` | ngspice testbenches, the VCSEL and photodiode models, and the measurement scripts in `measure/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tools/` | the PRBS7 stimulus generator |
+| `tools/` | the PRBS7 stimulus generator and the layout picture |
 | `tests/` | tests of the measurement scripts, the stimulus and the VCSEL model, and in `faults/` the planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures and the picture of the drawn core |
 
 ## Run times
 

@@ -169,14 +169,14 @@ proc capacitor {bottom top} {
     reach -4.6 45.6
 }
 
-# ladder strips side by side
+# joined strip ends
 proc find {key} {
     while {$::joined($key) ne $key} { set key $::joined($key) }
     return $key
 }
 
-# Neighbouring strips that share a net at an end are bridged there on metal1, and each group of joined ends
-# that reaches anything else gets one stub.
+# Ladder strips stand side by side. Neighbours that share a net at an end are bridged there on metal1, and each
+# group of joined ends that reaches anything else gets one stub.
 proc ladder {strips} {
     set count [llength $strips]
     set tallest 0
@@ -223,8 +223,8 @@ proc ladder {strips} {
     foreach key [lsort -dictionary [array names end]] { dict lappend groups [find $key] $key }
     dict for {root members} $groups {
         set net [lindex $end($root) 0]
-        set count [llength [lsearch -all -index 0 [lmap {one -} $groups {lindex $end($one) 0}] $net]]
-        if {$net ni $::ports && $count == 1 && [lsearch -index 0 $::pins $net] < 0} { continue }
+        set pieces [llength [lsearch -all -index 0 [lmap {one -} $groups {lindex $end($one) 0}] $net]]
+        if {$net ni $::ports && $pieces == 1 && [lsearch -index 0 $::pins $net] < 0} { continue }
         set spot [lsearch -inline -index 0 [lmap bridge $bridges {lreplace $bridge 0 0 [find [lindex $bridge 0]]}] $root]
         if {$spot ne ""} {
             pin $net up 1 {*}[lrange $spot 1 2]
@@ -352,6 +352,7 @@ capacitor O1 NCZ
 
 # The ladder is filled last, once every other pin is known. R_START lies among the unit segments of R_REF.
 set strips [list {10450 VSS VSS}]
+# serpentine, each strip turned against the last
 proc segment {name first second} {
     upvar strips strips
     set length [dict get $::resistor $name]

@@ -39,18 +39,21 @@ let ratio = 0
 let ratio_warm = 0
 let ratio_cold = 0
 let found = 0
+let knee_c = 0
+let late = 0
+let high = 0
 let knee_ma = 0
 let previous_code = 0
 let previous_current = 0
 
 * each code at the modset nearest 6 ma at its knee, swept down on a 2 c grid from 34 c above to 26 c below its
-* coded temperature. the knee is found here as the post finds it (1 % over the line fitted below coded - 20 c), and
+* coded temperature, the top raised where the last knee came late. the knee is found here as the post finds it (1 % over the line fitted below coded - 20 c), and
 * a sweep whose current there is more than 1.3 % off 6 ma is run again with the modset that its current foretells,
 * twice at most, the second time on the line through both runs, because the current is not quite proportional to
 * the code. the first guess of each code scales the last code's knee current as a ptat current
 while index lt 16
   let const.coded = 20 + index * 55 / 15
-  let const.top = 2 * floor((coded + 34) / 2)
+  let const.top = 2 * floor((coded + 34 + late) / 2)
   let const.bottom = 2 * floor((coded - 26) / 2)
   if bottom lt -40
     let const.bottom = -40
@@ -92,6 +95,7 @@ while index lt 16
         if ratio_warm gt 0.01
           let const.ratio = (0.01 - ratio_cold) / (ratio_warm - ratio_cold)
           let const.at_knee = i(vmeas_n)[point + 1] + ratio * (i(vmeas_n)[point] - i(vmeas_n)[point + 1])
+          let const.knee_c = v(temperature)[point + 1] + ratio * (v(temperature)[point] - v(temperature)[point + 1])
           let const.found = 1
         end
       end
@@ -126,11 +130,26 @@ while index lt 16
   let temperature = v(temperature)
   let imod = i(vmeas_n)
   wrdata tempco_{$&index}.txt code temperature imod
+
+  * a late knee needs the sweep carried on past its top, on the same grid
+  if knee_c + 30 gt top
+    let const.high = 2 * floor((knee_c + 30) / 2) + 4
+    let const.top = top + 2
+    dc temp $&high $&top -2
+    let code = v(tcstart_code)
+    let temperature = v(temperature)
+    let imod = i(vmeas_n)
+    wrdata tempco_{$&index}_high.txt code temperature imod
+  end
   let const.knee_ma = at_knee * 1000
   echo "modset_$&index = $&chosen"
   echo "knee_ma_$&index = $&knee_ma"
 
-  * next code's first guess
+  * next code's first guess, and its sweep's top raised by as much as this knee came late
+  let const.late = knee_c - coded
+  if late lt 0
+    let const.late = 0
+  end
   let const.coded = 20 + (index + 1) * 55 / 15
   let const.chosen = floor(chosen * 6m / (at_knee * (coded + 273.15) / (coded - 55 / 15 + 273.15)) + 0.5)
   let const.index = index + 1

@@ -1,5 +1,6 @@
 """Knee and tempco of the modulation current against temperature, one sweep file a start code."""
 
+import glob
 import os
 import sys
 
@@ -123,7 +124,9 @@ def main(argv):
         figure("worst_code", code)
         figure("vce_max_v", highest_vce(paths + [os.path.join(folder, "vce_range.txt")]))
     else:
-        found = sweeps([os.path.join(folder, f"tempco_{code}.txt") for code in range(CODES)])
+        paths = [os.path.join(folder, f"tempco_{code}.txt") for code in range(CODES)]
+        paths += sorted(glob.glob(os.path.join(folder, "tempco_*_high.txt")))
+        found = sweeps(paths)
         value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)
         figure("tc_pct_per_c", value)
         figure("worst_code", code)

@@ -4,8 +4,10 @@ power-control loop gain, broken in the optical path
 .include loads.inc
 .include data_static.inc
 
-* nominal apcset for 2 mw of average light at the responsivity, where the tester's search starts
-.param data=0 resp=0.15 apcset={floor((resp*2m - 50u)/37.1u + 0.5)}
+* nominal apcset for 2 mw of average light at the responsivity, where the tester's search starts. the
+* compensation is set as in the prbs bench, because from a 20 c start at the steepest slope the clamp and the
+* ceiling leave the bias no room at 105 c, and the loop would not regulate there
+.param data=0 resp=0.15 apcset={floor((resp*2m - 50u)/37.1u + 0.5)} tcstart=15 tcslope=0
 .csparam corner_vdd={vdd} corner_vcore={vcore}
 .csparam deck_data={data} deck_modset={modset} deck_tcstart={tcstart} deck_tcslope={tcslope} deck_resp={resp}
 vinject light_pd light dc 0 ac 1

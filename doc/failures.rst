@@ -148,7 +148,10 @@ APCSET fixed at its nominal code
   (7.8 to 12.4 %). The bench now sets APCSET as the tester does, at 27 C, 3.3 V and 1.2 V on the corner's die
   for the code nearest 2 mW, and checks the light at the corner's own temperature and supplies against what that
   code gave at 27 C. A first version read the supplies and responsivity from .csparam values after the ceiling
-  search's resets, which evaluate them again with the altered parameters, so it trimmed at zero responsivity.
+  search's resets, which evaluate them again with the altered parameters, so it trimmed at zero responsivity. At slow_hot the light then fell 5.2 % from its 27 C value at a
+  responsivity of 0.05 A/W, because with compensation from 20 C at the steepest slope IMOD stood at the clamp and
+  the ceiling left the bias no room, so the loop no longer regulated. The bench now sets the compensation as the
+  PRBS bench does (TCSTART 15, TCSLOPE 0), and slow_hot gives 89.9 degrees with the light 2.0 % off.
 
 Decode stacks of the test mirror on leakage
   The inner nodes of the test mirror's three- and four-input NAND stacks and of its two NOR stacks had no DC path

@@ -182,7 +182,8 @@ Review of the first cut
      - serious
      - The compensation path has a keep-alive of about 1 nA. The new PTAT core's operating point converges there.
        Two couplings of high-gain logic into analog paths (the VDDC-good detector, biased from the PTAT loop, on
-       the test taps and on the tail gate hold) were found and removed.
+       the test taps and on the tail gate hold) were found and removed. The inner nodes of the test mirror's
+       decode stacks have weak keepers.
      - every row at slow_cold
 
 Second review of the plan
@@ -219,7 +220,7 @@ Second review of the plan
        start-up that couples from the ramp.
      - serious
      - The start-up bench's third case raises EN 100 us after the supplies have settled, with the PTAT loop at zero
-       current.
+       current. The bench runs at trtol 3, so that no step runs into the trip of the VDDC-good detector.
      - row ptat_startup
    * - P5
      - Test-pin accuracy was judged only near 7.5 mA of bias, while gm/I nearly doubles at 1 mA.

@@ -159,3 +159,13 @@ Decode stacks of the test mirror on leakage
   that every node has a DC path and a current. Each inner node now has a 0.3/100 um device to its rail, gated on,
   which passes at most about 0.3 uA where the device above conducts. The test pin and the start-up at fast_cold
   were run again with them (2.19 % and 2.78 us).
+
+Regulated reference and the operating point
+  A first version of the regulated modulation reference (an hv amplifier holding the reference slice's drain at a
+  replica of the tail node, through a source follower on VBN limited by a diode of tail fingers fed from a trimmed
+  copy of the ceiling reference) held its loop at 72 to 88 degrees and its ratio within about 1 % over both
+  supplies on single runs. In the whole run the driver's operating point from zero then failed at typical in gmin
+  stepping, source stepping and the transient fallback for start code 6 at 56 C, while 55 C and 57 C converged,
+  and the same point had converged without it. signoff voids a run with any failed operating point, and the knee
+  and tempco benches find about 800 operating points from zero in a whole run, so the reference is kept out of the
+  macro until its operating point is robust. This is open.

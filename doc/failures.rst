@@ -112,17 +112,17 @@ Operating point lost at slow_cold
   README.
 
 Temperature sweeps over budget
-  A knee run takes about 5.5 CPU minutes at typical and a tempco run about 10, against 2 each. Profiling with
-  rusage showed that nearly every point of a DC sweep of the whole driver costs about 600 Newton iterations
-  (about 0.85 s), even when the swept source is a dummy resistor that changes nothing, because the continuation
-  from the last point never converges within its iteration limit and each point is found again as an operating
-  point. A raised limit (500) did not converge either. A single current-fed, diode-connected sg13_hv_nmos takes 6
-  to 8 iterations a point in a DC sweep against 2 a time point in a transient, while an rppd or an npn13G2 alone
-  takes 2 to 3, so the PSP devices' continuation sets the count. Other tolerances (vntol, gmin, reltol, rshunt,
-  itl2) moved the count by up to ten times on one short sweep, but in no order, and none of them shortened a
-  whole knee run. The knee's points are the 2 C grid of its definition, so this stays open. The tempco bench
-  no longer runs most codes twice, because it now finds each knee current as the post does and foretells the next
-  code's MODSET from it.
+  A knee run takes about 6 CPU minutes at typical and a tempco run about 6 (14 before the MODSET change below),
+  against 2 each. Profiling with rusage showed that nearly every point of a DC sweep of the whole driver costs
+  about 600 Newton iterations (about 0.85 s), even when the swept source is a dummy resistor that changes nothing,
+  because the continuation from the last point never converges within its iteration limit and each point is found
+  again as an operating point. A raised limit (500) did not converge either. A single current-fed, diode-connected
+  sg13_hv_nmos takes 6 to 8 iterations a point in a DC sweep against 2 a time point in a transient, while an rppd
+  or an npn13G2 alone takes 2 to 3, so the PSP devices' continuation sets the count. Other tolerances (vntol,
+  gmin, reltol, rshunt, itl2) moved the count by up to ten times on one short sweep, but in no order, and none of
+  them shortened a whole knee run. The knee's points are the 2 C grid of its definition, so this stays open. The
+  tempco bench no longer runs most codes twice, because it now finds each knee current as the post does and
+  foretells the next code's MODSET from it.
 
 Start-up transient stopped at fast_cold
   Both start-up ramps at fast_cold stopped with 'timestep too small' at the trip of the test mirror's VDDC-good

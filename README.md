@@ -63,50 +63,54 @@ fault gives each pair of first-level tap switches the other's tap, and LVS finds
 | tcc_core.area_um2 | 20618 | | | |
 | tcc_core.wiring_fF | 1107 | | | |
 
-The knee lies within 0.02 C of the schematic's at every corner. One `signoff run signoff/tcc_core.toml` takes 15.3
-CPU minutes (8.6 minutes on two cores), nearly all of it in the four knee runs of 3.2 to 4.7 minutes each.
+These figures come from the clean-clone run of commit ed6e29f, in which `signoff run signoff/tcc_core.toml` ended
+SIGNOFF PASS, with DRC clean, LVS matched (138 devices and 15 ports) and the planted layout fault caught by LVS. Its
+four knee runs took 3.7 to 5.0 minutes each. The schematic's knee, in the whole run before the core was drawn, was
+0.29, 2.09, 2.09 and 1.01 C at the same corners.
 
 ## Results
 
-Figures from the clean-clone run of commit 0df54cc (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`), all
-from schematic netlists with junction areas and estimated wire loads. No figure yet comes from an extracted layout
-or from the model. Everything that fails stands in `signoff/pending`, with its reason. Mismatch rows take 20
-fixed-seed draws at typical.
+Figures from the clean-clone run of commit ed6e29f (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
+junction areas and estimated wire loads. No figure comes from the model yet. Everything that fails stands in
+`signoff/pending`, with its reason. Mismatch rows take 20 fixed-seed draws at typical.
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold | state |
 |---|---|---|---|---|---|
 | function_typical (0 bits) | 0 | | | | met |
 | function (0 bits) | 0 | 0 | 0 | 0 | met |
-| rise_fall (200 ps) | 89.5 | 84.8 | 94.5 | 93.9 | met |
-| rise_fall_stretch (140 ps) | 89.5 | 84.8 | 94.5 | 93.9 | stretch, met |
+| rise_fall (200 ps) | 89.5 | 84.9 | 94.6 | 93.9 | met |
+| rise_fall_stretch (140 ps) | 89.5 | 84.9 | 94.6 | 93.9 | stretch, met |
 | supply_current (5 mA) | 3.13 | | | | met |
-| knee (12 C) | 0.29 | 2.09 | 2.09 | 1.01 | met |
-| knee_mismatch (12 C) | 0.33 to 5.78 | | | | met |
+| knee (12 C) | 0.28 | 2.08 | 2.08 | 1.02 | met |
+| knee_mismatch (12 C) | 0.43 to 6.68 | | | | met |
 | npn_vce (1.2 V) | 0.76 | 0.76 | 0.76 | 0.75 | met |
-| tempco (1.2 %/C) | 1.39 | no value (6.12 mA at the knee) | no value (same) | 1.55 | pending |
-| tempco_mismatch (1.2 %/C) | 11 draws 1.36 to 1.42, 9 draws no value | | | | pending |
-| tcc_stability (50 deg) | 90.0 to 92.5 | 90.0 to 93.3 | 90.0 to 93.3 | 89.7 to 91.4 | met |
+| tempco (1.2 %/C) | 1.39 | 1.30 | 1.30 | 1.55 | met |
+| tempco_mismatch (1.2 %/C) | 1.32 to 1.43 | | | | met |
+| tcc_stability (50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
 | compliance (2 %) | 0.70 | 0.71 | no value (20 mA not reached) | 1.23 | pending |
-| apc_stability (50 deg) | 89.4 to 89.6 | no value (light 10.6 % off its code) | no value (7.8 %) | no value (12.4 %) | pending |
-| ptat_startup (20 us) | 3.30 | 5.15 | 4.24 | no value (timestep too small) | pending |
-| test_pin (3 %) | 2.19 | no value (2 mA case at 3.03 mA) | 4.52 | 28.4 | pending |
-| test_pin_mismatch (3 %) | 1.67 to 12.5 | | | | pending |
+| apc_stability (50 deg) | 89.4 to 89.6 | 89.9 | 89.6 | 89.1 to 89.3 | met |
+| ptat_startup (20 us) | 3.35 | 5.14 | 4.21 | 2.79 | met |
+| test_pin (3 %) | 2.19 | 4.18 | 4.52 | 28.4 | pending |
+| test_pin_mismatch (3 %) | 2.18 to 15.2 | | | | pending |
 | modulation_supply_stretch (2 %) | 7.15 | 5.94 | 6.05 | 8.02 | stretch, missed |
 | ceiling_total (21 mA) | 20.83 | 20.63 | 20.63 | 21.70 | pending |
 | ceiling_reach (20 mA) | 19.92 | 19.60 | 19.60 | 20.84 | pending |
 | clamp_imod_min (14 mA) | 14.88 | 13.08 | 13.08 | 16.12 | pending |
 | clamp_imod_max (17 mA) | 15.49 | 15.64 | 15.64 | 16.28 | met |
-| test_pin_sequence (0.1 uA) | 0.065 | 0.040 | 0.085 | 0.096 | met |
+| test_pin_sequence (0.1 uA) | 0.054 | 0.034 | 0.067 | 0.097 | met |
 | sequence_peak (21 mA) | 19.7 | 23.9 | 4.20 | 20.2 | pending |
 | sequence_tail_gate (1.2 V) | 0.37 | 1.02 | 0.40 | 0.32 | met |
 | stack_margin (0.05 V) | -0.14 | -0.11 | no value | -0.19 | pending |
 | extinction_ratio, model_agreement, logic_* | no bench | | | | pending, parts not built |
 
-The planted fault fault_knee (the start-code bus wired MSB first) was caught in the same run, with a knee error
-of 27.3 C at every corner. The verdict of that run was SIGNOFF FAIL, because two rows that fail there, ptat_startup
-at fast_cold and sequence_peak at slow_hot, were not yet in `signoff/pending`, and they are now. In the sequence
-bench at slow_cold and fast_cold an operating point converged only by ngspice's transient fallback (default
-settings), and that deck does not check its PTAT current yet, which is open.
+The temperature sweeps set the corner's process and supplies and sweep the temperature, so slow_hot and slow_cold
+give the same knee and tempco. The test pin is set at typical by the bias at 10 mA, at slow_hot by the modulation at the
+largest code, where IMOD stands at the clamp, and at slow_cold and fast_cold by the compensation. The planted fault
+fault_knee (the start-code bus wired MSB first) was caught in the same run, with a knee error of 27.3 C at every
+corner. The verdict of that run was SIGNOFF OPEN for vcsel_driver and SIGNOFF PASS for tcc_core. In the start-up and
+sequence benches an operating point converged only by ngspice's transient fallback (default settings). The start-up
+bench checks its PTAT current there, and the sequence bench does not yet, which is open.
 
 ## Tools
 
@@ -145,23 +149,28 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 79 minutes (4740 s), 73 of them in the spec check and 6 in the planted fault, against an aim of 30. Minutes a
-run, read from that run's files, each run on one thread with eight runs side by side:
+One whole CI run (`bash .ci/run` on a clean clone of commit ed6e29f, 8 cores) took 58 minutes (3487 s), about
+5 of them in the build and signoff/tcc_core.toml, 49 in the driver's spec check and 4 in its planted fault, against
+an aim of 30.
+The minutes a run below are each run's span in that run's folder, from its deck to its last file, with every run on
+one thread and eight runs side by side (and, in that run, two more simulations of other work on the same cores).
 
 | Bench | typical | slow_cold | budget |
 |---|---|---|---|
-| prbs | 3.4 | 3.7 | 5 |
-| knee | 8.7 | 7.0 | 2 |
-| tempco | 13.9 | 8.8 | 2 |
-| testpin | 1.3 | 1.8 | 1 |
-| compliance | 1.3 | 2.1 | 1 |
-| supply | 1.9 | 2.1 | 1 |
-| sequence | 2.5 | 2.6 | 1 |
-| ceiling | 1.1 | 0.8 | 1 |
-| startup | 0.7 | 1.0 | 1 |
-| apc_loop | 0.6 | 0.7 | 1 |
-| tcc_loop | 0.5 | 0.5 | 1 |
+| prbs | 2.9 | 3.0 | 5 |
+| knee | 6.1 | 5.1 | 2 |
+| tempco | 6.2 | 5.2 | 2 |
+| testpin | 0.8 | 0.9 | 1 |
+| compliance | 1.4 | 1.7 | 1 |
+| supply | 1.8 | 2.3 | 1 |
+| sequence | 2.1 | 2.8 | 1 |
+| ceiling | 1.0 | 0.8 | 1 |
+| startup (1 us ramp and EN case, 100 us ramp) | 0.8, 0.6 | 0.8, 0.6 | 1 |
+| apc_loop (each responsivity) | 1.2 to 1.3 | 1.1 to 1.2 | 1 |
+| tcc_loop (60 C, 105 C) | 0.5, 0.4 | 0.6, 0.5 | 1 |
+| knee of signoff/tcc_core.toml | 5.0 | 3.7 | 2 |
 
-knee and tempco are over their budgets by three to seven times. Each start code costs an operating point from
-zero and a few sweep points that fall back to gmin stepping, at about 4 s each, as the design failures record
-under Temperature sweeps over budget. The operating points at ss and -40 C now converge.
+knee and tempco are over their budgets by about three times. Nearly every point of their DC sweeps costs about
+600 Newton iterations, because the continuation from the last point never converges and each point is found again
+as an operating point, as the design failures record under Temperature sweeps over budget. The tempco bench no
+longer sweeps most codes twice, which halved its run at typical.

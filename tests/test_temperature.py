@@ -127,6 +127,21 @@ def test_sweep_table(tmp_path):
         temperature.sweeps(str(tmp_path / "knee.txt"))
 
 
+
+def test_sweep_carried_past_its_top(tmp_path):
+    found = {code: hinge(temperature.coded_temperature(code)) for code in range(16)}
+    temp, imod = found[0]
+    top = temp <= 54.0
+    write_table(tmp_path / "tempco.txt", {code: sweep for code, sweep in found.items() if code != 0} | {0: (temp[top], imod[top])})
+    write_table(tmp_path / "tempco_0_high.txt", {0: (temp[~top], imod[~top])})
+    read = temperature.sweeps([str(tmp_path / "tempco.txt"), str(tmp_path / "tempco_0_high.txt")])
+    assert list(read[0][0]) == list(temp)
+    # a continuation that repeats a point of the sweep it carries on must fail, not pass
+    write_table(tmp_path / "tempco_0_high.txt", {0: (temp[temp >= 54.0], imod[temp >= 54.0])})
+    read = temperature.sweeps([str(tmp_path / "tempco.txt"), str(tmp_path / "tempco_0_high.txt")])
+    with pytest.raises(MeasureError):
+        temperature.tempco(*read[0], temperature.coded_temperature(0))
+
 def test_highest_vce_over_every_point(tmp_path):
     (tmp_path / "a.txt").write_text("code temperature imod vce_a vce_b vce_d\n0 -40 1e-3 0.80 0.70 0.75\n0 20 1e-3 0.70 0.60 0.65\n")
     (tmp_path / "b.txt").write_text("code temperature imod vce_a vce_b vce_d\n1 -40 1e-3 0.79 0.71 0.93\n1 20 1e-3 0.70 0.60 0.65\n")

@@ -9,6 +9,9 @@ btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
 .options method=gear reltol=1e-4 klu rshunt=1e12
+* a dc sweep keeps maxord + 2 state vectors and the kit's compact models limit each newton step against the oldest,
+* which after an operating point still holds zeros; at order 1 only the first step of a sweep meets them
+.options maxord=1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,9 +22,9 @@ let index = 0
 let top = 0
 let bottom = 0
 
-* collector-emitter voltages over the whole range, at the earliest code
-alterparam tcstart = 0
-reset
+* collector-emitter voltages over the whole range, at the earliest code. the code is altered on its source, not
+* by alterparam and reset, since a reset loads the circuit again and empties the state vectors that a sweep starts from
+alter vtcstart dc = 0
 dc temp 105 -40 -14.5
 let code = v(tcstart_code)
 let temperature = v(temperature)
@@ -37,8 +40,7 @@ wrdata vce_range.txt code temperature imod vce_a vce_b vce_d
 while index lt 16
   let const.top = 2 * floor((20 + index * 55 / 15 + 14) / 2)
   let const.bottom = 2 * floor((20 + index * 55 / 15 - 26) / 2)
-  alterparam tcstart = $&index
-  reset
+  alter vtcstart dc = $&index
   dc temp $&top $&bottom -2
   let code = v(tcstart_code)
   let temperature = v(temperature)

@@ -33,39 +33,49 @@ alterparam resp = 0.15
 alterparam vddc_start = 0
 reset
 
+* an operating point with vddc at zero may fall back to ngspice's transient one at its default settings, which can
+* leave the ptat loop at zero current, so each case reports its ptat current at the end as a share of 10 ua at 27 c
 let late_atest_ua = 0
 let late_peak_ma = 0
 let late_vbn_v = 0
 let absent_atest_ua = 0
 let absent_peak_ma = 0
 let absent_vbn_v = 0
+let late_ptat = 0
+let absent_ptat = 0
 
 * vddc late, run until 50 us after it has settled
-save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn)
+save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
 tran 100n 151u 0 20n
 let const.late_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let const.late_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let const.late_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let const.late_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
 * vddc absent
 alterparam vddc_delay_us = 1e6
 reset
-save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn)
+save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
 tran 500n 150u 0 500n
 let const.absent_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let const.absent_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let const.absent_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let const.absent_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
 * supplies settled with en low, en rising at 5 us
 alterparam vddc_delay_us = 0
 alterparam vddc_start = 1
 reset
-save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn)
+save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
 alter @ven[pwl] = [ 0 0 5u 0 5.01u 1 ]
 tran 100n 55u 0 20n
 let enable_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let enable_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let enable_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let enable_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
 echo "late_atest_ua = $&late_atest_ua"
 echo "late_peak_ma = $&late_peak_ma"
@@ -99,6 +109,17 @@ end
 if enable_vbn_v gt vbn_v
   let vbn_v = enable_vbn_v
 end
+let ptat_share = late_ptat
+if absent_ptat lt ptat_share
+  let ptat_share = absent_ptat
+end
+if enable_ptat lt ptat_share
+  let ptat_share = enable_ptat
+end
+echo "late_ptat = $&late_ptat"
+echo "absent_ptat = $&absent_ptat"
+echo "enable_ptat = $&enable_ptat"
+echo "ptat_share = $&ptat_share"
 echo "atest_ua = $&atest_ua"
 echo "peak_ma = $&peak_ma"
 echo "vbn_v = $&vbn_v"

@@ -12,6 +12,9 @@ btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
 .options method=gear reltol=1e-4 klu rshunt=1e12
+* a dc sweep keeps maxord + 2 state vectors and the kit's compact models limit each newton step against the oldest,
+* which after an operating point still holds zeros; at order 1 only the first step of a sweep meets them
+.options maxord=1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -45,6 +48,7 @@ let high = 0
 let knee_ma = 0
 let previous_code = 0
 let previous_current = 0
+let shift = 0
 
 * each code at the modset nearest 6 ma at its knee, swept down on a 2 c grid from 34 c above to 26 c below its
 * coded temperature, the top raised where the last knee came late. the knee is found here as the post finds it (1 % over the line fitted below coded - 20 c), and
@@ -58,12 +62,13 @@ while index lt 16
   if bottom lt -40
     let const.bottom = -40
   end
-  alterparam tcstart = $&index
+  * codes go to their sources, since a reset loads the circuit again and empties the states that a sweep starts from
+  alter vtcstart dc = $&index
   let const.runs = 0
   let const.found = 0
   while runs lt 3
-    alterparam modset = $&chosen
-    reset
+    let const.shift = chosen - 40
+    alter vmodset_offset dc = $&shift
     dc temp $&top $&bottom -2
 
     * line through the points at or below coded - 20 c, then the first point from the cold end above it by 1 %

@@ -112,17 +112,22 @@ Operating point lost at slow_cold
   README.
 
 Temperature sweeps over budget
-  A knee run takes about 6 CPU minutes at typical and a tempco run about 6 (14 before the MODSET change below),
-  against 2 each. Profiling with rusage showed that nearly every point of a DC sweep of the whole driver costs
-  about 600 Newton iterations (about 0.85 s), even when the swept source is a dummy resistor that changes nothing,
-  because the continuation from the last point never converges within its iteration limit and each point is found
-  again as an operating point. A raised limit (500) did not converge either. A single current-fed, diode-connected
-  sg13_hv_nmos takes 6 to 8 iterations a point in a DC sweep against 2 a time point in a transient, while an rppd
-  or an npn13G2 alone takes 2 to 3, so the PSP devices' continuation sets the count. Other tolerances (vntol,
-  gmin, reltol, rshunt, itl2) moved the count by up to ten times on one short sweep, but in no order, and none of
-  them shortened a whole knee run. The knee's points are the 2 C grid of its definition, so this stays open. The
-  tempco bench no longer runs most codes twice, because it now finds each knee current as the post does and
-  foretells the next code's MODSET from it.
+  A knee run took about 6 CPU minutes at typical and a tempco run about 6, against 2 each. Counting Newton
+  iterations with rusage on short sweeps of the whole driver showed where they went. An operating point from zero
+  costs about 1,400 iterations (3.5 s), because its direct Newton fails and dynamic gmin stepping takes over, and
+  every dc command begins with one. A point whose continuation fails is found again the same way. A point that
+  continues costs 2 to 10 iterations plus about 0.13 s for the kit's models to be evaluated again at the new
+  temperature, most of it in the PSP devices' model and instance set-up. In a sweep of a dummy source that changes
+  nothing, the second and third points still failed and every later one continued. ngspice rotates its state vectors
+  before each point of a dc sweep, and its OSDI interface hands the compact models the slot that now holds the
+  oldest vector as the previous state for their limiting, which after an operating point from zero is zeros. The
+  decks set each start code by a reset, so every code paid one operating point and two such failures on top of the
+  one or two real failures of a 2 C step. The knee and tempco decks now alter the code's source (and the tempco deck
+  MODSET's offset source) without a reset, and run at maxord 1, which leaves one state vector fewer to rotate. A
+  knee run at typical fell from 5.1 to 3.7 minutes with the same knee, and a tempco run at typical takes 4.3 minutes
+  with the same tempco. Steps of 0.5 C continue without failure but cost four times the model evaluations, and
+  sweeping start codes or both variables in one dc command failed at nearly every change of code, so a run is still
+  about twice its budget.
 
 Start-up transient stopped at fast_cold
   Both start-up ramps at fast_cold stopped with 'timestep too small' at the trip of the test mirror's VDDC-good

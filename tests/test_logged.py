@@ -45,3 +45,11 @@ def test_search_limits(tmp_path, monkeypatch):
         run_main(tmp_path, monkeypatch, {"other": 1}, ["atmost", "modset_error_pct", "3"])
     with pytest.raises(MeasureError):
         run_main(tmp_path, monkeypatch, {"other": 1}, ["unknown"])
+
+
+def test_least_share(tmp_path, monkeypatch):
+    run_main(tmp_path, monkeypatch, {"ptat_share": 0.98}, ["atleast", "ptat_share", "0.5"])
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, {"ptat_share": 0.0}, ["atleast", "ptat_share", "0.5"])
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, {"ptat_share": "nan"}, ["atleast", "ptat_share", "0.5"])

@@ -48,8 +48,12 @@ def main(argv):
         found = values(log, [argv[2]])[argv[2]]
         if not found <= float(argv[3]):
             raise MeasureError(f"{argv[2]} is {found:.4g}, above {argv[3]}")
+    elif len(argv) == 4 and argv[1] == "atleast":
+        found = values(log, [argv[2]])[argv[2]]
+        if not found >= float(argv[3]):
+            raise MeasureError(f"{argv[2]} is {found:.4g}, below {argv[3]}")
     else:
-        raise MeasureError("usage: logged.py supply|atmost NAME LIMIT")
+        raise MeasureError("usage: logged.py supply|atmost|atleast NAME LIMIT")
 
 
 if __name__ == "__main__":

@@ -161,7 +161,8 @@ Review of the first cut
      - CI took 105 minutes, and its first step, signoff lock, fails in a clone with nothing beside it.
      - serious
      - The lock step is gone, because signoff run compares the lock whenever it is there. Bench cost is cut at
-       its causes.
+       its causes. The temperature decks set their codes on sources without a reset, which spared each code an
+       operating point's worth of failed continuation, and knee and tempco still exceed their 2 minutes.
      - CI wall time in the README
    * - C8
      - The output stack's margins all sat at 0.05 V at slow_cold, and the stack row counted the switch, which may

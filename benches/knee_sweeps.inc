@@ -1,5 +1,5 @@
 * 6 ma at 27 c, data low so imod flows in outn
-.param data=-1 tcslope=15 modset=40
+.param data=-1 tcslope=15 modset=36
 
 * capc forced through 1 kohm, since the bias plays no part here and the closed loop slows every dc step
 vforce capc_force 0 1.2

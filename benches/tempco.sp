@@ -24,8 +24,8 @@ let index = 0
 let coded = 0
 let top = 0
 let bottom = 0
-* 40 gives 6 ma at 27 c, so its ptat share at 20 c
-let chosen = floor(40 * 300.15 / 293.15 + 0.5)
+* 36 gives 6 ma at 27 c, so its ptat share at 20 c
+let chosen = floor(36 * 300.15 / 293.15 + 0.5)
 let runs = 0
 let at_knee = 0
 let corrected = 0

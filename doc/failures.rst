@@ -174,3 +174,13 @@ Regulated reference and the operating point
   and the same point had converged without it. signoff voids a run with any failed operating point, and the knee
   and tempco benches find about 800 operating points from zero in a whole run, so the reference is kept out of the
   macro until its operating point is robust. This is open.
+
+Top code under the clamp when cold
+  At MODSET 127 the DAC gave only 13.08 mA at -40 C on the slow corners, where the clamp stands near 15.6 mA, so
+  the clamp never acted there and clamp_imod_min missed. The DAC's own output was within 5 % of its unit ratio at
+  every corner and temperature. Its reference is the PTAT current over ptat_gen's rppd, so its full scale at -40 C
+  on the slow corners is 0.70 times that at 27 C typical (0.78 from temperature, 0.91 from rppd), while the trimmed
+  clamp stays flat. The DAC's reference diode now has 19 units in place of 21, which raises every code by 10.5 %.
+  A step at 6 mA at fast_cold grows from 3.45 % to about 3.8 %, so the tempco bench still finds a code within 2 %
+  of 6 mA at every knee (5.91 to 6.10 mA at fast_cold). The knee bench runs at MODSET 36, which gives 6 mA at 27 C
+  as 40 did. At MODSET 127 IMOD is 14.51 mA at the slow corners, 15.31 mA at typical and 16.11 mA at fast_cold.

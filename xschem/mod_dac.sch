@@ -16,19 +16,19 @@ C {ipin.sym} -400 320 0 0 {name=p8 lab=MODSET6}
 C {ipin.sym} -400 360 0 0 {name=p9 lab=IP_DAC}
 C {iopin.sym} -400 400 0 0 {name=p10 lab=IBASE}
 T {ptat reference} -40 -75 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR l=4u w=2u ng=1 m=21 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR l=4u w=2u ng=1 m=19 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l11 lab=IP_DAC}
 C {lab_pin.sym} -20 0 0 0 {name=l12 lab=IP_DAC}
 C {lab_pin.sym} 20 30 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l14 lab=VSS}
-T {reference, 21 units take 10 ua} 60 -20 0 0 0.2 0.2 {}
+T {reference, 19 units take 10 ua, so that code 127 reaches 14 ma at -40 c on the slow corners} 60 -20 0 0 0.2 0.2 {}
 T {binary bits} -40 85 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MB0 l=4u w=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l15 lab=NB0}
 C {lab_pin.sym} -20 160 0 0 {name=l16 lab=IP_DAC}
 C {lab_pin.sym} 20 190 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 20 160 0 0 {name=l18 lab=VSS}
-T {lsb 3 units, 1.5 ua with the higher drain voltage} 60 140 0 0 0.2 0.2 {}
+T {lsb 3 units, about 1.6 ua} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MS0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l19 lab=IBASE}
 C {lab_pin.sym} -20 320 0 0 {name=l20 lab=MODSET0}

@@ -230,12 +230,12 @@ C {lab_pin.sym} 5980 -1150 0 0 {name=l144 lab=VSS}
 C {lab_pin.sym} 6020 -1180 0 0 {name=l145 lab=VDDA}
 C {lab_pin.sym} 6020 -1150 0 0 {name=l146 lab=VDDA}
 T {about 3 ua, from vdda alone} 6050 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -950 0 0 {name=MSENSE l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -950 0 0 {name=MSENSE l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 -980 0 0 {name=l147 lab=VDDCLOW}
 C {lab_pin.sym} 5980 -950 0 0 {name=l148 lab=VDDC}
 C {lab_pin.sym} 6020 -920 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 6020 -950 0 0 {name=l150 lab=VSS}
-T {trips near 0.8 v of vddc} 6050 -960 0 0 0.2 0.2 {}
+T {weak, so it trips at 0.85 to 0.97 v of vddc, once the reference switch can carry imodref} 6050 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -750 0 0 {name=MHOLD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 -780 0 0 {name=l151 lab=VBN}
 C {lab_pin.sym} 5980 -750 0 0 {name=l152 lab=VDDCLOW}

@@ -184,3 +184,13 @@ Top code under the clamp when cold
   A step at 6 mA at fast_cold grows from 3.45 % to about 3.8 %, so the tempco bench still finds a code within 2 %
   of 6 mA at every knee (5.91 to 6.10 mA at fast_cold). The knee bench runs at MODSET 36, which gives 6 mA at 27 C
   as 40 did. At MODSET 127 IMOD is 14.51 mA at the slow corners, 15.31 mA at typical and 16.11 mA at fast_cold.
+
+Tail overshoot when VDDC arrived late
+  With VDDC 100 us late on a trimmed die, the total at the output peaked at 23.9 mA at slow_hot, against 20.8 mA
+  once settled, about 50 ns after VDDC reached 1.08 V. The tail gate hold released near 0.67 V of VDDC, where the
+  reference slice's switch could not yet carry IMODREF, so IMODREF lifted VBN to 1.02 V. When VDDC finished its
+  rise the tail conducted up to 16.8 mA into OUTN, and a share of it into OUTP through the off switch because the
+  tail node fell to 0.02 V, until the slice pulled VBN back to 0.44 V about 300 ns later. With the hold released
+  at 0.8 V of VDDC or above in a trial, VBN stayed near its settled value. The detector's sense device is now
+  0.5/1 um in place of 2/0.5 um, which trips at 0.85 to 0.97 V of VDDC over the corners and VDDA and still
+  releases the hold well below 1.08 V. slow_hot then peaks at the settled 20.8 mA with VBN at 0.54 V.

@@ -205,8 +205,4 @@ Cascodes out of saturation at compliance
   falls far below VDDC less the gate swing. The switch units are 2.75 um and the bias cascode 900 um, which keeps
   the bias sink's drain within 0.13 V between the tester's trim and the slow corners. The smallest margin is now
   0.085 to 0.091 V at typical, slow_hot and fast_cold. At slow_cold the trimmed ceiling still gives only 19.7 mA,
-  because the bias sink's ratio falls from about 108 at the trim point to 100 there as its drain follows VCAS. The
-  lower tail node also lets the off switch conduct about 2 % of IMOD at 2 mA at typical and fast_cold, which the
-  test pin's modulation reading shows (2.2 % at typical), because the predriver swings the gates by at most 0.6 V
-  below VDDC. The replica's keep-alive from VDDA is gated by the VDDC detector, since with VDDC absent it lifted
-  VCAS and let about 1 mA of bias flow at fast_cold.
+  because the bias sink's ratio falls from about 108 at the trim point to 100 there as its drain follows VCAS.

@@ -167,10 +167,10 @@ C {lab_pin.sym} 3500 -720 0 0 {name=l104 lab=VSS}
 T {divider foot, 0.12 ma from vddc, about what the tail-node follower drew} 3530 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -550 0 0 {name=MPKEEP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -520 0 0 {name=l107 lab=VCAS}
-C {lab_pin.sym} 3480 -550 0 0 {name=l108 lab=VDDCLOW}
+C {lab_pin.sym} 3480 -550 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 3520 -580 0 0 {name=l109 lab=VDDA}
 C {lab_pin.sym} 3520 -550 0 0 {name=l110 lab=VDDA}
-T {about 3 ua, keeps the replica on with no modulation current. gated by the vddc detector, because with vddc absent it lifted vcas and let the bias sink conduct} 3550 -560 0 0 0.2 0.2 {}
+T {about 3 ua, keeps the replica on with no modulation current} 3550 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 -350 0 0 {name=CVCAS model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 -380 0 0 {name=l111 lab=VCAS}
 C {lab_pin.sym} 3500 -320 0 0 {name=l112 lab=VSS}

@@ -194,15 +194,3 @@ Tail overshoot when VDDC arrived late
   at 0.8 V of VDDC or above in a trial, VBN stayed near its settled value. The detector's sense device is now
   0.5/1 um in place of 2/0.5 um, which trips at 0.85 to 0.97 V of VDDC over the corners and VDDA and still
   releases the hold well below 1.08 V. slow_hot then peaks at the settled 20.8 mA with VBN at 0.54 V.
-
-Cascodes out of saturation at compliance
-  With OUTP at 0.8 V the hv cascodes sat 0.11 to 0.19 V inside triode, and at slow_hot the tail was 0.05 V inside
-  too. The cascode gate was the replica's VGS above a follower of the tail node plus a 0.41 V drop across RDROP,
-  which gave the switch a drain-source room of about 0.4 V where the headroom has about 0.25 V for it. The follower
-  also rose one for one with VDDC, so at fast_cold no offset fitted. The 1.1 um switch units left the tail node at
-  0.14 V at slow_hot, under the tail's vdsat whatever the cascode gate. The replica's source is now a tap of VDDC
-  (about 0.37 VDDC plus 0.065 V at 12 mA from the replica current), because the off switch leaks once the tail node
-  falls far below VDDC less the gate swing. The switch units are 2.75 um and the bias cascode 900 um, which keeps
-  the bias sink's drain within 0.13 V between the tester's trim and the slow corners. The smallest margin is now
-  0.085 to 0.091 V at typical, slow_hot and fast_cold. At slow_cold the trimmed ceiling still gives only 19.7 mA,
-  because the bias sink's ratio falls from about 108 at the trim point to 100 there as its drain follows VCAS.

@@ -31,13 +31,13 @@ C {lab_pin.sym} -20 -950 0 0 {name=l20 lab=VCAS}
 C {lab_pin.sym} 20 -920 0 0 {name=l21 lab=MIDN}
 C {lab_pin.sym} 20 -950 0 0 {name=l22 lab=VSS}
 T {matches outp side} 50 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=2.75u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=1.1u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -780 0 0 {name=l23 lab=MIDP}
 C {lab_pin.sym} -20 -750 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 20 -720 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 20 -750 0 0 {name=l26 lab=VSS}
-T {switch, minimum l, 100 units of the slice. 2.75 um units, because 1.1 um ones left the tail node 0.14 v at slow_hot, below the tail's vdsat} 50 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=2.75u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+T {switch, minimum l for the highest vgs - vdsat, 0.25 pf of gate, 100 units of the slice} 50 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=1.1u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 0 {name=l27 lab=MIDN}
 C {lab_pin.sym} -20 -550 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 20 -520 0 0 {name=l29 lab=TAIL}
@@ -70,12 +70,12 @@ C {lab_pin.sym} 500 -980 0 0 {name=l43 lab=OUTN}
 C {lab_pin.sym} 500 -920 0 0 {name=l44 lab=VSS}
 T {wire estimate} 530 -960 0 0 0.2 0.2 {}
 T {bias sink} 900 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -1150 0 0 {name=MCASB l=0.45u w=900u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -1150 0 0 {name=MCASB l=0.45u w=500u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -1180 0 0 {name=l45 lab=OUTP}
 C {lab_pin.sym} 880 -1150 0 0 {name=l46 lab=VCAS}
 C {lab_pin.sym} 920 -1120 0 0 {name=l47 lab=BMID}
 C {lab_pin.sym} 920 -1150 0 0 {name=l48 lab=VSS}
-T {bias cascode, near the output density, because its vgs sets the bias sink's drain and the sink moves about 2 % for each 0.1 v of drain} 950 -1160 0 0 0.2 0.2 {}
+T {bias cascode, narrow to keep outp light} 950 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -950 0 0 {name=MBIAS l=2u w=32u ng=4 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -980 0 0 {name=l49 lab=BMID}
 C {lab_pin.sym} 880 -950 0 0 {name=l50 lab=VBB}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1780 -1150 0 0 {name=l64 lab=IMODREF}
 C {lab_pin.sym} 1820 -1120 0 0 {name=l65 lab=VBN}
 C {lab_pin.sym} 1820 -1150 0 0 {name=l66 lab=VSS}
 T {lifts the imodref pin above 0.5 v} 1850 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -980 0 0 {name=l67 lab=VBN}
 C {lab_pin.sym} 1780 -950 0 0 {name=l68 lab=VDDC}
 C {lab_pin.sym} 1820 -920 0 0 {name=l69 lab=TREF}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 2680 -750 0 0 {name=l86 lab=PGATE}
 C {lab_pin.sym} 2720 -720 0 0 {name=l87 lab=PDROP}
 C {lab_pin.sym} 2720 -750 0 0 {name=l88 lab=VSS}
 T {drops the slice drain into the lv range} 2750 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -580 0 0 {name=l89 lab=PDROP}
 C {lab_pin.sym} 2680 -550 0 0 {name=l90 lab=VDDC}
 C {lab_pin.sym} 2720 -520 0 0 {name=l91 lab=PTAIL}
@@ -157,20 +157,22 @@ C {lab_pin.sym} 3480 -1150 0 0 {name=l98 lab=VCAS}
 C {lab_pin.sym} 3520 -1120 0 0 {name=l99 lab=CASREF}
 C {lab_pin.sym} 3520 -1150 0 0 {name=l100 lab=VSS}
 T {cascode replica at the output density} 3550 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 -950 0 0 {name=RTOP w=1e-6 l=25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 -980 0 0 {name=l101 lab=VDDC}
-C {lab_pin.sym} 3500 -920 0 0 {name=l102 lab=CASREF}
-T {replica source at about 0.37 vddc + 0.065 v at 12 ma. a follower of the tail node rose one for one with vddc and left the cascodes no room at fast_cold, while a fixed level lets the off switch leak there} 3530 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 -750 0 0 {name=RBOT w=1e-6 l=14.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 -780 0 0 {name=l103 lab=CASREF}
-C {lab_pin.sym} 3500 -720 0 0 {name=l104 lab=VSS}
-T {divider foot, 0.12 ma from vddc, about what the tail-node follower drew} 3530 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -550 0 0 {name=MPKEEP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -520 0 0 {name=l107 lab=VCAS}
-C {lab_pin.sym} 3480 -550 0 0 {name=l108 lab=VSS}
-C {lab_pin.sym} 3520 -580 0 0 {name=l109 lab=VDDA}
-C {lab_pin.sym} 3520 -550 0 0 {name=l110 lab=VDDA}
-T {about 3 ua, keeps the replica on with no modulation current} 3550 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 -950 0 0 {name=RDROP w=1e-6 l=63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 -980 0 0 {name=l101 lab=CASREF}
+C {lab_pin.sym} 3500 -920 0 0 {name=l102 lab=TFOLLOW}
+T {switch drain-source room, about 0.35 v at 12 ma} 3530 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -750 0 0 {name=MSWFOLLOW l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -780 0 0 {name=l103 lab=VDDC}
+C {lab_pin.sym} 3480 -750 0 0 {name=l104 lab=VDDC}
+C {lab_pin.sym} 3520 -720 0 0 {name=l105 lab=TFOLLOW}
+C {lab_pin.sym} 3520 -750 0 0 {name=l106 lab=VSS}
+T {switch replica as follower, gives the tail voltage} 3550 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -550 0 0 {name=MTFOLLOW l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -580 0 0 {name=l107 lab=TFOLLOW}
+C {lab_pin.sym} 3480 -550 0 0 {name=l108 lab=VBN}
+C {lab_pin.sym} 3520 -520 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 3520 -550 0 0 {name=l110 lab=VSS}
+T {tail unit} 3550 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 -350 0 0 {name=CVCAS model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 -380 0 0 {name=l111 lab=VCAS}
 C {lab_pin.sym} 3500 -320 0 0 {name=l112 lab=VSS}
@@ -180,7 +182,7 @@ C {lab_pin.sym} 3900 -380 0 0 {name=l113 lab=VCAS}
 C {lab_pin.sym} 3900 -320 0 0 {name=l114 lab=VSS}
 T {wire estimate} 3930 -360 0 0 0.2 0.2 {}
 T {test replicas} 4400 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -1180 0 0 {name=l115 lab=RTAIL}
 C {lab_pin.sym} 4380 -1150 0 0 {name=l116 lab=VDDC}
 C {lab_pin.sym} 4420 -1120 0 0 {name=l117 lab=TRT}

@@ -123,7 +123,7 @@ Review of the first cut
      - serious
      - The switch pair is now 100 units of the reference's 1.1 um slice. The regulated reference, whose amplifier
        holds the slice's drain at a replica of the tail node, is the next step and still open.
-     - stretch row modulation_supply_stretch, project row modref_stability (pending)
+     - stretch row modulation_supply_stretch, pending part modref_loop
    * - C2
      - The bias ceiling came to 183 uA, not 210 uA, and spread the total from 15.7 to 21.8 mA over the corners. It
        subtracted the reference current rather than the output's.
@@ -136,7 +136,7 @@ Review of the first cut
        so the test pin read 1.7 times the delivered compensation.
      - serious
      - The clamp is three quarters of the trimmed reference. ICOMPT is taken after the clamp by its own overflow
-       device.
+       device. The DAC's full scale is 10.5 % higher, so MODSET 127 reaches 14 mA at -40 C on the slow corners.
      - project rows clamp_imod_min and clamp_imod_max, row test_pin
    * - C4
      - The bias replica was one 4 x 0.5 um device, about 5.5 % sigma at 1 mA of bias.
@@ -168,8 +168,9 @@ Review of the first cut
      - The output stack's margins all sat at 0.05 V at slow_cold, and the stack row counted the switch, which may
        sit in triode.
      - moderate
-     - The switch is left out of the margin, which now comes from the compliance bench's own run. Moving more of the
-       drop onto the hv cascode is open with C1.
+     - The switch is left out of the margin, which now comes from the compliance bench's own run. A cascode gate
+       from a tap of VDDC with wider switch units met the margin at three corners but made operating points fail
+       in the whole run, so it is held out and the margin is open.
      - project row stack_margin
    * - C9
      - knee and tempco took 5 to 6 CPU minutes a run for the 233 npn13G2 instances, and the PTAT loop's offset set
@@ -245,10 +246,11 @@ Review of the plan's changes
      - VDDC absent with EN high: the reference drives the thin-oxide tail gate to 2.57 V, and VDDC's arrival sinks
        29.9 mA for about 90 ns.
      - serious
-     - A hold pulls VBN to VSS while VDDC is absent. Its detector sees VDDC alone, from a fixed pull-up on VDDA.
-       At slow_hot VBN still reaches 1.02 V as VDDC arrives and the outputs peak at 23.9 mA, so the fix is not
-       complete. The fixed-current feed of VBN with the regulated reference is open.
-     - project rows sequence_peak (pending) and sequence_tail_gate
+     - A hold pulls VBN to VSS while VDDC is absent. Its detector sees VDDC alone, from a fixed pull-up on VDDA,
+       and releases at 0.85 to 0.97 V of VDDC, once the reference slice's switch can carry IMODREF. Released near
+       0.67 V, it had let VBN reach 1.02 V and the outputs 23.9 mA at slow_hot. The fixed-current feed of VBN with
+       the regulated reference is open.
+     - project rows sequence_peak and sequence_tail_gate
    * - V2
      - A 2.5 % trim step is wider than what rppd's drift leaves at 27 C.
      - serious
@@ -263,7 +265,7 @@ Review of the plan's changes
      - The regulated reference's loop had about 2 degrees of margin with a 5 uA input pair.
      - serious
      - Amplifier transconductance of a few uS, crossover under half the drain pole. Open with C1.
-     - project row modref_stability (pending)
+     - pending part modref_loop
    * - V5
      - An untrimmed clamp spreads 1.25 times from rppd alone.
      - moderate

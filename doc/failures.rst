@@ -194,3 +194,16 @@ Tail overshoot when VDDC arrived late
   at 0.8 V of VDDC or above in a trial, VBN stayed near its settled value. The detector's sense device is now
   0.5/1 um in place of 2/0.5 um, which trips at 0.85 to 0.97 V of VDDC over the corners and VDDA and still
   releases the hold well below 1.08 V. slow_hot then peaks at the settled 20.8 mA with VBN at 0.54 V.
+
+Cascode gate from a VDDC tap held out
+  With OUTP at 0.8 V the hv cascodes sit 0.11 to 0.19 V inside triode. Their gate is the replica's VGS above a
+  follower of the tail node plus a 0.41 V drop across RDROP, which gives the switch about 0.4 V of drain-source room
+  where the headroom has about 0.25 V for it, and the follower rises one for one with VDDC, so no offset fits both
+  slow_hot and fast_cold. The 1.1 um switch units also leave the tail node at 0.14 V at slow_hot, under the tail's
+  vdsat. A version with the replica's source on a tap of VDDC (about 0.37 VDDC), 2.75 um switch units, a 900 um bias
+  cascode and a 3 uA keep-alive on VCAS met the margin at typical, slow_hot and fast_cold (0.085 to 0.091 V) on
+  single runs, but in the whole run the supply bench's operating point at slow_cold and one knee mismatch draw at
+  typical failed in every fallback, and the 100 us start-up ramp at slow_cold stopped with 'timestep too small' at
+  the bench VCSEL's junction. The lower tail node also let the off switch carry about 2 % of IMOD at 2 mA, because
+  the predriver swings the gates by at most 0.6 V below VDDC, and with VDDC absent the keep-alive let about 1 mA of
+  bias flow at fast_cold until it was gated. The output stage is back to the follower, and stack_margin is open.

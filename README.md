@@ -109,8 +109,9 @@ give the same knee and tempco. The test pin is set at typical by the bias at 10 
 largest code, where IMOD stands at the clamp, and at slow_cold and fast_cold by the compensation. The planted fault
 fault_knee (the start-code bus wired MSB first) was caught in the same run, with a knee error of 27.3 C at every
 corner. The verdict of that run was SIGNOFF OPEN for vcsel_driver and SIGNOFF PASS for tcc_core. In the start-up and
-sequence benches an operating point converged only by ngspice's transient fallback (default settings). The start-up
-bench checks its PTAT current there, and the sequence bench does not yet, which is open.
+sequence benches an operating point converged only by ngspice's transient fallback (default settings). Both benches
+check their PTAT current there. The sequence bench ends each of its three cases with the PTAT current against its
+nominal 10 uA at 27 C, scaled as a PTAT current, and fails below one half.
 
 ## Tools
 
@@ -170,7 +171,9 @@ one thread and eight runs side by side (and, in that run, two more simulations o
 | tcc_loop (60 C, 105 C) | 0.5, 0.4 | 0.6, 0.5 | 1 |
 | knee of signoff/tcc_core.toml | 5.0 | 3.7 | 2 |
 
-knee and tempco are over their budgets by about three times. Nearly every point of their DC sweeps costs about
-600 Newton iterations, because the continuation from the last point never converges and each point is found again
-as an operating point, as the design failures record under Temperature sweeps over budget. The tempco bench no
-longer sweeps most codes twice, which halved its run at typical.
+knee and tempco are still about twice their budgets. Each dc command of ngspice begins with an operating point
+from zero (about 1,400 Newton iterations, 3.5 s), each start code's sweep crosses its knee, where the continuation
+fails and the point is found from zero again, and each point costs about 0.13 s for the kit's models to be
+evaluated again at the new temperature. The decks no longer reset the circuit for each code, which had emptied the
+state vectors that a sweep continues from and cost two more failed points a code, as the design failures record
+under Temperature sweeps over budget.

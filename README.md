@@ -59,18 +59,18 @@ fault gives each pair of first-level tap switches the other's tap, and LVS finds
 
 | Row or figure (limit) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| core_knee (12 C), extracted core | 0.28 | 2.08 | 2.08 | 1.02 |
+| core_knee (12 C), extracted core | 0.27 | 2.07 | 2.07 | 1.03 |
 | tcc_core.area_um2 | 20618 | | | |
 | tcc_core.wiring_fF | 1107 | | | |
 
-These figures come from the clean-clone run of commit ed6e29f, in which `signoff run signoff/tcc_core.toml` ended
+These figures come from the clean-clone run of commit 5df2efb, in which `signoff run signoff/tcc_core.toml` ended
 SIGNOFF PASS, with DRC clean, LVS matched (138 devices and 15 ports) and the planted layout fault caught by LVS. Its
-four knee runs took 3.7 to 5.0 minutes each. The schematic's knee, in the whole run before the core was drawn, was
+four knee runs took 2.3 to 2.8 minutes each. The schematic's knee, in the whole run before the core was drawn, was
 0.29, 2.09, 2.09 and 1.01 C at the same corners.
 
 ## Results
 
-Figures from the clean-clone run of commit ed6e29f (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit 5df2efb (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. No figure comes from the model yet. Everything that fails stands in
 `signoff/pending`, with its reason. Mismatch rows take 20 fixed-seed draws at typical.
@@ -79,39 +79,40 @@ junction areas and estimated wire loads. No figure comes from the model yet. Eve
 |---|---|---|---|---|---|
 | function_typical (0 bits) | 0 | | | | met |
 | function (0 bits) | 0 | 0 | 0 | 0 | met |
-| rise_fall (200 ps) | 89.5 | 84.9 | 94.6 | 93.9 | met |
-| rise_fall_stretch (140 ps) | 89.5 | 84.9 | 94.6 | 93.9 | stretch, met |
+| rise_fall (200 ps) | 89.5 | 84.8 | 94.6 | 94.0 | met |
+| rise_fall_stretch (140 ps) | 89.5 | 84.8 | 94.6 | 94.0 | stretch, met |
 | supply_current (5 mA) | 3.13 | | | | met |
-| knee (12 C) | 0.28 | 2.08 | 2.08 | 1.02 | met |
-| knee_mismatch (12 C) | 0.43 to 6.68 | | | | met |
+| knee (12 C) | 0.27 | 2.07 | 2.07 | 1.03 | met |
+| knee_mismatch (12 C) | 0.42 to 6.67 | | | | met |
 | npn_vce (1.2 V) | 0.76 | 0.76 | 0.76 | 0.75 | met |
-| tempco (1.2 %/C) | 1.39 | 1.30 | 1.30 | 1.55 | met |
-| tempco_mismatch (1.2 %/C) | 1.32 to 1.43 | | | | met |
+| tempco (1.2 %/C) | 1.39 | 1.31 | 1.31 | 1.57 | met |
+| tempco_mismatch (1.2 %/C) | 1.32 to 1.42 | | | | met |
 | tcc_stability (50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
-| compliance (2 %) | 0.70 | 0.71 | no value (20 mA not reached) | 1.23 | pending |
-| apc_stability (50 deg) | 89.4 to 89.6 | 89.9 | 89.6 | 89.1 to 89.3 | met |
-| ptat_startup (20 us) | 3.35 | 5.14 | 4.21 | 2.79 | met |
-| test_pin (3 %) | 2.19 | 4.18 | 4.52 | 28.4 | pending |
-| test_pin_mismatch (3 %) | 2.18 to 15.2 | | | | pending |
-| modulation_supply_stretch (2 %) | 7.15 | 5.94 | 6.05 | 8.02 | stretch, missed |
-| ceiling_total (21 mA) | 20.83 | 20.63 | 20.63 | 21.70 | pending |
-| ceiling_reach (20 mA) | 19.92 | 19.60 | 19.60 | 20.84 | pending |
-| clamp_imod_min (14 mA) | 14.88 | 13.08 | 13.08 | 16.12 | pending |
-| clamp_imod_max (17 mA) | 15.49 | 15.64 | 15.64 | 16.28 | met |
-| test_pin_sequence (0.1 uA) | 0.054 | 0.034 | 0.067 | 0.097 | met |
-| sequence_peak (21 mA) | 19.7 | 23.9 | 4.20 | 20.2 | pending |
-| sequence_tail_gate (1.2 V) | 0.37 | 1.02 | 0.40 | 0.32 | met |
+| compliance (2 %) | 0.69 | 0.73 | no value (20 mA not reached) | 1.25 | pending |
+| apc_stability (50 deg) | 89.4 to 89.6 | 89.9 | 89.6 | 89.1 to 89.2 | met |
+| ptat_startup (20 us) | 3.34 | 5.15 | 4.23 | 2.77 | met |
+| test_pin (3 %) | 2.18 | 4.14 | 4.52 | 28.4 | pending |
+| test_pin_mismatch (3 %) | 2.19 to 15.2 | | | | pending |
+| modulation_supply_stretch (2 %) | 7.10 | 5.90 | 6.00 | 8.03 | stretch, missed |
+| ceiling_total (21 mA) | 20.86 | 20.63 | 20.63 | 21.78 | pending |
+| ceiling_reach (20 mA) | 19.92 | 19.83 | 19.83 | 20.85 | pending |
+| clamp_imod_min (14 mA) | 15.31 | 14.51 | 14.51 | 16.11 | met |
+| clamp_imod_max (17 mA) | 15.46 | 15.62 | 15.62 | 16.35 | met |
+| test_pin_sequence (0.1 uA) | 0.055 | 0.034 | 0.053 | 0.095 | met |
+| sequence_peak (21 mA) | 19.8 | 20.9 | 4.63 | 20.3 | met |
+| sequence_tail_gate (1.2 V) | 0.34 | 0.56 | 0.40 | 0.32 | met |
 | stack_margin (0.05 V) | -0.14 | -0.11 | no value | -0.19 | pending |
 | extinction_ratio, model_agreement, logic_* | no bench | | | | pending, parts not built |
 
 The temperature sweeps set the corner's process and supplies and sweep the temperature, so slow_hot and slow_cold
-give the same knee and tempco. The test pin is set at typical by the bias at 10 mA, at slow_hot by the modulation at the
-largest code, where IMOD stands at the clamp, and at slow_cold and fast_cold by the compensation. The planted fault
-fault_knee (the start-code bus wired MSB first) was caught in the same run, with a knee error of 27.3 C at every
-corner. The verdict of that run was SIGNOFF OPEN for vcsel_driver and SIGNOFF PASS for tcc_core. In the start-up and
-sequence benches an operating point converged only by ngspice's transient fallback (default settings). Both benches
-check their PTAT current there. The sequence bench ends each of its three cases with the PTAT current against its
-nominal 10 uA at 27 C, scaled as a PTAT current, and fails below one half.
+give the same knee and tempco. The test pin is set at typical and at the cold corners by the compensation and at
+slow_hot by the modulation at the largest code, where IMOD stands at the clamp. At fast_cold the compensation's
+reference of about 19 uA comes out of the modulation tail 1.41 times as large, while ATEST reads the reference side.
+The planted fault fault_knee (the start-code bus wired MSB first) was caught in the same run, with a knee error of
+27.3 C at every corner. The verdict of that run was SIGNOFF OPEN for vcsel_driver and SIGNOFF PASS for tcc_core. In
+the start-up and sequence benches an operating point converged only by ngspice's transient fallback (default
+settings). Both benches check their PTAT current there. The sequence bench ends each of its three cases with the
+PTAT current against its nominal 10 uA at 27 C, scaled as a PTAT current, and fails below one half.
 
 ## Tools
 
@@ -150,30 +151,32 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone of commit ed6e29f, 8 cores) took 58 minutes (3487 s), about
-5 of them in the build and signoff/tcc_core.toml, 49 in the driver's spec check and 4 in its planted fault, against
-an aim of 30.
+One whole CI run (`bash .ci/run` on a clean clone of commit 5df2efb, 8 cores, empty HOME) took 36 minutes
+(2145 s), about 3 of them in the install, the build and signoff/tcc_core.toml, 29 in the driver's spec check and 4 in
+its planted fault, against an aim of 30. The run before the changes below (commit ed6e29f) took 58 minutes.
 The minutes a run below are each run's span in that run's folder, from its deck to its last file, with every run on
-one thread and eight runs side by side (and, in that run, two more simulations of other work on the same cores).
+one thread and eight runs side by side.
 
 | Bench | typical | slow_cold | budget |
 |---|---|---|---|
-| prbs | 2.9 | 3.0 | 5 |
-| knee | 6.1 | 5.1 | 2 |
-| tempco | 6.2 | 5.2 | 2 |
-| testpin | 0.8 | 0.9 | 1 |
-| compliance | 1.4 | 1.7 | 1 |
-| supply | 1.8 | 2.3 | 1 |
-| sequence | 2.1 | 2.8 | 1 |
-| ceiling | 1.0 | 0.8 | 1 |
-| startup (1 us ramp and EN case, 100 us ramp) | 0.8, 0.6 | 0.8, 0.6 | 1 |
-| apc_loop (each responsivity) | 1.2 to 1.3 | 1.1 to 1.2 | 1 |
-| tcc_loop (60 C, 105 C) | 0.5, 0.4 | 0.6, 0.5 | 1 |
-| knee of signoff/tcc_core.toml | 5.0 | 3.7 | 2 |
+| prbs | 1.5 | 1.6 | 5 |
+| knee | 2.9 | 2.2 | 2 |
+| tempco | 3.2 | 2.9 | 2 |
+| testpin | 1.0 | 1.1 | 1 |
+| compliance | 0.9 | 1.3 | 1 |
+| supply | 1.1 | 1.6 | 1 |
+| sequence | 2.2 | 3.4 | 1 |
+| ceiling | 0.8 | 0.8 | 1 |
+| startup (1 us ramp and EN case, 100 us ramp) | 0.9, 0.7 | 1.0, 0.7 | 1 |
+| apc_loop (each responsivity) | 0.9 to 1.0 | 1.2 | 1 |
+| tcc_loop (60 C, 105 C) | 0.3, 0.3 | 0.3, 0.4 | 1 |
+| knee of signoff/tcc_core.toml | 2.8 | 2.3 | 2 |
 
-knee and tempco are still about twice their budgets. Each dc command of ngspice begins with an operating point
-from zero (about 1,400 Newton iterations, 3.5 s), each start code's sweep crosses its knee, where the continuation
-fails and the point is found from zero again, and each point costs about 0.13 s for the kit's models to be
-evaluated again at the new temperature. The decks no longer reset the circuit for each code, which had emptied the
-state vectors that a sweep continues from and cost two more failed points a code, as the design failures record
-under Temperature sweeps over budget.
+knee and tempco are still over their budgets, and their mismatch draws took 2.4 to 3.0 and 3.1 to 4.4 minutes. Each
+dc command of ngspice begins with an operating point from zero (about 1,400 Newton iterations, 3.5 s), each start
+code's sweep crosses its knee, where the continuation fails and the point is found from zero again, and each point
+costs about 0.13 s for the kit's models to be evaluated again at the new temperature. The decks no longer reset the
+circuit for each code, which had emptied the state vectors that a sweep continues from and cost two more failed
+points a code, as the design failures record under Temperature sweeps over budget. The supply bench steps VDDA in 50
+mV, because its points then continue where 0.3 V steps failed. The sequence bench, over three times its budget at
+slow_cold, is not cut yet, which is open.

@@ -127,7 +127,8 @@ Temperature sweeps over budget
   knee run at typical fell from 5.1 to 3.7 minutes with the same knee, and a tempco run at typical takes 4.3 minutes
   with the same tempco. Steps of 0.5 C continue without failure but cost four times the model evaluations, and
   sweeping start codes or both variables in one dc command failed at nearly every change of code, so a run is still
-  about twice its budget.
+  about twice its budget. Nodesets taken from a whole solution, a larger gmin-stepping factor and other iteration
+  limits shortened some operating points from zero and lengthened others, so none is used.
 
 Start-up transient stopped at fast_cold
   Both start-up ramps at fast_cold stopped with 'timestep too small' at the trip of the test mirror's VDDC-good

@@ -12,8 +12,7 @@ btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
 .options method=gear reltol=1e-4 klu rshunt=1e12
-* a dc sweep keeps maxord + 2 state vectors and the kit's compact models limit each newton step against the oldest,
-* which after an operating point still holds zeros; at order 1 only the first step of a sweep meets them
+* order 1 leaves one stale state vector fewer for the first points of a sweep to be limited against
 .options maxord=1
 .control
 set wr_singlescale

@@ -128,7 +128,10 @@ Temperature sweeps over budget
   with the same tempco. Steps of 0.5 C continue without failure but cost four times the model evaluations, and
   sweeping start codes or both variables in one dc command failed at nearly every change of code, so a run is still
   about twice its budget. Nodesets taken from a whole solution, a larger gmin-stepping factor and other iteration
-  limits shortened some operating points from zero and lengthened others, so none is used.
+  limits shortened some operating points from zero and lengthened others, so none is used. Without the reset, an
+  operating point that fails leaves its last iterate behind, and in a mismatch draw of the held-out output stage
+  every later code's operating point failed after the first. That run is void from its first failure either way, so
+  no figure changes, but a failed point now shows in the log as a run of failures.
 
 Start-up transient stopped at fast_cold
   Both start-up ramps at fast_cold stopped with 'timestep too small' at the trip of the test mirror's VDDC-good

@@ -58,3 +58,53 @@ def test_garbled_file_fails(tmp_path):
         loop.worst(str(tmp_path), "loop")
     with pytest.raises(MeasureError):
         loop.worst(str(tmp_path / "none"), "loop")
+
+
+def write_run(path, frequency, gain):
+    rows = ["frequency re im"] + [f"{f:.9e} {g.real:.9e} {g.imag:.9e}" for f, g in zip(frequency, gain)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def injection_ratios(gain, source_over_load):
+    # what a voltage and a current probe read at a break with that impedance ratio
+    voltage = gain * (1 + source_over_load) + source_over_load
+    current = gain * (1 + 1 / source_over_load) + 1 / source_over_load
+    return voltage, current
+
+
+def test_double_injection_known_answer():
+    assert loop.double_injection(3.0, 1.0) == pytest.approx(1 / 3)
+    gain = 40.0 * numpy.exp(-1j * 2.0)
+    for ratio in (1e-3, 0.5, 7.0 + 2j, 1e4j):
+        assert loop.double_injection(*injection_ratios(gain, ratio)) == pytest.approx(gain, rel=1e-9)
+
+
+def test_double_injection_margin(tmp_path):
+    # a high source impedance into a capacitive load: the voltage ratio alone never crosses unity
+    frequency = numpy.logspace(0, 9, 901)
+    gain = two_pole(frequency, 1e5, 10.0, 1e6)
+    voltage, current = injection_ratios(gain, 1j * frequency / 1e3)
+    write_run(tmp_path / "amp_voltage.txt", frequency, voltage)
+    write_run(tmp_path / "amp_current.txt", frequency, current)
+    found, where = loop.phase_margin(*loop.injected(str(tmp_path), "amp"))
+    expected, expected_f = loop.phase_margin(frequency, gain)
+    assert found == pytest.approx(expected, abs=0.01) and where == pytest.approx(expected_f, rel=1e-3)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(frequency, voltage)
+
+
+def test_double_injection_bad_runs_fail(tmp_path):
+    frequency = numpy.logspace(0, 6, 61)
+    gain = two_pole(frequency, 1e3, 10.0, 1e5)
+    write_run(tmp_path / "amp_voltage.txt", frequency, gain)
+    with pytest.raises(MeasureError):
+        loop.injected(str(tmp_path), "amp")
+    write_run(tmp_path / "amp_current.txt", frequency[:-1], gain[:-1])
+    with pytest.raises(MeasureError):
+        loop.injected(str(tmp_path), "amp")
+    (tmp_path / "amp_current.txt").write_text("frequency re im\n1 2 x\n")
+    with pytest.raises(MeasureError):
+        loop.injected(str(tmp_path), "amp")
+    write_run(tmp_path / "amp_current.txt", frequency, -2 - gain)
+    with pytest.raises(MeasureError):
+        loop.injected(str(tmp_path), "amp")

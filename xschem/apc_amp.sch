@@ -178,7 +178,7 @@ C {lab_pin.sym} 440 2010 0 0 {name=l103 lab=BT}
 C {lab_pin.sym} 440 1980 0 0 {name=l104 lab=VSS}
 T {wide pair keeps the tail above 0.2 v} 490 2020 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1980 0 0 {name=M27 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1950 0 0 {name=l105 lab=VI}
+C {lab_pin.sym} 860 1950 0 0 {name=l105 lab=VIA}
 C {lab_pin.sym} 820 1980 0 1 {name=l106 lab=VBG}
 C {lab_pin.sym} 860 2010 0 0 {name=l107 lab=BT}
 C {lab_pin.sym} 860 1980 0 0 {name=l108 lab=VSS}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 1240 1980 0 1 {name=l110 lab=DA}
 C {lab_pin.sym} 1280 1950 0 0 {name=l111 lab=VDDA}
 C {lab_pin.sym} 1280 1980 0 0 {name=l112 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1980 0 0 {name=M29 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 2010 0 0 {name=l113 lab=VI}
+C {lab_pin.sym} 1700 2010 0 0 {name=l113 lab=VIA}
 C {lab_pin.sym} 1660 1980 0 1 {name=l114 lab=DA}
 C {lab_pin.sym} 1700 1950 0 0 {name=l115 lab=VDDA}
 C {lab_pin.sym} 1700 1980 0 0 {name=l116 lab=VDDA}
@@ -198,6 +198,14 @@ C {lab_pin.sym} 2080 1980 0 1 {name=l118 lab=VI}
 C {lab_pin.sym} 2120 1950 0 0 {name=l119 lab=VDDA}
 C {lab_pin.sym} 2120 1980 0 0 {name=l120 lab=VDDA}
 T {forces vbg across the string, four array units} 2170 2020 0 0 0.16 0.16 {}
+C {vsource.sym} 2520 1980 0 0 {name=Vbuf value=0 savecurrent=false}
+C {lab_pin.sym} 2520 1950 0 0 {name=l377 lab=VI}
+C {lab_pin.sym} 2520 2010 0 0 {name=l378 lab=VIA}
+T {loop probe, a wire: the pair's output to vi} 2590 2020 0 0 0.16 0.16 {}
+C {isource.sym} 2520 2280 0 0 {name=Ibuf value=0}
+C {lab_pin.sym} 2520 2250 0 0 {name=l379 lab=VSS}
+C {lab_pin.sym} 2520 2310 0 0 {name=l380 lab=VI}
+T {loop probe, open: current injection into vi} 2590 2320 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2280 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2250 0 0 {name=l121 lab=VI}
 C {lab_pin.sym} 0 2310 0 0 {name=l122 lab=NZ}

@@ -1,4 +1,4 @@
-"""Phase margin of a loop gain taken as the ratio of return to injected signal, one file a case."""
+"""Phase margin of a loop gain, from a voltage ratio or from Middlebrook's double injection."""
 
 import glob
 import math
@@ -43,13 +43,34 @@ def worst(folder, prefix):
     return margins[case], case
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from the voltage ratio -v(return)/v(drive) and the current ratio -i(return)/i(drive)."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def injected(folder, prefix):
+    """Frequencies and loop gain from PREFIX_voltage.txt and PREFIX_current.txt, the two runs at one break."""
+    runs = [table(os.path.join(folder, f"{prefix}_{run}.txt"), ["frequency", "re", "im"]) for run in ("voltage", "current")]
+    voltage, current = runs
+    if len(voltage["frequency"]) != len(current["frequency"]) or not numpy.allclose(voltage["frequency"], current["frequency"], rtol=1e-6):
+        raise MeasureError(f"the voltage and current runs of {prefix} are not at the same frequencies")
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        gain = double_injection(voltage["re"] + 1j * voltage["im"], current["re"] + 1j * current["im"])
+    if not numpy.all(numpy.isfinite(gain)):
+        raise MeasureError(f"the double injection of {prefix} is not finite at every frequency")
+    return voltage["frequency"], gain
+
+
 def main(argv):
-    if len(argv) != 3:
-        raise MeasureError("usage: loop.py PREFIX EXPECTED_CASES")
-    (margin, frequency), _ = worst(run_folder(), argv[1])
-    cases = len(glob.glob(os.path.join(run_folder(), f"{argv[1]}_*.txt")))
-    if cases != int(argv[2]):
-        raise MeasureError(f"{cases} loop-gain files, not {argv[2]}")
+    if len(argv) == 3 and argv[1] == "double":
+        margin, frequency = phase_margin(*injected(run_folder(), argv[2]))
+    elif len(argv) == 3:
+        (margin, frequency), _ = worst(run_folder(), argv[1])
+        cases = len(glob.glob(os.path.join(run_folder(), f"{argv[1]}_*.txt")))
+        if cases != int(argv[2]):
+            raise MeasureError(f"{cases} loop-gain files, not {argv[2]}")
+    else:
+        raise MeasureError("usage: loop.py PREFIX EXPECTED_CASES, or loop.py double PREFIX")
     figure("pm_deg", margin)
     figure("crossover_hz", frequency)
 

@@ -1,0 +1,56 @@
+vbg buffer loop gain, broken at the amplifier output
+
+.include fixture.inc
+.include loads.inc
+.include data_static.inc
+
+.param data=-1
+vforce capc_force 0 1.2
+rforce capc_force capc 1k
+vatest atest 0 1.0
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1k
+
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xapc.vi) v(xdut.xapc.via) v.xdut.xapc.vbuf#branch v(temperature)
+
+* the buffer's tail is a ptat copy, so the point is checked against 10 ua x t / 300 k
+op
+let kelvin = v(temperature) + 273.15
+let nominal = 10u * kelvin / 300.15
+let iptat_ua = 1e6 * abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let ptat_share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+echo "iptat_ua = $&iptat_ua"
+
+* the pair's output is a high impedance into m30's gate and the ceiling and clamp mirrors, so a voltage ratio
+* alone reads the loop wrong. middlebrook's double injection takes a voltage and a current ratio at the same
+* break, and loop.py combines them
+alter @v.xdut.xapc.vbuf[acmag] = 1
+ac dec 20 1 1g
+let voltage_ratio = -v(xdut.xapc.via) / v(xdut.xapc.vi)
+let re = real(voltage_ratio)
+let im = imag(voltage_ratio)
+wrdata vbg_voltage.txt re im
+let share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+if share lt ptat_share
+  let ptat_share = share
+end
+
+alter @v.xdut.xapc.vbuf[acmag] = 0
+alter @i.xdut.xapc.ibuf[acmag] = 1
+ac dec 20 1 1g
+let into_amplifier = v.xdut.xapc.vbuf#branch
+let current_ratio = into_amplifier / (1 - into_amplifier)
+let re = real(current_ratio)
+let im = imag(current_ratio)
+wrdata vbg_current.txt re im
+let share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+if share lt ptat_share
+  let ptat_share = share
+end
+echo "ptat_share = $&ptat_share"
+.endc
+.end

@@ -15,15 +15,18 @@ rtemperature temperature 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
+let nominal = 0
+let ptat_share = 0
 save v(xdut.xmodulation.xptat.vpg) v(xdut.xmodulation.xptat.vpga) v.xdut.xmodulation.xptat.vloop#branch v(temperature)
 
 * the loop also rests at zero current. each analysis finds its own point, so the ptat current is read after
 * each one, against 10 ua x t / 300 k
 op
 let kelvin = v(temperature) + 273.15
-let nominal = 10u * kelvin / 300.15
-let iptat_ua = 1e6 * abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
-let ptat_share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+let const.nominal = 10u * kelvin / 300.15
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let iptat_ua = 1e6 * iptat
+let const.ptat_share = iptat / nominal
 echo "iptat_ua = $&iptat_ua"
 
 * mnd's drain is a high impedance into the gate line's 19 gates, so a voltage ratio alone reads the loop wrong.
@@ -34,9 +37,10 @@ let voltage_ratio = -v(xdut.xmodulation.xptat.vpga) / v(xdut.xmodulation.xptat.v
 let re = real(voltage_ratio)
 let im = imag(voltage_ratio)
 wrdata ptat_voltage.txt re im
-let share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let share = iptat / nominal
 if share lt ptat_share
-  let ptat_share = share
+  let const.ptat_share = share
 end
 
 alter @v.xdut.xmodulation.xptat.vloop[acmag] = 0
@@ -47,9 +51,10 @@ let current_ratio = into_amplifier / (1 - into_amplifier)
 let re = real(current_ratio)
 let im = imag(current_ratio)
 wrdata ptat_current.txt re im
-let share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let share = iptat / nominal
 if share lt ptat_share
-  let ptat_share = share
+  let const.ptat_share = share
 end
 echo "ptat_share = $&ptat_share"
 .endc

@@ -15,14 +15,17 @@ rtemperature temperature 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
+let nominal = 0
+let ptat_share = 0
 save v(xdut.xapc.vi) v(xdut.xapc.via) v.xdut.xapc.vbuf#branch v(temperature)
 
 * the buffer's tail is a ptat copy, so the point is checked against 10 ua x t / 300 k
 op
 let kelvin = v(temperature) + 273.15
-let nominal = 10u * kelvin / 300.15
-let iptat_ua = 1e6 * abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
-let ptat_share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+let const.nominal = 10u * kelvin / 300.15
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let iptat_ua = 1e6 * iptat
+let const.ptat_share = iptat / nominal
 echo "iptat_ua = $&iptat_ua"
 
 * the pair's output is a high impedance into m30's gate and the ceiling and clamp mirrors, so a voltage ratio
@@ -34,9 +37,10 @@ let voltage_ratio = -v(xdut.xapc.via) / v(xdut.xapc.vi)
 let re = real(voltage_ratio)
 let im = imag(voltage_ratio)
 wrdata vbg_voltage.txt re im
-let share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let share = iptat / nominal
 if share lt ptat_share
-  let ptat_share = share
+  let const.ptat_share = share
 end
 
 alter @v.xdut.xapc.vbuf[acmag] = 0
@@ -47,9 +51,10 @@ let current_ratio = into_amplifier / (1 - into_amplifier)
 let re = real(current_ratio)
 let im = imag(current_ratio)
 wrdata vbg_current.txt re im
-let share = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]) / nominal
+let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+let share = iptat / nominal
 if share lt ptat_share
-  let ptat_share = share
+  let const.ptat_share = share
 end
 echo "ptat_share = $&ptat_share"
 .endc

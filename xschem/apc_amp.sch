@@ -209,11 +209,11 @@ T {loop probe, open: current injection into vi} 2590 2320 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2280 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2250 0 0 {name=l121 lab=VI}
 C {lab_pin.sym} 0 2310 0 0 {name=l122 lab=NZ}
-T {2 pf miller, below 4 % overshoot at every corner} 70 2320 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 420 2280 0 0 {name=R15 w=1e-6 l=57u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2 pf miller} 70 2320 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 420 2280 0 0 {name=R15 w=1e-6 l=171u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 2250 0 0 {name=l123 lab=NZ}
 C {lab_pin.sym} 420 2310 0 0 {name=l124 lab=TOP}
-T {15 kohm moves the miller zero left} 490 2320 0 0 0.16 0.16 {}
+T {45 kohm puts the miller zero near the second pole, which the ceiling and clamp gates on vi pull down near the crossover. 15 kohm left 47.6 to 51 degrees of margin} 490 2320 0 0 0.16 0.16 {}
 C {sg13g2_pr/rppd.sym} 840 2280 0 0 {name=R1 w=1e-6 l=63u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 2250 0 0 {name=l125 lab=TOP}
 C {lab_pin.sym} 840 2310 0 0 {name=l126 lab=S1}

@@ -211,3 +211,12 @@ Cascode gate from a VDDC tap held out
   the bench VCSEL's junction. The lower tail node also let the off switch carry about 2 % of IMOD at 2 mA, because
   the predriver swings the gates by at most 0.6 V below VDDC, and with VDDC absent the keep-alive let about 1 mA of
   bias flow at fast_cold until it was gated. The output stage is back to the follower, and stack_margin is open.
+
+VBG buffer margin
+  The VBG buffer's loop, broken at the pair's output VI, had 47.6 to 51.1 degrees of phase margin over the corners
+  with 15 kohm (R15) under the 2 pF Miller capacitor C1, and missed 50 degrees at typical, slow_hot and fast_cold.
+  VI also drives the gates of the ceiling and clamp mirrors, about 30 times the gate area of M30, and they pull the
+  second pole down near the crossover of 0.8 to 1.3 MHz. R15 is now 45 kohm, which moves the Miller zero near that
+  pole and gives 63.1 to 68.7 degrees. At typical and slow_hot, 30 kohm gave 56 degrees and a 2.9 pF C1 with 15
+  kohm gave 50 to 51 degrees. A 2 uA step into VBG's 10 kohm source (20 mV at TOP) overshot by 19 % at typical with
+  15 kohm and overshoots by 7.3 % with 45 kohm, as the two margins predict for a second-order loop.

@@ -8,8 +8,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT := $(PDK_ROOT)/ihp-sg13g2
 LAYOUTS := build/layout/tcc_core.gds build/layout/tcc_core.spice
+comma := ,
 
-.PHONY: all netlist stimulus layout picture sim test unit signoff clean
+.PHONY: all netlist stimulus layout picture sim opcheck test unit signoff clean
 
 all: netlist stimulus layout
 
@@ -67,6 +68,21 @@ build/stimulus/prbs7.inc: tools/prbs7.py
 
 sim: all
 	signoff sim signoff/vcsel_driver.toml prbs --corner typical
+
+OPCHECK_OUT ?= build/opcheck
+OPCHECK_JOBS ?= 3
+OPCHECK_CORNERS := typical slow_hot slow_cold fast_cold
+
+# a failed point voids its corner's run in signoff, so the logs are read whatever signoff's status, and
+# opcheck.py fails where that status is not explained by a failed point
+opcheck: all
+	@rm -rf $(OPCHECK_OUT)/spec/opcheck
+	@mkdir -p $(OPCHECK_OUT)
+	@signoff sim signoff/vcsel_driver.toml opcheck --corner $(subst $(eval) ,$(comma),$(OPCHECK_CORNERS)) --samples 0 \
+		--out $(OPCHECK_OUT) -j $(OPCHECK_JOBS) > $(OPCHECK_OUT)/signoff.log 2>&1; status=$$?; \
+	cat $(OPCHECK_OUT)/signoff.log; \
+	$(PYTHON) benches/measure/opcheck.py --signoff-status $$status \
+		$(foreach corner,$(OPCHECK_CORNERS),$(OPCHECK_OUT)/spec/opcheck/$(corner)/run.log)
 
 unit:
 	$(PYTHON) -m pytest -q tests

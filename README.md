@@ -133,6 +133,7 @@ A fresh machine is set up and tested with
 | `make layout` | draws tcc_core into `build/layout` and extracts it |
 | `make picture` | redraws `doc/tcc_core_layout.png` from the built layout |
 | `make sim` | the main job: the PRBS7 testbench at typical, printing its figures |
+| `make opcheck` | the whole driver's operating point from zero at 144 points over the corners, temperatures, VDDC and codes, with how each converged, its Newton iterations and CPU seconds (`OPCHECK_OUT` sets the folder) |
 | `make unit` | the measurement scripts' own tests |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 

@@ -211,3 +211,65 @@ Cascode gate from a VDDC tap held out
   the bench VCSEL's junction. The lower tail node also let the off switch carry about 2 % of IMOD at 2 mA, because
   the predriver swings the gates by at most 0.6 V below VDDC, and with VDDC absent the keep-alive let about 1 mA of
   bias flow at fast_cold until it was gated. The output stage is back to the follower, and stack_margin is open.
+
+Operating point from zero on gmin stepping
+  The whole driver's operating point from zero never converged by direct Newton. ``make opcheck`` finds it at
+  144 points (every corner, -40, 27 and 105 C, VDDC 1.08 and 1.32 V, TCSTART 0, 7 and 15, MODSET 0 and 127, EN
+  high, data low, the photodiode and CAPC as in the supply bench) with a reset before each point, and counts how
+  ngspice reached it. Each point's temperature is set by a one-point dc sweep of the temperature, because signoff
+  refuses a deck whose op runs at a temperature other than its corner's. That first point starts from zero and
+  takes the same fallbacks as an op. At one point an op with ``option temp`` took 1506 iterations and the
+  one-point sweep 1877, both by dynamic gmin stepping. The grid sets the temperature and VDDC itself, so slow_hot
+  and slow_cold run the same 36 points. The counts below were taken at commit 17556d8, whose circuit is that of
+  1dcdd3c.
+
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+  corner        direct  gmin  source  transient  failed  iterations  analysis s
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+  typical       0       36    0       0          0       73547       388
+  slow_hot      0       36    0       0          0       74299       379
+  slow_cold     0       36    0       0          0       74299       353
+  fast_cold     0       36    0       0          0       76314       437
+  all           0       144   0       0          0       298459      1558
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+
+  Every point took dynamic gmin stepping, with 1,300 to 4,000 iterations and 6 to 21 s each. The grid took 28.6
+  CPU minutes (three corners side by side), against a budget of 15, and would fit only if most points converged
+  directly.
+
+  Starting Newton near the answer did not help. With every circuit node given a nodeset from a solved point, direct
+  Newton still failed, and the second point of a dc sweep 1 C away from a solved point fell back to dynamic gmin
+  stepping as well. The blocks were therefore tried one at a time at slow_cold (-40 C, VDDC 1.08 V, TCSTART 0,
+  MODSET 0). Every inner node of the other blocks was held at the solved point by a voltage source, and the block
+  under test and the nets between blocks started from zero, so that each block saw its neighbours' real devices
+  as loads.
+
+  ===============  =====================  ==========
+  block from zero  converged by           iterations
+  ===============  =====================  ==========
+  none             direct                 25
+  ptat_gen         dynamic gmin           468
+  tcc_core         direct                 40
+  slope_shaper     dynamic gmin           293
+  mod_dac          direct                 25
+  apc_amp          dynamic gmin           854
+  predriver        direct                 25
+  output_stage     transient fallback     3267
+  test_mirror      direct                 154
+  ===============  =====================  ==========
+
+  In the output stage the cascode gate VCAS alone fails gmin and source stepping and converges only by the
+  transient fallback. With the gates of the three hv cascodes moved off VCAS it converges directly in 30
+  iterations, and with a 0.3/50 um hv nmos from VCAS to VSS gated by VDDC (33 nA) in 46. At MODSET 0 below the
+  start temperature the tail copy, the PGATE mirror and VCAS carry about 0.5 nA, so VCAS, which the bias cascode
+  also takes, sits at 1.30 V on sub-nA currents, and from zero the mirror drives VCAS through a diode that is off.
+  A sink on VCAS alone pulled VCAS to 2 mV in the whole driver, because nothing feeds it at that code, and with a
+  33 nA floor on the copy branch and a 155 nA sink on the follower as well it still held VCAS 0.1 V low, so the
+  floor must be several times the sink. That sizing is not done, and no circuit change is in yet.
+
+  In apc_amp the folded-cascode amplifier, the VBG buffer and the ceiling units each need gmin stepping alone (515,
+  516 and 314 iterations), while its bias, control and photodiode ladder converge directly. In ptat_gen the gate
+  and cascode-bias lines with the mirror outputs need it (431), while the core, the amplifier and the start-up
+  converge directly. Its IP_SHAPER output goes to no block and sits at VDDA. In slope_shaper the ladder and the
+  summing outputs converge directly alone (75 and 26) and need gmin stepping together. The supply deck of 5f320f1
+  at slow_cold was not run again, since no circuit change was made. This is open.

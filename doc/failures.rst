@@ -265,7 +265,12 @@ Operating point from zero on gmin stepping
   also takes, sits at 1.30 V on sub-nA currents, and from zero the mirror drives VCAS through a diode that is off.
   A sink on VCAS alone pulled VCAS to 2 mV in the whole driver, because nothing feeds it at that code, and with a
   33 nA floor on the copy branch and a 155 nA sink on the follower as well it still held VCAS 0.1 V low, so the
-  floor must be several times the sink. That sizing is not done, and no circuit change is in yet.
+  floor must be several times the sink. With a 0.3/10 um floor on the copy branch at PDROP (214 nA), a 1/8 um
+  floor on the follower at TFOLLOW (0.92 uA) and the 0.3/50 um sink on VCAS (33 nA), all hv nmos gated by VDDC,
+  VCAS stood at 1.289 V against 1.299 V and the cascode-gate generator alone converged directly (32 iterations),
+  but the whole output stage still needed gmin stepping (297). The tail reference and the generator then converge
+  together (147) and fail with the bias sink's reference or with the VDDC detector added. No circuit change is in
+  yet, and no bench was run on these trials.
 
   In apc_amp the folded-cascode amplifier, the VBG buffer and the ceiling units each need gmin stepping alone (515,
   516 and 314 iterations), while its bias, control and photodiode ladder converge directly. In ptat_gen the gate

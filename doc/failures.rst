@@ -278,3 +278,81 @@ Operating point from zero on gmin stepping
   converge directly. Its IP_SHAPER output goes to no block and sits at VDDA. In slope_shaper the ladder and the
   summing outputs converge directly alone (75 and 26) and need gmin stepping together. The supply deck of 5f320f1
   at slow_cold was not run again, since no circuit change was made. This is open.
+
+  The NaN is not returned by a device at a sane bias. It is the end of a Newton iterate that diverges within six
+  iterations. With ``optran 1 0 0 0 0 0`` in the control section (gmin stepping, source stepping and the transient
+  op off) an op stops after direct Newton and lists the last two iterates of every node. The solution vector that
+  ngspice hands to the OSDI models was also read at each iteration through a debugger break on the models' eval
+  entry. The whole driver at slow_cold (-40 C, VDDC 1.08 V, TCSTART 0, the deck's MODSET 40) from zero gave the
+  iterates below.
+
+  =========  ==================  =============================================================
+  iteration  largest voltage     nodes
+  =========  ==================  =============================================================
+  1          40 V                the code sources, 641 of 674 block nodes within 10 mV of 0
+  2          1.8e5 V             test_mirror SC, NTA, NTB, ptat_gen VKI, VOA
+  3          2.0e6 V             tcc_core O1, output_stage CDIODE, TREF
+  5          3.1e8 V             output_stage VBB, TREF, VBN
+  6          3.9e13 V            IMODREF, output_stage VBN
+  7          NaN                 650 of the 762 circuit nodes at once
+  =========  ==================  =============================================================
+
+  The first iterate leaves nearly every MOSFET off, and the next Newton step at a node driven by a saturated device
+  is about its drain current over its output conductance. ngspice's own MOSFET models limit each step of VGS and
+  VDS, but the kit's PSP103 has no ``$limit`` in its Verilog-A source, so the OSDI model takes the full step.
+  ngspice reports only the first NaN node in its own numbering, and vbg is node 5, the first one no source sets. The
+  smallest deck that shows the unlimited step is ptat_gen's start-up inverter alone at slow_cold. Its output, which
+  must settle at 3 V, is at 1349 V after the second iteration, and the op takes 29 iterations.
+
+  ::
+
+    long-channel hv inverter from zero
+    .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
+    .temp -40
+    vdda vdda 0 3
+    vsk vsk 0 0
+    xmki vki vsk vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+    xmkn vki vsk 0 0 sg13_hv_nmos w=0.5u l=20u ng=1 m=1
+    xms1 vpg vki 0 0 sg13_hv_nmos w=0.3u l=16u ng=1 m=1
+    rpg vdda vpg 1meg
+    .options rshunt=1e12
+    .control
+    optran 1 0 0 0 0 0
+    op
+    .endc
+    .end
+
+  ``.option nodedamping`` did not help the whole driver either. Every gain node of the driver behaves like this
+  inverter's output from zero, so no single circuit change cures the first steps.
+
+  The earlier nodeset run did not start at a solution, because its point was recorded at MODSET 0 and the deck ran
+  at MODSET 40. From nodesets of the deck's own point solved at MODSET 0 the node voltages stand still from the
+  fifth iteration, but the point is not accepted. At the 14th iteration OUTP, the laser's nodes and IBIASREF jump by
+  about 50 V, and the iterate reaches NaN at the 49th. The OSDI models flagged no limiting in the first 12
+  iterations. The pin runs above held the cap_cmim internal nodes at the solved point, which holds VBB, VBN and VCAS
+  through 55 mohm as well, so they did not free those nodes. With the solved point as nodesets, every block node
+  outside the group held, the nets between blocks free and each cap node freed with its net, the output stage's
+  groups gave the following.
+
+  ==========================================  ============================
+  free in output_stage                        direct Newton from the point
+  ==========================================  ============================
+  VCAS, PGATE, PDROP, PTAIL, CASREF, TFOLLOW  failed
+  TAIL, MIDP, MIDN                            failed
+  VBN, TREF, TRT                              17 iterations
+  VBB, BMID                                   20 iterations
+  VDDCLOW                                     17 iterations
+  CDIODE, RCD                                 17 iterations
+  ==========================================  ============================
+
+  With TAIL, MIDP and MIDN free, OUTP and the laser's junction move by 50 uV from one iteration to the next. The
+  point converges in 18 iterations at reltol 1e-3 and in 28 with the testbench's VCSEL junction at n = 0.5
+  (is 2.9 uA, the same voltage at 6.2 mA) in place of n = 0.084. That junction's slope of 1.7 mV at -40 C gives
+  3.7 S at 6.2 mA, so the diode's current test at reltol 1e-4 asks for its voltage to settle to 0.17 uV. Neither
+  change lets the whole driver converge directly, from zero or from its solved point, so a further cause that
+  starts at IBIASREF and OUTP is still open.
+
+  With 5f320f1's output stage the supply bench at slow_cold stops at 26 of its 39 points. At VDDC 1.32 V and VDDA
+  3.0 V gmin stepping, source stepping and the transient op fail, the last with a singular matrix at the internal
+  base of tcc_core's npn13G2 X147 and X148. No circuit change was made, so ``make opcheck`` and the block benches
+  were not run again and the counts above stand.

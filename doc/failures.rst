@@ -326,13 +326,15 @@ Operating point from zero on gmin stepping
   inverter's output from zero, so no single circuit change cures the first steps.
 
   The earlier nodeset run did not start at a solution, because its point was recorded at MODSET 0 and the deck ran
-  at MODSET 40. From nodesets of the deck's own point solved at MODSET 0 the node voltages stand still from the
-  fifth iteration, but the point is not accepted. At the 14th iteration OUTP, the laser's nodes and IBIASREF jump by
-  about 50 V, and the iterate reaches NaN at the 49th. The OSDI models flagged no limiting in the first 12
-  iterations. The pin runs above held the cap_cmim internal nodes at the solved point, which holds VBB, VBN and VCAS
-  through 55 mohm as well, so they did not free those nodes. With the solved point as nodesets, every block node
-  outside the group held, the nets between blocks free and each cap node freed with its net, the output stage's
-  groups gave the following.
+  at MODSET 40. From nodesets of the deck's own point solved at MODSET 0, ngspice holds the circuit nodes at their
+  nodesets until the devices' internal nodes have settled, which took 13 iterations. The first free step then moves
+  OUTP, the laser's nodes, IBIASREF and the APC control node by 40 to 58 V, and the iterate reaches NaN at the 49th
+  iteration. The OSDI models flagged no limiting in the first 12 iterations. With CAPC held at its solved value
+  (0.683 V) by a source, the iterate stays at the point and only the laser's junction fails to settle, which points
+  to the APC integrator, whose only DC load is its output conductance. The pin runs above held the cap_cmim internal
+  nodes at the solved point, which holds VBB, VBN and VCAS through 55 mohm as well, so they did not free those
+  nodes. With the solved point as nodesets, every block node outside the group held, the nets between blocks free
+  and each cap node freed with its net, the output stage's groups gave the following.
 
   ==========================================  ============================
   free in output_stage                        direct Newton from the point
@@ -345,14 +347,18 @@ Operating point from zero on gmin stepping
   CDIODE, RCD                                 17 iterations
   ==========================================  ============================
 
-  With TAIL, MIDP and MIDN free, OUTP and the laser's junction move by 50 uV from one iteration to the next. The
-  point converges in 18 iterations at reltol 1e-3 and in 28 with the testbench's VCSEL junction at n = 0.5
-  (is 2.9 uA, the same voltage at 6.2 mA) in place of n = 0.084. That junction's slope of 1.7 mV at -40 C gives
-  3.7 S at 6.2 mA, so the diode's current test at reltol 1e-4 asks for its voltage to settle to 0.17 uV. Neither
-  change lets the whole driver converge directly, from zero or from its solved point, so a further cause that
-  starts at IBIASREF and OUTP is still open.
+  With TAIL, MIDP and MIDN free, or the VCAS group, OUTP and the laser's junction move by 10 to 50 uV from one
+  iteration to the next and nothing else fails. The point converges in 18 iterations at reltol 1e-3 and in 28 with
+  the testbench's VCSEL junction at n = 0.5 (is 2.9 uA, the same voltage at 6.2 mA) in place of n = 0.084. That
+  junction's slope of 1.7 mV at -40 C gives 3.7 S at 6.2 mA, so the diode's current test at reltol 1e-4 asks for its
+  voltage to settle to 0.17 uV. In the whole driver neither change, nor CAPC held, gives direct convergence from
+  zero or from the solved point.
 
-  With 5f320f1's output stage the supply bench at slow_cold stops at 26 of its 39 points. At VDDC 1.32 V and VDDA
-  3.0 V gmin stepping, source stepping and the transient op fail, the last with a singular matrix at the internal
-  base of tcc_core's npn13G2 X147 and X148. No circuit change was made, so ``make opcheck`` and the block benches
+  With 5f320f1's output stage the supply bench at slow_cold stops at 26 of its 39 points. At VDDC 1.32 V, VDDA 3.0 V
+  and MODSET 52 gmin stepping, source stepping and the transient op fail from zero, the last with a singular matrix
+  at the internal base of tcc_core's npn13G2 X147 and X148. The point exists. A single op there converges by dynamic
+  gmin stepping with 5f320f1's switch pair back at 1.1 um (3253 iterations), or with only its replica switches back
+  at 1.1 and 0.3 um (4118), and with nodesets from the first of these 5f320f1's own stage converges too
+  (VCAS 1.483 V). The bias cascode at 500 um or no keep-alive device did not help. The failure is therefore in the
+  path from zero and not a missing solution. No circuit change was made, so ``make opcheck`` and the block benches
   were not run again and the counts above stand.

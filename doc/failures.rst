@@ -358,9 +358,9 @@ Operating point from zero on gmin stepping
   and MODSET 52 gmin stepping, source stepping and the transient op fail from zero, the last with a singular matrix
   at the internal base of tcc_core's npn13G2 X147 and X148. The point exists. A single op there converges by dynamic
   gmin stepping with 5f320f1's switch pair back at 1.1 um (3253 iterations), or with only its replica switches back
-  at 1.1 and 0.3 um (4118), and with nodesets from the first of these 5f320f1's own stage converges too
-  (VCAS 1.483 V), so the failure lies in the path from zero and not in a missing solution. The bias cascode at 500
-  um, no keep-alive device or a 1 Gohm load on CAPC did not help, but with CAPC held at 0.728 V by a source it
-  converges by dynamic gmin stepping in 1461 iterations. The APC integrator is the next block to look at, both for
-  this point and for the solved point above. No circuit change was made, so ``make opcheck`` and the block benches
-  were not run again and the counts above stand.
+  at 1.1 and 0.3 um (4118), and with nodesets from the first of these 5f320f1's own stage converges too, by dynamic
+  gmin stepping at VCAS 1.483 V, so the failure lies in the path from zero and not in a missing solution. The bias
+  cascode at 500 um, no keep-alive device or a 1 Gohm load on CAPC did not help, but with CAPC held at 0.728 V by a
+  source it converges by dynamic gmin stepping in 1461 iterations. The APC integrator is the next block to look at,
+  both for this point and for the solved point above. No circuit change was made, so ``make opcheck`` and the block
+  benches were not run again and the counts above stand.

@@ -220,3 +220,156 @@ VBG buffer margin
   pole and gives 63.1 to 68.7 degrees. At typical and slow_hot, 30 kohm gave 56 degrees and a 2.9 pF C1 with 15
   kohm gave 50 to 51 degrees. A 2 uA step into VBG's 10 kohm source (20 mV at TOP) overshot by 19 % at typical with
   15 kohm and overshoots by 7.3 % with 45 kohm, as the two margins predict for a second-order loop.
+
+Operating point from zero on gmin stepping
+  The whole driver's operating point from zero never converged by direct Newton. ``make opcheck`` finds it at
+  144 points (every corner, -40, 27 and 105 C, VDDC 1.08 and 1.32 V, TCSTART 0, 7 and 15, MODSET 0 and 127, EN
+  high, data low, the photodiode and CAPC as in the supply bench) with a reset before each point, and counts how
+  ngspice reached it. Each point's temperature is set by a one-point dc sweep of the temperature, because signoff
+  refuses a deck whose op runs at a temperature other than its corner's. That first point starts from zero and
+  takes the same fallbacks as an op. At one point an op with ``option temp`` took 1506 iterations and the
+  one-point sweep 1877, both by dynamic gmin stepping. The grid sets the temperature and VDDC itself, so slow_hot
+  and slow_cold run the same 36 points. The counts below were taken at commit 17556d8, whose circuit is that of
+  1dcdd3c.
+
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+  corner        direct  gmin  source  transient  failed  iterations  analysis s
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+  typical       0       36    0       0          0       73547       388
+  slow_hot      0       36    0       0          0       74299       379
+  slow_cold     0       36    0       0          0       74299       353
+  fast_cold     0       36    0       0          0       76314       437
+  all           0       144   0       0          0       298459      1558
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+
+  Every point took dynamic gmin stepping, with 1,300 to 4,000 iterations and 6 to 21 s each. The grid took 28.6
+  CPU minutes (three corners side by side), against a budget of 15, and would fit only if most points converged
+  directly.
+
+  Starting Newton near the answer did not help. With every circuit node given a nodeset from a solved point, direct
+  Newton still failed, and the second point of a dc sweep 1 C away from a solved point fell back to dynamic gmin
+  stepping as well. The blocks were therefore tried one at a time at slow_cold (-40 C, VDDC 1.08 V, TCSTART 0,
+  MODSET 0). Every inner node of the other blocks was held at the solved point by a voltage source, and the block
+  under test and the nets between blocks started from zero, so that each block saw its neighbours' real devices
+  as loads.
+
+  ===============  =====================  ==========
+  block from zero  converged by           iterations
+  ===============  =====================  ==========
+  none             direct                 25
+  ptat_gen         dynamic gmin           468
+  tcc_core         direct                 40
+  slope_shaper     dynamic gmin           293
+  mod_dac          direct                 25
+  apc_amp          dynamic gmin           854
+  predriver        direct                 25
+  output_stage     transient fallback     3267
+  test_mirror      direct                 154
+  ===============  =====================  ==========
+
+  In the output stage the cascode gate VCAS alone fails gmin and source stepping and converges only by the
+  transient fallback. With the gates of the three hv cascodes moved off VCAS it converges directly in 30
+  iterations, and with a 0.3/50 um hv nmos from VCAS to VSS gated by VDDC (33 nA) in 46. At MODSET 0 below the
+  start temperature the tail copy, the PGATE mirror and VCAS carry about 0.5 nA, so VCAS, which the bias cascode
+  also takes, sits at 1.30 V on sub-nA currents, and from zero the mirror drives VCAS through a diode that is off.
+  A sink on VCAS alone pulled VCAS to 2 mV in the whole driver, because nothing feeds it at that code, and with a
+  33 nA floor on the copy branch and a 155 nA sink on the follower as well it still held VCAS 0.1 V low, so the
+  floor must be several times the sink. With a 0.3/10 um floor on the copy branch at PDROP (214 nA), a 1/8 um
+  floor on the follower at TFOLLOW (0.92 uA) and the 0.3/50 um sink on VCAS (33 nA), all hv nmos gated by VDDC,
+  VCAS stood at 1.289 V against 1.299 V and the cascode-gate generator alone converged directly (32 iterations),
+  but the whole output stage still needed gmin stepping (297). The tail reference and the generator then converge
+  together (147) and fail with the bias sink's reference or with the VDDC detector added. No circuit change is in
+  yet, and no bench was run on these trials.
+
+  In apc_amp the folded-cascode amplifier, the VBG buffer and the ceiling units each need gmin stepping alone (515,
+  516 and 314 iterations), while its bias, control and photodiode ladder converge directly. In ptat_gen the gate
+  and cascode-bias lines with the mirror outputs need it (431), while the core, the amplifier and the start-up
+  converge directly. Its IP_SHAPER output goes to no block and sits at VDDA. In slope_shaper the ladder and the
+  summing outputs converge directly alone (75 and 26) and need gmin stepping together. The supply deck of 5f320f1
+  at slow_cold was not run again, since no circuit change was made. This is open.
+
+  The NaN is not returned by a device at a sane bias. It is the end of a Newton iterate that diverges within six
+  iterations. With ``optran 1 0 0 0 0 0`` in the control section (gmin stepping, source stepping and the transient
+  op off) an op stops after direct Newton and lists the last two iterates of every node. The solution vector that
+  ngspice hands to the OSDI models was also read at each iteration through a debugger break on the models' eval
+  entry. The whole driver at slow_cold (-40 C, VDDC 1.08 V, TCSTART 0, the deck's MODSET 40) from zero gave the
+  iterates below.
+
+  =========  ==================  =============================================================
+  iteration  largest voltage     nodes
+  =========  ==================  =============================================================
+  1          40 V                the code sources, 641 of 674 block nodes within 10 mV of 0
+  2          1.8e5 V             test_mirror SC, NTA, NTB, ptat_gen VKI, VOA
+  3          2.0e6 V             tcc_core O1, output_stage CDIODE, TREF
+  5          3.1e8 V             output_stage VBB, TREF, VBN
+  6          3.9e13 V            IMODREF, output_stage VBN
+  7          NaN                 650 of the 762 circuit nodes at once
+  =========  ==================  =============================================================
+
+  The first iterate leaves nearly every MOSFET off, and the next Newton step at a node driven by a saturated device
+  is about its drain current over its output conductance. ngspice's own MOSFET models limit each step of VGS and
+  VDS, but the kit's PSP103 has no ``$limit`` in its Verilog-A source, so the OSDI model takes the full step.
+  ngspice reports only the first NaN node in its own numbering, and vbg is node 5, the first one no source sets. The
+  smallest deck that shows the unlimited step is ptat_gen's start-up inverter alone at slow_cold. Its output, which
+  must settle at 3 V, is at 1349 V after the second iteration, and the op takes 29 iterations.
+
+  ::
+
+    long-channel hv inverter from zero
+    .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
+    .temp -40
+    vdda vdda 0 3
+    vsk vsk 0 0
+    xmki vki vsk vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1 m=1
+    xmkn vki vsk 0 0 sg13_hv_nmos w=0.5u l=20u ng=1 m=1
+    xms1 vpg vki 0 0 sg13_hv_nmos w=0.3u l=16u ng=1 m=1
+    rpg vdda vpg 1meg
+    .options rshunt=1e12
+    .control
+    optran 1 0 0 0 0 0
+    op
+    .endc
+    .end
+
+  ``.option nodedamping`` did not help the whole driver either. Every gain node of the driver behaves like this
+  inverter's output from zero, so no single circuit change cures the first steps.
+
+  The earlier nodeset run did not start at a solution, because its point was recorded at MODSET 0 and the deck ran
+  at MODSET 40. From nodesets of the deck's own point solved at MODSET 0, ngspice holds the circuit nodes at their
+  nodesets until the devices' internal nodes have settled, which took 13 iterations. The first free step then moves
+  OUTP, the laser's nodes, IBIASREF and the APC control node by 40 to 58 V, and the iterate reaches NaN at the 49th
+  iteration. The OSDI models flagged no limiting in the first 12 iterations. With CAPC held at its solved value
+  (0.683 V) by a source, the iterate stays at the point and only the laser's junction fails to settle, which points
+  to the APC integrator, whose only DC load is its output conductance. The pin runs above held the cap_cmim internal
+  nodes at the solved point, which holds VBB, VBN and VCAS through 55 mohm as well, so they did not free those
+  nodes. With the solved point as nodesets, every block node outside the group held, the nets between blocks free
+  and each cap node freed with its net, the output stage's groups gave the following.
+
+  ==========================================  ============================
+  free in output_stage                        direct Newton from the point
+  ==========================================  ============================
+  VCAS, PGATE, PDROP, PTAIL, CASREF, TFOLLOW  failed
+  TAIL, MIDP, MIDN                            failed
+  VBN, TREF, TRT                              17 iterations
+  VBB, BMID                                   20 iterations
+  VDDCLOW                                     17 iterations
+  CDIODE, RCD                                 17 iterations
+  ==========================================  ============================
+
+  With TAIL, MIDP and MIDN free, or the VCAS group, OUTP and the laser's junction move by 10 to 50 uV from one
+  iteration to the next and nothing else fails. The point converges in 18 iterations at reltol 1e-3 and in 28 with
+  the testbench's VCSEL junction at n = 0.5 (is 2.9 uA, the same voltage at 6.2 mA) in place of n = 0.084. That
+  junction's slope of 1.7 mV at -40 C gives 3.7 S at 6.2 mA, so the diode's current test at reltol 1e-4 asks for its
+  voltage to settle to 0.17 uV. In the whole driver neither change, nor CAPC held, gives direct convergence from
+  zero or from the solved point.
+
+  With 5f320f1's output stage the supply bench at slow_cold stops at 26 of its 39 points. At VDDC 1.32 V, VDDA 3.0 V
+  and MODSET 52 gmin stepping, source stepping and the transient op fail from zero, the last with a singular matrix
+  at the internal base of tcc_core's npn13G2 X147 and X148. The point exists. A single op there converges by dynamic
+  gmin stepping with 5f320f1's switch pair back at 1.1 um (3253 iterations), or with only its replica switches back
+  at 1.1 and 0.3 um (4118), and with nodesets from the first of these 5f320f1's own stage converges too, by dynamic
+  gmin stepping at VCAS 1.483 V, so the failure lies in the path from zero and not in a missing solution. The bias
+  cascode at 500 um, no keep-alive device or a 1 Gohm load on CAPC did not help, but with CAPC held at 0.728 V by a
+  source it converges by dynamic gmin stepping in 1461 iterations. The APC integrator is the next block to look at,
+  both for this point and for the solved point above. No circuit change was made, so ``make opcheck`` and the block
+  benches were not run again and the counts above stand.

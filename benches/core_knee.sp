@@ -1,4 +1,4 @@
-knee of the modulation current against its coded start temperature, on the drawn tcc_core
+knee and tempco of the modulation current against its coded start temperature, on the drawn tcc_core
 
 .include fixture.inc
 .include loads.inc

@@ -20,7 +20,7 @@ rbg_host vbg_host vbg 10k
 ven en_level 0 pwl(0 {enable} 1 {enable})
 ben en_drive 0 v=v(vdda)*v(en_level)
 ren en_drive en 1k
-* tcstart and modset come from one code node each, so that a dc analysis can sweep a whole code
+* tcstart, tcslope and modset come from one code node each, so that a deck can alter or sweep a whole code
 vtcstart tcstart_code 0 {tcstart}
 bts0 ts0_drive 0 v=v(vdda)*(floor(v(tcstart_code)+0.25) - 2*floor((v(tcstart_code)+0.25)/2))
 bts1 ts1_drive 0 v=v(vdda)*(floor((v(tcstart_code)+0.25)/2) - 2*floor((v(tcstart_code)+0.25)/4))
@@ -30,10 +30,11 @@ rts0 ts0_drive ts0 1k
 rts1 ts1_drive ts1 1k
 rts2 ts2_drive ts2 1k
 rts3 ts3_drive ts3 1k
-bsl0 sl0_drive 0 v=v(vdda)*{bit(tcslope, 0)}
-bsl1 sl1_drive 0 v=v(vdda)*{bit(tcslope, 1)}
-bsl2 sl2_drive 0 v=v(vdda)*{bit(tcslope, 2)}
-bsl3 sl3_drive 0 v=v(vdda)*{bit(tcslope, 3)}
+vtcslope tcslope_code 0 {tcslope}
+bsl0 sl0_drive 0 v=v(vdda)*(floor(v(tcslope_code)+0.25) - 2*floor((v(tcslope_code)+0.25)/2))
+bsl1 sl1_drive 0 v=v(vdda)*(floor((v(tcslope_code)+0.25)/2) - 2*floor((v(tcslope_code)+0.25)/4))
+bsl2 sl2_drive 0 v=v(vdda)*(floor((v(tcslope_code)+0.25)/4) - 2*floor((v(tcslope_code)+0.25)/8))
+bsl3 sl3_drive 0 v=v(vdda)*(floor((v(tcslope_code)+0.25)/8) - 2*floor((v(tcslope_code)+0.25)/16))
 rsl0 sl0_drive sl0 1k
 rsl1 sl1_drive sl1 1k
 rsl2 sl2_drive sl2 1k

@@ -1,4 +1,4 @@
-knee of the modulation current against its coded start temperature
+knee and tempco of the modulation current against its coded start temperature
 
 .include fixture.inc
 .include loads.inc

@@ -1,4 +1,4 @@
-"""Knee and tempco of the modulation current against temperature, one sweep file a start code."""
+"""Knee, tempco and npn13G2 collector-emitter voltage from one set of temperature sweeps, a file a start code."""
 
 import glob
 import os
@@ -14,6 +14,23 @@ STRAIGHT = 0.002
 
 def coded_temperature(code):
     return 20.0 + code * 55.0 / 15.0
+
+
+def range_bottom(code):
+    """Coldest point of a code's own range on the 2 C grid, 26 C below its coded temperature."""
+    return 2.0 * numpy.floor((coded_temperature(code) - 26.0) / 2.0)
+
+
+def own_ranges(found):
+    """Each sweep cut to its code's own range. A sweep carried further down for the collector-emitter voltages
+    keeps its colder points out of the knee's line."""
+    cut = {}
+    for code, (temp, imod) in found.items():
+        keep = temp >= range_bottom(code) - 1e-6
+        if keep.sum() < 3:
+            raise MeasureError(f"start code {code}: fewer than three points at or above {range_bottom(code):g} C")
+        cut[code] = (temp[keep], imod[keep])
+    return cut
 
 
 def knee(temp, imod, coded, bound=False):
@@ -114,22 +131,19 @@ def highest_vce(paths, columns=("vce_a", "vce_b", "vce_d")):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("knee", "tempco"):
-        raise MeasureError("usage: temperature.py knee|tempco")
+    if len(argv) != 2 or argv[1] != "knee":
+        raise MeasureError("usage: temperature.py knee")
     folder = run_folder()
-    if argv[1] == "knee":
-        paths = [os.path.join(folder, f"knee_{code}.txt") for code in range(CODES)]
-        error, code = knee_error(sweeps(paths))
-        figure("error_c", error)
-        figure("worst_code", code)
-        figure("vce_max_v", highest_vce(paths + [os.path.join(folder, "vce_range.txt")]))
-    else:
-        paths = [os.path.join(folder, f"tempco_{code}.txt") for code in range(CODES)]
-        paths += sorted(glob.glob(os.path.join(folder, "tempco_*_high.txt")))
-        found = sweeps(paths)
-        value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)
-        figure("tc_pct_per_c", value)
-        figure("worst_code", code)
+    paths = [os.path.join(folder, f"knee_{code}.txt") for code in range(CODES)]
+    paths += sorted(glob.glob(os.path.join(folder, "knee_*_high.txt")))
+    found = own_ranges(sweeps(paths))
+    error, code = knee_error(found)
+    figure("error_c", error)
+    figure("worst_code", code)
+    value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)
+    figure("tc_pct_per_c", value)
+    figure("tc_worst_code", code)
+    figure("vce_max_v", highest_vce(paths))
 
 
 if __name__ == "__main__":

@@ -1,162 +1,0 @@
-modulation current tempco over the 30 c above the knee
-
-.include fixture.inc
-.include loads.inc
-.include data_static.inc
-
-.param data=-1 tcslope=15 modset=40
-vforce capc_force 0 1.2
-rforce capc_force capc 1k
-vatest atest 0 1.0
-btemperature temperature 0 v=temper
-rtemperature temperature 0 1k
-
-.options method=gear reltol=1e-4 klu rshunt=1e12
-* order 1 leaves one stale state vector fewer for the first points of a sweep to be limited against
-.options maxord=1
-.control
-set wr_singlescale
-set wr_vecnames
-save i(vmeas_n) v(temperature) v(tcstart_code)
-
-let index = 0
-let coded = 0
-let top = 0
-let bottom = 0
-* 36 gives 6 ma at 27 c, so its ptat share at 20 c
-let chosen = floor(36 * 300.15 / 293.15 + 0.5)
-let runs = 0
-let at_knee = 0
-let corrected = 0
-let point = 0
-let last = 0
-let count = 0
-let sum_t = 0
-let sum_i = 0
-let sum_tt = 0
-let sum_ti = 0
-let slope = 0
-let offset = 0
-let ratio = 0
-let ratio_warm = 0
-let ratio_cold = 0
-let found = 0
-let knee_c = 0
-let late = 0
-let high = 0
-let knee_ma = 0
-let previous_code = 0
-let previous_current = 0
-let shift = 0
-
-* each code at the modset nearest 6 ma at its knee, swept down on a 2 c grid from 34 c above to 26 c below its
-* coded temperature, the top raised where the last knee came late. the knee is found here as the post finds it (1 % over the line fitted below coded - 20 c), and
-* a sweep whose current there is more than 1.3 % off 6 ma is run again with the modset that its current foretells,
-* twice at most, the second time on the line through both runs, because the current is not quite proportional to
-* the code. the first guess of each code scales the last code's knee current as a ptat current
-while index lt 16
-  let const.coded = 20 + index * 55 / 15
-  let const.top = 2 * floor((coded + 34 + late) / 2)
-  let const.bottom = 2 * floor((coded - 26) / 2)
-  if bottom lt -40
-    let const.bottom = -40
-  end
-  * codes go to their sources, since a reset loads the circuit again and empties the states that a sweep starts from
-  alter vtcstart dc = $&index
-  let const.runs = 0
-  let const.found = 0
-  while runs lt 3
-    let const.shift = chosen - 40
-    alter vmodset_offset dc = $&shift
-    dc temp $&top $&bottom -2
-
-    * line through the points at or below coded - 20 c, then the first point from the cold end above it by 1 %
-    let const.last = length(v(temperature)) - 1
-    let const.count = 0
-    let const.sum_t = 0
-    let const.sum_i = 0
-    let const.sum_tt = 0
-    let const.sum_ti = 0
-    let const.point = last
-    while point ge 0
-      if v(temperature)[point] le coded - 20
-        let const.count = count + 1
-        let const.sum_t = sum_t + v(temperature)[point]
-        let const.sum_i = sum_i + i(vmeas_n)[point]
-        let const.sum_tt = sum_tt + v(temperature)[point] * v(temperature)[point]
-        let const.sum_ti = sum_ti + v(temperature)[point] * i(vmeas_n)[point]
-      end
-      let const.point = point - 1
-    end
-    let const.slope = (count * sum_ti - sum_t * sum_i) / (count * sum_tt - sum_t * sum_t)
-    let const.offset = (sum_i - slope * sum_t) / count
-    let const.found = 0
-    let const.ratio_cold = i(vmeas_n)[last] / (slope * v(temperature)[last] + offset) - 1
-    let const.point = last - 1
-    while point ge 0
-      let const.ratio_warm = i(vmeas_n)[point] / (slope * v(temperature)[point] + offset) - 1
-      if found eq 0
-        if ratio_warm gt 0.01
-          let const.ratio = (0.01 - ratio_cold) / (ratio_warm - ratio_cold)
-          let const.at_knee = i(vmeas_n)[point + 1] + ratio * (i(vmeas_n)[point] - i(vmeas_n)[point + 1])
-          let const.knee_c = v(temperature)[point + 1] + ratio * (v(temperature)[point] - v(temperature)[point + 1])
-          let const.found = 1
-        end
-      end
-      let const.ratio_cold = ratio_warm
-      let const.point = point - 1
-    end
-    if found eq 0
-      echo "tempco: no knee for start code $&index in its sweep"
-      quit 1
-    end
-
-    let const.corrected = floor(chosen * 6m / at_knee + 0.5)
-    if runs gt 0
-      if at_knee ne previous_current
-        let const.corrected = floor(chosen + (6m - at_knee) * (chosen - previous_code) / (at_knee - previous_current) + 0.5)
-      end
-    end
-    let const.previous_code = chosen
-    let const.previous_current = at_knee
-    let const.runs = runs + 1
-    if abs(at_knee / 6m - 1) le 0.013
-      let const.runs = 3
-    end
-    if corrected eq chosen
-      let const.runs = 3
-    end
-    if runs lt 3
-      let const.chosen = corrected
-    end
-  end
-  let code = v(tcstart_code)
-  let temperature = v(temperature)
-  let imod = i(vmeas_n)
-  wrdata tempco_{$&index}.txt code temperature imod
-
-  * a late knee needs the sweep carried on past its top, on the same grid
-  if knee_c + 30 gt top
-    let const.high = 2 * floor((knee_c + 30) / 2) + 4
-    let const.top = top + 2
-    dc temp $&high $&top -2
-    let code = v(tcstart_code)
-    let temperature = v(temperature)
-    let imod = i(vmeas_n)
-    wrdata tempco_{$&index}_high.txt code temperature imod
-  end
-  let const.knee_ma = at_knee * 1000
-  echo "modset_$&index = $&chosen"
-  echo "knee_ma_$&index = $&knee_ma"
-
-  * next code's first guess, and its sweep's top raised by as much as this knee came late
-  let const.late = knee_c - coded
-  if late lt 0
-    let const.late = 0
-  end
-  let const.coded = 20 + (index + 1) * 55 / 15
-  let const.chosen = floor(chosen * 6m / (at_knee * (coded + 273.15) / (coded - 55 / 15 + 273.15)) + 0.5)
-  let const.index = index + 1
-end
-.endc
-.end

@@ -44,20 +44,27 @@ let absent_vbn_v = 0
 let late_ptat = 0
 let absent_ptat = 0
 
-* vddc late, run until 50 us after it has settled
+* vddc late, run until 50 us after it has settled. no step cap below 1 us, because a 20 ns cap spent about 7,500
+* points where nothing moves, while the error control alone resolves the vddc edge, the tail overshoot and the
+* sub-ns glitch on atest near 0.9 v of vddc
 save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
-tran 100n 151u 0 20n
+tran 100n 151u 0 1u
+let points = length(v(temperature))
+echo "late case: $&points points"
+rusage totiter
 let const.late_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let const.late_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let const.late_vbn_v = vecmax(v(xdut.xoutput.vbn))
 let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
 let const.late_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
-* vddc absent
-alterparam vddc_delay_us = 1e6
-reset
-save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
-tran 500n 150u 0 500n
+* vddc absent. the cases alter their sources without a reset, since each transient finds its own point from
+* zero anyway
+alter @vddc[pwl] = [ 0 0 1 0 ]
+tran 500n 150u 0 1u
+let points = length(v(temperature))
+echo "absent case: $&points points"
+rusage totiter
 let const.absent_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let const.absent_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let const.absent_vbn_v = vecmax(v(xdut.xoutput.vbn))
@@ -65,12 +72,12 @@ let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
 let const.absent_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
 * supplies settled with en low, en rising at 5 us
-alterparam vddc_delay_us = 0
-alterparam vddc_start = 1
-reset
-save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
+alter @vddc[pwl] = [ 0 $&corner_vcore 1 $&corner_vcore ]
 alter @ven[pwl] = [ 0 0 5u 0 5.01u 1 ]
-tran 100n 55u 0 20n
+tran 100n 55u 0 1u
+let points = length(v(temperature))
+echo "enable case: $&points points"
+rusage totiter
 let enable_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let enable_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let enable_vbn_v = vecmax(v(xdut.xoutput.vbn))

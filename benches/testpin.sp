@@ -22,7 +22,6 @@ set wr_vecnames
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature)
 let high = deck_vcore
 let first_out = 0
-let second_out = 0
 let low_code = 0
 let low_out = 0
 let low_atest = 0
@@ -46,37 +45,39 @@ wrdata testpin_bias.txt output atest
 let analysis_temp = v(temperature)[0]
 echo "analysis_temp = $&analysis_temp"
 
-* modulation over every code from the largest down to 13, in one sweep. the code for 2 ma comes from the line
-* through codes 13 and 26, because above its knee the compensation adds a share that does not scale with the code
+* modulation near 2 ma and at the largest code. the code for 2 ma comes from the line through codes 13 and 26,
+* because above its knee the compensation adds a share that does not scale with the code. each code is an op of
+* its own, since a step of the code in a dc sweep fails to continue about one time in four
 alter vse0 dc = 0
 alter vse1 dc = $&high
-dc vmodset_offset 87 -27 -1
-let points = length(v(temperature))
-echo "modulation sweep: $&points points"
+alter vmodset_offset dc = -27
+op
+echo "modulation at code 13"
 rusage totiter
-let const.first_out = i(vmeas_n)[127 - 13]
-let const.second_out = i(vmeas_n)[127 - 26]
-let const.low_code = floor(13 + 13 * (2m - first_out) / (second_out - first_out) + 0.5)
+let const.first_out = i(vmeas_n)
+alter vmodset_offset dc = -14
+op
+echo "modulation at code 26"
+rusage totiter
+let const.low_code = floor(13 + 13 * (2m - first_out) / (i(vmeas_n) - first_out) + 0.5)
 if low_code lt 0
   let const.low_code = 0
 end
-let mod_high_out = i(vmeas_n)[0]
-let mod_high_atest = -i(vatest)[0]
-if low_code ge 13
-  let const.low_out = i(vmeas_n)[127 - low_code]
-  let const.low_atest = -i(vatest)[127 - low_code]
-else
-  let const.offset = low_code - 40
-  alter vmodset_offset dc = $&offset
-  op
-  echo "modulation at code $&low_code"
-  rusage totiter
-  let const.low_out = i(vmeas_n)
-  let const.low_atest = -i(vatest)
-end
-echo "mod_low_code = $&low_code"
+let const.offset = low_code - 40
+alter vmodset_offset dc = $&offset
+op
+echo "modulation at code $&low_code"
+rusage totiter
+let const.low_out = i(vmeas_n)
+let const.low_atest = -i(vatest)
+alter vmodset_offset dc = 87
+op
+echo "modulation at code 127"
+rusage totiter
 echo "mod_low_out = $&low_out"
 echo "mod_low_atest = $&low_atest"
+let mod_high_out = i(vmeas_n)
+let mod_high_atest = -i(vatest)
 echo "mod_high_out = $&mod_high_out"
 echo "mod_high_atest = $&mod_high_atest"
 

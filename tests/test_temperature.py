@@ -127,20 +127,20 @@ def test_sweep_table(tmp_path):
         temperature.sweeps(str(tmp_path / "knee.txt"))
 
 
-
 def test_sweep_carried_past_its_top(tmp_path):
     found = {code: hinge(temperature.coded_temperature(code)) for code in range(16)}
     temp, imod = found[0]
     top = temp <= 54.0
-    write_table(tmp_path / "tempco.txt", {code: sweep for code, sweep in found.items() if code != 0} | {0: (temp[top], imod[top])})
-    write_table(tmp_path / "tempco_0_high.txt", {0: (temp[~top], imod[~top])})
-    read = temperature.sweeps([str(tmp_path / "tempco.txt"), str(tmp_path / "tempco_0_high.txt")])
+    write_table(tmp_path / "knee.txt", {code: sweep for code, sweep in found.items() if code != 0} | {0: (temp[top], imod[top])})
+    write_table(tmp_path / "knee_0_high.txt", {0: (temp[~top], imod[~top])})
+    read = temperature.sweeps([str(tmp_path / "knee.txt"), str(tmp_path / "knee_0_high.txt")])
     assert list(read[0][0]) == list(temp)
     # a continuation that repeats a point of the sweep it carries on must fail, not pass
-    write_table(tmp_path / "tempco_0_high.txt", {0: (temp[temp >= 54.0], imod[temp >= 54.0])})
-    read = temperature.sweeps([str(tmp_path / "tempco.txt"), str(tmp_path / "tempco_0_high.txt")])
+    write_table(tmp_path / "knee_0_high.txt", {0: (temp[temp >= 54.0], imod[temp >= 54.0])})
+    read = temperature.sweeps([str(tmp_path / "knee.txt"), str(tmp_path / "knee_0_high.txt")])
     with pytest.raises(MeasureError):
         temperature.tempco(*read[0], temperature.coded_temperature(0))
+
 
 def test_highest_vce_over_every_point(tmp_path):
     (tmp_path / "a.txt").write_text("code temperature imod vce_a vce_b vce_d\n0 -40 1e-3 0.80 0.70 0.75\n0 20 1e-3 0.70 0.60 0.65\n")
@@ -150,3 +150,87 @@ def test_highest_vce_over_every_point(tmp_path):
     (tmp_path / "b.txt").write_text("code temperature imod vce_a vce_b\n1 -40 1e-3 0.79 0.71\n")
     with pytest.raises(MeasureError):
         temperature.highest_vce([str(tmp_path / "a.txt"), str(tmp_path / "b.txt")])
+
+
+def test_own_range_keeps_colder_points_out_of_the_line():
+    coded = temperature.coded_temperature(0)
+    temp, imod = hinge(coded)
+    # a colder stretch that bends away from the line must not move the knee
+    bent = imod * (1 + 0.02 * numpy.clip(temperature.range_bottom(0) - temp, 0, None) ** 2)
+    own = temperature.own_ranges({0: (temp, bent)})[0]
+    assert own[0][0] == pytest.approx(temperature.range_bottom(0))
+    assert temperature.knee(*own, coded) == pytest.approx(temperature.knee(*hinge(coded), coded), abs=0.05)
+    assert temperature.knee(temp, bent, coded, bound=True) != pytest.approx(temperature.knee(*own, coded), abs=0.5)
+
+
+def test_own_range_too_short_fails():
+    temp, imod = hinge(50.0)
+    keep = temp < temperature.range_bottom(0) + 1.5
+    with pytest.raises(MeasureError):
+        temperature.own_ranges({0: (temp[keep], imod[keep])})
+
+
+def write_run(folder, found, vce=0.75, hot=None):
+    for code, (temp, imod) in found.items():
+        lines = ["code temperature imod vce_a vce_b vce_d"]
+        for t, i in zip(temp[::-1], imod[::-1]):
+            lines.append(f"{code} {t:g} {i:.12e} {vce + (0.2 if t == hot and code == 0 else 0):.4f} {vce - 0.1:.4f} {vce - 0.05:.4f}")
+        (folder / f"knee_{code}.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_main(folder, monkeypatch, capsys, *argv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    temperature.main(["temperature.py", *argv])
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+
+def sweeps_at_target(slow_code=None):
+    found = {}
+    for code in range(16):
+        coded = temperature.coded_temperature(code)
+        slope = 0.009 if code == slow_code else 0.014
+        temp, imod = hinge(coded, slope=slope, step=2.0)
+        keep = (temp >= temperature.range_bottom(code) - (34 if code == 0 else 0)) & (temp <= coded + 34)
+        found[code] = (temp[keep], imod[keep] * 6e-3 / numpy.interp(temperature.knee(temp, imod, coded), temp, imod))
+    return found
+
+
+def test_main_gives_every_figure(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, sweeps_at_target(slow_code=6), hot=-40.0)
+    figures = run_main(tmp_path, monkeypatch, capsys, "knee")
+    assert float(figures["error_c"]) == pytest.approx(1.0, abs=0.2)
+    assert int(float(figures["tc_worst_code"])) == 6
+    coded = temperature.coded_temperature(6)
+    temp, imod = hinge(coded, slope=0.009, step=0.01)
+    start, end = numpy.interp([coded + 1.0 / 0.9, coded + 1.0 / 0.9 + 30], temp, imod)
+    assert float(figures["tc_pct_per_c"]) == pytest.approx((end / start - 1) / 30 * 100, abs=0.01)
+    assert float(figures["vce_max_v"]) == pytest.approx(0.95)
+
+
+def test_main_fails_on_a_missing_sweep(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, sweeps_at_target())
+    (tmp_path / "knee_11.txt").unlink()
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "knee")
+
+
+def test_main_fails_on_a_garbled_sweep(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, sweeps_at_target())
+    path = tmp_path / "knee_3.txt"
+    path.write_text(path.read_text().replace("e-03", "e-0x", 1))
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "knee")
+
+
+def test_main_fails_off_target(tmp_path, monkeypatch, capsys):
+    found = sweeps_at_target()
+    found[9] = (found[9][0], found[9][1] * 1.05)
+    write_run(tmp_path, found)
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "knee")
+
+
+def test_main_refuses_the_old_tempco_mode(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, sweeps_at_target())
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "tempco")

@@ -50,15 +50,15 @@ let previous_current = 0
 let shift = 0
 let points = 0
 
-* first guess for code 0 from its current at its coded temperature, a point from zero that costs less than
-* a whole sweep run again
+* first guess for code 0 from its current at its coded temperature, taken as 1 % under its knee current, in one
+* point from zero that costs less than a whole sweep run again
 alter vtcstart dc = 0
 let const.shift = chosen - 40
 alter vmodset_offset dc = $&shift
 dc temp 20 20 1
 echo "code 0 at modset $&chosen, 20 c"
 rusage totiter
-let const.chosen = floor(chosen * 6m / i(vmeas_n) + 0.5)
+let const.chosen = floor(chosen * 6m / (1.01 * i(vmeas_n)) + 0.5)
 
 * each code at the modset nearest 6 ma at its knee, swept down on a 2 c grid from 34 c above to 26 c below its
 * coded temperature, the top raised where the last knee came late. the first code's sweep goes on to -40 c, so

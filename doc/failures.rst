@@ -211,3 +211,104 @@ Cascode gate from a VDDC tap held out
   the bench VCSEL's junction. The lower tail node also let the off switch carry about 2 % of IMOD at 2 mA, because
   the predriver swings the gates by at most 0.6 V below VDDC, and with VDDC absent the keep-alive let about 1 mA of
   bias flow at fast_cold until it was gated. The output stage is back to the follower, and stack_margin is open.
+
+Knee and tempco from one set of sweeps
+  The knee bench now sweeps every start code once, at the MODSET nearest 6 mA at its knee, from 34 C above to 26
+  C below its coded temperature in 2 C steps, and gives the knee, the tempco and the highest npn13G2
+  collector-emitter voltage from those sweeps. The tempco bench is gone. The sweep of start code 0 runs on to
+  -40 C for the collector-emitter voltages, and its colder points stay out of the knee's line. From the last
+  tempco sweeps the knee post gave 0.17, 2.02 and 1.76 C at typical, slow_cold and fast_cold, and the merged
+  bench gives the same.
+
+MODSET of start code 0 guessed from the wrong current
+  The first guess for start code 0 (MODSET 37) was 4 codes off at typical and 3 at slow_cold, so its 48-point
+  sweep ran twice. Its guess now comes from one point at 20 C, with the knee current taken as 1 % over that
+  point's current. That is right at typical and slow_cold. At fast_cold the knee comes before the coded
+  temperature and IMOD is not proportional to the code, so code 0 still runs twice there.
+
+Second point of every dc sweep found from zero
+  The second point of a dc sweep fails to continue and is found from zero again, even when the swept source
+  changes nothing (ATEST's source stepped by 5 mV), and at maxord 2 the third point fails as well. It happened
+  after an earlier op, after a dc sweep of the same points and after a short transient, in the knee, test-pin and
+  small trial decks alike, and only a few sweeps escaped it. Nodesets written from the solved point with
+  ``wrnodev`` did not let Newton converge from zero either, also with ``copynodesets`` and 400 iterations
+  (1,357 to 1,830 iterations of gmin stepping, against 1,256 without). None of gminfactor 3 to 100, spice3
+  gmin stepping and source stepping (both fail), bypass off, noopiter, itl1 or itl2 removes the failure, so
+  every bench here runs as few analyses as its cases allow. A nested sweep of the codes escapes the second-point
+  failure, but its range must cover every code's, and on four codes it saved two points from zero for 20 more
+  points, so it is not used.
+
+Continuation lost at each knee
+  At the knee the TCC amplifier's output falls from 0.49 to 0.11 V between 48.5 and 48 C (start code 8,
+  typical). The step across it fails at 2, 1 and 0.5 C, downward and upward, and the sweeps up and down give the
+  same currents, so there is no hysteresis. The kit's PSP model has no voltage limiting, and Newton does not
+  follow so steep a step. This failure remains, at most one a code.
+
+Codes stepped inside a sweep
+  A dc sweep of MODSET from 127 down to 13 had failed to continue at 30 steps when it was stopped, and a ramp
+  of a selection pin in 50 mV steps failed where its level shifter switches. The test-pin bench therefore keeps
+  one op a code and a selection, and alters the sources between them without a reset.
+
+Sequence transients capped at 20 ns
+  The late-VDDC case spent 7,727 points under a 20 ns step cap, most of them with VDDC absent or settled. With
+  a 1 us cap it takes 416, and the error control still resolves the VDDC edge and the tail overshoot (19.78
+  against 19.78 mA). The largest ATEST current is a glitch of about 0.3 ns near 0.91 V of VDDC, so its peak
+  depends on where the steps fall. Runs of the same case with caps of 1 us and 200 ns read 0.051 to 0.058 uA,
+  against 0.055 uA under the 20 ns cap, and the enable case's glitch moves likewise.
+
+Run cost of the knee, test-pin and sequence benches
+  Each analysis and each failed continuation costs a point from zero by dynamic gmin stepping, 900 to 1,700
+  Newton iterations, against about 13 for a continued point. The knee bench finds about 45 such points a run,
+  mostly three a code (the sweep's first and second points and its knee), and they take about 90 % of its
+  iterations. The test pin finds eight. In the sequence bench at slow_cold the two cases that start with VDDC
+  absent fail gmin and source stepping and end in the transient fallback, 8,000 to 10,000 iterations each. The
+  targets below need the whole driver's operating point from zero to converge by direct Newton, and are not met
+  at the knee or the test pin. Each deck prints, after every analysis, its number of points and the run's
+  Newton iterations so far, beside ngspice's own note of each gmin stepping.
+
+  Each run below is ``signoff sim signoff/vcsel_driver.toml BENCH --corner C --samples 0 -j 1`` timed with
+  ``/usr/bin/time``, in seconds of wall time. The old runs, at commit 9792454, ran eight side by side, and the new
+  ones two or three side by side with other work on the machine, which moved the same deck's time by up to 15 %.
+  The old knee figure is the sum of a knee run and a tempco run.
+
+  =========  =========  ======  ======  =====  ======
+  bench      corner     old s   new s   ratio  target
+  =========  =========  ======  ======  =====  ======
+  knee       typical    579.8   278.7   0.48   0.33
+  knee       slow_cold  508.0   242.2   0.48   0.33
+  testpin    typical    66.4    54.4    0.82   0.50
+  testpin    slow_cold  74.7    63.0    0.84   0.50
+  sequence   typical    172.6   79.0    0.46   0.50
+  sequence   slow_cold  247.7   162.5   0.66   0.50
+  =========  =========  ======  ======  =====  ======
+
+  The figures of the new runs, against those of commit 9792454 (fast_cold from the whole run of 5df2efb, the
+  README's results). The knee's old figure is the old knee deck's, and the new one agrees with the knee post on
+  the old tempco sweeps (0.17, 2.02 and 1.76 C).
+
+  ===================  =========  =================  =================
+  figure               corner     old                new
+  ===================  =========  =================  =================
+  knee.error_c         typical    0.27 (knee deck)   0.167
+  knee.error_c         slow_cold  2.07 (knee deck)   2.025
+  knee.error_c         fast_cold  1.03 (5df2efb)     1.757
+  knee.tc_pct_per_c    typical    1.392              1.392
+  knee.tc_pct_per_c    slow_cold  1.309              1.309
+  knee.tc_pct_per_c    fast_cold  1.57 (5df2efb)     1.573
+  knee.vce_max_v       typical    0.756              0.756
+  knee.vce_max_v       slow_cold  0.760              0.760
+  knee.vce_max_v       fast_cold  0.75 (5df2efb)     0.754
+  testpin.error_pct    typical    2.18005            2.18005
+  testpin.error_pct    slow_cold  4.51939            4.51939
+  sequence.atest_ua    typical    0.0548             0.0566
+  sequence.atest_ua    slow_cold  0.0530             0.0580
+  sequence.peak_ma     typical    19.776             19.782
+  sequence.peak_ma     slow_cold  4.6315             4.6316
+  sequence.vbn_v       typical    0.33870            0.33870
+  sequence.vbn_v       slow_cold  0.40067            0.40070
+  ===================  =========  =================  =================
+
+  Every test-pin value that the run prints is unchanged in every digit, because its points are the same ops.
+  Two mismatch draws of the knee bench at typical gave knees of 1.35 and 0.91 C and tempcos of 1.413 and 1.378
+  %/C. With the planted fault (start-code bus MSB first) the knee row missed at 33.3 C at typical, but that run
+  took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes.

@@ -172,11 +172,12 @@ one thread and eight runs side by side.
 | tcc_loop (60 C, 105 C) | 0.3, 0.3 | 0.3, 0.4 | 1 |
 | knee of signoff/tcc_core.toml | 2.8 | 2.3 | 2 |
 
-knee and tempco are still over their budgets, and their mismatch draws took 2.4 to 3.0 and 3.1 to 4.4 minutes. Each
-dc command of ngspice begins with an operating point from zero (about 1,400 Newton iterations, 3.5 s), each start
-code's sweep crosses its knee, where the continuation fails and the point is found from zero again, and each point
-costs about 0.13 s for the kit's models to be evaluated again at the new temperature. The decks no longer reset the
-circuit for each code, which had emptied the state vectors that a sweep continues from and cost two more failed
-points a code, as the design failures record under Temperature sweeps over budget. The supply bench steps VDDA in 50
-mV, because its points then continue where 0.3 V steps failed. The sequence bench, over three times its budget at
-slow_cold, is not cut yet, which is open.
+Since that run the knee bench gives the tempco from its own sweeps, and the tempco bench is gone. Single runs of
+the knee, test-pin and sequence benches before and after that change and the cuts that followed are compared in
+doc/failures.rst (Run cost of the knee, test-pin and sequence benches). A merged knee run takes about half of what a
+knee run and a tempco run took, the test pin about 0.8 of its own and the sequence bench 0.46 at typical and 0.66 at
+slow_cold. Every analysis, and every continuation that fails, finds its point from zero by dynamic gmin stepping
+(900 to 1,700 Newton iterations, against about 13 for a continued point). The second point of every dc sweep and
+the step across each knee fail to continue, so a knee sweep pays about three such points a code. knee, testpin and
+sequence stay over their budgets until the driver's point from zero converges by direct Newton, which is open. The
+supply bench steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.

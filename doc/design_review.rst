@@ -271,3 +271,44 @@ Review of the plan's changes
      - moderate
      - The clamp is three quarters of the trimmed reference.
      - project rows clamp_imod_min and clamp_imod_max
+
+Review of the corners landing
+-----------------------------
+
+The driver had been run at every corner and its compensation core drawn and signed off. The review read the
+netlists, benches and pending list, reran the whole check on a clean clone and reproduced one held-out change's
+failed operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S7
+     - The PTAT generator's loop and the VBG buffer are feedback amplifiers with no stability row.
+     - serious
+     - Each loop has a zero-volt probe at its amplifier's output and an ac bench by double injection in the whole
+       driver. The VBG buffer had 47.6 to 51.1 degrees, because the ceiling and clamp mirrors on VI pull its second
+       pole near the crossover, so R15 under the Miller capacitor went from 15 to 45 kohm.
+     - rows ptat_stability and vbg_buffer_stability (benches ptat_loop and vbg_loop)
+   * - S8
+     - The whole driver's operating point from zero takes dynamic gmin stepping at every corner, and a small change
+       in one block (the cascode gate from a VDDC tap of commit 5f320f1) made the supply deck at slow_cold fail in
+       every fallback.
+     - serious
+     - ``make opcheck`` counts how the point converges at 144 points. Direct Newton diverges within about six
+       iterations at every point, because the kit's PSP103 model has no step limiting and the first iterate
+       leaves nearly every MOSFET off, so no single circuit change cures it. The 5f320f1 case still fails from
+       zero and converges from a nearby solved point. Open.
+     - ``make opcheck``, its counts in the design failures and the README
+   * - S9
+     - The whole run costs about 245 CPU minutes by the README's table, and 525 on a slower machine, 76 % of it in
+       knee and tempco.
+     - serious
+     - One knee bench gives the knee, the collector-emitter voltage and the tempco from one set of sweeps, and the
+       temperature sweeps run at typical, slow_cold and fast_cold.
+     - CPU minutes a run and wall time in the README

@@ -44,11 +44,10 @@ let absent_vbn_v = 0
 let late_ptat = 0
 let absent_ptat = 0
 
-* vddc late, run until 50 us after it has settled. no step cap below 1 us, because a 20 ns cap spent about 7,500
-* points where nothing moves, while the error control alone resolves the vddc edge, the tail overshoot and the
-* sub-ns glitch on atest near 0.9 v of vddc
+* vddc late, run until 50 us after it has settled. the 20 ns cap stays, because a 1 us cap read the sub-ns
+* glitch on atest near 0.9 v of vddc 3 to 7 % low, also with the edge drawn in ten segments
 save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
-tran 100n 151u 0 1u
+tran 100n 151u 0 20n
 let points = length(v(temperature))
 echo "late case: $&points points"
 rusage totiter
@@ -61,7 +60,7 @@ let const.late_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273
 * vddc absent. the cases alter their sources without a reset, since each transient finds its own point from
 * zero anyway
 alter @vddc[pwl] = [ 0 0 1 0 ]
-tran 500n 150u 0 1u
+tran 500n 150u 0 500n
 let points = length(v(temperature))
 echo "absent case: $&points points"
 rusage totiter
@@ -74,7 +73,9 @@ let const.absent_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 2
 * supplies settled with en low, en rising at 5 us
 alter @vddc[pwl] = [ 0 $&corner_vcore 1 $&corner_vcore ]
 alter @ven[pwl] = [ 0 0 5u 0 5.01u 1 ]
-tran 100n 55u 0 1u
+* the start-up after en keeps its 20 ns cap, because at fast_cold a longer step ran into the ptat core's
+* turn-on and stopped on a timestep too small
+tran 100n 55u 0 20n
 let points = length(v(temperature))
 echo "enable case: $&points points"
 rusage totiter

@@ -441,8 +441,8 @@ Run cost of the knee, test-pin and sequence benches
   knee       slow_cold  508.0   242.2   0.48   0.33
   testpin    typical    66.4    54.4    0.82   0.50
   testpin    slow_cold  74.7    63.0    0.84   0.50
-  sequence   typical    172.6   79.0    0.46   0.50
-  sequence   slow_cold  247.7   162.5   0.66   0.50
+  sequence   typical    172.6   139.8   0.81   0.50
+  sequence   slow_cold  247.7   228.2   0.92   0.50
   =========  =========  ======  ======  =====  ======
 
   The figures of the new runs, against those of commit 9792454 (fast_cold from the whole run of 5df2efb, the
@@ -463,15 +463,22 @@ Run cost of the knee, test-pin and sequence benches
   knee.vce_max_v       fast_cold  0.75 (5df2efb)     0.754
   testpin.error_pct    typical    2.18005            2.18005
   testpin.error_pct    slow_cold  4.51939            4.51939
-  sequence.atest_ua    typical    0.0548             0.0566
-  sequence.atest_ua    slow_cold  0.0530             0.0580
-  sequence.peak_ma     typical    19.776             19.782
-  sequence.peak_ma     slow_cold  4.6315             4.6316
+  sequence.atest_ua    typical    0.0548             0.0548
+  sequence.atest_ua    slow_cold  0.0530             0.0579
+  sequence.peak_ma     typical    19.776             19.772
+  sequence.peak_ma     slow_cold  4.6315             4.6315
   sequence.vbn_v       typical    0.33870            0.33870
-  sequence.vbn_v       slow_cold  0.40067            0.40070
+  sequence.vbn_v       slow_cold  0.40067            0.40067
   ===================  =========  =================  =================
 
   Every test-pin value that the run prints is unchanged in every digit, because its points are the same ops.
   Two mismatch draws of the knee bench at typical gave knees of 1.35 and 0.91 C and tempcos of 1.413 and 1.378
   %/C. With the planted fault (start-code bus MSB first) the knee row missed at 33.3 C at typical, but that run
   took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes.
+
+  The sequence bench first ran its three transients with a 1 us step cap in place of 20 ns. In the whole run of
+  e3c8b55 the EN case at fast_cold then stopped on a timestep too small at the PTAT core's turn-on. In single
+  runs at typical the late case read the sub-ns ATEST glitch near 0.9 V of VDDC at 0.0512 uA under the 1 us cap,
+  against 0.0548 uA under the 20 ns cap, and at 0.0532 uA with the VDDC edge drawn in ten segments. The late and EN cases are back on their
+  20 ns cap and the VDDC-absent case on its 500 ns one, so the bench keeps only the resets it dropped, and the
+  sequence rows above come from that version.

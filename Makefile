@@ -75,12 +75,13 @@ OPCHECK_CORNERS := typical slow_hot slow_cold fast_cold
 
 # a failed point voids its corner's run in signoff, so the logs are read whatever signoff's status, and
 # opcheck.py fails where that status is not explained by a failed point
+# signoff takes only an out folder that holds nothing but its own files, so its log stands beside it
 opcheck: all
-	@rm -rf $(OPCHECK_OUT)/spec/opcheck
-	@mkdir -p $(OPCHECK_OUT)
+	@rm -rf $(OPCHECK_OUT)
+	@mkdir -p $(dir $(OPCHECK_OUT))
 	@signoff sim signoff/vcsel_driver.toml opcheck --corner $(subst $(eval) ,$(comma),$(OPCHECK_CORNERS)) --samples 0 \
-		--out $(OPCHECK_OUT) -j $(OPCHECK_JOBS) > $(OPCHECK_OUT)/signoff.log 2>&1; status=$$?; \
-	cat $(OPCHECK_OUT)/signoff.log; \
+		--out $(OPCHECK_OUT) -j $(OPCHECK_JOBS) > $(OPCHECK_OUT).log 2>&1; status=$$?; \
+	cat $(OPCHECK_OUT).log; \
 	$(PYTHON) benches/measure/opcheck.py --signoff-status $$status \
 		$(foreach corner,$(OPCHECK_CORNERS),$(OPCHECK_OUT)/spec/opcheck/$(corner)/run.log)
 

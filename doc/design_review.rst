@@ -303,12 +303,15 @@ failed operating point.
      - ``make opcheck`` counts how the point converges at 144 points. Direct Newton diverges within about six
        iterations at every point, because the kit's PSP103 model has no step limiting and the first iterate
        leaves nearly every MOSFET off, so no single circuit change cures it. The 5f320f1 case still fails from
-       zero and converges from a nearby solved point. Open.
+       zero in every fallback, and converges by gmin stepping from nodesets of the earlier output stage's solved
+       point, so the point exists and the path from zero is what fails. Open.
      - ``make opcheck``, its counts in the design failures and the README
    * - S9
      - The whole run costs about 245 CPU minutes by the README's table, and 525 on a slower machine, 76 % of it in
        knee and tempco.
      - serious
      - One knee bench gives the knee, the collector-emitter voltage and the tempco from one set of sweeps, and the
-       temperature sweeps run at typical, slow_cold and fast_cold.
+       temperature sweeps run at typical, slow_cold and fast_cold. The whole run of commit d3dbec8 took 243 CPU
+       minutes and 44 minutes on 8 cores. The knee, test-pin and sequence runs stay over their budgets while every
+       analysis finds its point from zero (S8), so this is open too.
      - CPU minutes a run and wall time in the README

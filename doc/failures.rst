@@ -232,8 +232,7 @@ Operating point from zero on gmin stepping
   and slow_cold run the same 36 points. The counts below were taken at commit 17556d8, whose circuit is that of
   1dcdd3c.
 
-  ============  ======  ====  ======  =========  ======  ==========  ====
-
+  ============  ======  ====  ======  =========  ======  ==========  ===========
   corner        direct  gmin  source  transient  failed  iterations  analysis s
   ============  ======  ====  ======  =========  ======  ==========  ===========
   typical       0       36    0       0          0       73547       388
@@ -374,7 +373,26 @@ Operating point from zero on gmin stepping
   source it converges by dynamic gmin stepping in 1461 iterations. The APC integrator is the next block to look at,
   both for this point and for the solved point above. No circuit change was made, so ``make opcheck`` and the block
   benches were not run again and the counts above stand.
-=======
+
+  The grid was run again at commit d3dbec8, after the VBG buffer's R15 went from 15 to 45 kohm and the loop
+  probes of the PTAT generator and the VBG buffer went in, with no other circuit change.
+
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+  corner        direct  gmin  source  transient  failed  iterations  analysis s
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+  typical       0       36    0       0          0       73805       268
+  slow_hot      0       35    0       0          1       99871       397
+  slow_cold     0       35    0       0          1       99871       396
+  fast_cold     0       36    0       0          0       75181       284
+  all           0       142   0       0          2       348728      1344
+  ============  ======  ====  ======  =========  ======  ==========  ===========
+
+  The point that fails is the ss corner at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127, where gmin stepping,
+  source stepping and the transient fallback all fail (27,504 iterations, 104 s). In single-point decks it
+  converged by gmin stepping with R15 back at 15 kohm (3,151 iterations) and with the probes taken out (2,944),
+  each with the other change in place. Two changes that are harmless apart tip that point, which is the fragility
+  of the path from zero that the grid is for. No bench of the whole run sets that point, and the change stands.
+
 Knee and tempco from one set of sweeps
   The knee bench now sweeps every start code once, at the MODSET nearest 6 mA at its knee, from 34 C above to 26
   C below its coded temperature in 2 C steps, and gives the knee, the tempco and the highest npn13G2
@@ -412,12 +430,14 @@ Codes stepped inside a sweep
   of a selection pin in 50 mV steps failed where its level shifter switches. The test-pin bench therefore keeps
   one op a code and a selection, and alters the sources between them without a reset.
 
-Sequence transients capped at 20 ns
-  The late-VDDC case spent 7,727 points under a 20 ns step cap, most of them with VDDC absent or settled. With
-  a 1 us cap it takes 416, and the error control still resolves the VDDC edge and the tail overshoot (19.78
-  against 19.78 mA). The largest ATEST current is a glitch of about 0.3 ns near 0.91 V of VDDC, so its peak
-  depends on where the steps fall. Runs of the same case with caps of 1 us and 200 ns read 0.051 to 0.058 uA,
-  against 0.055 uA under the 20 ns cap, and the enable case's glitch moves likewise.
+Sequence transients on a 1 us cap held out
+  The late-VDDC case spends 7,727 points under its 20 ns step cap, most of them with VDDC absent or settled, and
+  416 under a 1 us cap, with the same tail overshoot (19.78 mA). The largest ATEST current is a glitch of about
+  0.3 ns near 0.91 V of VDDC, so its peak depends on where the steps fall. At typical the late case read it at
+  0.0512 uA under a 1 us cap, 0.0532 uA with the VDDC edge drawn in ten segments under the same cap, and 0.0548
+  uA under the 20 ns cap. With all three transients on a 1 us cap, the whole run of commit e3c8b55 stopped in the
+  EN case at fast_cold on a timestep too small at the PTAT core's turn-on. The late and EN cases are back on their
+  20 ns cap and the VDDC-absent case on its 500 ns one, so the bench keeps only the two resets that it dropped.
 
 Run cost of the knee, test-pin and sequence benches
   Each analysis and each failed continuation costs a point from zero by dynamic gmin stepping, 900 to 1,700
@@ -475,10 +495,3 @@ Run cost of the knee, test-pin and sequence benches
   Two mismatch draws of the knee bench at typical gave knees of 1.35 and 0.91 C and tempcos of 1.413 and 1.378
   %/C. With the planted fault (start-code bus MSB first) the knee row missed at 33.3 C at typical, but that run
   took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes.
-
-  The sequence bench first ran its three transients with a 1 us step cap in place of 20 ns. In the whole run of
-  e3c8b55 the EN case at fast_cold then stopped on a timestep too small at the PTAT core's turn-on. In single
-  runs at typical the late case read the sub-ns ATEST glitch near 0.9 V of VDDC at 0.0512 uA under the 1 us cap,
-  against 0.0548 uA under the 20 ns cap, and at 0.0532 uA with the VDDC edge drawn in ten segments. The late and EN cases are back on their
-  20 ns cap and the VDDC-absent case on its 500 ns one, so the bench keeps only the resets it dropped, and the
-  sequence rows above come from that version.

@@ -57,23 +57,27 @@ points. `signoff/tcc_core.toml` judges the drawn core by DRC, LVS, extraction an
 fault gives each pair of first-level tap switches the other's tap, and LVS finds it. The layout is in
 `doc/tcc_core_layout.png`.
 
-| Row or figure (limit) | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| core_knee (12 C), extracted core | 0.27 | 2.07 | 2.07 | 1.03 |
-| tcc_core.area_um2 | 20618 | | | |
-| tcc_core.wiring_fF | 1107 | | | |
+| Row or figure (limit) | typical | slow_cold | fast_cold |
+|---|---|---|---|
+| core_knee (12 C), extracted core | 0.17 | 2.02 | 1.76 |
+| tcc_core.area_um2 | 20618 | | |
+| tcc_core.wiring_fF | 1107 | | |
 
-These figures come from the clean-clone run of commit 5df2efb, in which `signoff run signoff/tcc_core.toml` ended
-SIGNOFF PASS, with DRC clean, LVS matched (138 devices and 15 ports) and the planted layout fault caught by LVS. Its
-four knee runs took 2.3 to 2.8 minutes each. The schematic's knee, in the whole run before the core was drawn, was
-0.29, 2.09, 2.09 and 1.01 C at the same corners.
+These figures come from the clean-clone run of commit d3dbec8, in which `signoff run signoff/tcc_core.toml` ended
+SIGNOFF PASS, with DRC clean, LVS matched (138 devices and 15 ports) and the planted layout fault caught by LVS.
+The knee is taken from the knee bench's own sweeps (Results below), at typical, slow_cold and fast_cold, because a
+run at slow_hot sweeps the same temperatures at the same process and supplies as slow_cold. Its three runs took
+3.8 to 4.4 minutes each. With the old knee deck, at one fixed MODSET for every code, the same core gave 0.27, 2.07
+and 1.03 C (commit 5df2efb).
 
 ## Results
 
-Figures from the clean-clone run of commit 5df2efb (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit d3dbec8 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. No figure comes from the model yet. Everything that fails stands in
-`signoff/pending`, with its reason. Mismatch rows take 20 fixed-seed draws at typical.
+`signoff/pending`, with its reason. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps of
+the knee bench run at typical, slow_cold and fast_cold only, because slow_hot and slow_cold share their process and
+supplies and the bench sweeps the temperature itself.
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold | state |
 |---|---|---|---|---|---|
@@ -82,15 +86,17 @@ junction areas and estimated wire loads. No figure comes from the model yet. Eve
 | rise_fall (200 ps) | 89.5 | 84.8 | 94.6 | 94.0 | met |
 | rise_fall_stretch (140 ps) | 89.5 | 84.8 | 94.6 | 94.0 | stretch, met |
 | supply_current (5 mA) | 3.13 | | | | met |
-| knee (12 C) | 0.27 | 2.07 | 2.07 | 1.03 | met |
-| knee_mismatch (12 C) | 0.42 to 6.67 | | | | met |
-| npn_vce (1.2 V) | 0.76 | 0.76 | 0.76 | 0.75 | met |
-| tempco (1.2 %/C) | 1.39 | 1.31 | 1.31 | 1.57 | met |
+| knee (12 C) | 0.17 | | 2.02 | 1.76 | met |
+| knee_mismatch (12 C) | 0.22 to 6.39 | | | | met |
+| npn_vce (1.2 V) | 0.76 | | 0.76 | 0.75 | met |
+| tempco (1.2 %/C) | 1.39 | | 1.31 | 1.57 | met |
 | tempco_mismatch (1.2 %/C) | 1.32 to 1.42 | | | | met |
 | tcc_stability (50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
 | compliance (2 %) | 0.69 | 0.73 | no value (20 mA not reached) | 1.25 | pending |
 | apc_stability (50 deg) | 89.4 to 89.6 | 89.9 | 89.6 | 89.1 to 89.2 | met |
-| ptat_startup (20 us) | 3.34 | 5.15 | 4.23 | 2.77 | met |
+| ptat_stability (50 deg) | 66.3 | 68.7 | 68.6 | 64.0 | met |
+| vbg_buffer_stability (50 deg) | 63.6 | 63.1 | 68.7 | 63.5 | met |
+| ptat_startup (20 us) | 3.33 | 5.15 | 4.22 | 2.75 | met |
 | test_pin (3 %) | 2.18 | 4.14 | 4.52 | 28.4 | pending |
 | test_pin_mismatch (3 %) | 2.19 to 15.2 | | | | pending |
 | modulation_supply_stretch (2 %) | 7.10 | 5.90 | 6.00 | 8.03 | stretch, missed |
@@ -98,21 +104,23 @@ junction areas and estimated wire loads. No figure comes from the model yet. Eve
 | ceiling_reach (20 mA) | 19.92 | 19.83 | 19.83 | 20.85 | pending |
 | clamp_imod_min (14 mA) | 15.31 | 14.51 | 14.51 | 16.11 | met |
 | clamp_imod_max (17 mA) | 15.46 | 15.62 | 15.62 | 16.35 | met |
-| test_pin_sequence (0.1 uA) | 0.055 | 0.034 | 0.053 | 0.095 | met |
+| test_pin_sequence (0.1 uA) | 0.055 | 0.034 | 0.058 | 0.073 | met |
 | sequence_peak (21 mA) | 19.8 | 20.9 | 4.63 | 20.3 | met |
 | sequence_tail_gate (1.2 V) | 0.34 | 0.56 | 0.40 | 0.32 | met |
 | stack_margin (0.05 V) | -0.14 | -0.11 | no value | -0.19 | pending |
 | extinction_ratio, model_agreement, logic_* | no bench | | | | pending, parts not built |
 
-The temperature sweeps set the corner's process and supplies and sweep the temperature, so slow_hot and slow_cold
-give the same knee and tempco. The test pin is set at typical and at the cold corners by the compensation and at
-slow_hot by the modulation at the largest code, where IMOD stands at the clamp. At fast_cold the compensation's
-reference of about 19 uA comes out of the modulation tail 1.41 times as large, while ATEST reads the reference side.
-The planted fault fault_knee (the start-code bus wired MSB first) was caught in the same run, with a knee error of
-27.3 C at every corner. The verdict of that run was SIGNOFF OPEN for vcsel_driver and SIGNOFF PASS for tcc_core. In
-the start-up and sequence benches an operating point converged only by ngspice's transient fallback (default
-settings). Both benches check their PTAT current there. The sequence bench ends each of its three cases with the
-PTAT current against its nominal 10 uA at 27 C, scaled as a PTAT current, and fails below one half.
+The knee, tempco and collector-emitter voltage come from one set of sweeps: each start code at the MODSET that
+gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its knee, with code 0 carried on to
+-40 C for the collector-emitter voltage. The test pin is set at typical and at the cold corners by the compensation
+and at slow_hot by the modulation at the largest code, where IMOD stands at the clamp. At fast_cold the
+compensation's reference of about 19 uA comes out of the modulation tail 1.41 times as large, while ATEST reads the
+reference side. The PTAT loop and the VBG buffer are measured by double injection at a zero-volt probe on each
+amplifier's output. The planted fault fault_knee (the start-code bus wired MSB first) was caught in the same run.
+The verdict of that run was SIGNOFF OPEN for vcsel_driver and SIGNOFF PASS for tcc_core. In the start-up and
+sequence benches an operating point converged only by ngspice's transient fallback (default settings). Both benches
+check their PTAT current there, and the sequence bench fails a case that ends below one half of 10 uA at 27 C,
+scaled as a PTAT current.
 
 ## Tools
 
@@ -152,33 +160,64 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone of commit 5df2efb, 8 cores, empty HOME) took 36 minutes
-(2145 s), about 3 of them in the install, the build and signoff/tcc_core.toml, 29 in the driver's spec check and 4 in
-its planted fault, against an aim of 30. The run before the changes below (commit ed6e29f) took 58 minutes.
-The minutes a run below are each run's span in that run's folder, from its deck to its last file, with every run on
-one thread and eight runs side by side.
+One whole CI run (`bash .ci/run` on a clean clone of commit d3dbec8, 8 cores, empty HOME) took 44 minutes
+(2668 s) of wall time and 243 CPU minutes: about 5 minutes in the install, the build and signoff/tcc_core.toml, 27
+in the driver's spec check and 13 in its planted fault, against an aim of 30. The minutes a run below are each
+run's span in that run's folder, from its deck to its last file, with every run on one thread and eight runs side by
+side. The budgets are those of the faster machine that ran commit 5df2efb, where a knee run took 2.9 minutes and a
+tempco run 3.2. On this machine the same two runs of commit 9792454 took 4.6 and 5.0 minutes at typical.
 
-| Bench | typical | slow_cold | budget |
-|---|---|---|---|
-| prbs | 1.5 | 1.6 | 5 |
-| knee | 2.9 | 2.2 | 2 |
-| tempco | 3.2 | 2.9 | 2 |
-| testpin | 1.0 | 1.1 | 1 |
-| compliance | 0.9 | 1.3 | 1 |
-| supply | 1.1 | 1.6 | 1 |
-| sequence | 2.2 | 3.4 | 1 |
-| ceiling | 0.8 | 0.8 | 1 |
-| startup (1 us ramp and EN case, 100 us ramp) | 0.9, 0.7 | 1.0, 0.7 | 1 |
-| apc_loop (each responsivity) | 0.9 to 1.0 | 1.2 | 1 |
-| tcc_loop (60 C, 105 C) | 0.3, 0.3 | 0.3, 0.4 | 1 |
-| knee of signoff/tcc_core.toml | 2.8 | 2.3 | 2 |
+| Bench | runs | typical | slow_cold | CPU minutes in the run | budget |
+|---|---|---|---|---|---|
+| prbs | 4 | 2.6 | 2.5 | 10.0 | 2 |
+| knee (3 corners and 20 draws) | 23 | 4.5 | 3.7 | 110.3 | 2 |
+| testpin (4 corners and 20 draws) | 24 | 1.0 | 1.0 | 21.9 | 1 |
+| sequence | 4 | 3.5 | 4.7 | 15.0 | 1 |
+| apc_loop (each responsivity) | 8 | 1.0 | 1.3 | 8.9 | 1 |
+| startup (1 us ramp and EN case, 100 us ramp) | 8 | 1.0, 0.7 | 1.2, 0.9 | 7.2 | 1 |
+| supply | 4 | 1.1 | 1.7 | 5.9 | 1 |
+| compliance | 4 | 1.1 | 1.5 | 5.1 | 1 |
+| tcc_loop (60 C, 105 C) | 8 | 0.5, 0.5 | 0.5, 0.5 | 3.9 | 1 |
+| ceiling | 4 | 0.9 | 0.9 | 3.5 | 1 |
+| ptat_loop | 4 | 0.3 | 0.4 | 1.5 | 1 |
+| vbg_loop | 4 | 0.3 | 0.4 | 1.5 | 1 |
+| knee of signoff/tcc_core.toml | 3 | 4.4 | 3.8 | 12.3 | 2 |
+| planted fault fault_knee (knee bench) | 3 | 12.4 | 11.1 | 36.2 | |
+| all | 105 | | | 243 | |
 
-Since that run the knee bench gives the tempco from its own sweeps, and the tempco bench is gone. Single runs of
-the knee, test-pin and sequence benches before and after that change and the cuts that followed are compared in
-doc/failures.rst (Run cost of the knee, test-pin and sequence benches). A merged knee run takes about half of what a
-knee run and a tempco run took, the test pin about 0.8 of its own and the sequence bench 0.46 at typical and 0.66 at
-slow_cold. Every analysis, and every continuation that fails, finds its point from zero by dynamic gmin stepping
-(900 to 1,700 Newton iterations, against about 13 for a continued point). The second point of every dc sweep and
-the step across each knee fail to continue, so a knee sweep pays about three such points a code. knee, testpin and
-sequence stay over their budgets until the driver's point from zero converges by direct Newton, which is open. The
-supply bench steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
+The knee bench gives the tempco from its own sweeps, so the tempco bench and its 24 runs are gone, and a merged
+run takes about half of what a knee run and a tempco run took (single runs side by side, in the design failures
+under Run cost of the knee, test-pin and sequence benches). Every analysis, and every continuation that fails,
+finds its point from zero by dynamic gmin stepping (900 to 1,700 Newton iterations, against about 13 for a
+continued point). The second point of every dc sweep and the step across each knee fail to continue, so a knee
+sweep pays about three such points a code. The planted fault costs three times a knee run, because the MODSET
+search runs each wrong knee again and carries its sweep past the top. knee, testpin and sequence stay over their
+budgets until the driver's point from zero converges by direct Newton (Operating point below). The supply bench
+steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
+
+## Operating point
+
+`make opcheck` finds the whole driver's point from zero at 144 points (every corner, -40, 27 and 105 C, VDDC 1.08
+and 1.32 V, TCSTART 0, 7 and 15, MODSET 0 and 127, EN high) and prints how ngspice reached each one. It is a tool
+for design, not a gate.
+
+| corner | direct | gmin | source | transient | failed | iterations | analysis CPU s |
+|---|---|---|---|---|---|---|---|
+| typical | 0 | 36 | 0 | 0 | 0 | 73805 | 268 |
+| slow_hot | 0 | 35 | 0 | 0 | 1 | 99871 | 397 |
+| slow_cold | 0 | 35 | 0 | 0 | 1 | 99871 | 396 |
+| fast_cold | 0 | 36 | 0 | 0 | 0 | 75181 | 284 |
+| all | 0 | 142 | 0 | 0 | 2 | 348728 | 1344 |
+
+These counts are from commit d3dbec8 (`make opcheck OPCHECK_JOBS=4`, 25 CPU minutes and 7 minutes of wall time).
+The grid sets the temperature and VDDC itself, so slow_hot and slow_cold run the same points. The point that fails
+is the ss corner at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127, where gmin stepping, source stepping and the
+transient fallback all fail. It converged by gmin stepping at commit 17556d8, before the VBG buffer's R15 went from
+15 to 45 kohm and the two loop probes went in, and it converges again by gmin stepping with either of those
+changes undone alone. Neither is a fault of its own, so the failure belongs to the path from zero and not to the
+circuit. No bench of the whole run sets that point.
+
+Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
+off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives
+is about its drain current over its output conductance, and the iterate reaches NaN. The design failures
+(Operating point from zero on gmin stepping) give the traces and the smallest deck that shows the unlimited step.

@@ -10,7 +10,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 LAYOUTS := build/layout/tcc_core.gds build/layout/tcc_core.spice
 comma := ,
 
-.PHONY: all netlist stimulus layout picture sim opcheck test unit signoff clean
+.PHONY: all netlist stimulus layout picture sim opcheck logic test unit signoff clean
 
 all: netlist stimulus layout
 
@@ -84,6 +84,14 @@ opcheck: all
 	cat $(OPCHECK_OUT).log; \
 	$(PYTHON) benches/measure/opcheck.py --signoff-status $$status \
 		$(foreach corner,$(OPCHECK_CORNERS),$(OPCHECK_OUT)/spec/opcheck/$(corner)/run.log)
+
+LOGIC_OUT ?= build/logic
+
+# the controller's two Icarus benches, without signoff
+logic:
+	@rm -rf $(LOGIC_OUT)
+	@mkdir -p $(LOGIC_OUT)
+	SIGNOFF_DIR=$(LOGIC_OUT) $(PYTHON) benches/measure/tmc_sim.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -495,3 +495,17 @@ Run cost of the knee, test-pin and sequence benches
   Two mismatch draws of the knee bench at typical gave knees of 1.35 and 0.91 C and tempcos of 1.413 and 1.378
   %/C. With the planted fault (start-code bus MSB first) the knee row missed at 33.3 C at typical, but that run
   took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes.
+
+Test-mode controller
+--------------------
+
+Reset missed from time zero
+  The reset test left every bit of sel unknown until the first TCK edge when EN and VDDC-good were low from time
+  zero with no later event, as an initialised variable or a co-simulator's port can hold them. The registers
+  reset on the falling edge of rst_n, and the continuous assignment of rst_n can settle before the registers are
+  waiting on that edge, so Icarus never applied the reset. rst_n is now driven by always_comb, which runs once at
+  time zero after every process has started. Synthesis gives the same AND gate.
+
+Unknown bits counted in a clean controller
+  The first reset test counted all of sel as unknown in every case. Icarus 13 returns 1 from $isunknown on a bit
+  of an unpacked array element, whatever its value. The test now compares each bit with 0 and with 1.

@@ -22,8 +22,10 @@ module test_mode_ctrl #(
   localparam logic [2:0] SEL_TAP_B = 3'b111;
 
   // reset held by either input, asynchronous so that no clock is needed to clear the pin
+  // always_comb rather than assign: it runs once at time zero after the registers wait on their edge, so a
+  // reset held low from the start still reaches them in simulation
   logic rst_n;
-  assign rst_n = en & vddc_good;
+  always_comb rst_n = en & vddc_good;
 
   state_t state;
   logic [14:0] key_shift;

@@ -70,6 +70,81 @@ run at slow_hot sweeps the same temperatures at the same process and supplies as
 3.8 to 4.4 minutes each. With the old knee deck, at one fixed MODSET for every code, the same core gave 0.27, 2.07
 and 1.03 C (commit 5df2efb).
 
+## Test-mode controller
+
+The test-mode controller, `rtl/test_mode_ctrl.sv`, is standard-cell logic on VDDC that sets the test mirror's
+selection. It is reset asynchronously while EN or VDDC-good is low, and sel[2:0] is then 000. A 16-bit key on TDI,
+sampled on rising TCK and sent MSB first, enters the test mode, and each 4-bit command after it, also MSB first,
+sets the selection. The key is C3A5 (hex), the parameter KEY. It is recognised in the last 16 bits received, so
+bits ahead of it do not matter. The tester changes TDI on the falling edge of TCK, which runs at up to 100 MHz.
+
+| Port | Direction | Function |
+|---|---|---|
+| tck | input | test clock |
+| tdi | input | key and commands |
+| en | input | EN after its hv-input inverter, resets while low |
+| vddc_good | input | VDDC-good detector, resets while low |
+| sel[2:0] | output | selection, to the level shifters |
+
+| Command | sel[2:0] | ATEST | State after it |
+|---|---|---|---|
+| 0001 | 001 | bias / 100 | test mode |
+| 0010 | 010 | modulation / 100 | test mode |
+| 0100 | 011 | compensation on test tap A / 100 | test mode |
+| 1100 | 111 | compensation on test tap B / 100 | test mode |
+| 0000 | 000 | off | test mode |
+| any other | 000 | off | idle, the key is needed again |
+
+The selection changes on the rising edge that samples a command's last bit, and holds while the next command is
+shifted in.
+
+### Testbenches
+
+`tests/logic/test_mode_ctrl_tb.sv` drives the real-number model's sel from the controller and judges both
+the selection and ATEST, which must lie within 3 % of the selected current (ibias_ma, imod_ma or icomp_ma) over
+100, read in mA, and at most 0.1 uA with the pin off. A selected current under 0.1 mA is too small to judge
+and fails. Every command is checked at 27 C (MODSET 64, TCSTART 15, TCSLOPE 0) and at 85 C (MODSET 127,
+TCSTART 0, TCSLOPE 15). The bench also enters the key with one bit wrong (bits 15, 12, 8, 7, 3 and 0), LSB
+first, and cut to 15, 12, 8 and 1 bits, sends each of the eleven invalid commands and then commands without the
+key, and drops EN and VDDC-good in the middle of the key, in the middle of a command, with a selection set and
+while the key is clocked. It prints its number of checks and of failures.
+
+`tests/logic/test_mode_ctrl_reset_tb.sv` powers four controllers up with TCK held low: VDDC-good late, EN late,
+both low, and both low from time zero with no event on them, as an initialised variable or a co-simulator's port
+holds them. It counts the bits of sel that are x or z at any of six samples during and after the reset.
+
+`benches/measure/tmc_sim.py` compiles and runs both benches under Icarus Verilog (bench tmc_sim) and prints
+failures, checks and reset_unknowns. `make logic` runs it alone, into `build/logic`.
+
+### Flow
+
+`benches/measure/tmc_flow.py` (bench tmc_flow) takes the RTL through the stock OpenROAD flow (`$FLOW_HOME`,
+PLATFORM=ihp-sg13g2) to 6_final, on two threads, with the design configuration in `flow/test_mode_ctrl/`. The
+flow repairs against both library corners (CORNERS = slow fast). The script then reads 6_final.odb and the flow's
+extracted SPEF in one OpenROAD session with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and
+prints the worst setup and hold slack of both corners and the markers left by detailed routing. It fails if
+check_setup reports anything, if a corner has no timed path, or if the router's report and log disagree.
+
+| Constraint | Value |
+|---|---|
+| tck | 10 ns period, propagated after the tree |
+| tdi | 0 to 2 ns after the falling edge of tck |
+| sel[2:0] | 2 ns before the next rising edge, 0 ns hold |
+| en, vddc_good | asynchronous, at most 5 ns to every register, no hold check |
+| derate | 5 %, early and late, on cells and nets |
+| drive and load | sg13g2_buf_2 on every input, 20 fF on every output |
+
+| Figure (limit) | Value | Corner |
+|---|---|---|
+| tmc_flow.setup_slack_ns (0) | 1.502 | slow |
+| tmc_flow.hold_slack_ns (0) | 0.198 | fast |
+| tmc_flow.route_violations (0) | 0 | |
+
+The routed block has 120 cells besides fill, 25 of them registers, in a 120 um square die at 30 % core
+utilisation. The worst setup path runs from TDI into the key register, and the worst hold path is the bit
+counter's own loop. A tmc_flow run took 151 CPU seconds (107 s of wall time) here, and a tmc_sim run under a
+second.
+
 ## Results
 
 Figures from the clean-clone run of commit d3dbec8 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
@@ -141,6 +216,7 @@ A fresh machine is set up and tested with
 | `make layout` | draws tcc_core into `build/layout` and extracts it |
 | `make picture` | redraws `doc/tcc_core_layout.png` from the built layout |
 | `make sim` | the main job: the PRBS7 testbench at typical, printing its figures |
+| `make logic` | the test-mode controller's two Icarus benches, printing failed checks and unknown bits |
 | `make opcheck` | the whole driver's operating point from zero at 144 points over the corners, temperatures, VDDC and codes, with how each converged, its Newton iterations and CPU seconds (`OPCHECK_OUT` sets the folder) |
 | `make unit` | the measurement scripts' own tests |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
@@ -152,10 +228,12 @@ A fresh machine is set up and tested with
 | `xschem/` | leaf cells |
 | `spice/` | the levels above the leaf cells |
 | `layout/` | the Magic script of tcc_core and the maker of its device cells |
+| `rtl/` | the test-mode controller |
+| `flow/` | the controller's design configuration, constraints and timing script for the OpenROAD flow |
 | `benches/` | ngspice testbenches, the VCSEL and photodiode models, and the measurement scripts in `measure/` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tools/` | the PRBS7 stimulus generator and the layout picture |
-| `tests/` | tests of the measurement scripts, the stimulus and the VCSEL model, and in `faults/` the planted faults |
+| `tests/` | tests of the measurement scripts, the stimulus and the VCSEL model, the controller's testbenches in `logic/`, and in `faults/` the planted faults |
 | `doc/` | design review, design failures and the picture of the drawn core |
 
 ## Run times

@@ -122,7 +122,20 @@ module test_mode_ctrl_tb;
     end
   endtask
 
-  task automatic every_command(input string where);
+  // codes and temperature that keep each selected current below the modulation clamp
+  task automatic operate(input real temp, input logic [6:0] modulation, input logic [3:0] start,
+                         input logic [3:0] slope, input logic [4:0] monitor);
+    temp_c = temp;
+    modset = modulation;
+    tcstart = start;
+    tcslope = slope;
+    apcset = monitor;
+  endtask
+
+  task automatic every_command();
+    string where;
+    where = $sformatf("%0.0f C, MODSET %0d, TCSTART %0d, TCSLOPE %0d, APCSET %0d", temp_c, modset, tcstart,
+                      tcslope, apcset);
     enter(COMMAND_BIAS);
     expect_selection(SEL_BIAS, {where, ", bias"});
     command(COMMAND_MODULATION);
@@ -206,13 +219,9 @@ module test_mode_ctrl_tb;
     tdi = 1'b0;
     en = 1'b0;
     vddc_good = 1'b0;
-    modset = 7'd64;
-    tcstart = 4'd15;
-    tcslope = 4'd0;
-    apcset = 5'd16;
     ceilset = 5'd16;
-    temp_c = 27.0;
     resp_a_per_w = 0.15;
+    operate(27.0, 7'd32, 4'd15, 4'd0, 5'd7);
 
     // power-up
     #(PERIOD_NS) vddc_good = 1'b1;
@@ -227,20 +236,12 @@ module test_mode_ctrl_tb;
     command(COMMAND_OFF);
     expect_selection(SEL_OFF, "key, bias and off");
     reset_pulse();
-    every_command("27 C, MODSET 64, TCSLOPE 0");
+    every_command();
 
     reset_pulse();
-    temp_c = 85.0;
-    modset = 7'd127;
-    tcstart = 4'd0;
-    tcslope = 4'd15;
-    apcset = 5'd31;
-    every_command("85 C, MODSET 127, TCSLOPE 15");
-    temp_c = 27.0;
-    modset = 7'd64;
-    tcstart = 4'd15;
-    tcslope = 4'd0;
-    apcset = 5'd16;
+    operate(60.0, 7'd16, 4'd15, 4'd4, 5'd4);
+    every_command();
+    operate(27.0, 7'd32, 4'd15, 4'd0, 5'd7);
 
     // key wrong by one bit, then the right key
     for (int position = 0; position < 16; position++) begin

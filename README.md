@@ -100,14 +100,15 @@ shifted in.
 
 ### Testbenches
 
-`tests/logic/test_mode_ctrl_tb.sv` drives the real-number model's sel from the controller and judges both
-the selection and ATEST, which must lie within 3 % of the selected current (ibias_ma, imod_ma or icomp_ma) over
-100, read in mA, and at most 0.1 uA with the pin off. A selected current under 0.1 mA is too small to judge
-and fails. Every command is checked at 27 C (MODSET 64, TCSTART 15, TCSLOPE 0) and at 85 C (MODSET 127,
-TCSTART 0, TCSLOPE 15). The bench also enters the key with one bit wrong (bits 15, 12, 8, 7, 3 and 0), LSB
-first, and cut to 15, 12, 8 and 1 bits, sends each of the eleven invalid commands and then commands without the
-key, and drops EN and VDDC-good in the middle of the key, in the middle of a command, with a selection set and
-while the key is clocked. It prints its number of checks and of failures.
+`tests/logic/test_mode_ctrl_tb.sv` drives the sel input of the real-number model (`model/vcsel_driver_model.sv`)
+from the controller and judges both the selection and ATEST, which must lie within 3 % of the selected current
+(ibias_ma, imod_ma or icomp_ma) over 100, read in mA, and at most 0.1 uA with the pin off. A selected current under
+0.1 mA is too small to judge and fails. Every command is checked at 27 C (MODSET 32, TCSTART 15, TCSLOPE 0, APCSET
+7) and at 60 C (MODSET 16, TCSTART 15, TCSLOPE 4, APCSET 4), with CEILSET 16 and a responsivity of 0.15 A/W, where
+every selection stays below the modulation clamp. The bench also enters the key with one bit wrong (bits 15, 12, 8,
+7, 3 and 0), LSB first, and cut to 15, 12, 8 and 1 bits, sends each of the eleven invalid commands and then
+commands without the key, and drops EN and VDDC-good in the middle of the key, in the middle of a command, with a
+selection set and while the key is clocked. It prints its number of checks and of failures.
 
 `tests/logic/test_mode_ctrl_reset_tb.sv` powers four controllers up with TCK held low: VDDC-good late, EN late,
 both low, and both low from time zero with no event on them, as an initialised variable or a co-simulator's port
@@ -115,6 +116,14 @@ holds them. It counts the bits of sel that are x or z at any of six samples duri
 
 `benches/measure/tmc_sim.py` compiles and runs both benches under Icarus Verilog (bench tmc_sim) and prints
 failures, checks and reset_unknowns. `make logic` runs it alone, into `build/logic`.
+
+| Figure (limit) | Value |
+|---|---|
+| tmc_sim.failures (0) | 0 of 265 checks |
+| tmc_sim.reset_unknowns (0) | 0 of 12 bits |
+
+With the planted fault fault_logic (the key compared without its first bit) the bench fails 4 checks, on the
+key with bit 15 wrong, which then enters the test mode.
 
 ### Flow
 

@@ -101,10 +101,10 @@ shifted in.
 ### Testbenches
 
 `tests/logic/test_mode_ctrl_tb.sv` drives the sel input of the real-number model (`model/vcsel_driver_model.sv`)
-from the controller and judges both the selection and ATEST, which must lie within 3 % of the selected current
-(ibias_ma, imod_ma or icomp_ma) over 100, read in mA, and at most 0.1 uA with the pin off. A selected current under
-0.1 mA is too small to judge and fails. Every command is checked at 27 C (MODSET 32, TCSTART 15, TCSLOPE 0, APCSET
-7) and at 60 C (MODSET 16, TCSTART 15, TCSLOPE 4, APCSET 4), with CEILSET 16 and a responsivity of 0.15 A/W, where
+from the controller and judges both the selection and ATEST, which must lie within 3 % of a hundredth of the
+selected current (ibias_ma, imod_ma or icomp_ma) and at most 0.1 uA with the pin off. A selected current under 0.1
+mA is too small to judge and fails. Every command is checked at 27 C (MODSET 32, TCSTART 15, TCSLOPE 0, APCSET 7)
+and at 60 C (MODSET 16, TCSTART 15, TCSLOPE 4, APCSET 4), with CEILSET 16 and a responsivity of 0.15 A/W, where
 every selection stays below the modulation clamp. The bench also enters the key with one bit wrong (bits 15, 12, 8,
 7, 3 and 0), LSB first, and cut to 15, 12, 8 and 1 bits, sends each of the eleven invalid commands and then
 commands without the key, and drops EN and VDDC-good in the middle of the key, in the middle of a command, with a
@@ -192,7 +192,7 @@ supplies and the bench sweeps the temperature itself.
 | sequence_peak (21 mA) | 19.8 | 20.9 | 4.63 | 20.3 | met |
 | sequence_tail_gate (1.2 V) | 0.34 | 0.56 | 0.40 | 0.32 | met |
 | stack_margin (0.05 V) | -0.14 | -0.11 | no value | -0.19 | pending |
-| extinction_ratio, model_agreement, logic_* | no bench | | | | pending, parts not built |
+| extinction_ratio, model_agreement | no bench | | | | pending, parts not built |
 
 The knee, tempco and collector-emitter voltage come from one set of sweeps: each start code at the MODSET that
 gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its knee, with code 0 carried on to

@@ -495,3 +495,53 @@ Run cost of the knee, test-pin and sequence benches
   Two mismatch draws of the knee bench at typical gave knees of 1.35 and 0.91 C and tempcos of 1.413 and 1.378
   %/C. With the planted fault (start-code bus MSB first) the knee row missed at 33.3 C at typical, but that run
   took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes.
+
+Codes stepped along a dc sweep of the output path
+  The model bench's first output-path deck stepped MODSET over all 128 codes in one dc sweep. About 50 of the
+  steps lost continuation and fell back to dynamic gmin stepping, 33,000 Newton iterations for the sweep, and an
+  itl2 of 400 made it 90,000, because each failing step then spent 400 iterations before its fallback. Steps of a
+  Gray code, one bit at a time, still failed at about every other code. The block decks now move each code along
+  a path variable whose whole values are the codes wanted and whose steps of 0.1 between them move the switch
+  gates gradually, and they measure only the single bits that the fit needs. A trial path of 161 points needed 4
+  fallbacks.
+
+Shaper sweep resting at zero current
+  A sawtooth of the compensation current that fell back to zero between slope codes lost continuation at the first
+  step of every code, because the shaper's ladder, diode and pair rest on leakage at zero current. With the current
+  held at 1 uA while the tap gates move, the 417 points of the sweep converge with no fallback, in 3,125 Newton
+  iterations against 9,830.
+
+Bench VCSEL in a block deck
+  In the output-path deck the VCSEL and its dummy load made steps of current lose continuation, through the
+  junction's 5 mV a decade: 25 points of one slope code needed two fallbacks more than with linear loads. The
+  block deck loads OUTP and OUTN with 1.5 V and 35 ohm from VDDA, which moves the cathodes by a few millivolts.
+  The transistor sweep of the whole driver keeps the bench's VCSEL and dummy load.
+
+ptat_gen in the compensation deck
+  With ptat_gen in it, the 540 points of the compensation deck (16 start codes and both test taps from -40 to 105
+  C) took 90 CPU seconds, at about 2.6 ms a Newton iteration against 0.9 ms without the npn13G2 arrays. tcc_core
+  now takes its PTAT copies from bench sources that follow the current fitted from ptat_gen's own sweep. Its
+  compensation current stays within 4 nA of the deck with ptat_gen at typical, and the deck takes about 20 s.
+
+Shaper fit bent at slow_cold
+  At slow_cold the shaper's pair leaves saturation at high slope codes and large compensation currents, and at
+  slope code 15 imod_ref stops near 131 uA at 27 C, 117 uA at 105 C and 147 uA at -40 C, below the clamp. A fit
+  through those points missed by 7.6 uA and put the model 6.7 % under the transistors at TCSTART 0, TCSLOPE 15
+  and 35 C. The fit now stops on each rising ramp where the rise from one point to the next falls under 0.8 of
+  the steepest rise before it. The model's square law goes on above that point, so the model overstates imod_ref
+  where a high slope code meets a large compensation current at the slow corners.
+
+Clamp of the model at the hot end
+  The first model took the clamp's drift from a sweep at CEILSET 0 and the output ratio from points below the
+  clamp only, and it gave IMOD at the clamp 3.6 % over the transistors at slow_cold and 105 C (CEILSET 31).
+  ICLAMP drifts by about -0.03 %/C while the trimmed reference holds, and the output ratio above about 130 uA of
+  imod_ref was an extrapolation. The clamp is now driven past at -40, 27 and 105 C at CEILSET 31, by an extra
+  sink on the DAC's output, and those sweeps join the output ratio's fit.
+
+Uncompensated driver within the extinction-ratio limit
+  A first planted fault left the shaped current out of imod_ref altogether, and the model bench still met the
+  extinction-ratio row at typical, with 1.47 dB against at most 1.5 dB. At the APCSET nearest 2 mW (2.06 mW at
+  0.15 A/W) and 10 mA of IMOD at 27 C, the PTAT base alone holds the ER between 8.0 dB near 10 C and 6.5 dB at
+  105 C. The compensation brings the variation to 0.67 dB at typical, so the row has little margin against a
+  weak compensation circuit. The planted fault now draws the shaped current from imod_ref, which turns the
+  compensation's sign, and misses the row with 2.15 dB.

@@ -74,7 +74,8 @@ and 1.03 C (commit 5df2efb).
 
 Figures from the clean-clone run of commit d3dbec8 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
-junction areas and estimated wire loads. No figure comes from the model yet. Everything that fails stands in
+junction areas and estimated wire loads. The extinction ratio and the model's agreement come from the real-number
+model (Real-number model, Results), in single runs of its bench after that whole run. Everything that fails stands in
 `signoff/pending`, with its reason. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps of
 the knee bench run at typical, slow_cold and fast_cold only, because slow_hot and slow_cold share their process and
 supplies and the bench sweeps the temperature itself.
@@ -108,7 +109,9 @@ supplies and the bench sweeps the temperature itself.
 | sequence_peak (21 mA) | 19.8 | 20.9 | 4.63 | 20.3 | met |
 | sequence_tail_gate (1.2 V) | 0.34 | 0.56 | 0.40 | 0.32 | met |
 | stack_margin (0.05 V) | -0.14 | -0.11 | no value | -0.19 | pending |
-| extinction_ratio, model_agreement, logic_* | no bench | | | | pending, parts not built |
+| extinction_ratio (1.5 dB), model | 0.674 | 0.522 | 0.522 | 0.894 | met, single runs |
+| model_agreement (4 %), model against transistors | 0.757 | 1.43 | 1.43 | 0.785 | met, single runs |
+| logic_* | no bench | | | | pending, parts not built |
 
 The knee, tempco and collector-emitter voltage come from one set of sweeps: each start code at the MODSET that
 gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its knee, with code 0 carried on to
@@ -152,11 +155,12 @@ A fresh machine is set up and tested with
 | `xschem/` | leaf cells |
 | `spice/` | the levels above the leaf cells |
 | `layout/` | the Magic script of tcc_core and the maker of its device cells |
-| `benches/` | ngspice testbenches, the VCSEL and photodiode models, and the measurement scripts in `measure/` |
+| `model/` | the real-number model of the driver, `vcsel_driver_model.sv` |
+| `benches/` | ngspice testbenches, the VCSEL and photodiode models, the measurement scripts in `measure/` and the model bench in `model/` |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tools/` | the PRBS7 stimulus generator and the layout picture |
-| `tests/` | tests of the measurement scripts, the stimulus and the VCSEL model, and in `faults/` the planted faults |
-| `doc/` | design review, design failures and the picture of the drawn core |
+| `tests/` | tests of the measurement scripts, the stimulus, the VCSEL model and the real-number model, and in `faults/` the planted faults |
+| `doc/` | design review, design failures, the real-number model and the picture of the drawn core |
 
 ## Run times
 
@@ -194,6 +198,9 @@ sweep pays about three such points a code. The planted fault costs three times a
 search runs each wrong knee again and carries its sweep past the top. knee, testpin and sequence stay over their
 budgets until the driver's point from zero converges by direct Newton (Operating point below). The supply bench
 steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
+
+The model bench joined after that run. Single runs of it took 2.0 CPU minutes at typical, 2.3 at slow_cold and
+2.1 at fast_cold and slow_hot, against a budget of 5, and its planted fault reruns it at every corner.
 
 ## Operating point
 

@@ -253,8 +253,8 @@ user time of the whole run with ``/usr/bin/time``, most of it in ngspice, with o
      - 46, 6, 4
      - 67, 8, 28
    * - CPU minutes
-     - 2.0
-     - 2.3
+     - 2.1
+     - 2.4
      - 2.1
      - 2.1
 

@@ -409,11 +409,11 @@ module vcsel_driver_model #(
     imod_ma = en ? output_current(imod_ref, temp_c) : 0.0;
     icomp_ma = en && imod_ref > 0.0 ? imod_ma * icomp_ref / imod_ref : 0.0;
 
-    // ceiling of the bias: the trimmed reference less the copy of imod_ref
+    // the bias reaches the trimmed reference less the copy of imod_ref
     bias_room = ceiling - copy_gain * imod_ref;
     bias_max = bias_room > 0.0 ? bias_current(bias_room, temp_c) : 0.0;
 
-    // the loop holds the mean of ones and zeros at the monitor target; an open photodiode rails it
+    // the loop holds the mean light at the monitor target, and an open photodiode rails the bias
     threshold = VCSEL_ITH_MA + VCSEL_ITH_MA_PER_C2 * (temp_c - VCSEL_ITH_T0_C) * (temp_c - VCSEL_ITH_T0_C);
     efficiency = VCSEL_SE_W_PER_A * (1.0 - (temp_c - VCSEL_SE_T0_C) / VCSEL_SE_SPAN_C);
     if (resp_a_per_w > 0.0) begin

@@ -13,7 +13,7 @@ TAP_A = 16
 TAP_B = 17
 SLOPE_CODES = 16
 
-# the sawtooth of the shaper deck: gates move over 2 points, the current rises from 1 to 40 uA over 20
+# the shaper deck's sawtooth moves the gates over 2 points and then raises the current from 1 to 40 uA over 20
 SEGMENT = 26
 RISE_START = 2
 RISE_POINTS = 20

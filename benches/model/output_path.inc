@@ -1,6 +1,6 @@
 * shaper, dac, apc_amp, predriver and output stage from bench ptat copies, with the compensation current from a
-* bench source. every code follows a path variable whose whole values are the codes measured: its steps between
-* them move the switch gates gradually, because a dc step of a gate by the whole supply loses continuation
+* bench source. every code follows a path variable whose whole values are the codes measured, and its steps
+* between them move the switch gates gradually, because a dc step of a gate by the whole supply loses continuation
 
 .func ptat_current() {ptat_ua*1e-6*(temper + 273.15)/300.15*(1 + ptat_tc1*(temper - 27) + ptat_tc2*(temper - 27)*(temper - 27))}
 .func bit(code, index) {floor((code + 0.25)/pow(2, index)) - 2*floor((code + 0.25)/pow(2, index + 1))}
@@ -42,9 +42,9 @@ bcs2 cs2_drive 0 v={vdd}*v(ceilpath)
 bcs3 cs3_drive 0 v={vdd}*v(ceilpath)
 bcs4 cs4_drive 0 v={vdd}*v(ceilpath)
 
-* tcslope and the compensation current along a sawtooth of 26 points a code: the gates move in the first two
-* while the current rests at 1 uA, the current rises to 40 uA over the next 20 and falls back over the last 4.
-* the current never rests at zero, where the shaper's nodes would hang on leakage and continuation fails
+* tcslope and the compensation current along a sawtooth of 26 points a code. the gates move in the first two
+* while the current rests at 1 uA, then the current rises to 40 uA over 20 points and falls back over the last 4.
+* it never rests at zero, where the shaper's nodes would hang on leakage and continuation fails
 vslopepath slopepath 0 0
 .func segment(u) {floor(u/26 + 1e-6)}
 .func along(u) {u - 26*segment(u)}
@@ -110,8 +110,8 @@ vjunction_n vdda junction_n 1.5
 rseries_n junction_n cathode_n 35
 vmeas_n cathode_n outn 0
 
-* the monitor input held at the loop's reference, so that the source carries the monitor current target, and
-* capc forced through 1 kohm: at vdda it rails the bias to its ceiling as an open photodiode does
+* the monitor input is held at the loop's reference, so that its source carries the monitor current target.
+* capc is forced through 1 kohm, and at vdda it rails the bias to its ceiling as an open photodiode does
 bmpd mpd 0 v=v(xapc.vref)
 vforce capc_force 0 1.2
 rforce capc_force capc 1k

@@ -199,7 +199,7 @@ search runs each wrong knee again and carries its sweep past the top. knee, test
 budgets until the driver's point from zero converges by direct Newton (Operating point below). The supply bench
 steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
 
-The model bench joined after that run. Single runs of it took 2.0 CPU minutes at typical, 2.3 at slow_cold and
+The model bench joined after that run. Single runs of it took 2.1 CPU minutes at typical, 2.4 at slow_cold and
 2.1 at fast_cold and slow_hot, against a budget of 5, and its planted fault reruns it at every corner.
 
 ## Operating point

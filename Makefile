@@ -10,9 +10,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 LAYOUTS := build/layout/tcc_core.gds build/layout/tcc_core.spice
 comma := ,
 
-.PHONY: all netlist stimulus layout picture sim opcheck test unit signoff clean
+.PHONY: all netlist stimulus cosim layout picture sim opcheck test unit signoff clean
 
-all: netlist stimulus layout
+all: netlist stimulus cosim layout
 
 netlist: $(NETLISTS) build/xschem/fixture.spice
 
@@ -28,6 +28,20 @@ build/xschem/%.spice: xschem/%.sch
 # the leaf cells as plain subcircuits, for decks that simulate a drawn block among them
 build/xschem/fixture.spice: $(filter-out build/xschem/tcc_core.spice,$(NETLISTS))
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+# the controller's logic as a Verilator library for d_cosim, which, unlike Icarus, runs again in each analysis
+VLNGGEN = $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+COSIM_SOURCES := rtl/test_mode_cosim.v rtl/test_mode_ctrl.sv
+
+cosim: build/cosim/test_mode_cosim.so
+
+# vlnggen is an ngspice script, and ngspice exits 0 when it stops early, so the library is looked for
+build/cosim/test_mode_cosim.so: $(COSIM_SOURCES)
+	@command -v verilator >/dev/null || { echo "cosim: verilator is not installed"; exit 1; }
+	@test -f $(VLNGGEN) || { echo "cosim: no vlnggen script beside ngspice"; exit 1; }
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice -b $(VLNGGEN) $(COSIM_SOURCES:%=$(CURDIR)/%) > vlnggen.log 2>&1
+	@test -s $@ || { cat $(@D)/vlnggen.log; echo "cosim: vlnggen wrote no $@"; exit 1; }
 
 layout: $(LAYOUTS)
 

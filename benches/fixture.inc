@@ -3,8 +3,9 @@
 .include ../spice/vcsel_driver.spice
 .include models/vcsel.inc
 
-.func bit(code, index) {floor(code/pow(2, index)) - 2*floor(code/pow(2, index+1))}
-.param enable=1 tcstart=0 tcslope=15 modset=40 apcset=7 ceilset=31 select=0
+.param enable=1 tcstart=0 tcslope=15 modset=40 apcset=7 ceilset=31
+* select is held in the controller's output bridges, for the ac analyses, in which test mode cannot be entered
+.param select=0
 
 * supplies start at supply_start of their value and reach it at ramp_us
 .param supply_start=1 vddc_start=1 ramp_us=1 vddc_delay_us=0
@@ -83,13 +84,12 @@ rcs2 cs2_drive cs2 1k
 rcs3 cs3_drive cs3 1k
 rcs4 cs4_drive cs4 1k
 
-* test selection at vddc levels
-vse0 se0_drive 0 pwl(0 {vcore*vddc_start*bit(select, 0)} {vddc_delay_us*1u + 1n} {vcore*vddc_start*bit(select, 0)} {vddc_delay_us*1u + ramp_us*1u + 1n} {vcore*bit(select, 0)})
-vse1 se1_drive 0 pwl(0 {vcore*vddc_start*bit(select, 1)} {vddc_delay_us*1u + 1n} {vcore*vddc_start*bit(select, 1)} {vddc_delay_us*1u + ramp_us*1u + 1n} {vcore*bit(select, 1)})
-vse2 se2_drive 0 pwl(0 {vcore*vddc_start*bit(select, 2)} {vddc_delay_us*1u + 1n} {vcore*vddc_start*bit(select, 2)} {vddc_delay_us*1u + ramp_us*1u + 1n} {vcore*bit(select, 2)})
-rse0 se0_drive sel0 1k
-rse1 se1_drive sel1 1k
-rse2 se2_drive sel2 1k
+* tck and tdi at vddc cmos levels through 100 ohm, held low. the test-pin deck gives them its key and commands,
+* with 1 ns edges, through alter @vtck[pwl] and alter @vtdi[pwl]
+vtck tck_drive 0 pwl(0 0 1 0)
+vtdi tdi_drive 0 pwl(0 0 1 0)
+rtck tck_drive tck 100
+rtdi tdi_drive tdi 100
 
 xdut vdda vddc 0 dinp dinn outp outn mpd capc vbg en ts0 ts1 ts2 ts3 sl0 sl1 sl2 sl3
-+ ms0 ms1 ms2 ms3 ms4 ms5 ms6 as0 as1 as2 as3 as4 cs0 cs1 cs2 cs3 cs4 sel0 sel1 sel2 atest vcsel_driver
++ ms0 ms1 ms2 ms3 ms4 ms5 ms6 as0 as1 as2 as3 as4 cs0 cs1 cs2 cs3 cs4 tck tdi atest vcsel_driver held_select={select}

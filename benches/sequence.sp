@@ -4,8 +4,8 @@ supply and enable sequences: vddc late or absent with en high, and en rising on 
 .include loads.inc
 .include data_static.inc
 
-* the selection in its reset state, vddc arriving 100 us late in 1 us
-.param data=-1 select=0 vddc_start=0 vddc_delay_us=100
+* vddc arriving 100 us late in 1 us, which holds the controller in reset until it is good
+.param data=-1 vddc_start=0 vddc_delay_us=100
 .csparam corner_vdd={vdd} corner_vcore={vcore}
 .csparam deck_data={data} deck_modset={modset} deck_tcstart={tcstart} deck_tcslope={tcslope}
 xpd vlaser mpd light photodiode resp={resp}

@@ -1,105 +1,195 @@
-test pin against one hundredth of the selected current
+test pin against one hundredth of the selected current, each selection entered over tck and tdi
 
 .include fixture.inc
 .include loads.inc
 .include data_static.inc
 
-* capc forced through 1 kohm sets the bias, data low so imod flows in outn
-.param data=-1 tcslope=15 modset=40 tcstart=15 force=1.2
+* capc forced through 100 ohm sets the bias, so that it settles within microseconds of a change of force. data
+* low, so imod flows in outn
+.param data=-1 tcslope=15 modset=40 tcstart=15 force=0.9
 .csparam deck_vcore={vcore}
 vforce capc_force 0 {force}
-rforce capc_force capc 1k
+rforce capc_force capc 100
 vatest atest 0 1.0
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
 .options method=gear reltol=1e-4 rshunt=1e12
-* dc and op only, so order 1 costs nothing and leaves one stale state vector fewer for a sweep's first points
+* order 1 in the sweep, where order 2 loses its third point as well as its second to a point from zero
 .options maxord=1
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature)
-let high = deck_vcore
+
+* one transient holds every case, at the corner's own temperature. after the key, 0001 selects the bias, read at
+* 10 and then 1 ma, 0010 the modulation, read at the 2 ma code and then at 127, and 0100 and 1100 the
+* compensation on test taps a and b, at tcslope 0 and modset 0. each reading ends its settling time, and the same
+* reading 1 us earlier shows whether it has settled. tap b gets the longest time, because where its loop is open
+* its current only fades. the vectors are made here, ahead of every analysis, so that they outlast each
+* analysis's own plot
+let settle = vector(6)
+let settle[0] = 3u
+let settle[1] = 10u
+let settle[2] = 5u
+let settle[3] = 5u
+let settle[4] = 10u
+let settle[5] = 40u
+let reads = vector(6)
+let reads[0] = 300n + settle[0]
+let reads[1] = reads[0] + settle[1]
+let reads[2] = reads[1] + 100n + settle[2]
+let reads[3] = reads[2] + settle[3]
+let reads[4] = reads[3] + 100n + settle[4]
+let reads[5] = reads[4] + 40n + settle[5]
+let forces = vector(2)
+let force_points = vector(6)
+let modset_points = vector(14)
+let tcslope_points = vector(6)
 let first_out = 0
 let low_code = 0
-let low_out = 0
-let low_atest = 0
-let comp_imod = 0
-let comp_atest = 0
-let offset = 0
 
-* the selection, tcslope and modset are altered on their sources without a reset, because a reset loads the
-* circuit again and each analysis starts its own point from zero anyway
+* the first command follows the key, 0010 and 0100 start 100 ns after the change of code before them, and 1100
+* follows the reading of tap a
+let starts = vector(4)
+let starts[0] = 260n
+let starts[1] = reads[1] + 100n
+let starts[2] = reads[3] + 100n
+let starts[3] = reads[4]
+compose stream values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1 0 0 0 1 0 0 1 0 0 1 0 0 1 1 0 0
+let level = deck_vcore
 
-* bias from the ceiling down to about 0.2 ma, so that the sweep starts with every branch on; fine steps, because
-* the bias rises steeply with the force
-alter vse0 dc = $&high
-dc vforce 1.0 0.4 -0.004
+* force for 10 and 1 ma of bias, from the ceiling down. the bias turns on within a few millivolts near 1 ma, so
+* the steps are fine there too. neither this search nor the code's needs a selection, so both stay in dc
+dc vforce 0.9 0.45 -0.002
 let points = length(v(temperature))
-echo "bias sweep: $&points points"
+echo "force sweep: $&points points"
 rusage totiter
-let output = i(vmeas_p)
-let atest = -i(vatest)
-wrdata testpin_bias.txt output atest
-let analysis_temp = v(temperature)[0]
-echo "analysis_temp = $&analysis_temp"
+meas dc force_high when i(vmeas_p)=10m
+meas dc force_low when i(vmeas_p)=1m
+let forces[0] = force_high
+let forces[1] = force_low
+let const.first_out = i(vmeas_n)[0]
 
-* modulation near 2 ma and at the largest code. the code for 2 ma comes from the line through codes 13 and 26,
-* because above its knee the compensation adds a share that does not scale with the code. each code is an op of
-* its own, since a step of the code in a dc sweep fails to continue about one time in four
-alter vse0 dc = 0
-alter vse1 dc = $&high
+* modulation code for 2 ma, from the line through codes 40 (the sweep's first point) and 13, because above its
+* knee the compensation adds a share that does not scale with the code
 alter vmodset_offset dc = -27
 op
 echo "modulation at code 13"
 rusage totiter
-let const.first_out = i(vmeas_n)
-alter vmodset_offset dc = -14
-op
-echo "modulation at code 26"
-rusage totiter
-let const.low_code = floor(13 + 13 * (2m - first_out) / (i(vmeas_n) - first_out) + 0.5)
+let const.low_code = floor(13 + 27 * (2m - i(vmeas_n)) / (first_out - i(vmeas_n)) + 0.5)
 if low_code lt 0
   let const.low_code = 0
 end
-let const.offset = low_code - 40
-alter vmodset_offset dc = $&offset
-op
-echo "modulation at code $&low_code"
-rusage totiter
-let const.low_out = i(vmeas_n)
-let const.low_atest = -i(vatest)
-alter vmodset_offset dc = 87
-op
-echo "modulation at code 127"
-rusage totiter
-echo "mod_low_out = $&low_out"
-echo "mod_low_atest = $&low_atest"
-let mod_high_out = i(vmeas_n)
-let mod_high_atest = -i(vatest)
-echo "mod_high_out = $&mod_high_out"
-echo "mod_high_atest = $&mod_high_atest"
+echo "low_code = $&low_code"
+alter vmodset_offset dc = 0
 
-* compensation on test tap a against test tap b, with the flattest slope and no ptat base
-alter vtcslope dc = 0
-alter vmodset_offset dc = -40
-alter vse0 dc = $&high
-op
-echo "compensation on tap a"
+* force and codes change as the reading before them ends, the codes within 1 ps, so that the codes between pass
+* inside one time step
+let force_points[0] = 0
+let force_points[1] = forces[0]
+let force_points[2] = reads[0]
+let force_points[3] = forces[0]
+let force_points[4] = reads[0] + 100n
+let force_points[5] = forces[1]
+let force_start = forces[0]
+alter vforce dc = $&force_start
+alter @vforce[pwl] = force_points
+let modset_points[0] = 0
+let modset_points[1] = 0
+let modset_points[2] = reads[1]
+let modset_points[3] = 0
+let modset_points[4] = reads[1] + 1p
+let modset_points[5] = low_code - 40
+let modset_points[6] = reads[2]
+let modset_points[7] = low_code - 40
+let modset_points[8] = reads[2] + 1p
+let modset_points[9] = 87
+let modset_points[10] = reads[3]
+let modset_points[11] = 87
+let modset_points[12] = reads[3] + 1p
+let modset_points[13] = -40
+alter @vmodset_offset[pwl] = modset_points
+let tcslope_points[0] = 0
+let tcslope_points[1] = 15
+let tcslope_points[2] = reads[3]
+let tcslope_points[3] = 15
+let tcslope_points[4] = reads[3] + 1p
+let tcslope_points[5] = 0
+alter @vtcslope[pwl] = tcslope_points
+
+* key c3a5 and the four commands, msb first, one bit a 10 ns period of tck. tdi changes as tck falls, 5 ns
+* before tck rises, and has corners only where it changes, because every corner costs the whole driver a few time
+* steps
+let bits = length(stream)
+let tck_points = vector(8*bits + 2)
+let tdi_points = vector(4*bits + 2)
+let tck_points[0] = 0
+let tck_points[1] = 0
+let tdi_points[0] = 0
+let tdi_points[1] = 0
+let previous = 0
+let corners = 2
+let index = 0
+while index lt bits
+  let start = 100n + 10n*index
+  if index ge 16
+    let command = floor((index - 16) / 4)
+    let start = starts[command] + 10n*(index - 16 - 4*command)
+  end
+  let bit = stream[index]
+  let tck_points[8*index + 2] = start + 5n
+  let tck_points[8*index + 3] = 0
+  let tck_points[8*index + 4] = start + 6n
+  let tck_points[8*index + 5] = level
+  let tck_points[8*index + 6] = start + 10n
+  let tck_points[8*index + 7] = level
+  let tck_points[8*index + 8] = start + 11n
+  let tck_points[8*index + 9] = 0
+  if bit ne previous
+    let tdi_points[corners] = start
+    let tdi_points[corners + 1] = previous*level
+    let tdi_points[corners + 2] = start + 1n
+    let tdi_points[corners + 3] = bit*level
+    let corners = corners + 4
+  end
+  let previous = bit
+  let index = index + 1
+end
+let last = corners - 1
+let tdi_points = tdi_points[0,$&last]
+alter @vtck[pwl] = tck_points
+alter @vtdi[pwl] = tdi_points
+let stop = reads[5] + 10n
+
+* order 2 halves the time steps at each change of selection. the readings are settled values, so those steps need
+* no tight truncation error either, and xtrtol at 30 in place of 7 took a fifth of them and moved no reading in its
+* fifth digit
+option maxord=2
+set xtrtol=30
+save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2)
+tran 100n $&stop 0 1u
+let points = length(v(temperature))
+echo "selection transient: $&points points"
 rusage totiter
-let const.comp_imod = i(vmeas_n)
-let const.comp_atest = -i(vatest)
-alter vse2 dc = $&high
-op
-echo "compensation on tap b"
-rusage totiter
-let comp_delta_imod = comp_imod - i(vmeas_n)
-let comp_delta_atest = comp_atest + i(vatest)
-let analysis_temp = v(temperature)
+let half = level / 2
+let selection = (v(xdut.sel0) gt half) + 2*(v(xdut.sel1) gt half) + 4*(v(xdut.sel2) gt half)
+let index = 0
+foreach case bias_high bias_low mod_low mod_high tap_a tap_b
+  let late = reads[index]
+  let early = late - 1u
+  set output = i(vmeas_n)
+  if index lt 2
+    set output = i(vmeas_p)
+  end
+  meas tran {$case}_out find $output at=$&late
+  meas tran {$case}_out_early find $output at=$&early
+  meas tran {$case}_pin find i(vatest) at=$&late
+  meas tran {$case}_pin_early find i(vatest) at=$&early
+  meas tran {$case}_select find selection at=$&late
+  let index = index + 1
+end
+let analysis_temp = v(temperature)[0]
 echo "analysis_temp = $&analysis_temp"
-echo "comp_imod = $&comp_imod"
-echo "comp_delta_imod = $&comp_delta_imod"
-echo "comp_delta_atest = $&comp_delta_atest"
 .endc
 .end

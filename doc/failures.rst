@@ -495,3 +495,56 @@ Run cost of the knee, test-pin and sequence benches
   Two mismatch draws of the knee bench at typical gave knees of 1.35 and 0.91 C and tempcos of 1.413 and 1.378
   %/C. With the planted fault (start-code bus MSB first) the knee row missed at 33.3 C at typical, but that run
   took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes.
+
+Controller in the macro
+-----------------------
+
+Test tap A lost in the loop bench
+  d_cosim leaves the controller's outputs at 0 in an ac analysis, so the loop bench's test-tap-A case would have
+  measured start code 0 a second time without a message. The macro's held_select parameter now holds bits of the
+  selection in the controller's output bridges. The loop bench sets it to 3, and its tap-A gain agrees with that
+  of the selection pins it replaces to nine digits.
+
+VDDC-good copy from two stages
+  The first VDDC-level copy of the VDDC-good detector was an hv inverter on VDDC from VGOOD and an lv inverter
+  after it, as the EN down-shifter is built. The whole driver's point from zero then failed in gmin stepping,
+  source stepping and the transient fallback at ss, -40 C, VDDC 1.32 V, TCSTART 0 and MODSET 127, beside the
+  point at TCSTART 15 that failed before, and converged by gmin stepping there with the copy's gates
+  disconnected. The copy is now one hv inverter on VDDC from VBAD, and that point converges by gmin stepping
+  again (3,357 Newton iterations). It also holds GOODC low while VDDC is absent, where the two stages left it
+  floating.
+
+Every transient on a tighter truncation error
+  With the controller's bridges in the macro, ngspice cut trtol from 7 to 1 in every transient, which took the
+  controller-only test deck from 148 to 190 time steps. signoff's start-up file sets xtrtol=7, which keeps every
+  transient bench at trtol 7.
+
+Wire estimates on TCK and TDI
+  A 40 fF estimate on each of TCK and TDI, behind the bench's 100 ohm, gave each edge of the key a 4 ps time
+  constant and about 14 time steps at every corner of the waveform, against about 4 without it. TCK and TDI end at
+  the logic's input bridges, so they carry no estimate now.
+
+Codes ramped inside the test-pin transient
+  The test-pin bench changes MODSET and TCSLOPE during its transient. A 100 ns ramp of the code stopped on a
+  timestep too small at the MODSET bit ms0, because the bench's bit sources jump at each code on the way, and a
+  1 ns ramp ran but took 4,461 time steps in place of about 1,800. The codes now change within 1 ps, so that the
+  codes between pass inside one time step.
+
+Bias read at another code
+  A first test-pin transient read the bias at the 2 mA code and found forces of 0.613 and 0.513 V in place of
+  0.655 and 0.576 V at MODSET 40, and a 10 mA error of 2.53 % in place of 2.14 %. The bias is read at MODSET 40 again,
+  as the test-pin bench read it before.
+
+Compensation fading on test tap B
+  At slow_cold and fast_cold the loop of test tap B is open at -40 C, and IMOD there fades from a few microamps
+  with a time constant of about 40 us, so the reading failed the bench's own check of 0.1 % a microsecond. The tap
+  now settles for 40 us, and the check is made against the change between the taps, which the fading part of the
+  current moves by under 0.1 %.
+
+Run cost of the test-pin transient
+  The first transients cost about 20 time steps a bit of the key, 100 to 150 at each change of selection and 4.5
+  Newton iterations a step, and three transients with their key and points from zero took longer than the old
+  bench. One transient now holds every case, MODSET 40 comes from the force sweep's first point, so the code search
+  needs one op, and xtrtol 30 in that transient took a fifth of its time steps without moving a reading in its
+  fifth digit. A servo on the force in place of the force sweep raised the transient to 6.4 iterations a step
+  and was dropped.

@@ -1,11 +1,13 @@
 * vcsel driver macro
 
 .include modulation.spice
+.include test_mode_ctrl.spice
 
+* held_select holds the selection for ac benches, and is 0 in the macro
 .subckt vcsel_driver VDDA VDDC VSS DINP DINN OUTP OUTN MPD CAPC VBG EN
 + TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TCSLOPE2 TCSLOPE3
 + MODSET0 MODSET1 MODSET2 MODSET3 MODSET4 MODSET5 MODSET6 APCSET0 APCSET1 APCSET2 APCSET3 APCSET4
-+ CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 SEL0 SEL1 SEL2 ATEST
++ CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 TCK TDI ATEST held_select=0
 xmodulation VDDA VSS EN TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TCSLOPE2 TCSLOPE3
 + MODSET0 MODSET1 MODSET2 MODSET3 MODSET4 MODSET5 MODSET6 imodref imodcopy icompt ip_apc1 ip_apc2 ip_pd ip_test
 + iclamp tapa tapb modulation
@@ -13,7 +15,8 @@ xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip
 + iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 apc_amp
 xpredriver VDDC VSS DINP DINN ip_pd gp gn predriver
 xoutput VDDA VDDC VSS gp gn imodref ibiasref icompt OUTP OUTN vcas rtail rbias rcomp output_stage
-xtest VDDA VDDC VSS EN SEL0 SEL1 SEL2 vcas rtail rbias rcomp ip_test ATEST enc tapa tapb test_mirror
+xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas rtail rbias rcomp ip_test ATEST enc tapa tapb goodc test_mirror
+xcontrol VDDC VSS TCK TDI enc goodc sel0 sel1 sel2 test_mode_ctrl held={held_select}
 
 * wire estimates, 300 um runs across the macro
 cw_imodref imodref VSS 40f
@@ -26,4 +29,11 @@ cw_rbias rbias VSS 40f
 cw_rcomp rcomp VSS 40f
 cw_tapa tapa VSS 40f
 cw_tapb tapb VSS 40f
+cw_enc enc VSS 40f
+cw_goodc goodc VSS 40f
+cw_sel0 sel0 VSS 40f
+cw_sel1 sel1 VSS 40f
+cw_sel2 sel2 VSS 40f
+* tck and tdi end at the logic's input bridges and get no estimate. With the bench's 100 ohm it would only add a
+* 4 ps time constant, which triples the time steps at every edge of the key
 .ends vcsel_driver

@@ -1,61 +1,88 @@
-import numpy
 import pytest
 
 import testpin
 from waves import MeasureError
 
+CURRENTS = {"bias_high": 10e-3, "bias_low": 1e-3, "mod_low": 2e-3, "mod_high": 15e-3, "tap_a": 3e-3, "tap_b": 1e-3}
 
-def sweep(gain=1.0, start=0.2e-3, stop=12e-3):
-    output = numpy.linspace(start, stop, 60)
-    return output, gain * output / 100.0
+
+def logged(gains=None, offset=0.0, **changes):
+    """Log values of an exact replica, with a gain or an offset on the test pin where asked."""
+    found = {}
+    for case, current in CURRENTS.items():
+        pin = -(current / 100.0 * (gains or {}).get(case, 1.0) + offset)
+        found |= {f"{case}_out": current, f"{case}_out_early": current, f"{case}_pin": pin, f"{case}_pin_early": pin,
+                  f"{case}_select": testpin.SELECTIONS[case]}
+    return found | changes
+
+
+def errors(found):
+    read = testpin.readings(found)
+    return testpin.bias_errors(read) | testpin.modulation_errors(read) | testpin.compensation_error(read)
 
 
 def test_exact_replica_reads_zero():
-    output, atest = sweep()
-    assert max(testpin.bias_errors(output, atest).values()) == pytest.approx(0.0, abs=1e-9)
+    assert max(errors(logged()).values()) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_gain_error_reads_as_percent():
-    output, atest = sweep(gain=1.02)
-    assert testpin.bias_errors(output, atest)["bias_1ma"] == pytest.approx(2.0)
+    found = errors(logged(gains={"bias_high": 1.02, "mod_high": 0.97}))
+    assert found["bias_10ma"] == pytest.approx(2.0) and found["modulation_largest"] == pytest.approx(3.0)
+    assert found["bias_1ma"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_offset_weighs_more_at_low_current():
-    output, atest = sweep()
-    errors = testpin.bias_errors(output, atest + 0.2e-6)
-    assert errors["bias_1ma"] == pytest.approx(2.0) and errors["bias_10ma"] == pytest.approx(0.2)
+    found = errors(logged(offset=0.2e-6))
+    assert found["bias_1ma"] == pytest.approx(2.0) and found["bias_10ma"] == pytest.approx(0.2)
 
 
-def test_sweep_short_of_the_target_fails():
-    output, atest = sweep(stop=9.9e-3)
+def test_compensation_reads_the_change_between_taps():
+    found = logged(gains={"tap_a": 1.02, "tap_b": 1.05})
+    # (3 mA x 1.02 - 1 mA x 1.05) / 100 against 2 mA / 100
+    assert errors(found)["compensation"] == pytest.approx(0.5)
+
+
+def test_swapped_taps_fail():
+    found = logged(tap_a_out=1e-3, tap_b_out=3e-3, tap_a_pin=-1e-5, tap_b_pin=-3e-5)
+    found |= {"tap_a_out_early": 1e-3, "tap_b_out_early": 3e-3, "tap_a_pin_early": -1e-5, "tap_b_pin_early": -3e-5}
     with pytest.raises(MeasureError):
-        testpin.bias_errors(output, atest)
-
-
-def test_modulation_at_both_codes():
-    found = {"mod_low_out": 2.05e-3, "mod_low_atest": 2.05e-5 * 1.01, "mod_high_out": 15e-3, "mod_high_atest": 15e-5 * 0.97}
-    errors = testpin.modulation_errors(found)
-    assert errors["modulation_low"] == pytest.approx(1.0) and errors["modulation_largest"] == pytest.approx(3.0)
-
-
-def test_modulation_far_from_2ma_fails():
-    found = {"mod_low_out": 1.4e-3, "mod_low_atest": 1.4e-5, "mod_high_out": 15e-3, "mod_high_atest": 15e-5}
-    with pytest.raises(MeasureError):
-        testpin.modulation_errors(found)
-
-
-def test_falling_sweep_reads_as_rising():
-    output, atest = sweep(gain=1.02)
-    assert testpin.bias_errors(output[::-1], atest[::-1])["bias_10ma"] == pytest.approx(2.0)
+        errors(found)
 
 
 def test_compensation_small_or_clamped_fails():
-    good = {"comp_delta_imod": 1e-3, "comp_delta_atest": 10.3e-6, "comp_imod": 1e-3}
-    assert testpin.compensation_error(good)["compensation"] == pytest.approx(3.0)
+    read = testpin.readings(logged())
     with pytest.raises(MeasureError):
-        testpin.compensation_error(dict(good, comp_delta_imod=0.05e-3))
+        testpin.compensation_error(read | {"tap_b": (2.95e-3, 2.95e-5)})
     with pytest.raises(MeasureError):
-        testpin.compensation_error(dict(good, comp_imod=15e-3))
+        testpin.compensation_error(read | {"tap_a": (15e-3, 15e-5)})
+
+
+def test_bias_away_from_its_level_fails():
+    read = testpin.readings(logged())
+    with pytest.raises(MeasureError):
+        testpin.bias_errors(read | {"bias_low": (1.3e-3, 1.3e-5)})
+
+
+def test_modulation_far_from_2ma_fails():
+    read = testpin.readings(logged())
+    with pytest.raises(MeasureError):
+        testpin.modulation_errors(read | {"mod_low": (1.4e-3, 1.4e-5)})
+
+
+def test_wrong_selection_fails():
+    with pytest.raises(MeasureError, match="selection"):
+        testpin.readings(logged(tap_b_select=3))
+
+
+def test_unsettled_reading_fails():
+    with pytest.raises(MeasureError, match="settled"):
+        testpin.readings(logged(mod_low_pin_early=-2e-5 * 1.01))
+
+
+def test_fading_tap_counts_against_the_change():
+    testpin.readings(logged(tap_b_out_early=1e-3 + 1.5e-6))
+    with pytest.raises(MeasureError, match="settled"):
+        testpin.readings(logged(tap_b_out_early=1e-3 + 2.5e-6))
 
 
 def test_worst_in_either_order():
@@ -63,15 +90,31 @@ def test_worst_in_either_order():
     assert testpin.worst({"a": 2.0, "b": 1.0}) == (2.0, "a")
 
 
-def test_flat_ends_of_the_sweep_are_left_out():
-    output, atest = sweep()
-    output = numpy.concatenate([[0.0, 0.0], output, [output[-1]] * 3])
-    atest = numpy.concatenate([[0.0, 0.0], atest, [atest[-1]] * 3])
-    assert max(testpin.bias_errors(output, atest).values()) == pytest.approx(0.0, abs=1e-9)
+def write_log(folder, found):
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in found.items()))
 
 
-def test_dip_inside_the_span_fails():
-    output, atest = sweep()
-    output[30] = output[28]
+def test_main_prints_the_worst(tmp_path, monkeypatch, capsys):
+    write_log(tmp_path, logged(gains={"bias_low": 1.01, "tap_a": 1.04, "tap_b": 1.04}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    testpin.main()
+    printed = capsys.readouterr().out
+    assert "bias_1ma_pct = 1\n" in printed and "error_pct = 4\n" in printed
+
+
+def test_missing_or_garbled_value_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = logged()
+    del found["mod_high_pin"]
+    write_log(tmp_path, found)
     with pytest.raises(MeasureError):
-        testpin.bias_errors(output, atest)
+        testpin.main()
+    write_log(tmp_path, logged(mod_high_pin="nan?"))
+    with pytest.raises(MeasureError):
+        testpin.main()
+
+
+def test_missing_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        testpin.main()

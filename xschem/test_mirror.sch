@@ -20,6 +20,7 @@ C {iopin.sym} -600 440 0 0 {name=p11 lab=ATEST}
 C {opin.sym} -600 480 0 0 {name=p12 lab=ENC}
 C {opin.sym} -600 560 0 0 {name=p14 lab=TAPA}
 C {opin.sym} -600 600 0 0 {name=p15 lab=TAPB}
+C {opin.sym} -600 640 0 0 {name=p16 lab=GOODC}
 T {en down to vddc} -40 -60 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l1 lab=ENBC}
@@ -43,6 +44,18 @@ C {lab_pin.sym} 1280 90 0 0 {name=l13 lab=ENC}
 C {lab_pin.sym} 1240 120 0 1 {name=l14 lab=ENBC}
 C {lab_pin.sym} 1280 150 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280 120 0 0 {name=l16 lab=VSS}
+T {vddc good down to vddc} 2480 -60 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 120 0 0 {name=M42P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 150 0 0 {name=l385 lab=GOODC}
+C {lab_pin.sym} 2500 120 0 1 {name=l386 lab=VBAD}
+C {lab_pin.sym} 2540 90 0 0 {name=l387 lab=VDDC}
+C {lab_pin.sym} 2540 120 0 0 {name=l388 lab=VDDC}
+T {one stage from vbad, which also holds goodc low while vddc is absent. pmos twice the nmos, since its gate swings only vddc} 2590 160 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 120 0 0 {name=M42N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2960 90 0 0 {name=l389 lab=GOODC}
+C {lab_pin.sym} 2920 120 0 1 {name=l390 lab=VBAD}
+C {lab_pin.sym} 2960 150 0 0 {name=l391 lab=VSS}
+C {lab_pin.sym} 2960 120 0 0 {name=l392 lab=VSS}
 T {vddc-good detector} -40 360 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 540 0 0 {name=M4 l=2u w=2u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l17 lab=IP_TEST}

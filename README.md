@@ -29,15 +29,56 @@ nodes together, so that current grows with the temperature above the start. TCST
                      |              | mod_dac |      |      | predriver |  +-------------+
                      |              +---------+      |      +-----------+  | test_mirror |--> ATEST
                      |               MODSET[6:0]     |       DINP, DINN    +-------------+
-                     +-------------------------------+-----------------------< SEL[2:0], EN
+                     +-------------------------------+-----------------------<  ^    |    ^ EN
+                                                                       sel[2:0] |    v enc, goodc
+                                                                         +----------------+
+                                                             TCK, TDI -->| test_mode_ctrl |
+                                                                         +----------------+
 ```
 
 The leaf cells are xschem schematics in `xschem/`, one block a file. The levels above are SPICE
-(`spice/modulation.spice`, `spice/vcsel_driver.spice`). Until the test-mode controller is built, the selection
-SEL[2:0] is a pin of the macro at VDDC levels: 1 selects the bias, 2 the modulation, 3 the compensation on test
-tap A and 7 the compensation on test tap B, and every other code is off. The test taps of the compensation ladder
-start the loop near -60 C and -10 C, so that the tester can read the compensation at 27 C. CEILSET[4:0] trims the
-total-current ceiling in 1.25 % steps and is set by the tester at 27 C for 20.5 mA at OUTP with the photodiode open.
+(`spice/modulation.spice`, `spice/test_mode_ctrl.spice`, `spice/vcsel_driver.spice`). The test taps of the
+compensation ladder start the loop near -60 C and -10 C, so that the tester can read the compensation at 27 C.
+CEILSET[4:0] trims the total-current ceiling in 1.25 % steps and is set by the tester at 27 C for 20.5 mA at OUTP
+with the photodiode open.
+
+## Test mode
+
+The test-mode controller (`rtl/test_mode_ctrl.sv`) runs on VDDC and chooses the current that ATEST carries. It
+samples TDI on the rising edge of TCK. The 16-bit key C3A5, MSB first, puts it in test mode, and every 4-bit
+command after that, MSB first, sets the selection sel[2:0] until the next one. Any other command returns the
+controller to idle with the selection off, and the key must then be sent again. The controller is reset to
+selection 000 while EN is low or VDDC is not good, as test_mirror's EN down-shifter (ENC) and the VDDC-level copy of
+its VDDC-good detector (GOODC) tell it. test_mirror gates every replica by EN and VDDC-good as well.
+
+| Pin | Level | Function |
+|---|---|---|
+| TCK | VDDC CMOS | test clock, at most 100 MHz |
+| TDI | VDDC CMOS | key and commands, sampled on the rising edge of TCK |
+| ATEST | held at 1.0 V by the tester | the selected current / 100 |
+
+| Command | sel[2:0] | ATEST carries |
+|---|---|---|
+| 0001 | 001 | the bias, I(OUTP) |
+| 0010 | 010 | the modulation, I(OUTN) |
+| 0100 | 011 | the compensation on test tap A |
+| 1100 | 111 | the compensation on test tap B |
+| 0000 | 000 | nothing |
+
+In the testbenches the logic is a Verilator library that ngspice runs through d_cosim (`make cosim` builds
+`build/cosim/test_mode_cosim.so` from the RTL and the wrapper `rtl/test_mode_cosim.v`, which gives d_cosim one
+input vector and one output vector). Its inputs come through bridges at VDDC levels, and each output bridge drives
+the output stage of an sg13g2_buf_1 on VDDC, which drives test_mirror's level shifters. Decks name the library as
+`$ROOT/build/cosim/test_mode_cosim.so`, which signoff replaces by the project's root, and by the copy's root in a
+planted fault's copy of the project. d_cosim's outputs stay 0 in op, dc and ac analyses, and in a transient until
+the logic's first input event. That is the reset state, so every bench that never enters test mode sees selection
+000. The test-pin bench enters the key and its four commands over TCK and TDI in one transient. An ac analysis
+cannot enter test mode, so the macro's parameter held_select holds bits of the selection in the output bridges.
+The loop bench sets it for test tap A, and it is 0 everywhere else.
+
+ngspice cuts trtol from 7 to 1 in every transient of a circuit with XSPICE devices, which would add time steps to
+every transient bench. signoff's start-up file therefore sets xtrtol=7 (`[spice] init` in
+`signoff/vcsel_driver.toml`).
 
 ## Drawn core
 
@@ -124,8 +165,8 @@ scaled as a PTAT current.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem, Magic, KLayout and
-the IHP SG13G2 kit under `$PDK_ROOT`. The kit's PCells run under `$PYTHON_EXE`, a Python with the klayout module. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem, Magic, KLayout,
+Verilator 5 with a C++ compiler (for ngspice's vlnggen script) and the IHP SG13G2 kit under `$PDK_ROOT`. The kit's PCells run under `$PYTHON_EXE`, a Python with the klayout module. The last line of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 A fresh machine is set up and tested with
@@ -138,6 +179,7 @@ A fresh machine is set up and tested with
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/xschem`, failing on any missing symbol |
+| `make cosim` | builds the controller's Verilator library for d_cosim into `build/cosim` |
 | `make layout` | draws tcc_core into `build/layout` and extracts it |
 | `make picture` | redraws `doc/tcc_core_layout.png` from the built layout |
 | `make sim` | the main job: the PRBS7 testbench at typical, printing its figures |
@@ -151,6 +193,7 @@ A fresh machine is set up and tested with
 |---|---|
 | `xschem/` | leaf cells |
 | `spice/` | the levels above the leaf cells |
+| `rtl/` | the test-mode controller and its wrapper for d_cosim |
 | `layout/` | the Magic script of tcc_core and the maker of its device cells |
 | `benches/` | ngspice testbenches, the VCSEL and photodiode models, and the measurement scripts in `measure/` |
 | `signoff/` | configurations, the locked limits and the pending list |
@@ -185,6 +228,9 @@ tempco run 3.2. On this machine the same two runs of commit 9792454 took 4.6 and
 | planted fault fault_knee (knee bench) | 3 | 12.4 | 11.1 | 36.2 | |
 | all | 105 | | | 243 | |
 
+The test-pin bench now enters its selections over TCK and TDI in one transient. Single runs of its deck, each
+beside a run of the deck it replaced, took 57 s at typical and 58 s at slow_cold, against 52 and 51 s.
+
 The knee bench gives the tempco from its own sweeps, so the tempco bench and its 24 runs are gone, and a merged
 run takes about half of what a knee run and a tempco run took (single runs side by side, in the design failures
 under Run cost of the knee, test-pin and sequence benches). Every analysis, and every continuation that fails,
@@ -203,19 +249,21 @@ for design, not a gate.
 
 | corner | direct | gmin | source | transient | failed | iterations | analysis CPU s |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 36 | 0 | 0 | 0 | 73805 | 268 |
-| slow_hot | 0 | 35 | 0 | 0 | 1 | 99871 | 397 |
-| slow_cold | 0 | 35 | 0 | 0 | 1 | 99871 | 396 |
-| fast_cold | 0 | 36 | 0 | 0 | 0 | 75181 | 284 |
-| all | 0 | 142 | 0 | 0 | 2 | 348728 | 1344 |
+| typical | 0 | 36 | 0 | 0 | 0 | 71420 | 317 |
+| slow_hot | 0 | 35 | 0 | 1 | 0 | 78196 | 338 |
+| slow_cold | 0 | 35 | 0 | 1 | 0 | 78196 | 340 |
+| fast_cold | 0 | 36 | 0 | 0 | 0 | 72235 | 317 |
+| all | 0 | 142 | 0 | 2 | 0 | 300047 | 1312 |
 
-These counts are from commit d3dbec8 (`make opcheck OPCHECK_JOBS=4`, 25 CPU minutes and 7 minutes of wall time).
-The grid sets the temperature and VDDC itself, so slow_hot and slow_cold run the same points. The point that fails
-is the ss corner at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127, where gmin stepping, source stepping and the
-transient fallback all fail. It converged by gmin stepping at commit 17556d8, before the VBG buffer's R15 went from
-15 to 45 kohm and the two loop probes went in, and it converges again by gmin stepping with either of those
-changes undone alone. Neither is a fault of its own, so the failure belongs to the path from zero and not to the
-circuit. No bench of the whole run sets that point.
+These counts are from the macro with the test-mode controller (`make opcheck OPCHECK_JOBS=2`, 24 CPU minutes and
+12 minutes of wall time beside other work). The grid sets the temperature and VDDC itself, so slow_hot and
+slow_cold run the same points. The ss corner at -40 C, VDDC 1.32 V, TCSTART 7 and MODSET 127 converges only by
+the transient fallback (default settings). Before the controller went in (commit 46d3b3a, 142 points by gmin
+stepping, 348728 iterations), its neighbour at TCSTART 15 failed in gmin stepping, source stepping and the
+transient fallback alike. That point had converged by gmin stepping at commit 17556d8, before the VBG buffer's R15
+went from 15 to 45 kohm and the two loop probes went in, and it converged again with either of those changes undone
+alone, and now with the controller in. Which of these points needs a fallback therefore belongs to the path from
+zero and not to the circuit. No bench of the whole run sets them.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

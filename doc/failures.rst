@@ -496,6 +496,60 @@ Run cost of the knee, test-pin and sequence benches
   %/C. With the planted fault (start-code bus MSB first) the knee row missed at 33.3 C at typical, but that run
   took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes.
 
+Junction limiting at the second point of a sweep
+  A knee run at typical found 45 points from zero: the first point of each of its 17 dc analyses, 12 second points
+  and 16 steps across a knee. The solution and state vectors of a failing second point (start code 2, 60 to 58 C)
+  were read at every Newton iteration through a debugger break on the compact models' evaluation. Both junctions of
+  the bench's VCSEL and dummy load began that point at 9 mV, where they conduct 1e-14 A, although the point before
+  had left them at 0.111 V. ngspice limits a diode's step against the junction voltage held in its state vector, and
+  at the second point of every dc analysis that entry is zero, also when an analysis at the same temperature has
+  just run. With both junctions off, the first step moved OUTN by 560 V and OUTP by 145 V, because the cascodes'
+  output conductance is their only other path, and the iterates diverged from there. A few sweeps found their way
+  back, which is why some codes escaped. The limit applies only above the diode's critical voltage, which a single
+  junction at n = 0.084 passes at 1.5 mA at 27 C. None of the kit's Verilog-A models limits its steps, so the
+  explanation through the OSDI models' limiting state under Temperature sweeps over budget does not hold.
+
+  The singular-matrix warnings before each gmin stepping (tcc_core's S0_4, RCOMP and internal nodes of the shaper
+  and the PTAT generator) come from the direct Newton attempts from zero, the one at the start of each analysis and
+  the one that follows a failed continuation. With noopiter the second kind is gone, and the continuation fails as
+  before. At a solved point each of those nodes has a DC path, S0_4 with 0.5 mS through its closed switch and RCOMP
+  at 15 uV on 24 uS of the compensation replica in triode.
+
+  The junction is now 32 parallel diodes of is/32 each. That is the same current at every voltage, and IMOD at a
+  solved point agrees within 1e-8, while each diode stays below its critical voltage up to 38 mA at -40 C. No second
+  point has failed since. The second points that had continued before moved by up to 1e-5 of IMOD, within reltol,
+  because they no longer start from the clamped junctions.
+
+  The step across a knee still fails at every code but one or two. In a trace of start code 8 from 48.25 to 48 C,
+  the first step takes the TCC amplifier's output from 0.39 to -0.13 V. MN1, in weak inversion, then sources current
+  in the linearised step, so NM3, the gate line of MP3, which carries the 1 nA keep-alive of XMK3 below the knee and
+  a few nA at it, goes to 3.32 V. Above VDDA, MP3A conducts nothing, and the next step puts NM3 at -13 V, from where
+  every model around it diverges. The step also fails in 0.25 C steps and in sweeps upward. With a 100 Mohm resistor
+  from NM3 to VDDA added to the bench as a trial, codes 8 and 14 continued through their knees, but that resistor
+  takes the keep-alive off MP3A, and with a 4 nA sink beside it to restore the keep-alive, code 8 failed again. The
+  fix belongs in tcc_core, where NM3 needs a path to VDDA that keeps its conductance when an iterate passes VDDA,
+  with MP3A still carrying the keep-alive. tcc_core is drawn and signed off by its layout, so it was left as it is.
+
+  The runs below are ``signoff sim signoff/vcsel_driver.toml knee --corner C --samples 0 -j 1``, before and after
+  side by side, with CPU minutes taken from each run folder's span. ``make opcheck`` gave 0 direct, 142 gmin, 2
+  transient and 0 failed points in 303,040 iterations, against 0, 142, 0 and 2 in 348,728 at d3dbec8. The ss point
+  at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127 now converges by gmin stepping, and its neighbour at TCSTART 7 by
+  the transient fallback. No bench sets either point.
+
+  =========  ======  ==============  ==========  ===========  ========  ============  =========
+  corner     run     points by gmin  iterations  CPU minutes  error_c   tc_pct_per_c  vce_max_v
+  =========  ======  ==============  ==========  ===========  ========  ============  =========
+  typical    before  45              57,252      4.61         0.167098  1.39203       0.756256
+  typical    after   33              42,037      3.57         0.167099  1.39201       0.756256
+  slow_cold  before  34              43,223      3.93         2.02475   1.30949       0.760475
+  slow_cold  after   31              41,266      3.76         2.02475   1.30948       0.760475
+  =========  ======  ==============  ==========  ===========  ========  ============  =========
+
+  At slow_cold only three second points had failed. Every run has 17 points by gmin stepping that are the first
+  points of its analyses. The knee of signoff/tcc_core.toml runs the same sweeps on the same extracted core and
+  gave the same counts and figures after the change (42,037 iterations, 33 points by gmin stepping). The PRBS7
+  bench at typical still gives 0 bit errors, 89.47 ps and 3.131 mA.
+
 Test-mode controller
 --------------------
 

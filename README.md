@@ -276,11 +276,13 @@ The knee bench gives the tempco from its own sweeps, so the tempco bench and its
 run takes about half of what a knee run and a tempco run took (single runs side by side, in the design failures
 under Run cost of the knee, test-pin and sequence benches). Every analysis, and every continuation that fails,
 finds its point from zero by dynamic gmin stepping (900 to 1,700 Newton iterations, against about 13 for a
-continued point). The second point of every dc sweep and the step across each knee fail to continue, so a knee
-sweep pays about three such points a code. The planted fault costs three times a knee run, because the MODSET
-search runs each wrong knee again and carries its sweep past the top. knee, testpin and sequence stay over their
-budgets until the driver's point from zero converges by direct Newton (Operating point below). The supply bench
-steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
+continued point). The step across each knee fails to continue, so a knee sweep pays about two such points a
+code. The second point of every sweep failed too, until the bench's VCSEL junction was split into units that stay
+below ngspice's limiting threshold, which took a knee run at typical from 57,252 to 42,037 iterations (design
+failures, Junction limiting at the second point of a sweep). The planted fault costs three times a knee run,
+because the MODSET search runs each wrong knee again and carries its sweep past the top. knee, testpin and
+sequence stay over their budgets until the driver's point from zero converges by direct Newton (Operating point
+below). The supply bench steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
 
 ## Operating point
 
@@ -290,19 +292,19 @@ for design, not a gate.
 
 | corner | direct | gmin | source | transient | failed | iterations | analysis CPU s |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 36 | 0 | 0 | 0 | 73805 | 268 |
-| slow_hot | 0 | 35 | 0 | 0 | 1 | 99871 | 397 |
-| slow_cold | 0 | 35 | 0 | 0 | 1 | 99871 | 396 |
-| fast_cold | 0 | 36 | 0 | 0 | 0 | 75181 | 284 |
-| all | 0 | 142 | 0 | 0 | 2 | 348728 | 1344 |
+| typical | 0 | 36 | 0 | 0 | 0 | 73070 | 298 |
+| slow_hot | 0 | 35 | 0 | 1 | 0 | 77506 | 320 |
+| slow_cold | 0 | 35 | 0 | 1 | 0 | 77506 | 329 |
+| fast_cold | 0 | 36 | 0 | 0 | 0 | 74958 | 339 |
+| all | 0 | 142 | 0 | 2 | 0 | 303040 | 1286 |
 
-These counts are from commit d3dbec8 (`make opcheck OPCHECK_JOBS=4`, 25 CPU minutes and 7 minutes of wall time).
-The grid sets the temperature and VDDC itself, so slow_hot and slow_cold run the same points. The point that fails
-is the ss corner at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127, where gmin stepping, source stepping and the
-transient fallback all fail. It converged by gmin stepping at commit 17556d8, before the VBG buffer's R15 went from
-15 to 45 kohm and the two loop probes went in, and it converges again by gmin stepping with either of those
-changes undone alone. Neither is a fault of its own, so the failure belongs to the path from zero and not to the
-circuit. No bench of the whole run sets that point.
+These counts are from the VCSEL junction in 32 units (`make opcheck OPCHECK_JOBS=2`, 21 CPU minutes). The grid
+sets the temperature and VDDC itself, so slow_hot and slow_cold run the same points. The ss point at -40 C, VDDC
+1.32 V, TCSTART 7 and MODSET 127 converges only by ngspice's transient fallback (default settings). With the single
+junction of commit d3dbec8 its neighbour at TCSTART 15 failed in every fallback instead (348,728 iterations in
+all), and it had converged by gmin stepping at commit 17556d8, before the VBG buffer's R15 went from 15 to 45 kohm
+and the two loop probes went in. These points tip with changes that are harmless apart, so they belong to the
+path from zero and not to the circuit. No bench of the whole run sets them.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

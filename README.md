@@ -325,11 +325,13 @@ The knee bench gives the tempco from its own sweeps, so the tempco bench and its
 run takes about half of what a knee run and a tempco run took (single runs side by side, in the design failures
 under Run cost of the knee, test-pin and sequence benches). Every analysis, and every continuation that fails,
 finds its point from zero by dynamic gmin stepping (900 to 1,700 Newton iterations, against about 13 for a
-continued point). The second point of every dc sweep and the step across each knee fail to continue, so a knee
-sweep pays about three such points a code. The planted fault costs three times a knee run, because the MODSET
-search runs each wrong knee again and carries its sweep past the top. knee, testpin and sequence stay over their
-budgets until the driver's point from zero converges by direct Newton (Operating point below). The supply bench
-steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
+continued point). The step across each knee fails to continue, so a knee sweep pays about two such points a
+code. The second point of every sweep failed too, until the bench's VCSEL junction was split into units that stay
+below ngspice's limiting threshold, which took a knee run at typical from 57,252 to 42,037 iterations (design
+failures, Junction limiting at the second point of a sweep). The planted fault costs three times a knee run,
+because the MODSET search runs each wrong knee again and carries its sweep past the top. knee, testpin and
+sequence stay over their budgets until the driver's point from zero converges by direct Newton (Operating point
+below). The supply bench steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
 
 The model bench joined after that run. Single runs of it took 2.1 CPU minutes at typical, 2.4 at slow_cold and
 2.1 at fast_cold and slow_hot, against a budget of 5, and its planted fault reruns it at every corner.

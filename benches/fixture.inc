@@ -3,6 +3,11 @@
 .include ../spice/vcsel_driver.spice
 .include models/vcsel.inc
 
+* an operating point alternates between the analog solution and the bridges' event outputs until these hold still,
+* and during gmin stepping the input bridges ran that past its limit. the logic is not evaluated in op and dc, so
+* no event output reaches the analog side there, and the first analog solution stands
+.options noopalter
+
 .param enable=1 tcstart=0 tcslope=15 modset=40 apcset=7 ceilset=31
 * select is held in the controller's output bridges, for the ac analyses, in which test mode cannot be entered
 .param select=0

@@ -209,9 +209,11 @@ Second review of the plan
    * - P2
      - The ER row passes with no compensation if the fit picks a small MODSET.
      - serious
-     - MODSET is fixed at the code nearest 10 mA at 27 C, only TCSTART and TCSLOPE are fitted, and the run fails
-       under 7 dB at 27 C. The model is not built yet.
-     - row extinction_ratio (pending)
+     - MODSET is fixed at the code nearest 10 mA at 27 C, only TCSTART and TCSLOPE are fitted, and the model
+       bench fails under 7 dB at 27 C. With the shaped current left out of imod_ref the row still read 1.47 dB at
+       typical, so the ER row alone screens a dead compensation circuit weakly. The knee and tempco rows fail it on
+       the transistors, because the knee bench finds no knee.
+     - rows extinction_ratio, knee and tempco
    * - P3
      - An untrimmed ceiling cannot let 20 mA through at slow and stay under 21 mA at fast.
      - serious
@@ -304,7 +306,12 @@ failed operating point.
        iterations at every point, because the kit's PSP103 model has no step limiting and the first iterate
        leaves nearly every MOSFET off, so no single circuit change cures it. The 5f320f1 case still fails from
        zero in every fallback, and converges by gmin stepping from nodesets of the earlier output stage's solved
-       point, so the point exists and the path from zero is what fails. Open.
+       point, so the point exists and the path from zero is what fails. The second point of each dc sweep failed
+       to continue for another reason: ngspice limits the bench VCSEL junction's first step there against a
+       stored zero, and the output cascodes' drains then jumped by hundreds of volts. The junction is now 32
+       units, each below the limiting threshold (about a quarter fewer iterations in a knee run). The step across
+       each knee still fails, at MP3's gate line NM3 inside the drawn tcc_core, which carries only a 1 nA
+       keep-alive below the knee. Open.
      - ``make opcheck``, its counts in the design failures and the README
    * - S9
      - The whole run costs about 245 CPU minutes by the README's table, and 525 on a slower machine, 76 % of it in
@@ -315,3 +322,14 @@ failed operating point.
        minutes and 44 minutes on 8 cores. The knee, test-pin and sequence runs stay over their budgets while every
        analysis finds its point from zero (S8), so this is open too.
      - CPU minutes a run and wall time in the README
+   * - S11
+     - With the controller in the macro, d_cosim's outputs stay at 0 in op, dc and ac analyses, so a dc sweep of
+       the bias never sees a selection, and an Icarus instance loses its ports in a deck's second analysis.
+     - serious
+     - The controller joins the macro as a Verilator library, which runs again in every analysis. The test-pin
+       bench enters the key and every command in one transient and reads ATEST there, once each reading has
+       settled. Its searches for the bias force and the 2 mA code need no selection and stay in dc and op. The
+       output bridges drive buffer stages inverted, so d_cosim's 0 is the reset state 000 in every analysis. The
+       loop bench's test-tap-A case is an ac analysis, in which the logic never runs, so it holds that selection
+       through a parameter of the output bridges that is 0 in the macro.
+     - rows test_pin, test_pin_mismatch, logic_reset and tcc_stability

@@ -669,3 +669,17 @@ Run cost of the test-pin transient
   needs one op, and xtrtol 30 in that transient took a fifth of its time steps without moving a reading in its
   fifth digit. A servo on the force in place of the force sweep raised the transient to 6.4 iterations a step
   and was dropped.
+
+Controller library unnamed in the model bench
+  The model bench writes and runs its own decks, and signoff sets $ROOT only in the decks that it reads, so the
+  whole-driver deck asked ngspice for a library literally named $ROOT/build/cosim/test_mode_cosim.so and stopped
+  with an empty netlist. The bench now writes the project's included files into its deck with $ROOT set.
+
+Event alternations in a dc sweep
+  With the controller in, the model bench's nested dc sweep of temperature and start code stopped after 67 of 90
+  points with "Too many analog/event-driven solution alternations", at the input bridges of EN and VDDC-good. An
+  operating point with event-driven devices alternates between the analog solution and the bridges' outputs until
+  these hold still, and the limit is one more than the number of bridge outputs. The logic is not evaluated in op
+  and dc, so nothing of that alternation reaches the analog side, and the fixture sets noopalter, which keeps the
+  first analog solution. The sweep then ran all 90 points with the same figures as before the controller
+  (0.6743 dB and 0.7568 % at typical).

@@ -51,12 +51,34 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.I)
+
+
+def project_text(path, depth=0):
+    """A project file with its project includes written in place and $ROOT set, as signoff does for its own decks.
+    The controller's d_cosim library is named from $ROOT, which ngspice itself does not expand."""
+    if depth > 8:
+        raise MeasureError(f"{path}: includes nest deeper than 8")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            match = INCLUDE.match(line)
+            target = os.path.normpath(os.path.join(os.path.dirname(path), match[1])) if match else None
+            if target and os.path.commonpath([target, ROOT]) == ROOT:
+                lines.append(project_text(target, depth + 1))
+            else:
+                lines.append(line.rstrip("\n").replace("$ROOT", ROOT))
+    return "\n".join(lines)
+
+
 def simulate(setup, name, title, parameters):
     """Writes a deck around a body in this folder, runs ngspice in the run folder and checks its log."""
     deck = os.path.join(setup["dir"], f"{name}.sp")
     lines = [title, f'.include "{setup["header"]}"', f'.include "{setup["netlist"]}"']
     lines += [f".param {key}={value:.10g}" for key, value in parameters.items()]
-    lines += [f'.include "{os.path.join(HERE, name + ".inc")}"', ".end"]
+    lines += [project_text(os.path.join(HERE, name + ".inc")), ".end"]
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -323,7 +345,13 @@ def main():
         for temp, value, imod, ibias in zip(ER_TEMPS, er, found["imod_ma"][part], found["ibias_ma"][part]):
             handle.write(f"{temp:g} {value:.4f} {imod:.5f} {ibias:.5f}\n")
 
-    # the whole driver's transistors at the same modset
+    # the tester's readings at the test taps, 27 C, modset 0, with their slopes for the trim arithmetic
+    taps = [figures.point(tcslope=slope, apcset=apcset, ceilset=ceilset, sel=sel, temp_c=temp)
+            for slope, sel in ((0, 3), (0, 7), (15, 7)) for temp in (26.0, 27.0, 28.0)]
+    reading = model(taps)["atest_ua"].reshape(3, 3) / 10.0
+    if numpy.any(reading[:, 1] <= 0.0):
+        raise MeasureError("a test tap reads no compensation at 27 C")
+
     simulate(setup, "driver", "model bench: whole driver imod against temperature", {"model_modset": modset})
     data = transistor_sweep(setup)
     if numpy.any(data[:, 2] != modset):
@@ -344,6 +372,9 @@ def main():
     print(f"er_max_temp_c = {ER_TEMPS[int(numpy.argmax(er))]:g} (model)")
     print(f"er_min_temp_c = {ER_TEMPS[int(numpy.argmin(er))]:g} (model)")
     print(f"er_variation_db = {variation:.4g} (model)")
+    for name, row in (("tap_a", reading[0]), ("tap_b", reading[1]), ("tap_b_slope15", reading[2])):
+        print(f"trim_{name}_ma = {row[1]:.5g} (model)")
+        print(f"trim_{name}_ma_per_c = {(row[2] - row[0]) / 2.0:.5g} (model)")
     print(f"imod_worst_tcstart = {int(data[worst, 0])} (model against transistors)")
     print(f"imod_worst_tcslope = {int(data[worst, 1])} (model against transistors)")
     print(f"imod_worst_temp_c = {data[worst, 4]:g} (model against transistors)")

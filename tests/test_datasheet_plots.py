@@ -1,0 +1,28 @@
+import pytest
+
+import datasheet_plots
+from waves import MeasureError
+
+
+def test_printed_reads_figures_and_skips_words(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("bias_1ma_pct = 2.5\nnote = none\nerror_pct = 4.25 (worst)\n")
+    assert datasheet_plots.printed(str(log)) == {"bias_1ma_pct": 2.5, "error_pct": 4.25}
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no run of knee at typical"):
+        datasheet_plots.knee_map(str(tmp_path))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        datasheet_plots.printed(str(tmp_path / "post.log"))
+
+
+def test_test_pin_cases_must_agree(tmp_path):
+    for corner, text in (("typical", "bias_1ma_pct = 1\nmod_low_pct = 2\n"), ("slow_hot", "bias_1ma_pct = 1\n")):
+        (tmp_path / "testpin" / corner).mkdir(parents=True)
+        (tmp_path / "testpin" / corner / "post.log").write_text(text)
+    with pytest.raises(MeasureError, match="differ|no run"):
+        datasheet_plots.draw_test_pin(str(tmp_path), str(tmp_path))

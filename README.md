@@ -63,7 +63,8 @@ its VDDC-good detector (GOODC) tell it. test_mirror gates every replica by EN an
 | 0010 | 010 | the modulation, I(OUTN) |
 | 0100 | 011 | the compensation on test tap A |
 | 1100 | 111 | the compensation on test tap B |
-| 0000 | 000 | nothing |
+| 0000 | 000 | nothing, and the test mode is kept |
+| any other | 000 | nothing, and the test mode is left |
 
 In the testbenches the logic is a Verilator library that ngspice runs through d_cosim (`make cosim` builds
 `build/cosim/test_mode_cosim.so` from the RTL and the wrapper `rtl/test_mode_cosim.v`, which gives d_cosim one
@@ -113,11 +114,10 @@ and 1.03 C (commit 5df2efb).
 
 ## Test-mode controller
 
-The test-mode controller, `rtl/test_mode_ctrl.sv`, is standard-cell logic on VDDC that sets the test mirror's
-selection. It is reset asynchronously while EN or VDDC-good is low, and sel[2:0] is then 000. A 16-bit key on TDI,
-sampled on rising TCK and sent MSB first, enters the test mode, and each 4-bit command after it, also MSB first,
-sets the selection. The key is C3A5 (hex), the parameter KEY. It is recognised in the last 16 bits received, so
-bits ahead of it do not matter. The tester changes TDI on the falling edge of TCK, which runs at up to 100 MHz.
+The key is recognised in the last 16 bits received, so bits ahead of it do not matter. The tester changes TDI on
+the falling edge of TCK. The selection changes on the rising edge that samples a command's last bit, and holds
+while the next command is shifted in. A command of 0000 keeps the test mode, and any command that is not in the
+table of Test mode leaves it.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -126,18 +126,6 @@ bits ahead of it do not matter. The tester changes TDI on the falling edge of TC
 | en | input | EN after its hv-input inverter, resets while low |
 | vddc_good | input | VDDC-good detector, resets while low |
 | sel[2:0] | output | selection, to the level shifters |
-
-| Command | sel[2:0] | ATEST | State after it |
-|---|---|---|---|
-| 0001 | 001 | bias / 100 | test mode |
-| 0010 | 010 | modulation / 100 | test mode |
-| 0100 | 011 | compensation on test tap A / 100 | test mode |
-| 1100 | 111 | compensation on test tap B / 100 | test mode |
-| 0000 | 000 | off | test mode |
-| any other | 000 | off | idle, the key is needed again |
-
-The selection changes on the rising edge that samples a command's last bit, and holds while the next command is
-shifted in.
 
 ### Testbenches
 

@@ -332,20 +332,20 @@ for design, not a gate.
 
 | corner | direct | gmin | source | transient | failed | iterations | analysis CPU s |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 36 | 0 | 0 | 0 | 71420 | 317 |
-| slow_hot | 0 | 35 | 0 | 1 | 0 | 78196 | 338 |
-| slow_cold | 0 | 35 | 0 | 1 | 0 | 78196 | 340 |
-| fast_cold | 0 | 36 | 0 | 0 | 0 | 72235 | 317 |
-| all | 0 | 142 | 0 | 2 | 0 | 300047 | 1312 |
+| typical | 0 | 36 | 0 | 0 | 0 | 70237 | 310 |
+| slow_hot | 0 | 36 | 0 | 0 | 0 | 71694 | 313 |
+| slow_cold | 0 | 36 | 0 | 0 | 0 | 71694 | 329 |
+| fast_cold | 0 | 36 | 0 | 0 | 0 | 71648 | 306 |
+| all | 0 | 144 | 0 | 0 | 0 | 285273 | 1258 |
 
-These counts are from the macro with the test-mode controller (`make opcheck OPCHECK_JOBS=2`, 24 CPU minutes and
-12 minutes of wall time beside other work). The grid sets the temperature and VDDC itself, so slow_hot and
-slow_cold run the same points. The ss corner at -40 C, VDDC 1.32 V, TCSTART 7 and MODSET 127 converges only by
-the transient fallback (default settings). Before the controller went in (commit 46d3b3a, 142 points by gmin
-stepping, 348728 iterations), its neighbour at TCSTART 15 failed in gmin stepping, source stepping and the
-transient fallback alike. That point had converged by gmin stepping at commit 17556d8, before the VBG buffer's R15
-went from 15 to 45 kohm and the two loop probes went in, and it converged again with either of those changes undone
-alone, and now with the controller in. Which of these points needs a fallback therefore belongs to the path from
+These counts are from commit 8845f49, with the test-mode controller, the VCSEL junction in 32 units and noopalter
+(`make opcheck OPCHECK_JOBS=3`, 21 CPU minutes). The grid sets the temperature and VDDC itself, so slow_hot and
+slow_cold run the same points. Every point converges by dynamic gmin stepping. Before these changes (commit
+46d3b3a, 348,728 iterations) the ss point at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127 failed in gmin
+stepping, source stepping and the transient fallback alike. With the controller alone, or the VCSEL junction in
+units alone, that point converged by gmin stepping and its neighbour at TCSTART 7 needed the transient fallback.
+The same point had converged by gmin stepping at commit 17556d8, before the VBG buffer's R15 went from 15 to 45
+kohm and the two loop probes went in. Which of these points needs a fallback therefore belongs to the path from
 zero and not to the circuit. No bench of the whole run sets them.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET

@@ -14,9 +14,11 @@ vatest atest 0 1.0
 
 * trtol 3 shortens the step ahead of the trip of the test mirror's vddc-good detector, which comes during a ramp
 * (vdda 2.0 to 2.6 v) with edges of about 1 ns and no source breakpoint. at the default of 7 a 100 ns step ran
-* into the trip, newton went to nan, and ngspice keeps that iterate through every shorter retry
+* into the trip, newton went to nan, and ngspice keeps that iterate through every shorter retry. with the
+* controller's bridges in the deck ngspice takes xtrtol in place of trtol, so both are set
 .options method=gear reltol=1e-4 trtol=3 rshunt=1e12
 .control
+set xtrtol=3
 * ptat copy that feeds the predriver
 save v(vdda) v(en) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
 set wr_singlescale

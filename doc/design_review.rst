@@ -308,9 +308,9 @@ failed operating point.
        zero in every fallback, and converges by gmin stepping from nodesets of the earlier output stage's solved
        point, so the point exists and the path from zero is what fails. The second point of each dc sweep failed
        to continue for another reason: ngspice limits the bench VCSEL junction's first step there against a
-       stored zero, and the output cascodes' drains then jumped by hundreds of volts. The junction is now 32
-       units, each below the limiting threshold (about a quarter fewer iterations in a knee run). The step across
-       each knee still fails, at MP3's gate line NM3 inside the drawn tcc_core, which carries only a 1 nA
+       stored zero, and the output cascodes' drains then jumped by hundreds of volts. A junction of 32 units, each
+       below the limiting threshold, cut a knee run's iterations by a quarter but lost two runs' points in the
+       whole run, so it is held out. The step across each knee still fails, at MP3's gate line NM3 inside the drawn tcc_core, which carries only a 1 nA
        keep-alive below the knee. Open.
      - ``make opcheck``, its counts in the design failures and the README
    * - S9

@@ -545,6 +545,18 @@ Junction limiting at the second point of a sweep
   slow_cold  after   31              41,266      3.76         2.02475   1.30948       0.760475
   =========  ======  ==============  ==========  ===========  ========  ============  =========
 
+Junction in units held out
+  In the first whole run with the junction in 32 units (commit 6b123bb, clean clone), two runs lost their points
+  where the single junction had held them. The knee bench's mismatch draw 6 stopped on "Timestep too small" at
+  54 C in start code 0's sweep, and the start-up bench at fast_cold with the 100 us ramp stopped on "Timestep
+  too small" at 56 us, each at the PTAT generator's npn13G2 QA0, so the rows knee_mismatch, tempco_mismatch and
+  ptat_startup had no value. Both decks, run again alone with the junction put back to one diode and nothing
+  else changed, passed the points where they had stopped (the knee deck's start code 0 swept all 48 points). The
+  units leave every iterate of the junction unlimited below 38 mA, and that freedom is what the paths from zero
+  of these two decks did not survive. The junction is one diode again, so the second points of the knee sweeps
+  fail to continue as before, and the start-up deck also sets xtrtol to 3, because with the controller's bridges
+  in the deck ngspice takes xtrtol in place of the deck's trtol.
+
   At slow_cold only three second points had failed. Every run has 17 points by gmin stepping that are the first
   points of its analyses. The knee of signoff/tcc_core.toml runs the same sweeps on the same extracted core and
   gave the same counts and figures after the change (42,037 iterations, 33 points by gmin stepping). The PRBS7

@@ -86,7 +86,7 @@ carries after the clamp. ATEST is the selected current over 100.
 Parameters
 ----------
 
-Without a parameter file the model takes the plan's nominal values, so that a testbench that has no fitted
+Without a parameter file the model takes the design's nominal values, so that a testbench that has no fitted
 values still runs. A file named by ``+vcsel_model_params=FILE`` replaces them. Each of its lines is
 ``name index value`` (index 0 for a single value), it must set each of the model's 240 values exactly once, and
 the model stops with ``$fatal`` on a missing, repeated, unknown or out-of-range entry.
@@ -185,7 +185,7 @@ compensation current runs a sawtooth from 1 to 40 uA for each slope code, which 
 analysis records its temperature, and the script checks it. Each deck's log line gives how its points from zero
 converged, its Newton iterations and its CPU time.
 
-The model then picks the codes as the tester and the plan set them, at 27 C:
+The model then picks the codes as the tester sets them, at 27 C:
 
 - CEILSET for 20.5 mA in all with the photodiode open, MODSET 127, TCSTART 0 and TCSLOPE 15;
 - APCSET for the average power nearest 2 mW at 0.15 A/W;

@@ -4,31 +4,7 @@
 * and 20 ma puts the cathode at 0.8 v on 3.0 v. a diode carries the steep part, because its junction limiting
 * keeps newton steady where an exponential in a behavioural source made most operating points fall back to
 * gmin stepping; eg and xti are zero so that only the thermal voltage moves it with temperature
-.model vcsel_junction d is=3.125e-24 n=0.084 eg=0 xti=0
-
-* the junction is 32 parallel units of is/32, so its current at every voltage is that of one diode with is=1e-22.
-* ngspice limits a diode's newton step only above its critical voltage, which one unit passes at 1.2 ma at
-* -40 c and 1.5 ma at 27 c, and at the second point of a dc sweep it limits against a stored voltage of zero. a
-* single junction at 6 ma was put at 9 mv there, as good as off, and the output cascodes' drains moved by
-* hundreds of volts in one step. the units stay below their critical voltage up to 38 ma, so the limit still
-* holds back iterates beyond that
-.subckt vcsel_junction_units anode cathode
-d1 anode cathode vcsel_junction
-d2 anode cathode vcsel_junction
-d3 anode cathode vcsel_junction
-d4 anode cathode vcsel_junction
-d5 anode cathode vcsel_junction
-d6 anode cathode vcsel_junction
-d7 anode cathode vcsel_junction
-d8 anode cathode vcsel_junction
-.ends vcsel_junction_units
-
-.subckt vcsel_diode anode cathode
-x1 anode cathode vcsel_junction_units
-x2 anode cathode vcsel_junction_units
-x3 anode cathode vcsel_junction_units
-x4 anode cathode vcsel_junction_units
-.ends vcsel_diode
+.model vcsel_junction d is=1e-22 n=0.084 eg=0 xti=0
 
 .func x_knee(current, celsius) {(current - 0.8m - 1e-7*(celsius - 20)*(celsius - 20))/0.2m}
 
@@ -38,7 +14,7 @@ cj junction cathode 0.4p
 ck cathode 0 0.15p
 vsense junction knee 0
 vknee knee diode 1.4
-xj diode cathode vcsel_diode
+dj diode cathode vcsel_junction
 
 * light in watts, p = se(t) (ij - ith(t)), with a 0.2 ma soft knee at threshold. the soft knee is written as
 * max(x, 0) + ln(1 + exp(-|x|)), because exp(x) overflows once a newton iterate passes about 142 ma
@@ -50,7 +26,7 @@ rs anode junction 35
 cj junction cathode 0.4p
 ck cathode 0 0.15p
 vknee junction diode 1.4
-xj diode cathode vcsel_diode
+dj diode cathode vcsel_junction
 .ends vcsel_dummy
 
 .subckt photodiode cathode anode light resp=0.15

@@ -313,10 +313,11 @@ The knee bench gives the tempco from its own sweeps, so the tempco bench and its
 run takes about half of what a knee run and a tempco run took (single runs side by side, in the design failures
 under Run cost of the knee, test-pin and sequence benches). Every analysis, and every continuation that fails,
 finds its point from zero by dynamic gmin stepping (900 to 1,700 Newton iterations, against about 13 for a
-continued point). The step across each knee fails to continue, so a knee sweep pays about two such points a
-code. The second point of every sweep failed too, until the bench's VCSEL junction was split into units that stay
-below ngspice's limiting threshold, which took a knee run at typical from 57,252 to 42,037 iterations (design
-failures, Junction limiting at the second point of a sweep). The planted fault costs three times a knee run,
+continued point). The second point of a sweep fails because ngspice limits the bench VCSEL junction's first
+step against a stored zero, and the step across each knee fails at MP3's gate line inside tcc_core, so a knee sweep
+pays about three such points a code. Splitting the junction into units below the limiting threshold took a knee
+run at typical from 57,252 to 42,037 iterations, but it lost two runs' points in the whole run and is held out
+(design failures, Junction limiting at the second point of a sweep, and Junction in units held out). The planted fault costs three times a knee run,
 because the MODSET search runs each wrong knee again and carries its sweep past the top. knee, testpin and
 sequence stay over their budgets until the driver's point from zero converges by direct Newton (Operating point
 below). The supply bench steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
@@ -338,8 +339,8 @@ for design, not a gate.
 | fast_cold | 0 | 36 | 0 | 0 | 0 | 71648 | 306 |
 | all | 0 | 144 | 0 | 0 | 0 | 285273 | 1258 |
 
-These counts are from commit 8845f49, with the test-mode controller, the VCSEL junction in 32 units and noopalter
-(`make opcheck OPCHECK_JOBS=3`, 21 CPU minutes). The grid sets the temperature and VDDC itself, so slow_hot and
+These counts are from commit 8845f49, with the test-mode controller, noopalter and the bench VCSEL's junction in
+32 units, which the whole run then held out (`make opcheck OPCHECK_JOBS=3`, 21 CPU minutes). The grid sets the temperature and VDDC itself, so slow_hot and
 slow_cold run the same points. Every point converges by dynamic gmin stepping. Before these changes (commit
 46d3b3a, 348,728 iterations) the ss point at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127 failed in gmin
 stepping, source stepping and the transient fallback alike. With the controller alone, or the VCSEL junction in

@@ -695,3 +695,13 @@ Event alternations in a dc sweep
   and dc, so nothing of that alternation reaches the analog side, and the fixture sets noopalter, which keeps the
   first analog solution. The sweep then ran all 90 points with the same figures as before the controller
   (0.6743 dB and 0.7568 % at typical).
+
+Planted shaper fault read as no value
+  In the whole run of commit 520993f the faults check found fault_model_circuit not caught. The model bench had
+  just learnt to print the tester's test-tap readings, and it stopped with an error when a tap read no
+  compensation at 27 C. Under the fault the shaped current is drawn from imod_ref, so the taps read nothing, the
+  bench exited before it printed the extinction ratio, and each of the four runs gave no value, which the faults
+  check does not count as a miss. The readings are information for the trim procedure and judge nothing, so the
+  bench now prints them whatever they are and goes on to its figures. In signoff's faults check on a clone with
+  that change and the fault alone, the faulted bench then gave 2.15, 1.94, 1.94 and 2.53 dB at typical, slow_hot,
+  slow_cold and fast_cold. The check's rerun of the clean spec was stopped, so its verdict was not reached.

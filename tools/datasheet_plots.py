@@ -145,7 +145,7 @@ def draw_test_pin(spec, out):
         axes.bar(numpy.arange(len(cases)) + index * width, errors[corner], width, label=corner)
     axes.axhline(3.0, color="0.3", linestyle="--", linewidth=0.8)
     axes.set_xticks(numpy.arange(len(cases)) + 0.4 - width / 2)
-    axes.set_xticklabels([name[:-4].replace("_", " ") for name in cases], fontsize=7)
+    axes.set_xticklabels([name[:-4].replace("_", " ") for name in cases], fontsize=6, rotation=15)
     axes.set_ylabel("error (%)")
     axes.set_title("ATEST against one hundredth of the selected current", fontsize=9)
     axes.legend(fontsize=7)

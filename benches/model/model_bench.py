@@ -349,8 +349,6 @@ def main():
     taps = [figures.point(tcslope=slope, apcset=apcset, ceilset=ceilset, sel=sel, temp_c=temp)
             for slope, sel in ((0, 3), (0, 7), (15, 7)) for temp in (26.0, 27.0, 28.0)]
     reading = model(taps)["atest_ua"].reshape(3, 3) / 10.0
-    if numpy.any(reading[:, 1] <= 0.0):
-        raise MeasureError("a test tap reads no compensation at 27 C")
 
     simulate(setup, "driver", "model bench: whole driver imod against temperature", {"model_modset": modset})
     data = transistor_sweep(setup)

@@ -185,45 +185,51 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit d3dbec8 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit 520993f (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
-junction areas and estimated wire loads. The extinction ratio and the model's agreement come from the real-number
-model (Real-number model, Results), in single runs of its bench after that whole run. Everything that fails stands in
-`signoff/pending`, with its reason. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps of
-the knee bench run at typical, slow_cold and fast_cold only, because slow_hot and slow_cold share their process and
-supplies and the bench sweeps the temperature itself.
+junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
+from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
+controller's Icarus testbench and its OpenROAD flow. Everything that fails stands in `signoff/pending`, with its
+reason. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps of the knee bench run at typical,
+slow_cold and fast_cold only, because slow_hot and slow_cold share their process and supplies and the bench sweeps
+the temperature itself. Ranges in a corner's cell span the responsivities or temperatures that the row takes there.
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold | state |
 |---|---|---|---|---|---|
-| function_typical (0 bits) | 0 | | | | met |
+| function_typical (0 bits) | 0 |  |  |  | met |
 | function (0 bits) | 0 | 0 | 0 | 0 | met |
-| rise_fall (200 ps) | 89.5 | 84.8 | 94.6 | 94.0 | met |
-| rise_fall_stretch (140 ps) | 89.5 | 84.8 | 94.6 | 94.0 | stretch, met |
-| supply_current (5 mA) | 3.13 | | | | met |
-| knee (12 C) | 0.17 | | 2.02 | 1.76 | met |
-| knee_mismatch (12 C) | 0.22 to 6.39 | | | | met |
-| npn_vce (1.2 V) | 0.76 | | 0.76 | 0.75 | met |
-| tempco (1.2 %/C) | 1.39 | | 1.31 | 1.57 | met |
-| tempco_mismatch (1.2 %/C) | 1.32 to 1.42 | | | | met |
+| rise_fall (200 ps) | 89.5 | 84.8 | 94.6 | 94 | met |
+| rise_fall_stretch (140 ps) | 89.5 | 84.8 | 94.6 | 94 | stretch |
+| supply_current (5 mA) | 3.13 |  |  |  | met |
+| knee (12 C) | 0.167 |  | 2.02 | 1.76 | met |
+| knee_mismatch (12 C) | 0.217 to 6.39 over 20 draws |  |  |  | met |
+| npn_vce (1.2 V) | 0.756 |  | 0.76 | 0.754 | met |
+| tempco (1.2 %/C) | 1.39 |  | 1.31 | 1.57 | met |
+| tempco_mismatch (1.2 %/C) | 1.32 to 1.42 over 20 draws |  |  |  | met |
 | tcc_stability (50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
-| compliance (2 %) | 0.69 | 0.73 | no value (20 mA not reached) | 1.25 | pending |
-| apc_stability (50 deg) | 89.4 to 89.6 | 89.9 | 89.6 | 89.1 to 89.2 | met |
-| ptat_stability (50 deg) | 66.3 | 68.7 | 68.6 | 64.0 | met |
+| compliance (2 %) | 0.693 | 0.733 | no value (20 mA not reached) | 1.25 | pending |
+| modulation_supply_stretch (2 %) | 7.1 | 5.9 | 6 | 8.03 | stretch |
+| apc_stability (50 deg) | 89.4 to 89.6 | 89.9 to 89.9 | 89.6 to 89.6 | 89.1 to 89.2 | met |
+| ptat_stability (50 deg) | 66.3 | 68.7 | 68.6 | 64 | met |
 | vbg_buffer_stability (50 deg) | 63.6 | 63.1 | 68.7 | 63.5 | met |
-| ptat_startup (20 us) | 3.33 | 5.15 | 4.22 | 2.75 | met |
-| test_pin (3 %) | 2.18 | 4.14 | 4.52 | 28.4 | pending |
-| test_pin_mismatch (3 %) | 2.19 to 15.2 | | | | pending |
-| modulation_supply_stretch (2 %) | 7.10 | 5.90 | 6.00 | 8.03 | stretch, missed |
-| ceiling_total (21 mA) | 20.86 | 20.63 | 20.63 | 21.78 | pending |
-| ceiling_reach (20 mA) | 19.92 | 19.83 | 19.83 | 20.85 | pending |
-| clamp_imod_min (14 mA) | 15.31 | 14.51 | 14.51 | 16.11 | met |
-| clamp_imod_max (17 mA) | 15.46 | 15.62 | 15.62 | 16.35 | met |
-| test_pin_sequence (0.1 uA) | 0.055 | 0.034 | 0.058 | 0.073 | met |
+| ptat_startup (20 us) | 3.32 | 5.15 | 4.22 | 2.75 | met |
+| test_pin (3 %) | 2.18 | 4.15 | 4.47 | 28.4 | pending |
+| test_pin_mismatch (3 %) | 2.2 to 15.2 over 20 draws |  |  |  | pending |
+| extinction_ratio (1.5 dB) | 0.674 | 0.522 | 0.522 | 0.894 | met |
+| model_agreement (4 %) | 0.757 | 1.43 | 1.43 | 0.785 | met |
+| logic_bench (0 checks) | 0 |  |  |  | met |
+| logic_reset (0 bits) | 0 |  |  |  | met |
+| logic_setup (0 ns) | 1.5 |  |  |  | met |
+| logic_hold (0 ns) | 0.198 |  |  |  | met |
+| logic_route (0 markers) | 0 |  |  |  | met |
+| ceiling_total (21 mA) | 20.9 | 20.6 | 20.6 | 21.8 | pending |
+| ceiling_reach (20 mA) | 19.9 | 19.8 | 19.8 | 20.9 | pending |
+| clamp_imod_min (14 mA) | 15.3 | 14.5 | 14.5 | 16.1 | met |
+| clamp_imod_max (17 mA) | 15.5 | 15.6 | 15.6 | 16.4 | met |
+| test_pin_sequence (0.1 uA) | 0.0524 | 0.0348 | 0.0595 | 0.0942 | met |
 | sequence_peak (21 mA) | 19.8 | 20.9 | 4.63 | 20.3 | met |
-| sequence_tail_gate (1.2 V) | 0.34 | 0.56 | 0.40 | 0.32 | met |
-| stack_margin (0.05 V) | -0.14 | -0.11 | no value | -0.19 | pending |
-| extinction_ratio (1.5 dB), model | 0.674 | 0.522 | 0.522 | 0.894 | met, single runs |
-| model_agreement (4 %), model against transistors | 0.757 | 1.43 | 1.43 | 0.785 | met, single runs |
+| sequence_tail_gate (1.2 V) | 0.339 | 0.561 | 0.401 | 0.315 | met |
+| stack_margin (0.05 V) | -0.14 | -0.111 | no value | -0.187 | pending |
 
 The knee, tempco and collector-emitter voltage come from one set of sweeps: each start code at the MODSET that
 gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its knee, with code 0 carried on to
@@ -231,11 +237,18 @@ gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its 
 and at slow_hot by the modulation at the largest code, where IMOD stands at the clamp. At fast_cold the
 compensation's reference of about 19 uA comes out of the modulation tail 1.41 times as large, while ATEST reads the
 reference side. The PTAT loop and the VBG buffer are measured by double injection at a zero-volt probe on each
-amplifier's output. The planted fault fault_knee (the start-code bus wired MSB first) was caught in the same run.
-The verdict of that run was SIGNOFF OPEN for vcsel_driver and SIGNOFF PASS for tcc_core. In the start-up and
-sequence benches an operating point converged only by ngspice's transient fallback (default settings). Both benches
-check their PTAT current there, and the sequence bench fails a case that ends below one half of 10 uA at 27 C,
-scaled as a PTAT current.
+amplifier's output. In the same run fault_knee (the start-code bus wired MSB first, knees 33.3 and 35.0 C off) and
+fault_logic (the key compared one bit short, 4 failed checks) were caught, and tcc_core's layout fault was caught
+by LVS. fault_model_circuit was not: under it the model bench stopped on a test tap that read no compensation at
+27 C, before it printed the extinction ratio, so the row had no value rather than a miss, and that run ended
+SIGNOFF FAIL for vcsel_driver and SIGNOFF PASS for tcc_core. The bench now prints the test-tap readings whatever
+they are. `signoff run signoff/vcsel_driver.toml --only faults` on a clone with that change and that fault alone
+then ran the faulted model bench at every corner, which gave 2.15, 1.94, 1.94 and 2.53 dB (typical, slow_hot,
+slow_cold, fast_cold) against at most 1.5. That check also reruns the whole clean spec, which was stopped, so its
+own verdict on the fault was not reached (Design failures, Planted shaper fault read as no value). In the start-up and sequence benches an
+operating point converged only by ngspice's transient fallback (default settings). Both benches check their PTAT
+current there, and the sequence bench fails a case that ends below one half of 10 uA at 27 C, scaled as a PTAT
+current.
 
 ## Tools
 
@@ -281,30 +294,39 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone of commit d3dbec8, 8 cores, empty HOME) took 44 minutes
-(2668 s) of wall time and 243 CPU minutes: about 5 minutes in the install, the build and signoff/tcc_core.toml, 27
-in the driver's spec check and 13 in its planted fault, against an aim of 30. The minutes a run below are each
-run's span in that run's folder, from its deck to its last file, with every run on one thread and eight runs side by
-side. The budgets are those of the faster machine that ran commit 5df2efb, where a knee run took 2.9 minutes and a
-tempco run 3.2. On this machine the same two runs of commit 9792454 took 4.6 and 5.0 minutes at typical.
+One whole CI run (`bash .ci/run` on a clean clone of commit 520993f, 8 cores, empty HOME) took 63 minutes (3799 s) of
+wall time and 285 CPU minutes in its simulation and flow runs, against an aim of 30 minutes: about 6 minutes in
+the install, the build and signoff/tcc_core.toml, 31 in the driver's spec check and 26 in its planted faults. The minutes a run
+below are each run's span in that run's folder, from its deck to its last file, with every run on one thread and
+eight runs side by side (the flow runs on two threads). The budgets are those of the faster machine that ran commit
+5df2efb, where a knee run took 2.9 minutes.
 
 | Bench | runs | typical | slow_cold | CPU minutes in the run | budget |
 |---|---|---|---|---|---|
-| prbs | 4 | 2.6 | 2.5 | 10.0 | 2 |
-| knee (3 corners and 20 draws) | 23 | 4.5 | 3.7 | 110.3 | 2 |
-| testpin (4 corners and 20 draws) | 24 | 1.0 | 1.0 | 21.9 | 1 |
-| sequence | 4 | 3.5 | 4.7 | 15.0 | 1 |
-| apc_loop (each responsivity) | 8 | 1.0 | 1.3 | 8.9 | 1 |
-| startup (1 us ramp and EN case, 100 us ramp) | 8 | 1.0, 0.7 | 1.2, 0.9 | 7.2 | 1 |
-| supply | 4 | 1.1 | 1.7 | 5.9 | 1 |
-| compliance | 4 | 1.1 | 1.5 | 5.1 | 1 |
-| tcc_loop (60 C, 105 C) | 8 | 0.5, 0.5 | 0.5, 0.5 | 3.9 | 1 |
-| ceiling | 4 | 0.9 | 0.9 | 3.5 | 1 |
-| ptat_loop | 4 | 0.3 | 0.4 | 1.5 | 1 |
-| vbg_loop | 4 | 0.3 | 0.4 | 1.5 | 1 |
-| knee of signoff/tcc_core.toml | 3 | 4.4 | 3.8 | 12.3 | 2 |
-| planted fault fault_knee (knee bench) | 3 | 12.4 | 11.1 | 36.2 | |
-| all | 105 | | | 243 | |
+| prbs | 4 | 2.6 | 2.9 | 10.9 | 2 |
+| knee (3 corners and 20 draws) | 23 | 5.2 | 5.3 | 131.7 | 2 |
+| testpin (4 corners and 20 draws) | 24 | 0.9 | 1.0 | 22.1 | 1 |
+| sequence | 4 | 3.3 | 4.4 | 14.2 | 1 |
+| model | 4 | 2.9 | 3.0 | 12.0 | 5 |
+| apc_loop (each responsivity) | 8 | 1.0, 1.1 | 1.1, 1.2 | 8.5 | 1 |
+| supply | 4 | 1.8 | 2.7 | 8.5 | 1 |
+| startup (1 us ramp and EN case, 100 us ramp) | 8 | 1.0, 0.8 | 1.2, 0.8 | 7.2 | 1 |
+| compliance | 4 | 1.3 | 1.7 | 5.9 | 1 |
+| ceiling | 4 | 1.1 | 1.2 | 4.8 | 1 |
+| tcc_loop (60 C, 105 C) | 8 | 0.4, 0.3 | 0.5, 0.4 | 3.1 | 1 |
+| tmc_flow (one run, two threads) | 1 | 1.9 | | 1.9 | 5 |
+| vbg_loop | 4 | 0.3 | 0.4 | 1.4 | 1 |
+| ptat_loop | 4 | 0.3 | 0.3 | 1.3 | 1 |
+| tmc_sim | 1 | 0.01 | | 0.0 | 1 |
+| knee of signoff/tcc_core.toml | 3 | 5.0 | 5.2 | 15.1 | 2 |
+| planted fault fault_knee (knee bench) | 3 | 12.5 | 12.4 | 32.1 | |
+| planted fault fault_model_circuit (model bench) | 4 | 0.8 | 1.3 | 4.0 | |
+| planted fault fault_logic (tmc_sim) | 1 | 0.01 | | 0.0 | |
+| all | 116 | | | 284.7 | |
+
+A knee run took 5.2 and 5.3 minutes at typical and slow_cold, against 4.5 and 3.7 in the run of commit d3dbec8,
+before the controller joined the macro. The two runs' iteration counts were not compared, so what share of that
+rise the controller's bridges take is not known.
 
 The test-pin bench now enters its selections over TCK and TDI in one transient. Single runs of its deck, each
 beside a run of the deck it replaced, took 57 s at typical and 58 s at slow_cold, against 52 and 51 s.
@@ -321,9 +343,6 @@ run at typical from 57,252 to 42,037 iterations, but it lost two runs' points in
 because the MODSET search runs each wrong knee again and carries its sweep past the top. knee, testpin and
 sequence stay over their budgets until the driver's point from zero converges by direct Newton (Operating point
 below). The supply bench steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
-
-The model bench joined after that run. Single runs of it took 2.1 CPU minutes at typical, 2.4 at slow_cold and
-2.1 at fast_cold and slow_hot, against a budget of 5, and its planted fault reruns it at every corner.
 
 ## Operating point
 

@@ -19,6 +19,12 @@ rtemperature temperature 0 1k
 vtrim trim_hold 0 1.0
 rtrim outp trim_hold {hold}
 
+* holds capc at the power-control loop's settled point through each transient's operating point, and lets go at
+* 1 ns, so that every case starts with the bias where the loop keeps it. vsettle_on is 0 until that point is found
+vsettled settled 0 0
+vsettle_on settle_on 0 0
+bsettle capc 0 i=v(settle_on) * (time < 1n ? 1 : 0) * (v(capc) - v(settled))
+
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 * ceilset as the tester sets it, outp held at 1.0 v and the photodiode open, then the sequences on that die
@@ -30,8 +36,24 @@ alterparam vddc_start = 1
 .include ceilset_search.inc
 alterparam hold = 1e12
 alterparam resp = 0.15
+reset
+
+* the settled point, with both supplies on
+let capc_settled = 0
+let settled_total_ma = 0
+save v(capc) i(vmeas_p) i(vmeas_n)
+op
+echo "settled point"
+rusage totiter
+let const.capc_settled = v(capc)
+let const.settled_total_ma = 1e3 * (i(vmeas_p) + i(vmeas_n))
+setplot const
+echo "capc_settled = $&capc_settled"
+echo "settled_total_ma = $&settled_total_ma"
 alterparam vddc_start = 0
 reset
+alter vsettled dc = $&capc_settled
+alter vsettle_on dc = 1
 
 * an operating point with vddc at zero may fall back to ngspice's transient one at its default settings, which can
 * leave the ptat loop at zero current, so each case reports its ptat current at the end as a share of 10 ua at 27 c
@@ -42,7 +64,9 @@ let absent_atest_ua = 0
 let absent_peak_ma = 0
 let absent_vbn_v = 0
 let late_ptat = 0
+let late_total_ma = 0
 let absent_ptat = 0
+let absent_total_ma = 0
 
 * vddc late, run until 50 us after it has settled. the 20 ns cap stays, because a 1 us cap read the sub-ns
 * glitch on atest near 0.9 v of vddc 3 to 7 % low, also with the edge drawn in ten segments
@@ -54,6 +78,8 @@ rusage totiter
 let const.late_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let const.late_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let const.late_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let total = i(vmeas_p) + i(vmeas_n)
+let const.late_total_ma = 1e3 * total[length(total) - 1]
 let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
 let const.late_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
@@ -67,6 +93,8 @@ rusage totiter
 let const.absent_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let const.absent_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let const.absent_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let total = i(vmeas_p) + i(vmeas_n)
+let const.absent_total_ma = 1e3 * total[length(total) - 1]
 let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
 let const.absent_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
@@ -82,6 +110,8 @@ rusage totiter
 let enable_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let enable_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
 let enable_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let total = i(vmeas_p) + i(vmeas_n)
+let enable_total_ma = 1e3 * total[length(total) - 1]
 let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
 let enable_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
@@ -94,6 +124,9 @@ echo "absent_vbn_v = $&absent_vbn_v"
 echo "enable_atest_ua = $&enable_atest_ua"
 echo "enable_peak_ma = $&enable_peak_ma"
 echo "enable_vbn_v = $&enable_vbn_v"
+echo "late_total_ma = $&late_total_ma"
+echo "absent_total_ma = $&absent_total_ma"
+echo "enable_total_ma = $&enable_total_ma"
 
 * worst of the three cases
 let atest_ua = late_atest_ua
@@ -131,5 +164,15 @@ echo "ptat_share = $&ptat_share"
 echo "atest_ua = $&atest_ua"
 echo "peak_ma = $&peak_ma"
 echo "vbn_v = $&vbn_v"
+
+* overshoot of the total over its settled value at the end of the same case
+let overshoot_ma = late_peak_ma - late_total_ma
+if absent_peak_ma - absent_total_ma gt overshoot_ma
+  let overshoot_ma = absent_peak_ma - absent_total_ma
+end
+if enable_peak_ma - enable_total_ma gt overshoot_ma
+  let overshoot_ma = enable_peak_ma - enable_total_ma
+end
+echo "overshoot_ma = $&overshoot_ma"
 .endc
 .end

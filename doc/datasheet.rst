@@ -32,12 +32,12 @@ Block diagram
     +----------+  ip  +----------+ icomp +--------------+ imodref +--------------+
     | ptat_gen |----->| tcc_core |------>| slope_shaper |-------->| output_stage |
     +----------+      +----------+       +--------------+         +--------------+
-      EN          TCSTART[3:0]   TCSLOPE[3:0] ^ ibase   | icompt    ^ gp, gn   | replicas
-                        ^ tapa, tapb   +---------+      |      +-----------+   v
-                        |              | mod_dac |      |      | predriver |  +-------------+
-                        |              +---------+      |      +-----------+  | test_mirror |--> ATEST
-                        |               MODSET[6:0]     |       DINP, DINN    +-------------+
-                        +-------------------------------+-------------------------< sel[2:0]
+      EN          TCSTART[3:0]   TCSLOPE[3:0] ^ ibase               ^ gp, gn   | replicas
+                        ^ tapa, tapb   +---------+             +-----------+   v
+                        |              | mod_dac |             | predriver |  +-------------+
+                        |              +---------+             +-----------+  | test_mirror |--> ATEST
+                        |               MODSET[6:0]             DINP, DINN    +-------------+
+                        +---------------------------------------------------------< sel[2:0]
                                                                          +----------------+
                                                           TCK, TDI ----->| test_mode_ctrl |
                                                                          +----------------+
@@ -475,10 +475,10 @@ be sent again. While no selection is made the test replicas carry no current and
      - modulation current / 100
    * - command 0100
      - 011
-     - compensation current / 100, amplifier on test tap A (start near -60 C)
+     - modulation current / 100, amplifier on test tap A (start near -60 C)
    * - command 1100
      - 111
-     - compensation current / 100, amplifier on test tap B (start near -10 C)
+     - modulation current / 100, amplifier on test tap B (start near -10 C)
    * - command 0000
      - 000
      - nothing, test mode kept
@@ -490,7 +490,8 @@ be sent again. While no selection is made the test replicas carry no current and
      - nothing, controller reset
 
 With a test tap selected the amplifier compares VN with the tap in place of the TCSTART tap, so compensation
-current flows at 27 C whatever the start code. The taps share the ladder, the diode and the amplifier with every
+current flows at 27 C whatever the start code. ATEST then reads the modulation tail through its own replica, as
+command 0010 does, and with MODSET at 0 that current is the compensation alone. The taps share the ladder, the diode and the amplifier with every
 start code, so a die's error at a test tap is its error at every start code.
 
 Trim procedure

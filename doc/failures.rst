@@ -705,3 +705,26 @@ Planted shaper fault read as no value
   bench now prints them whatever they are and goes on to its figures. In signoff's faults check on a clone with
   that change and the fault alone, the faulted bench then gave 2.15, 1.94, 1.94 and 2.53 dB at typical, slow_hot,
   slow_cold and fast_cold. The check's rerun of the clean spec was stopped, so its verdict was not reached.
+
+Test pin spread by contributor
+  Over the 20 mismatch draws at typical, the test-pin error of each case was split by reading the output and
+  ATEST currents of every draw (signed error, mean and sigma over the draws):
+
+  ============================  ===========  =========  ================
+  case                          mean         sigma      outside 3 %
+  ============================  ===========  =========  ================
+  bias at 10 mA                 +2.06 %      0.42 %     0
+  bias at 1 mA                  +0.59 %      0.85 %     0
+  modulation at 2 mA            +0.49 %      2.07 %     2
+  modulation at code 127        +1.79 %      1.65 %     4
+  compensation, tap A - tap B   +0.02 %      5.85 %     11
+  ============================  ===========  =========  ================
+
+  In the compensation case the change of IMOD between the taps spread 1.9 % (1 sigma) and the change of ATEST
+  6.4 %, so the replica path (the shaper's 40/2 um pMOS copies and the output stage's composite lv diode, all in
+  weak inversion) set most of it. The two modulation cases are one 30/0.5 um tail slice against the hundred, at
+  about 20 uA and 190 uA a unit. The compensation commands now read the tail's own replica with the test tap
+  forced, and the shaper's compensation copy, the composite diode and its slice were removed. With the same
+  seeds the compensation then spread 1.43 % (2 of 20 outside 3 %), and the modulation cases, whose devices did
+  not change, 2.33 % and 1.52 %. At fast_cold, the corner of the worst reading, the compensation error fell from
+  28.4 % to 0.25 %, because the reference slice in weak inversion no longer stands in for the tail.

@@ -80,8 +80,9 @@ target is (``apc_base_ua`` + the sum of ``apc_bit_ua[i]`` over the bits of APCSE
 photodiode puts it at the ceiling. The light is the bench VCSEL's, P = SE(T)(I - Ith(T)) above threshold, with
 Ith = 0.8 mA + 1e-4 mA/C^2 (T - 20 C)^2 and SE = 0.30 W/A (1 - (T - 25 C) / 250 C).
 
-The compensation's share of IMOD is IMOD (imod_ref - base) / imod_ref, which is what the compensation replica
-carries after the clamp. ATEST is the selected current over 100.
+The compensation's share of IMOD is IMOD (imod_ref - base) / imod_ref. ATEST is the selected current over 100,
+and the compensation selections read IMOD through the tail's replica, which at MODSET 0 is the compensation
+alone.
 
 Parameters
 ----------

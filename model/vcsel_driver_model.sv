@@ -432,8 +432,7 @@ module vcsel_driver_model #(
 
     case (sel)
       3'b001: atest_ua = ibias_ma * 10.0;
-      3'b010: atest_ua = imod_ma * 10.0;
-      3'b011, 3'b111: atest_ua = icomp_ma * 10.0;
+      3'b010, 3'b011, 3'b111: atest_ua = imod_ma * 10.0;
       default: atest_ua = 0.0;
     endcase
     if (!en) atest_ua = 0.0;

@@ -9,24 +9,22 @@
 + MODSET0 MODSET1 MODSET2 MODSET3 MODSET4 MODSET5 MODSET6 APCSET0 APCSET1 APCSET2 APCSET3 APCSET4
 + CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 TCK TDI ATEST held_select=0
 xmodulation VDDA VSS EN TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TCSLOPE2 TCSLOPE3
-+ MODSET0 MODSET1 MODSET2 MODSET3 MODSET4 MODSET5 MODSET6 imodref imodcopy icompt ip_apc1 ip_apc2 ip_pd ip_test
++ MODSET0 MODSET1 MODSET2 MODSET3 MODSET4 MODSET5 MODSET6 imodref imodcopy ip_apc1 ip_apc2 ip_pd ip_test
 + iclamp tapa tapb modulation
 xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip_apc2 imodcopy ibiasref
 + iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 apc_amp
 xpredriver VDDC VSS DINP DINN ip_pd gp gn predriver
-xoutput VDDA VDDC VSS gp gn imodref ibiasref icompt OUTP OUTN vcas rtail rbias rcomp output_stage
-xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas rtail rbias rcomp ip_test ATEST enc tapa tapb goodc test_mirror
+xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias output_stage
+xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas rtail rbias ip_test ATEST enc tapa tapb goodc test_mirror
 xcontrol VDDC VSS TCK TDI enc goodc sel0 sel1 sel2 test_mode_ctrl held={held_select}
 
 * wire estimates, 300 um runs across the macro
 cw_imodref imodref VSS 40f
 cw_ibiasref ibiasref VSS 40f
-cw_icompt icompt VSS 40f
 cw_iclamp iclamp VSS 40f
 cw_vcas vcas VSS 40f
 cw_rtail rtail VSS 40f
 cw_rbias rbias VSS 40f
-cw_rcomp rcomp VSS 40f
 cw_tapa tapa VSS 40f
 cw_tapb tapb VSS 40f
 cw_enc enc VSS 40f

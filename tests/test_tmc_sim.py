@@ -23,8 +23,7 @@ module vcsel_driver_model (
     p_zero_mw = 0.0;
     case (sel)
       3'b001: atest_ua = GAIN * 10.0 * ibias_ma;
-      3'b010: atest_ua = GAIN * 10.0 * imod_ma;
-      3'b011, 3'b111: atest_ua = GAIN * 10.0 * icomp_ma;
+      3'b010, 3'b011, 3'b111: atest_ua = GAIN * 10.0 * imod_ma;
       default: atest_ua = 0.0;
     endcase
   end

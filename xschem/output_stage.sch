@@ -11,13 +11,11 @@ C {ipin.sym} -600 -1080 0 0 {name=p4 lab=GP}
 C {ipin.sym} -600 -1040 0 0 {name=p5 lab=GN}
 C {ipin.sym} -600 -1000 0 0 {name=p6 lab=IMODREF}
 C {ipin.sym} -600 -960 0 0 {name=p7 lab=IBIASREF}
-C {ipin.sym} -600 -920 0 0 {name=p8 lab=ICOMPT}
 C {iopin.sym} -600 -880 0 0 {name=p9 lab=OUTP}
 C {iopin.sym} -600 -840 0 0 {name=p10 lab=OUTN}
 C {opin.sym} -600 -800 0 0 {name=p11 lab=VCAS}
 C {iopin.sym} -600 -760 0 0 {name=p12 lab=RTAIL}
 C {iopin.sym} -600 -720 0 0 {name=p13 lab=RBIAS}
-C {iopin.sym} -600 -680 0 0 {name=p14 lab=RCOMP}
 T {modulation stack} 0 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1150 0 0 {name=MCASP l=0.45u w=1360u ng=68 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -1180 0 0 {name=l15 lab=OUTP}
@@ -200,29 +198,6 @@ C {lab_pin.sym} 4380 -750 0 0 {name=l124 lab=VBB}
 C {lab_pin.sym} 4420 -720 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 4420 -750 0 0 {name=l126 lab=VSS}
 T {bias slice} 4450 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -1150 0 0 {name=MCOMPTOP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5220 -1180 0 0 {name=l127 lab=ICOMPT}
-C {lab_pin.sym} 5180 -1150 0 0 {name=l128 lab=ICOMPT}
-C {lab_pin.sym} 5220 -1120 0 0 {name=l129 lab=CDIODE}
-C {lab_pin.sym} 5220 -1150 0 0 {name=l130 lab=VSS}
-T {self-cascoded diode, long-l top at low vgs} 5250 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -950 0 0 {name=MCOMPBOT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5220 -980 0 0 {name=l131 lab=CDIODE}
-C {lab_pin.sym} 5180 -950 0 0 {name=l132 lab=ICOMPT}
-C {lab_pin.sym} 5220 -920 0 0 {name=l133 lab=VSS}
-C {lab_pin.sym} 5220 -950 0 0 {name=l134 lab=VSS}
-T {short-l bottom, higher vth keeps it saturated} 5250 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -750 0 0 {name=MRCOMPTOP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5220 -780 0 0 {name=l135 lab=RCOMP}
-C {lab_pin.sym} 5180 -750 0 0 {name=l136 lab=ICOMPT}
-C {lab_pin.sym} 5220 -720 0 0 {name=l137 lab=RCD}
-C {lab_pin.sym} 5220 -750 0 0 {name=l138 lab=VSS}
-T {compensation slice} 5250 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -550 0 0 {name=MRCOMPBOT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5220 -580 0 0 {name=l139 lab=RCD}
-C {lab_pin.sym} 5180 -550 0 0 {name=l140 lab=ICOMPT}
-C {lab_pin.sym} 5220 -520 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 5220 -550 0 0 {name=l142 lab=VSS}
 T {tail gate hold} 6000 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -1150 0 0 {name=MPULL l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 -1120 0 0 {name=l143 lab=VDDCLOW}

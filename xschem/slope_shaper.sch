@@ -14,7 +14,6 @@ C {ipin.sym} -400 240 0 0 {name=p6 lab=ICOMP}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=IBASE}
 C {opin.sym} -400 360 0 0 {name=p9 lab=IMODREF}
 C {opin.sym} -400 400 0 0 {name=p10 lab=IMODCOPY}
-C {opin.sym} -400 440 0 0 {name=p11 lab=ICOMPT}
 C {ipin.sym} -400 480 0 0 {name=p12 lab=ICLAMP}
 T {r_slope ladder, icomp enters at the top and flows through all of it} -40 -75 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSL0 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -273,24 +272,6 @@ C {lab_pin.sym} 2380 1120 0 0 {name=l201 lab=VSL}
 C {lab_pin.sym} 2420 1150 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 2420 1120 0 0 {name=l203 lab=VSS}
 T {n1 = 2 copies of the diode into the sum} 2460 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1280 0 0 {name=MSB l=4u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1250 0 0 {name=l204 lab=NK}
-C {lab_pin.sym} 2380 1280 0 0 {name=l205 lab=VSL}
-C {lab_pin.sym} 2420 1310 0 0 {name=l206 lab=VSS}
-C {lab_pin.sym} 2420 1280 0 0 {name=l207 lab=VSS}
-T {same again for icompt} 2460 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1440 0 0 {name=MPK l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1410 0 0 {name=l208 lab=VDDA}
-C {lab_pin.sym} 2380 1440 0 0 {name=l209 lab=NK}
-C {lab_pin.sym} 2420 1470 0 0 {name=l210 lab=NK}
-C {lab_pin.sym} 2420 1440 0 0 {name=l211 lab=VDDA}
-T {sized as mps, so msb's drain sits as msa's} 2460 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1600 0 0 {name=MPKO l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1570 0 0 {name=l212 lab=VDDA}
-C {lab_pin.sym} 2380 1600 0 0 {name=l213 lab=NK}
-C {lab_pin.sym} 2420 1630 0 0 {name=l214 lab=ICOMPT}
-C {lab_pin.sym} 2420 1600 0 0 {name=l215 lab=VDDA}
-T {icompt out} 2460 1580 0 0 0.2 0.2 {}
 T {summing mirror, mod_dac sinks ibase from this line} 2360 1685 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1760 0 0 {name=MPS l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1730 0 0 {name=l216 lab=VDDA}
@@ -344,12 +325,6 @@ C {lab_pin.sym} 3020 1090 0 0 {name=l246 lab=IMODCOPY}
 C {lab_pin.sym} 2980 1120 0 0 {name=l247 lab=Z}
 C {lab_pin.sym} 3020 1150 0 0 {name=l248 lab=VSS}
 C {lab_pin.sym} 3020 1120 0 0 {name=l249 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1280 0 0 {name=MNOC l=1u w=4.2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1250 0 0 {name=l250 lab=ICOMPT}
-C {lab_pin.sym} 2980 1280 0 1 {name=l251 lab=Z}
-C {lab_pin.sym} 3020 1310 0 0 {name=l252 lab=VSS}
-C {lab_pin.sym} 3020 1280 0 0 {name=l253 lab=VSS}
-T {overflow off icompt too} 3070 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1440 0 0 {name=MNR l=2u w=4u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1410 0 0 {name=l254 lab=ICLAMP}
 C {lab_pin.sym} 2980 1440 0 1 {name=l255 lab=ICLAMP}

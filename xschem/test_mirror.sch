@@ -14,7 +14,6 @@ C {ipin.sym} -600 520 0 0 {name=p13 lab=SEL2}
 C {ipin.sym} -600 240 0 0 {name=p6 lab=VCAS}
 C {iopin.sym} -600 280 0 0 {name=p7 lab=RTAIL}
 C {iopin.sym} -600 320 0 0 {name=p8 lab=RBIAS}
-C {iopin.sym} -600 360 0 0 {name=p9 lab=RCOMP}
 C {ipin.sym} -600 400 0 0 {name=p10 lab=IP_TEST}
 C {iopin.sym} -600 440 0 0 {name=p11 lab=ATEST}
 C {opin.sym} -600 480 0 0 {name=p12 lab=ENC}
@@ -319,9 +318,9 @@ C {lab_pin.sym} 440 3600 0 0 {name=l220 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 3600 0 0 {name=M33T l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 3570 0 0 {name=l221 lab=GT}
 C {lab_pin.sym} 820 3600 0 1 {name=l222 lab=STB}
-C {lab_pin.sym} 860 3630 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 860 3630 0 0 {name=l223 lab=GTOFF}
 C {lab_pin.sym} 860 3600 0 0 {name=l224 lab=VSS}
-T {holds the gate at vss when off} 910 3640 0 0 0.16 0.16 {}
+T {holds the gate at vss when off, in series with m33c} 910 3640 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3600 0 0 {name=M34T l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3570 0 0 {name=l225 lab=ATEST}
 C {lab_pin.sym} 1240 3600 0 1 {name=l226 lab=GT}
@@ -349,25 +348,21 @@ C {lab_pin.sym} 400 3900 0 1 {name=l242 lab=GB}
 C {lab_pin.sym} 440 3930 0 0 {name=l243 lab=RBIAS}
 C {lab_pin.sym} 440 3900 0 0 {name=l244 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 3900 0 0 {name=M31C l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 3870 0 0 {name=l245 lab=GC}
+C {lab_pin.sym} 860 3870 0 0 {name=l245 lab=GT}
 C {lab_pin.sym} 820 3900 0 1 {name=l246 lab=SC}
 C {lab_pin.sym} 860 3930 0 0 {name=l247 lab=VCAS}
 C {lab_pin.sym} 860 3900 0 0 {name=l248 lab=VSS}
+T {the compensation commands read the tail replica, with the tap forced} 890 3940 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3900 0 0 {name=M32C l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 3930 0 0 {name=l249 lab=GC}
+C {lab_pin.sym} 1280 3930 0 0 {name=l249 lab=GT}
 C {lab_pin.sym} 1240 3900 0 1 {name=l250 lab=SCB}
 C {lab_pin.sym} 1280 3870 0 0 {name=l251 lab=VCAS}
 C {lab_pin.sym} 1280 3900 0 0 {name=l252 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3900 0 0 {name=M33C l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 3870 0 0 {name=l253 lab=GC}
+C {lab_pin.sym} 1700 3870 0 0 {name=l253 lab=GTOFF}
 C {lab_pin.sym} 1660 3900 0 1 {name=l254 lab=SCB}
 C {lab_pin.sym} 1700 3930 0 0 {name=l255 lab=VSS}
 C {lab_pin.sym} 1700 3900 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3900 0 0 {name=M34C l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 3870 0 0 {name=l257 lab=ATEST}
-C {lab_pin.sym} 2080 3900 0 1 {name=l258 lab=GC}
-C {lab_pin.sym} 2120 3930 0 0 {name=l259 lab=RCOMP}
-C {lab_pin.sym} 2120 3900 0 0 {name=l260 lab=VSS}
 T {wire estimates} -40 4140 0 0 0.35 0.35 {}
 C {capa.sym} 0 4320 0 0 {name=C1 value=150f m=1}
 C {lab_pin.sym} 0 4290 0 0 {name=l261 lab=ATEST}
@@ -385,10 +380,6 @@ C {capa.sym} 1260 4320 0 0 {name=C4 value=60f m=1}
 C {lab_pin.sym} 1260 4290 0 0 {name=l267 lab=RBIAS}
 C {lab_pin.sym} 1260 4350 0 0 {name=l268 lab=VSS}
 T {wire estimate} 1330 4360 0 0 0.16 0.16 {}
-C {capa.sym} 1680 4320 0 0 {name=C5 value=60f m=1}
-C {lab_pin.sym} 1680 4290 0 0 {name=l269 lab=RCOMP}
-C {lab_pin.sym} 1680 4350 0 0 {name=l270 lab=VSS}
-T {wire estimate} 1750 4360 0 0 0.16 0.16 {}
 C {capa.sym} 2100 4320 0 0 {name=C6 value=80f m=1}
 C {lab_pin.sym} 2100 4290 0 0 {name=l271 lab=IP_TEST}
 C {lab_pin.sym} 2100 4350 0 0 {name=l272 lab=VSS}

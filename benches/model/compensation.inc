@@ -28,11 +28,10 @@ xtcc vdda 0 ts0 ts1 ts2 ts3 ip_start ip_ref ip_amp1 ip_amp2 icomp_out tcc_amp tc
 vicomp icomp_out icomp 0
 
 * the shaper at slope code 0, its dac input sunk by a bench source and its outputs into sources near their levels
-xshaper vdda 0 0 0 0 0 icomp ibase imodref imodcopy icompt iclamp slope_shaper
+xshaper vdda 0 0 0 0 0 icomp ibase imodref imodcopy iclamp slope_shaper
 iibase ibase 0 60u
 vimodref imodref 0 1.2
 vimodcopy imodcopy 0 0.9
-vicompt icompt 0 1.0
 iiclamp 0 iclamp 50u
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k

@@ -106,8 +106,7 @@ module test_mode_ctrl_tb;
     expect_sel(expected, what);
     case (expected)
       SEL_BIAS: selected_ma = ibias_ma;
-      SEL_MODULATION: selected_ma = imod_ma;
-      SEL_TAP_A, SEL_TAP_B: selected_ma = icomp_ma;
+      SEL_MODULATION, SEL_TAP_A, SEL_TAP_B: selected_ma = imod_ma;
       default: selected_ma = 0.0;
     endcase
     if (expected == SEL_OFF) begin

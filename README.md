@@ -24,12 +24,12 @@ nodes together, so that current grows with the temperature above the start. TCST
  +----------+  ip  +----------+ icomp +--------------+ imodref +--------------+
  | ptat_gen |----->| tcc_core |------>| slope_shaper |-------->| output_stage |
  +----------+      +----------+       +--------------+         +--------------+
-   EN          TCSTART[3:0]   TCSLOPE[3:0] ^ ibase   | icompt    ^ gp, gn   | replicas
-                     ^ tapa, tapb   +---------+      |      +-----------+   v
-                     |              | mod_dac |      |      | predriver |  +-------------+
-                     |              +---------+      |      +-----------+  | test_mirror |--> ATEST
-                     |               MODSET[6:0]     |       DINP, DINN    +-------------+
-                     +-------------------------------+-----------------------<  ^    |    ^ EN
+   EN          TCSTART[3:0]   TCSLOPE[3:0] ^ ibase               ^ gp, gn   | replicas
+                     ^ tapa, tapb   +---------+             +-----------+   v
+                     |              | mod_dac |             | predriver |  +-------------+
+                     |              +---------+             +-----------+  | test_mirror |--> ATEST
+                     |               MODSET[6:0]             DINP, DINN    +-------------+
+                     +-------------------------------------------------------<  ^    |    ^ EN
                                                                        sel[2:0] |    v enc, goodc
                                                                          +----------------+
                                                              TCK, TDI -->| test_mode_ctrl |
@@ -61,8 +61,8 @@ its VDDC-good detector (GOODC) tell it. test_mirror gates every replica by EN an
 |---|---|---|
 | 0001 | 001 | the bias, I(OUTP) |
 | 0010 | 010 | the modulation, I(OUTN) |
-| 0100 | 011 | the compensation on test tap A |
-| 1100 | 111 | the compensation on test tap B |
+| 0100 | 011 | the modulation, I(OUTN), with the amplifier on test tap A (the compensation alone at MODSET 0) |
+| 1100 | 111 | the same, on test tap B |
 | 0000 | 000 | nothing, and the test mode is kept |
 | any other | 000 | nothing, and the test mode is left |
 

@@ -49,6 +49,32 @@ Bias ceiling below the rated total
   modulation over VDDC, temperature and bias level, and at VDDC 1.08 V and 1.32 V that alone takes the trimmed
   total out of the window. This is open in the output stage.
 
+Bias reference drain off the sink's drain
+  The bias sink's ratio moved from about 108 at the 27 C trim to 100 at -40 C and VDDC 1.08 V, and in a deck of the
+  output stage alone from 97 to 144 over the process corners, VDDC 1.08 to 1.32 V, -40 to 105 C and 1 to 10 mA.
+  The reference MBREF was a plain diode with its drain at VBB, while the sink's drain followed VCAS, which moves
+  with VDDC, and the 32/2 um lv unit changes its current by about 3.5 % for each 0.1 V of drain voltage. A
+  low-voltage cascode reference, with the bottom gate taken from its cascode's drain, does not fit here. The lv
+  unit's threshold is only about 0.2 V, so VBB is 0.15 to 0.44 V over the corners and levels, and a sink drain near
+  0.35 V would leave the reference's hv cascode no drain-source voltage. The reference is now a plain cascode pair,
+  the hv diode MBRCAS at 1/100 of MCASB's width on the diode MBREF, and MCASB's gate is the top of that stack (the
+  IBIASREF pin). The sink's drain then sits at VBB, 0.14 to 0.40 V, and the ratio stays between 98.2 and 99.5 over
+  the same range with OUTP at 0.8 and 1.0 V, within 0.94 % at each corner. The rest comes from MCASB's lower
+  drain-source voltage, which through DIBL puts the sink's drain 4 to 49 mV below the reference's. VDDC no longer
+  moves the ratio at all. The bias test replica's cascode M34B is now 1/100 of MCASB and takes the same gate, so
+  RBIAS sits at the sink's drain. MBSHIFT is gone, since the stack already holds IBIASREF near 1 V.
+
+Ceiling window with a flat bias ratio
+  With the bias ratio flat, the trimmed total at typical ran from 20.01 mA at -40 C to 21.11 mA at 105 C, where
+  it had run from 19.92 to 20.86 mA, and the clamp rose by about 6 % at every corner, because CEILSET now trims
+  against a bias ratio near 99 where the old reference gave about 115 at the trim point. The falling bias ratio of
+  the old reference had offset part of the modulation ratio's rise with temperature. The ceiling reference itself
+  holds within 0.2 % from -30 to 105 C at typical, slow_cold and fast_cold, so its PTAT share was left as it is.
+  A smaller share would hide the modulation ratio's drift and leave a tilt of 2 to 3 % once that ratio is held.
+  What moves the total is the modulation ratio (103.7 to 107.4 at typical, 110.7 to 113.9 at fast_cold) and the
+  off switch, which takes 0.1 to 0.47 mA of IMOD away from OUTP when cold. This is open in the modulation side of
+  the output stage.
+
 Trim switched at the gates
   The first trim switched each group's gate between VI and VDDA. While a code changed, the pass and pull-up devices
   conducted together and pulled VI, the VBG buffer's high-impedance output, up to VDDA, so the reference collapsed

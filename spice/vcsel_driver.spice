@@ -15,7 +15,8 @@ xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip
 + iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 apc_amp
 xpredriver VDDC VSS DINP DINN ip_pd gp gn predriver
 xoutput VDDA VDDC VSS gp gn imodref ibiasref icompt OUTP OUTN vcas rtail rbias rcomp output_stage
-xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas rtail rbias rcomp ip_test ATEST enc tapa tapb goodc test_mirror
+* the bias cascode gate is the top of the bias reference stack, on ibiasref
+xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas ibiasref rtail rbias rcomp ip_test ATEST enc tapa tapb goodc test_mirror
 xcontrol VDDC VSS TCK TDI enc goodc sel0 sel1 sel2 test_mode_ctrl held={held_select}
 
 * wire estimates, 300 um runs across the macro
@@ -24,6 +25,7 @@ cw_ibiasref ibiasref VSS 40f
 cw_icompt icompt VSS 40f
 cw_iclamp iclamp VSS 40f
 cw_vcas vcas VSS 40f
+cw_vcasb ibiasref VSS 40f
 cw_rtail rtail VSS 40f
 cw_rbias rbias VSS 40f
 cw_rcomp rcomp VSS 40f

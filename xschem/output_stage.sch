@@ -72,22 +72,22 @@ T {wire estimate} 530 -960 0 0 0.2 0.2 {}
 T {bias sink} 900 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -1150 0 0 {name=MCASB l=0.45u w=500u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -1180 0 0 {name=l45 lab=OUTP}
-C {lab_pin.sym} 880 -1150 0 0 {name=l46 lab=VCAS}
+C {lab_pin.sym} 880 -1150 0 0 {name=l46 lab=IBIASREF}
 C {lab_pin.sym} 920 -1120 0 0 {name=l47 lab=BMID}
 C {lab_pin.sym} 920 -1150 0 0 {name=l48 lab=VSS}
-T {bias cascode, narrow to keep outp light} 950 -1160 0 0 0.2 0.2 {}
+T {bias cascode, narrow to keep outp light. its gate is the reference stack's top, so its source sits at vbb} 950 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -950 0 0 {name=MBIAS l=2u w=32u ng=4 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -980 0 0 {name=l49 lab=BMID}
 C {lab_pin.sym} 880 -950 0 0 {name=l50 lab=VBB}
 C {lab_pin.sym} 920 -920 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 -950 0 0 {name=l52 lab=VSS}
 T {bias sink, 100 units, large units so that the 1/100 test slice matches within 1 % at 1 ma} 950 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -750 0 0 {name=MBSHIFT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -750 0 0 {name=MBRCAS l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -780 0 0 {name=l53 lab=IBIASREF}
 C {lab_pin.sym} 880 -750 0 0 {name=l54 lab=IBIASREF}
 C {lab_pin.sym} 920 -720 0 0 {name=l55 lab=VBB}
 C {lab_pin.sym} 920 -750 0 0 {name=l56 lab=VSS}
-T {lifts the ibiasref pin above 0.5 v} 950 -760 0 0 0.2 0.2 {}
+T {cascode replica, 1/100 of mcasb at its density, so that the sink's drain sits at vbb as the reference's does} 950 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -550 0 0 {name=MBREF l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -580 0 0 {name=l57 lab=VBB}
 C {lab_pin.sym} 880 -550 0 0 {name=l58 lab=VBB}
@@ -98,6 +98,10 @@ C {sg13g2_pr/cap_cmim.sym} 900 -350 0 0 {name=CVBB model=cap_cmim w=20u l=20u m=
 C {lab_pin.sym} 900 -380 0 0 {name=l61 lab=VBB}
 C {lab_pin.sym} 900 -320 0 0 {name=l62 lab=VSS}
 T {gate decoupling} 930 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -350 0 0 {name=CVCASB model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -380 0 0 {name=l155 lab=IBIASREF}
+C {lab_pin.sym} 1300 -320 0 0 {name=l156 lab=VSS}
+T {cascode gate decoupling, takes the kick of outp through mcasb} 1330 -360 0 0 0.2 0.2 {}
 T {modulation reference} 1800 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1150 0 0 {name=MMSHIFT l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -1180 0 0 {name=l63 lab=IMODREF}

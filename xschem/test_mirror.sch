@@ -12,6 +12,7 @@ C {ipin.sym} -600 160 0 0 {name=p4 lab=SEL0}
 C {ipin.sym} -600 200 0 0 {name=p5 lab=SEL1}
 C {ipin.sym} -600 520 0 0 {name=p13 lab=SEL2}
 C {ipin.sym} -600 240 0 0 {name=p6 lab=VCAS}
+C {ipin.sym} -600 680 0 0 {name=p17 lab=VCASB}
 C {iopin.sym} -600 280 0 0 {name=p7 lab=RTAIL}
 C {iopin.sym} -600 320 0 0 {name=p8 lab=RBIAS}
 C {iopin.sym} -600 360 0 0 {name=p9 lab=RCOMP}
@@ -331,23 +332,25 @@ T {must stay 1/100 of the output cascode} 1330 3640 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3600 0 0 {name=M31B l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 3570 0 0 {name=l229 lab=GB}
 C {lab_pin.sym} 1660 3600 0 1 {name=l230 lab=SB}
-C {lab_pin.sym} 1700 3630 0 0 {name=l231 lab=VCAS}
+C {lab_pin.sym} 1700 3630 0 0 {name=l231 lab=VCASB}
 C {lab_pin.sym} 1700 3600 0 0 {name=l232 lab=VSS}
+T {passes the bias sink's own cascode gate} 1750 3640 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3600 0 0 {name=M32B l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 3630 0 0 {name=l233 lab=GB}
 C {lab_pin.sym} 2080 3600 0 1 {name=l234 lab=SBB}
-C {lab_pin.sym} 2120 3570 0 0 {name=l235 lab=VCAS}
+C {lab_pin.sym} 2120 3570 0 0 {name=l235 lab=VCASB}
 C {lab_pin.sym} 2120 3600 0 0 {name=l236 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3900 0 0 {name=M33B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 0 {name=l237 lab=GB}
 C {lab_pin.sym} -20 3900 0 1 {name=l238 lab=SBB}
 C {lab_pin.sym} 20 3930 0 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 20 3900 0 0 {name=l240 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3900 0 0 {name=M34B l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3900 0 0 {name=M34B l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 3870 0 0 {name=l241 lab=ATEST}
 C {lab_pin.sym} 400 3900 0 1 {name=l242 lab=GB}
 C {lab_pin.sym} 440 3930 0 0 {name=l243 lab=RBIAS}
 C {lab_pin.sym} 440 3900 0 0 {name=l244 lab=VSS}
+T {1/100 of the bias cascode, so rbias sits at the sink's drain} 490 3940 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 3900 0 0 {name=M31C l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 3870 0 0 {name=l245 lab=GC}
 C {lab_pin.sym} 820 3900 0 1 {name=l246 lab=SC}

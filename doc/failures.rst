@@ -62,18 +62,29 @@ Bias reference drain off the sink's drain
   the same range with OUTP at 0.8 and 1.0 V, within 0.94 % at each corner. The rest comes from MCASB's lower
   drain-source voltage, which through DIBL puts the sink's drain 4 to 49 mV below the reference's. VDDC no longer
   moves the ratio at all. The bias test replica's cascode M34B is now 1/100 of MCASB and takes the same gate, so
-  RBIAS sits at the sink's drain. MBSHIFT is gone, since the stack already holds IBIASREF near 1 V.
+  RBIAS sits at the sink's drain. MBSHIFT is gone, since the hv diode already lifts IBIASREF by its own VGS.
 
 Ceiling window with a flat bias ratio
   With the bias ratio flat, the trimmed total at typical ran from 20.01 mA at -40 C to 21.11 mA at 105 C, where
-  it had run from 19.92 to 20.86 mA, and the clamp rose by about 6 % at every corner, because CEILSET now trims
+  it had run from 19.92 to 20.86 mA, and the clamp rose by 5 to 6 % at every corner, because CEILSET now trims
   against a bias ratio near 99 where the old reference gave about 115 at the trim point. The falling bias ratio of
   the old reference had offset part of the modulation ratio's rise with temperature. The ceiling reference itself
   holds within 0.2 % from -30 to 105 C at typical, slow_cold and fast_cold, so its PTAT share was left as it is.
   A smaller share would hide the modulation ratio's drift and leave a tilt of 2 to 3 % once that ratio is held.
+  IBIASREF now stands about 0.4 V higher, so M33 in apc_amp takes about 1.7 % more than the IMODCOPY diode carries.
+  CEILSET trims that offset out, and it moves with temperature by about as much as it did before.
   What moves the total is the modulation ratio (103.7 to 107.4 at typical, 110.7 to 113.9 at fast_cold) and the
-  off switch, which takes 0.1 to 0.47 mA of IMOD away from OUTP when cold. This is open in the modulation side of
-  the output stage.
+  off switch, which takes 0.1 mA of IMOD away from OUTP when hot and up to 0.47 mA when cold. This is open in the
+  modulation side of the output stage.
+
+Operating point at ss, -40 C and VDDC 1.32 V with the cascode-pair reference
+  With the cascode-pair bias reference, ``make opcheck`` found 140 of its 144 points by dynamic gmin stepping (435,017
+  iterations). The ss points at -40 C, VDDC 1.32 V, MODSET 127 and TCSTART 0 and 7 failed gmin stepping, source
+  stepping and the transient fallback, each after about 37,000 iterations and 220 s, and slow_hot and slow_cold
+  run the same points. With the parent commit's output stage and test mirror, the same two points alone gave
+  TCSTART 0 by true gmin stepping (3,359 iterations) and a failure in every fallback at TCSTART 7. With the test
+  mirror's bias switches back on VCAS, or with 10 kohm of rppd between IBIASREF and MCASB's gate, the TCSTART 0
+  point still failed. This is open.
 
 Trim switched at the gates
   The first trim switched each group's gate between VI and VDDA. While a code changed, the pass and pull-up devices

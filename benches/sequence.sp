@@ -165,13 +165,12 @@ echo "atest_ua = $&atest_ua"
 echo "peak_ma = $&peak_ma"
 echo "vbn_v = $&vbn_v"
 
-* overshoot of the total over its settled value at the end of the same case
+* overshoot of the total over its value at the end of the same case. en low discharges capc, so the enable case
+* starts the loop from zero, and its soft start of about 1 ms into 10 nF ends after the run. its settled point is
+* the one found above, so it is left out here
 let overshoot_ma = late_peak_ma - late_total_ma
 if absent_peak_ma - absent_total_ma gt overshoot_ma
   let overshoot_ma = absent_peak_ma - absent_total_ma
-end
-if enable_peak_ma - enable_total_ma gt overshoot_ma
-  let overshoot_ma = enable_peak_ma - enable_total_ma
 end
 echo "overshoot_ma = $&overshoot_ma"
 .endc

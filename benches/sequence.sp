@@ -46,14 +46,14 @@ let absent_ptat = 0
 
 * vddc late, run until 50 us after it has settled. the 20 ns cap stays, because a 1 us cap read the sub-ns
 * glitch on atest near 0.9 v of vddc 3 to 7 % low, also with the edge drawn in ten segments
-save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.xoutput.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
+save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
 tran 100n 151u 0 20n
 let points = length(v(temperature))
 echo "late case: $&points points"
 rusage totiter
 let const.late_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let const.late_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
-let const.late_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let const.late_vbn_v = vecmax(v(xdut.vbn))
 let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
 let const.late_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
@@ -66,7 +66,7 @@ echo "absent case: $&points points"
 rusage totiter
 let const.absent_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let const.absent_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
-let const.absent_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let const.absent_vbn_v = vecmax(v(xdut.vbn))
 let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
 let const.absent_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 
@@ -81,7 +81,7 @@ echo "enable case: $&points points"
 rusage totiter
 let enable_atest_ua = 1e6 * vecmax(abs(i(vatest)))
 let enable_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
-let enable_vbn_v = vecmax(v(xdut.xoutput.vbn))
+let enable_vbn_v = vecmax(v(xdut.vbn))
 let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
 let enable_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
 

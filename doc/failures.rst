@@ -705,3 +705,48 @@ Planted shaper fault read as no value
   bench now prints them whatever they are and goes on to its figures. In signoff's faults check on a clone with
   that change and the fault alone, the faulted bench then gave 2.15, 1.94, 1.94 and 2.53 dB at typical, slow_hot,
   slow_cold and fast_cold. The check's rerun of the clean spec was stopped, so its verdict was not reached.
+
+VH regulator and the output stack
+---------------------------------
+
+Second CML stage under a low VH
+  With the last stage's loads on VH, VH sits at the tail node plus the switch's VGS(on), about 0.79 V at fast_cold
+  and 2 mA, while the first stage's outputs still swing from VDDC. In a trial with VH forced at 0.78 V and 1.32 V
+  of VDDC (fast_cold), the second pair's common source could no longer follow the high input, the off side of the
+  pair conducted 18 % of the stage's current and the gate swing fell to 0.26 V. The first stage's loads are now
+  1.65 kohm in place of 1.25 kohm, which lowers its low level from 0.94 to 0.84 V at fast_cold and keeps the off
+  side of the second pair under 6 % there. A larger swing was not possible, because the first stage's low level
+  then falls under its own common source at slow_hot, where the PTAT current is 1.6 times that at slow_cold.
+
+Switch widened less than planned
+  A VGS(on) under 0.73 V at 13.6 mA and slow_cold needs switch units of 7 to 8 um in the whole driver. The first
+  step went to 3 um units, with the last stage at 3.2 mA into 200 ohm loads, from a hand estimate of the edges.
+  At the clamp at slow_hot VGS(on) was then 0.82 V, VH stood 27 mV under VDDC with the pass gate at 0.24 V, and the
+  loop gain at 100 Hz was 0.29, so the regulator had no loop there. The units are now 5 um, which leaves 84 mV
+  across the pass device at the clamp at slow_hot and 130 mV at slow_cold, with 86.8 and 80.3 degrees. VGS(on) at
+  the clamp at slow_cold is 0.77 V, and the edges at typical are 47 ps, so wider units can still be afforded.
+
+Tail replica read high from its drain
+  The VH replica's switch slice first had its drain on VDDC. Its VGS was then about 60 mV lower than the pair's,
+  whose drain sits about 0.3 V above the tail node, so at typical and 2 mA the replica's tail node read 0.19 V while
+  the tail's own sat at 0.13 V, only 17 mV above its vdsat. The slice's drain now hangs from a wide follower on VH
+  (MVHCAS), as the cascode-gate replica holds the pair's drains, and the replica reads within 11 to 26 mV of the
+  tail node.
+
+Tail margin short at compliance
+  With ROFF at 66 kohm the tail sat only 47 mV above its vdsat at compliance at typical (stack margin 0.047 V),
+  because the self-cascode target reads 20 to 50 mV under the tail's vdsat and the offset did not cover it. ROFF
+  is now 88 kohm, which gives a tail margin of 81 mV at typical and leaves the hv cascode 87 mV.
+
+Cascode margin at slow_hot
+  With the cascode-gate follower at a twentieth of the switch's density, the pair's drains sat 0.05 V above the
+  switch's vdsat, and at slow_hot, where that vdsat reaches 0.27 V, the hv cascode kept only 6 mV at compliance.
+  The follower is now at an eighth of the switch's density, which puts the drains at the edge of the switch's
+  saturation and gives the cascode 0.100 V at slow_hot and the tail 0.061 V.
+
+Compliance short of 20 mA with the trimmed ceiling
+  At typical and fast_cold the compliance deck no longer reaches 20 mA at 1.4 V (19.92 and 19.80 mA at the
+  largest force), while slow_hot does, and with 3 um switch units typical still did. The ceiling is trimmed at
+  MODSET 40 and read at the MODSET for 12 mA, so any change of the tail's ratio or of the bias sink's with IMOD
+  moves the total. The bias cascode's gate is VCAS, which now follows VH and fell with the wider switch, but the
+  two shares have not been separated. This stays open until the bias sink has its own cascode gate.

@@ -13,8 +13,8 @@ xmodulation VDDA VSS EN TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TC
 + iclamp tapa tapb modulation
 xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip_apc2 imodcopy ibiasref
 + iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 apc_amp
-xpredriver VDDC VSS DINP DINN ip_pd gp gn predriver
-xoutput VDDA VDDC VSS gp gn imodref ibiasref icompt OUTP OUTN vcas rtail rbias rcomp output_stage
+xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh predriver
+xoutput VDDA VDDC VSS gp gn imodref ibiasref icompt OUTP OUTN vcas rtail rbias rcomp vh vbn output_stage
 xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas rtail rbias rcomp ip_test ATEST enc tapa tapb goodc test_mirror
 xcontrol VDDC VSS TCK TDI enc goodc sel0 sel1 sel2 test_mode_ctrl held={held_select}
 
@@ -24,6 +24,8 @@ cw_ibiasref ibiasref VSS 40f
 cw_icompt icompt VSS 40f
 cw_iclamp iclamp VSS 40f
 cw_vcas vcas VSS 40f
+cw_vh vh VSS 40f
+cw_vbn vbn VSS 40f
 cw_rtail rtail VSS 40f
 cw_rbias rbias VSS 40f
 cw_rcomp rcomp VSS 40f

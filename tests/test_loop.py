@@ -108,3 +108,17 @@ def test_double_injection_bad_runs_fail(tmp_path):
     write_run(tmp_path / "amp_current.txt", frequency, -2 - gain)
     with pytest.raises(MeasureError):
         loop.injected(str(tmp_path), "amp")
+
+
+def test_double_injection_worst_of_breaks(tmp_path):
+    frequency = numpy.logspace(0, 9, 901)
+    for prefix, second in (("low", 1e7), ("high", 1.5e6)):
+        gain = two_pole(frequency, 1e5, 10.0, second)
+        voltage, current = injection_ratios(gain, 1j * frequency / 1e3)
+        write_run(tmp_path / f"{prefix}_voltage.txt", frequency, voltage)
+        write_run(tmp_path / f"{prefix}_current.txt", frequency, current)
+    (margin, _), prefix = loop.worst_injected(str(tmp_path), ["low", "high"])
+    assert prefix == "high"
+    assert margin == pytest.approx(loop.phase_margin(frequency, two_pole(frequency, 1e5, 10.0, 1.5e6))[0], abs=0.01)
+    with pytest.raises(MeasureError):
+        loop.worst_injected(str(tmp_path), ["low", "none"])

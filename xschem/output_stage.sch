@@ -18,6 +18,8 @@ C {opin.sym} -600 -800 0 0 {name=p11 lab=VCAS}
 C {iopin.sym} -600 -760 0 0 {name=p12 lab=RTAIL}
 C {iopin.sym} -600 -720 0 0 {name=p13 lab=RBIAS}
 C {iopin.sym} -600 -680 0 0 {name=p14 lab=RCOMP}
+C {ipin.sym} -600 -640 0 0 {name=p15 lab=VH}
+C {opin.sym} -600 -600 0 0 {name=p16 lab=VBN}
 T {modulation stack} 0 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1150 0 0 {name=MCASP l=0.45u w=1360u ng=68 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -1180 0 0 {name=l15 lab=OUTP}
@@ -31,24 +33,24 @@ C {lab_pin.sym} -20 -950 0 0 {name=l20 lab=VCAS}
 C {lab_pin.sym} 20 -920 0 0 {name=l21 lab=MIDN}
 C {lab_pin.sym} 20 -950 0 0 {name=l22 lab=VSS}
 T {matches outp side} 50 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=1.1u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=5u ng=2 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -780 0 0 {name=l23 lab=MIDP}
 C {lab_pin.sym} -20 -750 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 20 -720 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 20 -750 0 0 {name=l26 lab=VSS}
-T {switch, minimum l for the highest vgs - vdsat, 0.25 pf of gate, 100 units of the slice} 50 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=1.1u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 100 units of the slice, as wide as the edges allow, 1.1 pf of gate} 50 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=5u ng=2 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 0 {name=l27 lab=MIDN}
 C {lab_pin.sym} -20 -550 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 20 -520 0 0 {name=l29 lab=TAIL}
 C {lab_pin.sym} 20 -550 0 0 {name=l30 lab=VSS}
 T {matches gp side} 50 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -350 0 0 {name=MTAIL l=0.5u w=30u ng=5 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -350 0 0 {name=MTAIL l=1.5u w=90u ng=15 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -380 0 0 {name=l31 lab=TAIL}
 C {lab_pin.sym} -20 -350 0 0 {name=l32 lab=VBN}
 C {lab_pin.sym} 20 -320 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 -350 0 0 {name=l34 lab=VSS}
-T {tail, 100 units, 0.13 v vdsat at 12 ma, sets the switch room} 50 -360 0 0 0.2 0.2 {}
+T {tail, 100 units of 90/1.5 um, so that one slice matches the hundred within about 1 % down to 20 ua a unit} 50 -360 0 0 0.2 0.2 {}
 C {capa.sym} 500 -750 0 0 {name=CWGP value=40f m=1}
 C {lab_pin.sym} 500 -780 0 0 {name=l35 lab=GP}
 C {lab_pin.sym} 500 -720 0 0 {name=l36 lab=VSS}
@@ -105,22 +107,22 @@ C {lab_pin.sym} 1780 -1150 0 0 {name=l64 lab=IMODREF}
 C {lab_pin.sym} 1820 -1120 0 0 {name=l65 lab=VBN}
 C {lab_pin.sym} 1820 -1150 0 0 {name=l66 lab=VSS}
 T {lifts the imodref pin above 0.5 v} 1850 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -980 0 0 {name=l67 lab=VBN}
-C {lab_pin.sym} 1780 -950 0 0 {name=l68 lab=VDDC}
+C {lab_pin.sym} 1780 -950 0 0 {name=l68 lab=VH}
 C {lab_pin.sym} 1820 -920 0 0 {name=l69 lab=TREF}
 C {lab_pin.sym} 1820 -950 0 0 {name=l70 lab=VSS}
-T {switch slice, one unit of the pair} 1850 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -750 0 0 {name=MTREF l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch slice, one unit of the pair, on vh as the pair's high level} 1850 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -750 0 0 {name=MTREF l=1.5u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -780 0 0 {name=l71 lab=TREF}
 C {lab_pin.sym} 1780 -750 0 0 {name=l72 lab=VBN}
 C {lab_pin.sym} 1820 -720 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 1820 -750 0 0 {name=l74 lab=VSS}
 T {tail reference unit} 1850 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -550 0 0 {name=CVBN model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {capa.sym} 1800 -550 0 0 {name=CWVBN value=40f m=1}
 C {lab_pin.sym} 1800 -580 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 1800 -520 0 0 {name=l76 lab=VSS}
-T {gate decoupling} 1830 -560 0 0 0.2 0.2 {}
+T {wire estimate. the tail's own gates, well over 100 pf, decouple vbn, so it has no capacitor of its own} 1830 -560 0 0 0.2 0.2 {}
 T {cascode gate} 2700 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -1150 0 0 {name=MPREF l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -1120 0 0 {name=l77 lab=PGATE}
@@ -139,40 +141,36 @@ C {lab_pin.sym} 2680 -750 0 0 {name=l86 lab=PGATE}
 C {lab_pin.sym} 2720 -720 0 0 {name=l87 lab=PDROP}
 C {lab_pin.sym} 2720 -750 0 0 {name=l88 lab=VSS}
 T {drops the slice drain into the lv range} 2750 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -580 0 0 {name=l89 lab=PDROP}
-C {lab_pin.sym} 2680 -550 0 0 {name=l90 lab=VDDC}
+C {lab_pin.sym} 2680 -550 0 0 {name=l90 lab=VH}
 C {lab_pin.sym} 2720 -520 0 0 {name=l91 lab=PTAIL}
 C {lab_pin.sym} 2720 -550 0 0 {name=l92 lab=VSS}
 T {switch slice / 5} 2750 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -350 0 0 {name=MTCOPY l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -350 0 0 {name=MTCOPY l=1.5u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -380 0 0 {name=l93 lab=PTAIL}
 C {lab_pin.sym} 2680 -350 0 0 {name=l94 lab=VBN}
 C {lab_pin.sym} 2720 -320 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 2720 -350 0 0 {name=l96 lab=VSS}
-T {tail slice / 5, one finger} 2750 -360 0 0 0.2 0.2 {}
+T {tail slice / 5} 2750 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -1150 0 0 {name=MCASREF l=0.45u w=2.72u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -1180 0 0 {name=l97 lab=VCAS}
 C {lab_pin.sym} 3480 -1150 0 0 {name=l98 lab=VCAS}
-C {lab_pin.sym} 3520 -1120 0 0 {name=l99 lab=CASREF}
+C {lab_pin.sym} 3520 -1120 0 0 {name=l99 lab=TFOLLOW}
 C {lab_pin.sym} 3520 -1150 0 0 {name=l100 lab=VSS}
 T {cascode replica at the output density} 3550 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 -950 0 0 {name=RDROP w=1e-6 l=63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 -980 0 0 {name=l101 lab=CASREF}
-C {lab_pin.sym} 3500 -920 0 0 {name=l102 lab=TFOLLOW}
-T {switch drain-source room, about 0.35 v at 12 ma} 3530 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -750 0 0 {name=MSWFOLLOW l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -750 0 0 {name=MSWFOLLOW l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -780 0 0 {name=l103 lab=VDDC}
-C {lab_pin.sym} 3480 -750 0 0 {name=l104 lab=VDDC}
+C {lab_pin.sym} 3480 -750 0 0 {name=l104 lab=VH}
 C {lab_pin.sym} 3520 -720 0 0 {name=l105 lab=TFOLLOW}
 C {lab_pin.sym} 3520 -750 0 0 {name=l106 lab=VSS}
-T {switch replica as follower, gives the tail voltage} 3550 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -550 0 0 {name=MTFOLLOW l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower on vh at an eighth of the switch's density, so the pair's drains sit at the edge of the switch's saturation at every corner and level. the switch's own vdsat of 0.2 to 0.27 v leaves no room for more at slow_hot} 3550 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -550 0 0 {name=MTFOLLOW l=1.5u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -580 0 0 {name=l107 lab=TFOLLOW}
 C {lab_pin.sym} 3480 -550 0 0 {name=l108 lab=VBN}
 C {lab_pin.sym} 3520 -520 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 3520 -550 0 0 {name=l110 lab=VSS}
-T {tail unit} 3550 -560 0 0 0.2 0.2 {}
+T {tail slice, the follower's current} 3550 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 -350 0 0 {name=CVCAS model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 -380 0 0 {name=l111 lab=VCAS}
 C {lab_pin.sym} 3500 -320 0 0 {name=l112 lab=VSS}
@@ -182,13 +180,13 @@ C {lab_pin.sym} 3900 -380 0 0 {name=l113 lab=VCAS}
 C {lab_pin.sym} 3900 -320 0 0 {name=l114 lab=VSS}
 T {wire estimate} 3930 -360 0 0 0.2 0.2 {}
 T {test replicas} 4400 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -1180 0 0 {name=l115 lab=RTAIL}
-C {lab_pin.sym} 4380 -1150 0 0 {name=l116 lab=VDDC}
+C {lab_pin.sym} 4380 -1150 0 0 {name=l116 lab=VH}
 C {lab_pin.sym} 4420 -1120 0 0 {name=l117 lab=TRT}
 C {lab_pin.sym} 4420 -1150 0 0 {name=l118 lab=VSS}
 T {switch slice, holds the slice drain at the tail voltage} 4450 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -950 0 0 {name=MRTAIL l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -950 0 0 {name=MRTAIL l=1.5u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -980 0 0 {name=l119 lab=TRT}
 C {lab_pin.sym} 4380 -950 0 0 {name=l120 lab=VBN}
 C {lab_pin.sym} 4420 -920 0 0 {name=l121 lab=VSS}
@@ -236,9 +234,9 @@ C {lab_pin.sym} 5980 -950 0 0 {name=l148 lab=VDDC}
 C {lab_pin.sym} 6020 -920 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 6020 -950 0 0 {name=l150 lab=VSS}
 T {weak, so it trips at 0.85 to 0.97 v of vddc, once the reference switch can carry imodref} 6050 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -750 0 0 {name=MHOLD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -750 0 0 {name=MHOLD l=0.45u w=36u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 -780 0 0 {name=l151 lab=VBN}
 C {lab_pin.sym} 5980 -750 0 0 {name=l152 lab=VDDCLOW}
 C {lab_pin.sym} 6020 -720 0 0 {name=l153 lab=VSS}
 C {lab_pin.sym} 6020 -750 0 0 {name=l154 lab=VSS}
-T {vbn to vss while vddc is absent, because the reference switch is then off and imodref would lift the thin-oxide tail gate to vdda. the detector sees vddc alone: a hold driven from the ptat-biased vddc-good logic left the operating point from zero unsolvable} 6050 -760 0 0 0.2 0.2 {}
+T {36 um for the tail's ninefold gate area. vbn to vss while vddc is absent, because the reference switch is then off and imodref would lift the thin-oxide tail gate to vdda. the detector sees vddc alone: a hold driven from the ptat-biased vddc-good logic left the operating point from zero unsolvable} 6050 -760 0 0 0.2 0.2 {}

@@ -11,6 +11,8 @@ C {ipin.sym} -600 -880 0 0 {name=p4 lab=DINN}
 C {ipin.sym} -600 -840 0 0 {name=p5 lab=IP_PD}
 C {opin.sym} -600 -800 0 0 {name=p6 lab=GP}
 C {opin.sym} -600 -760 0 0 {name=p7 lab=GN}
+C {ipin.sym} -600 -720 0 0 {name=p8 lab=VBN}
+C {opin.sym} -600 -680 0 0 {name=p9 lab=VH}
 T {tail bias} -300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -450 0 0 {name=MBIAS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 0 {name=l8 lab=IP_PD}
@@ -19,11 +21,11 @@ C {lab_pin.sym} -280 -420 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -280 -450 0 0 {name=l11 lab=VSS}
 T {ip_pd diode, one unit} -250 -460 0 0 0.2 0.2 {}
 T {input stage} 300 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -950 0 0 {name=R1P w=1e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -950 0 0 {name=R1P w=1e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -980 0 0 {name=l12 lab=VDDC}
 C {lab_pin.sym} 300 -920 0 0 {name=l13 lab=S1N}
-T {1.25 kohm, 0.56 v swing at 0.45 ma} 330 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -950 0 0 {name=R1N w=1e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.65 kohm, 0.74 v swing at 0.45 ma, so that the second pair's off side stays off with vh well under vddc} 330 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -950 0 0 {name=R1N w=1e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -980 0 0 {name=l14 lab=VDDC}
 C {lab_pin.sym} 700 -920 0 0 {name=l15 lab=S1P}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -750 0 0 {name=M1P l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -52,30 +54,30 @@ C {lab_pin.sym} 1050 -780 0 0 {name=l30 lab=S1N}
 C {lab_pin.sym} 1050 -720 0 0 {name=l31 lab=VSS}
 T {wire estimate} 1080 -760 0 0 0.2 0.2 {}
 T {gate driver} 1500 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -950 0 0 {name=R2P w=6e-6 l=6.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -980 0 0 {name=l32 lab=VDDC}
+C {sg13g2_pr/rppd.sym} 1500 -950 0 0 {name=R2P w=6e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -980 0 0 {name=l32 lab=VH}
 C {lab_pin.sym} 1500 -920 0 0 {name=l33 lab=GP}
-T {about 320 ohm, 0.6 v swing at 2 ma, 0.47 v when cold} 1530 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 -950 0 0 {name=R2N w=6e-6 l=6.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -980 0 0 {name=l34 lab=VDDC}
+T {about 200 ohm on vh, 0.64 v swing at 3.2 ma, 0.4 v when cold, for the switch's 1.1 pf of gate} 1530 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -950 0 0 {name=R2N w=6e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -980 0 0 {name=l34 lab=VH}
 C {lab_pin.sym} 1900 -920 0 0 {name=l35 lab=GN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -750 0 0 {name=M2P l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -750 0 0 {name=M2P l=0.13u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -780 0 0 {name=l36 lab=GP}
 C {lab_pin.sym} 1480 -750 0 0 {name=l37 lab=S1N}
 C {lab_pin.sym} 1520 -720 0 0 {name=l38 lab=T2}
 C {lab_pin.sym} 1520 -750 0 0 {name=l39 lab=VSS}
-T {small pair keeps the first stage load low} 1550 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -750 0 0 {name=M2N l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide enough that its common source stays above the tail's vdsat under a low vh, small enough for the first stage's edges} 1550 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -750 0 0 {name=M2N l=0.13u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -780 0 0 {name=l40 lab=GN}
 C {lab_pin.sym} 1880 -750 0 0 {name=l41 lab=S1P}
 C {lab_pin.sym} 1920 -720 0 0 {name=l42 lab=T2}
 C {lab_pin.sym} 1920 -750 0 0 {name=l43 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -550 0 0 {name=M2TAIL l=0.5u w=1u ng=1 m=200 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -550 0 0 {name=M2TAIL l=0.5u w=1u ng=1 m=320 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -580 0 0 {name=l44 lab=T2}
 C {lab_pin.sym} 1680 -550 0 0 {name=l45 lab=IP_PD}
 C {lab_pin.sym} 1720 -520 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1720 -550 0 0 {name=l47 lab=VSS}
-T {2 ma, 200 units} 1750 -560 0 0 0.2 0.2 {}
+T {3.2 ma, 320 units} 1750 -560 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -750 0 0 {name=CWGP value=20f m=1}
 C {lab_pin.sym} 2200 -780 0 0 {name=l48 lab=GP}
 C {lab_pin.sym} 2200 -720 0 0 {name=l49 lab=VSS}
@@ -84,3 +86,148 @@ C {capa.sym} 2350 -750 0 0 {name=CWGN value=20f m=1}
 C {lab_pin.sym} 2350 -780 0 0 {name=l50 lab=GN}
 C {lab_pin.sym} 2350 -720 0 0 {name=l51 lab=VSS}
 T {wire estimate} 2380 -760 0 0 0.2 0.2 {}
+T {vh regulator} 2800 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -950 0 0 {name=MPASS l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -980 0 0 {name=l1000 lab=VDDC}
+C {lab_pin.sym} 2780 -950 0 0 {name=l1001 lab=VHG}
+C {lab_pin.sym} 2820 -920 0 0 {name=l1002 lab=VH}
+C {lab_pin.sym} 2820 -950 0 0 {name=l1003 lab=VDDC}
+T {pass device, wide so that vh reaches its target at the clamp with 84 mv across it at slow_hot and its gate at 0.46 v, off the rail} 2850 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -750 0 0 {name=CVH model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -780 0 0 {name=l1004 lab=VH}
+C {lab_pin.sym} 2800 -720 0 0 {name=l1005 lab=VSS}
+T {80x80 um, 9.6 pf, holds vh through the edges in series with both loads} 2830 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -550 0 0 {name=CCOMP model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -580 0 0 {name=l1006 lab=VHG}
+C {lab_pin.sym} 2800 -520 0 0 {name=l1007 lab=VH}
+T {30x30 um, 1.35 pf miller capacitor around the pass device} 2830 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -350 0 0 {name=MVHHOLD l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -380 0 0 {name=l1008 lab=VHG}
+C {lab_pin.sym} 2780 -350 0 0 {name=l1009 lab=VDDC}
+C {lab_pin.sym} 2820 -320 0 0 {name=l1010 lab=VSS}
+C {lab_pin.sym} 2820 -350 0 0 {name=l1011 lab=VSS}
+T {about 1 ua, wins over the starved amplifier, so vh sits at vddc with the pass device fully on while vbn is held} 2850 -360 0 0 0.2 0.2 {}
+C {vsource.sym} 2800 -150 0 0 {name=Vvh_loop value=0 savecurrent=false}
+C {lab_pin.sym} 2800 -180 0 0 {name=l1012 lab=VHG}
+C {lab_pin.sym} 2800 -120 0 0 {name=l1013 lab=EAO}
+T {loop probe, a wire: amplifier output to the pass gate} 2860 -170 0 0 0.2 0.2 {}
+C {isource.sym} 2800 50 0 0 {name=Ivh_loop value=0}
+C {lab_pin.sym} 2800 20 0 0 {name=l1014 lab=VSS}
+C {lab_pin.sym} 2800 80 0 0 {name=l1015 lab=VHG}
+T {loop probe, open: current injection into the pass gate} 2860 30 0 0 0.2 0.2 {}
+T {tail replica} 3600 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -950 0 0 {name=MSWVH l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -980 0 0 {name=l1016 lab=DRV}
+C {lab_pin.sym} 3580 -950 0 0 {name=l1017 lab=VH}
+C {lab_pin.sym} 3620 -920 0 0 {name=l1018 lab=TRV}
+C {lab_pin.sym} 3620 -950 0 0 {name=l1019 lab=VSS}
+T {switch slice, 1/100 of the pair} 3650 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -750 0 0 {name=MTVH l=1.5u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -780 0 0 {name=l1020 lab=TRV}
+C {lab_pin.sym} 3580 -750 0 0 {name=l1021 lab=VBN}
+C {lab_pin.sym} 3620 -720 0 0 {name=l1022 lab=VSS}
+C {lab_pin.sym} 3620 -750 0 0 {name=l1023 lab=VSS}
+T {tail slice, 1/100 of the tail} 3650 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 -550 0 0 {name=ROFF w=0.5e-6 l=170e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 -580 0 0 {name=l1024 lab=TRV}
+C {lab_pin.sym} 3600 -520 0 0 {name=l1025 lab=TRVS}
+T {about 88 kohm, the floor drops 0.13 v at 27 c, which lifts the tail 0.05 to 0.11 v above its vdsat} 3630 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -350 0 0 {name=MVHFLOOR l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -380 0 0 {name=l1026 lab=TRVS}
+C {lab_pin.sym} 3580 -350 0 0 {name=l1027 lab=IP_PD}
+C {lab_pin.sym} 3620 -320 0 0 {name=l1028 lab=VSS}
+C {lab_pin.sym} 3620 -350 0 0 {name=l1029 lab=VSS}
+T {1.5 ua floor, so the replica never rests on leakage} 3650 -360 0 0 0.2 0.2 {}
+C {capa.sym} 3600 -150 0 0 {name=CWVBN value=40f m=1}
+C {lab_pin.sym} 3600 -180 0 0 {name=l1030 lab=VBN}
+C {lab_pin.sym} 3600 -120 0 0 {name=l1031 lab=VSS}
+T {wire estimate} 3630 -160 0 0 0.2 0.2 {}
+T {target} 4400 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -950 0 0 {name=MTGTSRC l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 -980 0 0 {name=l1032 lab=VDDC}
+C {lab_pin.sym} 4380 -950 0 0 {name=l1033 lab=EAB}
+C {lab_pin.sym} 4420 -920 0 0 {name=l1034 lab=TGTG}
+C {lab_pin.sym} 4420 -950 0 0 {name=l1035 lab=VDDC}
+T {copy of the tail unit / 5} 4450 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -750 0 0 {name=MTGTT l=1.5u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -780 0 0 {name=l1036 lab=TGTG}
+C {lab_pin.sym} 4380 -750 0 0 {name=l1037 lab=TGTG}
+C {lab_pin.sym} 4420 -720 0 0 {name=l1038 lab=TGT}
+C {lab_pin.sym} 4420 -750 0 0 {name=l1039 lab=VSS}
+T {wide top of a self-cascode} 4450 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -550 0 0 {name=MTGTB l=1.5u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -580 0 0 {name=l1040 lab=TGT}
+C {lab_pin.sym} 4380 -550 0 0 {name=l1041 lab=TGTG}
+C {lab_pin.sym} 4420 -520 0 0 {name=l1042 lab=VSS}
+C {lab_pin.sym} 4420 -550 0 0 {name=l1043 lab=VSS}
+T {tail unit / 5 at the tail's density, its drain sits just under its own saturation} 4450 -560 0 0 0.2 0.2 {}
+T {error amplifier} 5200 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 -950 0 0 {name=MEASINK l=1.5u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 -980 0 0 {name=l1044 lab=EAB}
+C {lab_pin.sym} 5180 -950 0 0 {name=l1045 lab=VBN}
+C {lab_pin.sym} 5220 -920 0 0 {name=l1046 lab=VSS}
+C {lab_pin.sym} 5220 -950 0 0 {name=l1047 lab=VSS}
+T {bias from the tail gate, tail unit / 5, so the amplifier is starved while vbn is held} 5250 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -750 0 0 {name=MEABIAS l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 -780 0 0 {name=l1048 lab=VDDC}
+C {lab_pin.sym} 5180 -750 0 0 {name=l1049 lab=EAB}
+C {lab_pin.sym} 5220 -720 0 0 {name=l1050 lab=EAB}
+C {lab_pin.sym} 5220 -750 0 0 {name=l1051 lab=VDDC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -550 0 0 {name=MEATAIL l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 -580 0 0 {name=l1052 lab=VDDC}
+C {lab_pin.sym} 5180 -550 0 0 {name=l1053 lab=EAB}
+C {lab_pin.sym} 5220 -520 0 0 {name=l1054 lab=EAT}
+C {lab_pin.sym} 5220 -550 0 0 {name=l1055 lab=VDDC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -350 0 0 {name=MEAR l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 -380 0 0 {name=l1056 lab=EAT}
+C {lab_pin.sym} 5180 -350 0 0 {name=l1057 lab=TRVS}
+C {lab_pin.sym} 5220 -320 0 0 {name=l1058 lab=EAR}
+C {lab_pin.sym} 5220 -350 0 0 {name=l1059 lab=VDDC}
+T {input pair, pmos for inputs near 0.2 v} 5250 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -150 0 0 {name=MEAT l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 -180 0 0 {name=l1060 lab=EAT}
+C {lab_pin.sym} 5180 -150 0 0 {name=l1061 lab=TGT}
+C {lab_pin.sym} 5220 -120 0 0 {name=l1062 lab=EAG}
+C {lab_pin.sym} 5220 -150 0 0 {name=l1063 lab=VDDC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -950 0 0 {name=MEARD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -980 0 0 {name=l1064 lab=EAR}
+C {lab_pin.sym} 5980 -950 0 0 {name=l1065 lab=EAR}
+C {lab_pin.sym} 6020 -920 0 0 {name=l1066 lab=VSS}
+C {lab_pin.sym} 6020 -950 0 0 {name=l1067 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -750 0 0 {name=MEAGD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -780 0 0 {name=l1068 lab=EAG}
+C {lab_pin.sym} 5980 -750 0 0 {name=l1069 lab=EAG}
+C {lab_pin.sym} 6020 -720 0 0 {name=l1070 lab=VSS}
+C {lab_pin.sym} 6020 -750 0 0 {name=l1071 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -550 0 0 {name=MEADN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -580 0 0 {name=l1072 lab=EAO}
+C {lab_pin.sym} 5980 -550 0 0 {name=l1073 lab=EAR}
+C {lab_pin.sym} 6020 -520 0 0 {name=l1074 lab=VSS}
+C {lab_pin.sym} 6020 -550 0 0 {name=l1075 lab=VSS}
+T {output pull-down, replica side} 6050 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -350 0 0 {name=MEAGC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -380 0 0 {name=l1076 lab=EAP}
+C {lab_pin.sym} 5980 -350 0 0 {name=l1077 lab=EAG}
+C {lab_pin.sym} 6020 -320 0 0 {name=l1078 lab=VSS}
+C {lab_pin.sym} 6020 -350 0 0 {name=l1079 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 -150 0 0 {name=MEAPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -180 0 0 {name=l1080 lab=VDDC}
+C {lab_pin.sym} 5980 -150 0 0 {name=l1081 lab=EAP}
+C {lab_pin.sym} 6020 -120 0 0 {name=l1082 lab=EAP}
+C {lab_pin.sym} 6020 -150 0 0 {name=l1083 lab=VDDC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 50 0 0 {name=MEAUP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 20 0 0 {name=l1084 lab=VDDC}
+C {lab_pin.sym} 5980 50 0 0 {name=l1085 lab=EAP}
+C {lab_pin.sym} 6020 80 0 0 {name=l1086 lab=EAO}
+C {lab_pin.sym} 6020 50 0 0 {name=l1087 lab=VDDC}
+T {output pull-up, target side, so the output reaches the pass gate's 0.1 to 0.9 v} 6050 40 0 0 0.2 0.2 {}
+C {capa.sym} 6600 -950 0 0 {name=CWVH value=60f m=1}
+C {lab_pin.sym} 6600 -980 0 0 {name=l1088 lab=VH}
+C {lab_pin.sym} 6600 -920 0 0 {name=l1089 lab=VSS}
+T {wire estimate} 6630 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -1150 0 0 {name=MVHCAS l=0.13u w=120u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -1180 0 0 {name=l1200 lab=VDDC}
+C {lab_pin.sym} 3580 -1150 0 0 {name=l1201 lab=VH}
+C {lab_pin.sym} 3620 -1120 0 0 {name=l1202 lab=DRV}
+C {lab_pin.sym} 3620 -1150 0 0 {name=l1203 lab=VSS}
+T {follower on vh at a twentieth of the switch's density, holds the slice's drain near the switch's own, 0.05 v above its vdsat} 3650 -1160 0 0 0.2 0.2 {}

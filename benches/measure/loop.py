@@ -61,16 +61,23 @@ def injected(folder, prefix):
     return voltage["frequency"], gain
 
 
+def worst_injected(folder, prefixes):
+    """Worst phase margin over several double-injection breaks, with its crossover and prefix."""
+    margins = {prefix: phase_margin(*injected(folder, prefix)) for prefix in prefixes}
+    prefix = min(margins, key=lambda name: margins[name][0])
+    return margins[prefix], prefix
+
+
 def main(argv):
-    if len(argv) == 3 and argv[1] == "double":
-        margin, frequency = phase_margin(*injected(run_folder(), argv[2]))
+    if len(argv) >= 3 and argv[1] == "double":
+        (margin, frequency), _ = worst_injected(run_folder(), argv[2:])
     elif len(argv) == 3:
         (margin, frequency), _ = worst(run_folder(), argv[1])
         cases = len(glob.glob(os.path.join(run_folder(), f"{argv[1]}_*.txt")))
         if cases != int(argv[2]):
             raise MeasureError(f"{cases} loop-gain files, not {argv[2]}")
     else:
-        raise MeasureError("usage: loop.py PREFIX EXPECTED_CASES, or loop.py double PREFIX")
+        raise MeasureError("usage: loop.py PREFIX EXPECTED_CASES, or loop.py double PREFIX [PREFIX ...]")
     figure("pm_deg", margin)
     figure("crossover_hz", frequency)
 

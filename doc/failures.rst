@@ -750,3 +750,10 @@ Compliance short of 20 mA with the trimmed ceiling
   MODSET 40 and read at the MODSET for 12 mA, so any change of the tail's ratio or of the bias sink's with IMOD
   moves the total. The bias cascode's gate is VCAS, which now follows VH and fell with the wider switch, but the
   two shares have not been separated. This stays open until the bias sink has its own cascode gate.
+
+Operating point lost at ss, -40 C and 1.32 V
+  With the VH regulator in the predriver, ``make opcheck`` found 142 of its 144 points by gmin stepping, in 329,363
+  iterations against 285,273 before. The ss point at -40 C, VDDC 1.32 V, TCSTART 7 and MODSET 127 (the grid's
+  slow_hot and slow_cold run the same points) failed in gmin stepping, source stepping and the transient
+  fallback, after 12,254 iterations. Its neighbour at TCSTART 15 failed in the same way at commit 46d3b3a. No
+  bench of the whole run sets that point, but a run that meets it is void, so this stays open.

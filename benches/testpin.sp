@@ -168,6 +168,7 @@ let stop = reads[5] + 10n
 option maxord=2
 set xtrtol=30
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2)
+save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
 tran 100n $&stop 0 1u
 let points = length(v(temperature))
 echo "selection transient: $&points points"
@@ -189,6 +190,13 @@ foreach case bias_high bias_low mod_low mod_high tap_a tap_b
   meas tran {$case}_select find selection at=$&late
   let index = index + 1
 end
+
+* the off switch's share of imod at the 2 ma code, data low, so the off switch is the outp side
+let mod_low_read = reads[2]
+meas tran off_switch_a find @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] at=$&mod_low_read
+meas tran on_switch_a find @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids] at=$&mod_low_read
+let off_switch_pct = 100 * off_switch_a / on_switch_a
+echo "off_switch_pct = $&off_switch_pct"
 let analysis_temp = v(temperature)[0]
 echo "analysis_temp = $&analysis_temp"
 .endc

@@ -121,9 +121,9 @@ Review of the first cut
      - IMOD moved 6 to 8 % across supply, because the 100:1 reference's drain sat near 0.25 V while the tail node
        follows VDDC from 0.32 to 0.52 V. The switch slice was 1.48 um for a 1.1 um share, so the ratio was 113:1.
      - serious
-     - The switch pair is now 100 units of the reference's 1.1 um slice. The regulated reference, whose amplifier
-       holds the slice's drain at a replica of the tail node, is the next step and still open.
-     - stretch row modulation_supply_stretch, pending part modref_loop
+     - The switch pair is now 100 units of the reference's 1.1 um slice. The regulated reference planned next was
+       replaced by the VH regulator (S1, S5), which holds the tail node at a replica's target whatever VDDC is.
+     - stretch row modulation_supply_stretch, project row vh_loop_stability
    * - C2
      - The bias ceiling came to 183 uA, not 210 uA, and spread the total from 15.7 to 21.8 mA over the corners. It
        subtracted the reference current rather than the output's.
@@ -266,8 +266,9 @@ Review of the plan's changes
    * - V4
      - The regulated reference's loop had about 2 degrees of margin with a 5 uA input pair.
      - serious
-     - Amplifier transconductance of a few uS, crossover under half the drain pole. Open with C1.
-     - pending part modref_loop
+     - Amplifier transconductance of a few uS, crossover under half the drain pole. The regulated reference was
+       not built, since the VH regulator (S1, S5) took its place.
+     - project row vh_loop_stability
    * - V5
      - An untrimmed clamp spreads 1.25 times from rppd alone.
      - moderate
@@ -333,3 +334,77 @@ failed operating point.
        loop bench's test-tap-A case is an ac analysis, in which the logic never runs, so it holds that selection
        through a parameter of the output bridges that is 0 in the macro.
      - rows test_pin, test_pin_mismatch, logic_reset and tcc_stability
+
+Review of the output stage plan
+-------------------------------
+
+The corners work left the output stage's rows open, because its 100:1 ratios and its headroom followed VDDC. The
+plan's output stage was redesigned for that and reviewed twice, with the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - OUTP at 0.8 V at fast_cold and VDDC 1.32 V. With the pair's gate high at VDDC the tail node sits at 0.6 to
+       0.7 V, and the hv cascodes sit 0.11 to 0.19 V inside triode (stack margin -0.14, -0.11 and -0.19 V at
+       typical, slow_hot and fast_cold).
+     - serious
+     - The last CML stage's loads return to VH, which a loop in the predriver regulates so that a replica of a
+       1/100 tail slice under a 1/100 switch slice holds its tail node at a target that follows the tail's
+       saturation voltage. The cascode gate comes from a follower on VH at an eighth of the switch's density,
+       and the bias sink has its own cascode gate.
+     - project row stack_margin, row compliance
+   * - S2
+     - Pulling the tail node down with the cascode gate while the pair's gate high stays at VDDC turns the off
+       switch on, with a VGS of 0.55 V at fast_cold.
+     - serious
+     - Both gate levels follow VH, so the off switch's VGS is VGS(on) less the CML swing. The test-pin bench
+       prints the off switch's share of IMOD at 2 mA.
+     - row test_pin (modulation at 2 mA), the printed off-switch share
+   * - S3
+     - The bias ratio moved from 99 to 116 and the modulation ratio from 101 to 108 over VDDC, temperature and
+       level, so the trimmed total spanned 19.83 to 21.78 mA.
+     - serious
+     - Every 1/100 slice of the tail has its own switch slice on VH. The bias reference is a cascode pair, an hv
+       diode 1/100 of the bias cascode over the reference unit, whose top is the bias cascode's gate, so the
+       sink's drain sits at the reference's drain and VDDC no longer moves the bias ratio.
+     - project rows ceiling_total and ceiling_reach, rows compliance and modulation_supply_stretch
+   * - S4
+     - An amplifier on VBN loaded by the always-on diode slice has too little loop gain, and releasing VBN at
+       VDDC's arrival took the tail to its 1.2 times ceiling before the loop acted.
+     - serious
+     - No separate modulation amplifier. VBN is held at VSS while VDDC is absent and follows the reference once it
+       is released. The bias now flows from VDDA alone, so the power-control loop stays settled while VDDC is
+       absent. Each sequence case starts from the loop's settled point, and the bench prints the settled total
+       and the overshoot beside the peak.
+     - project rows sequence_peak and sequence_tail_gate, the printed overshoot
+   * - S5
+     - A fixed 0.3 V target cannot be reached at slow_cold and 1.08 V, so the VH regulator would rail with no loop
+       gain, and its replica rests on leakage while VBN is held or IMOD is near zero.
+     - serious
+     - The target is a self-cascode of a fifth of the tail unit, fed from a copy of the tail current, with an
+       offset from a 1.5 uA PTAT floor across a resistor. The floor also keeps the replica off leakage. The
+       amplifier's bias comes from VBN, so it is starved while VBN is held, and a weak pull-down then holds the
+       pass device on and VH at VDDC. The switch units are 5 um.
+     - project row vh_loop_stability (bench vh_loop, at IMOD 2 mA and at the clamp), rows startup and sequence
+   * - S6
+     - The test pin read the compensation on the reference side while the tail in weak inversion gave 1.41
+       times its reference at fast_cold (28.4 %), and over 20 draws 13 readings fell outside 3 %.
+     - serious
+     - The compensation commands read the tail's own replica with the test tap forced, and the compensation copy
+       and its composite diode were removed. The tail unit is 90/1.5 um, nine times the area of the 30/0.5 um unit
+       at the same W/L. The split of the spread by contributor is in the design failures.
+     - rows test_pin and test_pin_mismatch
+   * - S10
+     - The edge budget's 200 ohm loads gave a 0.33 V swing, short of the off-switch rule, while its hand estimate
+       contradicted the measured edges.
+     - moderate
+     - The measured edges are the budget. The last stage runs 3.2 mA into about 200 ohm on VH and drives the wider
+       switch.
+     - row rise_fall and its stretch row

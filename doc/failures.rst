@@ -817,3 +817,18 @@ Operating point lost at ss, -40 C and 1.32 V
   slow_hot and slow_cold run the same points) failed in gmin stepping, source stepping and the transient
   fallback, after 12,254 iterations. Its neighbour at TCSTART 15 failed in the same way at commit 46d3b3a. No
   bench of the whole run sets that point, but a run that meets it is void, so this stays open.
+
+Gate high under VH at fast_cold
+  With the data held low at the 2 mA code, the gate high sat 45 mV under VH at fast_cold (VH 0.753 V, GN 0.708 V,
+  swing 0.352 V), 19 mV under it at typical (swing 0.466 V), 2 mV at slow_hot (0.436 V) and 1 mV at slow_cold
+  (0.392 V). The cause is the first stage's levels. Its input common mode is VDDC - 0.2 V, so its common source
+  sits at 0.53 V at fast_cold and its low level cannot go much under 0.8 V, while the second pair's common source
+  is held near the gate's low level (0.27 V), because the on side is in deep triode. The off side then sees 0.52 V
+  of VGS and carries about 11 % of the stage's current through its load. The output switch itself is not the
+  problem: its off side carried under 0.01 % of IMOD at every corner. Two trials made it worse or barely better.
+  A second pair of 48/0.3 um raised the error to 108 mV (its on side needs more VGS, which lifts the low level), and
+  48/0.3 um with 2.33 kohm first-stage loads gave 33 mV with a swing of 0.38 V, because the first stage's off side
+  began to conduct as its low level reached its own common source (0.64 V against 0.51 V). No resistor or size of
+  this topology fits a window that closes at fast_cold, so the second stage's input needs a level shift that
+  follows VDDC - VH (for example a folded stage whose outputs pull down from VH and are off at zero current). This
+  stays open.

@@ -18,23 +18,54 @@ let target = 6m
 .include modset_search.inc
 reset
 
-* both supplies, at the corner's process and temperature. vdda moves in 50 mv steps, because a point
-* continues from the last one in a few newton iterations where a 0.3 v step fails and is solved again from zero;
-* the nine cases are every sixth point of each vddc's run of 13
-dc vdda 3.0 3.6 0.05 vddc 1.08 1.32 0.12
-let imod = i(vmeas_n)
-let count = length(imod)
-if count ne 39
-  echo "supply: the sweep holds $&count points, not 39"
-  quit 1
+* both supplies, at the corner's process and temperature, in one transient that visits the nine cases in a
+* serpentine, so that only its first point is found from zero. separate dc points failed from zero at slow_cold
+* with the vh regulator in, at vdda 3.0 or 3.6 v with vddc stepped. each case holds 8 us after a 2 us ramp and
+* is read at its end, and the same reading 1 us earlier shows that it has settled
+setplot const
+let vdda_cases = vector(9)
+let vddc_cases = vector(9)
+compose vdda_cases values 3.0 3.3 3.6 3.6 3.3 3.0 3.0 3.3 3.6
+compose vddc_cases values 1.08 1.08 1.08 1.2 1.2 1.2 1.32 1.32 1.32
+let vdda_points = vector(36)
+let vddc_points = vector(36)
+let reads = vector(9)
+let case = 0
+while case lt 9
+  let start = 10u * case
+  let vdda_points[4*case] = start
+  let vdda_points[4*case + 1] = vdda_cases[case - (case gt 0)]
+  let vdda_points[4*case + 2] = start + 2u
+  let vdda_points[4*case + 3] = vdda_cases[case]
+  let vddc_points[4*case] = start
+  let vddc_points[4*case + 1] = vddc_cases[case - (case gt 0)]
+  let vddc_points[4*case + 2] = start + 2u
+  let vddc_points[4*case + 3] = vddc_cases[case]
+  let reads[case] = start + 10u
+  let case = case + 1
 end
-let imod_nominal = imod[19]
-echo "imod_nominal = $&imod_nominal"
-while index lt 9
-  let const.point = 13 * floor(index / 3) + 6 * (index - 3 * floor(index / 3))
-  let value = imod[point]
-  echo "imod_$&index = $&value"
-  let const.index = index + 1
+alter @vdda[pwl] = vdda_points
+alter @vddc[pwl] = vddc_points
+save i(vmeas_n)
+tran 100n 91u 0 1u
+let points = length(i(vmeas_n))
+echo "supply transient: $&points points"
+rusage totiter
+let case = 0
+while case lt 9
+  let late = reads[case]
+  let early = late - 1u
+  meas tran imod_late find i(vmeas_n) at=$&late
+  meas tran imod_early find i(vmeas_n) at=$&early
+  if abs(imod_late - imod_early) gt 1e-3 * abs(imod_late)
+    echo "supply: case $&case moved by more than 0.1 % in its last 1 us"
+    quit 1
+  end
+  echo "imod_$&case = $&imod_late"
+  if case eq 4
+    echo "imod_nominal = $&imod_late"
+  end
+  let case = case + 1
 end
 .endc
 .end

@@ -817,3 +817,34 @@ Operating point lost at ss, -40 C and 1.32 V
   slow_hot and slow_cold run the same points) failed in gmin stepping, source stepping and the transient
   fallback, after 12,254 iterations. Its neighbour at TCSTART 15 failed in the same way at commit 46d3b3a. No
   bench of the whole run sets that point, but a run that meets it is void, so this stays open.
+
+Modulation ratio drifting with temperature
+  The reference's switch slice MSWREF had its drain on VBN, the diode node, while the pair's drains sit 0.37 to
+  0.49 V up under the hv cascodes. At 105 C VBN fell to 0.307 V, the slice kept only 88 mV and sat in triode, and
+  TREF stood 48 mV under the tail node. IMOD/imod_ref at the clamp at typical then moved from 99.80 at -40 C to
+  102.47 at 105 C, and at fast_cold from 99.61 to 102.47 over temperature and level, so the trimmed total spanned
+  20.30 to 21.05 mA at typical. Sizing alone could not keep the slice saturated, because VBN stands only about
+  40 mV above the tail node at 105 C. A slice of two units moved the whole curve down by about 2 % and steepened
+  it (96.8 to 100.4 at typical). With the slice's drain on IMODREF, above the level shift, its drain sat 0.2 to
+  0.3 V over the pair's, DIBL lifted TREF 45 mV above the tail node and the ratio read 97.0 to 98.0.
+
+  The slice's drain now hangs from MCREF, a copy of the cascode-gate follower MSWFOLLOW on VH, so it sits at the
+  pair's drain level, and MMSHIFT moved to a branch of its own that shifts IMODREF down into VBN through one finger
+  of the reference unit (MSINK), leaving 14 fingers in MTREF. A 6 um sink finger gave 98.5 to 99.1 at typical, and
+  the 5 um finger takes back the extra current of its drain at VBN and of TREF sitting 10 to 20 mV above the tail.
+  The ratio now reads 100.08 to 100.49 at typical and 98.49 to 100.02 at fast_cold over -40 to 105 C at MODSET 40
+  and 127. No amplifier drives VBN. The shift closes the reference's own diode loop through MMSHIFT, whose pole at
+  IMODREF (under 1 pF) lies far above that of VBN (the tail's gates, over 100 pF), so by hand arithmetic the loop
+  stays overdamped (damping factor above 1). It has no loop-gain row of its own yet.
+
+  At fast_cold the rest of the spread comes from the pair's high level. GN sits 15 to 79 mV under VH there (79 mV
+  at 105 C), so the tail node falls under TREF, which follows VH, by 20 to 60 mV. That belongs to the predriver's
+  last stage and stays open there.
+
+Tap B unsettled at fast_cold after the shifted reference
+  With the level shift through MSINK, the test-pin bench at fast_cold stopped at test tap B, where IMOD falls to
+  about 97 uA and imod_ref to about 1 uA. The output moved by 2.87 uA in the last 1 us, 0.159 % of the change
+  between the taps, against at most 0.1 %. When imod_ref falls, MMSHIFT turns off and VBN's 100 pF discharges
+  through MSINK alone, one eighteenth of the reference's current, where MTREF's whole current discharged it before.
+  At a sink current near 55 nA that takes a time constant of about 50 us. This stays open. A larger share of the
+  unit in the sink (for example 5 of its 15 fingers) shortens the discharge threefold and was not tried yet.

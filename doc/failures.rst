@@ -841,12 +841,20 @@ Modulation ratio drifting with temperature
   at 105 C), so the tail node falls under TREF, which follows VH, by 20 to 60 mV. That belongs to the predriver's
   last stage and stays open there.
 
-Tap B unsettled at fast_cold after the shifted reference
+Tap B unsettled at the cold corners after the shifted reference
   With the level shift through MSINK, the test-pin bench at fast_cold stopped at test tap B, where IMOD falls to
   about 97 uA and imod_ref to about 1 uA. The output moved by 2.87 uA in the last 1 us, 0.159 % of the change
-  between the taps, against at most 0.1 %. When imod_ref falls, MMSHIFT turns off and VBN's 100 pF discharges
+  between the taps, against at most 0.1 % (slow_cold: 2 uA, 0.144 %). When imod_ref falls, MMSHIFT turns off and VBN's 100 pF discharges
   through MSINK alone, one eighteenth of the reference's current, where MTREF's whole current discharged it before.
   At a sink current near 55 nA that takes a time constant of about 50 us. A sink of 5 of the unit's 15 fingers, with
   the switch and cascode slices scaled to the remaining 10, discharges VBN six times faster and puts TREF within
   2 mV of the tail node, but the sink's drain at VBN (40 mV above the tail node at 105 C, 160 mV at -40 C) then
   moves the ratio from 99.25 to 96.93 over temperature at typical, so the one-finger sink stays. This stays open.
+
+Operating point at ss and -40 C with the shifted reference
+  With the level shift through MSINK, the first 24 points of ``make opcheck`` at slow_hot (ss) gave 21 by gmin
+  stepping, 1 by the transient fallback and 2 failed, in 104,414 iterations. The point at -40 C, VDDC 1.32 V,
+  TCSTART 7 and MODSET 127, which failed before, now converges in the transient fallback (7,507 iterations), but
+  both points at TCSTART 0 (MODSET 0 and 127) at -40 C and 1.32 V fail in gmin stepping, source stepping and the
+  transient fallback. At TCSTART 0 and -40 C imod_ref is near zero, and the shift adds two nodes (IMODREF's branch
+  through MMSHIFT and DREF) that then rest on the reference's leakage. This stays open.

@@ -845,8 +845,9 @@ Tap B unsettled at the cold corners after the shifted reference
   With the level shift through MSINK, the test-pin bench at fast_cold stopped at test tap B, where IMOD falls to
   about 97 uA and imod_ref to about 1 uA. The output moved by 2.87 uA in the last 1 us, 0.159 % of the change
   between the taps, against at most 0.1 %, and at slow_cold by 2 uA (0.144 %). When imod_ref falls, MMSHIFT
-  turns off and VBN's 100 pF discharges through MSINK alone, one eighteenth of the reference's current, where MTREF's whole current discharged it before.
-  At a sink current near 55 nA that takes a time constant of about 50 us. A sink of 5 of the unit's 15 fingers, with
+  turns off and VBN's 100 pF discharges through MSINK alone, one eighteenth of the reference's current, where
+  MTREF's whole current discharged it before. At a sink current near 55 nA that takes a time constant of about
+  50 us. A sink of 5 of the unit's 15 fingers, with
   the switch and cascode slices scaled to the remaining 10, discharges VBN six times faster and puts TREF within
   2 mV of the tail node, but the sink's drain at VBN (40 mV above the tail node at 105 C, 160 mV at -40 C) then
   moves the ratio from 99.25 to 96.93 over temperature at typical, so the one-finger sink stays. This stays open.

@@ -874,3 +874,35 @@ Operating point at ss and -40 C with the shifted reference
   both points at TCSTART 0 (MODSET 0 and 127) at -40 C and 1.32 V fail in gmin stepping, source stepping and the
   transient fallback. At TCSTART 0 and -40 C imod_ref is near zero, and the shift adds two nodes (IMODREF's branch
   through MMSHIFT and DREF) that then rest on the reference's leakage. This stays open.
+
+Tail gates left charged after the shifted reference
+  With the level shift through MSINK, VBN's 100 pF discharged through the one sink finger alone when imod_ref
+  fell, so test tap B did not settle at the cold corners. An rppd of about 300 kohm (RVBN) now takes about 1 uA
+  from VBN, which discharges it at about 10 mV/us. The test-pin bench then settled at both cold corners. The
+  microamp comes out of imod_ref, so IMOD is about 0.1 mA under 100 times imod_ref at every level, which the
+  MODSET search and CEILSET take up.
+
+Tail margin at slow_cold
+  With the VH target's offset at 88 kohm of floor drop, the tail kept only 50.5 mV over its vdsat at compliance
+  at slow_cold, where the PTAT floor is smallest, against a margin of at least 50 mV. ROFF is now about
+  100 kohm, which lifts the tail node by about 14 mV at -40 C and 23 mV at 105 C, where the hv cascode had
+  0.100 V to give.
+
+Supply points lost from zero
+  With the VH regulator in, the supply deck's dc sweep of VDDA inside VDDC lost a point at slow_cold: where the
+  outer step moved VDDC by 0.12 V the point did not continue and failed from zero in every fallback (VDDA
+  3.0 V, VDDC 1.2 V). With the sweeps swapped, VDDC in 20 mV steps inside VDDA in 0.3 V steps, the point at VDDA
+  3.6 V and VDDC 1.08 V failed the same way. The deck now visits the nine cases in one transient, in a
+  serpentine with a 2 us ramp and 8 us of hold each, so that only the first point is found from zero, and
+  checks that each reading moved by under 0.1 % in its last 1 us. At slow_cold it ran 406 time steps in
+  1.2 CPU minutes and read 1.00 %.
+
+Sequence cases from zero
+  The sequence deck's late-VDDC case started from an operating point with VDDC at zero, where the bias cascode
+  had no gate, so the power-control loop had railed before VDDC arrived, and at slow_cold the run never showed
+  the total at the bias's operating point (4.63 mA peak). The deck now finds the settled point with both
+  supplies on, holds CAPC there through each transient's operating point with a bench source that lets go at
+  1 ns, and prints the settled total, each case's total at its end and the overshoot. EN low discharges CAPC,
+  so the enable case starts its loop from zero, and its soft start of about 1 ms into 10 nF ends after the
+  run; its settled point is the one the deck prints. With the bias now fed from VDDA alone, the late case at
+  fast_cold peaked at the settled total (14.32 mA, 3 uA of overshoot).

@@ -133,6 +133,10 @@ C {lab_pin.sym} 2180 -950 0 0 {name=l165 lab=VBN}
 C {lab_pin.sym} 2220 -920 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 2220 -950 0 0 {name=l167 lab=VSS}
 T {the shift's sink, one finger of the unit. 5 um in place of 6 um takes back the extra current of its drain at vbn and of mtref's drain sitting a little above the tail} 2250 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 -750 0 0 {name=RVBN w=0.5e-6 l=600e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 -780 0 0 {name=l168 lab=VBN}
+C {lab_pin.sym} 2200 -720 0 0 {name=l169 lab=VSS}
+T {about 1 ua, discharges the tail gates when imodref falls, since msink alone fades with it} 2250 -760 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -550 0 0 {name=CWVBN value=40f m=1}
 C {lab_pin.sym} 1800 -580 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 1800 -520 0 0 {name=l76 lab=VSS}

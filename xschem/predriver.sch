@@ -128,10 +128,10 @@ C {lab_pin.sym} 3580 -750 0 0 {name=l1021 lab=VBN}
 C {lab_pin.sym} 3620 -720 0 0 {name=l1022 lab=VSS}
 C {lab_pin.sym} 3620 -750 0 0 {name=l1023 lab=VSS}
 T {tail slice, 1/100 of the tail} 3650 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 -550 0 0 {name=ROFF w=0.5e-6 l=170e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3600 -550 0 0 {name=ROFF w=0.5e-6 l=193e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -580 0 0 {name=l1024 lab=TRV}
 C {lab_pin.sym} 3600 -520 0 0 {name=l1025 lab=TRVS}
-T {about 88 kohm, the floor drops 0.13 v at 27 c, which lifts the tail 0.05 to 0.11 v above its vdsat} 3630 -560 0 0 0.2 0.2 {}
+T {about 100 kohm, the floor drops 0.15 v at 27 c, which lifts the tail 0.06 to 0.13 v above its vdsat} 3630 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -350 0 0 {name=MVHFLOOR l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -380 0 0 {name=l1026 lab=TRVS}
 C {lab_pin.sym} 3580 -350 0 0 {name=l1027 lab=IP_PD}

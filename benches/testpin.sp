@@ -163,10 +163,10 @@ alter @vtdi[pwl] = tdi_points
 let stop = reads[5] + 10n
 
 * order 2 halves the time steps at each change of selection. the readings are settled values, so those steps need
-* no tight truncation error either, and xtrtol at 30 in place of 7 took a fifth of them and moved no reading in its
-* fifth digit
+* no tight truncation error either. xtrtol at 30 in place of 7 took a fifth of them, but with the vh regulator in
+* six of the 20 mismatch draws then stopped on a time step too small at test tap b, so it is 15
 option maxord=2
-set xtrtol=30
+set xtrtol=15
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2)
 save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
 tran 100n $&stop 0 1u

@@ -32,7 +32,7 @@ Block diagram
     +----------+  ip  +----------+ icomp +--------------+ imodref +--------------+
     | ptat_gen |----->| tcc_core |------>| slope_shaper |-------->| output_stage |
     +----------+      +----------+       +--------------+         +--------------+
-      EN          TCSTART[3:0]   TCSLOPE[3:0] ^ ibase               ^ gp, gn   | replicas
+      EN          TCSTART[3:0]   TCSLOPE[3:0] ^ ibase               ^ gp,gn,vh | replicas
                         ^ tapa, tapb   +---------+             +-----------+   v
                         |              | mod_dac |             | predriver |  +-------------+
                         |              +---------+             +-----------+  | test_mirror |--> ATEST

@@ -906,3 +906,11 @@ Sequence cases from zero
   so the enable case starts its loop from zero, and its soft start of about 1 ms into 10 nF ends after the
   run; its settled point is the one the deck prints. With the bias now fed from VDDA alone, the late case at
   fast_cold peaked at the settled total (14.32 mA, 3 uA of overshoot).
+
+Tail overshoot at VDDC's arrival
+  In the sequence deck's late-VDDC case at fast_cold, IMOD rose to 7.9 mA at 101.3 us, about 0.3 us after VDDC
+  reached its level, against 5.62 mA settled, so the total overshot by 2.3 mA, where the plan allows 0.5 mA.
+  During the release VH hands over from VDDC to its loop (0.89 V at 101 us, 0.818 V settled) and the IMODREF node
+  rings (0.74, 0.25 and then 0.63 V), so the shifted reference's loop and the VH handover act together. An hv
+  switch holding IMODREF at VSS with VBN while VDDC is absent moved the peak by only 0.03 mA and was removed.
+  The sequence rows (peak at most 21 mA) are met, and the overshoot is printed by the deck. This stays open.

@@ -914,3 +914,23 @@ Tail overshoot at VDDC's arrival
   rings (0.74, 0.25 and then 0.63 V), so the shifted reference's loop and the VH handover act together. An hv
   switch holding IMODREF at VSS with VBN while VDDC is absent moved the peak by only 0.03 mA and was removed.
   The sequence rows (peak at most 21 mA) are met, and the overshoot is printed by the deck. This stays open.
+
+Level shift ahead of the gate driver, held out
+  The first stage's low level cannot fall far enough under VDDC for the gate driver's off side to turn off
+  under a low VH, so at fast_cold the pair's gate high sits 45 mV under VH and the test pin reads the low
+  modulation and the compensation 3.1 % off. A pMOS pair on the first stage's levels was ruled out, because its
+  on side needs a VSG of 0.60 V at slow_cold while the first stage's low level sits only 0.45 V under VDDC
+  there. A level shift was then tried ahead of the gate driver: an nMOS pair of 4/0.13 um at 0.1 mA with pMOS
+  diode loads on VDDC, mirrored eight times into 4 kohm resistors to VSS, so that the off gate sits near VSS and
+  the off load rests at VH. With the 2 mA code and the data held low the gate high read within 1 uV of VH at
+  every corner, the tail node came within 4 mV of the VH replica's, and the test pin read 0.46, 0.43, 0.79 and
+  0.55 % at typical, slow_hot, slow_cold and fast_cold. Mirrors of four times into 2.5 kohm had put the on gate
+  only 0.60 V high at slow_cold, with 0.06 V of swing, and mirrors of eight into 2.5 kohm gave 0.30 V of swing
+  there for 85 uA more supply current.
+
+  Its first version lost the PRBS deck's transient operating point at slow_cold, with the off side's diode
+  resting on leakage. With a keep-alive of about 2 uA from IP_PD in each diode the slow_cold deck converged
+  (131 ps edges against 53 ps before, 4.84 mA of supply at typical against 4.33 mA), but at fast_cold the
+  deck's MODSET search then lost its second operating point (MODSET 71) in every fallback. A stage that adds
+  failed points from zero would void runs of the whole check, so the level shift is held out and test_pin
+  stays open at fast_cold.

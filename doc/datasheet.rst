@@ -13,7 +13,9 @@ PTAT-biased rppd ladder, at a two-stage Miller error amplifier. Below the start 
 rests at ground and no compensation current flows. Above it the loop closes and feeds the current that holds both
 nodes together, so that the current grows with the temperature above the start. TCSTART[3:0] selects the tap, and
 TCSLOPE[3:0] sets the gain of a square-law shaper after it. The sum is mirrored 100:1 into an sg13_lv current switch
-under sg13_hv cascodes, driven by a two-stage CML predriver on VDDC.
+under sg13_hv cascodes, driven by a two-stage CML predriver on VDDC. The predriver's last stage returns to a rail VH,
+which a loop holds so that a replica of the tail sits just above its saturation voltage, so the switch's levels and
+the tail's headroom follow the switch and not VDDC.
 
 A keyed test mode, entered over TCK and TDI, mirrors the bias, modulation or compensation current 1:100 onto ATEST,
 so that each die can be trimmed and screened at room temperature.
@@ -558,7 +560,7 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in run the clean-clone run of commit 520993f (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit 520993f (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock

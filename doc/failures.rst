@@ -873,7 +873,9 @@ Operating point at ss and -40 C with the shifted reference
   TCSTART 7 and MODSET 127, which failed before, now converges in the transient fallback (7,507 iterations), but
   both points at TCSTART 0 (MODSET 0 and 127) at -40 C and 1.32 V fail in gmin stepping, source stepping and the
   transient fallback. At TCSTART 0 and -40 C imod_ref is near zero, and the shift adds two nodes (IMODREF's branch
-  through MMSHIFT and DREF) that then rest on the reference's leakage. This stays open.
+  through MMSHIFT and DREF) that then rest on the reference's leakage. With RVBN from VBN to VSS the whole grid at commit d2b16bf gave 140
+  points by gmin stepping, 2 by the transient fallback (TCSTART 0, MODSET 0) and 2 failed (TCSTART 7, MODSET 127),
+  each pair being the same ss point counted at slow_hot and slow_cold, in 400,690 iterations. This stays open.
 
 Tail gates left charged after the shifted reference
   With the level shift through MSINK, VBN's 100 pF discharged through the one sink finger alone when imod_ref
@@ -934,3 +936,12 @@ Level shift ahead of the gate driver, held out
   deck's MODSET search then lost its second operating point (MODSET 71) in every fallback. A stage that adds
   failed points from zero would void runs of the whole check, so the level shift is held out and test_pin
   stays open at fast_cold.
+
+Shifted reference held out for its release overshoot
+  In the whole run of commit d2b16bf the sequence deck's late-VDDC case overshot the settled total by 3.1, 6.0,
+  1.9 and 2.3 mA at typical, slow_hot, slow_cold and fast_cold, so the total peaked at 26.4 mA at slow_hot, where
+  the settled total stands at the ceiling (20.4 mA), against at most 21 mA. With the shifted reference the tail
+  gates charge through MMSHIFT from the whole of imod_ref while VH hands over, and a VBN only about 20 mV above
+  its settled level already raises the tail current by half in weak inversion. The shifted reference and RVBN
+  are held out, and the reference slice's drain is back on VBN, so the modulation ratio's drift with temperature
+  stays (ceiling_total and compliance at fast_cold open again).

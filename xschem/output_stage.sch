@@ -103,40 +103,24 @@ C {lab_pin.sym} 1300 -380 0 0 {name=l155 lab=IBIASREF}
 C {lab_pin.sym} 1300 -320 0 0 {name=l156 lab=VSS}
 T {cascode gate decoupling, takes the kick of outp through mcasb} 1330 -360 0 0 0.2 0.2 {}
 T {modulation reference} 1800 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1150 0 0 {name=MCREF l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1150 0 0 {name=MMSHIFT l=0.5u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -1180 0 0 {name=l63 lab=IMODREF}
-C {lab_pin.sym} 1780 -1150 0 0 {name=l64 lab=VH}
-C {lab_pin.sym} 1820 -1120 0 0 {name=l65 lab=DREF}
+C {lab_pin.sym} 1780 -1150 0 0 {name=l64 lab=IMODREF}
+C {lab_pin.sym} 1820 -1120 0 0 {name=l65 lab=VBN}
 C {lab_pin.sym} 1820 -1150 0 0 {name=l66 lab=VSS}
-T {follower on vh as mswfollow, so the switch slice's drain sits where the pair's drains do} 1850 -1160 0 0 0.2 0.2 {}
+T {lifts the imodref pin above 0.5 v} 1850 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -980 0 0 {name=l67 lab=DREF}
+C {lab_pin.sym} 1820 -980 0 0 {name=l67 lab=VBN}
 C {lab_pin.sym} 1780 -950 0 0 {name=l68 lab=VH}
 C {lab_pin.sym} 1820 -920 0 0 {name=l69 lab=TREF}
 C {lab_pin.sym} 1820 -950 0 0 {name=l70 lab=VSS}
 T {switch slice, one unit of the pair, on vh as the pair's high level} 1850 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -750 0 0 {name=MTREF l=1.5u w=84u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -750 0 0 {name=MTREF l=1.5u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -780 0 0 {name=l71 lab=TREF}
 C {lab_pin.sym} 1780 -750 0 0 {name=l72 lab=VBN}
 C {lab_pin.sym} 1820 -720 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 1820 -750 0 0 {name=l74 lab=VSS}
-T {tail reference unit less the finger in msink} 1850 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1150 0 0 {name=MMSHIFT l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -1180 0 0 {name=l160 lab=IMODREF}
-C {lab_pin.sym} 2180 -1150 0 0 {name=l161 lab=IMODREF}
-C {lab_pin.sym} 2220 -1120 0 0 {name=l162 lab=VBN}
-C {lab_pin.sym} 2220 -1150 0 0 {name=l163 lab=VSS}
-T {level shift, 0.45 to 0.5 v at the clamp, so imodref clears the cascode slice above the pair's drain level} 2250 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -950 0 0 {name=MSINK l=1.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -980 0 0 {name=l164 lab=VBN}
-C {lab_pin.sym} 2180 -950 0 0 {name=l165 lab=VBN}
-C {lab_pin.sym} 2220 -920 0 0 {name=l166 lab=VSS}
-C {lab_pin.sym} 2220 -950 0 0 {name=l167 lab=VSS}
-T {the shift's sink, one finger of the unit. 5 um in place of 6 um takes back the extra current of its drain at vbn and of mtref's drain sitting a little above the tail} 2250 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 -750 0 0 {name=RVBN w=0.5e-6 l=600e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -780 0 0 {name=l168 lab=VBN}
-C {lab_pin.sym} 2200 -720 0 0 {name=l169 lab=VSS}
-T {about 1 ua, discharges the tail gates when imodref falls, since msink alone fades with it} 2250 -760 0 0 0.2 0.2 {}
+T {tail reference unit} 1850 -760 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -550 0 0 {name=CWVBN value=40f m=1}
 C {lab_pin.sym} 1800 -580 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 1800 -520 0 0 {name=l76 lab=VSS}

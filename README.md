@@ -342,7 +342,8 @@ run at typical from 57,252 to 42,037 iterations, but it lost two runs' points in
 (design failures, Junction limiting at the second point of a sweep, and Junction in units held out). The planted fault costs three times a knee run,
 because the MODSET search runs each wrong knee again and carries its sweep past the top. knee, testpin and
 sequence stay over their budgets until the driver's point from zero converges by direct Newton (Operating point
-below). The supply bench steps VDDA in 50 mV, because its points then continue where 0.3 V steps failed.
+below). The supply bench visits its nine cases in one transient, because with the VH regulator in, points of its
+earlier dc sweep failed from zero at slow_cold in every fallback.
 
 ## Operating point
 
@@ -352,21 +353,20 @@ for design, not a gate.
 
 | corner | direct | gmin | source | transient | failed | iterations | analysis CPU s |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 36 | 0 | 0 | 0 | 70237 | 310 |
-| slow_hot | 0 | 36 | 0 | 0 | 0 | 71694 | 313 |
-| slow_cold | 0 | 36 | 0 | 0 | 0 | 71694 | 329 |
-| fast_cold | 0 | 36 | 0 | 0 | 0 | 71648 | 306 |
-| all | 0 | 144 | 0 | 0 | 0 | 285273 | 1258 |
+| typical | 0 | 36 | 0 | 0 | 0 | 79368 | 341 |
+| slow_hot | 0 | 34 | 0 | 1 | 1 | 118739 | 505 |
+| slow_cold | 0 | 34 | 0 | 1 | 1 | 118739 | 509 |
+| fast_cold | 0 | 36 | 0 | 0 | 0 | 83844 | 406 |
+| all | 0 | 140 | 0 | 2 | 2 | 400690 | 1761 |
 
-These counts are from commit 8845f49, with the test-mode controller, noopalter and the bench VCSEL's junction in
-32 units, which the whole run then held out (`make opcheck OPCHECK_JOBS=3`, 21 CPU minutes). The grid sets the temperature and VDDC itself, so slow_hot and
-slow_cold run the same points. Every point converges by dynamic gmin stepping. Before these changes (commit
-46d3b3a, 348,728 iterations) the ss point at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127 failed in gmin
-stepping, source stepping and the transient fallback alike. With the controller alone, or the VCSEL junction in
-units alone, that point converged by gmin stepping and its neighbour at TCSTART 7 needed the transient fallback.
-The same point had converged by gmin stepping at commit 17556d8, before the VBG buffer's R15 went from 15 to 45
-kohm and the two loop probes went in. Which of these points needs a fallback therefore belongs to the path from
-zero and not to the circuit. No bench of the whole run sets them.
+These counts are from commit d2b16bf, with the VH regulator, the cascode-pair bias reference and the shifted
+modulation reference (`make opcheck OPCHECK_JOBS=3`, 29 CPU minutes). The grid sets the temperature and VDDC
+itself, so slow_hot and slow_cold run the same points. The ss point at -40 C, VDDC 1.32 V, TCSTART 7 and MODSET 127
+fails in gmin stepping, source stepping and the transient fallback, and its neighbour at TCSTART 0 and MODSET 0
+converges only by the transient fallback. At commit 8845f49, before the output stage's redesign, all 144 points
+converged by gmin stepping in 285,273 iterations, and at commit 46d3b3a the point at TCSTART 15 of the same row
+failed. Which of these points needs a fallback therefore belongs to the path from zero and not to the circuit. No
+bench of the whole run sets them.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

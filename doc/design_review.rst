@@ -373,7 +373,11 @@ plan's output stage was redesigned for that and reviewed twice, with the cases b
      - serious
      - Every 1/100 slice of the tail has its own switch slice on VH. The bias reference is a cascode pair, an hv
        diode 1/100 of the bias cascode over the reference unit, whose top is the bias cascode's gate, so the
-       sink's drain sits at the reference's drain and VDDC no longer moves the bias ratio.
+       sink's drain sits at the reference's drain and VDDC no longer moves the bias ratio (98.2 to 99.5). The
+       modulation reference's switch slice still has its drain on VBN and leaves saturation when hot, so the
+       modulation ratio moves from about 100 to 102.5 over temperature at the clamp. A reference slice under its
+       own follower on VH held that ratio within 0.4 % at typical and met the ceiling and compliance rows at every
+       corner, but overshot the tail at VDDC's arrival and was held out. Open.
      - project rows ceiling_total and ceiling_reach, rows compliance and modulation_supply_stretch
    * - S4
      - An amplifier on VBN loaded by the always-on diode slice has too little loop gain, and releasing VBN at
@@ -382,7 +386,9 @@ plan's output stage was redesigned for that and reviewed twice, with the cases b
      - No separate modulation amplifier. VBN is held at VSS while VDDC is absent and follows the reference once it
        is released. The bias now flows from VDDA alone, so the power-control loop stays settled while VDDC is
        absent. Each sequence case starts from the loop's settled point, and the bench prints the settled total
-       and the overshoot beside the peak.
+       and the overshoot beside the peak. With VH the late-VDDC case overshoots by about 3 mA at slow_hot, where
+       the settled total stands at the ceiling, and the enable case's bias overshoots during start-up, so
+       sequence_peak is missed there. Open.
      - project rows sequence_peak and sequence_tail_gate, the printed overshoot
    * - S5
      - A fixed 0.3 V target cannot be reached at slow_cold and 1.08 V, so the VH regulator would rail with no loop

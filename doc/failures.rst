@@ -879,10 +879,9 @@ Operating point at ss and -40 C with the shifted reference
 
 Tail gates left charged after the shifted reference
   With the level shift through MSINK, VBN's 100 pF discharged through the one sink finger alone when imod_ref
-  fell, so test tap B did not settle at the cold corners. An rppd of about 300 kohm (RVBN) now takes about 1 uA
-  from VBN, which discharges it at about 10 mV/us. The test-pin bench then settled at both cold corners. The
-  microamp comes out of imod_ref, so IMOD is about 0.1 mA under 100 times imod_ref at every level, which the
-  MODSET search and CEILSET take up.
+  fell, so test tap B did not settle at the cold corners. An rppd of about 300 kohm (RVBN) that took about 1 uA
+  from VBN discharged it at about 10 mV/us, and the test-pin bench then settled at both cold corners. RVBN went
+  out again with the shifted reference (Shifted reference held out for its release overshoot).
 
 Tail margin at slow_cold
   With the VH target's offset at 88 kohm of floor drop, the tail kept only 50.5 mV over its vdsat at compliance

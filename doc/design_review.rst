@@ -376,8 +376,8 @@ plan's output stage was redesigned for that and reviewed twice, with the cases b
        sink's drain sits at the reference's drain and VDDC no longer moves the bias ratio (98.2 to 99.5). The
        modulation reference's switch slice still has its drain on VBN and leaves saturation when hot, so the
        modulation ratio moves from about 100 to 102.5 over temperature at the clamp. A reference slice under its
-       own follower on VH held that ratio within 0.4 % at typical and met the ceiling and compliance rows at every
-       corner, but overshot the tail at VDDC's arrival and was held out. Open.
+       own follower on VH held that ratio within 0.4 % at typical and met the ceiling rows at every corner, but
+       overshot the tail at VDDC's arrival and was held out. ceiling_total at fast_cold is open.
      - project rows ceiling_total and ceiling_reach, rows compliance and modulation_supply_stretch
    * - S4
      - An amplifier on VBN loaded by the always-on diode slice has too little loop gain, and releasing VBN at

@@ -943,7 +943,7 @@ Shifted reference held out for its release overshoot
   gates charge through MMSHIFT from the whole of imod_ref while VH hands over, and a VBN only about 20 mV above
   its settled level already raises the tail current by half in weak inversion. The shifted reference and RVBN
   are held out, and the reference slice's drain is back on VBN, so the modulation ratio's drift with temperature
-  stays (ceiling_total and compliance at fast_cold open again). With the diode reference back, the same deck at
+  stays (ceiling_total at fast_cold open again). With the diode reference back, the same deck at
   slow_hot still peaked at 23.8 mA in the late case (3.1 mA over the settled 20.7 mA) and at 23.3 mA in the
   enable case, where the bias at OUTP rose to 8.0 mA at 12 us, with IMOD already at the clamp (15.3 mA), before
   it settled at 5.4 mA. The redesigned output stage therefore leaves sequence_peak missed at slow_hot, where it

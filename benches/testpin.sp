@@ -164,9 +164,10 @@ let stop = reads[5] + 10n
 
 * order 2 halves the time steps at each change of selection. the readings are settled values, so those steps need
 * no tight truncation error either. xtrtol at 30 in place of 7 took a fifth of them, but with the vh regulator in
-* six of the 20 mismatch draws then stopped on a time step too small at test tap b, so it is 15
+* six of the 20 mismatch draws then stopped on a time step too small at test tap b, and at 15 the run at slow_cold
+* stopped the same way at test tap a, so it stays at 7
 option maxord=2
-set xtrtol=15
+set xtrtol=7
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2)
 save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
 tran 100n $&stop 0 1u

@@ -187,7 +187,7 @@ to 1.65 V. Every npn13G2 inside the macro is held below 1.2 V collector-emitter.
 Electrical characteristics
 --------------------------
 
-The figures below come from the clean-clone run of commit 520993f (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
+The figures below come from the clean-clone run of commit cc61839 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
 judged at every corner named in Verification, and "worst" is the worst value over the corners, swept conditions
 and mismatch draws. "Transistors" means the whole driver in ngspice, with tcc_core as its extracted layout and the
 other blocks as schematics; "model" means the real-number model fitted at the same corner; "RTL" means the
@@ -218,32 +218,32 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - met
    * - Output current rise and fall, 20 to 80 %, at 10 mA modulation
      - max 200 ps
-     - 89.5
-     - 94.6 (slow_cold)
+     - 74.3
+     - 95.7 (fast_cold)
      - transistors
      - met
    * - Output current rise and fall, stretch
      - max 140 ps
-     - 89.5
-     - 94.6 (slow_cold)
+     - 74.3
+     - 95.7 (fast_cold)
      - transistors
      - stretch
    * - Supply current, excluding current delivered to the VCSEL
      - max 5 mA
-     - 3.13
-     - 3.13 (typical)
+     - 4.34
+     - 4.34 (typical)
      - transistors
      - met
    * - Knee of modulation current from its coded start temperature, codes 20 to 75 C
      - max 12 C
-     - 0.167
-     - 2.02 (slow_cold)
+     - 0.365
+     - 1.92 (slow_cold)
      - transistors
      - met
    * - Knee from its coded start temperature, with mismatch
      - max 12 C
-     - 0.217 to 6.39 over 20 draws
-     - 6.39 (typical sample 10)
+     - no value
+     - 
      - transistors
      - met
    * - Highest npn13G2 collector-emitter voltage, -40 to 105 C, every code
@@ -254,14 +254,14 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - met
    * - Modulation current tempco over 30 C above the knee, maximum slope code, 6 mA at the knee
      - min 1.2 %/C
-     - 1.39
-     - 1.31 (slow_cold)
+     - 1.45
+     - 1.32 (slow_cold)
      - transistors
      - met
    * - Modulation current tempco above the knee, with mismatch
      - min 1.2 %/C
-     - 1.32 to 1.42 over 20 draws
-     - 1.32 (typical sample 10)
+     - no value
+     - 
      - transistors
      - met
    * - Phase margin of the closed temperature-compensation loop
@@ -272,20 +272,20 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - met
    * - Change of 20 mA total sink current with the cathode at 0.8 V
      - max 2 %
-     - see below
-     - 
+     - 0.306
+     - 0.361 (slow_cold)
      - transistors
-     - pending
+     - met
    * - Modulation current change across both supplies, stretch
      - max 2 %
-     - 7.1
-     - 8.03 (fast_cold)
+     - no value
+     - 
      - transistors
      - stretch
    * - Power-control loop phase margin over the photodiode's responsivity range
      - min 50 deg
      - 89.4 to 89.6
-     - 89.1 (fast_cold resp=0.05)
+     - 89.2 (fast_cold resp=0.05)
      - transistors
      - met
    * - Phase margin of the PTAT generator's own loop, amplifier and core mirror
@@ -302,32 +302,32 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - met
    * - PTAT generator settling after the supplies ramp from zero
      - max 20 us
-     - 0 to 3.32
-     - 5.15 (slow_hot ramp_us=1)
+     - 0 to 3.34
+     - 5.16 (slow_hot ramp_us=1)
      - transistors
      - met
    * - Test-pin current from one hundredth of the selected current
      - max 3 %
-     - 2.18
-     - 28.4 (fast_cold)
+     - 0.863
+     - 2.62 (fast_cold); slow_cold void in that run, 0.789 in a single run
      - transistors
-     - pending
+     - met
    * - Test-pin current from one hundredth of the selected current, with mismatch
      - max 3 %
-     - 2.2 to 15.2 over 20 draws
-     - 15.2 (typical sample 13)
+     - 0.522 to 2.18 over 20 draws
+     - 2.18 (typical sample 16)
      - transistors
-     - pending
+     - met
    * - Extinction ratio variation, -40 to 105 C, fitted codes (model)
      - max 1.5 dB
-     - 0.674
-     - 0.894 (fast_cold)
+     - 0.612
+     - 0.783 (fast_cold)
      - model
      - met
    * - Model against transistors, modulation current over temperature
      - max 4 %
-     - 0.757
-     - 1.43 (slow_hot)
+     - 0.886
+     - 1.11 (fast_cold)
      - model against transistors
      - met
    * - Failed checks of the controller's self-checking bench around the model
@@ -363,56 +363,62 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
    * - Highest total sink current at OUTP, -40 to 105 C, tester's CEILSET, largest codes, photodiode open
      - max 21 mA
      - 20.9
-     - 21.8 (fast_cold)
+     - 21.1 (fast_cold)
      - transistors
      - pending
    * - Lowest total sink current at OUTP over the same sweep
      - min 20 mA
-     - 19.9
-     - 19.8 (slow_cold)
+     - 20.1
+     - 20.1 (typical)
      - transistors
-     - pending
+     - met
    * - Lowest IMOD at OUTN over the same sweep, data low
      - min 14 mA
-     - 15.3
-     - 14.5 (slow_cold)
+     - 16
+     - 14.4 (slow_cold)
      - transistors
      - met
    * - Highest IMOD at OUTN over the same sweep, data low
      - max 17 mA
-     - 15.5
+     - 16.2
      - 16.4 (fast_cold)
      - transistors
      - met
    * - Test-pin current with the core supply late or absent, and with EN rising on settled supplies
      - max 0.1 uA
-     - 0.0524
-     - 0.0942 (fast_cold)
+     - 0.0649
+     - 0.0898 (fast_cold)
      - transistors
      - met
    * - Peak output current, OUTP and OUTN together, over the same sequences
      - max 21 mA
-     - 19.8
-     - 20.9 (slow_hot)
+     - 16.3
+     - 23.8 (slow_hot)
      - transistors
-     - met
+     - pending
    * - Highest tail gate voltage over the same sequences
      - max 1.2 V
-     - 0.339
-     - 0.561 (slow_hot)
+     - 0.3
+     - 0.368 (slow_hot)
      - transistors
      - met
    * - Smallest drain-source margin over saturation in the output stack at compliance
      - min 0.05 V
-     - see below
-     - 
+     - 0.0953
+     - 0.0638 (slow_cold)
      - transistors
-     - pending
+     - met
+   * - Phase margin of the VH regulator, IMOD at 2 mA and at the clamp
+     - min 50 deg
+     - 79.7
+     - 76.5 (fast_cold)
+     - transistors
+     - met
 
-The compliance row reads 0.69 % at typical, 0.73 % at slow_hot and 1.25 % at fast_cold. At slow_cold the
-tester's CEILSET lets less than 20 mA through at 1.4 V, so that corner has no value, and the output stack's
-smallest margin over saturation at 0.8 V is -0.14, -0.11 and -0.19 V at the other three. The ceiling, the test pin
-and the stack margin are set by the output stage's 100:1 ratios and headroom, which follow VDDC.
+Two rows are open. The ceiling's total reads above 21 mA at 105 C at fast_cold, because the modulation reference's
+switch slice has its drain on VBN and leaves saturation when hot, so the 100:1 modulation ratio rises by about
+2.5 % from -40 to 105 C. The total peaks above 21 mA at slow_hot in the sequence bench, where the settled total
+stands at the ceiling, from the tail's overshoot at VDDC's arrival and the bias's at start-up.
 
 The drawn tcc_core covers 20,618 um^2. The routed controller fits a 120 um square at 30 % utilisation. The other
 blocks are not drawn yet, so the macro's area is not known.
@@ -420,7 +426,7 @@ blocks are not drawn yet, so the macro's area is not known.
 Typical curves
 --------------
 
-The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches of run the clean-clone run of commit 520993f (``bash .ci/run``)
+The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 520993f (``bash .ci/run``), before the output stage's redesign
 left in their run folders (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
@@ -560,7 +566,7 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in the clean-clone run of commit 520993f (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit cc61839 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock

@@ -427,7 +427,7 @@ Typical curves
 --------------
 
 The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 520993f (``bash .ci/run``), before the output stage's redesign
-left in their run folders (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
+(``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
 

@@ -948,3 +948,16 @@ Shifted reference held out for its release overshoot
   enable case, where the bias at OUTP rose to 8.0 mA at 12 us, with IMOD already at the clamp (15.3 mA), before
   it settled at 5.4 mA. The redesigned output stage therefore leaves sequence_peak missed at slow_hot, where it
   read 20.9 mA before, and this stays open.
+
+Test-pin transient on a looser truncation error
+  With the VH regulator in, six of the 20 mismatch draws of the test-pin transient stopped on a time step too
+  small at test tap B with xtrtol at 30. At 15 the draws ran, but in the whole run of commit cc61839 the run at
+  slow_cold stopped the same way at test tap A (26 us, at ptat_gen's QA0), so test_pin had no value there. The
+  transient is back at xtrtol 7, where single runs read 0.789 % at slow_cold, 2.62 % at fast_cold and 0.863 % at
+  typical with its 20 draws at 0.52 to 2.18 %. The cost is about a quarter more time steps in that transient.
+
+Supply deck stopped by a heap error
+  In the same whole run the supply deck at typical ended with "corrupted size vs. prev_size" from ngspice after
+  its serpentine transient, so the stretch row had no value at typical, while the other three corners read 1.10,
+  1.02 and 1.47 %. The deck alters VDDA's PWL from 4 values to 36, which is the first suspect. This was not
+  analysed and stays open.

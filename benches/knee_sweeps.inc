@@ -12,6 +12,9 @@ rtemperature temperature 0 1k
 * order 1 leaves one stale state vector fewer for the first points of a sweep to be limited against
 .options maxord=1
 .control
+* no transient fallback for a point that fails from zero: it never found a point of these sweeps, and after one
+* that failed ngspice freed a bad pointer at the next analysis
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 save i(vmeas_n) v(temperature) v(tcstart_code)
@@ -56,6 +59,10 @@ alter vtcstart dc = 0
 let const.shift = chosen - 40
 alter vmodset_offset dc = $&shift
 dc temp 20 20 1
+if length(v(temperature)) ne 1
+  echo "knee: no operating point for start code 0 at 20 c"
+  quit 1
+end
 echo "code 0 at modset $&chosen, 20 c"
 rusage totiter
 let const.chosen = floor(chosen * 6m / (1.01 * i(vmeas_n)) + 0.5)
@@ -84,6 +91,19 @@ while index lt 16
     alter vmodset_offset dc = $&shift
     dc temp $&top $&cold -2
     let const.points = length(v(temperature))
+    * a sweep that stops where a point and every fallback from it fail is run once more with 200 newton steps a
+    * point in place of 50. 200 in every sweep doubled the iterations, and stopped another draw of the same 20
+    if points ne (top - cold) / 2 + 1
+      echo "knee: the sweep of start code $&index stopped after $&points points, run again at itl2 200"
+      option itl2=200
+      dc temp $&top $&cold -2
+      option itl2=50
+      let const.points = length(v(temperature))
+      if points ne (top - cold) / 2 + 1
+        echo "knee: the sweep of start code $&index stopped again after $&points points"
+        quit 1
+      end
+    end
     echo "code $&index at modset $&chosen: $&points points"
     rusage totiter
 
@@ -165,6 +185,17 @@ while index lt 16
     let const.top = top + 2
     dc temp $&high $&top -2
     let const.points = length(v(temperature))
+    if points ne (high - top) / 2 + 1
+      echo "knee: the sweep above start code $&index stopped after $&points points, run again at itl2 200"
+      option itl2=200
+      dc temp $&high $&top -2
+      option itl2=50
+      let const.points = length(v(temperature))
+      if points ne (high - top) / 2 + 1
+        echo "knee: the sweep above start code $&index stopped again after $&points points"
+        quit 1
+      end
+    end
     echo "code $&index carried on: $&points points"
     rusage totiter
     let code = v(tcstart_code)

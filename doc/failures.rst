@@ -462,6 +462,18 @@ Continuation lost at each knee
   same currents, so there is no hysteresis. The kit's PSP model has no voltage limiting, and Newton does not
   follow so steep a step. This failure remains, at most one a code.
 
+Knee sweep stopped in one mismatch draw
+  In the whole run of commit cc61839 the knee bench's mismatch draw 6 at typical stopped in the
+  sweep of start code 3 at 32 C, next to its knee: the step failed to continue, and dynamic and true gmin
+  stepping, source stepping and the transient fallback all failed from there, so knee_mismatch and
+  tempco_mismatch had no value. ngspice then freed a bad pointer at the next analysis, so the deck could not
+  go on. With 200 Newton steps a sweep point in place of 50 that draw ran, but draw 5 then stopped at its
+  second point of start code 2 and every sweep cost about twice the iterations, so 200 is kept for a second
+  try only. The deck now turns the transient fallback off (it had not found a point in any knee run), checks
+  that each sweep has all its points, runs a stopped sweep once more at 200 steps a point and stops with an
+  error when that one stops too. Draw 6 then ran its second try of start code 3 and gave a knee error of
+  3.74 C and 1.44 %/C in 9.3 CPU minutes.
+
 Codes stepped inside a sweep
   A dc sweep of MODSET from 127 down to 13 had failed to continue at 30 steps when it was stopped, and a ramp
   of a selection pin in 50 mV steps failed where its level shifter switches. The test-pin bench therefore keeps

@@ -383,12 +383,12 @@ plan's output stage was redesigned for that and reviewed twice, with the cases b
      - An amplifier on VBN loaded by the always-on diode slice has too little loop gain, and releasing VBN at
        VDDC's arrival took the tail to its 1.2 times ceiling before the loop acted.
      - serious
-     - No separate modulation amplifier. VBN is held at VSS while VDDC is absent and follows the reference once it
-       is released. The bias now flows from VDDA alone, so the power-control loop stays settled while VDDC is
-       absent. Each sequence case starts from the loop's settled point, and the bench prints the settled total
-       and the overshoot beside the peak. With VH the late-VDDC case overshoots by about 3 mA at slow_hot, where
-       the settled total stands at the ceiling, and the enable case's bias overshoots during start-up, so
-       sequence_peak is missed there. Open.
+     - No separate modulation amplifier. VBN is held at VSS while VDDC is absent, and the hold lets it go slowly,
+       7 to 30 us after VDDC arrives, so that VCAS follows and the tail never leaves triode under a rising VBN.
+       The ceiling buffer's reference rises over about 20 us after EN, so the ceiling does not overshoot at
+       enable. The bias flows from VDDA alone, so the power-control loop stays settled while VDDC is absent.
+       Each sequence case starts from the loop's settled point, and the bench prints the settled total and the
+       overshoot beside the peak (0 to 0.31 mA over the corners).
      - project rows sequence_peak and sequence_tail_gate, the printed overshoot
    * - S5
      - A fixed 0.3 V target cannot be reached at slow_cold and 1.08 V, so the VH regulator would rail with no loop

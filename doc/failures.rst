@@ -926,7 +926,8 @@ Tail overshoot at VDDC's arrival
   During the release VH hands over from VDDC to its loop (0.89 V at 101 us, 0.818 V settled) and the IMODREF node
   rings (0.74, 0.25 and then 0.63 V), so the shifted reference's loop and the VH handover act together. An hv
   switch holding IMODREF at VSS with VBN while VDDC is absent moved the peak by only 0.03 mA and was removed.
-  The sequence rows (peak at most 21 mA) are met, and the overshoot is printed by the deck. This stays open.
+  The sequence rows (peak at most 21 mA) are met, and the overshoot is printed by the deck. The fix came later
+  (Tail and bias overshoot at start-up).
 
 Level shift ahead of the gate driver, held out
   The first stage's low level cannot fall far enough under VDDC for the gate driver's off side to turn off
@@ -959,7 +960,26 @@ Shifted reference held out for its release overshoot
   slow_hot still peaked at 23.8 mA in the late case (3.1 mA over the settled 20.7 mA) and at 23.3 mA in the
   enable case, where the bias at OUTP rose to 8.0 mA at 12 us, with IMOD already at the clamp (15.3 mA), before
   it settled at 5.4 mA. The redesigned output stage therefore leaves sequence_peak missed at slow_hot, where it
-  read 20.9 mA before, and this stays open.
+  read 20.9 mA before. The fix came later (Tail and bias overshoot at start-up).
+
+Tail and bias overshoot at start-up
+  Waveforms of the sequence deck at slow_hot showed two causes. In the late-VDDC case the hold let VBN go while
+  VDDC was still rising, and VCAS, which the tail's own copy current charges, lagged VBN: the tail node sat at
+  0 V with the tail in triode until VCAS rose from 0.52 to 1.44 V between 101.1 and 101.3 us, and the tail node
+  then rose by 0.23 V in about 0.1 us. Through the gate-drain capacitance of the 100 tail units that pushed charge
+  into VBN, which rose to 0.364 V against 0.345 V settled, and IMOD reached 18.1 mA against 15.3 mA. In the enable
+  case the ceiling's buffer started from its rail: VI fell to 1.953 V at 12 us against 1.983 V settled, the ceiling
+  source M41 gave 236 uA against 207 uA, and the bias, the ceiling less IMOD's copy at slow_hot, rose to 7.7 mA
+  against 5.4 mA.
+
+  The hold's gate is now HOLDG, charged within about 0.1 us by a follower when VDDC falls and discharged by a
+  0.3/10 um hv device on VDDC (0.2 to 0.9 uA over the corners) into 4 pF, so VBN is let go 7 to 30 us after VDDC
+  arrives and rises under the reference slowly enough for VCAS to follow. The buffer's reference VBGS comes
+  through a 0.5/20 um hv pMOS switched on by EN, about 5 Mohm, into 1.8 pF, and is emptied while EN is low. With
+  0.6 pF it rose within about 15 us, the buffer, which conducts only from about 12 us, caught it up with a dip
+  of VI and the enable case still peaked at 21.09 mA. With 1.8 pF every sequence case at slow_hot peaked at its
+  settled total (20.69 mA), and the overshoot that the deck prints (late and absent cases) was 0, 0, 0 and
+  0.31 mA at typical, slow_hot, slow_cold and fast_cold, against the 0.5 mA of the plan.
 
 Test-pin transient on a looser truncation error
   With the VH regulator in, six of the 20 mismatch draws of the test-pin transient stopped on a time step too
@@ -969,7 +989,11 @@ Test-pin transient on a looser truncation error
   typical with its 20 draws at 0.52 to 2.18 %. The cost is about a quarter more time steps in that transient.
 
 Supply deck stopped by a heap error
-  In the same whole run the supply deck at typical ended with "corrupted size vs. prev_size" from ngspice after
-  its serpentine transient, so the stretch row had no value at typical, while the other three corners read 1.10,
-  1.02 and 1.47 %. The deck alters VDDA's PWL from 4 values to 36, which is the first suspect. This was not
-  analysed and stays open.
+  In the whole run of commit cc61839 the supply deck at typical ended with "corrupted size vs. prev_size" from
+  ngspice once the serpentine transient's initial point had been printed, so the stretch row had no value at
+  typical, while the other three corners read 1.10, 1.02 and 1.47 %. A later run of the same deck at typical read
+  1.26 % with no error. Under valgrind the deck at typical showed four invalid writes of 8 bytes by a memmove
+  inside ngspice, from 0 to 16 bytes past the end of a block of about 145 kB that ngspice had allocated; the
+  ngspice here is stripped, so the functions have no names. A small deck that alters a source's PWL from 4 to
+  36 values and runs a transient showed no error under valgrind, so that alter alone does not cause it. The
+  fault is in ngspice, whether glibc stops on it depends on the heap's layout, and it stays open.

@@ -179,7 +179,7 @@ C {lab_pin.sym} 440 1980 0 0 {name=l104 lab=VSS}
 T {wide pair keeps the tail above 0.2 v} 490 2020 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1980 0 0 {name=M27 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1950 0 0 {name=l105 lab=VIA}
-C {lab_pin.sym} 820 1980 0 1 {name=l106 lab=VBG}
+C {lab_pin.sym} 820 1980 0 1 {name=l106 lab=VBGS}
 C {lab_pin.sym} 860 2010 0 0 {name=l107 lab=BT}
 C {lab_pin.sym} 860 1980 0 0 {name=l108 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1980 0 0 {name=M28 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -542,3 +542,19 @@ C {capa.sym} 1260 6780 0 0 {name=C11 value=60f m=1}
 C {lab_pin.sym} 1260 6750 0 0 {name=l375 lab=ICLAMP}
 C {lab_pin.sym} 1260 6810 0 0 {name=l376 lab=VSS}
 T {wire estimate} 1330 6820 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 2600 0 0 {name=MSSP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3660 2630 0 0 {name=l400 lab=VBGS}
+C {lab_pin.sym} 3620 2600 0 1 {name=l401 lab=ENB}
+C {lab_pin.sym} 3660 2570 0 0 {name=l402 lab=VBG}
+C {lab_pin.sym} 3660 2600 0 0 {name=l403 lab=VBG}
+T {on with en, about 5 mohm into csoft: the buffer's reference rises over about 20 us, slower than the buffer starts from its rail, so the ceiling and clamp rise with it and do not overshoot at enable. no current from vbg while en is low} 3690 2590 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 2800 0 0 {name=MSSN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 2770 0 0 {name=l404 lab=VBGS}
+C {lab_pin.sym} 3620 2800 0 1 {name=l405 lab=ENB}
+C {lab_pin.sym} 3660 2830 0 0 {name=l406 lab=VSS}
+C {lab_pin.sym} 3660 2800 0 0 {name=l407 lab=VSS}
+T {empties csoft while en is low} 3690 2790 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} 3640 3000 0 0 {name=CSOFT model=cap_cmim w=35u l=35u m=1 spiceprefix=X}
+C {lab_pin.sym} 3640 2970 0 0 {name=l408 lab=VBGS}
+C {lab_pin.sym} 3640 3030 0 0 {name=l409 lab=VSS}
+T {1.8 pf, with the gate of m27} 3690 2990 0 0 0.16 0.16 {}

@@ -215,7 +215,23 @@ C {lab_pin.sym} 6020 -950 0 0 {name=l150 lab=VSS}
 T {weak, so it trips at 0.85 to 0.97 v of vddc, once the reference switch can carry imodref} 6050 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -750 0 0 {name=MHOLD l=0.45u w=36u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 -780 0 0 {name=l151 lab=VBN}
-C {lab_pin.sym} 5980 -750 0 0 {name=l152 lab=VDDCLOW}
+C {lab_pin.sym} 5980 -750 0 0 {name=l152 lab=HOLDG}
 C {lab_pin.sym} 6020 -720 0 0 {name=l153 lab=VSS}
 C {lab_pin.sym} 6020 -750 0 0 {name=l154 lab=VSS}
 T {36 um for the tail's ninefold gate area. vbn to vss while vddc is absent, because the reference switch is then off and imodref would lift the thin-oxide tail gate to vdda. the detector sees vddc alone: a hold driven from the ptat-biased vddc-good logic left the operating point from zero unsolvable} 6050 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -550 0 0 {name=MHF l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -580 0 0 {name=l300 lab=VDDA}
+C {lab_pin.sym} 5980 -550 0 0 {name=l301 lab=VDDCLOW}
+C {lab_pin.sym} 6020 -520 0 0 {name=l302 lab=HOLDG}
+C {lab_pin.sym} 6020 -550 0 0 {name=l303 lab=VSS}
+T {follower: the hold's gate rises within about 0.1 us of vddc falling} 6050 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -350 0 0 {name=MHD l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -380 0 0 {name=l304 lab=HOLDG}
+C {lab_pin.sym} 5980 -350 0 0 {name=l305 lab=VDDC}
+C {lab_pin.sym} 6020 -320 0 0 {name=l306 lab=VSS}
+C {lab_pin.sym} 6020 -350 0 0 {name=l307 lab=VSS}
+T {0.2 to 0.9 ua once vddc is up, so chold falls slowly through the hold's threshold and vbn rises under the reference, with vcas following, rather than in a step} 6050 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6000 -150 0 0 {name=CHOLD model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 6000 -180 0 0 {name=l308 lab=HOLDG}
+C {lab_pin.sym} 6000 -120 0 0 {name=l309 lab=VSS}
+T {4 pf: about 7 to 30 us from vddc's arrival to the release} 6050 -160 0 0 0.2 0.2 {}

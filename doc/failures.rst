@@ -954,7 +954,8 @@ Shifted reference held out for its release overshoot
   1.9 and 2.3 mA at typical, slow_hot, slow_cold and fast_cold, so the total peaked at 26.4 mA at slow_hot, where
   the settled total stands at the ceiling (20.4 mA), against at most 21 mA. With the shifted reference the tail
   gates charge through MMSHIFT from the whole of imod_ref while VH hands over, and a VBN only about 20 mV above
-  its settled level already raises the tail current by half in weak inversion. The shifted reference and RVBN
+  its settled level already raises the tail current by half in weak inversion. In the same run 6 of the 20 knee
+  mismatch draws at typical lost an operating point from zero in every fallback. The shifted reference and RVBN
   are held out, and the reference slice's drain is back on VBN, so the modulation ratio's drift with temperature
   stays (ceiling_total at fast_cold open again). With the diode reference back, the same deck at
   slow_hot still peaked at 23.8 mA in the late case (3.1 mA over the settled 20.7 mA) and at 23.3 mA in the

@@ -974,8 +974,9 @@ Tail and bias overshoot at start-up
   against 5.4 mA.
 
   The hold's gate is now HOLDG, charged within about 0.1 us by a follower when VDDC falls and discharged by a
-  0.3/10 um hv device on VDDC (0.2 to 0.9 uA over the corners) into 4 pF, so VBN is let go 7 to 30 us after VDDC
-  arrives and rises under the reference slowly enough for VCAS to follow. The buffer's reference VBGS comes
+  0.3/10 um hv device on VDDC (0.2 to 0.9 uA over the corners) into 4 pF, so VBN is let go after VDDC arrives
+  and rises under the reference slowly enough for VCAS to follow: IMOD reaches 99 % of its settled value 9.3,
+  17.6, 30.7 and 33.7 us after VDDC at fast_cold, typical, slow_hot and slow_cold (single runs of the late case). The buffer's reference VBGS comes
   through a 0.5/20 um hv pMOS switched on by EN, about 5 Mohm, into 1.8 pF, and is emptied while EN is low. With
   0.6 pF it rose within about 15 us, the buffer, which conducts only from about 12 us, caught it up with a dip
   of VI and the enable case still peaked at 21.09 mA. With 1.8 pF every sequence case at slow_hot peaked at its

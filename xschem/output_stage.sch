@@ -234,4 +234,4 @@ T {0.2 to 0.9 ua once vddc is up, so chold falls slowly through the hold's thres
 C {sg13g2_pr/cap_cmim.sym} 6000 -150 0 0 {name=CHOLD model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 6000 -180 0 0 {name=l308 lab=HOLDG}
 C {lab_pin.sym} 6000 -120 0 0 {name=l309 lab=VSS}
-T {4 pf: about 7 to 30 us from vddc's arrival to the release} 6050 -160 0 0 0.2 0.2 {}
+T {4 pf: imod reaches 99 % 9 to 34 us after vddc arrives} 6050 -160 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ rtemperature temperature 0 1k
 .options maxord=1
 .control
 * no transient fallback for a point that fails from zero: it never found a point of these sweeps, and after one
-* that failed ngspice freed a bad pointer at the next analysis
+* that failed ngspice freed a bad pointer at the next analysis, so the deck could not stop with its own message
 optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
@@ -91,18 +91,9 @@ while index lt 16
     alter vmodset_offset dc = $&shift
     dc temp $&top $&cold -2
     let const.points = length(v(temperature))
-    * a sweep that stops where a point and every fallback from it fail is run once more with 200 newton steps a
-    * point in place of 50. 200 in every sweep doubled the iterations, and stopped another draw of the same 20
     if points ne (top - cold) / 2 + 1
-      echo "knee: the sweep of start code $&index stopped after $&points points, run again at itl2 200"
-      option itl2=200
-      dc temp $&top $&cold -2
-      option itl2=50
-      let const.points = length(v(temperature))
-      if points ne (top - cold) / 2 + 1
-        echo "knee: the sweep of start code $&index stopped again after $&points points"
-        quit 1
-      end
+      echo "knee: the sweep of start code $&index stopped after $&points points"
+      quit 1
     end
     echo "code $&index at modset $&chosen: $&points points"
     rusage totiter
@@ -186,15 +177,8 @@ while index lt 16
     dc temp $&high $&top -2
     let const.points = length(v(temperature))
     if points ne (high - top) / 2 + 1
-      echo "knee: the sweep above start code $&index stopped after $&points points, run again at itl2 200"
-      option itl2=200
-      dc temp $&high $&top -2
-      option itl2=50
-      let const.points = length(v(temperature))
-      if points ne (high - top) / 2 + 1
-        echo "knee: the sweep above start code $&index stopped again after $&points points"
-        quit 1
-      end
+      echo "knee: the sweep above start code $&index stopped after $&points points"
+      quit 1
     end
     echo "code $&index carried on: $&points points"
     rusage totiter

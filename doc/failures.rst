@@ -463,16 +463,23 @@ Continuation lost at each knee
   follow so steep a step. This failure remains, at most one a code.
 
 Knee sweep stopped in one mismatch draw
-  In the whole run of commit cc61839 the knee bench's mismatch draw 6 at typical stopped in the
-  sweep of start code 3 at 32 C, next to its knee: the step failed to continue, and dynamic and true gmin
-  stepping, source stepping and the transient fallback all failed from there, so knee_mismatch and
-  tempco_mismatch had no value. ngspice then freed a bad pointer at the next analysis, so the deck could not
-  go on. With 200 Newton steps a sweep point in place of 50 that draw ran, but draw 5 then stopped at its
-  second point of start code 2 and every sweep cost about twice the iterations, so 200 is kept for a second
-  try only. The deck now turns the transient fallback off (it had not found a point in any knee run), checks
-  that each sweep has all its points, runs a stopped sweep once more at 200 steps a point and stops with an
-  error when that one stops too. Draw 6 then ran its second try of start code 3 and gave a knee error of
-  3.74 C and 1.44 %/C in 9.3 CPU minutes.
+  In the whole run of commit cc61839 the knee bench's mismatch draw 6 at typical stopped in the sweep of start
+  code 3 at 32 C, next to its knee: the step failed to continue, and dynamic and true gmin stepping, source
+  stepping and the transient fallback all failed from there, with singular matrices at IBIASREF and inside
+  tcc_core's resistors, so knee_mismatch and tempco_mismatch had no value. ngspice then freed a bad pointer at
+  the next analysis, so the deck could not go on. With 200 Newton steps a sweep point in place of 50 that draw
+  ran, but draw 5 then stopped at the second point of start code 2, and every sweep cost about twice the
+  iterations. A second try of a stopped sweep at 200 steps let draw 6 finish in the whole run of commit c559eab
+  with the same figures, but signoff voids a run whose log holds a failed operating point, so the row still had
+  no value, and the second try is gone. On that sweep alone, a pivot threshold (pivrel) of 1e-2 in place of
+  1e-3, gminfactor 3 or 30, the sparse solver in place of KLU, and itl2 75 or 100 each converged, while 20
+  source steps did not; with pivrel 1e-2 in the whole bench, draw 9 stopped at start code 9 instead. Each
+  setting moves the failure to another draw, so none is kept. With the start-up changes of the output stage and
+  the ceiling buffer (commit cbcd268), draw 6 runs and draw 18 stops in the sweep of start code 4 next to its
+  knee, also with the transient fallback on. The deck now turns that fallback off, since it has found no point
+  in any knee run, and stops with its own message when a sweep has fewer points than its range. The cause is the
+  step across the knee at MP3's gate line inside the drawn tcc_core (Continuation lost at each knee), and the two
+  mismatch rows stand in the pending list.
 
 Codes stepped inside a sweep
   A dc sweep of MODSET from 127 down to 13 had failed to continue at 30 steps when it was stopped, and a ramp

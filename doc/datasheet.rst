@@ -190,10 +190,10 @@ Power-up and enable
 The sequences simulated are VDDC arriving 100 us late or not at all with EN high, and EN rising on settled
 supplies. While VDDC is absent the tail's gate is held at VSS, so no modulation current flows, while the bias, fed
 from VDDA alone, follows the power-control loop. Once VDDC is up the hold lets the tail's gate go slowly: in single
-runs of the sequence bench's late-VDDC case at commit 8b300e0 IMOD reached 99 % of its settled value 9.3, 17.6, 30.7 and 33.7 us
-after VDDC at fast_cold, typical, slow_hot and slow_cold. When EN rises, the ceiling and the modulation clamp
-follow the ceiling buffer's reference, which rises over about 20 us. The peak output current over these sequences
-is in the table below.
+runs of the sequence bench's late-VDDC case at commit 8b300e0 IMOD reached 99 % of its settled value 9.3, 17.6,
+30.7 and 33.7 us after VDDC at fast_cold, typical, slow_hot and slow_cold. When EN rises, the ceiling and the
+modulation clamp follow the ceiling buffer's reference, which reached 90 % of its level 26 us after EN at slow_hot
+in the same bench. The peak output current over these sequences is in the table below.
 
 Electrical characteristics
 --------------------------

@@ -385,7 +385,7 @@ plan's output stage was redesigned for that and reviewed twice, with the cases b
      - serious
      - No separate modulation amplifier. VBN is held at VSS while VDDC is absent, and the hold lets it go slowly,
        9 to 34 us after VDDC arrives, so that VCAS follows and the tail never leaves triode under a rising VBN.
-       The ceiling buffer's reference rises over about 20 us after EN, so the ceiling does not overshoot at
+       The ceiling buffer's reference reaches 90 % about 26 us after EN, so the ceiling does not overshoot at
        enable. The bias flows from VDDA alone, so the power-control loop stays settled while VDDC is absent.
        Each sequence case starts from the loop's settled point, and the bench prints the settled total and the
        overshoot beside the peak (0 to 0.31 mA over the corners).

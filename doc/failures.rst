@@ -980,15 +980,16 @@ Tail and bias overshoot at start-up
   source M41 gave 236 uA against 207 uA, and the bias, the ceiling less IMOD's copy at slow_hot, rose to 7.7 mA
   against 5.4 mA.
 
-  The hold's gate is now HOLDG, charged within about 0.1 us by a follower when VDDC falls and discharged by a
-  0.3/10 um hv device on VDDC (0.2 to 0.9 uA over the corners) into 4 pF, so VBN is let go after VDDC arrives
-  and rises under the reference slowly enough for VCAS to follow: IMOD reaches 99 % of its settled value 9.3,
-  17.6, 30.7 and 33.7 us after VDDC at fast_cold, typical, slow_hot and slow_cold (single runs of the late case). The buffer's reference VBGS comes
-  through a 0.5/20 um hv pMOS switched on by EN, about 5 Mohm, into 1.8 pF, and is emptied while EN is low. With
-  0.6 pF it rose within about 15 us, the buffer, which conducts only from about 12 us, caught it up with a dip
-  of VI and the enable case still peaked at 21.09 mA. With 1.8 pF every sequence case at slow_hot peaked at its
-  settled total (20.69 mA), and the overshoot that the deck prints (late and absent cases) was 0, 0, 0 and
-  0.31 mA at typical, slow_hot, slow_cold and fast_cold, against the 0.5 mA of the plan.
+  The hold's gate is now HOLDG, charged by a follower from the VDDC detector's output while VDDC is absent and
+  discharged by a 0.3/10 um hv device on VDDC (0.2 to 0.9 uA over the corners at 1 V in a single-device deck) into
+  4 pF, so VBN is let go after VDDC arrives and rises under the reference slowly enough for VCAS to follow: IMOD
+  reaches 99 % of its settled value 9.3, 17.6, 30.7 and 33.7 us after VDDC at fast_cold, typical, slow_hot and
+  slow_cold (single runs of the late case at commit 8b300e0). The buffer's reference VBGS comes through a 0.5/20 um hv pMOS switched
+  on by EN into 1.8 pF, and is emptied while EN is low. With 0.6 pF it rose within about 15 us, the buffer, which
+  conducts only from about 12 us, caught it up with a dip of VI and the enable case still peaked at 21.09 mA. With
+  1.8 pF the reference reaches 90 % 26 us after EN at slow_hot, every sequence case at slow_hot peaked at its
+  settled total (20.69 mA), and the overshoot that the deck prints (late and absent cases) was 0, 0, 0 and 0.31 mA
+  at typical, slow_hot, slow_cold and fast_cold, against the 0.5 mA of the plan.
 
 Test-pin transient on a looser truncation error
   With the VH regulator in, six of the 20 mismatch draws of the test-pin transient stopped on a time step too

@@ -547,7 +547,7 @@ C {lab_pin.sym} 3660 2630 0 0 {name=l400 lab=VBGS}
 C {lab_pin.sym} 3620 2600 0 1 {name=l401 lab=ENB}
 C {lab_pin.sym} 3660 2570 0 0 {name=l402 lab=VBG}
 C {lab_pin.sym} 3660 2600 0 0 {name=l403 lab=VBG}
-T {on with en, about 5 mohm into csoft: the buffer's reference rises over about 20 us, slower than the buffer starts from its rail, so the ceiling and clamp rise with it and do not overshoot at enable. no current from vbg while en is low} 3690 2590 0 0 0.16 0.16 {}
+T {on with en, a long channel into csoft: the buffer's reference reaches 90 % about 26 us after en at slow_hot, slower than the buffer starts from its rail, so the ceiling and clamp rise with it and do not overshoot at enable. no current from vbg while en is low} 3690 2590 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 2800 0 0 {name=MSSN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 2770 0 0 {name=l404 lab=VBGS}
 C {lab_pin.sym} 3620 2800 0 1 {name=l405 lab=ENB}

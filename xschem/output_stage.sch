@@ -224,7 +224,7 @@ C {lab_pin.sym} 6020 -580 0 0 {name=l300 lab=VDDA}
 C {lab_pin.sym} 5980 -550 0 0 {name=l301 lab=VDDCLOW}
 C {lab_pin.sym} 6020 -520 0 0 {name=l302 lab=HOLDG}
 C {lab_pin.sym} 6020 -550 0 0 {name=l303 lab=VSS}
-T {follower: the hold's gate rises within about 0.1 us of vddc falling} 6050 -560 0 0 0.2 0.2 {}
+T {follower from the detector: charges chold while vddc is absent} 6050 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -350 0 0 {name=MHD l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 -380 0 0 {name=l304 lab=HOLDG}
 C {lab_pin.sym} 5980 -350 0 0 {name=l305 lab=VDDC}

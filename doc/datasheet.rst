@@ -198,7 +198,7 @@ in the same bench. The peak output current over these sequences is in the table 
 Electrical characteristics
 --------------------------
 
-The figures below come from the clean-clone run of commit cc61839 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
+The figures below come from the clean-clone run of commit c0fa1a3 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
 judged at every corner named in Verification, and "worst" is the worst value over the corners, swept conditions
 and mismatch draws. "Transistors" means the whole driver in ngspice, with tcc_core as its extracted layout and the
 other blocks as schematics; "model" means the real-number model fitted at the same corner; "RTL" means the
@@ -256,7 +256,7 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - no value
      - 
      - transistors
-     - met
+     - pending
    * - Highest npn13G2 collector-emitter voltage, -40 to 105 C, every code
      - max 1.2 V
      - 0.756
@@ -274,7 +274,7 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - no value
      - 
      - transistors
-     - met
+     - pending
    * - Phase margin of the closed temperature-compensation loop
      - min 50 deg
      - 89.9 to 91.7
@@ -289,8 +289,8 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - met
    * - Modulation current change across both supplies, stretch
      - max 2 %
-     - no value
-     - 
+     - 1.26
+     - 1.47 (fast_cold)
      - transistors
      - stretch
    * - Power-control loop phase margin over the photodiode's responsivity range
@@ -307,26 +307,26 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - met
    * - Phase margin of the VBG buffer that sets the power-control reference and the current ceiling
      - min 50 deg
-     - 63.6
-     - 63.1 (slow_hot)
+     - 63.8
+     - 63.4 (slow_hot)
      - transistors
      - met
    * - PTAT generator settling after the supplies ramp from zero
      - max 20 us
-     - 0 to 3.34
+     - 0 to 3.32
      - 5.16 (slow_hot ramp_us=1)
      - transistors
      - met
    * - Test-pin current from one hundredth of the selected current
      - max 3 %
      - 0.863
-     - 2.62 (fast_cold); slow_cold void in that run, 0.789 in a single run
+     - 2.62 (fast_cold)
      - transistors
      - met
    * - Test-pin current from one hundredth of the selected current, with mismatch
      - max 3 %
-     - 0.522 to 2.18 over 20 draws
-     - 2.18 (typical sample 16)
+     - 0.681 to 2.97 over 20 draws
+     - 2.97 (typical sample 13)
      - transistors
      - met
    * - Extinction ratio variation, -40 to 105 C, fitted codes (model)
@@ -397,20 +397,20 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - met
    * - Test-pin current with the core supply late or absent, and with EN rising on settled supplies
      - max 0.1 uA
-     - 0.0649
-     - 0.0898 (fast_cold)
+     - 0.0567
+     - 0.0861 (fast_cold)
      - transistors
      - met
    * - Peak output current, OUTP and OUTN together, over the same sequences
      - max 21 mA
-     - 16.3
-     - 23.8 (slow_hot)
+     - 15
+     - 20.7 (slow_hot)
      - transistors
-     - pending
+     - met
    * - Highest tail gate voltage over the same sequences
      - max 1.2 V
-     - 0.3
-     - 0.368 (slow_hot)
+     - 0.286
+     - 0.345 (slow_hot)
      - transistors
      - met
    * - Smallest drain-source margin over saturation in the output stack at compliance
@@ -426,10 +426,11 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
      - transistors
      - met
 
-Two rows are open. The ceiling's total reads above 21 mA at 105 C at fast_cold, because the modulation reference's
-switch slice has its drain on VBN and leaves saturation when hot, so the 100:1 modulation ratio rises by about
-2.5 % from -40 to 105 C. The total peaks above 21 mA at slow_hot in the sequence bench, where the settled total
-stands at the ceiling, from the tail's overshoot at VDDC's arrival and the bias's at start-up.
+Three rows are open. The ceiling's total reads above 21 mA at 105 C at fast_cold, because the modulation
+reference's switch slice has its drain on VBN and leaves saturation when hot, so the 100:1 modulation ratio rises
+by about 2.5 % from -40 to 105 C. The two mismatch rows of the knee bench have no value in one of their 20 draws,
+where the step across a knee inside the drawn tcc_core fails to continue and every fallback from zero fails; the
+other 19 draws meet both limits. The test pin's worst mismatch draw reads 2.97 % against at most 3 %, so its margin is thin.
 
 The drawn tcc_core covers 20,618 um^2. The routed controller fits a 120 um square at 30 % utilisation. The other
 blocks are not drawn yet, so the macro's area is not known.
@@ -437,7 +438,7 @@ blocks are not drawn yet, so the macro's area is not known.
 Typical curves
 --------------
 
-The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 520993f (``bash .ci/run``), before the output stage's redesign
+The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit c0fa1a3 (``bash .ci/run``)
 (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
@@ -577,7 +578,7 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in the clean-clone run of commit cc61839 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit c0fa1a3 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock

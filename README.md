@@ -185,7 +185,7 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit cc61839 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit c0fa1a3 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
 from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
@@ -202,19 +202,19 @@ the temperature itself. Ranges in a corner's cell span the responsivities or tem
 | rise_fall_stretch (140 ps) | 74.3 | 65 | 70.9 | 95.7 | stretch |
 | supply_current (5 mA) | 4.34 |  |  |  | met |
 | knee (12 C) | 0.365 |  | 1.92 | 1.88 | met |
-| knee_mismatch (12 C) | no value |  |  |  | met |
+| knee_mismatch (12 C) | no value |  |  |  | pending |
 | npn_vce (1.2 V) | 0.756 |  | 0.76 | 0.754 | met |
 | tempco (1.2 %/C) | 1.45 |  | 1.32 | 1.57 | met |
-| tempco_mismatch (1.2 %/C) | no value |  |  |  | met |
+| tempco_mismatch (1.2 %/C) | no value |  |  |  | pending |
 | tcc_stability (50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
 | compliance (2 %) | 0.306 | 0.325 | 0.361 | 0.322 | met |
-| modulation_supply_stretch (2 %) | no value (ngspice stopped with a heap error) | 1.1 | 1.02 | 1.47 | stretch |
+| modulation_supply_stretch (2 %) | 1.26 | 1.1 | 1.02 | 1.47 | stretch |
 | apc_stability (50 deg) | 89.4 to 89.6 | 89.8 to 89.9 | 89.5 to 89.6 | 89.2 to 89.4 | met |
 | ptat_stability (50 deg) | 66.3 | 68.7 | 68.6 | 64 | met |
-| vbg_buffer_stability (50 deg) | 63.6 | 63.1 | 68.7 | 63.5 | met |
-| ptat_startup (20 us) | 0 to 3.34 | 0 to 5.16 | 0 to 4.22 | 0 to 2.74 | met |
-| test_pin (3 %) | 0.863 | 0.355 | void in that run (a time step too small at xtrtol 15; 0.789 in a single run of the deck at xtrtol 7) | 2.62 | met |
-| test_pin_mismatch (3 %) | 0.522 to 2.18 over 20 draws |  |  |  | met |
+| vbg_buffer_stability (50 deg) | 63.8 | 63.4 | 68.9 | 63.8 | met |
+| ptat_startup (20 us) | 0 to 3.32 | 0 to 5.16 | 0 to 4.4 | 0 to 2.85 | met |
+| test_pin (3 %) | 0.863 | 0.355 | 0.789 | 2.62 | met |
+| test_pin_mismatch (3 %) | 0.681 to 2.97 over 20 draws |  |  |  | met |
 | extinction_ratio (1.5 dB) | 0.612 | 0.483 | 0.483 | 0.783 | met |
 | model_agreement (4 %) | 0.886 | 0.533 | 0.533 | 1.11 | met |
 | logic_bench (0 checks) | 0 |  |  |  | met |
@@ -226,9 +226,9 @@ the temperature itself. Ranges in a corner's cell span the responsivities or tem
 | ceiling_reach (20 mA) | 20.1 | 20.2 | 20.2 | 20.2 | met |
 | clamp_imod_min (14 mA) | 16 | 14.4 | 14.4 | 16.1 | met |
 | clamp_imod_max (17 mA) | 16.2 | 16.2 | 16.2 | 16.4 | met |
-| test_pin_sequence (0.1 uA) | 0.0649 | 0.0288 | 0.0715 | 0.0898 | met |
-| sequence_peak (21 mA) | 16.3 | 23.8 | 11.6 | 14.1 | pending |
-| sequence_tail_gate (1.2 V) | 0.3 | 0.368 | 0.354 | 0.281 | met |
+| test_pin_sequence (0.1 uA) | 0.0567 | 0.0297 | 0.0686 | 0.0861 | met |
+| sequence_peak (21 mA) | 15 | 20.7 | 10.8 | 13.4 | met |
+| sequence_tail_gate (1.2 V) | 0.286 | 0.345 | 0.344 | 0.274 | met |
 | stack_margin (0.05 V) | 0.0953 | 0.0792 | 0.0638 | 0.107 | met |
 | vh_loop_stability (50 deg) | 79.7 | 87 | 80.9 | 76.5 | met |
 
@@ -237,15 +237,20 @@ gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its 
 -40 C for the collector-emitter voltage. The test pin reads the compensation through the tail's own replica, and
 its worst case at fast_cold is the low modulation and the compensation, because the gate driver's off side there
 pulls the pair's gate high under VH, the level that gates every tail replica's switch. The ceiling row at fast_cold
-follows the modulation ratio's drift with temperature (its reference slice leaves saturation when hot), and
-sequence_peak at slow_hot follows the overshoot at VDDC's arrival and at start-up with
-the settled total at the ceiling. Each of these stands in `signoff/pending` with its reason. The PTAT loop, the VBG
-buffer and the VH regulator are measured by double injection at a zero-volt probe on each amplifier's output. The
-planted faults fault_knee (the start-code bus wired MSB first), fault_logic (the key compared one bit short),
-fault_model_circuit (the shaper's summing pair drawn from imod_ref) and tcc_core's layout fault are run by the
-faults check of the same run. In the start-up and sequence benches an operating point may converge only by
-ngspice's transient fallback (default settings). Both benches check their PTAT current there, and the sequence
-bench fails a case that ends below one half of 10 uA at 27 C, scaled as a PTAT current.
+follows the modulation ratio's drift with temperature (its reference slice leaves saturation when hot) and stands
+in `signoff/pending` with its reason. In the sequence bench the tail's hold lets VBN go slowly after VDDC arrives
+and the ceiling buffer's reference reaches 90 % about 26 us after EN, so the total peaks at its settled value at
+slow_hot, where that value stands at the ceiling. The PTAT loop, the VBG buffer and the VH regulator are measured
+by double injection at a zero-volt probe on each amplifier's output. The planted faults fault_knee (the start-code
+bus wired MSB first), fault_logic (the key compared one bit short), fault_model_circuit (the shaper's summing pair
+drawn from imod_ref) and tcc_core's layout fault are run by the faults check of the same run. In the start-up and
+sequence benches an operating point may converge only by ngspice's transient fallback (default settings). Both
+benches check their PTAT current there, and the sequence bench fails a case that ends below one half of 10 uA at
+27 C, scaled as a PTAT current. The knee bench turns that fallback off and stops with its own message when a sweep
+is cut short. The knee bench's two mismatch rows have no value, because draw 18 loses a point at a knee step, and
+stand in `signoff/pending`. test_pin_mismatch reads 0.68 to 2.97 % over its 20 draws, against 0.52 to 2.18 % in
+the run of commit cc61839: the seeded draws follow the order of the devices in the netlist, and the start-up
+changes added devices to apc_amp and output_stage, so the same seeds give other draws. Its margin to 3 % is thin.
 
 ## Tools
 
@@ -291,33 +296,33 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone of commit cc61839, 8 cores, empty HOME) had run for 58 minutes of wall time and 397 CPU minutes in 117 simulation and flow runs when the spec check ended and its planted faults were still running, so the whole run's time is not known here, against an aim of 30 minutes. The minutes a run below are each run's span in that run's folder, from its deck to its last file, with every run on one thread and eight runs side by side (the flow runs on two threads). For about its first 11 minutes the run shared the machine with the tail of an earlier run, so its spans then are longer than alone.
+One whole CI run (`bash .ci/run` on a clean clone of commit c0fa1a3, 8 cores, empty HOME) took 79 minutes (4734 s) of wall time and 410 CPU minutes in 120 simulation and flow runs, against an aim of 30 minutes. The minutes a run below are each run's span in that run's folder, from its deck to its last file, with every run on one thread and eight runs side by side (the flow runs on two threads).
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
-| tcc_core/spec/knee | 3 | 11.21 | 10.91 | 33.6 |
-| vcsel_driver/faults/fault_knee/run/spec/knee | 2 | 1.50 | 1.43 | 2.9 |
-| vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.00 |  | 0.0 |
-| vcsel_driver/faults/fault_model_circuit/run/spec/model | 2 | 1.37 |  | 2.2 |
-| vcsel_driver/spec/apc_loop | 8 |  |  | 13.8 |
-| vcsel_driver/spec/ceiling | 4 | 1.68 | 1.99 | 7.1 |
-| vcsel_driver/spec/compliance | 4 | 1.43 | 1.87 | 7.3 |
-| vcsel_driver/spec/knee | 23 | 9.52 | 8.34 | 210.5 |
-| vcsel_driver/spec/model | 4 | 4.15 | 4.97 | 18.1 |
-| vcsel_driver/spec/prbs | 4 | 3.63 | 3.79 | 14.6 |
-| vcsel_driver/spec/ptat_loop | 4 | 0.61 | 0.49 | 2.0 |
-| vcsel_driver/spec/sequence | 4 | 4.60 | 4.75 | 18.2 |
-| vcsel_driver/spec/startup | 8 |  |  | 10.4 |
-| vcsel_driver/spec/supply | 4 | 1.56 | 1.82 | 7.7 |
-| vcsel_driver/spec/tcc_loop | 8 |  |  | 4.5 |
-| vcsel_driver/spec/testpin | 24 | 1.34 | 1.63 | 33.9 |
-| vcsel_driver/spec/tmc_flow | 1 | 2.39 |  | 2.4 |
+| tcc_core/spec/knee | 3 | 8.38 | 7.33 | 23.6 |
+| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 14.99 | 13.19 | 43.1 |
+| vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
+| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 4.57 | 5.01 | 18.8 |
+| vcsel_driver/spec/apc_loop | 8 |  |  | 11.5 |
+| vcsel_driver/spec/ceiling | 4 | 1.26 | 1.74 | 6.0 |
+| vcsel_driver/spec/compliance | 4 | 1.51 | 1.88 | 6.7 |
+| vcsel_driver/spec/knee | 23 | 9.37 | 7.94 | 186.1 |
+| vcsel_driver/spec/model | 4 | 4.04 | 4.93 | 17.7 |
+| vcsel_driver/spec/prbs | 4 | 4.12 | 4.07 | 15.6 |
+| vcsel_driver/spec/ptat_loop | 4 | 0.48 | 0.53 | 1.8 |
+| vcsel_driver/spec/sequence | 4 | 4.01 | 4.62 | 16.4 |
+| vcsel_driver/spec/startup | 8 |  |  | 9.0 |
+| vcsel_driver/spec/supply | 4 | 1.28 | 1.38 | 6.2 |
+| vcsel_driver/spec/tcc_loop | 8 |  |  | 4.0 |
+| vcsel_driver/spec/testpin | 24 | 1.31 | 1.52 | 34.2 |
+| vcsel_driver/spec/tmc_flow | 1 | 2.18 |  | 2.2 |
 | vcsel_driver/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/spec/vbg_loop | 4 | 0.54 | 0.51 | 1.9 |
-| vcsel_driver/spec/vh_loop | 4 | 1.39 | 1.60 | 6.3 |
-| all | 117 | | | 397.4 |
+| vcsel_driver/spec/vbg_loop | 4 | 0.49 | 0.50 | 1.8 |
+| vcsel_driver/spec/vh_loop | 4 | 1.29 | 1.36 | 5.5 |
+| all | 120 | | | 410.1 |
 
-A knee run took 9.5 and 8.3 minutes at typical and slow_cold, against 5.2 and 5.3 in the run of commit 520993f, before the output stage's redesign. The two runs' iteration counts were not compared, so what share of that rise the new loop and the shared machine take is not known.
+A knee run took 9.4 and 7.9 minutes at typical and slow_cold, against 5.2 and 5.3 in the run of commit 520993f, before the output stage's redesign. The knee bench's 23 runs took 186 of the run's 410 CPU minutes, and its planted fault another 43.
 
 The test-pin bench now enters its selections over TCK and TDI in one transient. Single runs of its deck, each
 beside a run of the deck it replaced, took 57 s at typical and 58 s at slow_cold, against 52 and 51 s.

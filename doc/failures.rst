@@ -618,6 +618,47 @@ Junction in units held out
   gave the same counts and figures after the change (42,037 iterations, 33 points by gmin stepping). The PRBS7
   bench at typical still gives 0 bit errors, 89.47 ps and 3.131 mA.
 
+Start-up loss of the junction in units traced to xtrtol
+  The start-up bench's loss at fast_cold with the 100 us ramp was reproduced in a copy of commit 6b123bb: the
+  junction in 32 units stopped on "Timestep too small" at 56.48 us at QA0, and the single diode passed. In the
+  same copy, the 32 units with xtrtol set to 3 in the deck passed, with a settling time of 0 us. signoff's
+  start-up file sets xtrtol to 7, and with the controller's bridges in the deck ngspice takes xtrtol in place of
+  the deck's trtol of 3, so the step control that the deck relies on at the VDDC-good detector's trip was off
+  in that run. Saved waveforms of both junctions agree to four digits up to 56.46 us. Both junctions sit
+  reverse-biased until VDDA reaches about 1.99 V at 55.3 us, then conduct 1.9 mA within about 1 us, inside the
+  trip's window (VDDA 2.0 to 2.6 V). The units only moved the time steps there. On the current deck, which sets
+  xtrtol, the 32 units give the same start-up figures as one diode at fast_cold (2.8466 us and 0 us, 112 s each).
+  The knee bench's mismatch draw 6 was not run again, because the knee deck has since turned off the transient
+  fallback in which it stopped, and a lost draw moves with every change (Knee sweep stopped in one mismatch draw).
+
+Bench junction as a behavioural current
+  The junction is now a behavioural current with the diode's law (is 1e-22, n 0.084, eg and xti zero) up to 40
+  mA and a straight line above, so its slope is bounded and no state vector holds its voltage. It matches the
+  diode to seven digits from 1 to 21 mA at -40, 27 and 105 C. It carries no gmin, so it draws no reverse
+  current, where the diode behind its 1.4 V offset drew 1.4 pA at zero bias and -40 C and the 32 units 45 pA.
+
+  It does not continue every second point. In the knee bench at typical, most codes still find three points
+  from zero, and the total fell only from 66 to 55. In the test-pin bench, a four-point force sweep
+  found its second point from zero with the diode (2,711 iterations), the 32 units (2,517) and the behavioural
+  junction (2,890) alike, so that failure has another cause. With event-driven instances in the circuit,
+  ngspice's dc sweep runs a whole operating point from the junction state (MODEINITJCT) whenever Newton fails
+  at a point or a hybrid's event output changes, and every deck holds the controller's bridges. The figures are
+  unchanged. Each run below is ``signoff sim signoff/vcsel_driver.toml BENCH --corner C --samples 0 -j 1``,
+  two side by side, timed with ``/usr/bin/time``. The start-up counts are those of both ramps
+  together.
+
+  =======  =========  ===========  =========  ==========  ======  ===================================
+  bench    corner     junction     from zero  iterations  wall s  figures
+  =======  =========  ===========  =========  ==========  ======  ===================================
+  knee     typical    diode        66         86,918      363     0.364698 C, 1.44822 %/C, 0.756256 V
+  knee     typical    behavioural  55         73,394      307     0.364698 C, 1.44821 %/C, 0.756256 V
+  testpin  typical    diode        8          12,515      41      0.86285 %
+  testpin  typical    behavioural  8          12,612      41      0.86285 %
+  startup  fast_cold  diode        2                      113     2.8466 us, 0 us
+  startup  fast_cold  32 units     2                      112     2.8466 us, 0 us
+  startup  fast_cold  behavioural  2                      90      2.8466 us, 0 us
+  =======  =========  ===========  =========  ==========  ======  ===================================
+
 Test-mode controller
 --------------------
 

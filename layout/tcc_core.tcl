@@ -291,9 +291,12 @@ mos psw TAPBN TAPB VDDA
 tie ntap VDDA
 mos pcode CODE VSS VDDA
 tie ntap VDDA
+# knee catch replica, mirror, knee catch
+mos pmirror NM3R NM3R VDDA
 mos pmirror NM3 NM3 VDDA
 mos pmirror IP_START NM3 VDDA
 mos pmirror ICOMP NM3 VDDA
+mos pmirror VSS NM3R NM3
 tie ntap VDDA
 mos pkeep KA VBP1 VDDA
 tie ntap VDDA
@@ -334,6 +337,7 @@ tie ptap VSS
 mos nsink NM3 MN_GATE VSS
 mos nsink KA KA VSS
 mos nkeep NM3 KA VSS
+mos nkeep NM3R KA VSS
 tie ptap VSS
 
 # diode array between dummies

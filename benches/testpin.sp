@@ -61,6 +61,7 @@ let level = deck_vcore
 
 * force for 10 and 1 ma of bias, from the ceiling down. the bias turns on within a few millivolts near 1 ma, so
 * the steps are fine there too. neither this search nor the code's needs a selection, so both stay in dc
+echo "analysis force_sweep"
 dc vforce 0.9 0.45 -0.002
 let points = length(v(temperature))
 echo "force sweep: $&points points"
@@ -74,6 +75,7 @@ let const.first_out = i(vmeas_n)[0]
 * modulation code for 2 ma, from the line through codes 40 (the sweep's first point) and 13, because above its
 * knee the compensation adds a share that does not scale with the code
 alter vmodset_offset dc = -27
+echo "analysis code_13"
 op
 echo "modulation at code 13"
 rusage totiter
@@ -170,6 +172,7 @@ option maxord=2
 set xtrtol=7
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2)
 save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
+echo "analysis selection_transient"
 tran 100n $&stop 0 1u
 let points = length(v(temperature))
 echo "selection transient: $&points points"

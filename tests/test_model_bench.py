@@ -23,3 +23,10 @@ def test_missing_project_include_fails(tmp_path, monkeypatch):
     (tmp_path / "body.inc").write_text(".include missing.spice\n")
     with pytest.raises(MeasureError, match="no such file"):
         model_bench.project_text(str(tmp_path / "body.inc"))
+
+
+def test_points_from_zero_tells_first_points_from_lost_continuations():
+    lines = ["analysis dac", "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+             "Note: Starting dynamic gmin stepping", "dac: 81 points", "analysis clamp_27",
+             "Doing analysis at TEMP = 27.000000", "Note: Starting dynamic gmin stepping"]
+    assert model_bench.points_from_zero(lines) == (2, 1)

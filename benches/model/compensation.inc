@@ -43,6 +43,7 @@ set wr_vecnames
 save i(vicomp) v(case) v(temperature)
 
 * start codes from 105 C down to 15 C, which is below the lowest knee
+echo "analysis start_codes"
 dc temp 105 15 -5 vcase 0 15 1
 let points = length(v(temperature))
 echo "start codes: $&points points"
@@ -53,6 +54,7 @@ let icomp = i(vicomp)
 wrdata compensation_codes.txt case temperature icomp
 
 * test taps over the whole range
+echo "analysis test_taps"
 dc temp 105 -40 -5 vcase 16 17 1
 let points = length(v(temperature))
 echo "test taps: $&points points"

@@ -22,6 +22,7 @@ save i(vmeas_n) v(temperature) v(tcstart_code) v(tcslope_code) v(modset_code) v(
 alter vmodset_offset dc = $&modset_shift
 
 alter vtcslope dc = 0
+echo "analysis tcslope_0"
 dc temp 105 -40 -5 vtcstart 0 15 7.5
 let points = length(v(temperature))
 echo "tcslope 0: $&points points"
@@ -35,6 +36,7 @@ let imod = i(vmeas_n)
 wrdata driver_slope_0.txt tcstart tcslope modset ceilset temperature imod
 
 alter vtcslope dc = 15
+echo "analysis tcslope_15"
 dc temp 105 -40 -5 vtcstart 0 15 7.5
 let points = length(v(temperature))
 echo "tcslope 15: $&points points"

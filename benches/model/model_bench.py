@@ -82,15 +82,18 @@ def simulate(setup, name, title, parameters):
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
+    # ngspice's notes go to stderr and the deck's echoes to stdout, so both share one line-buffered pipe to keep
+    # each note under the analysis that it belongs to
     start = child_seconds()
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=setup["dir"], capture_output=True, text=True, timeout=1800)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck], cwd=setup["dir"], stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=1800)
     except FileNotFoundError:
         raise MeasureError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{name}: ngspice ran past 30 minutes") from None
     seconds = child_seconds() - start
-    output = [line for line in (done.stdout + done.stderr).split("\n") if NOISE not in line]
+    output = [line for line in done.stdout.split("\n") if NOISE not in line]
     with open(os.path.join(setup["dir"], f"{name}.log"), "w") as handle:
         handle.write("\n".join(output) + "\n")
     errors = [line.strip() for line in output if ERROR.search(line)]
@@ -100,11 +103,30 @@ def simulate(setup, name, title, parameters):
 
     text = "\n".join(output)
     iterations = re.findall(r"Total iterations\s*=\s*(\d+)", text)
+    first, lost = points_from_zero(output)
     print(f"model bench: {name}: {text.count('Starting dynamic gmin stepping')} points by dynamic gmin stepping, "
           f"{text.lower().count('starting source stepping')} by source stepping, "
           f"{text.lower().count('transient op started')} by the transient fallback, "
           f"{iterations[-1] if iterations else 'no'} Newton iterations, {seconds:.1f} CPU s")
+    print(f"{name}_points_from_zero = {first + lost} ({first} first points of analyses, {lost} lost continuations)")
     return seconds
+
+
+def points_from_zero(lines):
+    """First points of the analyses and points of lost continuation, each found by dynamic gmin stepping. Every
+    analysis in a block deck is announced by an echo of 'analysis NAME'."""
+    first = lost = 0
+    opened = False
+    for line in lines:
+        if line.startswith("analysis "):
+            opened = True
+        elif "Starting dynamic gmin stepping" in line:
+            if opened:
+                first += 1
+            else:
+                lost += 1
+            opened = False
+    return first, lost
 
 
 def columns(setup, name, wanted):

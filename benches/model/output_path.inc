@@ -130,6 +130,7 @@ option temp=27
 alter vforce dc = 1.2
 alter vceilpath dc = 1
 alter vapcpath dc = 6
+echo "analysis dac"
 dc vdacpath 0 8 0.1
 let points = length(v(temperature))
 echo "dac: $&points points"
@@ -143,6 +144,7 @@ wrdata output_dac.txt path temperature imodref imod iclamp
 
 * clamp, modset 64 with the dac's output raised past it by the extra sink, at three temperatures
 alter vdacpath dc = 7
+echo "analysis clamp_27"
 dc vextrapath 0 150 2.5
 let points = length(v(temperature))
 echo "clamp at 27 C: $&points points"
@@ -154,6 +156,7 @@ let imod = i(vmeas_n)
 let iclamp = i(viclamp)
 wrdata output_clamp_27.txt extra temperature imodref imod iclamp
 option temp=105
+echo "analysis clamp_105"
 dc vextrapath 0 150 2.5
 let points = length(v(temperature))
 echo "clamp at 105 C: $&points points"
@@ -165,6 +168,7 @@ let imod = i(vmeas_n)
 let iclamp = i(viclamp)
 wrdata output_clamp_105.txt extra temperature imodref imod iclamp
 option temp=-40
+echo "analysis clamp_-40"
 dc vextrapath 0 150 2.5
 let points = length(v(temperature))
 echo "clamp at -40 C: $&points points"
@@ -178,6 +182,7 @@ wrdata output_clamp_-40.txt extra temperature imodref imod iclamp
 
 * ceiling and monitor target against temperature, modset 64 and ceilset 31
 alter vforce dc = $&supply
+echo "analysis temperature"
 dc temp 105 -40 -5
 let points = length(v(temperature))
 echo "temperature at the ceiling: $&points points"
@@ -195,6 +200,7 @@ wrdata output_temperature.txt temperature imodref imod ibias iclamp ibiasref imo
 * ceiling at ceilset 0 and 31, modset 0
 option temp=27
 alter vdacpath dc = 0
+echo "analysis ceiling"
 dc vceilpath 0 1 0.1
 let points = length(v(temperature))
 echo "ceiling: $&points points"
@@ -211,6 +217,7 @@ wrdata output_ceiling.txt path temperature ibiasref ibias iclamp imodcopy
 option temp=27
 alter vforce dc = 1.2
 alter vdacpath dc = 4
+echo "analysis monitor"
 dc vapcpath 0 6 0.1
 let points = length(v(temperature))
 echo "monitor target: $&points points"
@@ -222,6 +229,7 @@ wrdata output_apc.txt path temperature monitor
 
 * bias sink from zero to the ceiling
 alter vapcpath dc = 6
+echo "analysis bias"
 dc vforce 0.55 0.8 0.005
 let points = length(v(temperature))
 echo "bias: $&points points"
@@ -234,6 +242,7 @@ wrdata output_bias.txt temperature ibiasref ibias
 * shaper for every slope code at three temperatures, modset 8
 alter vforce dc = 1.2
 option temp=27
+echo "analysis shaper_27"
 dc vslopepath 0 415 1
 let points = length(v(temperature))
 echo "shaper at 27 C: $&points points"
@@ -245,6 +254,7 @@ let imod = i(vmeas_n)
 let iclamp = i(viclamp)
 wrdata output_shaper_27.txt path temperature imodref imod iclamp
 option temp=105
+echo "analysis shaper_105"
 dc vslopepath 0 415 1
 let points = length(v(temperature))
 echo "shaper at 105 C: $&points points"
@@ -256,6 +266,7 @@ let imod = i(vmeas_n)
 let iclamp = i(viclamp)
 wrdata output_shaper_105.txt path temperature imodref imod iclamp
 option temp=-40
+echo "analysis shaper_-40"
 dc vslopepath 0 415 1
 let points = length(v(temperature))
 echo "shaper at -40 C: $&points points"

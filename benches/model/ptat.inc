@@ -22,6 +22,7 @@ rtemperature temperature 0 1k
 set wr_singlescale
 set wr_vecnames
 save i(vip_dac) i(vip_start) i(vip_ref) v(temperature)
+echo "analysis ptat"
 dc temp 105 -40 -5
 let points = length(v(temperature))
 echo "ptat sweep: $&points points"

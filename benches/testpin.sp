@@ -14,7 +14,7 @@ vatest atest 0 1.0
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 klu rshunt=1e12
 * order 1 in the sweep, where order 2 loses its third point as well as its second to a point from zero
 .options maxord=1
 .control

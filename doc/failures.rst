@@ -779,6 +779,14 @@ Run cost of the test-pin transient
   fifth digit. A servo on the force in place of the force sweep raised the transient to 6.4 iterations a step
   and was dropped.
 
+Code search held in the test-pin transient
+  The test-pin deck's op at MODSET 13 finds its point from zero (about 900 Newton iterations at typical, 1,240 at
+  slow_cold). Holding code 13 from the transient's own operating point until 20 ns, stopping the transient at
+  10 ns with ``stop at`` and altering the 2 mA code into the code's waveform before ``resume`` was tried, so that
+  the search would need no op. ngspice in batch mode, as signoff runs it, ignores the breakpoint: the transient
+  ran to its end before the deck read the code, and a small RC deck with the same commands ran all 125 of its
+  points to 100 ns before ``resume``, which added none. The op stays.
+
 Controller library unnamed in the model bench
   The model bench writes and runs its own decks, and signoff sets $ROOT only in the decks that it reads, so the
   whole-driver deck asked ngspice for a library literally named $ROOT/build/cosim/test_mode_cosim.so and stopped

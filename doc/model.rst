@@ -184,7 +184,9 @@ The code pins follow path variables whose whole values are the codes measured. T
 switch gates gradually, because a dc step of a gate by the whole supply loses continuation, and the shaper's
 compensation current runs a sawtooth from 1 to 40 uA for each slope code, which never rests at zero. Every
 analysis records its temperature, and the script checks it. Each deck's log line gives how its points from zero
-converged, its Newton iterations and its CPU time.
+converged, its Newton iterations and its CPU time, and the value ``DECK_points_from_zero`` splits those points
+into the first points of its analyses and lost continuations. Each analysis is announced by an echo of
+``analysis NAME``, and ngspice's notes are written into the deck's log in order with its output.
 
 The model then picks the codes as the tester sets them, at 27 C:
 

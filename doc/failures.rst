@@ -685,6 +685,16 @@ Codes stepped along a dc sweep of the output path
   gates gradually, and they measure only the single bits that the fit needs. A trial path of 161 points needed 4
   fallbacks.
 
+Lost continuations in the output-path deck
+  At typical the output-path deck finds 23 points from zero, 12 of them lost continuations, and at slow_cold 52
+  with 41 lost, so the deck takes 51,562 Newton iterations there, 38,500 of them in the three shaper sweeps. The
+  DAC path, cut short at every half code at typical, lost two points between MODSET 1 and 2 and one each between
+  16 and 32 and between 32 and 64, where one bit falls while the next rises. The shaper sweep at slow_cold and
+  27 C, cut short at each phase of its first four slope codes, lost one point, at the second gate step into slope
+  code 2, where bit 0 falls while bit 1 rises. The shaper's fit reads its sweep by point index and the output
+  ratio's fit takes every point, so a path that moves one bit at a time must keep the ramp's points where they
+  are and leave its added points out of the output ratio. It has not been tried, and this stays open.
+
 Shaper sweep resting at zero current
   A sawtooth of the compensation current that fell back to zero between slope codes lost continuation at the first
   step of every code, because the shaper's ladder, diode and pair rest on leakage at zero current. With the current

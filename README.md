@@ -325,7 +325,10 @@ One whole CI run (`bash .ci/run` on a clean clone of commit c0fa1a3, 8 cores, em
 A knee run took 9.4 and 7.9 minutes at typical and slow_cold, against 5.2 and 5.3 in the run of commit 520993f, before the output stage's redesign. The knee bench's 23 runs took 186 of the run's 410 CPU minutes, and its planted fault another 43.
 
 The test-pin bench now enters its selections over TCK and TDI in one transient. Single runs of its deck, each
-beside a run of the deck it replaced, took 57 s at typical and 58 s at slow_cold, against 52 and 51 s.
+beside a run of the deck it replaced, took 57 s at typical and 58 s at slow_cold, against 52 and 51 s. On KLU in
+place of the sparse solver single runs took 54 and 55 s, against 64 and 65 s on this machine, with the same
+readings to seven digits. A run finds four or five points from zero: the force sweep's first point and one or
+two lost continuations near its start, the op at MODSET 13 and the transient's operating point.
 
 The knee bench gives the tempco from its own sweeps, so the tempco bench and its 24 runs are gone, and a merged
 run takes about half of what a knee run and a tempco run took (single runs side by side, in the design failures

@@ -28,7 +28,10 @@ let bottom = 0
 let cold = 0
 * 36 gives 6 ma at 27 c, so its ptat share at 20 c
 let chosen = floor(36 * 300.15 / 293.15 + 0.5)
-let runs = 0
+let sweeps = 0
+let searching = 0
+let missed = 0
+let held = 0
 let at_knee = 0
 let corrected = 0
 let point = 0
@@ -48,32 +51,41 @@ let knee_c = 0
 let late = 0
 let high = 0
 let knee_ma = 0
-let previous_code = 0
-let previous_current = 0
+let off_pct = 0
+let foretold = 0
+let base_code = 0
+let base_slope = 0
+let base_offset = 0
+let base_late = 0
 let shift = 0
 let points = 0
 
-* first guess for code 0 from its current at its coded temperature, taken as 1 % under its knee current, in one
-* point from zero that costs less than a whole sweep run again
-alter vtcstart dc = 0
+* base current at 20 c, from one point at start code 15, whose compensation starts near 75 c. code 0's knee
+* current is taken as 1 % over it, because the base is the same at every start code and code 0's own current
+* at 20 c already climbs its knee
+alter vtcstart dc = 15
 let const.shift = chosen - 40
 alter vmodset_offset dc = $&shift
 dc temp 20 20 1
 if length(v(temperature)) ne 1
-  echo "knee: no operating point for start code 0 at 20 c"
+  echo "knee: no operating point for the base current at 20 c"
   quit 1
 end
-echo "code 0 at modset $&chosen, 20 c"
+echo "base at modset $&chosen, 20 c"
 rusage totiter
-let const.chosen = floor(chosen * 6m / (1.01 * i(vmeas_n)) + 0.5)
+let const.base_code = chosen
+let const.base_slope = 0
+let const.base_offset = i(vmeas_n)
+let const.base_late = 0
 
-* each code at the modset nearest 6 ma at its knee, swept down on a 2 c grid from 34 c above to 26 c below its
-* coded temperature, the top raised where the last knee came late. the first code's sweep goes on to -40 c, so
-* that the collector-emitter voltages cover the cold end. the knee is found here as the post finds it (1 % over
-* the line fitted from the bottom of the code's own range to coded - 20 c), and a sweep whose current there is
-* more than 1.3 % off 6 ma is run again with the modset that its current foretells, twice at most, the second
-* time on the line through both runs, because the current is not quite proportional to the code. the first guess
-* of each code scales the last code's knee current as a ptat current
+* each code at the modset foretold for 6 ma at its knee from the line of the last searched code, read at this
+* code's coded temperature shifted as that code's knee was, 1 % up. a code is swept down on a 2 c grid from 34 c
+* above to 26 c below its coded temperature, the top raised where the last knee came late, and code 0 goes on to
+* -40 c for the collector-emitter voltages. the knee is found here as the post finds it (1 % over the line fitted
+* from the bottom of the code's own range to coded - 20 c). a knee current more than 2 % off 6 ma takes one more
+* sweep at the modset that it foretells.
+* a knee more than 12 c from its coded temperature fails the row whatever the modset, and leaves the tempco with no
+* value, so from that code on every code is held at its first sweep and carried no further than its top
 while index lt 16
   let const.coded = 20 + index * 55 / 15
   let const.top = 2 * floor((coded + 34 + late) / 2)
@@ -82,11 +94,13 @@ while index lt 16
   if index eq 0
     let const.cold = -40
   end
+  let const.foretold = 1.01 * (base_slope * (coded + base_late) + base_offset)
+  let const.chosen = floor(base_code * 6m / foretold + 0.5)
   * codes go to their sources, since a reset loads the circuit again and empties the states that a sweep starts from
   alter vtcstart dc = $&index
-  let const.runs = 0
-  let const.found = 0
-  while runs lt 3
+  let const.sweeps = 0
+  let const.searching = 1
+  while searching eq 1
     let const.shift = chosen - 40
     alter vmodset_offset dc = $&shift
     dc temp $&top $&cold -2
@@ -97,9 +111,9 @@ while index lt 16
     end
     echo "code $&index at modset $&chosen: $&points points"
     rusage totiter
+    let const.sweeps = sweeps + 1
 
-    * line through the code's own points from its bottom to coded - 20 c, then the first point from the cold
-    * end above it by 1 %
+    * line through the code's own points from its bottom to coded - 20 c
     let const.last = length(v(temperature)) - 1
     while v(temperature)[last] lt bottom - 0.5
       let const.last = last - 1
@@ -122,7 +136,11 @@ while index lt 16
     end
     let const.slope = (count * sum_ti - sum_t * sum_i) / (count * sum_tt - sum_t * sum_t)
     let const.offset = (sum_i - slope * sum_t) / count
+
+    * first point from the cold end 1 % over the line. a knee above the top counts from the top
     let const.found = 0
+    let const.knee_c = top
+    let const.at_knee = 0
     let const.ratio_cold = i(vmeas_n)[last] / (slope * v(temperature)[last] + offset) - 1
     let const.point = last - 1
     while point ge 0
@@ -138,28 +156,38 @@ while index lt 16
       let const.ratio_cold = ratio_warm
       let const.point = point - 1
     end
-    if found eq 0
-      echo "knee: no knee for start code $&index in its sweep"
-      quit 1
-    end
 
-    let const.corrected = floor(chosen * 6m / at_knee + 0.5)
-    if runs gt 0
-      if at_knee ne previous_current
-        let const.corrected = floor(chosen + (6m - at_knee) * (chosen - previous_code) / (at_knee - previous_current) + 0.5)
+    let const.searching = 0
+    let const.missed = 0
+    if abs(knee_c - coded) gt 12
+      let const.missed = 1
+    end
+    if held eq 0
+      if missed eq 1
+        let const.held = 1
+        echo "knee: start code $&index has its knee at $&knee_c c, more than 12 c from its coded $&coded c, so no code is searched again or carried past its top"
       end
     end
-    let const.previous_code = chosen
-    let const.previous_current = at_knee
-    let const.runs = runs + 1
-    if abs(at_knee / 6m - 1) le 0.013
-      let const.runs = 3
+    if held eq 0
+      if abs(at_knee / 6m - 1) gt 0.02
+        if sweeps lt 2
+          let const.corrected = floor(chosen * 6m / at_knee + 0.5)
+          if corrected eq chosen
+            let const.corrected = chosen + 1
+            if at_knee gt 6m
+              let const.corrected = chosen - 1
+            end
+          end
+          let const.chosen = corrected
+          let const.searching = 1
+        end
+      end
     end
-    if corrected eq chosen
-      let const.runs = 3
-    end
-    if runs lt 3
-      let const.chosen = corrected
+  end
+  if held eq 0
+    if abs(at_knee / 6m - 1) gt 0.02
+      let const.off_pct = (at_knee / 6m - 1) * 100
+      echo "knee: start code $&index is $&off_pct % off 6 ma at its knee after $&sweeps sweeps"
     end
   end
   let code = v(tcstart_code)
@@ -168,39 +196,47 @@ while index lt 16
   let vce_a = v(xdut.xmodulation.xptat.va)
   let vce_b = v(xdut.xmodulation.xptat.vqb)
   let vce_d = v(xdut.xmodulation.xtcc.vnd)
-  wrdata knee_{$&index}.txt code temperature imod vce_a vce_b vce_d
+  let first_only = 0 * temperature + held
+  wrdata knee_{$&index}.txt code temperature imod vce_a vce_b vce_d first_only
 
   * a late knee needs the sweep carried on past its top, on the same grid
-  if knee_c + 30 gt top
-    let const.high = 2 * floor((knee_c + 30) / 2) + 4
-    let const.top = top + 2
-    dc temp $&high $&top -2
-    let const.points = length(v(temperature))
-    if points ne (high - top) / 2 + 1
-      echo "knee: the sweep above start code $&index stopped after $&points points"
-      quit 1
+  if held eq 0
+    if knee_c + 30 gt top
+      let const.high = 2 * floor((knee_c + 30) / 2) + 4
+      let const.top = top + 2
+      dc temp $&high $&top -2
+      let const.points = length(v(temperature))
+      if points ne (high - top) / 2 + 1
+        echo "knee: the sweep above start code $&index stopped after $&points points"
+        quit 1
+      end
+      echo "code $&index carried on: $&points points"
+      rusage totiter
+      let code = v(tcstart_code)
+      let temperature = v(temperature)
+      let imod = i(vmeas_n)
+      let vce_a = v(xdut.xmodulation.xptat.va)
+      let vce_b = v(xdut.xmodulation.xptat.vqb)
+      let vce_d = v(xdut.xmodulation.xtcc.vnd)
+      wrdata knee_{$&index}_high.txt code temperature imod vce_a vce_b vce_d
     end
-    echo "code $&index carried on: $&points points"
-    rusage totiter
-    let code = v(tcstart_code)
-    let temperature = v(temperature)
-    let imod = i(vmeas_n)
-    let vce_a = v(xdut.xmodulation.xptat.va)
-    let vce_b = v(xdut.xmodulation.xptat.vqb)
-    let vce_d = v(xdut.xmodulation.xtcc.vnd)
-    wrdata knee_{$&index}_high.txt code temperature imod vce_a vce_b vce_d
   end
   let const.knee_ma = at_knee * 1000
   echo "modset_$&index = $&chosen"
   echo "knee_ma_$&index = $&knee_ma"
+  echo "sweeps_$&index = $&sweeps"
 
-  * next code's first guess, and its sweep's top raised by as much as this knee came late
-  let const.late = knee_c - coded
-  if late lt 0
-    let const.late = 0
+  * the next code is foretold from this one's line and knee, and its top raised by as much as this knee came late
+  if held eq 0
+    let const.base_code = chosen
+    let const.base_slope = slope
+    let const.base_offset = offset
+    let const.base_late = knee_c - coded
+    let const.late = knee_c - coded
+    if late lt 0
+      let const.late = 0
+    end
   end
-  let const.coded = 20 + (index + 1) * 55 / 15
-  let const.chosen = floor(chosen * 6m / (at_knee * (coded + 273.15) / (coded - 55 / 15 + 273.15)) + 0.5)
   let const.index = index + 1
 end
 .endc

@@ -170,11 +170,12 @@ def test_own_range_too_short_fails():
         temperature.own_ranges({0: (temp[keep], imod[keep])})
 
 
-def write_run(folder, found, vce=0.75, hot=None):
+def write_run(folder, found, vce=0.75, hot=None, held=()):
     for code, (temp, imod) in found.items():
-        lines = ["code temperature imod vce_a vce_b vce_d"]
+        lines = ["code temperature imod vce_a vce_b vce_d first_only"]
         for t, i in zip(temp[::-1], imod[::-1]):
-            lines.append(f"{code} {t:g} {i:.12e} {vce + (0.2 if t == hot and code == 0 else 0):.4f} {vce - 0.1:.4f} {vce - 0.05:.4f}")
+            lines.append(f"{code} {t:g} {i:.12e} {vce + (0.2 if t == hot and code == 0 else 0):.4f} {vce - 0.1:.4f} {vce - 0.05:.4f}"
+                         f" {int(code in held)}")
         (folder / f"knee_{code}.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -226,6 +227,35 @@ def test_main_fails_off_target(tmp_path, monkeypatch, capsys):
     found = sweeps_at_target()
     found[9] = (found[9][0], found[9][1] * 1.05)
     write_run(tmp_path, found)
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "knee")
+
+
+def test_held_codes_give_the_knee_and_no_tempco(tmp_path, monkeypatch, capsys):
+    found = sweeps_at_target()
+    coded = temperature.coded_temperature(5)
+    temp, imod = hinge(coded + 20.0, slope=0.014, step=2.0, line_at=coded)
+    keep = (temp >= temperature.range_bottom(5)) & (temp <= coded + 34)
+    found[5] = (temp[keep], imod[keep] * 1.08)
+    for code in range(6, 16):
+        found[code] = (found[code][0], found[code][1] * 0.9)
+    write_run(tmp_path, found, held=range(5, 16))
+    figures = run_main(tmp_path, monkeypatch, capsys, "knee")
+    assert float(figures["error_c"]) == pytest.approx(20.7, abs=0.3) and int(float(figures["worst_code"])) == 5
+    assert "tc_pct_per_c" not in figures and float(figures["vce_max_v"]) == pytest.approx(0.75)
+    write_run(tmp_path, found)
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "knee")
+
+
+def test_garbled_or_missing_hold_flag_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, sweeps_at_target())
+    path = tmp_path / "knee_2.txt"
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join([lines[0], lines[1][:-1] + "2", *lines[2:]]))
+    with pytest.raises(MeasureError):
+        run_main(tmp_path, monkeypatch, capsys, "knee")
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines))
     with pytest.raises(MeasureError):
         run_main(tmp_path, monkeypatch, capsys, "knee")
 

@@ -125,6 +125,17 @@ def worst_tempco(found, target=None):
     return values[worst], worst
 
 
+def first_only(paths):
+    """The start codes that the deck held at their first sweep, once a knee had missed by more than the search allows."""
+    held = set()
+    for path in paths:
+        data = table(path, ["code", "first_only"])
+        if numpy.any((data["first_only"] != 0) & (data["first_only"] != 1)):
+            raise MeasureError(f"{path}: first_only is neither 0 nor 1")
+        held |= {int(round(code)) for code, flag in zip(data["code"], data["first_only"]) if flag}
+    return sorted(held)
+
+
 def highest_vce(paths, columns=("vce_a", "vce_b", "vce_d")):
     """Highest collector-emitter voltage over every point of every sweep."""
     return max(float(numpy.max(values)) for path in paths for values in table(path, list(columns)).values())
@@ -135,15 +146,21 @@ def main(argv):
         raise MeasureError("usage: temperature.py knee")
     folder = run_folder()
     paths = [os.path.join(folder, f"knee_{code}.txt") for code in range(CODES)]
-    paths += sorted(glob.glob(os.path.join(folder, "knee_*_high.txt")))
-    found = own_ranges(sweeps(paths))
+    high = sorted(glob.glob(os.path.join(folder, "knee_*_high.txt")))
+    found = own_ranges(sweeps(paths + high))
     error, code = knee_error(found)
     figure("error_c", error)
     figure("worst_code", code)
+    figure("vce_max_v", highest_vce(paths + high))
+    # the knee row fails with its figure, and the tempco is left without one, since held codes are not at 6 mA
+    held = first_only(paths)
+    if held:
+        print(f"temperature: no tempco, because start codes {', '.join(map(str, held))} were held at their first sweep",
+              file=sys.stderr)
+        return
     value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)
     figure("tc_pct_per_c", value)
     figure("tc_worst_code", code)
-    figure("vce_max_v", highest_vce(paths))
 
 
 if __name__ == "__main__":

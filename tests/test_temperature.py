@@ -248,6 +248,12 @@ def test_held_codes_give_the_knee_and_no_tempco(tmp_path, monkeypatch, capsys):
         run_main(tmp_path, monkeypatch, capsys, "knee")
 
 
+def test_held_codes_at_target_keep_their_tempco(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, sweeps_at_target(slow_code=6), held=range(9, 16))
+    figures = run_main(tmp_path, monkeypatch, capsys, "knee")
+    assert int(float(figures["tc_worst_code"])) == 6 and 1.0 < float(figures["tc_pct_per_c"]) < 1.4
+
+
 def test_garbled_or_missing_hold_flag_fails(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, sweeps_at_target())
     path = tmp_path / "knee_2.txt"

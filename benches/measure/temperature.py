@@ -152,13 +152,17 @@ def main(argv):
     figure("error_c", error)
     figure("worst_code", code)
     figure("vce_max_v", highest_vce(paths + high))
-    # the knee row fails with its figure, and the tempco is left without one, since held codes are not at 6 mA
+    # codes held at their first sweep need not be at 6 mA or reach 30 C past their knee, and the knee row fails
+    # with its figure there, so a tempco that they cannot give is left without a value rather than failing the post
     held = first_only(paths)
-    if held:
-        print(f"temperature: no tempco, because start codes {', '.join(map(str, held))} were held at their first sweep",
-              file=sys.stderr)
+    try:
+        value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)
+    except MeasureError as error:
+        if not held:
+            raise
+        print(f"temperature: no tempco, since start codes {', '.join(map(str, held))} were held at their first "
+              f"sweep ({error})", file=sys.stderr)
         return
-    value, code = worst_tempco({code: [sweep] for code, sweep in found.items()}, target=6e-3)
     figure("tc_pct_per_c", value)
     figure("tc_worst_code", code)
 

@@ -647,7 +647,7 @@ Bench junction as a behavioural current
   two side by side, timed with ``/usr/bin/time``. The start-up counts are those of both ramps
   together.
 
-  =======  =========  ===========  =========  ==========  ======  ===================================
+  =======  =========  ===========  =========  ==========  ======  ============================
   bench    corner     junction     from zero  iterations  wall s  figures
   =======  =========  ===========  =========  ==========  ======  ===================================
   knee     typical    diode        66         86,918      363     0.364698 C, 1.44822 %/C, 0.756256 V
@@ -658,6 +658,51 @@ Bench junction as a behavioural current
   startup  fast_cold  32 units     2                      112     2.8466 us, 0 us
   startup  fast_cold  behavioural  2                      90      2.8466 us, 0 us
   =======  =========  ===========  =========  ==========  ======  ===================================
+=======
+Knee search repeated at start code 0 and under the planted fault
+  The knee deck guessed start code 0's MODSET from code 0's own current at 20 C, taken as 1 % under its knee
+  current, and swept a code again when its knee current was more than 1.3 % off 6 mA. Code 0's current at 20 C
+  already climbs its knee, so the guess came out 1.2 % high at typical and 3.0 % high at fast_cold, and code 0 was
+  swept twice at both (MODSET 36 and then 37 at typical, 32 and then 33 at fast_cold). Codes lie 2.7 to 3.8 %
+  apart at 6 mA, so the nearest code can be 1.35 to 1.9 % off, and the 1.3 % window also started searches that
+  the row does not need. Under the planted fault most knees miss their coded temperature, and each was searched
+  again and carried past its top.
+
+  Below its knee the current does not depend on the start code (code 7's sweep at 18 C agrees with code 0's
+  within 0.003 %). Code 0 is therefore foretold from one point at start code 15 and 20 C, where the compensation
+  is off, and every later code from the line of the last searched code, read at its own coded temperature shifted
+  as that code's knee was, 1 % up. On the old deck's sweeps this foretells every later code's knee current within
+  0.13 % at typical, slow_cold and fast_cold, and code 0's within 0.12, -0.48 and 0.45 %. A code more than 2 %
+  off 6 mA at its knee, the row's own tolerance, takes one more sweep at the MODSET that its current foretells,
+  and the post still fails a code outside 2 %. A knee more than 12 C from its coded temperature fails the row
+  whatever the MODSET, so from that code on no code is searched again or carried past its top, and the tempco is
+  printed only if every code still gives one.
+
+  The runs below are ``signoff sim signoff/vcsel_driver.toml knee --corner C --schematic --samples 0 -j 1``,
+  two side by side, timed with ``/usr/bin/time``, before with the deck of commit 7213be3 and after with that of
+  commit e9cb372. The fault runs are the same command in a copy with tests/faults/tcstart_msb_first.patch
+  applied. Each analysis finds its first point from zero, and the other points from zero are continuations that
+  failed inside a sweep, as the post counts them in run.log (benches/measure/points.py). CPU s is the user time.
+
+  =========  ============  ========  ================  ==========  =====  ======  ========  ============  =========
+  corner     run           analyses  points from zero  iterations  CPU s  wall s  error_c   tc_pct_per_c  vce_max_v
+  =========  ============  ========  ================  ==========  =====  ======  ========  ============  =========
+  typical    before        18        65                82,700      353    356     0.358546  1.44803       0.756256
+  typical    after         17        62                78,394      307    308     0.358546  1.44803       0.756256
+  slow_cold  before        17        61                71,101      304    307     1.92666   1.31691       0.760475
+  slow_cold  after         17        61                70,780      279    279     1.92666   1.31691       0.760475
+  fast_cold  before        18        55                61,892      238    239     1.87308   1.56696       0.75365
+  fast_cold  after         17        51                57,320      249    249     1.87308   1.56696       0.75365
+  typical    fault before  39        131               162,993     695    695     32.2546   1.44831       0.756256
+  typical    fault after   17        57                71,688      278    278     32.4355   no value      0.756256
+  =========  ============  ========  ================  ==========  =====  ======  ========  ============  =========
+
+  Every code was swept once after the change, at the MODSET of the old deck's last sweep except code 0 at typical
+  (36 in place of 37, 5.913 mA at its knee), which is not the worst code of any figure. Under the fault the worst
+  code (3) stays at its first MODSET, 35 in place of 32, which moves its knee by 0.18 C. Most of each run's points
+  from zero remain the continuations that fail at the second point of a sweep and at the step across a knee. The
+  drawn core's knee deck (signoff/tcc_core.toml at typical) gave 0.364698 C in 17 analyses and 62 points from
+  zero.
 
 Test-mode controller
 --------------------

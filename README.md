@@ -338,8 +338,14 @@ continued point). The second point of a sweep fails because ngspice limits the b
 step against a stored zero, and the step across each knee fails at MP3's gate line inside tcc_core, so a knee sweep
 pays about three such points a code. Splitting the junction into units below the limiting threshold took a knee
 run at typical from 57,252 to 42,037 iterations, but it lost two runs' points in the whole run and is held out
-(design failures, Junction limiting at the second point of a sweep, and Junction in units held out). The planted fault costs three times a knee run,
-because the MODSET search runs each wrong knee again and carries its sweep past the top. knee, testpin and
+(design failures, Junction limiting at the second point of a sweep, and Junction in units held out). Each start
+code's MODSET is foretold from one point of the base current at 20 C and from the last searched code's line, so a
+knee run at typical, slow_cold and fast_cold sweeps every code once, in 17 analyses, and a code is swept twice at
+most. A knee that misses its coded temperature by more than 12 C stops the search for every later code, so the
+planted fault's run at typical took 17 analyses and 278 CPU seconds against 307 for a clean one (design failures,
+Knee search repeated at start code 0 and under the planted fault). The knee post prints the deck's points from
+zero from its run.log (`points_from_zero`, `first_points`, `failed_continuations`, `failed_points` and
+`newton_iterations`, by benches/measure/points.py, which any deck's post can run). knee, testpin and
 sequence stay over their budgets until the driver's point from zero converges by direct Newton (Operating point
 below). The supply bench visits its nine cases in one transient, because with the VH regulator in, points of its
 earlier dc sweep failed from zero at slow_cold in every fallback.

@@ -110,12 +110,23 @@ logic:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations at once, so that the drawn core's few runs fill the cores that the driver's run leaves; on
+# more than four cores the driver leaves one core to the core's own run, on fewer they share
+CORES ?= $(shell nproc)
+CORE_JOBS := 1
+DRIVER_JOBS := $(if $(filter-out 1 2 3 4,$(CORES)),$(shell expr $(CORES) - $(CORE_JOBS)),$(CORES))
+
 signoff: all
+	@rm -f build/*.signoff.log build/*.signoff.status
+	@signoff run signoff/tcc_core.toml -j $(CORE_JOBS) > build/tcc_core.signoff.log 2>&1; echo $$? > build/tcc_core.signoff.status & \
+	signoff run signoff/vcsel_driver.toml -j $(DRIVER_JOBS) > build/vcsel_driver.signoff.log 2>&1; echo $$? > build/vcsel_driver.signoff.status; \
+	wait
 	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
-		cat build/$$(basename $$config .toml).signoff.log; \
-		tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
-		[ $$code -eq 0 ] || status=1; \
+		name=$$(basename $$config .toml); \
+		test -f build/$$name.signoff.log || { echo "signoff: no run of $$config"; status=1; continue; }; \
+		cat build/$$name.signoff.log; \
+		tail -n 1 build/$$name.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+		[ "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -69,7 +69,11 @@ its VDDC-good detector (GOODC) tell it. test_mirror gates every replica by EN an
 In the testbenches the logic is a Verilator library that ngspice runs through d_cosim (`make cosim` builds
 `build/cosim/test_mode_cosim.so` from the RTL and the wrapper `rtl/test_mode_cosim.v`, which gives d_cosim one
 input vector and one output vector). Its inputs come through bridges at VDDC levels, and each output bridge drives
-the output stage of an sg13g2_buf_1 on VDDC, which drives test_mirror's level shifters. Decks name the library as
+the output stage of an sg13g2_buf_1 on VDDC, which drives test_mirror's level shifters. EN and VDDC-good are read
+at the inverted node inside their input buffers (the first stage of sg13g2_buf_1, as transistors) and inverted back
+in the wrapper, because an input bridge that is high posts an event at the second point of every dc analysis, and
+ngspice then solves that point again from zero (design failures, Second point lost at the controller's input
+bridges). Decks name the library as
 `$ROOT/build/cosim/test_mode_cosim.so`, which signoff replaces by the project's root, and by the copy's root in a
 planted fault's copy of the project. d_cosim's outputs stay 0 in op, dc and ac analyses, and in a transient until
 the logic's first input event. That is the reset state, so every bench that never enters test mode sees selection
@@ -89,7 +93,8 @@ the npn13G2 is the kit's cell from sg13g2_pr.gds. The devices stand in rows with
 R_START and R_REF form one array of 1 um rppd strips with a dummy at each end, R_START lying among the unit segments
 of R_REF. The amplifier's input pair is common-centroid (A B B A) in its own well on the tail, and the eight diodes
 stand in one row between two dummies. The graded tap segments of R_REF are rounded to the 5 nm drawing grid, which
-moves none by more than 2.5 nm.
+moves none by more than 2.5 nm. The knee catch on MP3's gate line (MP3E, with its replica MP3D and the keep-alive
+sink MK4) stands at the two ends of the MP3 mirror, in its row and well.
 
 `make layout` builds the GDS and the netlist that is simulated in place of the schematic, in the whole driver too.
 That netlist is Magic's capacitance-only extraction with selft=0 on each npn13G2, as the schematic has it, because
@@ -275,7 +280,7 @@ A fresh machine is set up and tested with
 | `make logic` | the test-mode controller's two Icarus benches, printing failed checks and unknown bits |
 | `make opcheck` | the whole driver's operating point from zero at 144 points over the corners, temperatures, VDDC and codes, with how each converged, its Newton iterations and CPU seconds (`OPCHECK_OUT` sets the folder) |
 | `make unit` | the measurement scripts' own tests |
-| `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | unit tests, then `signoff run` on both configurations in `signoff/` at once (the drawn core on one core, the driver on the rest where there are more than four), then prints `signoff/pending` |
 
 ## Layout of the project
 

@@ -704,6 +704,44 @@ Knee search repeated at start code 0 and under the planted fault
   drawn core's knee deck (signoff/tcc_core.toml at typical) gave 0.364698 C in 17 analyses and 62 points from
   zero.
 
+Second point lost at the controller's input bridges
+  With the junction as a behavioural current, most second points were still found from zero, and a two-point
+  sweep at typical (start code 8, 76 to 74 C) lost its second point with the junction in 32 units and with a 1 ohm
+  resistor in place of the junction alike. With the co-simulated logic and every bridge taken out, the second
+  point continued (1,349 iterations in all against 2,296), and so it did with the output bridges and the logic
+  kept and only the input bridges taken out (1,330), or with the input bridges' EN and VDDC-good inputs tied low
+  (1,330). With those inputs low and the single diode put back, the second point was lost again (2,464), so both
+  causes were real. In a circuit with event-driven instances, ngspice's dc sweep solves every point after the
+  first with Newton and then calls the hybrid models, and it runs a whole operating point from the junction state
+  when an event output has changed. An adc_bridge compares its input against an output state that is first
+  written at the second point, so each bridge whose input is high posts a change there. EN and VDDC-good are high
+  in every bench. The controller now reads both at the inverted node inside an input buffer (the first stage of
+  sg13g2_buf_1, drawn as transistors in its subcircuit), and its co-simulation wrapper inverts them back, so no
+  input bridge is high in a dc analysis. The test-pin bench then found only the first point of each of its three
+  analyses from zero (30 s against 51 s at typical, 0.86285 % unchanged), and the sequence bench at typical gave
+  0.0637 uA, 14.975 mA and 0.286 V. While VDDC is absent the buffer's first stage is unpowered, so the logic is
+  not held in reset then, and it is reset as VDDC rises, before VDDC-good; its outputs stay at the reset state
+  because its clock never runs without VDDC.
+
+Knee catch on MP3's gate line
+  NM3 carries only the 1 nA keep-alive near a knee, and once a Newton iterate lifted it to VDDA, MP3A conducted
+  nothing. A replica of MP3A at the same keep-alive (MP3D with MK4) now sets NM3R, and MP3E, with its source on NM3,
+  its gate on NM3R and its drain on VSS, sits at zero gate-source voltage while NM3 rests at its keep-alive level,
+  so it conducts femtoamperes there and nothing once MN1 draws NM3 lower. Lifted toward VDDA, NM3 sees MP3E carry
+  about the keep-alive at VDDA and exponentially more above. At typical with the solved point's NM3 and NM3R, 2.8765
+  and 2.8766 V at 28 C, MP3E is off. The catch and its replica are drawn beside the mirror, at its ends, and
+  tcc_core's DRC and LVS passed. On the schematic knee bench at typical with the old junction and bridges, the
+  points from zero fell from 65 to 52 (6.6 to 5.6 CPU minutes), with the figures unchanged to six digits.
+
+Knee steps lost at the first stage's output
+  With the bridges' and the junction's causes gone, a knee run at typical on the schematic found 26 points from
+  zero in its 18 analyses (3.2 CPU minutes), at slow_cold 31 in 17 and at fast_cold 22 in 18, so 8, 14 and 5 knee
+  steps were still lost. The first stage's output O1 moves from 0.92 V closed to 1.57 V open, where MA2 is in
+  triode. In start code 3's step from 30 to 28 C at typical, a 10 Mohm resistor from O1 to a 1.2 V source or to
+  VDDA let the step continue, while 100 Mohm to 1.2 V, 10 Mohm to VSS, 10 or 100 Mohm between O1 and NLD and two
+  stacked diode-connected nMOS from O1 to VSS did not. Over all 16 codes in 1 C steps, the resistor to VDDA lost 8
+  steps against 17 without it, so it moves the failures rather than curing them, and no such resistor can be drawn.
+
 Test-mode controller
 --------------------
 

@@ -742,6 +742,79 @@ Knee steps lost at the first stage's output
   stacked diode-connected nMOS from O1 to VSS did not. Over all 16 codes in 1 C steps, the resistor to VDDA lost 8
   steps against 17 without it, so it moves the failures rather than curing them, and no such resistor can be drawn.
 
+Knee steps traced through the Newton iterates
+  ngspice prints nothing per Newton iteration, and a dc sweep that is stopped and resumed with other options
+  starts again from its first point, so the iterates were read with a probe. A Verilog-A module compiled with
+  OpenVAF, with one terminal on each of the driver's 719 nodes and no contribution, prints every node voltage
+  through $strobe whenever it is evaluated at the temperature of the failing point, which is once a Newton
+  iteration. The traces below are the knee deck's steps at typical, at 2 C.
+
+  At start code 3 (MODSET 35, 30 to 28 C), MP3B carried 13.6 nA at 30 C and the compensation rises by about 265
+  nA/C above the knee, so the first solve, which is the tangent of the sweep, asked MP3B for about 40 times its
+  current. It put NM3 at 4.58 V and ICOMP at -1.19 V. The amplifier then settled on its open-loop point within
+  ten iterations, while NM3 came down by about 30 mV an iteration on MP3A's forward-biased drain junction and
+  ICOMP rose by 26 mV (kT/q) an iteration through the junctions of the shaper's switches. Near 3.13 V, NM3
+  had only MP3A, MN1 and MP3E at picoamperes against the 1 nA of MK3, and the next step put it at -3.9 V and
+  O1 at 22 V, after which the output stage and the APC diverged. At start codes 4 (34 to 32 C) and 7 (45 to 43
+  C) the first step was small and left NM3 just above its keep-alive level, with the amplifier still linear.
+  At that iterate the loop was still closed in the Jacobian with a gain of some tens, and the few millivolts
+  of open-loop error at IP_START asked MP3B for hundreds of nA, so the second step put NM3 at 13 to 25 V, the
+  amplifier output at -12 to -22 V and ICOMP at -40 to -78 V. The common cause is the conductance of NM3 at and
+  above its keep-alive level. It was that of a few devices at 1 nA (about 30 nS), and MP3E conducted nothing
+  until NM3 passed VDDA.
+
+  MK3 now sets the current of a replica, MP3D and MP3F in series, and MP3E, a source follower with its gate on
+  the replica, sinks the keep-alive from NM3 in place of MK3. MP3A carries 0.9848 nA at 28 C against 0.9835
+  nA before, MP3B and MP3C carry the same currents above the knee to seven digits, and MP3E is off above the
+  knee. Above the keep-alive level its current grows e-fold every 26 mV. The layout carries the change with
+  the same device count, and DRC and LVS of tcc_core pass.
+
+  With this change the amplifier and NM3 settle within about 20 iterations in every trace, and the three
+  corners lose 17 steps in each step size against 28 and 35, but the step is still lost at some codes and
+  fast_cold loses slightly more than before. ICOMP, sent to about -0.9 V by the tangent (start code 6) or by the second
+  iterate (start codes 10 and 13), climbs back through the shaper's junctions and then overshoots to 6 to 9
+  V once they release, because the shaper's input at 1 nA has almost no conductance, and the shaper and the
+  DAC diverge from there. None of the following was kept. MP3E beside MK3, with its gate below a two-device
+  replica so that it leaks 10 pA at the keep-alive level, lost 7 steps, and with 110 pA (MK3 lengthened to keep
+  the sum) lost 9. An itl2 of 200 with
+  the follower lost 8, because the iterates that diverge do not come back. A regulated keep-alive, where a
+  copy of MP3A pulls MP3E's gate against MK3, lost more than 20, with a new high-impedance node at MP3E's gate.
+
+  The counts below come from one dc sweep a start code over 14 C about its coded start temperature, on the
+  knee decks of commit 616cbff and on the same decks with the change, at each code's MODSET of the knee run.
+  A lost step is a point found by gmin stepping after the sweep's first.
+
+  =========  ====  ========  ====  ===================================================
+  corner     step  variant   lost  codes (steps lost)
+  =========  ====  ========  ====  ===================================================
+  typical    2 C   before    11    0 (2), 2, 3, 7, 9, 11 (2), 12 (2), 14
+  typical    2 C   follower  6     6, 10 (2), 11, 13 (2)
+  typical    1 C   before    18    0 (2), 1 (2), 2, 3 (2), 5, 6 (2), 7, 8, 10, 11 (2), 13 (2), 15
+  typical    1 C   follower  4     7, 8, 15 (2)
+  slow_cold  2 C   before    13    0, 1 (2), 2 (2), 3, 5 (2), 10, 11, 14 (2), 15
+  slow_cold  2 C   follower  6     0, 3, 7, 10, 13 (2)
+  slow_cold  1 C   before    12    3 (2), 5 (2), 8 (2), 10, 11 (2), 12, 13, 15
+  slow_cold  1 C   follower  6     8 (2), 9, 12 (2), 15
+  fast_cold  2 C   before    4     1, 3, 4, 12
+  fast_cold  2 C   follower  5     5, 9, 12, 13 (2)
+  fast_cold  1 C   before    5     4 (2), 5, 13, 14
+  fast_cold  1 C   follower  7     0, 5 (2), 6 (2), 9, 10
+  =========  ====  ========  ====  ===================================================
+
+  The knee bench at typical (``signoff sim signoff/vcsel_driver.toml knee --corner typical --schematic
+  --samples 0 -j 1``) and the loop bench gave the figures below, before at commit 616cbff and after with the
+  follower. The knee run found 23 points by gmin stepping in 30,486 iterations, against 28 in 36,196.
+
+  ==================  ========  ========
+  figure              before    after
+  ==================  ========  ========
+  knee.error_c        0.358545  0.358537
+  knee.tc_pct_per_c   1.448     1.448
+  knee.vce_max_v      0.756256  0.756256
+  tcc pm_deg, 60 C    90.079    90.082
+  tcc pm_deg, 105 C   92.66     92.663
+  ==================  ========  ========
+
 Test-mode controller
 --------------------
 

@@ -760,8 +760,8 @@ Knee steps traced through the Newton iterates
   At that iterate the loop was still closed in the Jacobian with a gain of some tens, and the few millivolts
   of open-loop error at IP_START asked MP3B for hundreds of nA, so the second step put NM3 at 13 to 25 V, the
   amplifier output at -12 to -22 V and ICOMP at -40 to -78 V. The common cause is the conductance of NM3 at and
-  above its keep-alive level. It was that of a few devices at 1 nA (about 30 nS), and MP3E conducted nothing
-  until NM3 passed VDDA.
+  above its keep-alive level. It was that of a few devices at 1 nA (about 30 nS), and MP3E, the knee catch of
+  commit 4bd25ab with its gate on a replica of the keep-alive level, conducted nothing until NM3 passed VDDA.
 
   MK3 now sets the current of a replica, MP3D and MP3F in series, and MP3E, a source follower with its gate on
   the replica, sinks the keep-alive from NM3 in place of MK3. MP3A carries 0.9848 nA at 28 C against 0.9835
@@ -801,19 +801,26 @@ Knee steps traced through the Newton iterates
   fast_cold  1 C   follower  7     0, 5 (2), 6 (2), 9, 10
   =========  ====  ========  ====  ===================================================
 
-  The knee bench at typical (``signoff sim signoff/vcsel_driver.toml knee --corner typical --schematic
-  --samples 0 -j 1``) and the loop bench gave the figures below, before at commit 616cbff and after with the
-  follower. The knee run found 23 points by gmin stepping in 30,486 iterations, against 28 in 36,196.
+  The knee bench (``signoff sim signoff/vcsel_driver.toml knee --corner C --schematic --samples 0 -j 1``)
+  and the loop bench at typical gave the figures below, before at commit 616cbff and after with the
+  follower, with the knee bench also at slow_cold and fast_cold. The knee runs found 23, 29 and 23 points by
+  gmin stepping, against 28, 30 and 22.
 
-  ==================  ========  ========
-  figure              before    after
-  ==================  ========  ========
-  knee.error_c        0.358545  0.358537
-  knee.tc_pct_per_c   1.448     1.448
-  knee.vce_max_v      0.756256  0.756256
-  tcc pm_deg, 60 C    90.079    90.082
-  tcc pm_deg, 105 C   92.66     92.663
-  ==================  ========  ========
+  ==================  =========  ========  ========
+  figure              corner     before    after
+  ==================  =========  ========  ========
+  knee.error_c        typical    0.358545  0.358537
+  knee.tc_pct_per_c   typical    1.448     1.448
+  knee.vce_max_v      typical    0.756256  0.756256
+  knee.error_c        slow_cold  1.92666   1.92668
+  knee.tc_pct_per_c   slow_cold  1.3169    1.3169
+  knee.vce_max_v      slow_cold  0.760475  0.760475
+  knee.error_c        fast_cold  1.87308   1.87306
+  knee.tc_pct_per_c   fast_cold  1.56693   1.56693
+  knee.vce_max_v      fast_cold  0.75365   0.75365
+  tcc pm_deg, 60 C    typical    90.079    90.082
+  tcc pm_deg, 105 C   typical    92.66     92.663
+  ==================  =========  ========  ========
 
 Test-mode controller
 --------------------

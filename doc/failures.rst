@@ -731,7 +731,9 @@ Knee catch on MP3's gate line
   about the keep-alive at VDDA and exponentially more above. At typical with the solved point's NM3 and NM3R, 2.8765
   and 2.8766 V at 28 C, MP3E is off. The catch and its replica are drawn beside the mirror, at its ends, and
   tcc_core's DRC and LVS passed. On the schematic knee bench at typical with the old junction and bridges, the
-  points from zero fell from 65 to 52 (6.6 to 5.6 CPU minutes), with the figures unchanged to six digits.
+  points from zero fell from 65 to 52 (6.6 to 5.6 CPU minutes), with the figures unchanged to six digits. The
+  catch was later replaced by the keep-alive follower (Knee steps traced through the Newton iterates), because
+  NM3 lost its conductance just above its keep-alive level, well below VDDA.
 
 Knee steps lost at the first stage's output
   With the bridges' and the junction's causes gone, a knee run at typical on the schematic found 26 points from
@@ -741,6 +743,7 @@ Knee steps lost at the first stage's output
   VDDA let the step continue, while 100 Mohm to 1.2 V, 10 Mohm to VSS, 10 or 100 Mohm between O1 and NLD and two
   stacked diode-connected nMOS from O1 to VSS did not. Over all 16 codes in 1 C steps, the resistor to VDDA lost 8
   steps against 17 without it, so it moves the failures rather than curing them, and no such resistor can be drawn.
+  The traces of the Newton iterates (next entry) showed that O1 is driven there by NM3 and ICOMP, not the cause.
 
 Knee steps traced through the Newton iterates
   ngspice prints nothing per Newton iteration, and a dc sweep that is stopped and resumed with other options

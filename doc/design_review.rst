@@ -414,3 +414,70 @@ plan's output stage was redesigned for that and reviewed twice, with the cases b
      - The measured edges are the budget. The last stage runs 3.2 mA into about 200 ohm on VH and drives the wider
        switch.
      - row rise_fall and its stretch row
+
+Review of the model and output-stage landings
+---------------------------------------------
+
+The model, the controller with its flow and the datasheet had landed, and the output stage had been redesigned
+around the VH regulator. The review ran the whole check on a clean clone, read the netlists, benches and design
+failures, and measured where the run's minutes went. The rows below are those on continuation and run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The step across each knee fails to continue at most codes, so every sweep finds about one point more from
+       zero, and in one mismatch draw the sweep stopped in every fallback, so knee_mismatch and tempco_mismatch
+       had no value. Near the knee NM3 carries only the 1 nA keep-alive, and the linearised step takes it past
+       VDDA, where MP3A conducts nothing.
+     - serious
+     - MK3's keep-alive is sunk from NM3 by a source follower (MP3E) whose gate sits one VSG below a replica of
+       MP3A (MP3D and MP3F at MK3's current), so NM3 keeps a conductance that grows once an iterate lifts it
+       above its keep-alive level. tcc_core is drawn again. Traces of the Newton iterates show the remaining lost
+       steps start at ICOMP, whose shaper input at 1 nA has almost no conductance, which is outside tcc_core and
+       stays open (design failures, Knee steps traced through the Newton iterates).
+     - rows knee_mismatch, tempco_mismatch, core_knee; the knee deck's points from zero
+   * - T2
+     - The second point of every dc analysis is found from zero, traced to ngspice's limiting of the bench laser's
+       diode against a junction voltage held at zero. The split into 32 units lost two runs' points.
+     - serious
+     - The two lost runs were traced to xtrtol (design failures). The junction is a behavioural current with the
+       diode's law and a bounded slope. A second cause was found with it: an input bridge of the controller that
+       is high posts an event at the second point, and ngspice then solves the point from zero. EN and VDDC-good
+       are read at the inverted node of their input buffers, so no bridge is high in a dc analysis.
+     - every deck's printed points from zero; the bench part's tests (tests/test_vcsel.py)
+   * - T3
+     - The whole run costs 378 to 410 CPU minutes, about 190 on 2 cores, past the cut-off. The planted knee fault
+       ran each wrong knee's search again, and the two configurations ran one after the other.
+     - serious
+     - The continuation causes above removed. MODSET is foretold from the base current and the last searched
+       line, so every code is swept once. A knee that misses by more than 12 C stops the search. The two
+       configurations run at once.
+     - the README's run-time table
+   * - T10
+     - A whole run of 200 CPU minutes did not fit the per-run budgets, and the sequence budget sat under its
+       late case.
+     - serious
+     - 230 CPU minutes now and 200 as the aim, with the budgets a run in the plan.
+     - the README's run-time table
+   * - T11
+     - The 100 Mohm trial was taken as proof that NM3 alone stops the knee step, but it took the keep-alive off
+       MP3A, and 100 Mohm of rppd cannot be drawn.
+     - serious
+     - The iterates were traced with a probe on every node. The first step asks MP3B for tens of times its
+       current, and NM3 and ICOMP run away. The follower on NM3 is drawn with kit devices and keeps MP3A's
+       keep-alive (0.985 nA at 28 C against 0.984 nA).
+     - rows knee_mismatch, tempco_mismatch, core_knee
+   * - T12
+     - No single diode meets both the bench part's slope test and ngspice's limiting threshold at the bench's
+       currents, so the test-pin force sweep's second point still fails.
+     - serious
+     - The junction is a behavioural current, not a diode, so nothing limits it. The test-pin bench finds only
+       the first point of each of its three analyses from zero.
+     - the bench part's tests; every deck's printed points from zero

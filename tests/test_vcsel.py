@@ -9,22 +9,24 @@ import pytest
 MODEL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "models", "vcsel.inc")
 
 
-def operating_point(tmp_path, sink, temperature=25.0, anode=3.0):
+def simulate(tmp_path, title, temperature, body):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = tmp_path / "vcsel.sp"
-    deck.write_text(
-        "vcsel model check\n"
-        f".include {MODEL}\n"
-        f".temp {temperature}\n"
+    deck.write_text(f"{title}\n.include {MODEL}\n.temp {temperature}\n{body}.end\n")
+    return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+
+
+def operating_point(tmp_path, sink, temperature=25.0, anode=3.0):
+    result = simulate(
+        tmp_path, "vcsel model check", temperature,
         f"vlaser anode 0 {anode}\n"
         "xlaser anode cathode light vcsel\n"
         "xdummy anode dummy vcsel_dummy\n"
         f"isink cathode 0 {sink}\n"
         f"idummy dummy 0 {sink}\n"
-        ".control\nop\nprint v(cathode) v(dummy) v(light)\n.endc\n.end\n"
+        ".control\nop\nprint v(cathode) v(dummy) v(light)\n.endc\n",
     )
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
     found = dict(re.findall(r"^v\((\w+)\) = (\S+)$", result.stdout, re.M))
     if set(found) != {"cathode", "dummy", "light"}:
         pytest.fail(f"ngspice printed no operating point:\n{result.stdout}\n{result.stderr}")
@@ -71,15 +73,9 @@ def test_junction_is_a_line_above_40ma(tmp_path):
 
 
 def test_no_reverse_current_below_the_junction_voltage(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-
     # the cathode is held at 0 and at 1 v while the anode ramps up to the junction voltage
-    deck = tmp_path / "reverse.sp"
-    deck.write_text(
-        "vcsel reverse check\n"
-        f".include {MODEL}\n"
-        ".temp -40\n"
+    simulate(
+        tmp_path, "vcsel reverse check", -40,
         "vlaser anode 0 0\n"
         "vcathode cathode 0 0\n"
         "xlaser anode laser light vcsel\n"
@@ -88,9 +84,8 @@ def test_no_reverse_current_below_the_junction_voltage(tmp_path):
         "vdummy_forward dummy cathode 0\n"
         ".control\nset wr_singlescale\n"
         "dc vlaser 0 1.4 0.1 vcathode 0 1 1\n"
-        "wrdata reverse.txt i(vlaser_forward) i(vdummy_forward)\n.endc\n.end\n"
+        "wrdata reverse.txt i(vlaser_forward) i(vdummy_forward)\n.endc\n",
     )
-    subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
     table = tmp_path / "reverse.txt"
     if not table.exists():
         pytest.fail("ngspice wrote no sweep")

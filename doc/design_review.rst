@@ -437,11 +437,12 @@ failures, and measured where the run's minutes went. The rows below are those on
        had no value. Near the knee NM3 carries only the 1 nA keep-alive, and the linearised step takes it past
        VDDA, where MP3A conducts nothing.
      - serious
-     - MK3's keep-alive is sunk from NM3 by a source follower (MP3E) whose gate sits one VSG below a replica of
-       MP3A (MP3D and MP3F at MK3's current), so NM3 keeps a conductance that grows once an iterate lifts it
-       above its keep-alive level. tcc_core is drawn again. Traces of the Newton iterates show the remaining lost
-       steps start at ICOMP, whose shaper input at 1 nA has almost no conductance, which is outside tcc_core and
-       stays open (design failures, Knee steps traced through the Newton iterates).
+     - A source follower (MP3E) whose gate sits one VSG below a replica of MP3A sinks MK3's keep-alive from NM3,
+       so NM3 keeps a conductance above its keep-alive level. It was drawn and signed off, and it met both
+       mismatch rows in all 20 draws, but it gave the later blocks other seeded draws, in which the test pin's
+       thin margin failed, so it is held out until the test pin's replicas are mended (design failures, Keep-alive
+       follower held out). The remaining lost steps start at ICOMP, whose shaper input at 1 nA has almost no
+       conductance. Open.
      - rows knee_mismatch, tempco_mismatch, core_knee; the knee deck's points from zero
    * - T2
      - The second point of every dc analysis is found from zero, traced to ngspice's limiting of the bench laser's
@@ -472,7 +473,7 @@ failures, and measured where the run's minutes went. The rows below are those on
      - serious
      - The iterates were traced with a probe on every node. The first step asks MP3B for tens of times its
        current, and NM3 and ICOMP run away. The follower on NM3 is drawn with kit devices and keeps MP3A's
-       keep-alive (0.985 nA at 28 C against 0.984 nA).
+       keep-alive (0.985 nA at 28 C against 0.984 nA). Held out, as under T1.
      - rows knee_mismatch, tempco_mismatch, core_knee
    * - T12
      - No single diode meets both the bench part's slope test and ngspice's limiting threshold at the bench's

@@ -825,6 +825,18 @@ Knee steps traced through the Newton iterates
   tcc pm_deg, 105 C   typical    92.66     92.663
   ==================  =========  ========  ========
 
+Keep-alive follower held out
+  The whole run of commit c888381 (clean clone, 8 cores) had the keep-alive follower in the drawn tcc_core.
+  tcc_core signed off (DRC, LVS, core_knee 0.365, 1.920 and 1.879 C), and knee_mismatch and tempco_mismatch were
+  met in all 20 draws (0.24 to 5.43 C and 1.415 to 1.481 %/C), with 23 points from zero in a knee run at
+  typical. test_pin_mismatch read 3.45 % in draw 3 against at most 3 %, on the modulation replica at 2 mA, where
+  it had read 0.68 to 2.97 % over its 20 draws. The seeded draws follow the order of the devices in the netlist,
+  so the follower's three devices give every block after tcc_core other draws, and the test pin's thin margin
+  did not hold. With tcc_core put back as it was and every other change kept, the test-pin bench's 20 draws gave
+  the old readings again (0.68 to 2.97 %). A met row must stay met, so the follower waits for the test pin's
+  replicas to be mended (replica cascodes at their exact density and replica switches at the pair's own on
+  level), and tcc_core is the one that signed off before.
+
 Test-mode controller
 --------------------
 

@@ -93,8 +93,7 @@ the npn13G2 is the kit's cell from sg13g2_pr.gds. The devices stand in rows with
 R_START and R_REF form one array of 1 um rppd strips with a dummy at each end, R_START lying among the unit segments
 of R_REF. The amplifier's input pair is common-centroid (A B B A) in its own well on the tail, and the eight diodes
 stand in one row between two dummies. The graded tap segments of R_REF are rounded to the 5 nm drawing grid, which
-moves none by more than 2.5 nm. The keep-alive follower on MP3's gate line (MP3E, with its replica MP3D and MP3F on
-the sink MK3) stands at the two ends of the MP3 mirror, in its row and well.
+moves none by more than 2.5 nm.
 
 `make layout` builds the GDS and the netlist that is simulated in place of the schematic, in the whole driver too.
 That netlist is Magic's capacitance-only extraction with selft=0 on each npn13G2, as the schematic has it, because

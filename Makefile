@@ -118,8 +118,8 @@ DRIVER_JOBS := $(if $(filter-out 1 2 3 4,$(CORES)),$(shell expr $(CORES) - $(COR
 
 signoff: all
 	@rm -f build/*.signoff.log build/*.signoff.status
-	@signoff run signoff/tcc_core.toml -j $(CORE_JOBS) > build/tcc_core.signoff.log 2>&1; echo $$? > build/tcc_core.signoff.status & \
-	signoff run signoff/vcsel_driver.toml -j $(DRIVER_JOBS) > build/vcsel_driver.signoff.log 2>&1; echo $$? > build/vcsel_driver.signoff.status; \
+	@{ signoff run signoff/tcc_core.toml -j $(CORE_JOBS) > build/tcc_core.signoff.log 2>&1; echo $$? > build/tcc_core.signoff.status; } & \
+	{ signoff run signoff/vcsel_driver.toml -j $(DRIVER_JOBS) > build/vcsel_driver.signoff.log 2>&1; echo $$? > build/vcsel_driver.signoff.status; }; \
 	wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -825,6 +825,13 @@ Knee steps traced through the Newton iterates
   tcc pm_deg, 105 C   typical    92.66     92.663
   ==================  =========  ========  ========
 
+Configurations run one after the other
+  The first recipe that ran both configurations at once put the drawn core's run and its status in one shell
+  list ending in ``&``, so only the status was sent to the background, and the driver's run started once the
+  core's had ended. The whole run of commit c888381 therefore ran the drawn core alone for its first 10 minutes
+  (46 minutes and 235.4 CPU minutes in all). Each run and its status are now grouped in braces, and the driver's
+  run starts beside the core's.
+
 Keep-alive follower held out
   The whole run of commit c888381 (clean clone, 8 cores) had the keep-alive follower in the drawn tcc_core.
   tcc_core signed off (DRC, LVS, core_knee 0.365, 1.920 and 1.879 C), and knee_mismatch and tempco_mismatch were

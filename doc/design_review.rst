@@ -443,7 +443,8 @@ failures, and measured where the run's minutes went. The rows below are those on
        thin margin failed, so it is held out until the test pin's replicas are mended (design failures, Keep-alive
        follower held out). The remaining lost steps start at ICOMP, whose shaper input at 1 nA has almost no
        conductance. Open.
-     - rows knee_mismatch, tempco_mismatch, core_knee; the knee deck's points from zero
+     - rows knee_mismatch, tempco_mismatch, core_knee and the knee deck's points from zero, in the whole runs of
+       commits c888381 (with the follower) and ce76fee (without it)
    * - T2
      - The second point of every dc analysis is found from zero, traced to ngspice's limiting of the bench laser's
        diode against a junction voltage held at zero. The split into 32 units lost two runs' points.
@@ -452,7 +453,8 @@ failures, and measured where the run's minutes went. The rows below are those on
        diode's law and a bounded slope. A second cause was found with it: an input bridge of the controller that
        is high posts an event at the second point, and ngspice then solves the point from zero. EN and VDDC-good
        are read at the inverted node of their input buffers, so no bridge is high in a dc analysis.
-     - every deck's printed points from zero; the bench part's tests (tests/test_vcsel.py)
+     - every deck's printed points from zero in the whole run of commit ce76fee; the bench part's tests
+       (tests/test_vcsel.py)
    * - T3
      - The whole run costs 378 to 410 CPU minutes, about 190 on 2 cores, past the cut-off. The planted knee fault
        ran each wrong knee's search again, and the two configurations ran one after the other.
@@ -460,13 +462,13 @@ failures, and measured where the run's minutes went. The rows below are those on
      - The continuation causes above removed. MODSET is foretold from the base current and the last searched
        line, so every code is swept once. A knee that misses by more than 12 C stops the search. The two
        configurations run at once.
-     - the README's run-time table
+     - the README's run-time table, from the whole run of commit ce76fee (274 CPU minutes, over the aim)
    * - T10
      - A whole run of 200 CPU minutes did not fit the per-run budgets, and the sequence budget sat under its
        late case.
      - serious
      - 230 CPU minutes now and 200 as the aim, with the budgets a run in the plan.
-     - the README's run-time table
+     - the README's run-time table, from the whole run of commit ce76fee; not met (274 CPU minutes, 41 minutes)
    * - T11
      - The 100 Mohm trial was taken as proof that NM3 alone stops the knee step, but it took the keep-alive off
        MP3A, and 100 Mohm of rppd cannot be drawn.
@@ -474,11 +476,11 @@ failures, and measured where the run's minutes went. The rows below are those on
      - The iterates were traced with a probe on every node. The first step asks MP3B for tens of times its
        current, and NM3 and ICOMP run away. The follower on NM3 is drawn with kit devices and keeps MP3A's
        keep-alive (0.985 nA at 28 C against 0.984 nA). Held out, as under T1.
-     - rows knee_mismatch, tempco_mismatch, core_knee
+     - rows knee_mismatch, tempco_mismatch, core_knee in the whole run of commit c888381
    * - T12
      - No single diode meets both the bench part's slope test and ngspice's limiting threshold at the bench's
        currents, so the test-pin force sweep's second point still fails.
      - serious
      - The junction is a behavioural current, not a diode, so nothing limits it. The test-pin bench finds only
        the first point of each of its three analyses from zero.
-     - the bench part's tests; every deck's printed points from zero
+     - the bench part's tests; every deck's printed points from zero in the whole run of commit ce76fee

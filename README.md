@@ -111,6 +111,8 @@ fault gives each pair of first-level tap switches the other's tap, and LVS finds
 
 These figures come from the clean-clone run of commit d3dbec8, in which `signoff run signoff/tcc_core.toml` ended
 SIGNOFF PASS, with DRC clean, LVS matched (138 devices and 15 ports) and the planted layout fault caught by LVS.
+The clean-clone run of commit ce76fee, with the knee bench's present sweeps, gave 0.365, 1.92 and 1.88 C, the
+same area and wiring, and SIGNOFF PASS again.
 The knee is taken from the knee bench's own sweeps (Results below), at typical, slow_cold and fast_cold, because a
 run at slow_hot sweeps the same temperatures at the same process and supplies as slow_cold. Its three runs took
 3.8 to 4.4 minutes each. With the old knee deck, at one fixed MODSET for every code, the same core gave 0.27, 2.07
@@ -189,7 +191,7 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit c0fa1a3 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit ce76fee (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
 from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
@@ -206,17 +208,17 @@ the temperature itself. Ranges in a corner's cell span the responsivities or tem
 | rise_fall_stretch (140 ps) | 74.3 | 65 | 70.9 | 95.7 | stretch |
 | supply_current (5 mA) | 4.34 |  |  |  | met |
 | knee (12 C) | 0.365 |  | 1.92 | 1.88 | met |
-| knee_mismatch (12 C) | no value |  |  |  | pending |
+| knee_mismatch (12 C) | 0.14 to 6.14 over 20 draws |  |  |  | met |
 | npn_vce (1.2 V) | 0.756 |  | 0.76 | 0.754 | met |
 | tempco (1.2 %/C) | 1.45 |  | 1.32 | 1.57 | met |
-| tempco_mismatch (1.2 %/C) | no value |  |  |  | pending |
+| tempco_mismatch (1.2 %/C) | 1.39 to 1.47 over 20 draws |  |  |  | met |
 | tcc_stability (50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
 | compliance (2 %) | 0.306 | 0.325 | 0.361 | 0.322 | met |
 | modulation_supply_stretch (2 %) | 1.26 | 1.1 | 1.02 | 1.47 | stretch |
 | apc_stability (50 deg) | 89.4 to 89.6 | 89.8 to 89.9 | 89.5 to 89.6 | 89.2 to 89.4 | met |
 | ptat_stability (50 deg) | 66.3 | 68.7 | 68.6 | 64 | met |
 | vbg_buffer_stability (50 deg) | 63.8 | 63.4 | 68.9 | 63.8 | met |
-| ptat_startup (20 us) | 0 to 3.32 | 0 to 5.16 | 0 to 4.4 | 0 to 2.85 | met |
+| ptat_startup (20 us) | 0 to 3.32 | 0 to 5.16 | 0 to 4.41 | 0 to 2.84 | met |
 | test_pin (3 %) | 0.863 | 0.355 | 0.789 | 2.62 | met |
 | test_pin_mismatch (3 %) | 0.681 to 2.97 over 20 draws |  |  |  | met |
 | extinction_ratio (1.5 dB) | 0.612 | 0.483 | 0.483 | 0.783 | met |
@@ -230,7 +232,7 @@ the temperature itself. Ranges in a corner's cell span the responsivities or tem
 | ceiling_reach (20 mA) | 20.1 | 20.2 | 20.2 | 20.2 | met |
 | clamp_imod_min (14 mA) | 16 | 14.4 | 14.4 | 16.1 | met |
 | clamp_imod_max (17 mA) | 16.2 | 16.2 | 16.2 | 16.4 | met |
-| test_pin_sequence (0.1 uA) | 0.0567 | 0.0297 | 0.0686 | 0.0861 | met |
+| test_pin_sequence (0.1 uA) | 0.0637 | 0.0292 | 0.068 | 0.0882 | met |
 | sequence_peak (21 mA) | 15 | 20.7 | 10.8 | 13.4 | met |
 | sequence_tail_gate (1.2 V) | 0.286 | 0.345 | 0.344 | 0.274 | met |
 | stack_margin (0.05 V) | 0.0953 | 0.0792 | 0.0638 | 0.107 | met |
@@ -251,10 +253,14 @@ drawn from imod_ref) and tcc_core's layout fault are run by the faults check of 
 sequence benches an operating point may converge only by ngspice's transient fallback (default settings). Both
 benches check their PTAT current there, and the sequence bench fails a case that ends below one half of 10 uA at
 27 C, scaled as a PTAT current. The knee bench turns that fallback off and stops with its own message when a sweep
-is cut short. The knee bench's two mismatch rows have no value, because draw 18 loses a point at a knee step, and
-stand in `signoff/pending`. test_pin_mismatch reads 0.68 to 2.97 % over its 20 draws, against 0.52 to 2.18 % in
-the run of commit cc61839: the seeded draws follow the order of the devices in the netlist, and the start-up
-changes added devices to apc_amp and output_stage, so the same seeds give other draws. Its margin to 3 % is thin.
+is cut short. Every one of the knee bench's 20 mismatch draws is valued again, because the second points of its
+sweeps now continue (Operating point). test_pin_mismatch reads 0.68 to 2.97 % over its 20 draws, against 0.52 to
+2.18 % in the run of commit cc61839: the seeded draws follow the order of the devices in the netlist, and the
+start-up changes added devices to apc_amp and output_stage, so the same seeds give other draws. Its margin to 3 %
+is thin. A keep-alive follower in tcc_core, which halved the knee steps that are lost, gave the blocks after
+tcc_core other draws, and in the whole run of commit c888381 test_pin_mismatch read 3.45 % in one of them, so
+the follower is held out until the test pin's replicas are mended (design failures, Keep-alive follower held
+out).
 
 ## Tools
 
@@ -300,59 +306,58 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone of commit c0fa1a3, 8 cores, empty HOME) took 79 minutes (4734 s) of wall time and 410 CPU minutes in 120 simulation and flow runs, against an aim of 30 minutes. The minutes a run below are each run's span in that run's folder, from its deck to its last file, with every run on one thread and eight runs side by side (the flow runs on two threads).
+One whole CI run (`bash .ci/run` on a clean clone of commit ce76fee, 8 cores, empty HOME, CI=true) took 41
+minutes (2440 s) of wall time and 274 CPU minutes in 120 simulation and flow runs, against 79 minutes and 410 CPU
+minutes for commit c0fa1a3 on the same kind of machine. The minutes a run below are each run's span in that run's
+folder, from its deck to its last file, with every run on one thread (the flow on two). `make test` runs the
+drawn core's configuration on one core beside the driver's on seven.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
-| tcc_core/spec/knee | 3 | 8.38 | 7.33 | 23.6 |
-| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 14.99 | 13.19 | 43.1 |
+| tcc_core/spec/knee | 3 | 11.66 | 11.65 | 27.0 |
+| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 4.48 | 3.85 | 12.1 |
 | vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 4.57 | 5.01 | 18.8 |
-| vcsel_driver/spec/apc_loop | 8 |  |  | 11.5 |
-| vcsel_driver/spec/ceiling | 4 | 1.26 | 1.74 | 6.0 |
-| vcsel_driver/spec/compliance | 4 | 1.51 | 1.88 | 6.7 |
-| vcsel_driver/spec/knee | 23 | 9.37 | 7.94 | 186.1 |
-| vcsel_driver/spec/model | 4 | 4.04 | 4.93 | 17.7 |
-| vcsel_driver/spec/prbs | 4 | 4.12 | 4.07 | 15.6 |
-| vcsel_driver/spec/ptat_loop | 4 | 0.48 | 0.53 | 1.8 |
-| vcsel_driver/spec/sequence | 4 | 4.01 | 4.62 | 16.4 |
-| vcsel_driver/spec/startup | 8 |  |  | 9.0 |
-| vcsel_driver/spec/supply | 4 | 1.28 | 1.38 | 6.2 |
-| vcsel_driver/spec/tcc_loop | 8 |  |  | 4.0 |
-| vcsel_driver/spec/testpin | 24 | 1.31 | 1.52 | 34.2 |
-| vcsel_driver/spec/tmc_flow | 1 | 2.18 |  | 2.2 |
+| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 3.49 | 4.48 | 15.6 |
+| vcsel_driver/spec/apc_loop | 8 |  |  | 11.2 |
+| vcsel_driver/spec/ceiling | 4 | 0.81 | 1.08 | 3.7 |
+| vcsel_driver/spec/compliance | 4 | 1.07 | 1.73 | 5.7 |
+| vcsel_driver/spec/knee | 23 | 6.52 | 6.22 | 110.3 |
+| vcsel_driver/spec/model | 4 | 2.29 | 2.94 | 10.7 |
+| vcsel_driver/spec/prbs | 4 | 4.44 | 4.74 | 17.6 |
+| vcsel_driver/spec/ptat_loop | 4 | 0.37 | 0.42 | 1.5 |
+| vcsel_driver/spec/sequence | 4 | 2.91 | 2.94 | 11.7 |
+| vcsel_driver/spec/startup | 8 |  |  | 7.6 |
+| vcsel_driver/spec/supply | 4 | 1.53 | 1.46 | 6.7 |
+| vcsel_driver/spec/tcc_loop | 8 |  |  | 3.3 |
+| vcsel_driver/spec/testpin | 24 | 0.86 | 1.00 | 22.3 |
+| vcsel_driver/spec/tmc_flow | 1 | 1.78 |  | 1.8 |
 | vcsel_driver/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/spec/vbg_loop | 4 | 0.49 | 0.50 | 1.8 |
-| vcsel_driver/spec/vh_loop | 4 | 1.29 | 1.36 | 5.5 |
-| all | 120 | | | 410.1 |
+| vcsel_driver/spec/vbg_loop | 4 | 0.40 | 0.40 | 1.4 |
+| vcsel_driver/spec/vh_loop | 4 | 0.79 | 1.11 | 4.1 |
+| all | 120 | | | 274.3 |
 
-A knee run took 9.4 and 7.9 minutes at typical and slow_cold, against 5.2 and 5.3 in the run of commit 520993f, before the output stage's redesign. The knee bench's 23 runs took 186 of the run's 410 CPU minutes, and its planted fault another 43.
+The drawn core's three knee runs ran one after the other on their one core, and their spans hold about 12
+minutes in which a deck already written waited for its run, or a finished run waited for its post (15.3 minutes
+of running against 27.0 of span in that run). Without that the run is about 262 CPU minutes. On 2 cores the sum
+over two gives about 137 minutes (131 without the waiting), past CI's cut-off of 120, and the faults check, which
+runs two runs at a time, took 8 of the 41 minutes here. The spans
+here are measured with eight runs side by side. On this machine one test-pin run took 30 s alone, 51 s with four
+side by side and 60 s with eight, so a span measured on 8 cores overstates the CPU time of a run by up to a half.
 
-The test-pin bench now enters its selections over TCK and TDI in one transient. Single runs of its deck, each
-beside a run of the deck it replaced, took 57 s at typical and 58 s at slow_cold, against 52 and 51 s. On KLU in
-place of the sparse solver single runs took 54 and 55 s, against 64 and 65 s on this machine, with the same
-readings to seven digits. A run finds four or five points from zero: the force sweep's first point and one or
-two lost continuations near its start, the op at MODSET 13 and the transient's operating point.
-
-The knee bench gives the tempco from its own sweeps, so the tempco bench and its 24 runs are gone, and a merged
-run takes about half of what a knee run and a tempco run took (single runs side by side, in the design failures
-under Run cost of the knee, test-pin and sequence benches). Every analysis, and every continuation that fails,
-finds its point from zero by dynamic gmin stepping (900 to 1,700 Newton iterations, against about 13 for a
-continued point). The second point of a sweep fails because ngspice limits the bench VCSEL junction's first
-step against a stored zero, and the step across each knee fails at MP3's gate line inside tcc_core, so a knee sweep
-pays about three such points a code. Splitting the junction into units below the limiting threshold took a knee
-run at typical from 57,252 to 42,037 iterations, but it lost two runs' points in the whole run and is held out
-(design failures, Junction limiting at the second point of a sweep, and Junction in units held out). Each start
-code's MODSET is foretold from one point of the base current at 20 C and from the last searched code's line, so a
-knee run at typical, slow_cold and fast_cold sweeps every code once, in 17 analyses, and a code is swept twice at
-most. A knee that misses its coded temperature by more than 12 C stops the search for every later code, so the
-planted fault's run at typical took 17 analyses and 278 CPU seconds against 307 for a clean one (design failures,
-Knee search repeated at start code 0 and under the planted fault). The knee post prints the deck's points from
-zero from its run.log (`points_from_zero`, `first_points`, `failed_continuations`, `failed_points` and
-`newton_iterations`, by benches/measure/points.py, which any deck's post can run). knee, testpin and
-sequence stay over their budgets until the driver's point from zero converges by direct Newton (Operating point
-below). The supply bench visits its nine cases in one transient, because with the VH regulator in, points of its
-earlier dc sweep failed from zero at slow_cold in every fallback.
+A knee run at typical took 3.2 CPU minutes alone and 6.5 in the whole run, and a test-pin run 0.5 and 0.86,
+against 9.4 and 1.3 in the run of commit c0fa1a3. Each run finds the first point of each analysis from zero and
+every continuation that fails in a sweep, and prints the count (`points_from_zero`, `first_points`,
+`failed_continuations`). A knee run at typical has 17 analyses, and its other points from zero are steps across
+a knee. Two causes that had cost a point from zero at the second point of every dc analysis are gone: the bench
+laser's junction is a behavioural current, which nothing limits, and no input bridge of the controller is high in
+a dc analysis (design failures, Second point lost at the controller's input bridges). Each start code's MODSET is
+foretold from one point of the base current at 20 C and from the last searched code's line, so every code is swept
+once, and a knee that misses its coded temperature by more than 12 C stops the search, so the planted fault's runs
+(4.5 CPU minutes at typical) cost less than a clean one. The test-pin deck runs on KLU. The steps across a knee
+remain: in the whole run of commit c888381, with the keep-alive follower in tcc_core, a knee run at typical took
+2.9 CPU minutes and the whole run 235 (the configurations then still ran one after the other), and the follower is
+held out (Results above). The supply bench visits its nine cases in one transient, because with the VH regulator
+in, points of its earlier dc sweep failed from zero at slow_cold in every fallback.
 
 ## Operating point
 
@@ -362,20 +367,18 @@ for design, not a gate.
 
 | corner | direct | gmin | source | transient | failed | iterations | analysis CPU s |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 36 | 0 | 0 | 0 | 79368 | 341 |
-| slow_hot | 0 | 34 | 0 | 1 | 1 | 118739 | 505 |
-| slow_cold | 0 | 34 | 0 | 1 | 1 | 118739 | 509 |
-| fast_cold | 0 | 36 | 0 | 0 | 0 | 83844 | 406 |
-| all | 0 | 140 | 0 | 2 | 2 | 400690 | 1761 |
+| typical | 0 | 36 | 0 | 0 | 0 | 81729 | 348 |
+| slow_hot | 0 | 36 | 0 | 0 | 0 | 74058 | 315 |
+| slow_cold | 0 | 36 | 0 | 0 | 0 | 74058 | 301 |
+| fast_cold | 0 | 36 | 0 | 0 | 0 | 84880 | 352 |
+| all | 0 | 144 | 0 | 0 | 0 | 314725 | 1317 |
 
-These counts are from commit d2b16bf, with the VH regulator, the cascode-pair bias reference and the shifted
-modulation reference (`make opcheck OPCHECK_JOBS=3`, 29 CPU minutes). The grid sets the temperature and VDDC
-itself, so slow_hot and slow_cold run the same points. The ss point at -40 C, VDDC 1.32 V, TCSTART 7 and MODSET 127
-fails in gmin stepping, source stepping and the transient fallback, and its neighbour at TCSTART 0 and MODSET 0
-converges only by the transient fallback. At commit 8845f49, before the output stage's redesign, all 144 points
-converged by gmin stepping in 285,273 iterations, and at commit 46d3b3a the point at TCSTART 15 of the same row
-failed. Which of these points needs a fallback therefore belongs to the path from zero and not to the circuit. No
-bench of the whole run sets them.
+These counts are from commit 96faa69 (`make opcheck OPCHECK_JOBS=4`, 24 CPU minutes). The grid sets the
+temperature and VDDC itself, so slow_hot and slow_cold run the same points. Every point converged by gmin
+stepping. At commit c000a7d, with the knee catch in tcc_core, the ss point at -40 C, VDDC 1.32 V, TCSTART 0 and
+MODSET 127 failed in every fallback (142 points by gmin stepping, 362,146 iterations), and at commit d2b16bf the
+point of the same row at TCSTART 7 failed and the one at TCSTART 0 and MODSET 0 needed the transient fallback. Which of these points needs a fallback therefore
+belongs to the path from zero and not to the circuit. No bench of the whole run sets them.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

@@ -308,7 +308,8 @@ A fresh machine is set up and tested with
 
 One whole CI run (`bash .ci/run` on a clean clone of commit ce76fee, 8 cores, empty HOME, CI=true) took 41
 minutes (2440 s) of wall time and 274 CPU minutes in 120 simulation and flow runs, against 79 minutes and 410 CPU
-minutes for commit c0fa1a3 on the same kind of machine. The minutes a run below are each run's span in that run's
+minutes for commit c0fa1a3 on the same kind of machine. A second whole run, of commit 69d6f04, whose changes
+after ce76fee are documents only, took 39 minutes (2334 s) and 263.7 CPU minutes. The minutes a run below are each run's span in that run's
 folder, from its deck to its last file, with every run on one thread (the flow on two). `make test` runs the
 drawn core's configuration on one core beside the driver's on seven.
 

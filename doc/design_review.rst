@@ -449,7 +449,8 @@ failures, and measured where the run's minutes went. The rows below are those on
      - The second point of every dc analysis is found from zero, traced to ngspice's limiting of the bench laser's
        diode against a junction voltage held at zero. The split into 32 units lost two runs' points.
      - serious
-     - The two lost runs were traced to xtrtol (design failures). The junction is a behavioural current with the
+     - The start-up run lost with the 32 units was traced to xtrtol, and the lost knee draw was not run again
+       (design failures). The junction is a behavioural current with the
        diode's law and a bounded slope. A second cause was found with it: an input bridge of the controller that
        is high posts an event at the second point, and ngspice then solves the point from zero. EN and VDDC-good
        are read at the inverted node of their input buffers, so no bridge is high in a dc analysis.

@@ -708,8 +708,8 @@ Second point lost at the controller's input bridges
   With the junction as a behavioural current, most second points were still found from zero, and a two-point
   sweep at typical (start code 8, 76 to 74 C) lost its second point with the junction in 32 units and with a 1 ohm
   resistor in place of the junction alike. With the co-simulated logic and every bridge taken out, the second
-  point continued (1,349 iterations in all against 2,296), and so it did with the output bridges and the logic
-  kept and only the input bridges taken out (1,330), or with the input bridges' EN and VDDC-good inputs tied low
+  point continued (1,349 iterations in all against 2,296), and so it did with the logic replaced by fixed zeros,
+  the output bridges kept and the input bridges taken out (1,330), or with the input bridges' EN and VDDC-good inputs tied low
   (1,330). With those inputs low and the single diode put back, the second point was lost again (2,464), so both
   causes were real. In a circuit with event-driven instances, ngspice's dc sweep solves every point after the
   first with Newton and then calls the hybrid models, and it runs a whole operating point from the junction state
@@ -717,11 +717,12 @@ Second point lost at the controller's input bridges
   written at the second point, so each bridge whose input is high posts a change there. EN and VDDC-good are high
   in every bench. The controller now reads both at the inverted node inside an input buffer (the first stage of
   sg13g2_buf_1, drawn as transistors in its subcircuit), and its co-simulation wrapper inverts them back, so no
-  input bridge is high in a dc analysis. The test-pin bench then found only the first point of each of its three
-  analyses from zero (30 s against 51 s at typical, 0.86285 % unchanged), and the sequence bench at typical gave
-  0.0637 uA, 14.975 mA and 0.286 V. While VDDC is absent the buffer's first stage is unpowered, so the logic is
-  not held in reset then, and it is reset as VDDC rises, before VDDC-good; its outputs stay at the reset state
-  because its clock never runs without VDDC.
+  input bridge is high in a dc analysis. With this, the behavioural junction and KLU, the test-pin bench found only
+  the first point of each of its three analyses from zero (30 s against 51 s at typical, 0.86285 % unchanged), and the sequence bench at typical gave
+  0.0637 uA, 14.975 mA and 0.286 V. While VDDC is absent the buffer's first stage is unpowered, so the logic does
+  not see the reset then, and should see it while VDDC rises and VDDC-good is still low. That was not traced in a
+  waveform. In the sequence bench, whose cases have VDDC late and absent, ATEST stayed at 0.088 uA or less at
+  every corner in the whole run of commit ce76fee.
 
 Knee catch on MP3's gate line
   NM3 carries only the 1 nA keep-alive near a knee, and once a Newton iterate lifted it to VDDA, MP3A conducted

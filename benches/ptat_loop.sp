@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 let nominal = 0
 let ptat_share = 0
-save v(xdut.xmodulation.xptat.vpg) v(xdut.xmodulation.xptat.vpga) v.xdut.xmodulation.xptat.vloop#branch v(temperature)
+save v(xdut.xmodulation.ptat_gate) v(xdut.xmodulation.ptat_drive) v.xdut.xmodulation.vptat_probe#branch v(temperature)
 
 * the loop also rests at zero current. each analysis finds its own point, so the ptat current is read after
 * each one, against 10 ua x t / 300 k
@@ -31,9 +31,9 @@ echo "iptat_ua = $&iptat_ua"
 
 * mnd's drain is a high impedance into the gate line's 19 gates, so a voltage ratio alone reads the loop wrong.
 * middlebrook's double injection takes a voltage and a current ratio at the same break, and loop.py combines them
-alter @v.xdut.xmodulation.xptat.vloop[acmag] = 1
+alter @v.xdut.xmodulation.vptat_probe[acmag] = 1
 ac dec 20 1 1g
-let voltage_ratio = -v(xdut.xmodulation.xptat.vpga) / v(xdut.xmodulation.xptat.vpg)
+let voltage_ratio = -v(xdut.xmodulation.ptat_drive) / v(xdut.xmodulation.ptat_gate)
 let re = real(voltage_ratio)
 let im = imag(voltage_ratio)
 wrdata ptat_voltage.txt re im
@@ -43,10 +43,10 @@ if share lt ptat_share
   let const.ptat_share = share
 end
 
-alter @v.xdut.xmodulation.xptat.vloop[acmag] = 0
-alter @i.xdut.xmodulation.xptat.iloop[acmag] = 1
+alter @v.xdut.xmodulation.vptat_probe[acmag] = 0
+alter @i.xdut.xmodulation.iptat_probe[acmag] = 1
 ac dec 20 1 1g
-let into_amplifier = v.xdut.xmodulation.xptat.vloop#branch
+let into_amplifier = v.xdut.xmodulation.vptat_probe#branch
 let current_ratio = into_amplifier / (1 - into_amplifier)
 let re = real(current_ratio)
 let im = imag(current_ratio)

@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 let nominal = 0
 let ptat_share = 0
-save v(xdut.xapc.vi) v(xdut.xapc.via) v.xdut.xapc.vbuf#branch v(temperature)
+save v(xdut.vbg_gate) v(xdut.vbg_drive) v.xdut.vvbg_probe#branch v(temperature)
 
 * the buffer's tail is a ptat copy, so the point is checked against 10 ua x t / 300 k
 op
@@ -31,9 +31,9 @@ echo "iptat_ua = $&iptat_ua"
 * the pair's output is a high impedance into m30's gate and the ceiling and clamp mirrors, so a voltage ratio
 * alone reads the loop wrong. middlebrook's double injection takes a voltage and a current ratio at the same
 * break, and loop.py combines them
-alter @v.xdut.xapc.vbuf[acmag] = 1
+alter @v.xdut.vvbg_probe[acmag] = 1
 ac dec 20 1 1g
-let voltage_ratio = -v(xdut.xapc.via) / v(xdut.xapc.vi)
+let voltage_ratio = -v(xdut.vbg_drive) / v(xdut.vbg_gate)
 let re = real(voltage_ratio)
 let im = imag(voltage_ratio)
 wrdata vbg_voltage.txt re im
@@ -43,10 +43,10 @@ if share lt ptat_share
   let const.ptat_share = share
 end
 
-alter @v.xdut.xapc.vbuf[acmag] = 0
-alter @i.xdut.xapc.ibuf[acmag] = 1
+alter @v.xdut.vvbg_probe[acmag] = 0
+alter @i.xdut.ivbg_probe[acmag] = 1
 ac dec 20 1 1g
-let into_amplifier = v.xdut.xapc.vbuf#branch
+let into_amplifier = v.xdut.vvbg_probe#branch
 let current_ratio = into_amplifier / (1 - into_amplifier)
 let re = real(current_ratio)
 let im = imag(current_ratio)

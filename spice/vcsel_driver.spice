@@ -12,7 +12,10 @@ xmodulation VDDA VSS EN TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TC
 + MODSET0 MODSET1 MODSET2 MODSET3 MODSET4 MODSET5 MODSET6 imodref imodcopy ip_apc1 ip_apc2 ip_pd ip_test
 + iclamp tapa tapb modulation
 xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip_apc2 imodcopy ibiasref
-+ iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 apc_amp
++ iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 vbg_gate vbg_drive apc_amp
+* loop probe, a wire from the vbg buffer's pair to its output device, and a current injection at rest
+vvbg_probe vbg_gate vbg_drive 0
+ivbg_probe VSS vbg_gate 0
 xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh predriver
 xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias vh vbn output_stage
 * the bias cascode gate is the top of the bias reference stack, on ibiasref

@@ -25,6 +25,8 @@ C {ipin.sym} -600 680 0 0 {name=p17 lab=CEILSET1}
 C {ipin.sym} -600 720 0 0 {name=p18 lab=CEILSET2}
 C {ipin.sym} -600 760 0 0 {name=p19 lab=CEILSET3}
 C {ipin.sym} -600 800 0 0 {name=p20 lab=CEILSET4}
+C {iopin.sym} -600 840 0 0 {name=p21 lab=VI}
+C {opin.sym} -600 880 0 0 {name=p22 lab=VIA}
 T {enable} -40 -60 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l1 lab=ENB}
@@ -198,14 +200,6 @@ C {lab_pin.sym} 2080 1980 0 1 {name=l118 lab=VI}
 C {lab_pin.sym} 2120 1950 0 0 {name=l119 lab=VDDA}
 C {lab_pin.sym} 2120 1980 0 0 {name=l120 lab=VDDA}
 T {forces vbg across the string, four array units} 2170 2020 0 0 0.16 0.16 {}
-C {vsource.sym} 2520 1980 0 0 {name=Vbuf value=0 savecurrent=false}
-C {lab_pin.sym} 2520 1950 0 0 {name=l377 lab=VI}
-C {lab_pin.sym} 2520 2010 0 0 {name=l378 lab=VIA}
-T {loop probe, a wire: the pair's output to vi} 2590 2020 0 0 0.16 0.16 {}
-C {isource.sym} 2520 2280 0 0 {name=Ibuf value=0}
-C {lab_pin.sym} 2520 2250 0 0 {name=l379 lab=VSS}
-C {lab_pin.sym} 2520 2310 0 0 {name=l380 lab=VI}
-T {loop probe, open: current injection into vi} 2590 2320 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2280 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2250 0 0 {name=l121 lab=VI}
 C {lab_pin.sym} 0 2310 0 0 {name=l122 lab=NZ}

@@ -88,7 +88,7 @@ xdac vdda 0 ms0 ms1 ms2 ms3 ms4 ms5 ms6 ip_dac ibase mod_dac
 vimodref imodref_out imodref 0
 vimodcopy imodcopy_out imodcopy 0
 viclamp iclamp iclamp_in 0
-xapc vdda 0 en vbg mpd capc as0 as1 as2 as3 as4 ip_apc1 ip_apc2 imodcopy ibiasref_out iclamp cs0 cs1 cs2 cs3 cs4 apc_amp
+xapc vdda 0 en vbg mpd capc as0 as1 as2 as3 as4 ip_apc1 ip_apc2 imodcopy ibiasref_out iclamp cs0 cs1 cs2 cs3 cs4 vbg_gate vbg_gate apc_amp
 vibiasref ibiasref_out ibiasref 0
 xpredriver vddc 0 dinp dinn ip_pd gp gn vbn vh predriver
 xoutput vdda vddc 0 gp gn imodref ibiasref outp outn vcas rtail rbias vh vbn output_stage

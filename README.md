@@ -295,7 +295,6 @@ A fresh machine is set up and tested with
 | `spice/` | the levels above the leaf cells |
 | `rtl/` | the test-mode controller and its wrapper for d_cosim |
 | `layout/` | the Magic script of tcc_core and the maker of its device cells |
-| `rtl/` | the test-mode controller |
 | `flow/` | the controller's design configuration, constraints and timing script for the OpenROAD flow |
 | `model/` | the real-number model of the driver, `vcsel_driver_model.sv` |
 | `benches/` | ngspice testbenches, the VCSEL and photodiode models, the measurement scripts in `measure/` and the model bench in `model/` |

@@ -322,12 +322,12 @@ C {lab_pin.sym} 820 3600 0 1 {name=l222 lab=STB}
 C {lab_pin.sym} 860 3630 0 0 {name=l223 lab=GTOFF}
 C {lab_pin.sym} 860 3600 0 0 {name=l224 lab=VSS}
 T {holds the gate at vss when off, in series with m33c} 910 3640 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3600 0 0 {name=M34T l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3600 0 0 {name=M34T l=0.45u w=13.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3570 0 0 {name=l225 lab=ATEST}
 C {lab_pin.sym} 1240 3600 0 1 {name=l226 lab=GT}
 C {lab_pin.sym} 1280 3630 0 0 {name=l227 lab=RTAIL}
 C {lab_pin.sym} 1280 3600 0 0 {name=l228 lab=VSS}
-T {must stay 1/100 of the output cascode} 1330 3640 0 0 0.16 0.16 {}
+T {1/100 of the output cascode, so rtail sits at the pair's drain} 1330 3640 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3600 0 0 {name=M31B l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 3570 0 0 {name=l229 lab=GB}
 C {lab_pin.sym} 1660 3600 0 1 {name=l230 lab=SB}

@@ -6,9 +6,9 @@ from waves import MeasureError
 CURRENTS = {"bias_high": 10e-3, "bias_low": 1e-3, "mod_low": 2e-3, "mod_high": 15e-3, "tap_a": 3e-3, "tap_b": 1e-3}
 
 
-def logged(gains=None, offset=0.0, **changes):
+def logged(gains=None, offset=0.0, temperature=27.0, **changes):
     """Log values of an exact replica, with a gain or an offset on the test pin where asked."""
-    found = {}
+    found = {"analysis_temp": temperature}
     for case, current in CURRENTS.items():
         pin = -(current / 100.0 * (gains or {}).get(case, 1.0) + offset)
         found |= {f"{case}_out": current, f"{case}_out_early": current, f"{case}_pin": pin, f"{case}_pin_early": pin,
@@ -16,9 +16,19 @@ def logged(gains=None, offset=0.0, **changes):
     return found | changes
 
 
+def read(found):
+    return testpin.readings(found, testpin.closed_taps(found["analysis_temp"]))
+
+
 def errors(found):
-    read = testpin.readings(found)
-    return testpin.bias_errors(read) | testpin.modulation_errors(read) | testpin.compensation_error(read)
+    taps, _ = testpin.compensation_errors(read(found), found["analysis_temp"])
+    return testpin.bias_errors(read(found)) | testpin.modulation_errors(read(found)) | taps
+
+
+def cold(**changes):
+    """At -40 C, where tap b's loop is open and carries only a few microamperes."""
+    open_tap = {"tap_b_out": 5e-6, "tap_b_out_early": 5e-6, "tap_b_pin": -4e-8, "tap_b_pin_early": -4e-8}
+    return logged(temperature=-40.0, **(open_tap | changes))
 
 
 def test_exact_replica_reads_zero():
@@ -36,10 +46,44 @@ def test_offset_weighs_more_at_low_current():
     assert found["bias_1ma"] == pytest.approx(2.0) and found["bias_10ma"] == pytest.approx(0.2)
 
 
-def test_compensation_reads_the_change_between_taps():
-    found = logged(gains={"tap_a": 1.02, "tap_b": 1.05})
+def test_each_tap_is_judged_against_its_own_imod():
+    found = errors(logged(gains={"tap_a": 1.02, "tap_b": 1.05}))
+    assert found["tap_a"] == pytest.approx(2.0) and found["tap_b"] == pytest.approx(5.0)
     # (3 mA x 1.02 - 1 mA x 1.05) / 100 against 2 mA / 100
-    assert errors(found)["compensation"] == pytest.approx(0.5)
+    assert found["tap_change"] == pytest.approx(0.5)
+
+
+def test_error_common_to_both_taps_does_not_cancel():
+    found = errors(logged(offset=0.1e-6))
+    assert found["tap_b"] == pytest.approx(1.0) and found["tap_a"] == pytest.approx(1.0 / 3)
+    assert found["tap_change"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_open_tap_is_left_out_when_cold():
+    taps, notes = testpin.compensation_errors(read(cold()), -40.0)
+    assert set(taps) == {"tap_a", "tap_change"}
+    assert notes == ["tap_b: left out at -40 C, its loop starts near -10 C and is open"]
+
+
+def test_both_taps_are_judged_when_warm():
+    taps, notes = testpin.compensation_errors(read(logged()), 27.0)
+    assert set(taps) == {"tap_a", "tap_b", "tap_change"} and notes == []
+
+
+def test_closed_tap_without_compensation_fails():
+    dead = {"tap_b_out": 5e-6, "tap_b_out_early": 5e-6, "tap_b_pin": -5e-8, "tap_b_pin_early": -5e-8}
+    with pytest.raises(MeasureError, match="tap_b: its loop is closed"):
+        errors(logged(**dead))
+    dead = {"tap_a_out": 50e-6, "tap_a_out_early": 50e-6, "tap_a_pin": -5e-7, "tap_a_pin_early": -5e-7}
+    with pytest.raises(MeasureError):
+        errors(cold(**dead))
+
+
+def test_temperature_near_a_tap_start_fails():
+    with pytest.raises(MeasureError, match="neither surely closed nor surely open"):
+        testpin.closed_taps(-20.0)
+    assert testpin.closed_taps(-40.0) == {"tap_a": True, "tap_b": False}
+    assert testpin.closed_taps(105.0) == {"tap_a": True, "tap_b": True}
 
 
 def test_swapped_taps_fail():
@@ -50,39 +94,42 @@ def test_swapped_taps_fail():
 
 
 def test_compensation_small_or_clamped_fails():
-    read = testpin.readings(logged())
-    with pytest.raises(MeasureError):
-        testpin.compensation_error(read | {"tap_b": (2.95e-3, 2.95e-5)})
-    with pytest.raises(MeasureError):
-        testpin.compensation_error(read | {"tap_a": (15e-3, 15e-5)})
+    readings = read(logged())
+    with pytest.raises(MeasureError, match="under 0.1 mA"):
+        testpin.compensation_errors(readings | {"tap_b": (2.95e-3, 2.95e-5)}, 27.0)
+    with pytest.raises(MeasureError, match="clamp"):
+        testpin.compensation_errors(readings | {"tap_a": (15e-3, 15e-5)}, 27.0)
 
 
 def test_bias_away_from_its_level_fails():
-    read = testpin.readings(logged())
     with pytest.raises(MeasureError):
-        testpin.bias_errors(read | {"bias_low": (1.3e-3, 1.3e-5)})
+        testpin.bias_errors(read(logged()) | {"bias_low": (1.3e-3, 1.3e-5)})
 
 
 def test_modulation_far_from_2ma_fails():
-    read = testpin.readings(logged())
     with pytest.raises(MeasureError):
-        testpin.modulation_errors(read | {"mod_low": (1.4e-3, 1.4e-5)})
+        testpin.modulation_errors(read(logged()) | {"mod_low": (1.4e-3, 1.4e-5)})
 
 
 def test_wrong_selection_fails():
     with pytest.raises(MeasureError, match="selection"):
-        testpin.readings(logged(tap_b_select=3))
+        read(logged(tap_b_select=3))
 
 
 def test_unsettled_reading_fails():
     with pytest.raises(MeasureError, match="settled"):
-        testpin.readings(logged(mod_low_pin_early=-2e-5 * 1.01))
+        read(logged(mod_low_pin_early=-2e-5 * 1.01))
 
 
-def test_fading_tap_counts_against_the_change():
-    testpin.readings(logged(tap_b_out_early=1e-3 + 1.5e-6))
+def test_open_tap_settles_against_the_change():
+    read(cold(tap_b_out_early=5e-6 + 1.5e-6))
     with pytest.raises(MeasureError, match="settled"):
-        testpin.readings(logged(tap_b_out_early=1e-3 + 2.5e-6))
+        read(cold(tap_b_out_early=5e-6 + 3.5e-6))
+
+
+def test_closed_tap_settles_against_its_own_reading():
+    with pytest.raises(MeasureError, match="settled"):
+        read(logged(tap_b_out_early=1e-3 + 1.5e-6))
 
 
 def test_worst_in_either_order():
@@ -99,7 +146,17 @@ def test_main_prints_the_worst(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     testpin.main()
     printed = capsys.readouterr().out
-    assert "bias_1ma_pct = 1\n" in printed and "error_pct = 4\n" in printed
+    assert "bias_1ma_pct = 1\n" in printed and "error_pct = 4\n" in printed and "tap_change_ma = 2\n" in printed
+    assert "left out" not in printed
+
+
+def test_main_prints_the_tap_left_out(tmp_path, monkeypatch, capsys):
+    write_log(tmp_path, cold())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    testpin.main()
+    printed = capsys.readouterr().out
+    assert "tap_b: left out at -40 C, its loop starts near -10 C and is open\n" in printed
+    assert "tap_b_pct" not in printed and "tap_a_pct = 0\n" in printed
 
 
 def test_missing_or_garbled_value_fails(tmp_path, monkeypatch):
@@ -108,6 +165,11 @@ def test_missing_or_garbled_value_fails(tmp_path, monkeypatch):
     del found["mod_high_pin"]
     write_log(tmp_path, found)
     with pytest.raises(MeasureError):
+        testpin.main()
+    found = logged()
+    del found["analysis_temp"]
+    write_log(tmp_path, found)
+    with pytest.raises(MeasureError, match="analysis_temp"):
         testpin.main()
     write_log(tmp_path, logged(mod_high_pin="nan?"))
     with pytest.raises(MeasureError):

@@ -11,6 +11,28 @@ SETTLED = 1e-3
 # each case with the selection that the controller must hold while it is read
 SELECTIONS = {"bias_high": 0b001, "bias_low": 0b001, "mod_low": 0b010, "mod_high": 0b010, "tap_a": 0b011, "tap_b": 0b111}
 LOGGED = [f"{case}_{part}" for case in SELECTIONS for part in ("out", "out_early", "pin", "pin_early", "select")]
+LOGGED += ["analysis_temp"]
+
+
+# where each test tap's loop starts, and how far the analysis must lie from it before the tap is called closed
+# or open. 15 C is past the 12 C that the knee row allows a start to miss by
+TAP_STARTS = {"tap_a": -60.0, "tap_b": -10.0}
+START_MARGIN = 15.0
+CLOSED_LEAST = 0.1e-3
+
+
+def closed_taps(temperature):
+    """Whether each tap's loop is closed at the analysis temperature."""
+    closed = {}
+    for case, start in TAP_STARTS.items():
+        if temperature >= start + START_MARGIN:
+            closed[case] = True
+        elif temperature <= start - START_MARGIN:
+            closed[case] = False
+        else:
+            raise MeasureError(f"{case}: the analysis at {temperature:g} C is within {START_MARGIN:g} C of the tap's "
+                               f"start near {start:g} C, so its loop is neither surely closed nor surely open")
+    return closed
 
 
 def error_pct(atest, current):
@@ -19,11 +41,12 @@ def error_pct(atest, current):
     return 100.0 * abs(atest - current / 100.0) / (current / 100.0)
 
 
-def readings(found):
+def readings(found, closed):
     """Output and test-pin currents of each case, checked for their selection and for settling.
 
-    A reading may move by SETTLED of what it measures in its last 1 us. For the compensation that is the change
-    between the taps, since IMOD at a tap whose loop is open only fades.
+    A reading may move by SETTLED of what it measures in its last 1 us. For a tap that is the change between the
+    taps, since IMOD at a tap whose loop is open only fades, and for a tap whose loop is closed also its own
+    reading, where that is smaller.
     """
     read, early = {}, {}
     for case, selection in SELECTIONS.items():
@@ -34,7 +57,9 @@ def readings(found):
         early[case] = (found[f"{case}_out_early"], -found[f"{case}_pin_early"])
     change = [a - b for a, b in zip(read["tap_a"], read["tap_b"])]
     for case in SELECTIONS:
-        scales = change if case.startswith("tap_") else read[case]
+        scales = read[case]
+        if case in closed:
+            scales = [min(abs(own), abs(both)) if closed[case] else both for own, both in zip(read[case], change)]
         for name, late, before, scale in zip(("output", "test pin"), read[case], early[case], scales):
             if abs(late - before) > SETTLED * abs(scale):
                 raise MeasureError(f"{case}: the {name} current moved by {abs(late - before) * 1e6:.3g} uA in the last 1 us, "
@@ -61,14 +86,28 @@ def modulation_errors(read, low=2e-3, tolerance=0.1):
     return {"modulation_low": error_pct(atest, out), "modulation_largest": error_pct(read["mod_high"][1], read["mod_high"][0])}
 
 
-def compensation_error(read, least=0.1e-3):
-    """The change from test tap a to tap b, of IMOD and of the test-pin current."""
+def compensation_errors(read, temperature, least=0.1e-3):
+    """Each tap whose loop is closed against its own IMOD, and the change between the taps.
+
+    Returns the errors and a line for each tap left out.
+    """
     (imod_a, atest_a), (imod_b, atest_b) = read["tap_a"], read["tap_b"]
     if imod_a - imod_b < least:
         raise MeasureError(f"the compensation changes IMOD by {(imod_a - imod_b) * 1e3:.3f} mA, under {least * 1e3:g} mA")
-    if imod_a >= CLAMP_LEAST:
-        raise MeasureError(f"IMOD reaches {imod_a * 1e3:.2f} mA with compensation, at the clamp")
-    return {"compensation": error_pct(atest_a - atest_b, imod_a - imod_b)}
+    if max(imod_a, imod_b) >= CLAMP_LEAST:
+        raise MeasureError(f"IMOD reaches {max(imod_a, imod_b) * 1e3:.2f} mA with compensation, at the clamp")
+    errors, notes = {}, []
+    for case, closed in closed_taps(temperature).items():
+        imod, atest = read[case]
+        if not closed:
+            notes.append(f"{case}: left out at {temperature:g} C, its loop starts near {TAP_STARTS[case]:g} C and is open")
+            continue
+        if imod < CLOSED_LEAST:
+            raise MeasureError(f"{case}: its loop is closed at {temperature:g} C, but IMOD there is "
+                               f"{imod * 1e3:.3g} mA, under {CLOSED_LEAST * 1e3:g} mA")
+        errors[case] = error_pct(atest, imod)
+    errors["tap_change"] = error_pct(atest_a - atest_b, imod_a - imod_b)
+    return errors, notes
 
 
 def worst(errors):
@@ -77,8 +116,16 @@ def worst(errors):
 
 
 def main():
-    read = readings(values(os.path.join(run_folder(), "run.log"), LOGGED))
-    errors = bias_errors(read) | modulation_errors(read) | compensation_error(read)
+    found = values(os.path.join(run_folder(), "run.log"), LOGGED)
+    temperature = found["analysis_temp"]
+    read = readings(found, closed_taps(temperature))
+    compensation, notes = compensation_errors(read, temperature)
+    for note in notes:
+        print(note)
+    for case in ("tap_a", "tap_b"):
+        figure(f"{case}_ma", 1e3 * read[case][0])
+    figure("tap_change_ma", 1e3 * (read["tap_a"][0] - read["tap_b"][0]))
+    errors = bias_errors(read) | modulation_errors(read) | compensation
     for name, value in errors.items():
         figure(f"{name}_pct", value)
     value, _ = worst(errors)

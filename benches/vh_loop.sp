@@ -9,6 +9,8 @@ vh regulator loop gain, broken at the amplifier output
 vforce capc_force 0 1.2
 rforce capc_force capc 1k
 vatest atest 0 1.0
+* current injection into the pass gate, open but for the second ac analysis
+ivh_probe 0 xdut.vh_gate dc 0 ac 0
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
@@ -27,7 +29,7 @@ foreach case 0 1
     set name = clamp
   end
   reset
-  save v(xdut.xpredriver.vhg) v(xdut.xpredriver.eao) v.xdut.xpredriver.vvh_loop#branch v(temperature) i(vmeas_n)
+  save v(xdut.vh_gate) v(xdut.vh_amp) v.xdut.vvh_probe#branch v(temperature) i(vmeas_n)
   save v(xdut.vh) v(xdut.vbn) v(xdut.xpredriver.trv) v(xdut.xpredriver.trvs) v(xdut.xpredriver.tgt) v(xdut.xoutput.tail) v(vddc)
   save v(xdut.gp) v(xdut.gn) @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmtail.nsg13_lv_nmos[vdss]
 
@@ -37,7 +39,7 @@ foreach case 0 1
   let tail_v = v(xdut.xoutput.tail)
   let replica_v = v(xdut.xpredriver.trv)
   let target_v = v(xdut.xpredriver.tgt)
-  let gate_v = v(xdut.xpredriver.vhg)
+  let gate_v = v(xdut.vh_gate)
   let headroom_v = v(vddc) - v(xdut.vh)
   let tail_vdss_v = @n.xdut.xoutput.xmtail.nsg13_lv_nmos[vdss]
   let switch_vgs_v = v(xdut.vh) - v(xdut.xoutput.tail)
@@ -49,23 +51,23 @@ foreach case 0 1
 
   * the pass gate's line is driven by the amplifier's output and loaded by ccomp and the pass device, so the
   * loop is read by double injection, as the ptat loop is
-  alter @v.xdut.xpredriver.vvh_loop[acmag] = 1
-  alter @i.xdut.xpredriver.ivh_loop[acmag] = 0
+  alter @v.xdut.vvh_probe[acmag] = 1
+  alter @ivh_probe[acmag] = 0
   ac dec 20 100 10g
-  let voltage_ratio = -v(xdut.xpredriver.eao) / v(xdut.xpredriver.vhg)
+  let voltage_ratio = -v(xdut.vh_amp) / v(xdut.vh_gate)
   let re = real(voltage_ratio)
   let im = imag(voltage_ratio)
   wrdata vh_{$name}_voltage.txt re im
 
-  alter @v.xdut.xpredriver.vvh_loop[acmag] = 0
-  alter @i.xdut.xpredriver.ivh_loop[acmag] = 1
+  alter @v.xdut.vvh_probe[acmag] = 0
+  alter @ivh_probe[acmag] = 1
   ac dec 20 100 10g
-  let into_amplifier = v.xdut.xpredriver.vvh_loop#branch
+  let into_amplifier = v.xdut.vvh_probe#branch
   let current_ratio = into_amplifier / (1 - into_amplifier)
   let re = real(current_ratio)
   let im = imag(current_ratio)
   wrdata vh_{$name}_current.txt re im
-  alter @i.xdut.xpredriver.ivh_loop[acmag] = 0
+  alter @ivh_probe[acmag] = 0
 end
 .endc
 .end

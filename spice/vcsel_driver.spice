@@ -13,7 +13,9 @@ xmodulation VDDA VSS EN TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TC
 + iclamp tapa tapb modulation
 xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip_apc2 imodcopy ibiasref
 + iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 apc_amp
-xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh predriver
+xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh vh_amp vh_gate predriver
+* vh loop probe, a wire in the macro, which the loop testbench drives with ac
+vvh_probe vh_gate vh_amp 0
 xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias vh vbn output_stage
 * the bias cascode gate is the top of the bias reference stack, on ibiasref
 xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas ibiasref rtail rbias ip_test ATEST enc tapa tapb goodc test_mirror

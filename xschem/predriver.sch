@@ -13,6 +13,8 @@ C {opin.sym} -600 -800 0 0 {name=p6 lab=GP}
 C {opin.sym} -600 -760 0 0 {name=p7 lab=GN}
 C {ipin.sym} -600 -720 0 0 {name=p8 lab=VBN}
 C {opin.sym} -600 -680 0 0 {name=p9 lab=VH}
+C {opin.sym} -600 -640 0 0 {name=p10 lab=VH_AMP}
+C {ipin.sym} -600 -600 0 0 {name=p11 lab=VH_GATE}
 T {tail bias} -300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -450 0 0 {name=MBIAS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 0 {name=l8 lab=IP_PD}
@@ -89,7 +91,7 @@ T {wire estimate} 2380 -760 0 0 0.2 0.2 {}
 T {vh regulator} 2800 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -950 0 0 {name=MPASS l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -980 0 0 {name=l1000 lab=VDDC}
-C {lab_pin.sym} 2780 -950 0 0 {name=l1001 lab=VHG}
+C {lab_pin.sym} 2780 -950 0 0 {name=l1001 lab=VH_GATE}
 C {lab_pin.sym} 2820 -920 0 0 {name=l1002 lab=VH}
 C {lab_pin.sym} 2820 -950 0 0 {name=l1003 lab=VDDC}
 T {pass device, wide so that vh reaches its target at the clamp with 84 mv across it at slow_hot and its gate at 0.46 v, off the rail} 2850 -960 0 0 0.2 0.2 {}
@@ -98,23 +100,15 @@ C {lab_pin.sym} 2800 -780 0 0 {name=l1004 lab=VH}
 C {lab_pin.sym} 2800 -720 0 0 {name=l1005 lab=VSS}
 T {80x80 um, 9.6 pf, holds vh through the edges in series with both loads} 2830 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 -550 0 0 {name=CCOMP model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -580 0 0 {name=l1006 lab=VHG}
+C {lab_pin.sym} 2800 -580 0 0 {name=l1006 lab=VH_GATE}
 C {lab_pin.sym} 2800 -520 0 0 {name=l1007 lab=VH}
 T {30x30 um, 1.35 pf miller capacitor around the pass device} 2830 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -350 0 0 {name=MVHHOLD l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -380 0 0 {name=l1008 lab=VHG}
+C {lab_pin.sym} 2820 -380 0 0 {name=l1008 lab=VH_GATE}
 C {lab_pin.sym} 2780 -350 0 0 {name=l1009 lab=VDDC}
 C {lab_pin.sym} 2820 -320 0 0 {name=l1010 lab=VSS}
 C {lab_pin.sym} 2820 -350 0 0 {name=l1011 lab=VSS}
 T {about 1 ua, wins over the starved amplifier, so vh sits at vddc with the pass device fully on while vbn is held} 2850 -360 0 0 0.2 0.2 {}
-C {vsource.sym} 2800 -150 0 0 {name=Vvh_loop value=0 savecurrent=false}
-C {lab_pin.sym} 2800 -180 0 0 {name=l1012 lab=VHG}
-C {lab_pin.sym} 2800 -120 0 0 {name=l1013 lab=EAO}
-T {loop probe, a wire: amplifier output to the pass gate} 2860 -170 0 0 0.2 0.2 {}
-C {isource.sym} 2800 50 0 0 {name=Ivh_loop value=0}
-C {lab_pin.sym} 2800 20 0 0 {name=l1014 lab=VSS}
-C {lab_pin.sym} 2800 80 0 0 {name=l1015 lab=VHG}
-T {loop probe, open: current injection into the pass gate} 2860 30 0 0 0.2 0.2 {}
 T {tail replica} 3600 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -950 0 0 {name=MSWVH l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -980 0 0 {name=l1016 lab=DRV}
@@ -200,7 +194,7 @@ C {lab_pin.sym} 5980 -750 0 0 {name=l1069 lab=EAG}
 C {lab_pin.sym} 6020 -720 0 0 {name=l1070 lab=VSS}
 C {lab_pin.sym} 6020 -750 0 0 {name=l1071 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -550 0 0 {name=MEADN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 -580 0 0 {name=l1072 lab=EAO}
+C {lab_pin.sym} 6020 -580 0 0 {name=l1072 lab=VH_AMP}
 C {lab_pin.sym} 5980 -550 0 0 {name=l1073 lab=EAR}
 C {lab_pin.sym} 6020 -520 0 0 {name=l1074 lab=VSS}
 C {lab_pin.sym} 6020 -550 0 0 {name=l1075 lab=VSS}
@@ -218,7 +212,7 @@ C {lab_pin.sym} 6020 -150 0 0 {name=l1083 lab=VDDC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6000 50 0 0 {name=MEAUP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 20 0 0 {name=l1084 lab=VDDC}
 C {lab_pin.sym} 5980 50 0 0 {name=l1085 lab=EAP}
-C {lab_pin.sym} 6020 80 0 0 {name=l1086 lab=EAO}
+C {lab_pin.sym} 6020 80 0 0 {name=l1086 lab=VH_AMP}
 C {lab_pin.sym} 6020 50 0 0 {name=l1087 lab=VDDC}
 T {output pull-up, target side, so the output reaches the pass gate's 0.1 to 0.9 v} 6050 40 0 0 0.2 0.2 {}
 C {capa.sym} 6600 -950 0 0 {name=CWVH value=60f m=1}

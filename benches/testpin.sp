@@ -4,8 +4,8 @@ test pin against one hundredth of the selected current, each selection entered o
 .include loads.inc
 .include data_static.inc
 
-* capc forced through 100 ohm sets the bias, so that it settles within microseconds of a change of force. data
-* low, so imod flows in outn
+* capc forced through 100 ohm sets the bias and settles within microseconds of a change of force. data low, so
+* imod flows in outn
 .param data=-1 tcslope=15 modset=40 tcstart=15 force=0.9
 .csparam deck_vcore={vcore}
 vforce capc_force 0 {force}
@@ -15,19 +15,18 @@ btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
 .options method=gear reltol=1e-4 klu rshunt=1e12
-* order 1 in the sweep, where order 2 loses its third point as well as its second to a point from zero
+* order 1 in the force sweep, where order 2 finds more of its points from zero
 .options maxord=1
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature)
 
-* one transient holds every case, at the corner's own temperature. after the key, 0001 selects the bias, read at
-* 10 and then 1 ma, 0010 the modulation, read at the 2 ma code and then at 127, and 0100 and 1100 the
-* compensation on test taps a and b, at tcslope 0 and modset 0. each reading ends its settling time, and the same
-* reading 1 us earlier shows whether it has settled. tap b gets the longest time, because where its loop is open
-* its current only fades. the vectors are made here, ahead of every analysis, so that they outlast each
-* analysis's own plot
+* one transient holds every case, at the corner's own temperature. after the key, 0001 reads the bias at 10 and
+* 1 ma, 0010 the modulation at the 2 ma code and at 127, and 0100 and 1100 the compensation on test taps a and b
+* at tcslope 0 and modset 0. each reading ends its settling time and is read again 1 us earlier. tap b settles
+* longest, since where its loop is open its current only fades. these vectors are made ahead of every analysis,
+* so that they outlast each analysis's own plot
 let settle = vector(6)
 let settle[0] = 3u
 let settle[1] = 10u
@@ -59,8 +58,7 @@ let starts[3] = reads[4]
 compose stream values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1 0 0 0 1 0 0 1 0 0 1 0 0 1 1 0 0
 let level = deck_vcore
 
-* force for 10 and 1 ma of bias, from the ceiling down. the bias turns on within a few millivolts near 1 ma, so
-* the steps are fine there too. neither this search nor the code's needs a selection, so both stay in dc
+* forces for 10 and 1 ma of bias, from the ceiling down, in steps fine enough for the bias's turn-on near 1 ma
 echo "analysis force_sweep"
 dc vforce 0.9 0.45 -0.002
 let points = length(v(temperature))
@@ -164,10 +162,7 @@ alter @vtck[pwl] = tck_points
 alter @vtdi[pwl] = tdi_points
 let stop = reads[5] + 10n
 
-* order 2 halves the time steps at each change of selection. the readings are settled values, so those steps need
-* no tight truncation error either. xtrtol at 30 in place of 7 took a fifth of them, but with the vh regulator in
-* six of the 20 mismatch draws then stopped on a time step too small at test tap b, and at 15 the run at slow_cold
-* stopped the same way at test tap a, so it stays at 7
+* order 2 in the transient. xtrtol stays at 7, since looser values stopped runs on a time step too small
 option maxord=2
 set xtrtol=7
 save i(vmeas_p) i(vmeas_n) i(vatest) v(temperature) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2)

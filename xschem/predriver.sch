@@ -63,13 +63,13 @@ T {about 200 ohm on vh, 0.64 v swing at 3.2 ma, 0.4 v when cold, for the switch'
 C {sg13g2_pr/rppd.sym} 1900 -950 0 0 {name=R2N w=6e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -980 0 0 {name=l34 lab=VH}
 C {lab_pin.sym} 1900 -920 0 0 {name=l35 lab=GN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -750 0 0 {name=M2P l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -750 0 0 {name=M2P l=0.13u w=36u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -780 0 0 {name=l36 lab=GP}
 C {lab_pin.sym} 1480 -750 0 0 {name=l37 lab=SH1N}
 C {lab_pin.sym} 1520 -720 0 0 {name=l38 lab=T2}
 C {lab_pin.sym} 1520 -750 0 0 {name=l39 lab=VSS}
 T {wide, so that the on side needs little vgs after the shift and the tail stays out of triode} 1550 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -750 0 0 {name=M2N l=0.13u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -750 0 0 {name=M2N l=0.13u w=36u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -780 0 0 {name=l40 lab=GN}
 C {lab_pin.sym} 1880 -750 0 0 {name=l41 lab=SH1P}
 C {lab_pin.sym} 1920 -720 0 0 {name=l42 lab=T2}
@@ -226,38 +226,38 @@ C {lab_pin.sym} 3620 -1120 0 0 {name=l1202 lab=DRV}
 C {lab_pin.sym} 3620 -1150 0 0 {name=l1203 lab=VSS}
 T {follower on vh at a twentieth of the switch's density, holds the slice's drain near the switch's own, 0.05 v above its vdsat} 3650 -1160 0 0 0.2 0.2 {}
 T {level shift} 1500 -1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -1700 0 0 {name=RSHP w=1e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -1700 0 0 {name=RSHP w=1e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -1730 0 0 {name=l5139 lab=S1P}
 C {lab_pin.sym} 1500 -1670 0 0 {name=l5140 lab=SH1P}
-T {about 1.5 kohm, the shift is its current times this} 1530 -1710 0 0 0.2 0.2 {}
+T {about 3 kohm, the shift is its current times this} 1530 -1710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -1700 0 0 {name=CSHP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -1730 0 0 {name=l5141 lab=S1P}
 C {lab_pin.sym} 1900 -1670 0 0 {name=l5142 lab=SH1P}
 T {16x16 um, 0.4 pf, carries the edges past the shift} 1930 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 -1700 0 0 {name=RSHN w=1e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 -1700 0 0 {name=RSHN w=1e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -1730 0 0 {name=l5143 lab=S1N}
 C {lab_pin.sym} 2300 -1670 0 0 {name=l5144 lab=SH1N}
 C {sg13g2_pr/cap_cmim.sym} 2700 -1700 0 0 {name=CSHN model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -1730 0 0 {name=l5145 lab=S1N}
 C {lab_pin.sym} 2700 -1670 0 0 {name=l5146 lab=SH1N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1500 0 0 {name=MSRCP l=1u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1500 0 0 {name=MSRCP l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -1530 0 0 {name=l5147 lab=VDDC}
 C {lab_pin.sym} 1480 -1500 0 0 {name=l5148 lab=VH}
 C {lab_pin.sym} 1520 -1470 0 0 {name=l5149 lab=S1P}
 C {lab_pin.sym} 1520 -1500 0 0 {name=l5150 lab=VDDC}
 T {source of the shift current, so the first stage keeps its levels} 1550 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -1500 0 0 {name=MSRCN l=1u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -1500 0 0 {name=MSRCN l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -1530 0 0 {name=l5151 lab=VDDC}
 C {lab_pin.sym} 2280 -1500 0 0 {name=l5152 lab=VH}
 C {lab_pin.sym} 2320 -1470 0 0 {name=l5153 lab=S1N}
 C {lab_pin.sym} 2320 -1500 0 0 {name=l5154 lab=VDDC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1300 0 0 {name=MSNKP l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1300 0 0 {name=MSNKP l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -1330 0 0 {name=l5155 lab=SH1P}
 C {lab_pin.sym} 1480 -1300 0 0 {name=l5156 lab=SHB}
 C {lab_pin.sym} 1520 -1270 0 0 {name=l5157 lab=VSS}
 C {lab_pin.sym} 1520 -1300 0 0 {name=l5158 lab=VSS}
-T {sink of the shift current, 16 units} 1550 -1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -1300 0 0 {name=MSNKN l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+T {sink of the shift current, 8 units} 1550 -1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -1300 0 0 {name=MSNKN l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -1330 0 0 {name=l5159 lab=SH1N}
 C {lab_pin.sym} 2280 -1300 0 0 {name=l5160 lab=SHB}
 C {lab_pin.sym} 2320 -1270 0 0 {name=l5161 lab=VSS}

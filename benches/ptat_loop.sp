@@ -8,6 +8,8 @@ ptat generator loop gain, broken at the amplifier output
 vforce capc_force 0 1.2
 rforce capc_force capc 1k
 vatest atest 0 1.0
+* current injection into the gate line, open but for the second ac analysis
+iptat_probe 0 xdut.xmodulation.ptat_gate dc 0 ac 0
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
@@ -44,7 +46,7 @@ if share lt ptat_share
 end
 
 alter @v.xdut.xmodulation.vptat_probe[acmag] = 0
-alter @i.xdut.xmodulation.iptat_probe[acmag] = 1
+alter @iptat_probe[acmag] = 1
 ac dec 20 1 1g
 let into_amplifier = v.xdut.xmodulation.vptat_probe#branch
 let current_ratio = into_amplifier / (1 - into_amplifier)

@@ -14,7 +14,9 @@ xmodulation VDDA VSS EN TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TC
 xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip_apc2 imodcopy ibiasref
 + iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 apc_amp
 xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh predriver
-xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias vh vbn output_stage
+xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias vh vbn vbnref output_stage
+* loop probe of the modulation reference, a wire in the macro, which the loop testbench drives with ac
+vmodref_probe vbnref vbn 0
 * the bias cascode gate is the top of the bias reference stack, on ibiasref
 xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas ibiasref rtail rbias ip_test ATEST enc tapa tapb goodc test_mirror
 xcontrol VDDC VSS TCK TDI enc goodc sel0 sel1 sel2 test_mode_ctrl held={held_select}

@@ -104,47 +104,47 @@ C {lab_pin.sym} 1300 -380 0 0 {name=l155 lab=IBIASREF}
 C {lab_pin.sym} 1300 -320 0 0 {name=l156 lab=VSS}
 T {cascode gate decoupling, takes the kick of outp through mcasb} 1330 -360 0 0 0.2 0.2 {}
 T {modulation reference} 1800 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1150 0 0 {name=MCREF l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1150 0 0 {name=MCREF l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -1180 0 0 {name=l201 lab=IMODREF}
 C {lab_pin.sym} 1780 -1150 0 0 {name=l202 lab=VH}
 C {lab_pin.sym} 1820 -1120 0 0 {name=l203 lab=DREF}
 C {lab_pin.sym} 1820 -1150 0 0 {name=l204 lab=VSS}
 T {follower on vh at mswfollow's density, so the switch slice's drain sits at the pair's drain level} 1850 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -980 0 0 {name=l205 lab=DREF}
 C {lab_pin.sym} 1780 -950 0 0 {name=l206 lab=VH}
 C {lab_pin.sym} 1820 -920 0 0 {name=l207 lab=TREF}
 C {lab_pin.sym} 1820 -950 0 0 {name=l208 lab=VSS}
-T {switch slice, one unit of the pair, on vh as the pair's high level} 1850 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -750 0 0 {name=MTREF l=1.5u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch slice, 12/15 of a unit of the pair as mtref carries, on vh as the pair's high level} 1850 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -750 0 0 {name=MTREF l=1.5u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -780 0 0 {name=l209 lab=TREF}
 C {lab_pin.sym} 1780 -750 0 0 {name=l210 lab=VBNREF}
 C {lab_pin.sym} 1820 -720 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1820 -750 0 0 {name=l212 lab=VSS}
-T {tail reference unit. its gate is a pin so that the loop can be broken there} 1850 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1150 0 0 {name=MMSHIFT l=12u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail reference unit less the three fingers in msink. its gate is a pin so that the loop can be broken there} 1850 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1150 0 0 {name=MMSHIFT l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -1180 0 0 {name=l213 lab=IMODREF}
 C {lab_pin.sym} 2180 -1150 0 0 {name=l214 lab=IMODREF}
 C {lab_pin.sym} 2220 -1120 0 0 {name=l215 lab=VBN}
 C {lab_pin.sym} 2220 -1150 0 0 {name=l216 lab=VSS}
-T {level shift from imodref down to vbn on the floor current alone, 0.45 to 0.6 v} 2250 -1160 0 0 0.2 0.2 {}
+T {level shift from imodref down to vbn on msink's share. wide, so imodref stays near 1 v while the hold takes the whole reference current} 2250 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -950 0 0 {name=MFSINK l=4u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -980 0 0 {name=l217 lab=VBN}
 C {lab_pin.sym} 2180 -950 0 0 {name=l218 lab=FLOOR}
 C {lab_pin.sym} 2220 -920 0 0 {name=l219 lab=VSS}
 C {lab_pin.sym} 2220 -950 0 0 {name=l220 lab=VSS}
-T {floor sink, 9/10 of the floor source, so the reference unit keeps a tenth of the floor when imodref is zero and vbn discharges when imodref falls} 2250 -960 0 0 0.2 0.2 {}
+T {floor sink, 9/10 of the floor source, so vbn discharges when imodref falls, also at test tap b} 2250 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -750 0 0 {name=MFDIODE l=4u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -780 0 0 {name=l221 lab=FLOOR}
 C {lab_pin.sym} 2180 -750 0 0 {name=l222 lab=FLOOR}
 C {lab_pin.sym} 2220 -720 0 0 {name=l223 lab=VSS}
 C {lab_pin.sym} 2220 -750 0 0 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -550 0 0 {name=MHOLDREF l=0.45u w=36u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -580 0 0 {name=l225 lab=IMODREF}
-C {lab_pin.sym} 2180 -550 0 0 {name=l226 lab=HOLDG}
-C {lab_pin.sym} 2220 -520 0 0 {name=l227 lab=VSS}
-C {lab_pin.sym} 2220 -550 0 0 {name=l228 lab=VSS}
-T {takes imodref while vbn is held, so the narrow shift never lifts imodref out of the lv range} 2250 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -550 0 0 {name=MSINK l=1.5u w=17.1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -580 0 0 {name=l401 lab=VBN}
+C {lab_pin.sym} 2180 -550 0 0 {name=l402 lab=VBN}
+C {lab_pin.sym} 2220 -520 0 0 {name=l403 lab=VSS}
+C {lab_pin.sym} 2220 -550 0 0 {name=l404 lab=VSS}
+T {the shift's sink, three fingers of the unit, which also hold vbn down against the tail's kick when vcas and vh arrive. 5.7 um fingers in place of 6 um take back the extra current of their drains at vbn} 2250 -560 0 0 0.2 0.2 {}
 C {capa.sym} 1800 -550 0 0 {name=CWVBN value=40f m=1}
 C {lab_pin.sym} 1800 -580 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 1800 -520 0 0 {name=l76 lab=VSS}
@@ -161,18 +161,12 @@ C {lab_pin.sym} 2720 -920 0 0 {name=l81 lab=VCAS}
 C {lab_pin.sym} 2680 -950 0 0 {name=l82 lab=PGATE}
 C {lab_pin.sym} 2720 -980 0 0 {name=l83 lab=VDDA}
 C {lab_pin.sym} 2720 -950 0 0 {name=l84 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -750 0 0 {name=MCASCOPY l=0.45u w=2.72u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -750 0 0 {name=MCASCOPY l=0.45u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -780 0 0 {name=l85 lab=PGATE}
-C {lab_pin.sym} 2680 -750 0 0 {name=l86 lab=VCAS}
-C {lab_pin.sym} 2720 -720 0 0 {name=l87 lab=PDROP}
+C {lab_pin.sym} 2680 -750 0 0 {name=l86 lab=VH}
+C {lab_pin.sym} 2720 -720 0 0 {name=l87 lab=PTAIL}
 C {lab_pin.sym} 2720 -750 0 0 {name=l88 lab=VSS}
-T {cascode on vcas at the output density, so the copy's switch drain sits at the pair's drain level} 2750 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 -580 0 0 {name=l89 lab=PDROP}
-C {lab_pin.sym} 2680 -550 0 0 {name=l90 lab=VH}
-C {lab_pin.sym} 2720 -520 0 0 {name=l91 lab=PTAIL}
-C {lab_pin.sym} 2720 -550 0 0 {name=l92 lab=VSS}
-T {switch slice / 5} 2750 -560 0 0 0.2 0.2 {}
+T {hv cascode on vh, wide enough that the copy's drain sits near the tail node. a cascode on vcas left vcas with a state at zero current} 2750 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -350 0 0 {name=MTCOPY l=1.5u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -380 0 0 {name=l93 lab=PTAIL}
 C {lab_pin.sym} 2680 -350 0 0 {name=l94 lab=VBN}

@@ -139,6 +139,7 @@ C {lab_pin.sym} 2220 -780 0 0 {name=l221 lab=FLOOR}
 C {lab_pin.sym} 2180 -750 0 0 {name=l222 lab=FLOOR}
 C {lab_pin.sym} 2220 -720 0 0 {name=l223 lab=VSS}
 C {lab_pin.sym} 2220 -750 0 0 {name=l224 lab=VSS}
+T {floor diode, ten units against the sink's nine} 2250 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -550 0 0 {name=MSINK l=1.5u w=17.1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -580 0 0 {name=l401 lab=VBN}
 C {lab_pin.sym} 2180 -550 0 0 {name=l402 lab=VBN}
@@ -230,6 +231,7 @@ C {lab_pin.sym} 5220 -920 0 0 {name=l233 lab=IMODREF}
 C {lab_pin.sym} 5180 -950 0 0 {name=l234 lab=VSS}
 C {lab_pin.sym} 5220 -980 0 0 {name=l235 lab=FLOORMID}
 C {lab_pin.sym} 5220 -950 0 0 {name=l236 lab=VDDA}
+T {second half of the series pair} 5250 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5200 -750 0 0 {name=MFLOORREFA l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5220 -720 0 0 {name=l237 lab=FLOORREFMID}
 C {lab_pin.sym} 5180 -750 0 0 {name=l238 lab=VSS}
@@ -241,6 +243,7 @@ C {lab_pin.sym} 5220 -520 0 0 {name=l241 lab=FLOOR}
 C {lab_pin.sym} 5180 -550 0 0 {name=l242 lab=VSS}
 C {lab_pin.sym} 5220 -580 0 0 {name=l243 lab=FLOORREFMID}
 C {lab_pin.sym} 5220 -550 0 0 {name=l244 lab=VDDA}
+T {second half, as mfloorb} 5250 -560 0 0 0.2 0.2 {}
 T {tail gate hold} 6000 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -1150 0 0 {name=MPULL l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 -1120 0 0 {name=l143 lab=VDDCLOW}

@@ -18,7 +18,9 @@ vvbg_probe vbg_gate vbg_drive 0
 xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh vh_amp vh_gate predriver
 * vh loop probe, a wire in the macro, which the loop testbench drives with ac
 vvh_probe vh_gate vh_amp 0
-xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias vh vbn output_stage
+xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias vh vbn vbnref output_stage
+* loop probe of the modulation reference, a wire in the macro, which the loop testbench drives with ac
+vmodref_probe vbnref vbn 0
 * the bias cascode gate is the top of the bias reference stack, on ibiasref
 xtest VDDA VDDC VSS EN sel0 sel1 sel2 vcas ibiasref rtail rbias ip_test ATEST enc tapa tapb goodc test_mirror
 xcontrol VDDC VSS TCK TDI enc goodc sel0 sel1 sel2 test_mode_ctrl held={held_select}

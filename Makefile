@@ -14,7 +14,7 @@ comma := ,
 
 all: netlist stimulus cosim layout
 
-netlist: $(NETLISTS) build/xschem/fixture.spice
+netlist: $(NETLISTS) build/xschem/fixture.spice build/lv_nodes.inc
 
 # xschem exits 0 even where a symbol is missing, so the netlist is checked for it
 build/xschem/%.spice: xschem/%.sch
@@ -28,6 +28,11 @@ build/xschem/%.spice: xschem/%.sch
 # the leaf cells as plain subcircuits, for decks that simulate a drawn block among them
 build/xschem/fixture.spice: $(filter-out build/xschem/tcc_core.spice,$(NETLISTS))
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+# the terminals of every sg13_lv device of the driver as the benches instantiate it, saved by the decks that check
+# them; the cells come first, since ngspice keeps a subcircuit's first definition
+build/lv_nodes.inc: benches/measure/lv_terminals.py $(NETLISTS) benches/fixture.inc $(wildcard spice/*.spice)
+	$(PYTHON) benches/measure/lv_terminals.py save $@ $(NETLISTS) benches/fixture.inc
 
 # the controller's logic as a Verilator library for d_cosim, which, unlike Icarus, runs again in each analysis
 VLNGGEN = $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen

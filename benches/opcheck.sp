@@ -12,11 +12,15 @@ rtemperature temperature 0 1k
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
+.include ../build/lv_nodes.inc
+save v(temperature)
+set wr_vecnames
+set wr_singlescale
 let index = 0
 foreach celsius -40 27 105
   foreach core 1.08 1.32
     foreach start 0 7 15
-      foreach code 0 127
+      foreach code 0 8 40 127
         alterparam vcore = $core
         alterparam tcstart = $start
         alterparam modset = $code
@@ -28,6 +32,8 @@ foreach celsius -40 27 105
         * option temp, and signoff takes an op at another temperature for a deck that overrides its corner's
         dc temp $celsius $celsius 1
         print v(temperature)
+        echo "lv_data lv_point_$&index point $&index"
+        wrdata lv_point_$&index $lv_nodes
         rusage totiter time
         echo "opcheck_done $&index"
         let index = index + 1

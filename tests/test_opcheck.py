@@ -1,7 +1,13 @@
+import os
+import shutil
+
 import pytest
 
 import opcheck
 from waves import MeasureError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "lv_terminals")
+LV_NODES = ["a", "vddc", "xdut.b", "xdut.inner", "xdut.x1.mid", "xdut.x2.mid", "y"]
 
 NOTES = {
     "direct": [],
@@ -21,7 +27,8 @@ def point(index, method, temp=-40, iterations=1500, seconds="5.5", printed=None)
     lines = [f"opcheck_point {index} temp {temp} vcore 1.08 tcstart 7 modset 127",
              "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", *NOTES[method]]
     if method != "failed":
-        lines += ["No. of Data Rows : 1", f"v(temperature) = {printed if printed is not None else temp:.9e}"]
+        lines += ["No. of Data Rows : 1", f"v(temperature) = {printed if printed is not None else temp:.9e}",
+                  f"lv_data lv_point_{index} point {index}"]
     lines += [f"Total iterations = {iterations}", f"Total analysis time (seconds) = {seconds}",
               f"opcheck_done {index}"]
     return lines
@@ -32,8 +39,18 @@ def log(tmp_path, blocks, count=None):
     for block in blocks:
         lines += block + ["Reset re-loads circuit * run at ss, 3.0 v, -40 c"]
     lines.append(f"opcheck_points = {len(blocks) if count is None else count}")
-    (tmp_path / "slow_cold").mkdir(exist_ok=True)
-    path = tmp_path / "slow_cold" / "run.log"
+    folder = tmp_path / "slow_cold"
+    folder.mkdir(exist_ok=True)
+    for name in ("run.sp", "cells.spice", "top.spice"):
+        shutil.copy(os.path.join(CASES, name), folder / name)
+    for block in blocks:
+        for line in block:
+            if line.startswith("lv_data "):
+                index = int(line.split()[-1])
+                levels = [1.2, 1.2, 0.5, 1.1, 0.1, 0.1, 1.25 + 0.1 * index]
+                (folder / line.split()[1]).write_text(" ".join(["temp-sweep", *LV_NODES]) + "\n"
+                                                      + " ".join(f"{value:.6e}" for value in [1.0, *levels]) + "\n")
+    path = folder / "run.log"
     path.write_text("\n".join(lines) + "\n")
     return str(path)
 
@@ -45,6 +62,19 @@ def test_known_log_counts_every_method(tmp_path):
     assert opcheck.counts(points) == dict.fromkeys(opcheck.METHODS, 1)
     assert points[1]["iterations"] == 1500 and points[1]["seconds"] == pytest.approx(5.5)
     assert points[0]["temp"] == -40 and points[0]["tcstart"] == 7 and points[0]["modset"] == 127
+    assert points[3]["lv"][:2] == (pytest.approx(1.55), "xdut.x2.xmn") and "lv" not in points[4]
+
+
+def test_grid_prints_its_largest_lv_difference(tmp_path, capsys):
+    opcheck.main(["opcheck.py", log(tmp_path, [point(0, "gmin"), point(1, "gmin")])])
+    assert "lv largest of the grid: 1.350 xdut.x2.xmn drain-bulk at slow_cold" in capsys.readouterr().out
+
+
+def test_point_without_its_lv_data_fails(tmp_path):
+    path = log(tmp_path, [point(0, "gmin")])
+    os.remove(os.path.join(os.path.dirname(path), "lv_point_0"))
+    with pytest.raises(MeasureError, match="no such file"):
+        opcheck.read_log(path, "slow_cold")
 
 
 @pytest.mark.parametrize("blocks, count", [

@@ -5,6 +5,7 @@ import os
 import re
 import sys
 
+import lv_terminals
 from waves import MeasureError, figure, parse_number, run_folder
 
 METHODS = ("direct", "gmin", "source", "transient", "failed")
@@ -40,7 +41,16 @@ def classify(lines, where):
     return "direct"
 
 
-def read_point(header, lines, where):
+def lv_worst(lines, folder, found, where):
+    """The largest sg13_lv terminal difference of one point, from the data file that the deck wrote for it."""
+    files = [match[1] for match in map(lv_terminals.DATA.match, lines) if match]
+    if len(files) != 1:
+        raise MeasureError(f"{where}: {len(files)} lv data files announced, not one")
+    path = os.path.join(folder, files[0])
+    return lv_terminals.worst_in(lv_terminals.read(path, found), found, path)
+
+
+def read_point(header, lines, where, folder=None, found=None):
     index, temp, vcore, tcstart, modset = header.groups()
     point = {
         "index": int(index),
@@ -67,13 +77,18 @@ def read_point(header, lines, where):
             raise MeasureError(f"{where}: converged with no analysis temperature printed")
         if abs(values["printed"] - point["temp"]) > 0.01:
             raise MeasureError(f"{where}: analysed at {values['printed']:g} C, not {point['temp']:g} C")
+        if found is not None:
+            point["lv"] = lv_worst(lines, folder, found, where)
     return point
 
 
-def read_log(path, corner):
-    """Every point of one corner's run.log, in order, with its method, iterations and CPU seconds."""
+def read_log(path, corner, lv=True):
+    """Every point of one corner's run.log, in order, with its method, iterations, CPU seconds and, where lv is
+    set, its largest sg13_lv terminal difference from the netlist and data files beside the log."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
+    folder = os.path.dirname(path)
+    found = lv_terminals.devices([os.path.join(folder, "run.sp")]) if lv else None
     with open(path, errors="replace") as handle:
         lines = [line.rstrip("\n") for line in handle]
     points, header, block, count = [], None, [], None
@@ -86,7 +101,7 @@ def read_log(path, corner):
         elif match := DONE.match(line):
             if not header or match[1] != header[1]:
                 raise MeasureError(f"{where}: point {match[1]} is done without its start")
-            point = read_point(header, block, f"{path}, point {header[1]}")
+            point = read_point(header, block, f"{path}, point {header[1]}", folder, found)
             if point["index"] != len(points):
                 raise MeasureError(f"{where}: point {point['index']} where point {len(points)} was due")
             points.append(dict(point, corner=corner))
@@ -111,13 +126,28 @@ def counts(points):
     return tally
 
 
+def lv_text(point):
+    if "lv" not in point:
+        return "-"
+    volts, path, _, (first, second) = point["lv"]
+    return f"{volts:.3f} {path} {first}-{second}"
+
+
 def report(points):
     print(f"{'corner':<10} {'temp':>5} {'vcore':>5} {'tcstart':>7} {'modset':>6}  {'method':<9} "
-          f"{'iterations':>10} {'cpu_s':>7}")
+          f"{'iterations':>10} {'cpu_s':>7}  lv_v device pair")
     for point in points:
         print(f"{point['corner']:<10} {point['temp']:>5g} {point['vcore']:>5.2f} {point['tcstart']:>7d} "
-              f"{point['modset']:>6d}  {point['method']:<9} {point['iterations']:>10d} {point['seconds']:>7.2f}")
+              f"{point['modset']:>6d}  {point['method']:<9} {point['iterations']:>10d} {point['seconds']:>7.2f}"
+              f"  {lv_text(point)}")
     print()
+    solved = [point for point in points if "lv" in point]
+    if solved:
+        worst = max(solved, key=lambda point: point["lv"][0])
+        print(f"lv largest of the grid: {lv_text(worst)} at {worst['corner']}, {worst['temp']:g} C, "
+              f"vcore {worst['vcore']:.2f} V, tcstart {worst['tcstart']}, modset {worst['modset']}, "
+              f"against {lv_terminals.LIMIT_V} V")
+        print()
     corners = list(dict.fromkeys(point["corner"] for point in points))
     print(f"{'corner':<10} " + " ".join(f"{method:>9}" for method in METHODS) + f" {'iterations':>10} {'cpu_s':>7}")
     for corner in corners + ["all"]:
@@ -151,6 +181,9 @@ def main(argv):
             figure(f"{method}_points", tally[method])
         figure("iterations", sum(point["iterations"] for point in points))
         figure("cpu_s", sum(point["seconds"] for point in points))
+        solved = [point["lv"][0] for point in points if "lv" in point]
+        if solved:
+            figure("lv_max_v", max(solved))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
-supply and enable sequences: vddc late or absent with en high, and en rising on settled supplies
+supply and enable sequences: vddc late, absent and dropped with en high, en rising on settled supplies
 
 .include fixture.inc
 .include loads.inc
 .include data_static.inc
 
-* vddc arriving 100 us late in 1 us, which holds the controller in reset until it is good
-.param data=-1 vddc_start=0 vddc_delay_us=100
+.param data=-1 vddc_start=0
 .csparam corner_vdd={vdd} corner_vcore={vcore}
 .csparam deck_data={data} deck_modset={modset} deck_tcstart={tcstart} deck_tcslope={tcslope}
 xpd vlaser mpd light photodiode resp={resp}
@@ -14,7 +13,7 @@ vatest atest 0 1.0
 btemperature temperature 0 v=temper
 rtemperature temperature 0 1k
 
-* holds outp at 1.0 v only while ceilset is trimmed
+* outp held at 1.0 v for the ceilset trim only
 .param hold=1e12 resp=0.15
 vtrim trim_hold 0 1.0
 rtrim outp trim_hold {hold}
@@ -27,8 +26,18 @@ bsettle capc 0 i=v(settle_on) * (time < 1n ? 1 : 0) * (v(capc) - v(settled))
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
-* ceilset as the tester sets it, outp held at 1.0 v and the photodiode open, then the sequences on that die
-save i(vmeas_p) i(vtrim) v(temperature)
+* every sg13_lv terminal, written after each analysis for the thin-oxide check of the post
+.include ../build/lv_nodes.inc
+set wr_vecnames
+set wr_singlescale
+save i(vmeas_p) i(vmeas_n) i(vtrim) v(capc) v(temperature)
+
+* the corner's supplies, read before the trim, whose reset evaluates corner_vdd and corner_vcore again at the
+* tester's supplies
+let supply_vdd = corner_vdd
+let supply_vcore = corner_vcore
+
+* ceilset as the tester sets it, then every case on that die
 set trim_total = "i(vmeas_p) - i(vtrim)"
 alterparam hold = 1m
 alterparam resp = 0
@@ -36,142 +45,198 @@ alterparam vddc_start = 1
 .include ceilset_search.inc
 alterparam hold = 1e12
 alterparam resp = 0.15
-reset
 
-* the settled point, with both supplies on
+* the trim's own points, every plot but const so far
+let lv_index = 0
+foreach plot $plots
+  if lv_index gt 0
+    setplot $plot
+    wrdata lv_trim_$plot $lv_nodes
+    echo "lv_data lv_trim_$plot trim point $plot at 27 C"
+  end
+  let const.lv_index = lv_index + 1
+end
+setplot const
+
+* the fast corner, the only one at 3.6 v, has no hot corner of its own, so its cases also run at 105 c
+let passes = 1
+if supply_vdd gt 3.45
+  let passes = 2
+end
 let capc_settled = 0
 let settled_total_ma = 0
-save v(capc) i(vmeas_p) i(vmeas_n)
-op
-echo "settled point"
-rusage totiter
-let const.capc_settled = v(capc)
-let const.settled_total_ma = 1e3 * (i(vmeas_p) + i(vmeas_n))
+let case_temp_c = 0
+let atest_ua = 0
+let peak_ma = 0
+let vbn_v = 0
+let overshoot_ma = -1
+let ptat_share = 1e3
+let peak_hot_ma = -1
+let select_controller = 0
+let select_shifters = 0
+let case_atest_ua = 0
+let case_peak_ma = 0
+let case_vbn_v = 0
+let case_total_ma = 0
+let case_overshoot_ma = 0
+let case_ptat = 0
+
+* vddc for the late case followed by the drop: late by 100 us, settled at 101 us, down from 151 to 152 us and
+* back from 181 to 182 us. each edge gets a vertex every 20 ns, because the glitch on atest near 0.9 v of vddc
+* lasts about 0.3 ns and a 1 us step cap alone read it 3 to 7 % low
+compose edge_at values 100.001u 151u 181u
+compose edge_from values 0 1 0
+let edge_vertices = 51
+let vddc_wave = 0 * vector(2 + 6 * edge_vertices)
+let edge = 0
+let slot = 2
+while edge lt 3
+  let vertex = 0
+  while vertex lt edge_vertices
+    let share = edge_from[edge] + (1 - 2 * edge_from[edge]) * vertex / 50
+    let vddc_wave[slot] = edge_at[edge] + 20n * vertex
+    let vddc_wave[slot + 1] = supply_vcore * share
+    let slot = slot + 2
+    let vertex = vertex + 1
+  end
+  let edge = edge + 1
+end
+
+foreach pass 0 1
+  if $pass lt passes
+    if $pass = 1
+      set tag = "hot_"
+    else
+      set tag = ""
+    end
+
+    * the settled point, with both supplies on
+    alterparam vddc_start = 1
+    reset
+    if $pass = 1
+      option temp=105
+    end
+    op
+    let const.case_temp_c = v(temperature)
+    echo "lv_data lv_{$tag}settled settled point at $&case_temp_c C"
+    wrdata lv_{$tag}settled $lv_nodes
+    let const.capc_settled = v(capc)
+    let const.settled_total_ma = 1e3 * (i(vmeas_p) + i(vmeas_n))
+    echo "{$tag}settled_temp_c = $&case_temp_c"
+    echo "{$tag}capc_settled = $&capc_settled"
+    echo "{$tag}settled_total_ma = $&settled_total_ma"
+    rusage totiter
+    alterparam vddc_start = 0
+    reset
+    if $pass = 1
+      option temp=105
+    end
+    alter vsettled dc = $&capc_settled
+    alter vsettle_on dc = 1
+    * a reset keeps the saved nodes but not a device's saved parameter, and a save after it starts the list again,
+    * so the whole list is given here. a case whose point falls back to ngspice's transient one can leave the ptat
+    * loop at zero current, so each case reports its ptat current as a share of 10 ua at 27 c
+    save $lv_nodes
+    save i(vmeas_p) i(vmeas_n) i(vatest) v(capc) v(temperature) v(xdut.vbn)
+    save v(xdut.xtest.q0) v(xdut.xtest.q1) v(xdut.xtest.q2) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
+
+    * vddc late, run until 50 us after it has settled, then dropped and back with vdda and en up. the cases alter
+    * their sources without a reset, since each transient finds its own point from zero anyway
+    alter @vddc[pwl] = vddc_wave
+    tran 100n 232u 0 1u
+    let points = length(time)
+    echo "{$tag}late and drop cases: $&points points"
+    rusage totiter
+    let total = i(vmeas_p) + i(vmeas_n)
+    let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+    let iptat_nominal = 10u * (v(temperature)[0] + 273.15) / 300.15
+    let const.case_temp_c = v(temperature)[0]
+    echo "lv_data lv_{$tag}late late and drop cases at $&case_temp_c C"
+    wrdata lv_{$tag}late $lv_nodes
+    let late = time lt 151u
+    let late_end = vecmax(late * vector(points))
+    let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)) * late)
+    let const.case_peak_ma = 1e3 * vecmax(total * late)
+    let const.case_vbn_v = vecmax(v(xdut.vbn) * late)
+    let const.case_total_ma = 1e3 * total[late_end]
+    let const.case_ptat = iptat[late_end] / iptat_nominal
+    set case = late
+    .include sequence_case.inc
+    let drop = time ge 151u
+    let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)) * drop)
+    let const.case_peak_ma = 1e3 * vecmax(total * drop)
+    let const.case_vbn_v = vecmax(v(xdut.vbn) * drop)
+    let const.case_total_ma = 1e3 * total[points - 1]
+    let const.case_ptat = iptat[points - 1] / iptat_nominal
+    set case = drop
+    .include sequence_case.inc
+
+    * the selection after vddc is back, in the controller and in the level shifters at vdda
+    let bits = (v(xdut.sel0)[points - 1] gt supply_vcore / 2) + 2 * (v(xdut.sel1)[points - 1] gt supply_vcore / 2)
+    let bits = bits + 4 * (v(xdut.sel2)[points - 1] gt supply_vcore / 2)
+    let shifted = (v(xdut.xtest.q0)[points - 1] gt supply_vdd / 2) + 2 * (v(xdut.xtest.q1)[points - 1] gt supply_vdd / 2)
+    let shifted = shifted + 4 * (v(xdut.xtest.q2)[points - 1] gt supply_vdd / 2)
+    echo "selection read after vddc is back at $&case_temp_c C: controller $&bits, level shifters $&shifted"
+    if bits gt const.select_controller
+      let const.select_controller = bits
+    end
+    if shifted gt const.select_shifters
+      let const.select_shifters = shifted
+    end
+
+    * vddc absent throughout
+    alter @vddc[pwl] = [ 0 0 1 0 ]
+    tran 500n 150u 0 500n
+    let points = length(time)
+    echo "{$tag}absent case: $&points points"
+    rusage totiter
+    let total = i(vmeas_p) + i(vmeas_n)
+    let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+    let const.case_temp_c = v(temperature)[0]
+    echo "lv_data lv_{$tag}absent absent case at $&case_temp_c C"
+    wrdata lv_{$tag}absent $lv_nodes
+    let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)))
+    let const.case_peak_ma = 1e3 * vecmax(total)
+    let const.case_vbn_v = vecmax(v(xdut.vbn))
+    let const.case_total_ma = 1e3 * total[points - 1]
+    let const.case_ptat = iptat[points - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
+    set case = absent
+    .include sequence_case.inc
+
+    * supplies settled with en low, en rising at 5 us. en low empties capc, so the loop's soft start of about
+    * 1 ms into 10 nF ends after the run, and the overshoot is taken over the settled point's total
+    alter @vddc[pwl] = [ 0 $&supply_vcore 1 $&supply_vcore ]
+    alter @ven[pwl] = [ 0 0 5u 0 5.01u 1 ]
+    tran 100n 55u 0 100n
+    let points = length(time)
+    echo "{$tag}enable case: $&points points"
+    rusage totiter
+    let total = i(vmeas_p) + i(vmeas_n)
+    let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
+    let const.case_temp_c = v(temperature)[0]
+    echo "lv_data lv_{$tag}enable enable case at $&case_temp_c C"
+    wrdata lv_{$tag}enable $lv_nodes
+    let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)))
+    let const.case_peak_ma = 1e3 * vecmax(total)
+    let const.case_vbn_v = vecmax(v(xdut.vbn))
+    let const.case_total_ma = settled_total_ma
+    let const.case_ptat = iptat[points - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
+    set case = enable
+    .include sequence_case.inc
+    alter @ven[pwl] = [ 0 1 1 1 ]
+  end
+end
+
 setplot const
-echo "capc_settled = $&capc_settled"
-echo "settled_total_ma = $&settled_total_ma"
-alterparam vddc_start = 0
-reset
-alter vsettled dc = $&capc_settled
-alter vsettle_on dc = 1
-
-* an operating point with vddc at zero may fall back to ngspice's transient one at its default settings, which can
-* leave the ptat loop at zero current, so each case reports its ptat current at the end as a share of 10 ua at 27 c
-let late_atest_ua = 0
-let late_peak_ma = 0
-let late_vbn_v = 0
-let absent_atest_ua = 0
-let absent_peak_ma = 0
-let absent_vbn_v = 0
-let late_ptat = 0
-let late_total_ma = 0
-let absent_ptat = 0
-let absent_total_ma = 0
-
-* vddc late, run until 50 us after it has settled. the 20 ns cap stays, because a 1 us cap read the sub-ns
-* glitch on atest near 0.9 v of vddc 3 to 7 % low, also with the edge drawn in ten segments
-save i(vatest) i(vmeas_p) i(vmeas_n) v(xdut.vbn) v(temperature) @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
-tran 100n 151u 0 20n
-let points = length(v(temperature))
-echo "late case: $&points points"
-rusage totiter
-let const.late_atest_ua = 1e6 * vecmax(abs(i(vatest)))
-let const.late_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
-let const.late_vbn_v = vecmax(v(xdut.vbn))
-let total = i(vmeas_p) + i(vmeas_n)
-let const.late_total_ma = 1e3 * total[length(total) - 1]
-let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
-let const.late_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
-
-* vddc absent. the cases alter their sources without a reset, since each transient finds its own point from
-* zero anyway
-alter @vddc[pwl] = [ 0 0 1 0 ]
-tran 500n 150u 0 500n
-let points = length(v(temperature))
-echo "absent case: $&points points"
-rusage totiter
-let const.absent_atest_ua = 1e6 * vecmax(abs(i(vatest)))
-let const.absent_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
-let const.absent_vbn_v = vecmax(v(xdut.vbn))
-let total = i(vmeas_p) + i(vmeas_n)
-let const.absent_total_ma = 1e3 * total[length(total) - 1]
-let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
-let const.absent_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
-
-* supplies settled with en low, en rising at 5 us
-alter @vddc[pwl] = [ 0 $&corner_vcore 1 $&corner_vcore ]
-alter @ven[pwl] = [ 0 0 5u 0 5.01u 1 ]
-* the start-up after en keeps its 20 ns cap, because at fast_cold a longer step ran into the ptat core's
-* turn-on and stopped on a timestep too small
-tran 100n 55u 0 20n
-let points = length(v(temperature))
-echo "enable case: $&points points"
-rusage totiter
-let enable_atest_ua = 1e6 * vecmax(abs(i(vatest)))
-let enable_peak_ma = 1e3 * vecmax(i(vmeas_p) + i(vmeas_n))
-let enable_vbn_v = vecmax(v(xdut.vbn))
-let total = i(vmeas_p) + i(vmeas_n)
-let enable_total_ma = 1e3 * total[length(total) - 1]
-let iptat = abs(@n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids])
-let enable_ptat = iptat[length(iptat) - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
-
-echo "late_atest_ua = $&late_atest_ua"
-echo "late_peak_ma = $&late_peak_ma"
-echo "late_vbn_v = $&late_vbn_v"
-echo "absent_atest_ua = $&absent_atest_ua"
-echo "absent_peak_ma = $&absent_peak_ma"
-echo "absent_vbn_v = $&absent_vbn_v"
-echo "enable_atest_ua = $&enable_atest_ua"
-echo "enable_peak_ma = $&enable_peak_ma"
-echo "enable_vbn_v = $&enable_vbn_v"
-echo "late_total_ma = $&late_total_ma"
-echo "absent_total_ma = $&absent_total_ma"
-echo "enable_total_ma = $&enable_total_ma"
-
-* worst of the three cases
-let atest_ua = late_atest_ua
-let peak_ma = late_peak_ma
-let vbn_v = late_vbn_v
-if absent_atest_ua gt atest_ua
-  let atest_ua = absent_atest_ua
-end
-if enable_atest_ua gt atest_ua
-  let atest_ua = enable_atest_ua
-end
-if absent_peak_ma gt peak_ma
-  let peak_ma = absent_peak_ma
-end
-if enable_peak_ma gt peak_ma
-  let peak_ma = enable_peak_ma
-end
-if absent_vbn_v gt vbn_v
-  let vbn_v = absent_vbn_v
-end
-if enable_vbn_v gt vbn_v
-  let vbn_v = enable_vbn_v
-end
-let ptat_share = late_ptat
-if absent_ptat lt ptat_share
-  let ptat_share = absent_ptat
-end
-if enable_ptat lt ptat_share
-  let ptat_share = enable_ptat
-end
-echo "late_ptat = $&late_ptat"
-echo "absent_ptat = $&absent_ptat"
-echo "enable_ptat = $&enable_ptat"
-echo "ptat_share = $&ptat_share"
 echo "atest_ua = $&atest_ua"
 echo "peak_ma = $&peak_ma"
 echo "vbn_v = $&vbn_v"
-
-* overshoot of the total over its value at the end of the same case. en low discharges capc, so the enable case
-* starts the loop from zero, and its soft start of about 1 ms into 10 nF ends after the run. its settled point is
-* the one found above, so it is left out here
-let overshoot_ma = late_peak_ma - late_total_ma
-if absent_peak_ma - absent_total_ma gt overshoot_ma
-  let overshoot_ma = absent_peak_ma - absent_total_ma
-end
 echo "overshoot_ma = $&overshoot_ma"
+echo "ptat_share = $&ptat_share"
+if peak_hot_ma ge 0
+  echo "peak_hot_ma = $&peak_hot_ma"
+end
+echo "drop_select_controller = $&select_controller"
+echo "drop_select_shifters = $&select_shifters"
 .endc
 .end

@@ -116,6 +116,10 @@ C {lab_pin.sym} 20 1110 0 0 {name=l65 lab=ACT}
 C {lab_pin.sym} -20 1140 0 1 {name=l66 lab=ACTB}
 C {lab_pin.sym} 20 1170 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 1140 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 1140 0 0 {name=CACT model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1110 0 0 {name=l393 lab=ACT}
+C {lab_pin.sym} 300 1170 0 0 {name=l394 lab=VSS}
+T {about 0.2 pf slows act's edges about tenfold, so that the vddc-good trip couples no spike into atest. a capacitor leaves every dc point as it was} 370 1180 0 0 0.16 0.16 {}
 T {level shifters} -40 1380 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M15P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l69 lab=SELB0C}

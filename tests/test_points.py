@@ -40,6 +40,13 @@ def test_known_log(tmp_path):
                      "failed_points": 0, "newton_iterations": 9100}
 
 
+def test_iterations_add_up_over_resets(tmp_path):
+    reload = ["Reset re-loads circuit * run at tt, 3.3 v, 27 c"]
+    path = write(tmp_path, analysis(GMIN, iterations=3000), analysis(iterations=5000), reload,
+                 analysis(GMIN, iterations=1200), reload, analysis(GMIN))
+    assert points.count(path)["newton_iterations"] == 6200
+
+
 def test_main_prints_the_sum(tmp_path, capsys):
     points.main(["points.py", write(tmp_path, analysis(GMIN, GMIN, GMIN), analysis(GMIN))])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))

@@ -12,6 +12,8 @@ from waves import MeasureError, figure, parse_number, run_folder
 STAGES = ("dynamic gmin", "true gmin", "spice3 gmin", "source", "transient")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = ")
 ITERATIONS = re.compile(r"^Total iterations = (\S+)\s*$")
+# ngspice counts a run's Newton iterations afresh each time that a reset loads the circuit again
+RELOAD = re.compile(r"^Reset re-loads circuit")
 
 
 def episodes(lines, path):
@@ -64,15 +66,23 @@ def count(path):
     analyses = episodes(lines, path)
     if not analyses:
         raise MeasureError(f"{path}: no analysis")
-    iterations = [parse_number(match[1], f"{path} iterations") for match in map(ITERATIONS.match, lines) if match]
-    if any(later < earlier for earlier, later in zip(iterations, iterations[1:])):
-        raise MeasureError(f"{path}: the run's Newton iterations fall")
+    loads, newton = [[]], None
+    for line in lines:
+        if RELOAD.match(line):
+            loads.append([])
+        elif match := ITERATIONS.match(line):
+            loads[-1].append(parse_number(match[1], f"{path} iterations"))
+    for counts in loads:
+        if any(later < earlier for earlier, later in zip(counts, counts[1:])):
+            raise MeasureError(f"{path}: the Newton iterations fall between two resets")
+    if any(loads):
+        newton = sum(counts[-1] for counts in loads if counts)
     return {
         "first_points": len(analyses),
         "first_points_by_fallback": sum(1 for fallbacks in analyses if fallbacks),
         "failed_continuations": sum(max(len(fallbacks) - 1, 0) for fallbacks in analyses),
         "failed_points": sum(fallbacks.count("failed") for fallbacks in analyses),
-        "newton_iterations": int(iterations[-1]) if iterations else None,
+        "newton_iterations": int(newton) if newton is not None else None,
     }
 
 

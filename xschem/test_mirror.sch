@@ -33,13 +33,13 @@ C {lab_pin.sym} 440 90 0 0 {name=l5 lab=ENBC}
 C {lab_pin.sym} 400 120 0 1 {name=l6 lab=EN}
 C {lab_pin.sym} 440 150 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 120 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 120 0 0 {name=M3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 120 0 0 {name=M3P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 150 0 0 {name=l9 lab=ENC}
 C {lab_pin.sym} 820 120 0 1 {name=l10 lab=ENBC}
 C {lab_pin.sym} 860 90 0 0 {name=l11 lab=VDDC}
 C {lab_pin.sym} 860 120 0 0 {name=l12 lab=VDDC}
-T {lv inverter on vddc} 910 160 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 120 0 0 {name=M3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hv inverter on vddc, because enbc rises 10 to 90 mv over vddc as en rises, through the first stage's gate overlap, which a thin gate at 1.32 v may not take. pmos twice the nmos, as in the vddc-good stage} 910 160 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 120 0 0 {name=M3N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 90 0 0 {name=l13 lab=ENC}
 C {lab_pin.sym} 1240 120 0 1 {name=l14 lab=ENBC}
 C {lab_pin.sym} 1280 150 0 0 {name=l15 lab=VSS}

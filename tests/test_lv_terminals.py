@@ -57,7 +57,8 @@ def run(tmp_path, columns, announced=("lv_late late case at -40 C",)):
         handle.write(" ".join(["time", *columns]) + "\n")
         for number, row in enumerate(rows):
             handle.write(" ".join(f"{value:.8e}" for value in [number * 1e-6, *row]) + "\n")
-    (tmp_path / "run.log").write_text("".join(f"lv_data {line}\n" for line in announced) + "peak_ma = 1\n")
+    lines = [line if line.startswith("lv_span ") else f"lv_data {line}" for line in announced]
+    (tmp_path / "run.log").write_text("".join(f"{line}\n" for line in lines) + "peak_ma = 1\n")
     return str(tmp_path)
 
 
@@ -93,3 +94,57 @@ def test_missing_data_file_fails(tmp_path):
 def test_run_without_lv_data_fails(tmp_path):
     with pytest.raises(MeasureError, match="no lv data"):
         lv_terminals.check(run(tmp_path, levels(), announced=()))
+
+
+def steps(**changes):
+    """Eleven points, 1 us apart, from 0 to 10 us."""
+    columns = {name: [wave[0]] * 11 for name, wave in levels().items()}
+    columns.update({name: wave + [wave[-1]] * (11 - len(wave)) for name, wave in changes.items()})
+    return columns
+
+
+def test_span_reads_its_own_stretch(tmp_path, capsys):
+    announced = ("lv_late late case at -40 C", "lv_span lv_late 5e-06 1e-05 MODSET 0 with EN high at -40 C")
+    columns = steps(y=[0.0, 1.6, 1.0, 1.0, 1.0, 1.0, 1.25])
+    volts, *_ = lv_terminals.check(run(tmp_path, columns, announced))
+    out = capsys.readouterr().out
+    assert volts == pytest.approx(1.6)
+    assert "lv largest at MODSET 0 with EN high at -40 C: 1.2500 V from drain to source of xdut.x2.xmn" in out
+    assert "lv settling at MODSET 0 with EN high at -40 C: 0.00 mV on" in out
+
+
+def test_span_still_moving_fails(tmp_path):
+    announced = ("lv_late late case", "lv_span lv_late 0 1e-05 MODSET 127 with EN low at 27 C")
+    with pytest.raises(MeasureError, match="still moves by 50.0 mV"):
+        lv_terminals.check(run(tmp_path, steps(y=[0.0] * 9 + [1.0, 1.05]), announced))
+
+
+def test_span_with_one_point_in_its_last_fifth_fails(tmp_path):
+    announced = ("lv_late late case", "lv_span lv_late 6e-06 1e-05 MODSET 127 with EN low at 27 C")
+    with pytest.raises(MeasureError, match="one point in the last fifth"):
+        lv_terminals.check(run(tmp_path, steps(), announced))
+
+
+def test_span_of_an_unannounced_file_fails(tmp_path):
+    announced = ("lv_late late case", "lv_span lv_enable 0 4e-06 MODSET 8 with EN low at 27 C")
+    with pytest.raises(MeasureError, match="which no lv data line announces"):
+        lv_terminals.check(run(tmp_path, steps(), announced))
+
+
+def test_span_past_the_data_fails(tmp_path):
+    announced = ("lv_late late case", "lv_span lv_late 2e-06 1.2e-05 MODSET 8 with EN low at 27 C")
+    with pytest.raises(MeasureError, match="before the span's end"):
+        lv_terminals.check(run(tmp_path, steps(), announced))
+
+
+def test_span_ending_before_its_start_fails(tmp_path):
+    announced = ("lv_late late case", "lv_span lv_late 4e-06 2e-06 MODSET 8 with EN low at 27 C")
+    with pytest.raises(MeasureError, match="not after its start"):
+        lv_terminals.check(run(tmp_path, steps(), announced))
+
+
+def test_devices_ranked_by_their_own_largest(tmp_path, capsys):
+    lv_terminals.check(run(tmp_path, levels(y=[0.0, 1.5], **{"xdut.b": [1.2, 0.3], "xdut.x2.mid": [0.0, 0.2]})))
+    lines = [line for line in capsys.readouterr().out.split("\n") if line.startswith("lv device ")]
+    assert lines[0] == "lv device xdut.x2.xmn (sg13_lv_nmos), its largest over the run: 1.5000 V from drain to bulk"
+    assert len(lines) == 4

@@ -7,7 +7,9 @@ import os
 import re
 import sys
 
-from waves import MeasureError, figure, run_folder, table
+import numpy
+
+from waves import MeasureError, figure, parse_number, run_folder, table
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("drain", "gate", "source", "bulk")
@@ -18,6 +20,11 @@ LIMIT_V = 1.32
 # the kit's model files are read by ngspice, not here
 KIT = re.compile(r"ihp-sg13g2/libs\.tech|\.lib\b|\.osdi$", re.I)
 DATA = re.compile(r"^lv_data (\S+) (.+?)\s*$")
+SPAN = re.compile(r"^lv_span (\S+) (\S+) (\S+) (.+?)\s*$")
+# a span's nodes must stay within this over its last fifth
+SETTLE_V = 0.01
+# devices listed by their own largest difference
+RANKED = 6
 
 
 def logical_lines(path, seen=()):
@@ -157,9 +164,9 @@ def save_list(found):
             "save $lv_nodes\n")
 
 
-def worst_in(columns, found, where, pairs=None):
-    """(volts, device path, model, pair) of the largest terminal difference in one analysis. pairs, where given,
-    keeps the largest of each terminal pair over the calls."""
+def worst_in(columns, found, where, pairs=None, by_device=None):
+    """(volts, device path, model, pair) of the largest terminal difference in one analysis. pairs and by_device,
+    where given, keep the largest of each terminal pair and of each device over the calls."""
     best = None
     for path, model, terminals in found:
         for first, second in PAIRS:
@@ -179,21 +186,52 @@ def worst_in(columns, found, where, pairs=None):
                 best = entry
             if pairs is not None and volts > pairs.get(entry[3], (-1,))[0]:
                 pairs[entry[3]] = entry
+            if by_device is not None and volts > by_device.get(path, (-1,))[0]:
+                by_device[path] = entry
     return best
 
 
 def analyses(folder, log):
-    """The lv data files that the deck announced in its log, with what each analysis was."""
+    """The lv data files that the deck announced in its log, with what each analysis was, and the time spans
+    within them as (file, start, stop, label)."""
     if not os.path.isfile(log):
         raise MeasureError(f"{log}: no such file")
     with open(log, errors="replace") as handle:
-        announced = [match.groups() for match in map(DATA.match, handle) if match]
+        lines = handle.readlines()
+    announced = [match.groups() for match in map(DATA.match, lines) if match]
     if not announced:
         raise MeasureError(f"{log}: the deck wrote no lv data")
     files = [name for name, _ in announced]
     if len(set(files)) != len(files):
         raise MeasureError(f"{log}: an lv data file is announced twice")
-    return [(os.path.join(folder, name), label) for name, label in announced]
+    spans = []
+    for name, start, stop, label in (match.groups() for match in map(SPAN.match, lines) if match):
+        if name not in files:
+            raise MeasureError(f"{log}: a span of {name}, which no lv data line announces")
+        start, stop = parse_number(start, f"the start of span {label}"), parse_number(stop, f"the end of span {label}")
+        if not stop > start:
+            raise MeasureError(f"{log}: span {label} ends at {stop:g} s, not after its start")
+        spans.append((os.path.join(folder, name), start, stop, label))
+    return [(os.path.join(folder, name), label) for name, label in announced], spans
+
+
+def in_span(columns, path, start, stop):
+    """The columns within start to stop, with the span's last fifth marked."""
+    time = columns["time"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"{path}: fewer than two points from {start:g} to {stop:g} s")
+    if time[inside][-1] < stop - 1e-3 * (stop - start):
+        raise MeasureError(f"{path}: the data ends at {time[-1]:g} s, before the span's end at {stop:g} s")
+    tail = time[inside] >= stop - (stop - start) / 5
+    if tail.sum() < 2:
+        raise MeasureError(f"{path}: one point in the last fifth of the span from {start:g} to {stop:g} s")
+    return {name: wave[inside] for name, wave in columns.items() if name != "time"}, tail
+
+
+def settling(columns, tail):
+    """(volts, node) of the largest change of a node from its last value over the tail."""
+    return max((float(numpy.abs(wave[tail] - wave[-1]).max()), name) for name, wave in columns.items())
 
 
 def read(path, found):
@@ -212,13 +250,26 @@ def describe(worst):
 def check(folder):
     """Largest terminal difference over every analysis of a run, from its own netlist and data files."""
     found = devices([os.path.join(folder, "run.sp")])
-    results, pairs = [], {}
-    for path, label in analyses(folder, os.path.join(folder, "run.log")):
-        worst = worst_in(read(path, found), found, path, pairs)
+    results, pairs, by_device, data = [], {}, {}, {}
+    announced, spans = analyses(folder, os.path.join(folder, "run.log"))
+    for path, label in announced:
+        data[path] = read(path, found)
+        worst = worst_in(data[path], found, path, pairs, by_device)
         results.append((worst, label))
         print(f"lv largest in {label}: {describe(worst)}")
+    for path, start, stop, label in spans:
+        columns, tail = in_span({**data[path], **table(path, ["time"])}, path, start, stop)
+        print(f"lv largest at {label}: {describe(worst_in(columns, found, path))}")
+        volts, node = settling(columns, tail)
+        print(f"lv settling at {label}: {1e3 * volts:.2f} mV on {node} over the last fifth")
+        if volts > SETTLE_V:
+            raise MeasureError(f"{label}: {node} still moves by {1e3 * volts:.1f} mV over the last fifth of its span,"
+                               f" more than {1e3 * SETTLE_V:.0f} mV")
     for pair in sorted(pairs, key=lambda pair: -pairs[pair][0]):
         print(f"lv largest {pair[0]} to {pair[1]} of the run: {describe(pairs[pair])}")
+    for device in sorted(by_device, key=lambda device: -by_device[device][0])[:RANKED]:
+        volts, _, model, (first, second) = by_device[device]
+        print(f"lv device {device} ({model}), its largest over the run: {volts:.4f} V from {first} to {second}")
     worst, label = max(results, key=lambda result: result[0][0])
     print(f"lv largest of the run, in {label}: {describe(worst)}, against {LIMIT_V} V")
     print(f"lv devices checked: {len(found)}, nodes saved: {len(nodes(found))}, analyses: {len(results)}")

@@ -102,6 +102,30 @@ while edge lt 3
   let edge = edge + 1
 end
 
+* modset_offset steps of 1 ps, which pass the codes between inside one time step. with en high, after the drop
+* case has settled at 232 us, codes 0, 8 and 127, each held until the power-control loop has brought the total
+* to its new level. that takes about 150 us from 40 to 0 at typical, and at 127 the total climbs to the ceiling
+* clamp, which takes about 300 us at typical and more at slow_cold. with en low, at the start of the enable case,
+* codes 0, 8, 127 and 40 again for 10 us each before en rises at 42 us
+compose high_codes values 0 8 127
+let high_holds = vector(3)
+let high_at = vector(3)
+let high_wave = 0 * vector(2 + 4 * 3)
+compose low_codes values 0 8 127 40
+compose low_at values 2u 12u 22u 32u
+let low_hold = 10u
+let en_rise = 42u
+let low_wave = 0 * vector(2 + 4 * 4)
+let step = 0
+while step lt 4
+  let low_wave[2 + 4 * step] = low_at[step]
+  let low_wave[3 + 4 * step] = low_wave[1 + 4 * step]
+  let low_wave[4 + 4 * step] = low_at[step] + 1p
+  let low_wave[5 + 4 * step] = low_codes[step] - 40
+  let step = step + 1
+end
+let code_drift_ma = 0
+
 foreach pass 0 1
   if $pass lt passes
     if $pass = 1
@@ -109,6 +133,29 @@ foreach pass 0 1
     else
       set tag = ""
     end
+
+    * at 105 c the total sits at the ceiling clamp and settles within 10 us of each code step, so the hot pass
+    * holds each code 20 us
+    setplot const
+    let high_holds[0] = 150u
+    let high_holds[1] = 100u
+    let high_holds[2] = 450u
+    if $pass = 1
+      let high_holds = 20u + 0 * high_holds
+    end
+    let high_at[0] = 232u
+    let step = 0
+    while step lt 3
+      if step gt 0
+        let high_at[step] = high_at[step - 1] + high_holds[step - 1]
+      end
+      let high_wave[2 + 4 * step] = high_at[step]
+      let high_wave[3 + 4 * step] = high_wave[1 + 4 * step]
+      let high_wave[4 + 4 * step] = high_at[step] + 1p
+      let high_wave[5 + 4 * step] = high_codes[step] - 40
+      let step = step + 1
+    end
+    let high_end = high_at[2] + high_holds[2]
 
     * the settled point, with both supplies on
     alterparam vddc_start = 1
@@ -143,7 +190,13 @@ foreach pass 0 1
     * vddc late, run until 50 us after it has settled, then dropped and back with vdda and en up. the cases alter
     * their sources without a reset, since each transient finds its own point from zero anyway
     alter @vddc[pwl] = vddc_wave
-    tran 100n 232u 0 1u
+    alter @vmodset_offset[pwl] = high_wave
+    * the power-control amplifier comes out of its slew after the step from code 40 to 0 or 8 with en high, and at
+    * fast_cold and -40 c that stopped on a timestep too small under the default gmin of 1e-12 s, while 1e-11 s
+    * went through. the step cap, itl4, abstol, reltol, trap and the order of the codes did not help
+    option gmin=1e-11
+    tran 100n $&high_end 0 1u
+    option gmin=1e-12
     let points = length(time)
     echo "{$tag}late and drop cases: $&points points"
     rusage totiter
@@ -162,20 +215,38 @@ foreach pass 0 1
     let const.case_ptat = iptat[late_end] / iptat_nominal
     set case = late
     .include sequence_case.inc
-    let drop = time ge 151u
+    * the drop case ends where the code steps begin, which its own figures leave out
+    let drop = (time ge 151u) * (time le high_at[0])
+    let drop_end = vecmax(drop * vector(points))
     let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)) * drop)
     let const.case_peak_ma = 1e3 * vecmax(total * drop)
     let const.case_vbn_v = vecmax(v(xdut.vbn) * drop)
-    let const.case_total_ma = 1e3 * total[points - 1]
-    let const.case_ptat = iptat[points - 1] / iptat_nominal
+    let const.case_total_ma = 1e3 * total[drop_end]
+    let const.case_ptat = iptat[drop_end] / iptat_nominal
     set case = drop
     .include sequence_case.inc
 
+    * codes with en high, from 222 us at code 40
+    let code_start = high_at[0] - 10u
+    let code_value = 40
+    let code_hold = 10u
+    set code_state = high
+    set code_file = lv_{$tag}late
+    .include sequence_code.inc
+    let step = 0
+    while step lt 3
+      let code_start = high_at[step]
+      let code_value = high_codes[step]
+      let code_hold = high_holds[step]
+      .include sequence_code.inc
+      let step = step + 1
+    end
+
     * the selection after vddc is back, in the controller and in the level shifters at vdda
-    let bits = (v(xdut.sel0)[points - 1] gt supply_vcore / 2) + 2 * (v(xdut.sel1)[points - 1] gt supply_vcore / 2)
-    let bits = bits + 4 * (v(xdut.sel2)[points - 1] gt supply_vcore / 2)
-    let shifted = (v(xdut.xtest.q0)[points - 1] gt supply_vdd / 2) + 2 * (v(xdut.xtest.q1)[points - 1] gt supply_vdd / 2)
-    let shifted = shifted + 4 * (v(xdut.xtest.q2)[points - 1] gt supply_vdd / 2)
+    let bits = (v(xdut.sel0)[drop_end] gt supply_vcore / 2) + 2 * (v(xdut.sel1)[drop_end] gt supply_vcore / 2)
+    let bits = bits + 4 * (v(xdut.sel2)[drop_end] gt supply_vcore / 2)
+    let shifted = (v(xdut.xtest.q0)[drop_end] gt supply_vdd / 2) + 2 * (v(xdut.xtest.q1)[drop_end] gt supply_vdd / 2)
+    let shifted = shifted + 4 * (v(xdut.xtest.q2)[drop_end] gt supply_vdd / 2)
     echo "selection read after vddc is back at $&case_temp_c C: controller $&bits, level shifters $&shifted"
     if bits gt const.select_controller
       let const.select_controller = bits
@@ -186,6 +257,7 @@ foreach pass 0 1
 
     * vddc absent throughout
     alter @vddc[pwl] = [ 0 0 1 0 ]
+    alter @vmodset_offset[pwl] = [ 0 0 1 0 ]
     tran 500n 150u 0 500n
     let points = length(time)
     echo "{$tag}absent case: $&points points"
@@ -203,11 +275,14 @@ foreach pass 0 1
     set case = absent
     .include sequence_case.inc
 
-    * supplies settled with en low, en rising at 5 us. en low empties capc, so the loop's soft start of about
-    * 1 ms into 10 nF ends after the run, and the overshoot is taken over the settled point's total
+    * supplies settled with en low, the codes stepped, en rising at 42 us. en low empties capc, so the loop's soft
+    * start of about 1 ms into 10 nF ends after the run, and the overshoot is taken over the settled point's total
+    let en_on = en_rise + 10n
+    let enable_end = en_rise + 50u
     alter @vddc[pwl] = [ 0 $&supply_vcore 1 $&supply_vcore ]
-    alter @ven[pwl] = [ 0 0 5u 0 5.01u 1 ]
-    tran 100n 55u 0 100n
+    alter @ven[pwl] = [ 0 0 $&en_rise 0 $&en_on 1 ]
+    alter @vmodset_offset[pwl] = low_wave
+    tran 100n $&enable_end 0 100n
     let points = length(time)
     echo "{$tag}enable case: $&points points"
     rusage totiter
@@ -216,13 +291,28 @@ foreach pass 0 1
     let const.case_temp_c = v(temperature)[0]
     echo "lv_data lv_{$tag}enable enable case at $&case_temp_c C"
     wrdata lv_{$tag}enable $lv_nodes
-    let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)))
-    let const.case_peak_ma = 1e3 * vecmax(total)
-    let const.case_vbn_v = vecmax(v(xdut.vbn))
+
+    * the enable case's figures leave out the code steps between 2 and 42 us
+    let enable = (time lt low_at[0]) + (time ge en_rise)
+    let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)) * enable)
+    let const.case_peak_ma = 1e3 * vecmax(total * enable)
+    let const.case_vbn_v = vecmax(v(xdut.vbn) * enable)
     let const.case_total_ma = settled_total_ma
     let const.case_ptat = iptat[points - 1] / (10u * (v(temperature)[0] + 273.15) / 300.15)
     set case = enable
     .include sequence_case.inc
+
+    * codes with en low
+    let code_hold = low_hold
+    set code_state = low
+    set code_file = lv_{$tag}enable
+    let step = 0
+    while step lt 4
+      let code_start = low_at[step]
+      let code_value = low_codes[step]
+      .include sequence_code.inc
+      let step = step + 1
+    end
     alter @ven[pwl] = [ 0 1 1 1 ]
   end
 end
@@ -238,5 +328,6 @@ if peak_hot_ma ge 0
 end
 echo "drop_select_controller = $&select_controller"
 echo "drop_select_shifters = $&select_shifters"
+echo "code_drift_ma = $&code_drift_ma"
 .endc
 .end

@@ -44,6 +44,10 @@ C {lab_pin.sym} 1280 90 0 0 {name=l13 lab=ENC}
 C {lab_pin.sym} 1240 120 0 1 {name=l14 lab=ENBC}
 C {lab_pin.sym} 1280 150 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280 120 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1700 120 0 0 {name=CENC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 90 0 0 {name=l395 lab=ENC}
+C {lab_pin.sym} 1700 150 0 0 {name=l396 lab=VSS}
+T {about 1.35 pf, so that enbc's fall and rise kick enc no more than about 1 mv past vddc or vss into the controller's thin gates. it adds about 10 ns to en, far inside the reset} 1770 160 0 0 0.16 0.16 {}
 T {vddc good down to vddc} 2480 -60 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 120 0 0 {name=M42P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 150 0 0 {name=l385 lab=GOODC}

@@ -102,15 +102,15 @@ while edge lt 3
   let edge = edge + 1
 end
 
-* modset_offset steps of 1 ps, which pass the codes between inside one time step. with en high, after the drop
-* case has settled at 232 us, codes 0, 8 and 127, each held until the power-control loop has brought the total
-* to its new level. that takes about 150 us from 40 to 0 at typical, and at 127 the total climbs to the ceiling
+* modset_offset steps of 1 ps, which pass the codes between inside one time step. with en high, codes 0, 8 and
+* 127 in a transient of their own from code 0's own point, each held until the power-control loop has brought the
+* total to its new level. that takes about 80 us from 0 to 8 at typical, and at 127 the total climbs to the ceiling
 * clamp, which takes about 300 us at typical and more at slow_cold. with en low, at the start of the enable case,
 * codes 0, 8, 127 and 40 again for 10 us each before en rises at 42 us
 compose high_codes values 0 8 127
 let high_holds = vector(3)
-let high_at = vector(3)
-let high_wave = 0 * vector(2 + 4 * 3)
+let high_at = 0 * vector(3)
+let high_wave = 0 * vector(10)
 compose low_codes values 0 8 127 40
 compose low_at values 2u 12u 22u 32u
 let low_hold = 10u
@@ -137,22 +137,21 @@ foreach pass 0 1
     * at 105 c the total sits at the ceiling clamp and settles within 10 us of each code step, so the hot pass
     * holds each code 20 us
     setplot const
-    let high_holds[0] = 150u
+    let high_holds[0] = 20u
     let high_holds[1] = 100u
     let high_holds[2] = 450u
     if $pass = 1
       let high_holds = 20u + 0 * high_holds
     end
-    let high_at[0] = 232u
-    let step = 0
+    let high_at[1] = high_holds[0]
+    let high_at[2] = high_at[1] + high_holds[1]
+    let high_wave[1] = high_codes[0] - 40
+    let step = 1
     while step lt 3
-      if step gt 0
-        let high_at[step] = high_at[step - 1] + high_holds[step - 1]
-      end
-      let high_wave[2 + 4 * step] = high_at[step]
-      let high_wave[3 + 4 * step] = high_wave[1 + 4 * step]
-      let high_wave[4 + 4 * step] = high_at[step] + 1p
-      let high_wave[5 + 4 * step] = high_codes[step] - 40
+      let high_wave[4 * step - 2] = high_at[step]
+      let high_wave[4 * step - 1] = high_codes[step - 1] - 40
+      let high_wave[4 * step] = high_at[step] + 1p
+      let high_wave[4 * step + 1] = high_codes[step] - 40
       let step = step + 1
     end
     let high_end = high_at[2] + high_holds[2]
@@ -190,13 +189,7 @@ foreach pass 0 1
     * vddc late, run until 50 us after it has settled, then dropped and back with vdda and en up. the cases alter
     * their sources without a reset, since each transient finds its own point from zero anyway
     alter @vddc[pwl] = vddc_wave
-    alter @vmodset_offset[pwl] = high_wave
-    * the power-control amplifier comes out of its slew after the step from code 40 to 0 or 8 with en high, and at
-    * fast_cold and -40 c that stopped on a timestep too small under the default gmin of 1e-12 s, while 1e-11 s
-    * went through. the step cap, itl4, abstol, reltol, trap and the order of the codes did not help
-    option gmin=1e-11
-    tran 100n $&high_end 0 1u
-    option gmin=1e-12
+    tran 100n 232u 0 1u
     let points = length(time)
     echo "{$tag}late and drop cases: $&points points"
     rusage totiter
@@ -215,9 +208,8 @@ foreach pass 0 1
     let const.case_ptat = iptat[late_end] / iptat_nominal
     set case = late
     .include sequence_case.inc
-    * the drop case ends where the code steps begin, which its own figures leave out
-    let drop = (time ge 151u) * (time le high_at[0])
-    let drop_end = vecmax(drop * vector(points))
+    let drop = time ge 151u
+    let drop_end = points - 1
     let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)) * drop)
     let const.case_peak_ma = 1e3 * vecmax(total * drop)
     let const.case_vbn_v = vecmax(v(xdut.vbn) * drop)
@@ -226,21 +218,13 @@ foreach pass 0 1
     set case = drop
     .include sequence_case.inc
 
-    * codes with en high, from 222 us at code 40
-    let code_start = high_at[0] - 10u
+    * code 40 with en high, the last 10 us of the drop case
+    let code_start = 222u
     let code_value = 40
     let code_hold = 10u
     set code_state = high
     set code_file = lv_{$tag}late
     .include sequence_code.inc
-    let step = 0
-    while step lt 3
-      let code_start = high_at[step]
-      let code_value = high_codes[step]
-      let code_hold = high_holds[step]
-      .include sequence_code.inc
-      let step = step + 1
-    end
 
     * the selection after vddc is back, in the controller and in the level shifters at vdda
     let bits = (v(xdut.sel0)[drop_end] gt supply_vcore / 2) + 2 * (v(xdut.sel1)[drop_end] gt supply_vcore / 2)
@@ -254,6 +238,31 @@ foreach pass 0 1
     if shifted gt const.select_shifters
       let const.select_shifters = shifted
     end
+
+    * codes with en high, stepped only upward from code 0's own point with capc free, since the power-control
+    * amplifier's recovery from a full slew after a step down from 40 stopped a transient on a timestep too small
+    * at fast_cold and at typical. this transient is no sequence, so no case figure reads it
+    alter vsettle_on dc = 0
+    alter @vddc[pwl] = [ 0 $&supply_vcore 1 $&supply_vcore ]
+    alter @vmodset_offset[pwl] = high_wave
+    tran 100n $&high_end 0 1u
+    let points = length(time)
+    echo "{$tag}codes with EN high: $&points points"
+    rusage totiter
+    let total = i(vmeas_p) + i(vmeas_n)
+    let const.case_temp_c = v(temperature)[0]
+    echo "lv_data lv_{$tag}codes codes with EN high at $&case_temp_c C"
+    wrdata lv_{$tag}codes $lv_nodes
+    set code_file = lv_{$tag}codes
+    let step = 0
+    while step lt 3
+      let code_start = high_at[step]
+      let code_value = high_codes[step]
+      let code_hold = high_holds[step]
+      .include sequence_code.inc
+      let step = step + 1
+    end
+    alter vsettle_on dc = 1
 
     * vddc absent throughout
     alter @vddc[pwl] = [ 0 0 1 0 ]

@@ -104,17 +104,18 @@ end
 
 * modset_offset steps of 1 ps, which pass the codes between inside one time step. with en high, codes 0, 8 and
 * 127 in a transient of their own from code 0's own point, each held until the power-control loop has brought the
-* total to its new level. that takes about 80 us from 0 to 8 at typical, and at 127 the total climbs to the ceiling
-* clamp, which takes about 300 us at typical and more at slow_cold. with en low, at the start of the enable case,
-* codes 0, 8, 127 and 40 again for 10 us each before en rises at 42 us
+* total and the lv nodes to their new levels. at 8, midp in output_stage takes about 200 us at slow_cold, and at 127
+* the total climbs to the ceiling clamp, which takes about 300 us at typical and more at slow_cold. with en low, at
+* the start of the enable case, codes 0, 8 and 127 for 5 us each and 40 again for 10 us before en rises at 27 us,
+* since 40 settles slowest
 compose high_codes values 0 8 127
 let high_holds = vector(3)
 let high_at = 0 * vector(3)
 let high_wave = 0 * vector(10)
 compose low_codes values 0 8 127 40
-compose low_at values 2u 12u 22u 32u
-let low_hold = 10u
-let en_rise = 42u
+compose low_at values 2u 7u 12u 17u
+compose low_holds values 5u 5u 5u 10u
+let en_rise = 27u
 let low_wave = 0 * vector(2 + 4 * 4)
 let step = 0
 while step lt 4
@@ -138,7 +139,7 @@ foreach pass 0 1
     * holds each code 20 us
     setplot const
     let high_holds[0] = 20u
-    let high_holds[1] = 100u
+    let high_holds[1] = 250u
     let high_holds[2] = 450u
     if $pass = 1
       let high_holds = 20u + 0 * high_holds
@@ -284,7 +285,7 @@ foreach pass 0 1
     set case = absent
     .include sequence_case.inc
 
-    * supplies settled with en low, the codes stepped, en rising at 42 us. en low empties capc, so the loop's soft
+    * supplies settled with en low, the codes stepped, en rising at 27 us. en low empties capc, so the loop's soft
     * start of about 1 ms into 10 nF ends after the run, and the overshoot is taken over the settled point's total
     let en_on = en_rise + 10n
     let enable_end = en_rise + 50u
@@ -301,7 +302,7 @@ foreach pass 0 1
     echo "lv_data lv_{$tag}enable enable case at $&case_temp_c C"
     wrdata lv_{$tag}enable $lv_nodes
 
-    * the enable case's figures leave out the code steps between 2 and 42 us
+    * the enable case's figures leave out the code steps between 2 and 27 us
     let enable = (time lt low_at[0]) + (time ge en_rise)
     let const.case_atest_ua = 1e6 * vecmax(abs(i(vatest)) * enable)
     let const.case_peak_ma = 1e3 * vecmax(total * enable)
@@ -312,13 +313,13 @@ foreach pass 0 1
     .include sequence_case.inc
 
     * codes with en low
-    let code_hold = low_hold
     set code_state = low
     set code_file = lv_{$tag}enable
     let step = 0
     while step lt 4
       let code_start = low_at[step]
       let code_value = low_codes[step]
+      let code_hold = low_holds[step]
       .include sequence_code.inc
       let step = step + 1
     end

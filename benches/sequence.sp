@@ -242,11 +242,12 @@ foreach pass 0 1
 
     * codes with en high, stepped only upward from code 0's own point with capc free, since the power-control
     * amplifier's recovery from a full slew after a step down from 40 stopped a transient on a timestep too small
-    * at fast_cold and at typical. this transient is no sequence, so no case figure reads it
+    * at fast_cold and at typical. this transient is no sequence, so no case figure reads it, and its holds have no
+    * fast edge, so it runs under a 2 us step cap
     alter vsettle_on dc = 0
     alter @vddc[pwl] = [ 0 $&supply_vcore 1 $&supply_vcore ]
     alter @vmodset_offset[pwl] = high_wave
-    tran 100n $&high_end 0 1u
+    tran 100n $&high_end 0 2u
     let points = length(time)
     echo "{$tag}codes with EN high: $&points points"
     rusage totiter

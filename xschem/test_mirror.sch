@@ -33,17 +33,21 @@ C {lab_pin.sym} 440 90 0 0 {name=l5 lab=ENBC}
 C {lab_pin.sym} 400 120 0 1 {name=l6 lab=EN}
 C {lab_pin.sym} 440 150 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 120 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 120 0 0 {name=M3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 120 0 0 {name=M3P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 150 0 0 {name=l9 lab=ENC}
 C {lab_pin.sym} 820 120 0 1 {name=l10 lab=ENBC}
 C {lab_pin.sym} 860 90 0 0 {name=l11 lab=VDDC}
 C {lab_pin.sym} 860 120 0 0 {name=l12 lab=VDDC}
-T {lv inverter on vddc} 910 160 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 120 0 0 {name=M3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hv inverter on vddc, because enbc rises 10 to 90 mv over vddc as en rises, through the first stage's gate overlap, which a thin gate at 1.32 v may not take. pmos twice the nmos, as in the vddc-good stage} 910 160 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 120 0 0 {name=M3N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 90 0 0 {name=l13 lab=ENC}
 C {lab_pin.sym} 1240 120 0 1 {name=l14 lab=ENBC}
 C {lab_pin.sym} 1280 150 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280 120 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1700 120 0 0 {name=CENC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 90 0 0 {name=l395 lab=ENC}
+C {lab_pin.sym} 1700 150 0 0 {name=l396 lab=VSS}
+T {about 1.35 pf, so that enbc's fall and rise kick enc no more than about 1 mv past vddc or vss into the controller's thin gates. it adds about 10 ns to en, far inside the reset} 1770 160 0 0 0.16 0.16 {}
 T {vddc good down to vddc} 2480 -60 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 120 0 0 {name=M42P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 150 0 0 {name=l385 lab=GOODC}
@@ -116,6 +120,10 @@ C {lab_pin.sym} 20 1110 0 0 {name=l65 lab=ACT}
 C {lab_pin.sym} -20 1140 0 1 {name=l66 lab=ACTB}
 C {lab_pin.sym} 20 1170 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 1140 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 1140 0 0 {name=CACT model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1110 0 0 {name=l393 lab=ACT}
+C {lab_pin.sym} 300 1170 0 0 {name=l394 lab=VSS}
+T {about 0.2 pf slows act's edges about tenfold, so that the vddc-good trip couples no spike into atest. a capacitor leaves every dc point as it was} 370 1180 0 0 0.16 0.16 {}
 T {level shifters} -40 1380 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=M15P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l69 lab=SELB0C}

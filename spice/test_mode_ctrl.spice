@@ -2,14 +2,15 @@
 
 .subckt test_mode_ctrl VDDC VSS TCK TDI EN VDDC_GOOD SEL0 SEL1 SEL2 held=0
 
-* inputs at vddc levels. en and vddc_good are read at the inverted node inside an input buffer (sg13g2_buf_1's
-* first stage), and the wrapper inverts them back. an adc_bridge with its input high posts an event at the second
-* point of every dc analysis, where it compares against an output state that was never written, and ngspice then
-* solves that point again from zero
-XNEN en_b EN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XPEN en_b EN VDDC VDDC sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-XNGOOD good_b VDDC_GOOD VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XPGOOD good_b VDDC_GOOD VDDC VDDC sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* inputs at vddc levels. en and vddc_good are read at the inverted node of an input inverter, and the wrapper
+* inverts them back. an adc_bridge with its input high posts an event at the second point of every dc analysis,
+* where it compares against an output state that was never written, and ngspice then solves that point again from
+* zero. the inverters are hv devices, because the edges of the test mirror's down-shifters kick their outputs a
+* few millivolts past the rails, beyond what a thin gate may take at 1.32 v
+XNEN en_b EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XPEN en_b EN VDDC VDDC sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XNGOOD good_b VDDC_GOOD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XPGOOD good_b VDDC_GOOD VDDC VDDC sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 .model input_bridge adc_bridge(in_low=0.45 in_high=0.65 rise_delay=10p fall_delay=10p)
 ainputs [TCK TDI en_b good_b] [tck_d tdi_d en_b_d good_b_d] input_bridge
 

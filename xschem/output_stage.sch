@@ -162,12 +162,12 @@ C {lab_pin.sym} 2720 -920 0 0 {name=l81 lab=VCAS}
 C {lab_pin.sym} 2680 -950 0 0 {name=l82 lab=PGATE}
 C {lab_pin.sym} 2720 -980 0 0 {name=l83 lab=VDDA}
 C {lab_pin.sym} 2720 -950 0 0 {name=l84 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -750 0 0 {name=MPDROP l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -750 0 0 {name=MCASCOPY l=0.45u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -780 0 0 {name=l85 lab=PGATE}
-C {lab_pin.sym} 2680 -750 0 0 {name=l86 lab=PGATE}
+C {lab_pin.sym} 2680 -750 0 0 {name=l86 lab=VDDC}
 C {lab_pin.sym} 2720 -720 0 0 {name=l87 lab=PDROP}
 C {lab_pin.sym} 2720 -750 0 0 {name=l88 lab=VSS}
-T {drops the slice drain into the lv range} 2750 -760 0 0 0.2 0.2 {}
+T {hv cascode on vddc, so the slice drain sits a threshold under vddc and never beyond the core supply, also while vddc is absent. wide, for a small vgs at slow_cold} 2750 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -580 0 0 {name=l89 lab=PDROP}
 C {lab_pin.sym} 2680 -550 0 0 {name=l90 lab=VH}

@@ -284,3 +284,14 @@ C {sg13g2_pr/rppd.sym} 3900 -1500 0 0 {name=RSHDEG w=0.5e-6 l=19e-6 model=rppd b
 C {lab_pin.sym} 3900 -1530 0 0 {name=l5175 lab=VDDC}
 C {lab_pin.sym} 3900 -1470 0 0 {name=l5176 lab=SHS}
 T {about 10 kohm, makes the reference current nearly linear in vddc - vh} 3930 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -950 0 0 {name=MEARF l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6420 -980 0 0 {name=l2001 lab=VDDC}
+C {lab_pin.sym} 6380 -950 0 0 {name=l2002 lab=VSS}
+C {lab_pin.sym} 6420 -920 0 0 {name=l2003 lab=EAR}
+C {lab_pin.sym} 6420 -950 0 0 {name=l2004 lab=VDDC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -750 0 0 {name=MEAGF l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6420 -780 0 0 {name=l2005 lab=VDDC}
+C {lab_pin.sym} 6380 -750 0 0 {name=l2006 lab=VSS}
+C {lab_pin.sym} 6420 -720 0 0 {name=l2007 lab=EAG}
+C {lab_pin.sym} 6420 -750 0 0 {name=l2008 lab=VDDC}
+T {floor of about 0.1 ua into each diode load, equal on both sides. while vbn is held the pair is off, and a load resting on leakage was pulled under vss as the replica's tail node fell} 6450 -960 0 0 0.2 0.2 {}

@@ -493,7 +493,9 @@ Sequence transients on a 1 us cap held out
   0.0512 uA under a 1 us cap, 0.0532 uA with the VDDC edge drawn in ten segments under the same cap, and 0.0548
   uA under the 20 ns cap. With all three transients on a 1 us cap, the whole run of commit e3c8b55 stopped in the
   EN case at fast_cold on a timestep too small at the PTAT core's turn-on. The late and EN cases are back on their
-  20 ns cap and the VDDC-absent case on its 500 ns one, so the bench keeps only the two resets that it dropped.
+  20 ns cap and the VDDC-absent case on its 500 ns one, so the bench keeps only the two resets that it dropped. The
+  late and drop cases now run under a 1 us cap with a vertex every 20 ns on VDDC's edges, and the enable case under
+  a 100 ns cap (Step cap and edge vertices of the sequence cases).
 
 Run cost of the knee, test-pin and sequence benches
   Each analysis and each failed continuation costs a point from zero by dynamic gmin stepping, 900 to 1,700
@@ -550,7 +552,9 @@ Run cost of the knee, test-pin and sequence benches
   Every test-pin value that the run prints is unchanged in every digit, because its points are the same ops.
   Two mismatch draws of the knee bench at typical gave knees of 1.35 and 0.91 C and tempcos of 1.413 and 1.378
   %/C. With the planted fault (start-code bus MSB first) the knee row missed at 33.3 C at typical, but that run
-  took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes.
+  took 712 s, because MODSET was run again and sweeps were carried past their tops for most codes. Each sequence
+  case now reports its PTAT current at its end as a share of 10 uA at 27 C, because a transient fallback can leave
+  the PTAT loop at zero current (PTAT check and step caps of the sequence cases).
 
 Junction limiting at the second point of a sweep
   A knee run at typical found 45 points from zero: the first point of each of its 17 dc analyses, 12 second points
@@ -1170,7 +1174,9 @@ Sequence cases from zero
   1 ns, and prints the settled total, each case's total at its end and the overshoot. EN low discharges CAPC,
   so the enable case starts its loop from zero, and its soft start of about 1 ms into 10 nF ends after the
   run; its settled point is the one the deck prints. With the bias now fed from VDDA alone, the late case at
-  fast_cold peaked at the settled total (14.32 mA, 3 uA of overshoot).
+  fast_cold peaked at the settled total (14.32 mA, 3 uA of overshoot). The enable case now also steps MODSET through
+  0, 8, 127 and 40 with EN low before EN rises, and the EN-high codes run in a transient of their own from MODSET
+  0's own point with CAPC free (Code steps with EN high moved out of the drop case).
 
 Tail overshoot at VDDC's arrival
   In the sequence deck's late-VDDC case at fast_cold, IMOD rose to 7.9 mA at 101.3 us, about 0.3 us after VDDC
@@ -1252,3 +1258,440 @@ Supply deck stopped by a heap error
   ngspice here is stripped, so the functions have no names. A small deck that alters a source's PWL from 4 to
   36 values and runs a transient showed no error under valgrind, so that alter alone does not cause it. The
   fault is in ngspice, whether glibc stops on it depends on the heap's layout, and it stays open.
+
+Output stage
+------------
+
+Shift on a wide device
+  The reference slice's drain was first hung from MCREF (40/0.13 um on VH, at MSWFOLLOW's density) with MMSHIFT at
+  10/1 um carrying only the floor current of about 2.3 uA. MMSHIFT then sat deep in weak inversion and lifted
+  IMODREF only 0.13 V above VBN at fast_cold and 105 C, so IMODREF (0.415 V) stood 17 mV above DREF and MCREF was in
+  triode. DREF read 0.40 V against 0.56 V at the pair's on drain (MIDN), and IMOD/imod_ref read 99.33 to 99.90 at
+  MODSET 127 and 98.07 to 99.80 at MODSET 40 over -40 to 105 C (modulation-ratio deck at fast_cold, on the circuit
+  between commits 9751cc7 and c0d673b). The shift needs a narrow, long device. It could be narrow only because the
+  hold also took imod_ref at IMODREF (MHOLDREF), so that MMSHIFT never carried the whole reference current.
+
+Shift of 1/8 um on a 1 uA floor
+  With MMSHIFT at 1/8 um and the floor source at about 1.2 uA (two 0.3/20 um hv pMOS in series), IMODREF stood
+  0.13 V over DREF at fast_cold and 105 C (0.665 against 0.532 V), and DREF fell 23 mV under MIDN, the edge of
+  MCREF's saturation. The ceiling bench at fast_cold read 20.60 mA at most and 20.42 mA at least with this shift. At
+  0.5/12 um the shift is 0.55 V there, and DREF sits within 5 mV of MIDN at 105 C. IMODREF rises to 0.99 V at
+  slow_cold at the clamp, which keeps every lv terminal difference of the reference far under 1.32 V. These runs
+  were the modulation-ratio deck and the ceiling bench at fast_cold, on the circuit between commits 9751cc7 and
+  c0d673b.
+
+Tail copy's cascode on VCAS without a start leg
+  MPDROP, the second hv diode that set MSWCOPY's drain from VDDA, was replaced by MCASCOPY, an hv cascode at the
+  output cascode's density with its gate on VCAS. VCAS is charged only by MPOUT, which mirrors the copy's own
+  current, so the branch has a state with no current. The operating points with both supplies up found the working
+  state, but in the sequence deck's late-VDDC case VCAS stayed at zero after VDDC arrived. The total at the end of
+  the case read the bias alone, 5.62 mA at slow_hot against 20.60 mA settled and 7.31 mA at fast_cold against
+  12.95 mA, and the rows read as met only because IMOD never rose (sequence bench at slow_hot and fast_cold, commit
+  e425c91). A start leg (MSTARTC on VH over MTSTART, a 1/50 tail slice on VBN) was added to feed PGATE whenever VDDC
+  and VBN are up, with about 10 % of the copy's current. It carries nothing while VBN is held, so VCAS is not pumped
+  up while the follower's tail is off.
+
+Start leg on a 1/50 tail slice
+  With the start leg (MSTARTC, 0.5/0.45 um on VH, over MTSTART, a 1/50 tail slice on VBN) the late-VDDC case settled
+  at the right total (20.61 mA at slow_hot, 12.96 mA at fast_cold), but the total overshot it by 10.1 mA at slow_hot
+  (30.8 mA peak, VBN 0.399 V against 0.343 V settled) and by 4.8 mA at fast_cold (17.8 mA). These were the sequence
+  bench at slow_hot and fast_cold on the circuit between commits e425c91 and 89b6a02. VCAS rose only once the start
+  leg had lifted it far enough for MCASCOPY to conduct, so the stack came up well after VBN, and the tail node's
+  rise pushed charge into VBN through the tail's gate-drain capacitance, as in the first hold. The shifted reference
+  pulls VBN down only through the floor sink (about 0.9 uA into the tail's gates), so the excess stays for tens of
+  microseconds. The copy then lost its switch slice and its regenerative loop. MTCOPY sits under MCASCOPY, an hv
+  cascode of 80/0.45 um gated by VH, so its drain sits within about 0.1 V of the tail node (0.31 to 0.40 V against
+  0.25 to 0.28 V at fast_cold, 0.15 against 0.18 V at slow_cold and MODSET 40), and VCAS follows VBN from the start,
+  as it did with the diode drops (modulation-ratio deck at slow_cold and fast_cold on the same circuit).
+
+Narrow shift on the floor current alone
+  With MMSHIFT at 0.5/12 um on the floor current alone, MHOLDREF holding IMODREF at VSS while VBN is held, and MTREF
+  a whole unit, the late-VDDC case at fast_cold overshot the settled total by 2.72 mA (15.68 against 12.95 mA). When
+  the hold let go, the whole reference current had to charge the tail's gates through the narrow shift, so IMODREF
+  rose to 2.81 V (an lv gate 2.5 V over its source), VBN overshot by 15 mV, and the only path that pulls VBN down
+  again was the floor sink of about 0.9 uA. These figures and the waveforms are from the sequence bench and a copy
+  of its late case at fast_cold, on the circuit between commits e425c91 and 89b6a02. The shift needs a share of the
+  reference current and a diode on VBN, so MTREF gave up fingers to MSINK again and MHOLDREF was removed, while the
+  floor pair stays.
+
+One sink finger
+  With MSINK as one 5 um finger diode-connected on VBN (MTREF 14 fingers, MSWREF and MCREF at 14/15 of their unit
+  widths) and MMSHIFT at 5/2 um, IMODREF stayed under 0.72 V through the late case. VBN still rose 9 mV over its
+  settled level while VH handed over from VDDC to its loop and VCAS came up, and the total overshot by 1.14 mA at
+  fast_cold (14.19 against 13.05 mA). One finger's conductance holds VBN too weakly against the drop of TREF with VH
+  and the tail's kick. The ratio read 99.44 to 100.62 at fast_cold and MODSET 127. Both figures are from a copy of
+  the sequence bench's late case and the modulation-ratio deck at fast_cold, on the circuit between commits e425c91
+  and 89b6a02.
+
+Three sink fingers of 5 um
+  With three 5 um sink fingers (MTREF 12 fingers, MSWREF 4 um, MCREF 32 um, MMSHIFT 8/2 um) the late case at
+  fast_cold overshot by 0.62 mA (13.85 against 13.23 mA), and the ratio read 102.37 to 103.31 at fast_cold, so the
+  narrowed fingers took back too much. The fingers went to 5.7 um, which brings the ratio back near 100 at both cold
+  corners (Modulation ratio with the final reference). At slow_cold three fingers with their drains at VBN add to
+  the drift at the cold end. These runs were a copy of the sequence bench's late case and the modulation-ratio deck
+  at fast_cold and slow_cold, on the circuit between commits e425c91 and 89b6a02.
+
+Release overshoot at fast_cold with three sink fingers
+  With MSINK at three 5.7 um fingers the sequence deck's late-VDDC case overshot the settled total by 0.58 mA at
+  fast_cold (13.61 against 13.03 mA, VBN 0.2767 V at its peak), against the 0.5 mA that the plan allows and the
+  0.31 mA of the diode reference, and by nothing at slow_hot (20.53 mA). These were the sequence bench at fast_cold
+  and slow_hot, commit 89b6a02. VBN rises under the hold while VH still stands at VDDC, so TREF sits about 0.4 V
+  above its settled level, and MTREF, at the larger drain voltage, holds VBN a little low. When VH hands over to its
+  loop, TREF falls, the loop lifts VBN, and the tail's rise as VCAS arrives adds a kick through the tail's
+  gate-drain capacitance. With three of the unit's fifteen fingers on VBN the diode holds VBN against that far
+  better than one finger (1.14 mA) but still less well than the whole unit. This stays open.
+
+Modulation ratio with the final reference
+  IMOD/imod_ref was taken over -40 to 105 C with data low, TCSTART 0 and TCSLOPE 15, from a dc temperature sweep of
+  the whole driver with an ammeter on IMODREF, at fast_cold and slow_cold on the circuit between commits e425c91 and
+  89b6a02. It read 99.55 to 100.27 at MODSET 127 and 99.33 to 99.55 at MODSET 40 at fast_cold, and 98.60 to 100.51
+  at MODSET 127 and 98.83 to 100.55 at MODSET 40 at slow_cold, where slow_hot, with the same slow process and
+  supplies, reads alike. The diode reference read 99.61 to 102.47 at fast_cold. Typical was not run on the final
+  reference. The rest of the spread at fast_cold comes from GN sitting 70 mV under VH at 105 C, so that TREF, which
+  follows VH, stands about 45 mV above the tail node. That belongs to the predriver's last stage.
+
+Operating point with EN low at fast_cold
+  A deck that checks the terminal differences of every lv device in output_stage found every point with EN high at
+  fast_cold, but with EN low its operating point from zero failed in gmin stepping, source stepping and the
+  transient fallback at MODSET 0 and 40, and converged at MODSET 8 (fast_cold, commit 6683fe7). With EN low the PTAT
+  generator and imod_ref are off, so only the floor pair keeps the reference alive, and the rest of the driver rests
+  on leakage. The diode reference was not run at the same points, so it is not known whether the floor pair made
+  this worse. This stays open.
+
+Tail copy under an hv cascode on VH
+  With MTCOPY under MCASCOPY (80/0.45 um, gate on VH) and no switch slice, every lv device of output_stage kept its
+  terminal differences within 1.32 V with EN high at fast_cold at MODSET 0, 8, 40 and 127 (commit 6683fe7). The
+  largest, 1.320 V, is MSWFOLLOW's drain on VDDC against the substrate. The opcheck grid converged at all 36 points
+  of fast_cold, but at slow_hot (ss) the points at -40 C, VDDC 1.32 V, TCSTART 0 and MODSET 0 and 127 failed in gmin
+  stepping, source stepping and the transient fallback (108 and 133 s each), the pair that failed with the first
+  shifted reference (make opcheck at fast_cold and slow_hot, commit 45960ed). In a single-point deck of the same
+  point at MODSET 127 the operating point converged by gmin stepping (2,938 iterations) with the same reference and
+  the old copy chain (MPDROP and MSWCOPY), and failed again with MPDROP kept above the cascode on VH (on the circuit
+  between commits 45960ed and 9fd13fe). The hv device on VH in place of the lv switch slice therefore loses the
+  point. The copy is back on its two diode drops and MSWCOPY, which leaves the 1.44 V of MSWCOPY at fast_cold open.
+
+Operating point at ss and 1.32 V with the final reference
+  With the copy back on MPDROP and MSWCOPY, make opcheck found all 36 points of fast_cold by gmin stepping (86,470
+  iterations), but at slow_hot it found 34 by gmin stepping, and 2 failed in every fallback: -40 C, VDDC 1.32 V,
+  TCSTART 15, MODSET 127 (172 s) and 27 C, VDDC 1.32 V, TCSTART 0, MODSET 0 (182 s), in 147,465 iterations (make
+  opcheck at fast_cold and slow_hot, on the circuit between commits 45960ed and 9fd13fe). The points that fail move
+  with small changes of the circuit, since the hv cascode on VH lost the two TCSTART 0 points at -40 C instead (Tail
+  copy under an hv cascode on VH), as with the first shifted reference. The floor pair alone therefore does not make
+  the shifted reference's point from zero robust at ss and 1.32 V. The nodes that rest on little current were not
+  traced. This stays open.
+
+Knee at typical with the final reference
+  One nominal run of the knee bench at typical read 0.216 C of knee error and 1.390 %/C of tempco, with 40 points
+  found from zero (17 first points and 23 failed continuations), in 5.2 CPU minutes as before (commit 9fd13fe). With
+  the diode reference the same bench read 1.448 %/C and 41 points from zero (commit 9751cc7).
+
+Predriver and test pin
+----------------------
+
+Integration order of the test-pin transient
+  The selection transient runs at order 2, which halves the time steps at each change of selection, and its readings
+  are settled values, so those steps need no tight truncation error. xtrtol nevertheless stays at 7 (Test-pin
+  transient on a looser truncation error). In the force sweep order 2 lost the sweep's third point as well as its
+  second to a point from zero, so the sweep runs at order 1.
+
+Level shift ahead of the gate driver, first sizes
+  A level shift was placed between the first stage and the gate driver. Each first-stage output reaches its
+  gate-driver input through about 3 kohm of rppd bypassed by 0.4 pF of MIM, a sink at the gate-driver input draws
+  the shift current, and a pMOS source gated at VH puts the same current into the first-stage output, so the first
+  stage keeps its levels. The current comes from a pMOS reference gated at VH, which conducts only as VDDC - VH
+  passes its threshold, plus a floor of a few hundred nA from a long pMOS, so it is largest at fast_cold and near
+  zero at slow_cold. Every node has a resistor or a device with a current to its rail.
+
+  The sizes were found from operating points of the whole driver at the 2 mA code with data low, at each corner on
+  the circuit between commits 9751cc7 and 432ad6a. With 12 sink units on the 24/0.13 um gate-driver pair the gate
+  high sat within 2.3 mV of VH at fast_cold against 39 mV before, but the shift took the on side's gate down to
+  0.79 V, the pair's common source fell to 0.08 V, the gate driver's tail went into triode (1.87 mA against
+  2.32 mA), and the swing fell from 0.365 to 0.324 V. With 8 and 6 units the common source stood at 0.15 and 0.19 V
+  and the gate high 4.7 and 6.8 mV under VH, with a swing of 0.392 and 0.403 V. At typical the shift was only 55 mV,
+  since the reference then conducts little, and the gate high stayed 7.6 mV under VH. The fix was a wider
+  gate-driver pair (48/0.13 um, which needs less VGS on its on side, so its common source rises to 0.21 V at
+  fast_cold) and a 16/1 um reference under about 10 kohm of rppd, whose current then grows about linearly with
+  VDDC - VH instead of exponentially. With those the gate high sits 0.1 to 2.1 mV under VH at every corner at the
+  2 mA code and 0.8 to 0.9 mV at the clamp.
+
+Tail test replica's cascode
+  XM34T in test_mirror was 10 um against MCASP's 1360 um, 1/136. At 13.6 um RTAIL sits 19 mV under the pair's drain
+  MIDN at fast_cold and the 2 mA code (32 mV before) and 13 mV under it at typical. The rest comes from the tester's
+  1.0 V on ATEST against about 2 V on OUTN, which the hv cascode's DIBL carries to its source.
+
+Compliance at fast_cold after the gate high reached VH
+  With the pair's on gate at VH, the compliance bench at fast_cold found no force for 20 mA into OUTP at 1.4 V, so
+  neither compliance nor stack_margin was measured there (commit 9420603). The tester's trim at 27 C chose
+  CEILSET 10 for 20.392 mA (0.41 steps under 20.5 mA), where the same bench on the predriver and test mirror of
+  commit 9751cc7 chose 11 for 20.595 mA. The ceiling then loses 2.5 % from 27 to -40 C at ff (2.7 % before), so the
+  total at the ceiling force is 19.877 mA at -40 C, against 20.046 mA before. The code moved because IMOD/imod_ref
+  rose by about 1 % at the trim point. The tail node now sits where its replicas sit (TRT and TRV within 2 mV of
+  TAIL), but the modulation reference's switch slice MSWREF still has its drain on VBN and sits in triode, so TREF
+  stands 51 mV under the tail node at fast_cold and the 2 mA code (20 mV before, when the pair's low gate high hid
+  most of it). The 1.25 % trim step and the 2.5 % cold drift leave a trimmed total between about 19.86 and 20.11 mA
+  at -40 C at ff, so the row had passed before by 0.05 mA on a trim in the upper half of its step.
+
+  With the force at the top of its range, in a copy of the compliance bench at fast_cold on commit 9420603, the
+  stack's margins at 0.8 V were 0.118 V (tail), 0.219 V (cascode), 0.162 V (bias sink) and 0.237 V (bias cascode),
+  with 0.34 % of droop. The ceiling bench at fast_cold read ceiling_reach 20.029 mA (20.2 before) and ceiling_total
+  21.152 mA (21.1 before, pending) on the same commit. The cure lies in the output stage (MSWREF's drain at the
+  pair's drain level) and in the ceiling's drift, and it stays open in the predriver.
+
+CML swing at the cold corners
+  GN - GP with data low at the 2 mA code read 0.421 V at fast_cold and 0.408 V at slow_cold (0.365 and 0.392 V
+  before), 0.507 V at typical and 0.509 V at slow_hot (VH loop bench, at typical on the circuit between commits
+  432ad6a and ef7e492 and at the other corners on commit 9420603). The gate driver's tail is a PTAT copy, 0.78 times
+  its 27 C value at -40 C, and its loads are about 165 ohm at bcs, so the swing at the cold corners is set by
+  current and no longer by the off side. A larger load leaves no room at slow_hot, where the pair's common source
+  already sits at 0.13 V under a VH of 0.77 V. The 0.5 V rule stays unmet at the cold corners, as it was before. The
+  off switch carries under 0.01 % of IMOD at 2 mA at every corner.
+
+Operating point lost at tt, -40 C and 1.32 V with the level shift
+  With the level shift at about 3 kohm and 8 sink units, make opcheck at typical and fast_cold found 71 of its 72
+  points by gmin stepping, and the tt point at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 127 failed in gmin
+  stepping, source stepping and the transient fallback (20,539 iterations, 116 CPU s, commit 9420603). A
+  single-point deck of the failing point, on the circuit between commits 9420603 and b75ffd4, also failed with the
+  shift reference off (only the floor current), and converged by gmin stepping with the gate driver fed straight
+  from the first stage (2,395 iterations), with the pair at 36 um (2,758) and with the shift at about 1.5 kohm and
+  twice the current (2,992). The last keeps the gate high within 0.3 mV of VH at that point and halves the shift's
+  time constant, so it was taken.
+
+  In the grid's run with the 1.5 kohm shift (make opcheck at typical and fast_cold, commit b75ffd4) the neighbouring
+  point, tt at -40 C, 1.32 V, TCSTART 7 and MODSET 127, failed in every fallback instead (38,956 iterations, 198
+  CPU s), with the other 71 points found by gmin stepping. The single-point deck with the gate-driver pair at
+  36/0.13 um, with the shift at 3 kohm and 8 units or at 1.5 kohm and 16 units, converged by gmin stepping at both
+  TCSTART 7 and 15 (2,970 to 3,203 iterations, on the circuit between commits b75ffd4 and 26d42f2), so the pair went
+  to 36 um with the 3 kohm shift. Which of these variants loses a point is not understood. The points lost were
+  where the kit's npn in ptat_gen stopped the transient fallback, far from the predriver, and small changes in one
+  block are known to tip one of the grid's points.
+
+Figures taken on the 48 um pair and not rerun on the 36 um one
+  The PRBS runs at slow_cold, the VH loop runs at slow_hot, slow_cold and typical, the compliance runs, the supply
+  run and the ceiling run were taken with the 48/0.13 um gate-driver pair (commit 432ad6a and the probe change after
+  it). The grid's lost points moved the pair to 36 um at the end, and only the test-pin bench at every corner, both
+  sets of mismatch draws, the grid, the PRBS bench at typical, slow_cold and fast_cold and the VH loop bench at
+  fast_cold were repeated on it (commit 26d42f2).
+
+Sequence bench
+--------------
+
+PTAT check and step caps of the sequence cases
+  A 1 us step cap read the sub-ns glitch on ATEST near 0.9 V of VDDC 3 to 7 % low, also with VDDC's edge drawn in
+  ten segments, which is why the late-VDDC case had a 20 ns cap (Sequence transients on a 1 us cap held out). An
+  operating point with VDDC at zero can fall back to ngspice's transient point at its default settings, which can
+  leave the PTAT loop at zero current, so each case reports its PTAT current at its end as a share of 10 uA at 27 C.
+  The VDDC-absent case alters its sources without a reset, since each transient finds its own point from zero
+  anyway. The enable case kept its 20 ns cap, because at fast_cold a longer step ran into the PTAT core's turn-on
+  and stopped on a timestep too small.
+
+MODSET sweep for the thin-oxide check
+  To cover every MODSET code with EN high and low at the corner, the sequence deck first swept the code node in one
+  dc analysis (vmodset_offset 0 to 127 in steps of 1, nested in EN 1 and 0). At typical the sweep failed to continue
+  at nearly every code step, and each failure cost a point found from zero by dynamic gmin stepping. There were 8
+  such points within the first minute of the sweep, when it was stopped (sequence bench at typical, on the circuit
+  between commits 9751cc7 and cbe5054). A code step moves several bit pins by a whole VDDA at once through the
+  fixture's floor functions, so the linearised step from the last point is far from the next one. A sweep of EN at
+  fixed codes failed in the same way (Operating-point grid with MODSET 8 and 40).
+
+ATEST spike in the VDDC-drop case
+  The VDDC-drop case, in which VDDC falls from its level to zero in 1 us with VDDA and EN up, stays absent for 29 us
+  and returns in 1 us, read 0.321 uA of ATEST at typical against at most 0.1 uA. This was the sequence bench at
+  typical on the circuit between commits 9751cc7 and cbe5054, traced with the same deck and more saved nodes. The
+  current is a bipolar spike of about +0.25 and -0.07 uA lasting about 0.2 ns at 151.32 us, with VDDC at 0.816 V,
+  exactly where the test mirror's VDDC-good chain trips. VGOOD falls from 3.3 V to 0.8 V in about 10 ns, and ACT
+  then falls from 3.3 V to 0 in about 0.5 ns. No replica turns on. The replica gates GT and GB stay within 2 mV of
+  VSS, the selection is 000 in the controller and in the level shifters throughout (Q0, Q1 and Q2 within 50 mV of
+  VSS) and returns to 000 after VDDC is back, and ATEST is 1.5 nA before and after the spike. The late case's glitch
+  near 0.9 V of rising VDDC (0.05 uA) has the same shape. The row test_pin_sequence takes the peak of the absolute
+  ATEST current, so it fails with this case. The path by which ACT's 0.5 ns edge reaches ATEST in the test mirror
+  was not found, and slowing ACT's edge was the first fix tried (Longer ACT inverter held out).
+
+Core supply of the sequence cases after the trim
+  The tester's trim sets VDDA 3.3 V and VDDC 1.2 V and resets, and a reset evaluates the deck's .csparam lines
+  again, so after the trim corner_vdd and corner_vcore read 3.3 and 1.2 V at every corner. The sequence deck took
+  VDDC's level for its altered sources from corner_vcore, so the enable case ran with VDDC at 1.2 V at slow_hot,
+  slow_cold and fast_cold (1.08 and 1.32 V intended), in the deck as it stood before too. In the first runs of the
+  deck with the drop case the same error put the late and drop cases at 1.2 V and skipped fast_cold's 105 C pass,
+  since the pass is chosen by VDDA (sequence bench at fast_cold and slow_cold, on the circuit between commits
+  9751cc7 and cbe5054). The deck now reads both supplies before the trim.
+
+Longer ACT inverter held out
+  With M14P and M14N, the ACT inverter of the test mirror, lengthened from 0.45 to 4.5 um, so that ACT's edges are
+  about ten times slower, the late and drop cases at fast_cold read 0.0053 and 0.066 uA of ATEST against 0.087 and
+  0.389 uA before. Both runs had VDDC wrongly at 1.2 V (Core supply of the sequence cases after the trim). The run
+  with the longer inverter was on the circuit between commits 17f5225 and 16ae2e4, and the run before it on the
+  circuit between commits 9751cc7 and cbe5054. ACT is static in every other bench. With the longer inverter the late
+  case's operating point at slow_cold (VDDC at zero) failed dynamic gmin, true gmin and source stepping and then the
+  transient fallback on a timestep too small at ptat_gen's QA0, so the run was void (sequence bench at slow_cold, on
+  the circuit between commits 17f5225 and 16ae2e4), while the same point had converged with the 0.45 um inverter (on
+  the circuit between commits 9751cc7 and cbe5054). The inverter is back at 0.45 um, and a MIM capacitor of 12 x
+  12 um (about 0.2 pF) on ACT slows its edges in its place, which leaves every DC point unchanged.
+
+Step cap and edge vertices of the sequence cases
+  The late case had run 7,705 time steps under its 20 ns cap, most of them with VDDC absent or settled. VDDC's edges
+  are now drawn with a vertex every 20 ns, and the rest of the case runs under a 1 us cap. Each vertex costs ngspice
+  about six time steps, because it restarts its step after every breakpoint. Vertices for 1.5 us around each edge
+  gave 1,779 steps for the late and drop cases together at typical, and vertices on the 1 us edges alone gave 1,553
+  at fast_cold (sequence bench on the circuit between commits 9751cc7 and cbe5054). At typical the late case's ATEST
+  glitch read 0.0485 uA against 0.0501 uA under the 20 ns cap in a single run of the sequence bench at typical. The
+  enable case ran under a 100 ns cap in place of 20 ns at fast_cold and slow_cold with no timestep too small (1,034
+  steps against 3,108 at fast_cold).
+
+Thin-oxide check over the sequences
+  The sequence bench now checks all six terminal pairs of every sg13_lv device (60 devices, 51 nodes) over every
+  analysis of the run. MSWCOPY in output_stage fails at every corner run so far. At fast_cold's settled point
+  (MODSET 40, EN high, -40 C) it holds 1.437 V drain to source, as row T4 of the design review records, and 1.719 V
+  drain to bulk, since PDROP is 1.72 V over VSS. While VDDC is absent in the late and absent cases its drain rises
+  further, to 2.36 V at -40 C and 2.61 V at 105 C at fast_cold, 2.24 V at typical and 1.82 V at slow_cold (sequence
+  bench at each of these corners, on the circuit between commits 17f5225 and 16ae2e4). Two more devices stand over
+  1.32 V at fast_cold once MSWCOPY is left aside, XM3N in test_mirror (Capacitor on ENBC held out) and XMEAR in
+  predriver (Drain of XMEAR below VSS as EN rises). The row lv_terminal_max is listed as pending with these figures.
+
+Operating-point grid with MODSET 8 and 40
+  No cheap analysis was found that covers MODSET 0, 8 and 127 in the sequence deck. A sweep of the code fails to
+  continue at each step (MODSET sweep for the thin-oxide check). The deck then swept EN from 0 to 1 in steps of 0.05
+  at MODSET 0, 8, 40 and 127, meant as four dc analyses that each find only their first point from zero. At typical
+  that sweep failed to continue six times in its 21 points, with seven points found from zero for each code at about
+  a minute of CPU each (a single run of the sequence bench at typical, in which MODSET 0 and 8 read 2.03 V on
+  MSWCOPY). The sequence deck therefore covers MODSET 40 (its own code) with EN high at the settled point and
+  through the cases, and with EN low at the start of the enable case. The operating-point grid takes MODSET 0, 8, 40
+  and 127 with EN high at every corner, temperature, core supply and start code of its grid, which doubles its cost
+  (a make target, not CI).
+
+Run cost of the sequence bench
+  Each run below is ``signoff sim sequence --samples 0 -j 1`` at one corner, with two or three other simulations on
+  the machine. CPU minutes are from the run-cost script and user seconds from ``/usr/bin/time``. The runs at
+  typical, slow_cold and fast_cold were on the circuit between commits 17f5225 and 16ae2e4, and the run at slow_hot
+  on commit e5b8645. The earlier deck took 2.9 CPU minutes with 8 points from zero in a single run of the sequence
+  bench at typical.
+
+  ==========  ========  ======  ===========  =================
+  corner      CPU min   user s  from zero    Newton iterations
+  ==========  ========  ======  ===========  =================
+  typical     2.3       136     8            17,239
+  slow_hot    1.6       94      8            14,493
+  slow_cold   2.1       130     8            20,086
+  fast_cold   3.7       221     12           32,211
+  ==========  ========  ======  ===========  =================
+
+  fast_cold runs every case at -40 and at 105 C. The same deck there took 172 user seconds (2.9 CPU minutes, 32,812
+  iterations) in a run with less else on the machine and with the longer ACT inverter (on the circuit between
+  commits 17f5225 and 16ae2e4), so about a fifth of the 3.7 minutes is the machine's load.
+
+Operating-point grid at typical
+  make opcheck at typical alone, with MODSET 0, 8, 40 and 127 in its grid, found all 72 points by dynamic gmin
+  stepping in 16.3 CPU minutes (180,017 iterations, commit e5b8645). MSWCOPY is the largest at 63 of the points,
+  with its largest drain to bulk, 2.03 V, at 27 C, VDDC 1.08 V, TCSTART 15 and MODSET 0. It falls with the code
+  (1.60, 1.37 and under 1.2 V at MODSET 8, 40 and 127 at that point), since less current through MSWCOPY leaves its
+  drain nearer the diode drops from VDDA. At MODSET 127 the largest is an lv gate at its own core supply (1.2 or
+  1.32 V), within the limit.
+
+MODSET steps with EN high held 10 us
+  The sequence deck now steps MODSET inside its transients, with EN low at the start of the enable case (0, 8, 127
+  and back to 40, 5 us each, before EN rises) and with EN high after the drop case has settled (0, 8 and 127). With
+  EN high each code was first held 10 us. The total was still moving at MODSET 0 and 8, by 0.081 and 0.078 mA over
+  the last 2 us at typical and by 0.073 and 0.083 mA at fast_cold and -40 C, and MIDP in output_stage moved by
+  19.6 mV over the last 2 us at fast_cold (sequence bench at typical and fast_cold, on the circuit between commits
+  c21f315 and cd01a7d). The power-control loop is what moves, since a new code moves the loop's settled point and
+  the loop brings the bias there through the 10 nF on CAPC. With each code held 300 us at typical on the same
+  circuit, the total took about 150 us to settle from MODSET 40 to 0 (14.98 to 8.41 mA) and about 80 us from 0 to 8
+  (9.69 mA), and at 127 the total rose to the ceiling clamp (20.44 mA) while CAPC kept winding up, 0.04 mA over the
+  last 60 us. The holds are now 150, 100 and 300 us, and the post fails a run whose total moves by more than 0.1 mA
+  over the last fifth of any hold, or any lv node by more than 10 mV.
+
+Capacitor on ENBC held out
+  XM3N, the lv nMOS of the EN down-shifter's second inverter in test_mirror, saw 1.331 V gate to source at fast_cold
+  and -40 C and 1.328 V at 105 C just after EN rose in the enable case (sequence bench at fast_cold, on the circuit
+  between commits 17f5225 and 16ae2e4). ENBC, the hv inverter's output on VDDC, rises about 10 mV above VDDC on EN's
+  10 ns edge, because the gate overlap of M1 and M2 couples EN's rise into ENBC before M2 turns on, and M1 returns
+  the charge to VDDC only through its on-resistance. In a deck of the four devices alone with EN through 1 kohm,
+  ENBC peaked at 1.3334 V at ff, -40 C and 1.32 V, and a MIM capacitor from ENBC to VSS of 8 x 8, 12 x 12, 16 x 16
+  and 20 x 20 um brought it to 1.3276, 1.3249, 1.3232 and 1.3222 V. A capacitor only divides the injected charge, so
+  ENBC stays above VDDC at any size, and the same edge lifts ENBC 90 mV over VDDC at ss, -40 C and 1.08 V. The
+  second inverter is now made of hv devices, 2/0.45 and 1/0.45 um as in the VDDC-good stage, which adds 0.5 to
+  1.3 ns to ENC's edges, and no sg13_lv device is left on ENBC.
+
+Drain of XMEAR below VSS as EN rises
+  XMEAR, the replica-side input of the VH error amplifier in predriver (sg13_lv_pmos 8/0.5 um, bulk on VDDC), holds
+  1.413 V drain to bulk in the enable case at fast_cold and -40 C (sequence bench at fast_cold, on the circuit
+  between commits 17f5225 and 16ae2e4). Its drain EAR, the node of the diode load XMEARD, is then at -93 mV. While
+  EN is low the replica's tail node TRVS, XMEAR's gate, sits at 0.974 V, above the amplifier's common source EAT
+  (0.377 V), so XMEAR is off, the starved tail current flows through XMEAT alone, and EAR rests at 6 mV on leakage.
+  Once EN has risen at 5 us, VBN is released and the replica's tail turns on, so TRVS falls from 0.974 V to 0.505 V
+  by 6.43 us. The fall couples into EAR through XMEAR's gate-drain capacitance (EAR moves about a fifth of TRVS),
+  and with XMEAR still off nothing restores EAR, whose minimum is -93 mV at 6.43 us. EAR stays below VSS until TRVS
+  falls under EAT less a threshold near 16 us and XMEAR turns on (EAR 0.353 V, settled). XMEAR's drain to bulk read
+  1.324 V in the late and drop cases at 105 C. EAR and its twin EAG rest on leakage whenever the amplifier's input
+  is fully steered, against the rule that every node has a current.
+
+  The fix proposed in predriver is an equal floor current of about 0.1 to 0.2 uA into each of EAR and EAG from a
+  source that runs while VBN is held, for example a pMOS pair on VDDC mirrored from the PTAT generator's current, as
+  the replica's own 1.5 uA floor is. XMEARD and XMEAGD then always conduct and absorb the coupled current of about
+  1 nA with a millivolt or so of change. Equal floors on both sides leave the amplifier's offset where it is. Tying
+  the bulks of XMEAR and XMEAT to EAT would also bound XMEAR's drain to bulk, but it leaves EAR on leakage.
+
+Timestep too small after a code step with EN high at fast_cold
+  With MODSET held 150, 100 and 300 us at 0, 8 and 127 after the drop case, the late and drop transient at fast_cold
+  and -40 C stopped on a timestep too small at 290.24 us, 58 us after the step from 40 to 0, naming ptat_gen's QA0
+  (sequence bench at fast_cold, on the circuit between commits c21f315 and cd01a7d). Every node saved over that
+  transient shows the power-control amplifier coming out of its slew there (same bench with every node saved, on the
+  circuit between commits 3121d6e and b2fd82a). The step moves MPD from 0.60 to 1.11 V, so the pair steers its whole
+  tail to F1 (1.67 V), the cascode XM19 turns off and CAPC slews down. The run stops as F1 falls back through 0.40 V
+  toward its linear 0.21 V with D1 starting to fall from 3.19 V, while the PTAT core stays at 8.58 uA.
+
+  The same stop came with a 0.5 us step cap (290.37 us), itl4 = 100 (290.24 us), reltol 3e-4 (290.23 us), abstol
+  1e-10 (189.68 us, in the drop case) and MODSET 8 before 0 (276.45 us), all on the circuit between commits cd01a7d
+  and 3121d6e, and with trap integration (290.12 us) and the first step drawn as a 100 us ramp (232.3 us) on the
+  circuit between commits 3121d6e and b2fd82a. A gmin of 1e-11 S through the late and drop transient alone ran it to
+  its end (on the circuit between commits 3121d6e and b2fd82a), which moved the late and drop figures there by under
+  0.1 % except the drop case's ATEST glitch, 0.0239 against 0.0286 uA. The amplifier's recovery from a full slew at
+  -40 C in the fast corner is a point to look at in apc_amp, since a real code change with EN high goes through it.
+
+MODSET steps with EN low held 5 us
+  At slow_cold MIDP in output_stage still moved by 10.4 mV over the last 1 us of the 5 us hold at MODSET 40 with EN
+  low, so the check failed the run, and the total at MODSET 127 with EN high still rose 0.57 mA over the last 60 us
+  of its 300 us hold (19.96 mA). This was the sequence bench at slow_cold, on the circuit between commits cd01a7d
+  and 3121d6e. The EN-low holds are now 10 us each, EN rises at 42 us, and MODSET 127 is held 450 us with EN high.
+  At 105 C the total sits at the ceiling clamp and settles within 10 us at every code (sequence bench at fast_cold,
+  on the circuit between commits c21f315 and cd01a7d), so fast_cold's 105 C pass holds each code 20 us with EN high.
+
+Kick on ENC from the hv inverter
+  With the EN down-shifter's second inverter on hv devices (2/0.45 and 1/0.45 um) and nothing on ENC, the
+  controller's EN inverter (XPEN and XNEN in test_mode_ctrl, sg13_lv) saw 1.3347 V, gate to source and drain to
+  gate, at fast_cold and -40 C as EN rose (sequence bench at fast_cold, on the circuit between commits 3121d6e and
+  b2fd82a). ENBC's fall kicks ENC 15 mV below VSS through the larger gate overlap before XM3P takes over. With the
+  lv inverter the same devices had seen 1.3276 V (on the circuit between commits c21f315 and cd01a7d). In a deck of
+  the down-shifter and the controller's inverter alone at ff, -40 C and 1.32 V, ENC swung from -53 mV to 1.375 V
+  over EN's rise and fall with the hv inverter, against -2.9 mV and 1.323 V with the lv one. A MIM capacitor on ENC
+  of 12 x 12, 20 x 20 and 30 x 30 um brought ENC's swing to -5.1 mV and 1.3268 V, -2.0 mV and 1.3227 V, and -0.94 mV
+  and 1.3212 V, and a further 20 x 20 um on ENBC brought it to -0.67 mV and 1.3208 V. The 30 x 30 um capacitor
+  (about 1.35 pF) is kept on ENC, which adds about 9 ns to ENC's edges. No passive part brings an edge of a CMOS
+  stage on VDDC exactly within its rails, so at 1.32 V of VDDC the thin gates on ENC still stand about 1 mV over the
+  limit.
+
+Code steps with EN high moved out of the drop case
+  With the 1.35 pF capacitor on ENC, the late and drop transient under a gmin of 1e-11 S then stopped at typical on
+  a timestep too small at 292.30 us naming node VBG, again about 60 us after the step from MODSET 40 to 0 (sequence
+  bench at typical, commit 0547bc2). The same deck without the capacitor had run through at typical (on the circuit
+  between commits 3121d6e and b2fd82a). The gmin had only moved the stop, so it is held out. The EN-high codes now
+  run in a transient of their own that starts at MODSET 0's own point, with CAPC free so that the operating point
+  solves the loop, and steps only upward to 8 and then 127, so that the power-control amplifier never recovers from
+  a full slew downward. This costs one more point found from zero in each pass. The late and drop transient ends at
+  232 us again, as before the code steps.
+
+Holds of the code transients
+  From MODSET 0's own point, MODSET 8 with EN high held 100 us left MIDP in output_stage falling by 25.1 mV over the
+  last 20 us at slow_cold (0.79 to 0.648 V over 90 us), while the total had settled to 0.0002 mA, so the check
+  failed the run (sequence bench at slow_cold, commit 154b658). MIDP is slow at -40 C, and the hold at 8 is now
+  250 us. The EN-low holds are 5 us at 0, 8 and 127, which settled within 3.2 mV at every corner run, and 10 us at
+  40, the slowest, with EN rising at 27 us. With the 10 us EN-low holds and 100 us at 8, fast_cold's run took 4.1
+  CPU minutes by the run-cost script, with two other simulations of this bench and two of other benches on the
+  machine (sequence bench at fast_cold, on the circuit between commits 0547bc2 and 154b658).
+
+Run cost with the code transients
+  The deck with the EN-high codes in their own transient under a 1 us step cap took 243.4 user seconds (4.06 CPU
+  minutes) at fast_cold by ``/usr/bin/time`` on its own deck, with 14 points found from zero and 46,104 Newton
+  iterations, just over the bench's 4 minutes (sequence bench at fast_cold, on the circuit between commits 154b658
+  and 339a3bb). Under a 2 us cap the code transient took 746 time steps in place of 1,084 at fast_cold and -40 C
+  with the same figures, and the run took 3.1 CPU minutes by the run-cost script (45,312 iterations) at fast_cold
+  and 2.3 at slow_cold (sequence bench on the circuit between commits 69a84e7 and c44578a).

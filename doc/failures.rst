@@ -651,7 +651,7 @@ Bench junction as a behavioural current
   two side by side, timed with ``/usr/bin/time``. The start-up counts are those of both ramps
   together.
 
-  =======  =========  ===========  =========  ==========  ======  ============================
+  =======  =========  ===========  =========  ==========  ======  ===================================
   bench    corner     junction     from zero  iterations  wall s  figures
   =======  =========  ===========  =========  ==========  ======  ===================================
   knee     typical    diode        66         86,918      363     0.364698 C, 1.44822 %/C, 0.756256 V

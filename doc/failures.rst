@@ -662,7 +662,7 @@ Bench junction as a behavioural current
   startup  fast_cold  32 units     2                      112     2.8466 us, 0 us
   startup  fast_cold  behavioural  2                      90      2.8466 us, 0 us
   =======  =========  ===========  =========  ==========  ======  ===================================
-=======
+
 Knee search repeated at start code 0 and under the planted fault
   The knee deck guessed start code 0's MODSET from code 0's own current at 20 C, taken as 1 % under its knee
   current, and swept a code again when its knee current was more than 1.3 % off 6 mA. Code 0's current at 20 C

@@ -1695,3 +1695,27 @@ Run cost with the code transients
   and 339a3bb). Under a 2 us cap the code transient took 746 time steps in place of 1,084 at fast_cold and -40 C
   with the same figures, and the run took 3.1 CPU minutes by the run-cost script (45,312 iterations) at fast_cold
   and 2.3 at slow_cold (sequence bench on the circuit between commits 69a84e7 and c44578a).
+
+Tail copy under an hv cascode on VDDC
+  After the cascodes gated by VCAS and by VH had failed (above), MPDROP, the second hv diode that set MSWCOPY's
+  drain from VDDA, was replaced by MCASCOPY, an hv nMOS of 80/0.45 um whose gate is VDDC. VDDC is a supply, so the
+  cascode adds no loop and no zero-current state, and while VDDC is absent its source cannot rise above a
+  threshold under the absent gate. MSWCOPY then read 1.2 V or less at every terminal pair in the sequence bench at
+  slow_cold, and at fast_cold its figures fell out of the list of the largest (sequence bench at slow_cold,
+  fast_cold and slow_hot, commit 29de51b). In the same commit the VH amplifier's diode loads EAR and EAG each get a
+  floor of about 0.1 uA from a 0.15/20 um pMOS on VDDC, so XMEAR's drain no longer rests on leakage and is not
+  pulled under VSS as EN rises, and the controller's EN and VDDC-good input inverters are hv devices, since the
+  test mirror's down-shifters kick their outputs a millivolt or so past the rails. XMEAR, XNEN and XPEN are no longer
+  among the devices over 1.32 V.
+
+Reference follower at the bench's code steps
+  With the tail copy mended, lv_terminal_max read 1.406 V at fast_cold, 1.394 V at slow_hot and 1.200 V at
+  slow_cold (sequence bench, commit 29de51b). Both misses are on MCREF, the follower on VH whose drain is IMODREF,
+  at 105 C and at the deck's code steps, which switch the DAC's bits within 1 ps. With EN low, VH stands at VDDC,
+  IMODREF rests at 35 mV on the floor current, and the step from MODSET 8 to 127 kicks it 86 mV under VSS for about
+  0.2 ns, so MCREF's drain to gate reads 1.406 V. With EN high the same step sends the whole new reference current
+  through MMSHIFT into VBN's 100 pF, and IMODREF rises to 1.39 V before VBN follows, where it settles at 0.84 V.
+  Between the steps every device reads 1.32 V or less, and the devices whose gate or drain swings from rail to
+  rail on VDDC read up to 0.1 mV over it through their edges. The reference's drain could hang from an hv cascode
+  on VCAS at the output cascode's density instead of the lv follower, which would take IMODREF off every thin
+  gate. That was not tried, and the row stays in the pending list.

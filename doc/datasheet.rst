@@ -132,7 +132,10 @@ Operating conditions
 
 The macro has no ratings of its own beyond those of the kit's devices, and it was simulated only within the
 recommended conditions below. The kit's thick-oxide libraries are characterised up to 3.6 V and its core cells up
-to 1.65 V. Every npn13G2 inside the macro is held below 1.2 V collector-emitter.
+to 1.65 V. Every npn13G2 inside the macro is held below 1.2 V collector-emitter. The thin-oxide (sg13_lv) devices
+are meant to keep every terminal difference within the core supply's 1.32 V at every corner, code, EN state and
+supply sequence. Settled, they do. The excursions that remain at code changes are given under Electrical
+characteristics.
 
 .. list-table::
    :header-rows: 1
@@ -187,13 +190,16 @@ to 1.65 V. Every npn13G2 inside the macro is held below 1.2 V collector-emitter.
 Power-up and enable
 ~~~~~~~~~~~~~~~~~~~
 
-The sequences simulated are VDDC arriving 100 us late or not at all with EN high, and EN rising on settled
-supplies. While VDDC is absent the tail's gate is held at VSS, so no modulation current flows, while the bias, fed
+The sequences simulated are VDDC arriving 100 us late or not at all with EN high, VDDC falling to zero for 29 us
+and returning with VDDA and EN up, and EN rising on settled supplies, each at the corner's temperature and, for the
+fast process, at 105 C as well. While VDDC is absent the tail's gate is held at VSS, so no modulation current flows, while the bias, fed
 from VDDA alone, follows the power-control loop. Once VDDC is up the hold lets the tail's gate go slowly: in single
 runs of the sequence bench's late-VDDC case at commit 8b300e0 IMOD reached 99 % of its settled value 9.3, 17.6,
 30.7 and 33.7 us after VDDC at fast_cold, typical, slow_hot and slow_cold. When EN rises, the ceiling and the
 modulation clamp follow the ceiling buffer's reference, which reached 90 % of its level 26 us after EN at slow_hot
-in the same bench. The peak output current over these sequences is in the table below.
+in the same bench. When VDDC returns after a drop, the controller and the test mirror's level shifters come back
+with selection 000, so no test replica turns on. The peak output current over these sequences is in the table
+below.
 
 Electrical characteristics
 --------------------------
@@ -573,6 +579,11 @@ The design's readings and slopes at 27 C, from the real-number model at typical 
 For example, a die that reads I_A = 8.161 mA and I_B = 2.975 mA gives R = 2.743,
 d = (8.039 - 2.743 x 3.056) / (0.0890 - 2.743 x 0.0743) = +3.0 C and g = 8.161 / (8.039 - 0.0890 x 3.0) = 1.05.
 Its loop closes 3 C late, so a wanted start of 60 C takes TCSTART = round((60 - 3 - 20) / 3.667) = 10.
+
+d and g follow from each reading and from their ratio, so an error that both taps share does not cancel in them.
+The test-pin row therefore judges each tap's ATEST against its own IMOD / 100 at TCSLOPE 0 and MODSET 0 wherever
+that tap's loop is closed at the corner's temperature (tap B is left out at -40 C, where its loop is open), and
+each reading that the procedure uses carries at most that row's error.
 
 Verification
 ------------

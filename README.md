@@ -70,8 +70,8 @@ In the testbenches the logic is a Verilator library that ngspice runs through d_
 `build/cosim/test_mode_cosim.so` from the RTL and the wrapper `rtl/test_mode_cosim.v`, which gives d_cosim one
 input vector and one output vector). Its inputs come through bridges at VDDC levels, and each output bridge drives
 the output stage of an sg13g2_buf_1 on VDDC, which drives test_mirror's level shifters. EN and VDDC-good are read
-at the inverted node inside their input buffers (the first stage of sg13g2_buf_1, as transistors) and inverted back
-in the wrapper, because an input bridge that is high posts an event at the second point of every dc analysis, and
+at the inverted node of an input inverter on VDDC (hv devices, since the test mirror's down-shifters kick their
+outputs a millivolt or so past the rails) and inverted back in the wrapper, because an input bridge that is high posts an event at the second point of every dc analysis, and
 ngspice then solves that point again from zero (design failures, Second point lost at the controller's input
 bridges). Decks name the library as
 `$ROOT/build/cosim/test_mode_cosim.so`, which signoff replaces by the project's root, and by the copy's root in a
@@ -283,7 +283,7 @@ A fresh machine is set up and tested with
 | `make picture` | redraws `doc/tcc_core_layout.png` from the built layout |
 | `make sim` | the main job: the PRBS7 testbench at typical, printing its figures |
 | `make logic` | the test-mode controller's two Icarus benches, printing failed checks and unknown bits |
-| `make opcheck` | the whole driver's operating point from zero at 144 points over the corners, temperatures, VDDC and codes, with how each converged, its Newton iterations and CPU seconds (`OPCHECK_OUT` sets the folder) |
+| `make opcheck` | the whole driver's operating point from zero at 288 points over the corners, temperatures, VDDC and codes, with how each converged, its Newton iterations, CPU seconds and largest sg13_lv terminal difference (`OPCHECK_OUT` sets the folder) |
 | `make unit` | the measurement scripts' own tests |
 | `make test` | unit tests, then `signoff run` on both configurations in `signoff/` at once (the drawn core on one core, the driver on the rest where there are more than four), then prints `signoff/pending` |
 
@@ -299,7 +299,7 @@ A fresh machine is set up and tested with
 | `model/` | the real-number model of the driver, `vcsel_driver_model.sv` |
 | `benches/` | ngspice testbenches, the VCSEL and photodiode models, the measurement scripts in `measure/` and the model bench in `model/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tools/` | the PRBS7 stimulus generator, the layout picture and the datasheet's curves |
+| `tools/` | the PRBS7 stimulus generator, the layout picture, the datasheet's curves and the tables of a run's rows |
 | `tests/` | tests of the measurement scripts, the stimulus, the VCSEL model and the real-number model, the controller's testbenches in `logic/`, and in `faults/` the planted faults |
 | `doc/` | datasheet, design review, design failures, the real-number model and the pictures |
 

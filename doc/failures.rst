@@ -1719,3 +1719,32 @@ Reference follower at the bench's code steps
   rail on VDDC read up to 0.1 mV over it through their edges. The reference's drain could hang from an hv cascode
   on VCAS at the output cascode's density instead of the lv follower, which would take IMODREF off every thin
   gate. That was not tried, and the row stays in the pending list.
+
+Operating-point grid after the output-stage repair
+  ``make opcheck`` at commit 6b09150, over 0, 8, 40 and 127 of MODSET, found all 72 points of typical and of
+  fast_cold by gmin stepping, and at slow_cold 67, while 5 failed in every fallback, all at ss and VDDC 1.32 V:
+  TCSTART 0 and 7 at MODSET 8, TCSTART 7 and 15 at MODSET 127, all four at -40 C, and TCSTART 0 at MODSET 0 at 27 C.
+  The slow_hot corner of the grid runs the same points and was stopped. Before the repair, at commit 96faa69, all
+  144 points of the grid's two codes converged, and with the shifted reference alone 2 of the 36 slow_hot points
+  had failed (above), so the reference and the level shift together leave the ss corner at 1.32 V fragile from
+  zero. No bench of the whole run finds a point at ss and 1.32 V from zero, since the supply bench reaches 1.32 V
+  by continuation.
+
+Off switch's drain at zero modulation
+  The same grid read 1.335 V drain to bulk on MSWP at typical and 1.350 V at fast_cold's process, both at 27 C,
+  VDDC 1.32 V, TCSTART 7 and 15 and MODSET 0, where the loop is open and IMOD is only its keep-alive. The off
+  switch's drain then carries only leakage, and the hv cascode's source floats to VCAS less a subthreshold VGS.
+  The sequence bench does not see it, because it runs fast_cold at -40 and 105 C and typical at 1.2 V. A floor
+  current from each of the pair's drains would hold them, but it was not tried, and the row stays in the pending
+  list.
+
+Keep-alive follower held out a second time
+  With the test pin's replicas mended, tcc_core's keep-alive follower (MP3E) was put back (commit 6b09150). DRC and
+  LVS passed, test_pin_mismatch read 0.28 to 2.53 % over its 20 draws, and a knee run at typical found 21 points
+  from zero against 39 without it. In the whole run of commit 04a42b4, though, the sequence bench's operating point
+  with EN low at slow_cold converged only by ngspice's transient fallback, and the pair's drain MIDP, which rests on
+  leakage while the tail is held, was still rising by 12.3 mV over the last 2 us of the MODSET 40 hold with EN low,
+  so the thin-oxide check's settling test failed the run and the four sequence rows had no value at slow_cold. With
+  the signed-off tcc_core the same case settled within 0.24 mV (sequence bench at slow_cold, commit 29de51b). The
+  follower is held out again. The cause lies in the output stack, whose tail node and drains have no DC path while
+  the tail is held, so a floor current there is the fix to try before the follower lands.

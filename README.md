@@ -361,24 +361,24 @@ in, points of its earlier dc sweep failed from zero at slow_cold in every fallba
 
 ## Operating point
 
-`make opcheck` finds the whole driver's point from zero at 144 points (every corner, -40, 27 and 105 C, VDDC 1.08
-and 1.32 V, TCSTART 0, 7 and 15, MODSET 0 and 127, EN high) and prints how ngspice reached each one. It is a tool
-for design, not a gate.
+`make opcheck` finds the whole driver's point from zero at 288 points (every corner, -40, 27 and 105 C, VDDC 1.08
+and 1.32 V, TCSTART 0, 7 and 15, MODSET 0, 8, 40 and 127, EN high), and prints how ngspice reached each one and the
+largest terminal difference of any sg13_lv device there. It is a tool for design, not a gate.
 
 | corner | direct | gmin | source | transient | failed | iterations | analysis CPU s |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 36 | 0 | 0 | 0 | 81729 | 348 |
-| slow_hot | 0 | 36 | 0 | 0 | 0 | 74058 | 315 |
-| slow_cold | 0 | 36 | 0 | 0 | 0 | 74058 | 301 |
-| fast_cold | 0 | 36 | 0 | 0 | 0 | 84880 | 352 |
-| all | 0 | 144 | 0 | 0 | 0 | 314725 | 1317 |
+| typical | 0 | 72 | 0 | 0 | 0 | 182953 | 942 |
+| slow_cold | 0 | 67 | 0 | 0 | 5 | 276936 | 1471 |
+| fast_cold | 0 | 72 | 0 | 0 | 0 | 180332 | 936 |
+| all | 0 | 211 | 0 | 0 | 5 | 640221 | 3349 |
 
-These counts are from commit 96faa69 (`make opcheck OPCHECK_JOBS=4`, 24 CPU minutes). The grid sets the
-temperature and VDDC itself, so slow_hot and slow_cold run the same points. Every point converged by gmin
-stepping. At commit c000a7d, with the knee catch in tcc_core, the ss point at -40 C, VDDC 1.32 V, TCSTART 0 and
-MODSET 127 failed in every fallback (142 points by gmin stepping, 362,146 iterations), and at commit d2b16bf the
-point of the same row at TCSTART 7 failed and the one at TCSTART 0 and MODSET 0 needed the transient fallback. Which of these points needs a fallback therefore
-belongs to the path from zero and not to the circuit. No bench of the whole run sets them.
+These counts are from commit 6b09150 (`make opcheck OPCHECK_JOBS=4`). The grid sets the temperature and VDDC
+itself, so slow_hot and slow_cold run the same points, and slow_hot's run was stopped. The five failed points are
+all at ss and VDDC 1.32 V, four at -40 C and one at 27 C (design failures, Operating-point grid after the
+output-stage repair). At commit 96faa69, with MODSET 0 and 127 only, all 144 points converged by gmin stepping.
+Which of these points needs a fallback belongs to the path from zero as much as to the circuit, and no bench of the
+whole run finds a point at ss and 1.32 V from zero. The grid's largest sg13_lv difference is 1.350 V, on the off
+switch's drain at 27 C and MODSET 0 (signoff/pending).
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

@@ -204,239 +204,23 @@ below.
 Electrical characteristics
 --------------------------
 
-The figures below come from the clean-clone run of commit c0fa1a3 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
+The figures below come from the clean-clone run of commit 6e639b4 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
 judged at every corner named in Verification, and "worst" is the worst value over the corners, swept conditions
 and mismatch draws. "Transistors" means the whole driver in ngspice, with tcc_core as its extracted layout and the
 other blocks as schematics; "model" means the real-number model fitted at the same corner; "RTL" means the
 controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet and is listed with its reason in
 ``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 36 12 16 18 10 8
+.. include:: characteristics.rst
 
-   * - Parameter
-     - Limit
-     - Typical
-     - Worst (corner)
-     - Source
-     - State
-   * - PRBS7 bit errors at typical
-     - max 0 bits
-     - 0
-     - 0 (typical)
-     - transistors
-     - met
-   * - PRBS7 bit errors
-     - max 0 bits
-     - 0
-     - 0 (typical)
-     - transistors
-     - met
-   * - Output current rise and fall, 20 to 80 %, at 10 mA modulation
-     - max 200 ps
-     - 74.3
-     - 95.7 (fast_cold)
-     - transistors
-     - met
-   * - Output current rise and fall, stretch
-     - max 140 ps
-     - 74.3
-     - 95.7 (fast_cold)
-     - transistors
-     - stretch
-   * - Supply current, excluding current delivered to the VCSEL
-     - max 5 mA
-     - 4.34
-     - 4.34 (typical)
-     - transistors
-     - met
-   * - Knee of modulation current from its coded start temperature, codes 20 to 75 C
-     - max 12 C
-     - 0.365
-     - 1.92 (slow_cold)
-     - transistors
-     - met
-   * - Knee from its coded start temperature, with mismatch
-     - max 12 C
-     - no value
-     - 
-     - transistors
-     - pending
-   * - Highest npn13G2 collector-emitter voltage, -40 to 105 C, every code
-     - max 1.2 V
-     - 0.756
-     - 0.76 (slow_cold)
-     - transistors
-     - met
-   * - Modulation current tempco over 30 C above the knee, maximum slope code, 6 mA at the knee
-     - min 1.2 %/C
-     - 1.45
-     - 1.32 (slow_cold)
-     - transistors
-     - met
-   * - Modulation current tempco above the knee, with mismatch
-     - min 1.2 %/C
-     - no value
-     - 
-     - transistors
-     - pending
-   * - Phase margin of the closed temperature-compensation loop
-     - min 50 deg
-     - 89.9 to 91.7
-     - 89.5 (fast_cold temp=60)
-     - transistors
-     - met
-   * - Change of 20 mA total sink current with the cathode at 0.8 V
-     - max 2 %
-     - 0.306
-     - 0.361 (slow_cold)
-     - transistors
-     - met
-   * - Modulation current change across both supplies, stretch
-     - max 2 %
-     - 1.26
-     - 1.47 (fast_cold)
-     - transistors
-     - stretch
-   * - Power-control loop phase margin over the photodiode's responsivity range
-     - min 50 deg
-     - 89.4 to 89.6
-     - 89.2 (fast_cold resp=0.05)
-     - transistors
-     - met
-   * - Phase margin of the PTAT generator's own loop, amplifier and core mirror
-     - min 50 deg
-     - 66.3
-     - 64 (fast_cold)
-     - transistors
-     - met
-   * - Phase margin of the VBG buffer that sets the power-control reference and the current ceiling
-     - min 50 deg
-     - 63.8
-     - 63.4 (slow_hot)
-     - transistors
-     - met
-   * - PTAT generator settling after the supplies ramp from zero
-     - max 20 us
-     - 0 to 3.32
-     - 5.16 (slow_hot ramp_us=1)
-     - transistors
-     - met
-   * - Test-pin current from one hundredth of the selected current
-     - max 3 %
-     - 0.863
-     - 2.62 (fast_cold)
-     - transistors
-     - met
-   * - Test-pin current from one hundredth of the selected current, with mismatch
-     - max 3 %
-     - 0.681 to 2.97 over 20 draws
-     - 2.97 (typical sample 13)
-     - transistors
-     - met
-   * - Extinction ratio variation, -40 to 105 C, fitted codes (model)
-     - max 1.5 dB
-     - 0.612
-     - 0.783 (fast_cold)
-     - model
-     - met
-   * - Model against transistors, modulation current over temperature
-     - max 4 %
-     - 0.886
-     - 1.11 (fast_cold)
-     - model against transistors
-     - met
-   * - Failed checks of the controller's self-checking bench around the model
-     - max 0 checks
-     - 0
-     - 0 (typical)
-     - RTL
-     - met
-   * - Unknown controller outputs after reset
-     - max 0 bits
-     - 0
-     - 0 (typical)
-     - RTL
-     - met
-   * - Worst setup slack, slow and fast corners, 5 % derate
-     - min 0 ns
-     - 1.5
-     - 1.5 (typical)
-     - RTL
-     - met
-   * - Worst hold slack, slow and fast corners, 5 % derate
-     - min 0 ns
-     - 0.198
-     - 0.198 (typical)
-     - RTL
-     - met
-   * - Routing violations after detailed routing
-     - max 0 markers
-     - 0
-     - 0 (typical)
-     - RTL
-     - met
-   * - Highest total sink current at OUTP, -40 to 105 C, tester's CEILSET, largest codes, photodiode open
-     - max 21 mA
-     - 20.9
-     - 21.1 (fast_cold)
-     - transistors
-     - pending
-   * - Lowest total sink current at OUTP over the same sweep
-     - min 20 mA
-     - 20.1
-     - 20.1 (typical)
-     - transistors
-     - met
-   * - Lowest IMOD at OUTN over the same sweep, data low
-     - min 14 mA
-     - 16
-     - 14.4 (slow_cold)
-     - transistors
-     - met
-   * - Highest IMOD at OUTN over the same sweep, data low
-     - max 17 mA
-     - 16.2
-     - 16.4 (fast_cold)
-     - transistors
-     - met
-   * - Test-pin current with the core supply late or absent, and with EN rising on settled supplies
-     - max 0.1 uA
-     - 0.0567
-     - 0.0861 (fast_cold)
-     - transistors
-     - met
-   * - Peak output current, OUTP and OUTN together, over the same sequences
-     - max 21 mA
-     - 15
-     - 20.7 (slow_hot)
-     - transistors
-     - met
-   * - Highest tail gate voltage over the same sequences
-     - max 1.2 V
-     - 0.286
-     - 0.345 (slow_hot)
-     - transistors
-     - met
-   * - Smallest drain-source margin over saturation in the output stack at compliance
-     - min 0.05 V
-     - 0.0953
-     - 0.0638 (slow_cold)
-     - transistors
-     - met
-   * - Phase margin of the VH regulator, IMOD at 2 mA and at the clamp
-     - min 50 deg
-     - 79.7
-     - 76.5 (fast_cold)
-     - transistors
-     - met
-
-Three rows are open. The ceiling's total reads above 21 mA at 105 C at fast_cold, because the modulation
-reference's switch slice has its drain on VBN and leaves saturation when hot, so the 100:1 modulation ratio rises
-by about 2.5 % from -40 to 105 C. The two mismatch rows of the knee bench have no value in one of their 20 draws,
-where the step across a knee inside the drawn tcc_core fails to continue and every fallback from zero fails; the
-other 19 draws meet both limits. The test pin's worst mismatch draw reads 2.97 % against at most 3 %, so its margin is thin.
+One row is open. The thin-oxide devices keep every terminal difference within 1.32 V when settled, but the
+modulation reference's follower MCREF reads up to 1.41 V in the test bench's code steps at 105 C, which switch the
+DAC's bits within 1 ps, and nodes that swing from rail to rail on VDDC pass 1.32 V by up to 0.1 mV through their
+edges. The operating-point grid adds 1.35 V on the off switch's drain at 27 C and MODSET 0, where that drain rests on
+leakage. In the run named above the power-control loop's phase margin has no value, because at slow_cold with a
+responsivity of 0.5 A/W the operating point from zero failed in every fallback (its other seven runs read 89.2
+to 89.9 degrees), and the supply stretch row lost its fast_cold run to ngspice's heap error. Every other row is
+met at every corner and mismatch draw.
 
 The drawn tcc_core covers 20,618 um^2. The routed controller fits a 120 um square at 30 % utilisation. The other
 blocks are not drawn yet, so the macro's area is not known.
@@ -444,7 +228,7 @@ blocks are not drawn yet, so the macro's area is not known.
 Typical curves
 --------------
 
-The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit c0fa1a3 (``bash .ci/run``)
+The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 6e639b4 (``bash .ci/run``)
 (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
@@ -557,7 +341,8 @@ The tester trims each die at 27 C with VDDA at 3.3 V and VDDC at 1.2 V, in this 
    on this die, relative to the design's, is (I_B15 / I_B) / (I_B15,0 / I_B0), and TCSLOPE is chosen from the
    design's shaper transfer (Real-number model) scaled by that ratio and by g.
 
-The design's readings and slopes at 27 C, from the real-number model at typical in the same run:
+The design's readings and slopes at 27 C, from the real-number model at typical in the run named under Electrical
+characteristics:
 
 .. list-table::
    :header-rows: 1
@@ -567,17 +352,17 @@ The design's readings and slopes at 27 C, from the real-number model at typical 
      - Current at 27 C
      - Slope
    * - I_A0, tap A, TCSLOPE 0
-     - 8.039 mA
-     - s_A = 0.0890 mA/C
+     - 7.471 mA
+     - s_A = 0.0884 mA/C
    * - I_B0, tap B, TCSLOPE 0
-     - 3.056 mA
-     - s_B = 0.0743 mA/C
+     - 2.545 mA
+     - s_B = 0.0672 mA/C
    * - I_B15,0, tap B, TCSLOPE 15
-     - 4.503 mA
-     - 0.1301 mA/C
+     - 3.926 mA
+     - 0.1252 mA/C
 
-For example, a die that reads I_A = 8.161 mA and I_B = 2.975 mA gives R = 2.743,
-d = (8.039 - 2.743 x 3.056) / (0.0890 - 2.743 x 0.0743) = +3.0 C and g = 8.161 / (8.039 - 0.0890 x 3.0) = 1.05.
+For example, a die that reads I_A = 7.566 mA and I_B = 2.461 mA gives R = 3.075,
+d = (7.471 - 3.075 x 2.545) / (0.0884 - 3.075 x 0.0672) = +3.0 C and g = 7.566 / (7.471 - 0.0884 x 3.0) = 1.05.
 Its loop closes 3 C late, so a wanted start of 60 C takes TCSTART = round((60 - 3 - 20) / 3.667) = 10.
 
 d and g follow from each reading and from their ratio, so an error that both taps share does not cancel in them.
@@ -589,7 +374,7 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in the clean-clone run of commit c0fa1a3 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit 6e639b4 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock

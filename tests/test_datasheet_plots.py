@@ -24,5 +24,16 @@ def test_test_pin_cases_must_agree(tmp_path):
     for corner, text in (("typical", "bias_1ma_pct = 1\nmod_low_pct = 2\n"), ("slow_hot", "bias_1ma_pct = 1\n")):
         (tmp_path / "testpin" / corner).mkdir(parents=True)
         (tmp_path / "testpin" / corner / "post.log").write_text(text)
-    with pytest.raises(MeasureError, match="differ|no run"):
+    with pytest.raises(MeasureError, match="missing and was not left out|no run"):
         datasheet_plots.draw_test_pin(str(tmp_path), str(tmp_path))
+
+
+def test_test_pin_case_left_out_by_the_bench(tmp_path):
+    for corner in datasheet_plots.CORNERS:
+        text = "tap_a_pct = 1\ntap_b_pct = 2\n"
+        if corner.endswith("cold"):
+            text = "tap_b: left out at -40 C, its loop starts near -10 C and is open\ntap_a_pct = 1\n"
+        (tmp_path / "testpin" / corner).mkdir(parents=True)
+        (tmp_path / "testpin" / corner / "post.log").write_text(text)
+    datasheet_plots.draw_test_pin(str(tmp_path), str(tmp_path))
+    assert (tmp_path / "test_pin_error.png").exists()

@@ -128,17 +128,26 @@ def draw_prbs(spec, out, window_ns=40.0):
 
 
 def draw_test_pin(spec, out):
-    cases = None
+    found, notes = {}, {}
+    for corner in CORNERS:
+        log = os.path.join(folder_of(spec, "testpin", corner), "post.log")
+        found[corner] = printed(log)
+        with open(log) as handle:
+            notes[corner] = handle.read()
+        if not any(name.endswith("_pct") and name != "error_pct" for name in found[corner]):
+            raise MeasureError(f"testpin at {corner}: no case errors in its post.log")
+    cases = sorted({name for corner in CORNERS for name in found[corner] if name.endswith("_pct") and name != "error_pct"})
     errors = {}
     for corner in CORNERS:
-        found = printed(os.path.join(folder_of(spec, "testpin", corner), "post.log"))
-        names = sorted(name for name in found if name.endswith("_pct") and name != "error_pct")
-        if not names:
-            raise MeasureError(f"testpin at {corner}: no case errors in its post.log")
-        cases = cases or names
-        if names != cases:
-            raise MeasureError(f"testpin at {corner}: cases {names} differ from {cases}")
-        errors[corner] = [found[name] for name in cases]
+        errors[corner] = []
+        for name in cases:
+            if name in found[corner]:
+                errors[corner].append(found[corner][name])
+            elif f"{name[:-4]}: left out" in notes[corner]:
+                # a tap whose loop is open at the corner's temperature is left out by the bench, and gets no bar
+                errors[corner].append(numpy.nan)
+            else:
+                raise MeasureError(f"testpin at {corner}: case {name} is missing and was not left out by the bench")
     figure, axes = plt.subplots(figsize=(5.0, 3.0))
     width = 0.8 / len(CORNERS)
     for index, corner in enumerate(CORNERS):

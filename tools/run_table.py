@@ -91,7 +91,7 @@ def worst(row, entries):
 
 def state(row, entries, pending):
     if not entries:
-        return "not run"
+        return "no value"
     if all(judged(row, entry[3]) for entry in entries):
         return "stretch, met" if row.get("stretch") else "met"
     if row.get("stretch"):

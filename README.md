@@ -191,76 +191,82 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit ce76fee (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit 6e639b4 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
 from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
 controller's Icarus testbench and its OpenROAD flow. Everything that fails stands in `signoff/pending`, with its
-reason. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps of the knee bench run at typical,
+reason, except in this run apc_stability, whose run at slow_cold and 0.5 A/W lost its operating point from zero
+in every fallback (its other seven runs read 89.2 to 89.9 degrees), so the run ended in an error and did not sign
+off, and the supply stretch row, whose fast_cold run stopped on ngspice's heap error. Mismatch rows take 20
+fixed-seed draws at typical. The temperature sweeps of the knee bench run at typical,
 slow_cold and fast_cold only, because slow_hot and slow_cold share their process and supplies and the bench sweeps
 the temperature itself. Ranges in a corner's cell span the responsivities or temperatures that the row takes there.
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold | state |
 |---|---|---|---|---|---|
-| function_typical (0 bits) | 0 |  |  |  | met |
-| function (0 bits) | 0 | 0 | 0 | 0 | met |
-| rise_fall (200 ps) | 74.3 | 65 | 70.9 | 95.7 | met |
-| rise_fall_stretch (140 ps) | 74.3 | 65 | 70.9 | 95.7 | stretch |
-| supply_current (5 mA) | 4.34 |  |  |  | met |
-| knee (12 C) | 0.365 |  | 1.92 | 1.88 | met |
-| knee_mismatch (12 C) | 0.14 to 6.14 over 20 draws |  |  |  | met |
-| npn_vce (1.2 V) | 0.756 |  | 0.76 | 0.754 | met |
-| tempco (1.2 %/C) | 1.45 |  | 1.32 | 1.57 | met |
-| tempco_mismatch (1.2 %/C) | 1.39 to 1.47 over 20 draws |  |  |  | met |
-| tcc_stability (50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
-| compliance (2 %) | 0.306 | 0.325 | 0.361 | 0.322 | met |
-| modulation_supply_stretch (2 %) | 1.26 | 1.1 | 1.02 | 1.47 | stretch |
-| apc_stability (50 deg) | 89.4 to 89.6 | 89.8 to 89.9 | 89.5 to 89.6 | 89.2 to 89.4 | met |
-| ptat_stability (50 deg) | 66.3 | 68.7 | 68.6 | 64 | met |
-| vbg_buffer_stability (50 deg) | 63.8 | 63.4 | 68.9 | 63.8 | met |
-| ptat_startup (20 us) | 0 to 3.32 | 0 to 5.16 | 0 to 4.41 | 0 to 2.84 | met |
-| test_pin (3 %) | 0.863 | 0.355 | 0.789 | 2.62 | met |
-| test_pin_mismatch (3 %) | 0.681 to 2.97 over 20 draws |  |  |  | met |
-| extinction_ratio (1.5 dB) | 0.612 | 0.483 | 0.483 | 0.783 | met |
-| model_agreement (4 %) | 0.886 | 0.533 | 0.533 | 1.11 | met |
-| logic_bench (0 checks) | 0 |  |  |  | met |
-| logic_reset (0 bits) | 0 |  |  |  | met |
-| logic_setup (0 ns) | 1.5 |  |  |  | met |
-| logic_hold (0 ns) | 0.198 |  |  |  | met |
-| logic_route (0 markers) | 0 |  |  |  | met |
-| ceiling_total (21 mA) | 20.9 | 20.8 | 20.8 | 21.1 | pending |
-| ceiling_reach (20 mA) | 20.1 | 20.2 | 20.2 | 20.2 | met |
-| clamp_imod_min (14 mA) | 16 | 14.4 | 14.4 | 16.1 | met |
-| clamp_imod_max (17 mA) | 16.2 | 16.2 | 16.2 | 16.4 | met |
-| test_pin_sequence (0.1 uA) | 0.0637 | 0.0292 | 0.068 | 0.0882 | met |
-| sequence_peak (21 mA) | 15 | 20.7 | 10.8 | 13.4 | met |
-| sequence_tail_gate (1.2 V) | 0.286 | 0.345 | 0.344 | 0.274 | met |
-| stack_margin (0.05 V) | 0.0953 | 0.0792 | 0.0638 | 0.107 | met |
-| vh_loop_stability (50 deg) | 79.7 | 87 | 80.9 | 76.5 | met |
+| function_typical (max 0 bits) | 0 |  |  |  | met |
+| function (max 0 bits) | 0 | 0 | 0 | 0 | met |
+| rise_fall (max 200 ps) | 69.5 | 71.1 | 71.8 | 100 | met |
+| rise_fall_stretch (max 140 ps) | 69.5 | 71.1 | 71.8 | 100 | stretch, met |
+| supply_current (max 5 mA) | 4.37 |  |  |  | met |
+| knee (max 12 C) | 0.233 |  | 2.03 | 1.71 | met |
+| knee_mismatch (max 12 C) | 0.213 to 6.31 over 20 draws |  |  |  | met |
+| npn_vce (max 1.2 V) | 0.756 |  | 0.76 | 0.754 | met |
+| tempco (min 1.2 %/C) | 1.38 |  | 1.29 | 1.52 | met |
+| tempco_mismatch (min 1.2 %/C) | 1.35 to 1.43 over 20 draws |  |  |  | met |
+| tcc_stability (min 50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
+| compliance (max 2 %) | 0.31 | 0.329 | 0.364 | 0.339 | met |
+| modulation_supply_stretch (max 2 %) |  |  |  |  | no value |
+| apc_stability (min 50 deg) |  |  |  |  | no value |
+| ptat_stability (min 50 deg) | 66.3 | 68.7 | 68.6 | 64 | met |
+| vbg_buffer_stability (min 50 deg) | 63.8 | 63.4 | 68.9 | 63.8 | met |
+| ptat_startup (max 20 us) | 0 to 3.33 | 0 to 5.15 | 0 to 4.25 | 0 to 2.8 | met |
+| test_pin (max 3 %) | 0.229 | 0.159 | 0.789 | 0.393 | met |
+| test_pin_mismatch (max 3 %) | 0.309 to 2.62 over 20 draws |  |  |  | met |
+| extinction_ratio (max 1.5 dB) | 0.613 | 0.512 | 0.512 | 0.738 | met |
+| model_agreement (max 4 %) | 0.619 | 0.65 | 0.65 | 0.818 | met |
+| logic_bench (max 0 checks) | 0 |  |  |  | met |
+| logic_reset (max 0 bits) | 0 |  |  |  | met |
+| logic_setup (min 0 ns) | 1.5 |  |  |  | met |
+| logic_hold (min 0 ns) | 0.198 |  |  |  | met |
+| logic_route (max 0 markers) | 0 |  |  |  | met |
+| ceiling_total (max 21 mA) | 20.7 | 20.6 | 20.6 | 20.8 | met |
+| ceiling_reach (min 20 mA) | 20.3 | 20.1 | 20.1 | 20.4 | met |
+| clamp_imod_min (min 14 mA) | 15.8 | 14.4 | 14.4 | 15.9 | met |
+| clamp_imod_max (max 17 mA) | 16.3 | 16.2 | 16.2 | 16.5 | met |
+| test_pin_sequence (max 0.1 uA) | 0.0146 | 0.00545 | 0.0102 | 0.0261 | met |
+| sequence_peak (max 21 mA) | 14.9 | 20.5 | 10.8 | 20.6 | met |
+| sequence_tail_gate (max 1.2 V) | 0.287 | 0.346 | 0.345 | 0.277 | met |
+| lv_terminal_max (max 1.32 V) | 1.2 | 1.39 | 1.2 | 1.41 | pending |
+| stack_margin (min 0.05 V) | 0.0979 | 0.0782 | 0.0635 | 0.118 | met |
+| vh_loop_stability (min 50 deg) | 79.3 | 87.4 | 81.2 | 76.1 | met |
+| modref_loop_stability (min 50 deg) | 105 | 105 | 106 | 104 | met |
 
 The knee, tempco and collector-emitter voltage come from one set of sweeps: each start code at the MODSET that
 gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its knee, with code 0 carried on to
 -40 C for the collector-emitter voltage. The test pin reads the compensation through the tail's own replica, and
-its worst case at fast_cold is the low modulation and the compensation, because the gate driver's off side there
-pulls the pair's gate high under VH, the level that gates every tail replica's switch. The ceiling row at fast_cold
-follows the modulation ratio's drift with temperature (its reference slice leaves saturation when hot) and stands
-in `signoff/pending` with its reason. In the sequence bench the tail's hold lets VBN go slowly after VDDC arrives
-and the ceiling buffer's reference reaches 90 % about 26 us after EN, so the total peaks at its settled value at
-slow_hot, where that value stands at the ceiling. The PTAT loop, the VBG buffer and the VH regulator are measured
-by double injection at a zero-volt probe on each amplifier's output. The planted faults fault_knee (the start-code
-bus wired MSB first), fault_logic (the key compared one bit short), fault_model_circuit (the shaper's summing pair
-drawn from imod_ref) and tcc_core's layout fault are run by the faults check of the same run. In the start-up and
-sequence benches an operating point may converge only by ngspice's transient fallback (default settings). Both
-benches check their PTAT current there, and the sequence bench fails a case that ends below one half of 10 uA at
-27 C, scaled as a PTAT current. The knee bench turns that fallback off and stops with its own message when a sweep
-is cut short. Every one of the knee bench's 20 mismatch draws is valued again, because the second points of its
-sweeps now continue (Operating point). test_pin_mismatch reads 0.68 to 2.97 % over its 20 draws, against 0.52 to
-2.18 % in the run of commit cc61839: the seeded draws follow the order of the devices in the netlist, and the
-start-up changes added devices to apc_amp and output_stage, so the same seeds give other draws. Its margin to 3 %
-is thin. A keep-alive follower in tcc_core, which halved the knee steps that are lost, gave the blocks after
-tcc_core other draws, and in the whole run of commit c888381 test_pin_mismatch read 3.45 % in one of them, so
-the follower is held out until the test pin's replicas are mended (design failures, Keep-alive follower held
-out).
+since a level shift ahead of the gate driver puts the pair's on gate at VH, the level that gates every tail
+replica's switch, the replica's tail node sits within about 2 mV of the tail's at every corner. The compensation is
+judged at each test tap on its own, wherever the tap's loop is closed at the corner's temperature, and tap B is left
+out at -40 C. test_pin_mismatch reads 0.31 to 2.62 % over its 20 draws at the run's fixed seed, and 0.35 to 2.93 % over 20
+draws at seed 7 (`signoff sim signoff/vcsel_driver.toml testpin --corner typical --samples 20 --seed 7`, commit
+6e639b4). The modulation reference's switch slice hangs from a follower on VH, so its drain sits at the pair's drain
+level and the ceiling holds from -40 to 105 C at every corner. The sequence bench runs fast_cold's cases at 105 C as
+well as at -40 C, drops VDDC to zero and back with VDDA and EN up, and steps MODSET through 0, 8, 40 and 127 with EN
+low and high, and it checks every terminal pair of every sg13_lv device over all of it. That row stands in
+`signoff/pending`: the tail copy's switch, which held up to 2.61 V, is mended, but the reference's follower reads
+up to 1.41 V at the bench's code steps, and rail-to-rail nodes on VDDC kick up to 0.1 mV past 1.32 V. The loops of
+the PTAT generator, the VBG buffer, the VH regulator and the modulation reference are each broken at a zero-valued
+probe at the level above the block, and the first three are read by double injection. The planted faults
+fault_knee (the start-code bus wired MSB first), fault_logic (the key compared one bit short), fault_model_circuit
+(the shaper's summing pair drawn from imod_ref) and tcc_core's layout fault are run by the faults check of the same
+run. In the start-up and sequence benches an operating point may converge only by ngspice's transient fallback
+(default settings). Both benches check their PTAT current there, and the sequence bench fails a case that ends
+below one half of 10 uA at 27 C, scaled as a PTAT current. The knee bench turns that fallback off and stops with
+its own message when a sweep is cut short. tcc_core's keep-alive follower, which halves the knee steps found from zero, is held out again: with it the
+sequence bench's point with EN low at slow_cold fell to the transient fallback, and the pair's drains, which rest on
+leakage while the tail is held, did not settle (design failures, Keep-alive follower held out a second time).
 
 ## Tools
 
@@ -372,7 +378,9 @@ largest terminal difference of any sg13_lv device there. It is a tool for design
 | fast_cold | 0 | 72 | 0 | 0 | 0 | 180332 | 936 |
 | all | 0 | 211 | 0 | 0 | 5 | 640221 | 3349 |
 
-These counts are from commit 6b09150 (`make opcheck OPCHECK_JOBS=4`). The grid sets the temperature and VDDC
+These counts are from commit 6b09150 (`make opcheck OPCHECK_JOBS=4`), which held tcc_core's keep-alive follower,
+held out again since (design failures, Keep-alive follower held out a second time), and the grid was not run again
+without it. The grid sets the temperature and VDDC
 itself, so slow_hot and slow_cold run the same points, and slow_hot's run was stopped. The five failed points are
 all at ss and VDDC 1.32 V, four at -40 C and one at 27 C (design failures, Operating-point grid after the
 output-stage repair). At commit 96faa69, with MODSET 0 and 127 only, all 144 points converged by gmin stepping.

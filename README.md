@@ -311,6 +311,13 @@ A fresh machine is set up and tested with
 
 ## Run times
 
+The whole run of commit 6e639b4 (`bash .ci/run` on a clean clone, 8 cores, empty HOME, CI=true) ended in an error,
+because apc_stability had no value at slow_cold and 0.5 A/W (Results). Its spans summed to 344 CPU minutes in 121
+runs, 155 of them in the knee bench, with a 20-draw test-pin run at another seed on one more core beside it for
+its first 25 minutes, so they overstate its cost. The first whole run of the output-stage repair, of commit
+04a42b4 with tcc_core's keep-alive follower in, summed to 268 CPU minutes before its faults check (110 in the knee
+bench). The table below is from the run of commit ce76fee, before the repair.
+
 One whole CI run (`bash .ci/run` on a clean clone of commit ce76fee, 8 cores, empty HOME, CI=true) took 41
 minutes (2440 s) of wall time and 274 CPU minutes in 120 simulation and flow runs, against 79 minutes and 410 CPU
 minutes for commit c0fa1a3 on the same kind of machine. A second whole run, of commit 69d6f04, whose changes

@@ -1748,3 +1748,15 @@ Keep-alive follower held out a second time
   the signed-off tcc_core the same case settled within 0.24 mV (sequence bench at slow_cold, commit 29de51b). The
   follower is held out again. The cause lies in the output stack, whose tail node and drains have no DC path while
   the tail is held, so a floor current there is the fix to try before the follower lands.
+
+Power-control loop's point lost at slow_cold without the follower
+  In the whole run of commit 6e639b4 the power-control loop bench at slow_cold and 0.5 A/W (APCSET 26, TCSTART 15)
+  found its trims at 27 C by gmin stepping, but its point at -40 C failed from zero in dynamic and true gmin
+  stepping, source stepping and the transient fallback, in its op and again in its ac analysis, so apc_stability
+  had no value there (its other seven runs read 89.2 to 89.9 degrees). In the whole run of commit 04a42b4, with
+  tcc_core's keep-alive follower in, the same run converged. Both failures belong to the ss corner at -40 C, which
+  the shifted reference and the gate driver's level shift have left fragile from zero (Operating-point grid after
+  the output-stage repair). The row was met before this repair, so the repair cannot land until this point is found
+  again. A floor current on the output stack, whose nodes rest on leakage while the tail carries nothing, is the
+  first fix to try, and the loop bench's point could also be reached by continuation from 27 C if its ac analysis
+  can be given that solution.

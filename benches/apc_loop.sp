@@ -22,7 +22,9 @@ rtemperature temperature 0 1k
 vtrim trim_hold 0 1.0
 rtrim outp trim_hold {hold}
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* klu: with sparse's pivoting the point at -40 C of the slow process failed from zero in every fallback (design
+* failures), while klu finds it by dynamic gmin stepping
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save v(light) v(light_pd) i(vmeas_p) i(vtrim) v(temperature)
 

@@ -396,8 +396,9 @@ plan's output stage was redesigned for that and reviewed twice, with the cases b
      - serious
      - The target is a self-cascode of a fifth of the tail unit, fed from a copy of the tail current, with an
        offset from a 1.5 uA PTAT floor across a resistor. The floor also keeps the replica off leakage. The
-       amplifier's bias comes from VBN, so it is starved while VBN is held, and a weak pull-down then holds the
-       pass device on and VH at VDDC. The switch units are 5 um.
+       amplifier's tail follows VBN above a 1.5 uA floor from IP_PD, so VH stays in regulation at the lowest codes
+       and while VBN is held (about 0.8 V at slow_cold). With EN low the amplifier is starved, and a weak
+       pull-down holds the pass device on and VH at VDDC. The switch units are 5 um.
      - project row vh_loop_stability (bench vh_loop, at IMOD 2 mA and at the clamp), rows startup and sequence
    * - S6
      - The test pin read the compensation on the reference side while the tail in weak inversion gave 1.41

@@ -139,7 +139,7 @@ C {lab_pin.sym} 2220 -780 0 0 {name=l221 lab=FLOOR}
 C {lab_pin.sym} 2180 -750 0 0 {name=l222 lab=FLOOR}
 C {lab_pin.sym} 2220 -720 0 0 {name=l223 lab=VSS}
 C {lab_pin.sym} 2220 -750 0 0 {name=l224 lab=VSS}
-T {floor diode, ten units against the sink's nine} 2250 -760 0 0 0.2 0.2 {}
+T {floor diode, ten units against the sinks' nine and twice ten} 2250 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -550 0 0 {name=MSINK l=1.5u w=17.1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -580 0 0 {name=l401 lab=VBN}
 C {lab_pin.sym} 2180 -550 0 0 {name=l402 lab=VBN}
@@ -285,3 +285,16 @@ C {sg13g2_pr/cap_cmim.sym} 6000 -150 0 0 {name=CHOLD model=cap_cmim w=52u l=52u 
 C {lab_pin.sym} 6000 -180 0 0 {name=l308 lab=HOLDG}
 C {lab_pin.sym} 6000 -120 0 0 {name=l309 lab=VSS}
 T {4 pf: imod reaches 99 % 9 to 34 us after vddc arrives} 6050 -160 0 0 0.2 0.2 {}
+T {pair drain floor} 6800 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -1150 0 0 {name=MFMIDP l=4u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 -1180 0 0 {name=l405 lab=MIDP}
+C {lab_pin.sym} 6780 -1150 0 0 {name=l406 lab=FLOOR}
+C {lab_pin.sym} 6820 -1120 0 0 {name=l407 lab=VSS}
+C {lab_pin.sym} 6820 -1150 0 0 {name=l408 lab=VSS}
+T {ten floor units, about 1 ua, so that the off switch's drain and the whole stack with the tail held settle within a microsecond or so a cascode drop under vcas, not on leakage} 6850 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -950 0 0 {name=MFMIDN l=4u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 -980 0 0 {name=l409 lab=MIDN}
+C {lab_pin.sym} 6780 -950 0 0 {name=l410 lab=FLOOR}
+C {lab_pin.sym} 6820 -920 0 0 {name=l411 lab=VSS}
+C {lab_pin.sym} 6820 -950 0 0 {name=l412 lab=VSS}
+T {matches mfmidp} 6850 -960 0 0 0.2 0.2 {}

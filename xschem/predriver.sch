@@ -161,7 +161,7 @@ C {lab_pin.sym} 5220 -980 0 0 {name=l1044 lab=EAB}
 C {lab_pin.sym} 5180 -950 0 0 {name=l1045 lab=VBN}
 C {lab_pin.sym} 5220 -920 0 0 {name=l1046 lab=VSS}
 C {lab_pin.sym} 5220 -950 0 0 {name=l1047 lab=VSS}
-T {bias from the tail gate, tail unit / 5, so the amplifier is starved while vbn is held} 5250 -960 0 0 0.2 0.2 {}
+T {bias from the tail gate, tail unit / 5} 5250 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -750 0 0 {name=MEABIAS l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5220 -780 0 0 {name=l1048 lab=VDDC}
 C {lab_pin.sym} 5180 -750 0 0 {name=l1049 lab=EAB}
@@ -295,3 +295,21 @@ C {lab_pin.sym} 6380 -750 0 0 {name=l2006 lab=VSS}
 C {lab_pin.sym} 6420 -720 0 0 {name=l2007 lab=EAG}
 C {lab_pin.sym} 6420 -750 0 0 {name=l2008 lab=VDDC}
 T {floor of about 0.1 ua into each diode load, equal on both sides. while vbn is held the pair is off, and a load resting on leakage was pulled under vss as the replica's tail node fell} 6450 -960 0 0 0.2 0.2 {}
+T {error amplifier floor} 7000 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 -950 0 0 {name=MEAFN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 -980 0 0 {name=l5177 lab=EAFB}
+C {lab_pin.sym} 6980 -950 0 0 {name=l5178 lab=IP_PD}
+C {lab_pin.sym} 7020 -920 0 0 {name=l5179 lab=VSS}
+C {lab_pin.sym} 7020 -950 0 0 {name=l5180 lab=VSS}
+T {1.5 ua from ip_pd, as mvhfloor. without it the tail follows vbn to nothing at the lowest codes when cold, vh rests on the rail and then leaves it in one step, and dc sweeps lose the point} 7050 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -750 0 0 {name=MEAFD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 -780 0 0 {name=l5181 lab=VDDC}
+C {lab_pin.sym} 6980 -750 0 0 {name=l5182 lab=EAFB}
+C {lab_pin.sym} 7020 -720 0 0 {name=l5183 lab=EAFB}
+C {lab_pin.sym} 7020 -750 0 0 {name=l5184 lab=VDDC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -550 0 0 {name=MEATF l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 -580 0 0 {name=l5185 lab=VDDC}
+C {lab_pin.sym} 6980 -550 0 0 {name=l5186 lab=EAFB}
+C {lab_pin.sym} 7020 -520 0 0 {name=l5187 lab=EAT}
+C {lab_pin.sym} 7020 -550 0 0 {name=l5188 lab=VDDC}
+T {floor into the tail only, so the target keeps the tail's own share} 7050 -560 0 0 0.2 0.2 {}

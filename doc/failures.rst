@@ -1760,3 +1760,50 @@ Power-control loop's point lost at slow_cold without the follower
   again. A floor current on the output stack, whose nodes rest on leakage while the tail carries nothing, is the
   first fix to try, and the loop bench's point could also be reached by continuation from 27 C if its ac analysis
   can be given that solution.
+
+Power-control loop bench on klu
+  The power-control loop bench's point at -40 C of the slow process (above) failed in every fallback with ngspice's
+  sparse solver, while with klu the same deck found it by dynamic gmin stepping and read 89.5 degrees (run of the
+  deck of commit 6e639b4 at slow_cold and 0.5 A/W). The bench now runs on klu, as the knee, test-pin and model
+  decks already did. Its eight runs then read 89.2 to 89.9 degrees and took 9.8 CPU minutes in place of 18.4
+  (apc_loop bench at every corner, commit ac1736a).
+
+Planted shaper fault lost in the model bench
+  With the planted fault that draws the shaped current from IMODREF, the model bench's shaper sweep at -40 C
+  stopped at typical and at fast_cold on a point that failed from zero in every fallback, so the fault check found
+  no value where it needed a miss (whole run of commit 6e639b4). The same deck without the fault also failed when
+  MODSET was swept from 2 to 4 at -40 C, so the cause lies in the driver. At the lowest codes when cold, the VH
+  amplifier's tail, which follows VBN, carries almost nothing, VH rests on the rail, and as the code rises the
+  amplifier takes VH off the rail in one step; with the modulation reference's slice under the VH-gated follower
+  and switch, the sweep finds no point beside the last one. The reference of commit 9751cc7 and a slice gated by
+  VDDC both passed the same sweep, and a larger itl2 (100, 300, 1000), sparse in place of klu, gmin of 1e-10 or
+  1e-11, rshunt of 1e9 or 1e10, steps of 0.5 and 0.25 and clamps on the bench's current sources did not.
+  A floor of about 0.1 to 2 uA into the target stack did not either. A floor of about 1.5 uA from IP_PD into the
+  amplifier's tail alone (MEAFN, MEAFD and MEATF, so that the target keeps the tail's own share) keeps VH in
+  regulation at every code, VH then falls smoothly to about 0.76 V at MODSET 0 at -40 C, and both sweeps pass.
+  With it the fault's extinction ratio varied by 2.0 to 2.2 dB at every corner (model bench with the fault applied,
+  circuit of commit e4d3e64), and vh_loop_stability read 76.1 to 86.7 degrees against 76.1 to 87.4 before (vh_loop
+  bench at every corner, without the stack floors of the next entry).
+
+Reference slice under an hv cascode on VCAS
+  To take IMODREF off thin oxide, MCREF was replaced by MCASR, an hv nMOS of 10.88/0.45 um gated by VCAS at
+  MCASP's density, and MMSHIFT became an hv device, so that the slice's drain sits at the pair's drain level by
+  construction (commit on a branch beside 8e9e0e9, not landed). DREF then sat 10 to 15 mV over MIDP at every
+  temperature, against -9 to +41 mV with the follower, but IMODREF rose to 1.25 to 1.37 V and the trimmed total
+  at fast_cold fell from 20.46 mA at 27 C to 20.01 mA at 105 C, so ceiling_reach read 20.012 mA against its
+  20 mA, and clamp_imod_min fell from 15.9 to 15.1 mA (ceiling bench at fast_cold). The thin-oxide row did not
+  improve, since the EN-low code step's kick then reached MSWREF's drain through the cascode, 1.407 V from drain
+  to gate at fast_cold and 105 C (sequence bench at fast_cold). With MMSHIFT left lv, DREF fell 43 mV under MIDP
+  at 105 C and the total rose 0.37 mA over temperature. The planted shaper fault's sweep failed on it as well.
+  The change was held out, and the row stays in the pending list.
+
+Pair's drains on leakage with the tail held, third time
+  With the amplifier's floor in, the sequence bench at slow_cold again found its EN-low point only by the transient
+  fallback, and MIDP and MIDN, joined through the on switches to TAIL while the tail is held, rose by 5 mV/us, 12.9
+  mV over the last fifth of the MODSET 40 hold with EN low, so the thin-oxide check's settling test failed the run.
+  The stack carries some 30 pF and had no DC path but the cascodes' and the tail's subthreshold currents. A floor of
+  one unit (about 0.1 uA) from the floor diode into each drain left the drift at 12.9 mV. Ten units (about 1 uA)
+  into each, MFMIDP and MFMIDN, let the point converge by gmin stepping, every EN-low hold settled within 0.24 mV,
+  and lv_terminal_max read 1.200 V at slow_cold (sequence bench at slow_cold and fast_cold, and the model bench with
+  the planted shaper fault at every corner, circuit of commit e4d3e64). The floor adds 1 uA to the off output and
+  1 uA to IMOD, under 0.13 % of IMOD at MODSET 8.

@@ -512,7 +512,8 @@ supply and two cases that no bench ran. The rows below give the fixes and the ru
        corner and also while VDDC is absent. Cascodes gated by VCAS and by VH were tried first and lost the
        start-up or operating points from zero (design failures). The sequence bench checks all six terminal pairs
        of every sg13_lv device over every analysis (project row lv_terminal_max, at most 1.32 V), and `make
-       opcheck` prints the largest difference at each point. MSWCOPY now reads 1.2 V or less. The row is still
+       opcheck` prints the largest difference at each point. MSWCOPY now reads 1.2 V or less, and the pair's
+       drains have floors of about 1 uA, so the off switch's drain no longer rests on leakage. The row is still
        missed by MCREF, the new reference follower, at the bench's code steps, and by 0.1 mV rail kicks, and
        stands in the pending list.
      - row lv_terminal_max in the whole run of commit 6e639b4
@@ -539,7 +540,9 @@ supply and two cases that no bench ran. The rows below give the fixes and the ru
      - The slice hangs from MCREF, a follower on VH at MSWFOLLOW's density, so its drain sits at the pair's
        drain level. IMODREF reaches VBN through MMSHIFT on a share carried by three fingers of the unit on VBN,
        and a floor pair keeps a current in every node of the reference at zero code. Its diode loop has a bench
-       and a project row of its own (modref_loop_stability, at least 50 degrees).
+       and a project row of its own (modref_loop_stability, at least 50 degrees). Because the slice's gates are
+       at VH, the VH amplifier's tail has a floor, so VH stays in regulation at the lowest codes when cold and dc
+       sweeps there keep their points.
      - rows ceiling_total, ceiling_reach, clamp_imod_min, clamp_imod_max, modref_loop_stability and
        sequence_peak in the whole run of commit 6e639b4
    * - T8

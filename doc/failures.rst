@@ -1734,9 +1734,10 @@ Off switch's drain at zero modulation
   The same grid read 1.335 V drain to bulk on MSWP at typical and 1.350 V at fast_cold's process, both at 27 C,
   VDDC 1.32 V, TCSTART 7 and 15 and MODSET 0, where the loop is open and IMOD is only its keep-alive. The off
   switch's drain then carries only leakage, and the hv cascode's source floats to VCAS less a subthreshold VGS.
-  The sequence bench does not see it, because it runs fast_cold at -40 and 105 C and typical at 1.2 V. A floor
-  current from each of the pair's drains would hold them, but it was not tried, and the row stays in the pending
-  list.
+  The sequence bench does not see it, because it runs fast_cold at -40 and 105 C and typical at 1.2 V. With the
+  floors of about 1 uA into each of the pair's drains (Pair's drains on leakage with the tail held, third time),
+  the grid's largest difference at typical and at fast_cold was 1.320 V, on XMVHHOLD's gate at VDDC, and no MSWP
+  terminal pair was among the largest (make opcheck over typical, slow_cold and fast_cold, circuit of commit e4d3e64).
 
 Keep-alive follower held out a second time
   With the test pin's replicas mended, tcc_core's keep-alive follower (MP3E) was put back (commit 6b09150). DRC and
@@ -1769,13 +1770,14 @@ Power-control loop bench on klu
   (apc_loop bench at every corner, commit ac1736a).
 
 Planted shaper fault lost in the model bench
-  With the planted fault that draws the shaped current from IMODREF, the model bench's shaper sweep at -40 C
-  stopped at typical and at fast_cold on a point that failed from zero in every fallback, so the fault check found
-  no value where it needed a miss (whole run of commit 6e639b4). The same deck without the fault also failed when
-  MODSET was swept from 2 to 4 at -40 C, so the cause lies in the driver. At the lowest codes when cold, the VH
-  amplifier's tail, which follows VBN, carries almost nothing, VH rests on the rail, and as the code rises the
-  amplifier takes VH off the rail in one step; with the modulation reference's slice under the VH-gated follower
-  and switch, the sweep finds no point beside the last one. The reference of commit 9751cc7 and a slice gated by
+  With the planted fault that draws the shaped current from IMODREF, the model bench gave no value at any corner,
+  so the fault check found no miss (whole run of commit 8e9e0e9, whose circuit is that of 6e639b4). At typical its
+  shaper sweep at -40 C stopped on a point that failed from zero in every fallback (model bench with the fault
+  applied, commit 8e9e0e9). The same deck without the fault also failed when MODSET was swept from 2 to 4 at
+  -40 C, so the cause lies in the driver. At the lowest codes when cold, the VH amplifier's tail, which follows
+  VBN, carries almost nothing, VH rests on the rail, and as the code rises the amplifier takes VH off the rail in
+  one step. With the modulation reference's slice under the VH-gated follower and switch, the sweep then finds no
+  point beside the last one. The reference of commit 9751cc7 and a slice gated by
   VDDC both passed the same sweep, and a larger itl2 (100, 300, 1000), sparse in place of klu, gmin of 1e-10 or
   1e-11, rshunt of 1e9 or 1e10, steps of 0.5 and 0.25 and clamps on the bench's current sources did not.
   A floor of about 0.1 to 2 uA into the target stack did not either. A floor of about 1.5 uA from IP_PD into the
@@ -1788,7 +1790,7 @@ Planted shaper fault lost in the model bench
 Reference slice under an hv cascode on VCAS
   To take IMODREF off thin oxide, MCREF was replaced by MCASR, an hv nMOS of 10.88/0.45 um gated by VCAS at
   MCASP's density, and MMSHIFT became an hv device, so that the slice's drain sits at the pair's drain level by
-  construction (commit on a branch beside 8e9e0e9, not landed). DREF then sat 10 to 15 mV over MIDP at every
+  construction (tried on a copy of commit 8e9e0e9 and not committed). DREF then sat 10 to 15 mV over MIDP at every
   temperature, against -9 to +41 mV with the follower, but IMODREF rose to 1.25 to 1.37 V and the trimmed total
   at fast_cold fell from 20.46 mA at 27 C to 20.01 mA at 105 C, so ceiling_reach read 20.012 mA against its
   20 mA, and clamp_imod_min fell from 15.9 to 15.1 mA (ceiling bench at fast_cold). The thin-oxide row did not
@@ -1807,3 +1809,22 @@ Pair's drains on leakage with the tail held, third time
   and lv_terminal_max read 1.200 V at slow_cold (sequence bench at slow_cold and fast_cold, and the model bench with
   the planted shaper fault at every corner, circuit of commit e4d3e64). The floor adds 1 uA to the off output and
   1 uA to IMOD, under 0.13 % of IMOD at MODSET 8.
+
+Operating-point grid with the amplifier's and the drains' floors
+  ``make opcheck`` on the circuit of commit e4d3e64 found all 72 points of typical and of fast_cold by gmin stepping, and 67 of
+  slow_cold's, while 5 failed in every fallback, all at ss, -40 C and VDDC 1.32 V: TCSTART 0, 7 and 15 at MODSET
+  40 and TCSTART 7 and 15 at MODSET 127. The count is that of the grid before the floors (above), at other codes,
+  so the floors neither mend nor worsen the ss corner at 1.32 V from zero. No bench of the whole run finds a point
+  there from zero. The slow_hot corner of the grid repeats slow_cold's points and was not run.
+
+Knee draw lost with the floors, and the keep-alive follower back
+  In the whole run of commit 8bafbc1 every row but lv_terminal_max was met and the planted faults were all caught,
+  but the knee bench's draw 2 at typical lost a point across start code 4's knee, whose fallback from zero failed
+  in gmin and source stepping, so knee_mismatch and tempco_mismatch had no value. The knee sweeps lose some 22
+  continuations a run at typical, each across a knee, and find them from zero. With the pair's drains on their
+  floors the sequence bench's EN-low point no longer needs tcc_core's keep-alive follower held out, so the follower
+  (MP3E, as signed off in commit 04a42b4) is back. tcc_core's DRC and LVS passed, the 23 knee runs read
+  knee_mismatch 0.32 to 5.58 C and tempco_mismatch 1.36 to 1.43 %/C with 21 to 31 points from zero a run against 39
+  at typical before, and took 90.3 CPU minutes against 123.4, the sequence bench at slow_cold settled every EN-low
+  hold and read 1.200 V, and apc_stability read 89.5 degrees at slow_cold (knee bench at every corner and draw,
+  sequence and power-control loop benches at slow_cold, on commit 8bafbc1 with the follower).

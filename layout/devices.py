@@ -23,10 +23,10 @@ TRANSISTORS = {
     "nload": ("nmosHV", 4, 4, 1),  # first-stage loads
     "nstage": ("nmosHV", 8, 4, 2),  # mn2 in 4 um fingers, the height of its row
     "nsink": ("nmosHV", 4, 1, 1),  # mn1 and mk2
-    "pmirror": ("pmosHV", 8, 2, 1),  # mp3a to mp3c
+    "pmirror": ("pmosHV", 8, 2, 1),  # mp3a to mp3f
     "pcode": ("pmosHV", 0.5, 10, 1),  # weak pull-up of code
     "pkeep": ("pmosHV", 0.5, 20, 1),  # keep-alive source
-    "nkeep": ("nmosHV", 0.5, 24, 1),  # keep-alive sink
+    "nkeep": ("nmosHV", 0.5, 24, 1),  # replica sink mk3
 }
 TIES = {"ptap": "ptap1", "ntap": "ntap1"}
 CAPACITOR = ("cmim", 45, 45)  # the 3 pF miller capacitor

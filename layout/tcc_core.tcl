@@ -291,9 +291,13 @@ mos psw TAPBN TAPB VDDA
 tie ntap VDDA
 mos pcode CODE VSS VDDA
 tie ntap VDDA
+# keep-alive replica, mirror, keep-alive follower
+mos pmirror NM3R NM3R VDDA
+mos pmirror NKEEP NKEEP NM3R
 mos pmirror NM3 NM3 VDDA
 mos pmirror IP_START NM3 VDDA
 mos pmirror ICOMP NM3 VDDA
+mos pmirror VSS NKEEP NM3
 tie ntap VDDA
 mos pkeep KA VBP1 VDDA
 tie ntap VDDA
@@ -333,7 +337,7 @@ mos nstage AMP_OUT O1 VSS
 tie ptap VSS
 mos nsink NM3 MN_GATE VSS
 mos nsink KA KA VSS
-mos nkeep NM3 KA VSS
+mos nkeep NKEEP KA VSS
 tie ptap VSS
 
 # diode array between dummies

@@ -615,7 +615,7 @@ C {lab_pin.sym} 7780 0 0 0 {name=l432 lab=TAPBN}
 C {lab_pin.sym} 7820 30 0 0 {name=l433 lab=VTAPB}
 C {lab_pin.sym} 7820 0 0 0 {name=l434 lab=VDDA}
 T {keep-alive} 8360 -75 0 0 0.35 0.35 {}
-T {sinks about 1 na from the mp3 mirror, so that mp3, icomp and the shaper below it carry current under the start temperature instead of resting on leakage} 8360 -40 0 0 0.2 0.2 {}
+T {about 1 na flows through mp3a under the start temperature, so that mp3, icomp and the shaper below it carry current instead of resting on leakage} 8360 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 8400 160 0 0 {name=MK1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 130 0 0 {name=l435 lab=VDDA}
 C {lab_pin.sym} 8380 160 0 0 {name=l436 lab=VBP1}
@@ -628,8 +628,28 @@ C {lab_pin.sym} 8380 320 0 0 {name=l440 lab=KA}
 C {lab_pin.sym} 8420 350 0 0 {name=l441 lab=VSS}
 C {lab_pin.sym} 8420 320 0 0 {name=l442 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8400 480 0 0 {name=MK3 l=24u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8420 450 0 0 {name=l443 lab=NM3}
+C {lab_pin.sym} 8420 450 0 0 {name=l443 lab=NKEEP}
 C {lab_pin.sym} 8380 480 0 0 {name=l444 lab=KA}
 C {lab_pin.sym} 8420 510 0 0 {name=l445 lab=VSS}
 C {lab_pin.sym} 8420 480 0 0 {name=l446 lab=VSS}
 T {1/190, about 1 na} 8460 460 0 0 0.2 0.2 {}
+T {keep-alive sink} 8360 565 0 0 0.35 0.35 {}
+T {mp3e sinks the keep-alive from nm3 as a source follower. its gate sits one vsg of mp3f below the replica mp3d, both at the current of mk3, so nm3 rests where mp3a carries that current. a newton iterate that lifts nm3 above that level meets a conductance that grows with it, where a plain current sink left nm3 with almost none and the step across a knee diverged} 8360 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8400 680 0 0 {name=MP3F l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8420 650 0 0 {name=l447 lab=NM3R}
+C {lab_pin.sym} 8380 680 0 0 {name=l448 lab=NKEEP}
+C {lab_pin.sym} 8420 710 0 0 {name=l449 lab=NKEEP}
+C {lab_pin.sym} 8420 680 0 0 {name=l450 lab=VDDA}
+T {one vsg below nm3r} 8460 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8400 840 0 0 {name=MP3D l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8420 810 0 0 {name=l451 lab=VDDA}
+C {lab_pin.sym} 8380 840 0 0 {name=l452 lab=NM3R}
+C {lab_pin.sym} 8420 870 0 0 {name=l453 lab=NM3R}
+C {lab_pin.sym} 8420 840 0 0 {name=l454 lab=VDDA}
+T {mp3a at its keep-alive} 8460 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8400 1000 0 0 {name=MP3E l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8420 970 0 0 {name=l455 lab=NM3}
+C {lab_pin.sym} 8380 1000 0 0 {name=l456 lab=NKEEP}
+C {lab_pin.sym} 8420 1030 0 0 {name=l457 lab=VSS}
+C {lab_pin.sym} 8420 1000 0 0 {name=l458 lab=VDDA}
+T {about 1 na at rest} 8460 980 0 0 0.2 0.2 {}

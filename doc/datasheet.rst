@@ -204,7 +204,7 @@ below.
 Electrical characteristics
 --------------------------
 
-The figures below come from the clean-clone run of commit 6e639b4 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
+The figures below come from the clean-clone run of commit 5f66bf8 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
 judged at every corner named in Verification, and "worst" is the worst value over the corners, swept conditions
 and mismatch draws. "Transistors" means the whole driver in ngspice, with tcc_core as its extracted layout and the
 other blocks as schematics; "model" means the real-number model fitted at the same corner; "RTL" means the
@@ -216,19 +216,15 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
 One row is open. The thin-oxide devices keep every terminal difference within 1.32 V when settled, but the
 modulation reference's follower MCREF reads up to 1.41 V in the test bench's code steps at 105 C, which switch the
 DAC's bits within 1 ps, and nodes that swing from rail to rail on VDDC pass 1.32 V by up to 0.1 mV through their
-edges. The operating-point grid adds 1.35 V on the off switch's drain at 27 C and MODSET 0, where that drain rests on
-leakage. In the run named above the power-control loop's phase margin has no value, because at slow_cold with a
-responsivity of 0.5 A/W the operating point from zero failed in every fallback (its other seven runs read 89.2
-to 89.9 degrees), and the supply stretch row lost its fast_cold run to ngspice's heap error. Every other row is
-met at every corner and mismatch draw.
+edges. Every other row is met at every corner and mismatch draw, and the supply stretch row is met as well.
 
-The drawn tcc_core covers 20,618 um^2. The routed controller fits a 120 um square at 30 % utilisation. The other
+The drawn tcc_core covers 20,805 um^2. The routed controller fits a 120 um square at 30 % utilisation. The other
 blocks are not drawn yet, so the macro's area is not known.
 
 Typical curves
 --------------
 
-The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 6e639b4 (``bash .ci/run``)
+The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 5f66bf8 (``bash .ci/run``)
 (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
@@ -352,18 +348,18 @@ characteristics:
      - Current at 27 C
      - Slope
    * - I_A0, tap A, TCSLOPE 0
-     - 7.471 mA
-     - s_A = 0.0884 mA/C
+     - 7.461 mA
+     - s_A = 0.0876 mA/C
    * - I_B0, tap B, TCSLOPE 0
-     - 2.545 mA
-     - s_B = 0.0672 mA/C
+     - 2.552 mA
+     - s_B = 0.0682 mA/C
    * - I_B15,0, tap B, TCSLOPE 15
-     - 3.926 mA
-     - 0.1252 mA/C
+     - 3.942 mA
+     - 0.1253 mA/C
 
-For example, a die that reads I_A = 7.566 mA and I_B = 2.461 mA gives R = 3.075,
-d = (7.471 - 3.075 x 2.545) / (0.0884 - 3.075 x 0.0672) = +3.0 C and g = 7.566 / (7.471 - 0.0884 x 3.0) = 1.05.
-Its loop closes 3 C late, so a wanted start of 60 C takes TCSTART = round((60 - 3 - 20) / 3.667) = 10.
+For example, a die that reads I_A = 7.566 mA and I_B = 2.461 mA gives R = 3.074,
+d = (7.461 - 3.074 x 2.552) / (0.0876 - 3.074 x 0.0682) = +3.1 C and g = 7.566 / (7.461 - 0.0876 x 3.1) = 1.05.
+Its loop closes 3.1 C late, so a wanted start of 60 C takes TCSTART = round((60 - 3.1 - 20) / 3.667) = 10.
 
 d and g follow from each reading and from their ratio, so an error that both taps share does not cancel in them.
 The test-pin row therefore judges each tap's ATEST against its own IMOD / 100 at TCSLOPE 0 and MODSET 0 wherever
@@ -374,7 +370,7 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in the clean-clone run of commit 6e639b4 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit 5f66bf8 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock

@@ -1827,4 +1827,6 @@ Knee draw lost with the floors, and the keep-alive follower back
   knee_mismatch 0.32 to 5.58 C and tempco_mismatch 1.36 to 1.43 %/C with 21 to 31 points from zero a run against 39
   at typical before, and took 90.3 CPU minutes against 123.4, the sequence bench at slow_cold settled every EN-low
   hold and read 1.200 V, and apc_stability read 89.5 degrees at slow_cold (knee bench at every corner and draw,
-  sequence and power-control loop benches at slow_cold, on commit 8bafbc1 with the follower).
+  sequence and power-control loop benches at slow_cold, on commit 8bafbc1 with the follower). The whole run of commit
+  5f66bf8 then met every row but lv_terminal_max at every corner and draw, caught the three planted faults of the
+  driver and signed tcc_core off, in 241.7 CPU minutes.

@@ -191,41 +191,38 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit 6e639b4 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit 5f66bf8 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
 from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
 controller's Icarus testbench and its OpenROAD flow. Everything that fails stands in `signoff/pending`, with its
-reason, except in this run apc_stability, whose run at slow_cold and 0.5 A/W lost its operating point from zero
-in every fallback (its other seven runs read 89.2 to 89.9 degrees), so the run ended in an error and did not sign
-off, and the supply stretch row, whose fast_cold run stopped on ngspice's heap error. Mismatch rows take 20
-fixed-seed draws at typical. The temperature sweeps of the knee bench run at typical,
-slow_cold and fast_cold only, because slow_hot and slow_cold share their process and supplies and the bench sweeps
-the temperature itself. Ranges in a corner's cell span the responsivities or temperatures that the row takes there.
+reason, so the run ends in SIGNOFF OPEN. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps
+of the knee bench run at typical, slow_cold and fast_cold only, because slow_hot and slow_cold share their process
+and supplies and the bench sweeps the temperature itself. Ranges in a corner's cell span the responsivities or temperatures that the row takes there.
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold | state |
 |---|---|---|---|---|---|
 | function_typical (max 0 bits) | 0 |  |  |  | met |
 | function (max 0 bits) | 0 | 0 | 0 | 0 | met |
-| rise_fall (max 200 ps) | 69.5 | 71.1 | 71.8 | 100 | met |
-| rise_fall_stretch (max 140 ps) | 69.5 | 71.1 | 71.8 | 100 | stretch, met |
-| supply_current (max 5 mA) | 4.37 |  |  |  | met |
-| knee (max 12 C) | 0.233 |  | 2.03 | 1.71 | met |
-| knee_mismatch (max 12 C) | 0.213 to 6.31 over 20 draws |  |  |  | met |
+| rise_fall (max 200 ps) | 69.3 | 71.5 | 71.7 | 99.6 | met |
+| rise_fall_stretch (max 140 ps) | 69.3 | 71.5 | 71.7 | 99.6 | stretch, met |
+| supply_current (max 5 mA) | 4.38 |  |  |  | met |
+| knee (max 12 C) | 0.234 |  | 2.03 | 1.71 | met |
+| knee_mismatch (max 12 C) | 0.316 to 5.58 over 20 draws |  |  |  | met |
 | npn_vce (max 1.2 V) | 0.756 |  | 0.76 | 0.754 | met |
 | tempco (min 1.2 %/C) | 1.38 |  | 1.29 | 1.52 | met |
-| tempco_mismatch (min 1.2 %/C) | 1.35 to 1.43 over 20 draws |  |  |  | met |
-| tcc_stability (min 50 deg) | 89.9 to 91.7 | 89.9 to 92.5 | 89.9 to 92.5 | 89.5 to 90.5 | met |
+| tempco_mismatch (min 1.2 %/C) | 1.36 to 1.43 over 20 draws |  |  |  | met |
+| tcc_stability (min 50 deg) | 89.7 to 91.4 | 89.8 to 92.3 | 89.8 to 92.3 | 89.3 to 90.3 | met |
 | compliance (max 2 %) | 0.31 | 0.329 | 0.364 | 0.339 | met |
-| modulation_supply_stretch (max 2 %) |  |  |  |  | no value |
-| apc_stability (min 50 deg) |  |  |  |  | no value |
+| modulation_supply_stretch (max 2 %) | 0.917 | 0.636 | 1.15 | 1.12 | stretch, met |
+| apc_stability (min 50 deg) | 89.4 to 89.6 | 89.8 to 89.9 | 89.5 to 89.6 | 89.2 to 89.4 | met |
 | ptat_stability (min 50 deg) | 66.3 | 68.7 | 68.6 | 64 | met |
 | vbg_buffer_stability (min 50 deg) | 63.8 | 63.4 | 68.9 | 63.8 | met |
-| ptat_startup (max 20 us) | 0 to 3.33 | 0 to 5.15 | 0 to 4.25 | 0 to 2.8 | met |
-| test_pin (max 3 %) | 0.229 | 0.159 | 0.789 | 0.393 | met |
-| test_pin_mismatch (max 3 %) | 0.309 to 2.62 over 20 draws |  |  |  | met |
-| extinction_ratio (max 1.5 dB) | 0.613 | 0.512 | 0.512 | 0.738 | met |
-| model_agreement (max 4 %) | 0.619 | 0.65 | 0.65 | 0.818 | met |
+| ptat_startup (max 20 us) | 0 to 3.34 | 0 to 5.17 | 0 to 4.39 | 0 to 3 | met |
+| test_pin (max 3 %) | 0.278 | 0.153 | 0.781 | 0.543 | met |
+| test_pin_mismatch (max 3 %) | 0.274 to 2.4 over 20 draws |  |  |  | met |
+| extinction_ratio (max 1.5 dB) | 0.617 | 0.511 | 0.511 | 0.802 | met |
+| model_agreement (max 4 %) | 0.614 | 0.701 | 0.701 | 0.601 | met |
 | logic_bench (max 0 checks) | 0 |  |  |  | met |
 | logic_reset (max 0 bits) | 0 |  |  |  | met |
 | logic_setup (min 0 ns) | 1.5 |  |  |  | met |
@@ -235,13 +232,13 @@ the temperature itself. Ranges in a corner's cell span the responsivities or tem
 | ceiling_reach (min 20 mA) | 20.3 | 20.1 | 20.1 | 20.4 | met |
 | clamp_imod_min (min 14 mA) | 15.8 | 14.4 | 14.4 | 15.9 | met |
 | clamp_imod_max (max 17 mA) | 16.3 | 16.2 | 16.2 | 16.5 | met |
-| test_pin_sequence (max 0.1 uA) | 0.0146 | 0.00545 | 0.0102 | 0.0261 | met |
+| test_pin_sequence (max 0.1 uA) | 0.0144 | 0.00512 | 0.0105 | 0.0332 | met |
 | sequence_peak (max 21 mA) | 14.9 | 20.5 | 10.8 | 20.6 | met |
-| sequence_tail_gate (max 1.2 V) | 0.287 | 0.346 | 0.345 | 0.277 | met |
+| sequence_tail_gate (max 1.2 V) | 0.286 | 0.346 | 0.345 | 0.279 | met |
 | lv_terminal_max (max 1.32 V) | 1.2 | 1.39 | 1.2 | 1.41 | pending |
-| stack_margin (min 0.05 V) | 0.0979 | 0.0782 | 0.0635 | 0.118 | met |
-| vh_loop_stability (min 50 deg) | 79.3 | 87.4 | 81.2 | 76.1 | met |
-| modref_loop_stability (min 50 deg) | 105 | 105 | 106 | 104 | met |
+| stack_margin (min 0.05 V) | 0.0976 | 0.0786 | 0.0634 | 0.117 | met |
+| vh_loop_stability (min 50 deg) | 79.1 | 86.7 | 81.1 | 76.1 | met |
+| modref_loop_stability (min 50 deg) | 105 | 105 | 107 | 105 | met |
 
 The knee, tempco and collector-emitter voltage come from one set of sweeps: each start code at the MODSET that
 gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its knee, with code 0 carried on to
@@ -249,24 +246,26 @@ gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its 
 since a level shift ahead of the gate driver puts the pair's on gate at VH, the level that gates every tail
 replica's switch, the replica's tail node sits within about 2 mV of the tail's at every corner. The compensation is
 judged at each test tap on its own, wherever the tap's loop is closed at the corner's temperature, and tap B is left
-out at -40 C. test_pin_mismatch reads 0.31 to 2.62 % over its 20 draws at the run's fixed seed, and 0.35 to 2.93 % over 20
-draws at seed 7 (`signoff sim signoff/vcsel_driver.toml testpin --corner typical --samples 20 --seed 7`, commit
-6e639b4). The modulation reference's switch slice hangs from a follower on VH, so its drain sits at the pair's drain
-level and the ceiling holds from -40 to 105 C at every corner. The sequence bench runs fast_cold's cases at 105 C as
-well as at -40 C, drops VDDC to zero and back with VDDA and EN up, and steps MODSET through 0, 8, 40 and 127 with EN
-low and high, and it checks every terminal pair of every sg13_lv device over all of it. That row stands in
-`signoff/pending`: the tail copy's switch, which held up to 2.61 V, is mended, but the reference's follower reads
-up to 1.41 V at the bench's code steps, and rail-to-rail nodes on VDDC kick up to 0.1 mV past 1.32 V. The loops of
-the PTAT generator, the VBG buffer, the VH regulator and the modulation reference are each broken at a zero-valued
-probe at the level above the block, and the first three are read by double injection. The planted faults
-fault_knee (the start-code bus wired MSB first), fault_logic (the key compared one bit short), fault_model_circuit
-(the shaper's summing pair drawn from imod_ref) and tcc_core's layout fault are run by the faults check of the same
-run. In the start-up and sequence benches an operating point may converge only by ngspice's transient fallback
-(default settings). Both benches check their PTAT current there, and the sequence bench fails a case that ends
-below one half of 10 uA at 27 C, scaled as a PTAT current. The knee bench turns that fallback off and stops with
-its own message when a sweep is cut short. tcc_core's keep-alive follower, which halves the knee steps found from zero, is held out again: with it the
-sequence bench's point with EN low at slow_cold fell to the transient fallback, and the pair's drains, which rest on
-leakage while the tail is held, did not settle (design failures, Keep-alive follower held out a second time).
+out at -40 C. test_pin_mismatch reads 0.27 to 2.40 % over its 20 draws at the run's fixed seed, and 0.28 to 1.65 % over
+20 draws at seed 7 (`signoff sim signoff/vcsel_driver.toml testpin --corner typical --samples 20 --seed 7`, commit
+5f66bf8). The modulation reference's switch slice hangs from a follower on VH, so its drain sits at the pair's drain
+level and the ceiling holds from -40 to 105 C at every corner. The VH amplifier's tail has a floor from IP_PD, so VH
+stays in regulation down to MODSET 0 when cold, and the pair's drains have a floor of about 1 uA each, so the stack
+settles while the tail is held. The sequence bench runs fast_cold's cases at 105 C as well as at -40 C, drops VDDC
+to zero and back with VDDA and EN up, and steps MODSET through 0, 8, 40 and 127 with EN low and high, and it checks
+every terminal pair of every sg13_lv device over all of it. That row stands in `signoff/pending`: the tail copy's
+switch, which held up to 2.61 V, is mended, but the reference's follower reads up to 1.41 V at the bench's code
+steps, and rail-to-rail nodes on VDDC kick up to 0.1 mV past 1.32 V. The loops of the PTAT generator, the VBG
+buffer, the VH regulator and the modulation reference are each broken at a zero-valued probe at the level above
+the block, and the first three are read by double injection. The planted faults fault_knee (the start-code bus
+wired MSB first), fault_logic (the key compared one bit short), fault_model_circuit (the shaper's summing pair drawn
+from imod_ref) and tcc_core's layout fault are run by the faults check of the same run. In the start-up and
+sequence benches an operating point may converge only by ngspice's transient fallback (default settings). Both
+benches check their PTAT current there, and the sequence bench fails a case that ends below one half of 10 uA at
+27 C, scaled as a PTAT current. The knee bench turns that fallback off and stops with its own message when a sweep
+is cut short. tcc_core's keep-alive follower, which halves the knee steps found from zero, is in again: without the
+drains' floors it had cost the sequence bench's EN-low point at slow_cold, and without the follower one knee draw
+lost a point across its knee (design failures, Knee draw lost with the floors, and the keep-alive follower back).
 
 ## Tools
 
@@ -311,51 +310,43 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-The whole run of commit 6e639b4 (`bash .ci/run` on a clean clone, 8 cores, empty HOME, CI=true) ended in an error,
-because apc_stability had no value at slow_cold and 0.5 A/W (Results). Its spans summed to 344 CPU minutes in 121
-runs, 155 of them in the knee bench, with a 20-draw test-pin run at another seed on one more core beside it for
-its first 25 minutes, so they overstate its cost. The first whole run of the output-stage repair, of commit
-04a42b4 with tcc_core's keep-alive follower in, summed to 268 CPU minutes before its faults check (110 in the knee
-bench). The table below is from the run of commit ce76fee, before the repair.
-
-One whole CI run (`bash .ci/run` on a clean clone of commit ce76fee, 8 cores, empty HOME, CI=true) took 41
-minutes (2440 s) of wall time and 274 CPU minutes in 120 simulation and flow runs, against 79 minutes and 410 CPU
-minutes for commit c0fa1a3 on the same kind of machine. A second whole run, of commit 69d6f04, whose changes
-after ce76fee are documents only, took 39 minutes (2334 s) and 263.7 CPU minutes. The minutes a run below are each run's span in that run's
-folder, from its deck to its last file, with every run on one thread (the flow on two). `make test` runs the
-drawn core's configuration on one core beside the driver's on seven.
+One whole CI run (`bash .ci/run` on a clean clone of commit 5f66bf8, 8 cores, empty HOME, CI=true) took 38
+minutes (2280 s) of wall time and 241.7 CPU minutes in 124 simulation and flow runs, against 263.7 CPU minutes for
+commit 69d6f04 before the output-stage repair. The runs' spans were measured with eight runs side by side, from each
+run's deck to its last file, with every run on one thread (the flow on two). `make test` runs the drawn core's
+configuration on one core beside the driver's on seven. The knee bench took 88.5 of them, against 123.4 in the whole
+run of commit 8bafbc1 without tcc_core's keep-alive follower (307.8 in all there), and the power-control loop bench
+9.3 on KLU.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
-| tcc_core/spec/knee | 3 | 11.66 | 11.65 | 27.0 |
-| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 4.48 | 3.85 | 12.1 |
+| tcc_core/spec/knee | 3 | 7.23 | 7.24 | 18.0 |
+| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 3.65 | 3.67 | 10.3 |
 | vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 3.49 | 4.48 | 15.6 |
-| vcsel_driver/spec/apc_loop | 8 |  |  | 11.2 |
-| vcsel_driver/spec/ceiling | 4 | 0.81 | 1.08 | 3.7 |
-| vcsel_driver/spec/compliance | 4 | 1.07 | 1.73 | 5.7 |
-| vcsel_driver/spec/knee | 23 | 6.52 | 6.22 | 110.3 |
-| vcsel_driver/spec/model | 4 | 2.29 | 2.94 | 10.7 |
-| vcsel_driver/spec/prbs | 4 | 4.44 | 4.74 | 17.6 |
-| vcsel_driver/spec/ptat_loop | 4 | 0.37 | 0.42 | 1.5 |
-| vcsel_driver/spec/sequence | 4 | 2.91 | 2.94 | 11.7 |
-| vcsel_driver/spec/startup | 8 |  |  | 7.6 |
-| vcsel_driver/spec/supply | 4 | 1.53 | 1.46 | 6.7 |
-| vcsel_driver/spec/tcc_loop | 8 |  |  | 3.3 |
-| vcsel_driver/spec/testpin | 24 | 0.86 | 1.00 | 22.3 |
-| vcsel_driver/spec/tmc_flow | 1 | 1.78 |  | 1.8 |
+| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 3.35 | 3.53 | 14.1 |
+| vcsel_driver/spec/apc_loop | 8 |  |  | 9.3 |
+| vcsel_driver/spec/ceiling | 4 | 0.82 | 1.36 | 4.6 |
+| vcsel_driver/spec/compliance | 4 | 1.26 | 2.00 | 6.6 |
+| vcsel_driver/spec/knee | 23 | 3.98 | 4.10 | 88.5 |
+| vcsel_driver/spec/model | 4 | 2.21 | 2.73 | 10.2 |
+| vcsel_driver/spec/modref_loop | 4 | 0.88 | 1.12 | 4.3 |
+| vcsel_driver/spec/prbs | 4 | 3.43 | 3.31 | 13.1 |
+| vcsel_driver/spec/ptat_loop | 4 | 0.38 | 0.35 | 1.4 |
+| vcsel_driver/spec/sequence | 4 | 2.67 | 2.77 | 12.3 |
+| vcsel_driver/spec/startup | 8 |  |  | 8.9 |
+| vcsel_driver/spec/supply | 4 | 1.47 | 1.55 | 7.1 |
+| vcsel_driver/spec/tcc_loop | 8 |  |  | 3.7 |
+| vcsel_driver/spec/testpin | 24 | 0.92 | 1.12 | 20.7 |
+| vcsel_driver/spec/tmc_flow | 1 | 1.84 |  | 1.8 |
 | vcsel_driver/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/spec/vbg_loop | 4 | 0.40 | 0.40 | 1.4 |
-| vcsel_driver/spec/vh_loop | 4 | 0.79 | 1.11 | 4.1 |
-| all | 120 | | | 274.3 |
+| vcsel_driver/spec/vbg_loop | 4 | 0.45 | 0.45 | 1.6 |
+| vcsel_driver/spec/vh_loop | 4 | 1.04 | 1.38 | 5.1 |
+| all | 124 | | | 241.7 |
 
-The drawn core's three knee runs ran one after the other on their one core, and their spans hold about 12
-minutes in which a deck already written waited for its run, or a finished run waited for its post (15.3 minutes
-of running against 27.0 of span in that run). Without that the run is about 262 CPU minutes. On 2 cores the sum
-over two gives about 137 minutes (131 without the waiting), past CI's cut-off of 120, and the faults check, which
-runs two runs at a time, took 8 of the 41 minutes here. The spans
-here are measured with eight runs side by side. On this machine one test-pin run took 30 s alone, 51 s with four
-side by side and 60 s with eight, so a span measured on 8 cores overstates the CPU time of a run by up to a half.
+On 2 cores the sum over two gives about 121 minutes, at CI's cut-off of 120, and the faults check, which runs two
+runs at a time, took 7 of the 38 minutes here. The spans here are measured with eight runs side by side. On this
+machine one test-pin run took 30 s alone, 51 s with four side by side and 60 s with eight, so a span measured on
+8 cores overstates the CPU time of a run by up to a half.
 
 A knee run at typical took 3.2 CPU minutes alone and 6.5 in the whole run, and a test-pin run 0.5 and 0.86,
 against 9.4 and 1.3 in the run of commit c0fa1a3. Each run finds the first point of each analysis from zero and
@@ -367,9 +358,8 @@ a dc analysis (design failures, Second point lost at the controller's input brid
 foretold from one point of the base current at 20 C and from the last searched code's line, so every code is swept
 once, and a knee that misses its coded temperature by more than 12 C stops the search, so the planted fault's runs
 (4.5 CPU minutes at typical) cost less than a clean one. The test-pin deck runs on KLU. The steps across a knee
-remain: in the whole run of commit c888381, with the keep-alive follower in tcc_core, a knee run at typical took
-2.9 CPU minutes and the whole run 235 (the configurations then still ran one after the other), and the follower is
-held out (Results above). The supply bench visits its nine cases in one transient, because with the VH regulator
+remain: with tcc_core's keep-alive follower a knee run at typical finds 21 points from zero, against 39 without
+it, and took 4.0 CPU minutes in the whole run of commit 5f66bf8. The supply bench visits its nine cases in one transient, because with the VH regulator
 in, points of its earlier dc sweep failed from zero at slow_cold in every fallback.
 
 ## Operating point

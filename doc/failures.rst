@@ -1815,7 +1815,9 @@ Operating-point grid with the amplifier's and the drains' floors
   slow_cold's, while 5 failed in every fallback, all at ss, -40 C and VDDC 1.32 V: TCSTART 0, 7 and 15 at MODSET
   40 and TCSTART 7 and 15 at MODSET 127. The count is that of the grid before the floors (above), at other codes,
   so the floors neither mend nor worsen the ss corner at 1.32 V from zero. No bench of the whole run finds a point
-  there from zero. The slow_hot corner of the grid repeats slow_cold's points and was not run.
+  there from zero. The slow_hot corner of the grid repeats slow_cold's points and was not run. With tcc_core's
+  keep-alive follower back (circuit of commit 5f66bf8) the grid read the same: 72, 67 and 72 points by gmin
+  stepping, the same five failed, and 1.320 V at most.
 
 Knee draw lost with the floors, and the keep-alive follower back
   In the whole run of commit 8bafbc1 every row but lv_terminal_max was met and the planted faults were all caught,

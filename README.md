@@ -370,20 +370,18 @@ largest terminal difference of any sg13_lv device there. It is a tool for design
 
 | corner | direct | gmin | source | transient | failed | iterations | analysis CPU s |
 |---|---|---|---|---|---|---|---|
-| typical | 0 | 72 | 0 | 0 | 0 | 182953 | 942 |
-| slow_cold | 0 | 67 | 0 | 0 | 5 | 276936 | 1471 |
-| fast_cold | 0 | 72 | 0 | 0 | 0 | 180332 | 936 |
-| all | 0 | 211 | 0 | 0 | 5 | 640221 | 3349 |
+| typical | 0 | 72 | 0 | 0 | 0 | 179215 | 877 |
+| slow_cold | 0 | 67 | 0 | 0 | 5 | 296786 | 1572 |
+| fast_cold | 0 | 72 | 0 | 0 | 0 | 180396 | 934 |
+| all | 0 | 211 | 0 | 0 | 5 | 656397 | 3382 |
 
-These counts are from commit 6b09150 (`make opcheck OPCHECK_JOBS=4`), which held tcc_core's keep-alive follower,
-held out again since (design failures, Keep-alive follower held out a second time), and the grid was not run again
-without it. The grid sets the temperature and VDDC
-itself, so slow_hot and slow_cold run the same points, and slow_hot's run was stopped. The five failed points are
-all at ss and VDDC 1.32 V, four at -40 C and one at 27 C (design failures, Operating-point grid after the
-output-stage repair). At commit 96faa69, with MODSET 0 and 127 only, all 144 points converged by gmin stepping.
-Which of these points needs a fallback belongs to the path from zero as much as to the circuit, and no bench of the
-whole run finds a point at ss and 1.32 V from zero. The grid's largest sg13_lv difference is 1.350 V, on the off
-switch's drain at 27 C and MODSET 0 (signoff/pending).
+These counts are from the circuit of commit 5f66bf8 (`make opcheck OPCHECK_JOBS=3`). The grid sets the
+temperature and VDDC itself, so slow_hot and slow_cold run the same points, and slow_hot was not run. The five
+failed points are all at ss, -40 C and VDDC 1.32 V, at TCSTART 0, 7 and 15 with MODSET 40 and TCSTART 7 and 15 with
+MODSET 127, the same count as before the floors and the follower at other codes (design failures, Operating-point
+grid with the amplifier's and the drains' floors). Which of these points needs a fallback belongs to the path from
+zero as much as to the circuit, and no bench of the whole run finds a point at ss and 1.32 V from zero. The grid's
+largest sg13_lv difference is 1.320 V, on XMVHHOLD's gate at VDDC, since the pair's drains have floors.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

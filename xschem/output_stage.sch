@@ -291,7 +291,7 @@ C {lab_pin.sym} 6820 -1180 0 0 {name=l405 lab=MIDP}
 C {lab_pin.sym} 6780 -1150 0 0 {name=l406 lab=FLOOR}
 C {lab_pin.sym} 6820 -1120 0 0 {name=l407 lab=VSS}
 C {lab_pin.sym} 6820 -1150 0 0 {name=l408 lab=VSS}
-T {ten floor units, about 1 ua, so that the off switch's drain and the whole stack with the tail held settle within a microsecond or so a cascode drop under vcas, not on leakage} 6850 -1160 0 0 0.2 0.2 {}
+T {ten floor units, about 1 ua, so that the off switch's drain and the whole stack with the tail held sit a cascode drop under vcas and not on leakage. one unit left the stack drifting with en low} 6850 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -950 0 0 {name=MFMIDN l=4u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6820 -980 0 0 {name=l409 lab=MIDN}
 C {lab_pin.sym} 6780 -950 0 0 {name=l410 lab=FLOOR}

@@ -316,7 +316,9 @@ commit 69d6f04 before the output-stage repair. The runs' spans were measured wit
 run's deck to its last file, with every run on one thread (the flow on two). `make test` runs the drawn core's
 configuration on one core beside the driver's on seven. The knee bench took 88.5 of them, against 123.4 in the whole
 run of commit 8bafbc1 without tcc_core's keep-alive follower (307.8 in all there), and the power-control loop bench
-9.3 on KLU.
+9.3 on KLU. A second whole run, of commit c9369ef, whose changes after 5f66bf8 are documents only, took 48 minutes
+(2865 s) and 298.7 CPU minutes with nothing else running, so the spans of one circuit vary by about a quarter
+between runs on this machine.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
@@ -343,7 +345,7 @@ run of commit 8bafbc1 without tcc_core's keep-alive follower (307.8 in all there
 | vcsel_driver/spec/vh_loop | 4 | 1.04 | 1.38 | 5.1 |
 | all | 124 | | | 241.7 |
 
-On 2 cores the sum over two gives about 121 minutes, at CI's cut-off of 120, and the faults check, which runs two
+On 2 cores the sum over two gives about 121 to 149 minutes, at or past CI's cut-off of 120, and the faults check, which runs two
 runs at a time, took 7 of the 38 minutes here. The spans here are measured with eight runs side by side. On this
 machine one test-pin run took 30 s alone, 51 s with four side by side and 60 s with eight, so a span measured on
 8 cores overstates the CPU time of a run by up to a half.

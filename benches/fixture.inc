@@ -89,6 +89,33 @@ rcs2 cs2_drive cs2 1k
 rcs3 cs3_drive cs3 1k
 rcs4 cs4_drive cs4 1k
 
+* the code pins' lines, 1 pF each, so that a code edge at the pin takes about 2 ns as from the host's register
+cts0 ts0 0 1p
+cts1 ts1 0 1p
+cts2 ts2 0 1p
+cts3 ts3 0 1p
+csl0 sl0 0 1p
+csl1 sl1 0 1p
+csl2 sl2 0 1p
+csl3 sl3 0 1p
+cms0 ms0 0 1p
+cms1 ms1 0 1p
+cms2 ms2 0 1p
+cms3 ms3 0 1p
+cms4 ms4 0 1p
+cms5 ms5 0 1p
+cms6 ms6 0 1p
+cas0 as0 0 1p
+cas1 as1 0 1p
+cas2 as2 0 1p
+cas3 as3 0 1p
+cas4 as4 0 1p
+ccs0 cs0 0 1p
+ccs1 cs1 0 1p
+ccs2 cs2 0 1p
+ccs3 cs3 0 1p
+ccs4 cs4 0 1p
+
 * tck and tdi at vddc cmos levels through 100 ohm, held low. the test-pin deck gives them its key and commands,
 * with 1 ns edges, through alter @vtck[pwl] and alter @vtdi[pwl]
 vtck tck_drive 0 pwl(0 0 1 0)

@@ -102,12 +102,12 @@ while edge lt 3
   let edge = edge + 1
 end
 
-* modset_offset steps of 1 ps, which pass the codes between inside one time step. with en high, codes 0, 8 and
-* 127 in a transient of their own from code 0's own point, each held until the power-control loop has brought the
-* total and the lv nodes to their new levels. at 8, midp in output_stage takes about 200 us at slow_cold, and at 127
-* the total climbs to the ceiling clamp, which takes about 300 us at typical and more at slow_cold. with en low, at
-* the start of the enable case, codes 0, 8 and 127 for 5 us each and 40 again for 10 us before en rises at 27 us,
-* since 40 settles slowest
+* modset_offset steps of 1 ps, which pass the codes between inside one time step, and the code pins' lines then give
+* each bit about 2 ns. with en high, codes 0, 8 and 127 in a transient of their own from code 0's own point, each held
+* until the power-control loop has brought the total and the lv nodes to their new levels. at 8, midp in output_stage
+* takes about 200 us at slow_cold, and at 127 the total climbs to the ceiling clamp, which takes about 300 us at
+* typical and more at slow_cold. with en low, at the start of the enable case, codes 0, 8 and 127 for 5 us each and 40
+* again for 10 us before en rises at 27 us, since 40 settles slowest
 compose high_codes values 0 8 127
 let high_holds = vector(3)
 let high_at = 0 * vector(3)

@@ -1832,3 +1832,20 @@ Knee draw lost with the floors, and the keep-alive follower back
   sequence and power-control loop benches at slow_cold, on commit 8bafbc1 with the follower). The whole run of commit
   5f66bf8 then met every row but lv_terminal_max at every corner and draw, caught the three planted faults of the
   driver and signed tcc_core off, in 241.7 CPU minutes.
+
+Reference follower at the code steps, third time
+  The code pins had been driven within 1 ps through 1 kohm. With a line of 1 pF on each code pin, so that a code
+  edge at the pin takes about 2 ns, the step from MODSET 8 to 127 with EN high still lifted IMODREF to 1.41 V at
+  slow_hot and 105 C, and to 1.37 V at fast_cold, for about 3 ns (sequence bench at slow_hot and fast_cold, on a
+  copy of commit 036217d with the lines alone). The pulse comes from charge, not from the edge. Each bit's sink
+  drain (NB0 to NB6 in mod_dac) is discharged while its switch is off and draws its charge from the IBASE line when
+  the switch closes. The output mirrors MPOA, MPOB and MPZ, whose gates were the line itself, passed that dip to
+  IMODREF as a current pulse, and with EN low the clamp's quarter copy MPZ and MNOA passed it as a pulse out of
+  IMODREF (86 mV under VSS). The outputs' gates now follow the line through RF (rhigh, about 100 kohm) and CF
+  (cap_cmim, 25 by 25 um, to VDDA), about 0.15 us with the gates. IMODREF then peaks at 0.96 V in the same step, and
+  lv_terminal_max read 1.200 V at slow_hot. At fast_cold the largest became 1.3200059 V, drain to gate of XM15P in
+  test_mirror as EN rises at -40 C, where SEL0 is kicked 4.7 uV under VSS. ACT's rise drives the selection
+  decoders, whose gates kick the weak latch nodes Q0 and Q0B (1.1 mV over VDDA), and XM17's gate-drain capacitance
+  carries that to SEL0. A capacitor of about 100 fF on each of the six latch nodes keeps SEL0 within 0.4 uV of VSS,
+  and the row read 1.32 V at fast_cold (1.3200015 V, XM15P drain to gate, which spans the core supply itself), with
+  test_pin unchanged at 0.543 % (sequence and test-pin benches at fast_cold).

@@ -281,13 +281,13 @@ C {lab_pin.sym} 2420 1760 0 0 {name=l219 lab=VDDA}
 T {summing diode on the ibase line, up to 0.35 ma} 2460 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MPOA l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l220 lab=VDDA}
-C {lab_pin.sym} 2980 0 0 0 {name=l221 lab=IBASE}
+C {lab_pin.sym} 2980 0 0 0 {name=l221 lab=IBASEF}
 C {lab_pin.sym} 3020 30 0 0 {name=l222 lab=IMODREF}
 C {lab_pin.sym} 3020 0 0 0 {name=l223 lab=VDDA}
 T {imodref 1:1} 3060 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 160 0 0 {name=MPOB l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 130 0 0 {name=l224 lab=VDDA}
-C {lab_pin.sym} 2980 160 0 0 {name=l225 lab=IBASE}
+C {lab_pin.sym} 2980 160 0 0 {name=l225 lab=IBASEF}
 C {lab_pin.sym} 3020 190 0 0 {name=l226 lab=IMODCOPY}
 C {lab_pin.sym} 3020 160 0 0 {name=l227 lab=VDDA}
 T {imodcopy 1:1} 3060 140 0 0 0.2 0.2 {}
@@ -295,10 +295,18 @@ C {capa.sym} 3000 320 0 0 {name=CW2 value=50f m=1}
 C {lab_pin.sym} 3000 290 0 0 {name=l228 lab=IBASE}
 C {lab_pin.sym} 3000 350 0 0 {name=l229 lab=VSS}
 T {wire estimate, summing line} 3060 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3600 0 0 0 {name=RF w=0.5e-6 l=37e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 -30 0 0 {name=l260 lab=IBASE}
+C {lab_pin.sym} 3600 30 0 0 {name=l261 lab=IBASEF}
+T {about 100 kohm, 0.15 us with cf and the gates. a bit's sink drain, discharged while its switch is off, draws its charge from the line at each code step, and the outputs' gates must not pass that pulse to imodref} 3660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 160 0 0 {name=CF model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 130 0 0 {name=l262 lab=IBASEF}
+C {lab_pin.sym} 3600 190 0 0 {name=l263 lab=VDDA}
+T {filter capacitor to vdda, the outputs' source, so a supply step leaves their vgs alone} 3660 140 0 0 0.2 0.2 {}
 T {clamp, the overflow above i_max is taken back at every output} 2960 405 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 480 0 0 {name=MPZ l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 450 0 0 {name=l230 lab=VDDA}
-C {lab_pin.sym} 2980 480 0 0 {name=l231 lab=IBASE}
+C {lab_pin.sym} 2980 480 0 0 {name=l231 lab=IBASEF}
 C {lab_pin.sym} 3020 510 0 0 {name=l232 lab=Z}
 C {lab_pin.sym} 3020 480 0 0 {name=l233 lab=VDDA}
 T {quarter copy of the sum} 3060 460 0 0 0.2 0.2 {}

@@ -543,3 +543,22 @@ C {lab_pin.sym} 3800 4730 0 0 {name=l381 lab=NTB}
 C {lab_pin.sym} 3760 4700 0 1 {name=l382 lab=VSS}
 C {lab_pin.sym} 3800 4670 0 0 {name=l383 lab=VDDA}
 C {lab_pin.sym} 3800 4700 0 0 {name=l384 lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} 5400 1560 0 0 {name=CLQ0 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 5400 1530 0 0 {name=l9001 lab=Q0}
+C {lab_pin.sym} 5400 1590 0 0 {name=l9002 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5800 1560 0 0 {name=CLQ0B model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 5800 1530 0 0 {name=l9003 lab=Q0B}
+C {lab_pin.sym} 5800 1590 0 0 {name=l9004 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5400 1860 0 0 {name=CLQ1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 5400 1830 0 0 {name=l9005 lab=Q1}
+C {lab_pin.sym} 5400 1890 0 0 {name=l9006 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5800 1860 0 0 {name=CLQ1B model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 5800 1830 0 0 {name=l9007 lab=Q1B}
+C {lab_pin.sym} 5800 1890 0 0 {name=l9008 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5400 2160 0 0 {name=CLQ2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 5400 2130 0 0 {name=l9009 lab=Q2}
+C {lab_pin.sym} 5400 2190 0 0 {name=l9010 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5800 2160 0 0 {name=CLQ2B model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 5800 2130 0 0 {name=l9011 lab=Q2B}
+C {lab_pin.sym} 5800 2190 0 0 {name=l9012 lab=VSS}
+T {about 100 fF on each latch node. the decoders' gates kick the weak latch as act rises, and through the 8 um pull-downs that reached sel0 in the controller, a few uV past the rail at 1.32 V} 5400 1460 0 0 0.16 0.16 {}

@@ -1849,3 +1849,12 @@ Reference follower at the code steps, third time
   carries that to SEL0. A capacitor of about 100 fF on each of the six latch nodes keeps SEL0 within 0.4 uV of VSS,
   and the row read 1.32 V at fast_cold (1.3200015 V, XM15P drain to gate, which spans the core supply itself), with
   test_pin unchanged at 0.543 % (sequence and test-pin benches at fast_cold).
+
+Test pin's bias reading at a new draw
+  With the filter and the latch capacitors, the device list of the netlist changed and every mismatch draw with
+  it. At seed 7, draw 70003 read bias_1ma_pct 3.02 % and bias_10ma_pct 1.80 %, so test_pin_mismatch was missed
+  there (testpin bench at typical, 20 draws at seed 7, commit e0339a8; the other draws read 0.25 to 2.15 %). With
+  the mismatch of the test slice MRBIAS alone switched off in that draw's deck, the two readings fell to 0.43 % and
+  0.29 %, so the slice's own threshold mismatch sets the error. A 32/2 um unit at 10 uA sits near weak inversion,
+  where a threshold mismatch of 0.49 mV for one sigma gives about 1 % of current. The bias sink, its reference unit
+  and the test slice now have units of 64/4 um, at the same density, so one sigma is about 0.5 % at 1 mA.

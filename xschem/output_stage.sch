@@ -77,19 +77,19 @@ C {lab_pin.sym} 880 -1150 0 0 {name=l46 lab=IBIASREF}
 C {lab_pin.sym} 920 -1120 0 0 {name=l47 lab=BMID}
 C {lab_pin.sym} 920 -1150 0 0 {name=l48 lab=VSS}
 T {bias cascode, narrow to keep outp light. its gate is the reference stack's top, so its source sits at vbb} 950 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -950 0 0 {name=MBIAS l=2u w=32u ng=4 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -950 0 0 {name=MBIAS l=4u w=64u ng=8 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -980 0 0 {name=l49 lab=BMID}
 C {lab_pin.sym} 880 -950 0 0 {name=l50 lab=VBB}
 C {lab_pin.sym} 920 -920 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 -950 0 0 {name=l52 lab=VSS}
-T {bias sink, 100 units, large units so that the 1/100 test slice matches within 1 % at 1 ma} 950 -960 0 0 0.2 0.2 {}
+T {bias sink, 100 units of 64/4 um. the test slice's own vt mismatch sets the test pin's bias reading, about 0.5 % for one sigma at 1 ma, and 32/2 um units gave one draw in twenty over 3 %} 950 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -750 0 0 {name=MBRCAS l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -780 0 0 {name=l53 lab=IBIASREF}
 C {lab_pin.sym} 880 -750 0 0 {name=l54 lab=IBIASREF}
 C {lab_pin.sym} 920 -720 0 0 {name=l55 lab=VBB}
 C {lab_pin.sym} 920 -750 0 0 {name=l56 lab=VSS}
 T {cascode replica, 1/100 of mcasb at its density, so that the sink's drain sits at vbb as the reference's does} 950 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -550 0 0 {name=MBREF l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -550 0 0 {name=MBREF l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -580 0 0 {name=l57 lab=VBB}
 C {lab_pin.sym} 880 -550 0 0 {name=l58 lab=VBB}
 C {lab_pin.sym} 920 -520 0 0 {name=l59 lab=VSS}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 4380 -950 0 0 {name=l120 lab=VBN}
 C {lab_pin.sym} 4420 -920 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 4420 -950 0 0 {name=l122 lab=VSS}
 T {tail slice} 4450 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -750 0 0 {name=MRBIAS l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -750 0 0 {name=MRBIAS l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -780 0 0 {name=l123 lab=RBIAS}
 C {lab_pin.sym} 4380 -750 0 0 {name=l124 lab=VBB}
 C {lab_pin.sym} 4420 -720 0 0 {name=l125 lab=VSS}

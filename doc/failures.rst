@@ -1843,18 +1843,30 @@ Reference follower at the code steps, third time
   IMODREF as a current pulse, and with EN low the clamp's quarter copy MPZ and MNOA passed it as a pulse out of
   IMODREF (86 mV under VSS). The outputs' gates now follow the line through RF (rhigh, about 100 kohm) and CF
   (cap_cmim, 25 by 25 um, to VDDA), about 0.15 us with the gates. IMODREF then peaks at 0.96 V in the same step, and
-  lv_terminal_max read 1.200 V at slow_hot. At fast_cold the largest became 1.3200059 V, drain to gate of XM15P in
-  test_mirror as EN rises at -40 C, where SEL0 is kicked 4.7 uV under VSS. ACT's rise drives the selection
-  decoders, whose gates kick the weak latch nodes Q0 and Q0B (1.1 mV over VDDA), and XM17's gate-drain capacitance
-  carries that to SEL0. A capacitor of about 100 fF on each of the six latch nodes keeps SEL0 within 0.4 uV of VSS,
-  and the row read 1.32 V at fast_cold (1.3200015 V, XM15P drain to gate, which spans the core supply itself), with
-  test_pin unchanged at 0.543 % (sequence and test-pin benches at fast_cold).
+  lv_terminal_max read 1.200 V at slow_hot (sequence bench, lines and filter). At fast_cold the largest became
+  1.3200059 V, drain to gate of XM15P in test_mirror as EN rises at -40 C, where SEL0 is kicked 4.7 uV under VSS.
+  ACT's rise drives the selection decoders, whose gates kick the weak latch nodes Q0 and Q0B (1.1 mV over VDDA), and
+  XM17's gate-drain capacitance carries that to SEL0. A capacitor of about 100 fF on each of the six latch nodes
+  keeps SEL0 within 0.4 uV of VSS, and the row read 1.32 V at fast_cold (1.3200015 V, XM15P drain to gate, which
+  spans the core supply itself), with test_pin unchanged at 0.543 % (sequence and test-pin benches at fast_cold,
+  circuit of commit e0339a8).
 
 Test pin's bias reading at a new draw
-  With the filter and the latch capacitors, the device list of the netlist changed and every mismatch draw with
-  it. At seed 7, draw 70003 read bias_1ma_pct 3.02 % and bias_10ma_pct 1.80 %, so test_pin_mismatch was missed
-  there (testpin bench at typical, 20 draws at seed 7, commit e0339a8; the other draws read 0.25 to 2.15 %). With
-  the mismatch of the test slice MRBIAS alone switched off in that draw's deck, the two readings fell to 0.43 % and
-  0.29 %, so the slice's own threshold mismatch sets the error. A 32/2 um unit at 10 uA sits near weak inversion,
-  where a threshold mismatch of 0.49 mV for one sigma gives about 1 % of current. The bias sink, its reference unit
-  and the test slice now have units of 64/4 um, at the same density, so one sigma is about 0.5 % at 1 mA.
+  With the filter and the latch capacitors, the device list of the netlist changed and every mismatch draw with it.
+  At seed 7, draw 70003 read bias_1ma_pct 3.02 % and bias_10ma_pct 1.80 %, so test_pin_mismatch was missed there
+  (testpin bench at typical, 20 draws at seed 7, commit e0339a8; the other draws read 0.25 to 2.15 %). With the
+  mismatch of the test slice MRBIAS alone switched off in that draw's deck, the two readings fell to 0.43 % and 0.29
+  %, so the slice's own threshold mismatch sets the error. A 32/2 um unit at 10 uA sits near weak inversion, where a
+  threshold mismatch of 0.49 mV for one sigma gives about 1 % of current. The bias sink, its reference unit and the
+  test slice now have units of 64/4 um, at the same density, so one sigma is about 0.5 % at 1 mA. The 20 draws at
+  seed 7 then read 0.20 to 2.15 % (draw 70003 1.40 %, the largest at draw 70009 from another reading), apc_stability
+  read 87.8 and 88.0 degrees at fast_cold against 89.2 and 89.4, since VBB carries four times the gate area, and
+  compliance read 0.325 % at slow_cold (testpin, power-control loop and compliance benches, commit 3f15c95).
+
+Operating-point grid with the filter, the latch capacitors and the larger bias units
+  ``make opcheck`` on the circuit of commit 3f15c95 found all 72 points of fast_cold, 71 of typical and 69 of
+  slow_cold by gmin stepping. The four that failed in every fallback are all at -40 C and VDDC 1.32 V: at typical
+  TCSTART 0 and MODSET 40, which every earlier grid had found, and at slow_cold TCSTART 0 at MODSET 40 and 127 and
+  TCSTART 7 at MODSET 8, against five at slow_cold before. The largest sg13_lv difference of the grid was 1.320 V,
+  XMVHHOLD's gate at VDDC. So the corner of -40 C and 1.32 V stays fragile from zero and moves with any change of
+  the netlist. No bench of the whole run finds a point there from zero.

@@ -134,8 +134,8 @@ The macro has no ratings of its own beyond those of the kit's devices, and it wa
 recommended conditions below. The kit's thick-oxide libraries are characterised up to 3.6 V and its core cells up
 to 1.65 V. Every npn13G2 inside the macro is held below 1.2 V collector-emitter. The thin-oxide (sg13_lv) devices
 are meant to keep every terminal difference within the core supply's 1.32 V at every corner, code, EN state and
-supply sequence. Settled, they do. The excursions that remain at code changes are given under Electrical
-characteristics.
+supply sequence, and they do, also through the test bench's code steps, EN edges and supply sequences. At the
+fast corner's 1.32 V the inverters that span the core supply read that supply itself.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ below.
 Electrical characteristics
 --------------------------
 
-The figures below come from the clean-clone run of commit 5f66bf8 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
+The figures below come from the clean-clone run of commit 6617327 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
 judged at every corner named in Verification, and "worst" is the worst value over the corners, swept conditions
 and mismatch draws. "Transistors" means the whole driver in ngspice, with tcc_core as its extracted layout and the
 other blocks as schematics; "model" means the real-number model fitted at the same corner; "RTL" means the
@@ -213,10 +213,7 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
 
 .. include:: characteristics.rst
 
-One row is open. The thin-oxide devices keep every terminal difference within 1.32 V when settled, but the
-modulation reference's follower MCREF reads up to 1.41 V in the test bench's code steps at 105 C, which switch the
-DAC's bits within 1 ps, and nodes that swing from rail to rail on VDDC pass 1.32 V by up to 0.1 mV through their
-edges. Every other row is met at every corner and mismatch draw, and the supply stretch row is met as well.
+Every row is met at every corner and mismatch draw, and both stretch rows are met as well.
 
 The drawn tcc_core covers 20,805 um^2. The routed controller fits a 120 um square at 30 % utilisation. The other
 blocks are not drawn yet, so the macro's area is not known.
@@ -224,7 +221,7 @@ blocks are not drawn yet, so the macro's area is not known.
 Typical curves
 --------------
 
-The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 5f66bf8 (``bash .ci/run``)
+The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 6617327 (``bash .ci/run``)
 (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
@@ -370,7 +367,7 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in the clean-clone run of commit 5f66bf8 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit 6617327 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock

@@ -446,7 +446,7 @@ failures, and measured where the run's minutes went. The rows below are those on
        failures, Knee draw lost with the floors, and the keep-alive follower back). The remaining lost steps start
        at ICOMP, whose shaper input at 1 nA has almost no conductance. Open.
      - rows knee_mismatch, tempco_mismatch, core_knee and the knee deck's points from zero, in the whole runs of
-       commits c888381 and 5f66bf8 (with the follower) and 8bafbc1 (without it, one draw lost)
+       commits c888381, 5f66bf8 and 6617327 (with the follower) and 8bafbc1 (without it, one draw lost)
    * - T2
      - The second point of every dc analysis is found from zero, traced to ngspice's limiting of the bench laser's
        diode against a junction voltage held at zero. The split into 32 units lost two runs' points.
@@ -514,10 +514,12 @@ supply and two cases that no bench ran. The rows below give the fixes and the ru
        start-up or operating points from zero (design failures). The sequence bench checks all six terminal pairs
        of every sg13_lv device over every analysis (project row lv_terminal_max, at most 1.32 V), and `make
        opcheck` prints the largest difference at each point. MSWCOPY now reads 1.2 V or less, and the pair's
-       drains have floors of about 1 uA, so the off switch's drain no longer rests on leakage. The row is still
-       missed by MCREF, the new reference follower, at the bench's code steps, and by 0.1 mV rail kicks, and
-       stands in the pending list.
-     - row lv_terminal_max in the whole run of commit 5f66bf8
+       drains have floors of about 1 uA, so the off switch's drain no longer rests on leakage. The summing
+       mirror's outputs follow their line through a filter of about 0.15 us, so a code step no longer lifts the
+       reference follower MCREF's drain past 1.32 V, and the test mirror's latch nodes carry about 100 fF each, so
+       the decoders' kick does not reach the controller's outputs. The row reads 1.200 V at typical, slow_hot and
+       slow_cold and 1.32 V at fast_cold, where inverters span the core supply itself.
+     - row lv_terminal_max in the whole run of commit 6617327
    * - T5
      - XM34T was 1/136 of MCASP where its comment said 1/100, and the pair's on gate sat 19 to 45 mV under VH,
        the level that gates every replica switch.
@@ -526,14 +528,15 @@ supply and two cases that no bench ran. The rows below give the fixes and the ru
        gate driver's off side off, so the on gate sits within about 2 mV of VH at every corner and the replicas'
        tail nodes within 2 mV of the tail's. Every node of the shift has a resistor or a device with a floor
        current.
-     - rows test_pin and test_pin_mismatch in the whole run of commit 5f66bf8, and 20 draws at seed 7
+     - rows test_pin and test_pin_mismatch in the whole run of commit 6617327, and 20 draws at seed 7 (0.20 to
+       2.15 %, circuit of commit 3f15c95)
    * - T6
      - The compensation case judged only the change between the taps, so an error common to both cancelled.
      - serious
      - Each tap's ATEST is judged against its own IMOD / 100 at TCSLOPE 0 and MODSET 0, where
        the corner's temperature is at least 15 C above the tap's start. Tap B is left out at -40 C and the bench
        says so. The change between the taps is printed beside them.
-     - row test_pin in the whole run of commit 5f66bf8; tests of the test-pin post
+     - row test_pin in the whole run of commit 6617327; tests of the test-pin post
    * - T7
      - The modulation reference's switch slice had its drain on VBN and sat in triode when hot, so the ratio
        rose from 99.61 to 102.47 over temperature and ceiling_total read 21.14 mA at fast_cold.
@@ -545,13 +548,13 @@ supply and two cases that no bench ran. The rows below give the fixes and the ru
        at VH, the VH amplifier's tail has a floor, so VH stays in regulation at the lowest codes when cold and dc
        sweeps there keep their points.
      - rows ceiling_total, ceiling_reach, clamp_imod_min, clamp_imod_max, modref_loop_stability and
-       sequence_peak in the whole run of commit 5f66bf8
+       sequence_peak in the whole run of commit 6617327
    * - T8
      - The sequence cases ran only at each corner's own temperature, and no case dropped VDDC with VDDA and EN up.
      - serious
      - fast_cold's cases run at 105 C too, with the tester's CEILSET from 27 C, and the late case continues into
        a drop of VDDC to zero and back. The deck prints each case's overshoot over its settled total.
-     - rows sequence_peak, sequence_tail_gate and test_pin_sequence in the whole run of commit 5f66bf8
+     - rows sequence_peak, sequence_tail_gate and test_pin_sequence in the whole run of commit 6617327
    * - T9
      - The loop probes of the PTAT loop, the VBG buffer and the VH regulator were ideal sources inside leaf
        cells.
@@ -560,24 +563,24 @@ supply and two cases that no bench ran. The rows below give the fixes and the ru
        above, and each loop bench injects its test current there. The modulation reference's probe is placed
        the same way.
      - rows ptat_stability, vbg_buffer_stability, vh_loop_stability and modref_loop_stability in the whole run
-       of commit 5f66bf8
+       of commit 6617327
    * - T13
      - The 105 C cases at fast_cold would settle at the trimmed ceiling, 21.14 mA, and fail sequence_peak.
      - serious
      - The ceiling repair (T7) came first. ceiling_total is met at every corner, so the 105 C cases are judged by
        sequence_peak itself.
-     - rows ceiling_total and sequence_peak in the whole run of commit 5f66bf8
+     - rows ceiling_total and sequence_peak in the whole run of commit 6617327
    * - T14
      - The test mirror's level shifters are cross-coupled and hold either state while VDDC is absent.
      - moderate
      - The VDDC-drop case reads the selection in the controller and at the level shifters' outputs after VDDC
        returns, and fails unless both are 000. ATEST stays under 0.1 uA through the case, after a 0.2 pF
        capacitor on ACT slowed the edge by which the VDDC-good trip had coupled a 0.3 uA spike into ATEST.
-     - row test_pin_sequence and the deck's selection checks in the whole run of commit 5f66bf8
+     - row test_pin_sequence and the deck's selection checks in the whole run of commit 6617327
    * - T15
      - A thin-oxide check at MODSET 0 and 127 alone misses the worst code.
      - moderate
      - The sequence deck steps MODSET through 0, 8 and 127 and back to 40 with EN low, and through 0, 8 and 127
        with EN high in a transient of its own, and the thin-oxide check reads each code and EN state. The
        operating-point grid takes MODSET 0, 8, 40 and 127.
-     - row lv_terminal_max in the whole run of commit 5f66bf8
+     - row lv_terminal_max in the whole run of commit 6617327

@@ -191,12 +191,12 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit 5f66bf8 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit 6617327 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
 from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
-controller's Icarus testbench and its OpenROAD flow. Everything that fails stands in `signoff/pending`, with its
-reason, so the run ends in SIGNOFF OPEN. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps
+controller's Icarus testbench and its OpenROAD flow. Every row is met, `signoff/pending` is empty, and both
+configurations end in SIGNOFF PASS. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps
 of the knee bench run at typical, slow_cold and fast_cold only, because slow_hot and slow_cold share their process
 and supplies and the bench sweeps the temperature itself. Ranges in a corner's cell span the responsivities or temperatures that the row takes there.
 
@@ -204,23 +204,23 @@ and supplies and the bench sweeps the temperature itself. Ranges in a corner's c
 |---|---|---|---|---|---|
 | function_typical (max 0 bits) | 0 |  |  |  | met |
 | function (max 0 bits) | 0 | 0 | 0 | 0 | met |
-| rise_fall (max 200 ps) | 69.3 | 71.5 | 71.7 | 99.6 | met |
-| rise_fall_stretch (max 140 ps) | 69.3 | 71.5 | 71.7 | 99.6 | stretch, met |
+| rise_fall (max 200 ps) | 72.1 | 73.4 | 73.8 | 102 | met |
+| rise_fall_stretch (max 140 ps) | 72.1 | 73.4 | 73.8 | 102 | stretch, met |
 | supply_current (max 5 mA) | 4.38 |  |  |  | met |
 | knee (max 12 C) | 0.234 |  | 2.03 | 1.71 | met |
-| knee_mismatch (max 12 C) | 0.316 to 5.58 over 20 draws |  |  |  | met |
+| knee_mismatch (max 12 C) | 0.331 to 5.58 over 20 draws |  |  |  | met |
 | npn_vce (max 1.2 V) | 0.756 |  | 0.76 | 0.754 | met |
 | tempco (min 1.2 %/C) | 1.38 |  | 1.29 | 1.52 | met |
-| tempco_mismatch (min 1.2 %/C) | 1.36 to 1.43 over 20 draws |  |  |  | met |
+| tempco_mismatch (min 1.2 %/C) | 1.35 to 1.42 over 20 draws |  |  |  | met |
 | tcc_stability (min 50 deg) | 89.7 to 91.4 | 89.8 to 92.3 | 89.8 to 92.3 | 89.3 to 90.3 | met |
-| compliance (max 2 %) | 0.31 | 0.329 | 0.364 | 0.339 | met |
+| compliance (max 2 %) | 0.272 | 0.285 | 0.325 | 0.303 | met |
 | modulation_supply_stretch (max 2 %) | 0.917 | 0.636 | 1.15 | 1.12 | stretch, met |
-| apc_stability (min 50 deg) | 89.4 to 89.6 | 89.8 to 89.9 | 89.5 to 89.6 | 89.2 to 89.4 | met |
+| apc_stability (min 50 deg) | 88.2 to 88.7 | 89.4 to 89.6 | 88.5 to 88.8 | 87.8 to 88 | met |
 | ptat_stability (min 50 deg) | 66.3 | 68.7 | 68.6 | 64 | met |
 | vbg_buffer_stability (min 50 deg) | 63.8 | 63.4 | 68.9 | 63.8 | met |
-| ptat_startup (max 20 us) | 0 to 3.34 | 0 to 5.17 | 0 to 4.39 | 0 to 3 | met |
-| test_pin (max 3 %) | 0.278 | 0.153 | 0.781 | 0.543 | met |
-| test_pin_mismatch (max 3 %) | 0.274 to 2.4 over 20 draws |  |  |  | met |
+| ptat_startup (max 20 us) | 0 to 3.33 | 0 to 5.17 | 0 to 4.25 | 0 to 3.01 | met |
+| test_pin (max 3 %) | 0.246 | 0.132 | 0.669 | 0.479 | met |
+| test_pin_mismatch (max 3 %) | 0.253 to 2.17 over 20 draws |  |  |  | met |
 | extinction_ratio (max 1.5 dB) | 0.617 | 0.511 | 0.511 | 0.802 | met |
 | model_agreement (max 4 %) | 0.614 | 0.701 | 0.701 | 0.601 | met |
 | logic_bench (max 0 checks) | 0 |  |  |  | met |
@@ -229,13 +229,13 @@ and supplies and the bench sweeps the temperature itself. Ranges in a corner's c
 | logic_hold (min 0 ns) | 0.198 |  |  |  | met |
 | logic_route (max 0 markers) | 0 |  |  |  | met |
 | ceiling_total (max 21 mA) | 20.7 | 20.6 | 20.6 | 20.8 | met |
-| ceiling_reach (min 20 mA) | 20.3 | 20.1 | 20.1 | 20.4 | met |
+| ceiling_reach (min 20 mA) | 20.3 | 20.2 | 20.2 | 20.4 | met |
 | clamp_imod_min (min 14 mA) | 15.8 | 14.4 | 14.4 | 15.9 | met |
 | clamp_imod_max (max 17 mA) | 16.3 | 16.2 | 16.2 | 16.5 | met |
-| test_pin_sequence (max 0.1 uA) | 0.0144 | 0.00512 | 0.0105 | 0.0332 | met |
+| test_pin_sequence (max 0.1 uA) | 0.0144 | 0.00511 | 0.0094 | 0.0328 | met |
 | sequence_peak (max 21 mA) | 14.9 | 20.5 | 10.8 | 20.6 | met |
 | sequence_tail_gate (max 1.2 V) | 0.286 | 0.346 | 0.345 | 0.279 | met |
-| lv_terminal_max (max 1.32 V) | 1.2 | 1.39 | 1.2 | 1.41 | pending |
+| lv_terminal_max (max 1.32 V) | 1.2 | 1.2 | 1.2 | 1.32 | met |
 | stack_margin (min 0.05 V) | 0.0976 | 0.0786 | 0.0634 | 0.117 | met |
 | vh_loop_stability (min 50 deg) | 79.1 | 86.7 | 81.1 | 76.1 | met |
 | modref_loop_stability (min 50 deg) | 105 | 105 | 107 | 105 | met |
@@ -246,16 +246,21 @@ gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its 
 since a level shift ahead of the gate driver puts the pair's on gate at VH, the level that gates every tail
 replica's switch, the replica's tail node sits within about 2 mV of the tail's at every corner. The compensation is
 judged at each test tap on its own, wherever the tap's loop is closed at the corner's temperature, and tap B is left
-out at -40 C. test_pin_mismatch reads 0.27 to 2.40 % over its 20 draws at the run's fixed seed, and 0.28 to 1.65 % over
-20 draws at seed 7 (`signoff sim signoff/vcsel_driver.toml testpin --corner typical --samples 20 --seed 7`, commit
-5f66bf8). The modulation reference's switch slice hangs from a follower on VH, so its drain sits at the pair's drain
+out at -40 C. The bias sink and its test slice are built of 64/4 um units, so the slice's own threshold
+mismatch gives about 0.5 % for one sigma at 1 mA. test_pin_mismatch reads 0.25 to 2.17 % over its 20 draws at the
+run's fixed seed, and 0.20 to 2.15 % over 20 draws at seed 7 (`signoff sim signoff/vcsel_driver.toml testpin
+--corner typical --samples 20 --seed 7`, commit 3f15c95, whose circuit the run's commit shares). The modulation reference's switch slice hangs from a follower on VH, so its drain sits at the pair's drain
 level and the ceiling holds from -40 to 105 C at every corner. The VH amplifier's tail has a floor from IP_PD, so VH
 stays in regulation down to MODSET 0 when cold, and the pair's drains have a floor of about 1 uA each, so the stack
 settles while the tail is held. The sequence bench runs fast_cold's cases at 105 C as well as at -40 C, drops VDDC
 to zero and back with VDDA and EN up, and steps MODSET through 0, 8, 40 and 127 with EN low and high, and it checks
-every terminal pair of every sg13_lv device over all of it. That row stands in `signoff/pending`: the tail copy's
-switch, which held up to 2.61 V, is mended, but the reference's follower reads up to 1.41 V at the bench's code
-steps, and rail-to-rail nodes on VDDC kick up to 0.1 mV past 1.32 V. The loops of the PTAT generator, the VBG
+every terminal pair of every sg13_lv device over all of it. The code pins reach the macro through 1 kohm and 1 pF,
+so a code edge takes about 2 ns. The summing mirror's outputs follow their line through a filter of about 0.15 us,
+because each DAC bit's sink drain draws its charge from that line when its switch closes, and the test mirror's
+latch nodes carry about 100 fF each, so that the decoders' kick does not reach the controller's outputs.
+lv_terminal_max then reads 1.200 V at typical, slow_hot and slow_cold and 1.32 V at fast_cold, where the
+controller's and the test mirror's inverters span the core supply itself (XM15P in test_mirror, drain to gate, as
+EN rises). The loops of the PTAT generator, the VBG
 buffer, the VH regulator and the modulation reference are each broken at a zero-valued probe at the level above
 the block, and the first three are read by double injection. The planted faults fault_knee (the start-code bus
 wired MSB first), fault_logic (the key compared one bit short), fault_model_circuit (the shaper's summing pair drawn
@@ -310,45 +315,47 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone of commit 5f66bf8, 8 cores, empty HOME, CI=true) took 38
-minutes (2280 s) of wall time and 241.7 CPU minutes in 124 simulation and flow runs, against 263.7 CPU minutes for
-commit 69d6f04 before the output-stage repair. The runs' spans were measured with eight runs side by side, from each
-run's deck to its last file, with every run on one thread (the flow on two). `make test` runs the drawn core's
-configuration on one core beside the driver's on seven. The knee bench took 88.5 of them, against 123.4 in the whole
-run of commit 8bafbc1 without tcc_core's keep-alive follower (307.8 in all there), and the power-control loop bench
-9.3 on KLU. A second whole run, of commit c9369ef, whose changes after 5f66bf8 are documents only, took 48 minutes
-(2865 s) and 298.7 CPU minutes with nothing else running, so the spans of one circuit vary by about a quarter
-between runs on this machine.
+One whole CI run (`bash .ci/run` on a clean clone of commit 6617327, 8 cores, empty HOME, CI=true) took 25
+minutes (1490 s) of wall time and 160.2 CPU minutes in 124 simulation and flow runs. The runs' spans were measured
+with eight runs side by side, from each run's deck to its last file, with every run on one thread (the flow on
+two). `make test` runs the drawn core's configuration on one core beside the driver's on seven. The knee bench took
+63.4 of them and the test-pin bench 14.9. Two whole runs of the circuit before this one's summing-mirror filter,
+latch capacitors and bias units (commits 5f66bf8 and c9369ef) took 241.7 and 298.7 CPU minutes, in 38 and 48
+minutes, and 263.7 CPU minutes were spent for commit 69d6f04 before the output-stage repair. A knee run at typical
+took 27,562 Newton iterations here against 27,808 in the run of commit c9369ef and a test-pin run 11,776 against
+11,351, so the shorter spans come from the machine and not from the circuit. The two runs of one circuit before
+differed by about a quarter.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
-| tcc_core/spec/knee | 3 | 7.23 | 7.24 | 18.0 |
-| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 3.65 | 3.67 | 10.3 |
-| vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 3.35 | 3.53 | 14.1 |
-| vcsel_driver/spec/apc_loop | 8 |  |  | 9.3 |
-| vcsel_driver/spec/ceiling | 4 | 0.82 | 1.36 | 4.6 |
-| vcsel_driver/spec/compliance | 4 | 1.26 | 2.00 | 6.6 |
-| vcsel_driver/spec/knee | 23 | 3.98 | 4.10 | 88.5 |
-| vcsel_driver/spec/model | 4 | 2.21 | 2.73 | 10.2 |
-| vcsel_driver/spec/modref_loop | 4 | 0.88 | 1.12 | 4.3 |
-| vcsel_driver/spec/prbs | 4 | 3.43 | 3.31 | 13.1 |
-| vcsel_driver/spec/ptat_loop | 4 | 0.38 | 0.35 | 1.4 |
-| vcsel_driver/spec/sequence | 4 | 2.67 | 2.77 | 12.3 |
-| vcsel_driver/spec/startup | 8 |  |  | 8.9 |
-| vcsel_driver/spec/supply | 4 | 1.47 | 1.55 | 7.1 |
-| vcsel_driver/spec/tcc_loop | 8 |  |  | 3.7 |
-| vcsel_driver/spec/testpin | 24 | 0.92 | 1.12 | 20.7 |
-| vcsel_driver/spec/tmc_flow | 1 | 1.84 |  | 1.8 |
-| vcsel_driver/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/spec/vbg_loop | 4 | 0.45 | 0.45 | 1.6 |
-| vcsel_driver/spec/vh_loop | 4 | 1.04 | 1.38 | 5.1 |
-| all | 124 | | | 241.7 |
+| tcc_core/spec/knee | 3 | 5.86 | 5.85 | 14.0 |
+| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 2.09 | 2.31 | 6.6 |
+| vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.00 |  | 0.0 |
+| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 2.06 | 2.24 | 8.8 |
+| vcsel_driver/spec/apc_loop | 8 |  |  | 5.0 |
+| vcsel_driver/spec/ceiling | 4 | 0.48 | 0.69 | 2.4 |
+| vcsel_driver/spec/compliance | 4 | 0.66 | 1.02 | 3.4 |
+| vcsel_driver/spec/knee | 23 | 2.55 | 2.89 | 63.4 |
+| vcsel_driver/spec/model | 4 | 1.36 | 1.64 | 6.1 |
+| vcsel_driver/spec/modref_loop | 4 | 0.52 | 0.62 | 2.5 |
+| vcsel_driver/spec/prbs | 4 | 2.38 | 2.15 | 8.8 |
+| vcsel_driver/spec/ptat_loop | 4 | 0.24 | 0.22 | 0.9 |
+| vcsel_driver/spec/sequence | 4 | 1.74 | 1.58 | 7.7 |
+| vcsel_driver/spec/startup | 8 |  |  | 5.0 |
+| vcsel_driver/spec/supply | 4 | 0.74 | 0.78 | 3.5 |
+| vcsel_driver/spec/tcc_loop | 8 |  |  | 2.4 |
+| vcsel_driver/spec/testpin | 24 | 0.57 | 0.80 | 14.9 |
+| vcsel_driver/spec/tmc_flow | 1 | 1.17 |  | 1.2 |
+| vcsel_driver/spec/tmc_sim | 1 | 0.00 |  | 0.0 |
+| vcsel_driver/spec/vbg_loop | 4 | 0.22 | 0.22 | 0.8 |
+| vcsel_driver/spec/vh_loop | 4 | 0.63 | 0.75 | 2.9 |
+| all | 124 | | | 160.2 |
 
-On 2 cores the sum over two gives about 121 to 149 minutes, at or past CI's cut-off of 120, and the faults check, which runs two
-runs at a time, took 7 of the 38 minutes here. The spans here are measured with eight runs side by side. On this
-machine one test-pin run took 30 s alone, 51 s with four side by side and 60 s with eight, so a span measured on
-8 cores overstates the CPU time of a run by up to a half.
+On 2 cores the sum over two gives about 80 minutes for this run and 121 to 149 minutes for the two runs before
+it, so the cut-off of 120 minutes is met only when the machine runs as fast as it did here. The faults check, which
+runs two runs at a time, took 274 s of the 25 minutes. On this machine one test-pin run took 30 s alone, 51 s with
+four side by side and 60 s with eight, so a span measured on 8 cores overstates the CPU time of a run by up to a
+half.
 
 A knee run at typical took 3.2 CPU minutes alone and 6.5 in the whole run, and a test-pin run 0.5 and 0.86,
 against 9.4 and 1.3 in the run of commit c0fa1a3. Each run finds the first point of each analysis from zero and
@@ -361,7 +368,7 @@ foretold from one point of the base current at 20 C and from the last searched c
 once, and a knee that misses its coded temperature by more than 12 C stops the search, so the planted fault's runs
 (4.5 CPU minutes at typical) cost less than a clean one. The test-pin deck runs on KLU. The steps across a knee
 remain: with tcc_core's keep-alive follower a knee run at typical finds 21 points from zero, against 39 without
-it, and took 4.0 CPU minutes in the whole run of commit 5f66bf8. The supply bench visits its nine cases in one transient, because with the VH regulator
+it, and took 2.6 CPU minutes in the whole run of commit 6617327. The supply bench visits its nine cases in one transient, because with the VH regulator
 in, points of its earlier dc sweep failed from zero at slow_cold in every fallback.
 
 ## Operating point

@@ -389,7 +389,9 @@ plan's output stage was redesigned for that and reviewed twice, with the cases b
        The ceiling buffer's reference reaches 90 % about 26 us after EN, so the ceiling does not overshoot at
        enable. The bias flows from VDDA alone, so the power-control loop stays settled while VDDC is absent.
        Each sequence case starts from the loop's settled point, and the bench prints the settled total and the
-       overshoot beside the peak (0 to 0.31 mA over the corners).
+       overshoot beside the peak. In the whole run of commit 6617327 it read 0.72 mA in the late case at fast_cold
+       and -40 C, against the plan's 0.5 mA, and under 1 uA in every other case (design failures, Release overshoot
+       at fast_cold with three sink fingers). Open.
      - project rows sequence_peak and sequence_tail_gate, the printed overshoot
    * - S5
      - A fixed 0.3 V target cannot be reached at slow_cold and 1.08 V, so the VH regulator would rail with no loop

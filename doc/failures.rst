@@ -1339,7 +1339,11 @@ Release overshoot at fast_cold with three sink fingers
   above its settled level, and MTREF, at the larger drain voltage, holds VBN a little low. When VH hands over to its
   loop, TREF falls, the loop lifts VBN, and the tail's rise as VCAS arrives adds a kick through the tail's
   gate-drain capacitance. With three of the unit's fifteen fingers on VBN the diode holds VBN against that far
-  better than one finger (1.14 mA) but still less well than the whole unit. This stays open.
+  better than one finger (1.14 mA) but still less well than the whole unit. This stays open. In the whole run of
+  commit 6617327, with the pair's drain floors and the amplifier's floor in, the same case overshot by 0.72 mA
+  (13.85 against 13.13 mA). A deck of that case alone showed VBN rising from 13 mV to 0.275 V within about 1 us,
+  some 9 us after VDDC, 6 mV over its settled 0.270 V, and CAPC unchanged through VDDC's absence, so the
+  overshoot is the tail's release and not the power-control loop.
 
 Modulation ratio with the final reference
   IMOD/imod_ref was taken over -40 to 105 C with data low, TCSTART 0 and TCSLOPE 15, from a dc temperature sweep of

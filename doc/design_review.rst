@@ -141,7 +141,7 @@ Review of the first cut
    * - C4
      - The bias replica was one 4 x 0.5 um device, about 5.5 % sigma at 1 mA of bias.
      - serious
-     - The bias sink is built of 64 x 4 um units and the replica is one of them, with 64 times the area. Units of
+     - The bias sink is built of 64 x 4 um units and the replica is one of them, with 128 times the area. Units of
        32 x 2 um left one draw in twenty at 3.02 % (design failures).
      - row test_pin_mismatch, at 1 mA of bias
    * - C5

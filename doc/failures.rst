@@ -1854,7 +1854,10 @@ Reference follower at the code steps, third time
   keeps SEL0 within 0.4 uV of VSS, and the row read 1.32 V at fast_cold (1.3200015 V, XM15P drain to gate, which
   spans the core supply itself), with test_pin unchanged at 0.543 % (sequence and test-pin benches at fast_cold,
   circuit of commit e0339a8). In the whole run of commit 6617327 the row read 1.200 V at typical, slow_hot and
-  slow_cold and 1.32 V at fast_cold, and it left the pending list.
+  slow_cold and 1.32 V at fast_cold, and it left the pending list. The charge could also be removed where it arises,
+  by steering each off bit's current into a dump rather than switching it off, so that no sink drain is discharged.
+  That costs seven inverters and the off bits' current from VDDA, and was not done, because the codes are trim
+  settings that change rarely and the filter also covers the clamp's path.
 
 Test pin's bias reading at a new draw
   With the filter and the latch capacitors, the device list of the netlist changed and every mismatch draw with it.

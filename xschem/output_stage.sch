@@ -82,7 +82,7 @@ C {lab_pin.sym} 920 -980 0 0 {name=l49 lab=BMID}
 C {lab_pin.sym} 880 -950 0 0 {name=l50 lab=VBB}
 C {lab_pin.sym} 920 -920 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 -950 0 0 {name=l52 lab=VSS}
-T {bias sink, 100 units of 64/4 um. the test slice's own vt mismatch sets the test pin's bias reading, about 0.5 % for one sigma at 1 ma, and 32/2 um units gave one draw in twenty over 3 %} 950 -960 0 0 0.2 0.2 {}
+T {bias sink, 100 units of 64/4 um, because the test slice's own vt mismatch sets the test pin's bias reading, about 0.5 % for one sigma at 1 ma} 950 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -750 0 0 {name=MBRCAS l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -780 0 0 {name=l53 lab=IBIASREF}
 C {lab_pin.sym} 880 -750 0 0 {name=l54 lab=IBIASREF}

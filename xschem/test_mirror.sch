@@ -561,4 +561,4 @@ C {lab_pin.sym} 5400 2190 0 0 {name=l9010 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 5800 2160 0 0 {name=CLQ2B model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 5800 2130 0 0 {name=l9011 lab=Q2B}
 C {lab_pin.sym} 5800 2190 0 0 {name=l9012 lab=VSS}
-T {about 100 fF on each latch node. the decoders' gates kick the weak latch as act rises, and through the 8 um pull-downs that reached sel0 in the controller, a few uV past the rail at 1.32 V} 5400 1460 0 0 0.16 0.16 {}
+T {about 100 ff on each latch node. the decoders' gates kick the weak latch as act rises, and through the 8 um pull-downs the kick would reach sel0 in the controller, past the 1.32 v rail} 5400 1460 0 0 0.16 0.16 {}

@@ -315,16 +315,18 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-One whole CI run (`bash .ci/run` on a clean clone of commit 6617327, 8 cores, empty HOME, CI=true) took 25
-minutes (1490 s) of wall time and 160.2 CPU minutes in 124 simulation and flow runs. The runs' spans were measured
-with eight runs side by side, from each run's deck to its last file, with every run on one thread (the flow on
-two). `make test` runs the drawn core's configuration on one core beside the driver's on seven. The knee bench took
-63.4 of them and the test-pin bench 14.9. Two whole runs of the circuit before this one's summing-mirror filter,
-latch capacitors and bias units (commits 5f66bf8 and c9369ef) took 241.7 and 298.7 CPU minutes, in 38 and 48
-minutes, and 263.7 CPU minutes were spent for commit 69d6f04 before the output-stage repair. A knee run at typical
-took 27,562 Newton iterations here against 27,808 in the run of commit c9369ef and a test-pin run 11,776 against
-11,351, so the shorter spans come from the machine and not from the circuit. The two runs of one circuit before
-differed by about a quarter.
+One whole CI run (`bash .ci/run` on a clean clone of commit 6617327, 8 cores, empty HOME, CI=true) took 25 minutes
+(1490 s) of wall time and 160.2 CPU minutes in 124 simulation and flow runs. The runs' spans were measured with
+eight runs side by side, from each run's deck to its last file, with every run on one thread (the flow on two).
+`make test` runs the drawn core's configuration on one core beside the driver's on seven. The knee bench took 63.4
+of them and the test-pin bench 14.9. A second whole run, of commit 132e1ed, whose changes after 6617327 are
+documents and schematic comments only, gave the same table of rows in 28 minutes (1672 s) and 180.6 CPU minutes
+(knee 69.6, test pin 15.1). Two whole runs of the circuit before this one's summing-mirror filter, latch capacitors
+and bias units (commits 5f66bf8 and c9369ef) took 241.7 and 298.7 CPU minutes, in 38 and 48 minutes, and 263.7 CPU
+minutes were spent for commit 69d6f04 before the output-stage repair. A knee run at typical took 27,562 Newton
+iterations here against 27,808 in the run of commit c9369ef and a test-pin run 11,776 against 11,351, so the shorter
+spans come from the machine and not from the circuit. The two runs of one circuit before differed by about a
+quarter.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
@@ -351,8 +353,8 @@ differed by about a quarter.
 | vcsel_driver/spec/vh_loop | 4 | 0.63 | 0.75 | 2.9 |
 | all | 124 | | | 160.2 |
 
-On 2 cores the sum over two gives about 80 minutes for this run and 121 to 149 minutes for the two runs before
-it, so the cut-off of 120 minutes is met only when the machine runs as fast as it did here. The faults check, which
+On 2 cores the sum over two gives about 80 and 90 minutes for these two runs and 121 to 149 minutes for the two
+runs before them, so the cut-off of 120 minutes is met only when the machine runs as fast as it did here. The faults check, which
 runs two runs at a time, took 274 s of the 25 minutes. On this machine one test-pin run took 30 s alone, 51 s with
 four side by side and 60 s with eight, so a span measured on 8 cores overstates the CPU time of a run by up to a
 half.

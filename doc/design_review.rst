@@ -610,7 +610,7 @@ overshoot.
      - refuted
      - Simulated, the total at MODSET 13 reads 20.41 to 20.48 mA, under the 20.61 to 20.81 mA at MODSET 127. The
        ceiling rows now take both codes, and M33's comment gives its drain level.
-     - rows ceiling_total and ceiling_reach in the whole run of commit RUNCOMMIT
+     - rows ceiling_total and ceiling_reach in the whole run of commit f36f4fa
    * - U2
      - While VBN is held the VH amplifier's floor current outweighs MVHHOLD, so VH sags (0.59 V at slow_hot) or
        sits 37 mV under VDDC (fast_cold, -40 C), and its handover as the tail rises overshot the late-VDDC case by
@@ -619,14 +619,14 @@ overshoot.
      - MPASSHOLD, an hv nMOS on the tail gate's hold signal HOLDG, holds the pass gate at VSS while VBN is held
        and lets go just after the tail has risen. VH stays within 20 mV of VDDC through the hold, and the sequence
        deck prints VH and the pass gate there.
-     - row sequence_overshoot and the printed hold levels in the whole run of commit RUNCOMMIT
+     - row sequence_overshoot and the printed hold levels in the whole run of commit f36f4fa
    * - U3
      - No sequence row can fail on the release rule of 0.5 mA, and the enable case ended 50 us after EN, before
        the power-control loop's soft start of about 1 ms.
      - serious
      - Row sequence_overshoot holds each case's peak total over its settled total to 0.5 mA, and the enable case
        runs 2 ms after EN at 0.05 and 0.5 A/W, printing its peak current and light.
-     - row sequence_overshoot in the whole run of commit RUNCOMMIT
+     - row sequence_overshoot in the whole run of commit f36f4fa
    * - U4
      - Five zero-valued loop probes stand in the macro's own SPICE levels, and the controller's output bridges
        drive a fixed 1.2 V.
@@ -645,7 +645,7 @@ overshoot.
      - serious
      - The deck runs at maxord 2, at which ngspice grows every state vector.
      - 16 repeats at slow_cold under glibc's allocator checks, unit test test_integration_order, row
-       modulation_supply_stretch in the whole run of commit RUNCOMMIT
+       modulation_supply_stretch in the whole run of commit f36f4fa
    * - U7
      - Every rising edge of I(OUTP) overshoots by 13.8 to 23.2 % of the swing, from the tail node's dip as the
        gates cross. Reading it showed that the edge script takes its levels inside the next edge, and that the

@@ -21,50 +21,88 @@ set trim_total = "-i(vtrim)"
 
 .include ceilset_search.inc
 
-* that code over temperature at the corner's supplies, swept down from the hot end
-reset
-dc temp 105 -40 -5
-let total = -i(vtrim)
-let total_full_ma = 1000 * vecmax(total)
-let reach_full_ma = 1000 * vecmin(total)
-set full_total_ma = "$&total_full_ma"
-set full_reach_ma = "$&reach_full_ma"
-let sweep_hot_c = v(temperature)[0]
-let sweep_cold_c = v(temperature)[length(total) - 1]
+* that code over temperature at the corner's supplies, swept down from the hot end, at pre-emphasis off and at
+* its largest weight. in dc the delayed data equals the data, so the peak at outp is never seen there: the total
+* is read as i(outp) + i(outn), ibias + imod + i_t in either data state, and the clamp as i(outn) with data low
+* plus i(outn) with data high, imod + i_t. the figures live in the const plot, since each sweep's vectors go with
+* its own plot, and are made there first, because a let through the plot's prefix only changes a vector
+setplot const
+let total_ma = 0
+let reach_ma = 1e3
+let clamp_imod_min_ma = 1e3
+let clamp_imod_max_ma = 0
+let sweep_hot_c = 0
+let sweep_cold_c = 0
+foreach weight 0 7
+  alterparam peset = $weight
+
+  * modset 127, data high
+  alterparam modset = 127
+  alterparam data = 1
+  reset
+  dc temp 105 -40 -5
+  let total = -i(vtrim) + i(vmeas_n)
+  let outn_high = i(vmeas_n)
+  set high_plot = $curplot
+  let case_max_ma = 1000 * vecmax(total)
+  let case_min_ma = 1000 * vecmin(total)
+  echo "peset $weight modset 127 data high: total $&case_min_ma to $&case_max_ma ma"
+  if case_max_ma gt const.total_ma
+    let const.total_ma = case_max_ma
+  end
+  if case_min_ma lt const.reach_ma
+    let const.reach_ma = case_min_ma
+  end
+  let const.sweep_hot_c = v(temperature)[0]
+  let const.sweep_cold_c = v(temperature)[length(total) - 1]
+
+  * modset 13, 2 ma at 27 c on the nominal step, because the subtracted copy's drain sits highest above its
+  * diode at low codes
+  alterparam modset = 13
+  reset
+  dc temp 105 -40 -5
+  let total = -i(vtrim) + i(vmeas_n)
+  let case_max_ma = 1000 * vecmax(total)
+  let case_min_ma = 1000 * vecmin(total)
+  echo "peset $weight modset 13 data high: total $&case_min_ma to $&case_max_ma ma"
+  if case_max_ma gt const.total_ma
+    let const.total_ma = case_max_ma
+  end
+  if case_min_ma lt const.reach_ma
+    let const.reach_ma = case_min_ma
+  end
+
+  * modset 127, data low, for the clamp
+  alterparam modset = 127
+  alterparam data = -1
+  reset
+  dc temp 105 -40 -5
+  let total = -i(vtrim) + i(vmeas_n)
+  let imod = i(vmeas_n) + {$high_plot}.outn_high
+  let case_max_ma = 1000 * vecmax(total)
+  let case_min_ma = 1000 * vecmin(total)
+  let clamp_max_ma = 1000 * vecmax(imod)
+  let clamp_min_ma = 1000 * vecmin(imod)
+  echo "peset $weight modset 127 data low: total $&case_min_ma to $&case_max_ma ma, imod + i_t $&clamp_min_ma to $&clamp_max_ma ma"
+  if case_max_ma gt const.total_ma
+    let const.total_ma = case_max_ma
+  end
+  if case_min_ma lt const.reach_ma
+    let const.reach_ma = case_min_ma
+  end
+  if clamp_max_ma gt const.clamp_imod_max_ma
+    let const.clamp_imod_max_ma = clamp_max_ma
+  end
+  if clamp_min_ma lt const.clamp_imod_min_ma
+    let const.clamp_imod_min_ma = clamp_min_ma
+  end
+end
+
+setplot const
 echo "sweep_hot_c = $&sweep_hot_c"
 echo "sweep_cold_c = $&sweep_cold_c"
-echo "total_full_ma = $&total_full_ma"
-echo "reach_full_ma = $&reach_full_ma"
-
-* modset 13, 2 ma at 27 c on the nominal step, because the subtracted copy's drain sits highest above its diode
-* at low codes. the first sweep's figures are kept as strings, since its vectors go with its plot
-alterparam modset = 13
-reset
-dc temp 105 -40 -5
-let total_low = -i(vtrim)
-let total_low_ma = 1000 * vecmax(total_low)
-let reach_low_ma = 1000 * vecmin(total_low)
-echo "total_low_ma = $&total_low_ma"
-echo "reach_low_ma = $&reach_low_ma"
-let total_ma = vecmax(total_low)*1000
-if $full_total_ma gt total_ma
-  let total_ma = $full_total_ma
-end
-let reach_ma = vecmin(total_low)*1000
-if $full_reach_ma lt reach_ma
-  let reach_ma = $full_reach_ma
-end
 echo "total_ma = $&total_ma"
 echo "reach_ma = $&reach_ma"
-
-* the clamp at modset 127, data low so that imod flows in outn
-alterparam modset = 127
-alterparam data = -1
-reset
-dc temp 105 -40 -5
-let imod = i(vmeas_n)
-let clamp_imod_min_ma = 1000 * vecmin(imod)
-let clamp_imod_max_ma = 1000 * vecmax(imod)
 echo "clamp_imod_min_ma = $&clamp_imod_min_ma"
 echo "clamp_imod_max_ma = $&clamp_imod_max_ma"
 .endc

@@ -552,3 +552,41 @@ C {sg13g2_pr/cap_cmim.sym} 3640 3000 0 0 {name=CSOFT model=cap_cmim w=35u l=35u 
 C {lab_pin.sym} 3640 2970 0 0 {name=l408 lab=VBGS}
 C {lab_pin.sym} 3640 3030 0 0 {name=l409 lab=VSS}
 T {1.8 pf, with the gate of m27} 3690 2990 0 0 0.16 0.16 {}
+C {ipin.sym} -600 960 0 0 {name=p23 lab=PESET0}
+C {ipin.sym} -600 1000 0 0 {name=p24 lab=PESET1}
+C {ipin.sym} -600 1040 0 0 {name=p25 lab=PESET2}
+T {ceiling copy of the tap current, peset x 2.5 % of m33} 4200 2820 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 3000 0 0 {name=M33T0 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 2970 0 0 {name=l410 lab=CT0}
+C {lab_pin.sym} 4180 3000 0 1 {name=l411 lab=IMODCOPY}
+C {lab_pin.sym} 4220 3030 0 0 {name=l412 lab=VSS}
+C {lab_pin.sym} 4220 3000 0 0 {name=l413 lab=VSS}
+T {half unit, 2.5 % of m33} 4270 3040 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 3300 0 0 {name=MST0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 3270 0 0 {name=l414 lab=IBIASREF}
+C {lab_pin.sym} 4180 3300 0 1 {name=l415 lab=PESET0}
+C {lab_pin.sym} 4220 3330 0 0 {name=l416 lab=CT0}
+C {lab_pin.sym} 4220 3300 0 0 {name=l417 lab=VSS}
+T {drain switch, a gate switch would leave the slice at the mirror} 4270 3340 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 3000 0 0 {name=M33T1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4640 2970 0 0 {name=l418 lab=CT1}
+C {lab_pin.sym} 4600 3000 0 1 {name=l419 lab=IMODCOPY}
+C {lab_pin.sym} 4640 3030 0 0 {name=l420 lab=VSS}
+C {lab_pin.sym} 4640 3000 0 0 {name=l421 lab=VSS}
+T {one unit} 4690 3040 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 3300 0 0 {name=MST1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4640 3270 0 0 {name=l422 lab=IBIASREF}
+C {lab_pin.sym} 4600 3300 0 1 {name=l423 lab=PESET1}
+C {lab_pin.sym} 4640 3330 0 0 {name=l424 lab=CT1}
+C {lab_pin.sym} 4640 3300 0 0 {name=l425 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 3000 0 0 {name=M33T2 l=2u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5060 2970 0 0 {name=l426 lab=CT2}
+C {lab_pin.sym} 5020 3000 0 1 {name=l427 lab=IMODCOPY}
+C {lab_pin.sym} 5060 3030 0 0 {name=l428 lab=VSS}
+C {lab_pin.sym} 5060 3000 0 0 {name=l429 lab=VSS}
+T {two units} 5110 3040 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 3300 0 0 {name=MST2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5060 3270 0 0 {name=l430 lab=IBIASREF}
+C {lab_pin.sym} 5020 3300 0 1 {name=l431 lab=PESET2}
+C {lab_pin.sym} 5060 3330 0 0 {name=l432 lab=CT2}
+C {lab_pin.sym} 5060 3300 0 0 {name=l433 lab=VSS}

@@ -310,12 +310,12 @@ C {lab_pin.sym} 2980 480 0 0 {name=l231 lab=IBASEF}
 C {lab_pin.sym} 3020 510 0 0 {name=l232 lab=Z}
 C {lab_pin.sym} 3020 480 0 0 {name=l233 lab=VDDA}
 T {quarter copy of the sum} 3060 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 640 0 0 {name=MNM l=2u w=4u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 640 0 0 {name=MNM l=2u w=4u ng=1 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 610 0 0 {name=l234 lab=Z}
 C {lab_pin.sym} 2980 640 0 0 {name=l235 lab=ICLAMP}
 C {lab_pin.sym} 3020 670 0 0 {name=l236 lab=VSS}
 C {lab_pin.sym} 3020 640 0 0 {name=l237 lab=VSS}
-T {i_max/4 sink, three quarters of iclamp} 3060 620 0 0 0.2 0.2 {}
+T {i_max/4 sink, with mnmf and the code parts 12 of the 16 iclamp units at peset 0} 3060 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 800 0 0 {name=MNO l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 770 0 0 {name=l238 lab=Z}
 C {lab_pin.sym} 2980 800 0 0 {name=l239 lab=Z}
@@ -340,3 +340,77 @@ C {lab_pin.sym} 3020 1470 0 0 {name=l256 lab=VSS}
 C {lab_pin.sym} 3020 1440 0 0 {name=l257 lab=VSS}
 T {iclamp diode, 16 units} 3070 1480 0 0 0.2 0.2 {}
 T {clamp reference from apc_amp} 2960 1365 0 0 0.35 0.35 {}
+C {ipin.sym} -400 520 0 0 {name=p13 lab=PESET0}
+C {ipin.sym} -400 560 0 0 {name=p14 lab=PESET1}
+C {ipin.sym} -400 600 0 0 {name=p15 lab=PESET2}
+T {clamp with the tap, i_max cut to 12 / (1 + w) units of 16} 4200 405 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 480 0 0 {name=MPI0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 450 0 0 {name=l264 lab=VDDA}
+C {lab_pin.sym} 4180 480 0 1 {name=l265 lab=PESET0}
+C {lab_pin.sym} 4220 510 0 0 {name=l266 lab=PESETB0}
+C {lab_pin.sym} 4220 480 0 0 {name=l267 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 640 0 0 {name=MNI0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 610 0 0 {name=l268 lab=PESETB0}
+C {lab_pin.sym} 4180 640 0 1 {name=l269 lab=PESET0}
+C {lab_pin.sym} 4220 670 0 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 4220 640 0 0 {name=l271 lab=VSS}
+T {code inverter} 4270 680 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 480 0 0 {name=MPI1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4640 450 0 0 {name=l272 lab=VDDA}
+C {lab_pin.sym} 4600 480 0 1 {name=l273 lab=PESET1}
+C {lab_pin.sym} 4640 510 0 0 {name=l274 lab=PESETB1}
+C {lab_pin.sym} 4640 480 0 0 {name=l275 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 640 0 0 {name=MNI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4640 610 0 0 {name=l276 lab=PESETB1}
+C {lab_pin.sym} 4600 640 0 1 {name=l277 lab=PESET1}
+C {lab_pin.sym} 4640 670 0 0 {name=l278 lab=VSS}
+C {lab_pin.sym} 4640 640 0 0 {name=l279 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5040 480 0 0 {name=MPI2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5060 450 0 0 {name=l280 lab=VDDA}
+C {lab_pin.sym} 5020 480 0 1 {name=l281 lab=PESET2}
+C {lab_pin.sym} 5060 510 0 0 {name=l282 lab=PESETB2}
+C {lab_pin.sym} 5060 480 0 0 {name=l283 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 640 0 0 {name=MNI2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5060 610 0 0 {name=l284 lab=PESETB2}
+C {lab_pin.sym} 5020 640 0 1 {name=l285 lab=PESET2}
+C {lab_pin.sym} 5060 670 0 0 {name=l286 lab=VSS}
+C {lab_pin.sym} 5060 640 0 0 {name=l287 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5460 640 0 0 {name=MNMF l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5480 610 0 0 {name=l288 lab=Z}
+C {lab_pin.sym} 5440 640 0 1 {name=l289 lab=ICLAMP}
+C {lab_pin.sym} 5480 670 0 0 {name=l290 lab=VSS}
+C {lab_pin.sym} 5480 640 0 0 {name=l291 lab=VSS}
+T {quarter unit beside mnm, 10.25 units fixed} 5530 680 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5880 640 0 0 {name=MNMT0 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5900 610 0 0 {name=l292 lab=ZT0}
+C {lab_pin.sym} 5860 640 0 1 {name=l293 lab=ICLAMP}
+C {lab_pin.sym} 5900 670 0 0 {name=l294 lab=VSS}
+C {lab_pin.sym} 5900 640 0 0 {name=l295 lab=VSS}
+T {0.25 unit, on at peset0 low} 5950 680 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5880 960 0 0 {name=MZS0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5900 930 0 0 {name=l296 lab=Z}
+C {lab_pin.sym} 5860 960 0 1 {name=l297 lab=PESETB0}
+C {lab_pin.sym} 5900 990 0 0 {name=l298 lab=ZT0}
+C {lab_pin.sym} 5900 960 0 0 {name=l299 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 640 0 0 {name=MNMT1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 610 0 0 {name=l300 lab=ZT1}
+C {lab_pin.sym} 6280 640 0 1 {name=l301 lab=ICLAMP}
+C {lab_pin.sym} 6320 670 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 6320 640 0 0 {name=l303 lab=VSS}
+T {0.5 unit} 6370 680 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 960 0 0 {name=MZS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 930 0 0 {name=l304 lab=Z}
+C {lab_pin.sym} 6280 960 0 1 {name=l305 lab=PESETB1}
+C {lab_pin.sym} 6320 990 0 0 {name=l306 lab=ZT1}
+C {lab_pin.sym} 6320 960 0 0 {name=l307 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6720 640 0 0 {name=MNMT2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6740 610 0 0 {name=l308 lab=ZT2}
+C {lab_pin.sym} 6700 640 0 1 {name=l309 lab=ICLAMP}
+C {lab_pin.sym} 6740 670 0 0 {name=l310 lab=VSS}
+C {lab_pin.sym} 6740 640 0 0 {name=l311 lab=VSS}
+T {one unit} 6790 680 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6720 960 0 0 {name=MZS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6740 930 0 0 {name=l312 lab=Z}
+C {lab_pin.sym} 6700 960 0 1 {name=l313 lab=PESETB2}
+C {lab_pin.sym} 6740 990 0 0 {name=l314 lab=ZT2}
+C {lab_pin.sym} 6740 960 0 0 {name=l315 lab=VSS}

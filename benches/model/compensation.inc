@@ -28,7 +28,7 @@ xtcc vdda 0 ts0 ts1 ts2 ts3 ip_start ip_ref ip_amp1 ip_amp2 icomp_out tcc_amp tc
 vicomp icomp_out icomp 0
 
 * the shaper at slope code 0, its dac input sunk by a bench source and its outputs into sources near their levels
-xshaper vdda 0 0 0 0 0 icomp ibase imodref imodcopy iclamp slope_shaper
+xshaper vdda 0 0 0 0 0 icomp ibase imodref imodcopy iclamp 0 0 0 slope_shaper
 iibase ibase 0 60u
 vimodref imodref 0 1.2
 vimodcopy imodcopy 0 0.9

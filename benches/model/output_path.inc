@@ -83,12 +83,13 @@ vextrapath extrapath 0 0
 bextra ibase 0 i=1u*v(extrapath)
 
 * blocks as in the macro, with ammeters on the references between them
-xshaper vdda 0 sl0 sl1 sl2 sl3 icomp ibase imodref_out imodcopy_out iclamp_in slope_shaper
+xshaper vdda 0 sl0 sl1 sl2 sl3 icomp ibase imodref_out imodcopy_out iclamp_in 0 0 0 slope_shaper
 xdac vdda 0 ms0 ms1 ms2 ms3 ms4 ms5 ms6 ip_dac ibase mod_dac
 vimodref imodref_out imodref 0
 vimodcopy imodcopy_out imodcopy 0
 viclamp iclamp iclamp_in 0
-xapc vdda 0 en vbg mpd capc as0 as1 as2 as3 as4 ip_apc1 ip_apc2 imodcopy ibiasref_out iclamp cs0 cs1 cs2 cs3 cs4 vbg_gate vbg_gate apc_amp
+xapc vdda 0 en vbg mpd capc as0 as1 as2 as3 as4 ip_apc1 ip_apc2 imodcopy ibiasref_out iclamp cs0 cs1 cs2 cs3 cs4 vbg_gate vbg_gate
++ 0 0 0 apc_amp
 vibiasref ibiasref_out ibiasref 0
 xpredriver vddc 0 dinp dinn ip_pd gp gn vbn vh vh_gate vh_gate holdg predriver
 xoutput vdda vddc 0 gp gn imodref ibiasref outp outn vcas rtail rbias vh vbn vbn holdg output_stage

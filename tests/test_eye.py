@@ -157,15 +157,19 @@ def test_nrz_through_the_receiver_has_an_open_eye():
     assert found["latency_ps"] == pytest.approx((DELAY + 2.11391767 / (2 * math.pi * 0.75 * RATE)) * 1e12, abs=15)
 
 
-def write_table(folder, rows, header="time i_laser light temp_c"):
-    with open(folder / "prbs25.txt", "w") as handle:
+def write_table(folder, rows, header="time i_laser light temp_c", name="prbs25.txt"):
+    with open(folder / name, "w") as handle:
         handle.write(header + "\n")
         handle.writelines(" ".join(str(value) for value in row) + "\n" for row in rows)
 
 
-def run_script(folder):
+def run_script(folder, arguments=(), corner=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment, timeout=60)
+    environment.pop("SIGNOFF_CORNER", None)
+    if corner:
+        environment["SIGNOFF_CORNER"] = corner
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True, env=environment,
+                          timeout=60)
 
 
 def test_script_prints_every_figure_and_the_eye(tmp_path):
@@ -214,3 +218,36 @@ def test_script_fails_on_too_few_bits(tmp_path):
     write_table(tmp_path, zip(time[keep], light[keep], 1e-3 * light[keep], numpy.full(keep.sum(), 27.0)))
     done = run_script(tmp_path)
     assert done.returncode != 0 and "eye:" in done.stderr
+
+
+GAIN = ["--against", "prbs25_off.txt", "--against-corner", "slow_hot"]
+
+
+def gain_tables(folder, first, second):
+    """The main table with its ones lowered to first and the one at pre-emphasis off lowered to second."""
+    for name, level in (("prbs25.txt", first), ("prbs25_off.txt", second)):
+        time, light = waveform(levels={index: level for index in edges(1)})
+        write_table(folder, zip(time, 10e-3 * light, 1e-3 * light, numpy.full_like(time, 105.0)), name=name)
+
+
+def test_gain_is_the_difference_of_the_eyes_in_either_order(tmp_path):
+    for first, second, gain in ((0.9, 0.6, 30.0), (0.6, 0.9, -30.0)):
+        gain_tables(tmp_path, first, second)
+        done = run_script(tmp_path, GAIN, corner="slow_hot")
+        assert done.returncode == 0, done.stderr
+        figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+        assert float(figures["eye_gain_pct"]) == pytest.approx(gain, abs=1.0)
+        assert float(figures["eye_off_pct"]) == pytest.approx(100 * second, abs=1.0)
+
+
+def test_gain_needs_its_table_at_its_corner_only(tmp_path):
+    gain_tables(tmp_path, 0.9, 0.6)
+    done = run_script(tmp_path, GAIN, corner="typical")
+    assert done.returncode != 0 and "not only at slow_hot" in done.stderr
+    (tmp_path / "prbs25_off.txt").unlink()
+    done = run_script(tmp_path, GAIN, corner="typical")
+    assert done.returncode == 0 and "eye_gain_pct" not in done.stdout
+    done = run_script(tmp_path, GAIN, corner="slow_hot")
+    assert done.returncode != 0 and "no such file" in done.stderr
+    done = run_script(tmp_path, GAIN)
+    assert done.returncode != 0 and "SIGNOFF_CORNER" in done.stderr

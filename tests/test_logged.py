@@ -53,3 +53,17 @@ def test_least_share(tmp_path, monkeypatch):
         run_main(tmp_path, monkeypatch, {"ptat_share": 0.0}, ["atleast", "ptat_share", "0.5"])
     with pytest.raises(MeasureError):
         run_main(tmp_path, monkeypatch, {"ptat_share": "nan"}, ["atleast", "ptat_share", "0.5"])
+
+
+def test_every_printed_value_is_held_to_the_limit(tmp_path, monkeypatch):
+    log = tmp_path / "run.log"
+    for first, second in ((3.5, 1.0), (1.0, 3.5)):
+        log.write_text(f"modset_error_pct = {first}\nmodset_error_pct = {second}\n")
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        with pytest.raises(MeasureError):
+            logged.main(["logged.py", "atmost", "modset_error_pct", "3"])
+        with pytest.raises(MeasureError):
+            logged.main(["logged.py", "atleast", "modset_error_pct", "2"])
+    log.write_text("modset_error_pct = 1.0\nmodset_error_pct = 2.5\n")
+    logged.main(["logged.py", "atmost", "modset_error_pct", "3"])
+    assert logged.values(str(log), ["modset_error_pct"]) == {"modset_error_pct": 2.5}

@@ -164,7 +164,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--rate", type=float, default=2.5, help="bit rate in Gb/s")
     parser.add_argument("--data", default="prbs25.txt", help="table in the run folder")
+    parser.add_argument("--against", help="table of the same pattern at pre-emphasis off, for the eye's gain")
+    parser.add_argument("--against-corner", help="the only corner whose run writes that table")
     args = parser.parse_args(argv)
+    if bool(args.against) != bool(args.against_corner):
+        parser.error("--against and --against-corner go together")
     rate = args.rate * 1e9
     bit = 1.0 / rate
     folder = run_folder()
@@ -173,6 +177,18 @@ def main(argv=None):
     bits = prbs7.prbs7(FIRST + PATTERN + 1)
     time, light = received(data["time"], data["light"], rate)
     found = eye(time, light, bits, prbs7.START_S, bit)
+    if args.against:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise MeasureError("SIGNOFF_CORNER is not set, so the run's corner is unknown")
+        path = os.path.join(folder, args.against)
+        if corner == args.against_corner:
+            off = table(path, ["time", "i_laser", "light"])
+            off_eye = eye(*received(off["time"], off["light"], rate), bits, prbs7.START_S, bit)
+            figure("eye_off_pct", off_eye["eye_pct"])
+            figure("eye_gain_pct", found["eye_pct"] - off_eye["eye_pct"])
+        elif os.path.exists(path):
+            raise MeasureError(f"{args.against} was written at {corner}, not only at {args.against_corner}")
     for name, value in found.items():
         figure(name, value)
     figure("floor_ma", floor(data["time"], data["i_laser"], celsius, bits, prbs7.START_S, bit))

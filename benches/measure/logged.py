@@ -7,22 +7,28 @@ import sys
 from waves import MeasureError, figure, run_folder
 
 
-def values(path, names):
+def printed(path, names):
+    """Every value printed under each name, in the order printed."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    found = {}
+    found = {name: [] for name in names}
     with open(path, errors="replace") as handle:
         for line in handle:
             match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
             if match and match[1].lower() in names:
                 try:
-                    found[match[1].lower()] = float(match[2])
+                    found[match[1].lower()].append(float(match[2]))
                 except ValueError:
                     raise MeasureError(f"{path}: {match[1]} is {match[2]!r}, not a number") from None
-    missing = [name for name in names if name not in found]
+    missing = [name for name in names if not found[name]]
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
     return found
+
+
+def values(path, names):
+    """The last value printed under each name."""
+    return {name: listed[-1] for name, listed in printed(path, names).items()}
 
 
 def supply_change(found, cases):
@@ -45,11 +51,11 @@ def main(argv):
         change, _ = supply_change(found, SUPPLY)
         figure("imod_change_pct", change)
     elif len(argv) == 4 and argv[1] == "atmost":
-        found = values(log, [argv[2]])[argv[2]]
+        found = max(printed(log, [argv[2]])[argv[2]])
         if not found <= float(argv[3]):
             raise MeasureError(f"{argv[2]} is {found:.4g}, above {argv[3]}")
     elif len(argv) == 4 and argv[1] == "atleast":
-        found = values(log, [argv[2]])[argv[2]]
+        found = min(printed(log, [argv[2]])[argv[2]])
         if not found >= float(argv[3]):
             raise MeasureError(f"{argv[2]} is {found:.4g}, below {argv[3]}")
     else:

@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := ptat_gen tcc_core slope_shaper mod_dac apc_amp predriver output_stage test_mirror
+CELLS := ptat_gen tcc_core slope_shaper mod_dac apc_amp predriver output_stage test_mirror tap_driver tap_pair
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3

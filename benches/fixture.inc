@@ -8,7 +8,7 @@
 * no event output reaches the analog side there, and the first analog solution stands
 .options noopalter
 
-.param enable=1 tcstart=0 tcslope=15 modset=40 apcset=7 ceilset=31
+.param enable=1 tcstart=0 tcslope=15 modset=40 apcset=7 ceilset=31 peset=0
 * select is held in the controller's output bridges, for the ac analyses, in which test mode cannot be entered
 .param select=0
 
@@ -89,6 +89,15 @@ rcs2 cs2_drive cs2 1k
 rcs3 cs3_drive cs3 1k
 rcs4 cs4_drive cs4 1k
 
+* peset from one code node, 0 (the tap off) unless a deck sets it
+vpeset peset_code 0 {peset}
+bps0 ps0_drive 0 v=v(vdda)*(floor(v(peset_code)+0.25) - 2*floor((v(peset_code)+0.25)/2))
+bps1 ps1_drive 0 v=v(vdda)*(floor((v(peset_code)+0.25)/2) - 2*floor((v(peset_code)+0.25)/4))
+bps2 ps2_drive 0 v=v(vdda)*(floor((v(peset_code)+0.25)/4) - 2*floor((v(peset_code)+0.25)/8))
+rps0 ps0_drive ps0 1k
+rps1 ps1_drive ps1 1k
+rps2 ps2_drive ps2 1k
+
 * the code pins' lines, 1 pF each, so that a code edge at the pin takes about 2 ns as from the host's register
 cts0 ts0 0 1p
 cts1 ts1 0 1p
@@ -115,6 +124,9 @@ ccs1 cs1 0 1p
 ccs2 cs2 0 1p
 ccs3 cs3 0 1p
 ccs4 cs4 0 1p
+cps0 ps0 0 1p
+cps1 ps1 0 1p
+cps2 ps2 0 1p
 
 * tck and tdi at vddc cmos levels through 100 ohm, held low. the test-pin deck gives them its key and commands,
 * with 1 ns edges, through alter @vtck[pwl] and alter @vtdi[pwl]
@@ -124,4 +136,4 @@ rtck tck_drive tck 100
 rtdi tdi_drive tdi 100
 
 xdut vdda vddc 0 dinp dinn outp outn mpd capc vbg en ts0 ts1 ts2 ts3 sl0 sl1 sl2 sl3
-+ ms0 ms1 ms2 ms3 ms4 ms5 ms6 as0 as1 as2 as3 as4 cs0 cs1 cs2 cs3 cs4 tck tdi atest vcsel_driver held_select={select}
++ ms0 ms1 ms2 ms3 ms4 ms5 ms6 as0 as1 as2 as3 as4 cs0 cs1 cs2 cs3 cs4 ps0 ps1 ps2 tck tdi atest vcsel_driver held_select={select}

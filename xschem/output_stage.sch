@@ -299,3 +299,5 @@ C {lab_pin.sym} 6820 -920 0 0 {name=l411 lab=VSS}
 C {lab_pin.sym} 6820 -950 0 0 {name=l412 lab=VSS}
 T {matches mfmidp} 6850 -960 0 0 0.2 0.2 {}
 C {opin.sym} -600 -520 0 0 {name=p18 lab=HOLDG}
+C {iopin.sym} -600 -480 0 0 {name=p19 lab=MIDP}
+C {iopin.sym} -600 -440 0 0 {name=p20 lab=MIDN}

@@ -320,3 +320,5 @@ C {lab_pin.sym} 2780 -150 0 0 {name=l1013 lab=HOLDG}
 C {lab_pin.sym} 2820 -120 0 0 {name=l1014 lab=VSS}
 C {lab_pin.sym} 2820 -150 0 0 {name=l1015 lab=VSS}
 T {pass gate to vss from the tail gate's hold, so vh sits at vddc with the pass device fully on while vbn is held. thick oxide, since holdg rises to about vdda - 0.7 v. 1.7 times mhold's width, so that it lets go just after the tail current has risen: at mhold's width vh fell while the tail current rose, and the current overshot by 0.2 ma at fast_cold} 2850 -160 0 0 0.2 0.2 {}
+C {opin.sym} -600 -520 0 0 {name=p13 lab=SH1P}
+C {opin.sym} -600 -480 0 0 {name=p14 lab=SH1N}

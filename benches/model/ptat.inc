@@ -1,10 +1,10 @@
 * ptat_gen alone against temperature. each copy sinks into a source near its load's voltage in the macro, and
-* ip_shaper is left open as it is there
+* ip_shaper and ip_tap are left open as they are there at peset 0
 
 vdda vdda 0 {vdd}
 ven_drive en_drive 0 {vdd}
 ren en_drive en 1k
-xptat vdda 0 en ip_start ip_ref ip_amp1 ip_amp2 ip_shaper ip_dac ip_apc1 ip_apc2 ip_pd ip_test ptat_gate ptat_gate ptat_gen
+xptat vdda 0 en ip_start ip_ref ip_amp1 ip_amp2 ip_shaper ip_dac ip_apc1 ip_apc2 ip_pd ip_test ptat_gate ptat_gate ip_tap ptat_gen
 vip_start ip_start 0 1.0
 vip_ref ip_ref 0 1.5
 vip_amp1 ip_amp1 0 0.8

@@ -85,11 +85,11 @@ C {lab_pin.sym} 1420 -920 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 1420 -950 0 0 {name=l45 lab=VSS}
 T {diode, one unit of 10 ua at 27 c, wide for a small vdsat in the tails} 1450 -960 0 0 0.2 0.2 {}
 T {delay stage} 2800 -1260 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 2800 -1150 0 0 {name=RDP w=0.5e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -1150 0 0 {name=RDP w=0.5e-6 l=18.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -1180 0 0 {name=l46 lab=VH}
 C {lab_pin.sym} 2800 -1120 0 0 {name=l47 lab=D1P}
 T {on vh, so that its levels are those of the main gates} 2830 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 -1150 0 0 {name=RDN w=0.5e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 -1150 0 0 {name=RDN w=0.5e-6 l=18.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -1180 0 0 {name=l48 lab=VH}
 C {lab_pin.sym} 3200 -1120 0 0 {name=l49 lab=D1N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -950 0 0 {name=MDP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 3220 -980 0 0 {name=l54 lab=D1P}
 C {lab_pin.sym} 3180 -950 0 0 {name=l55 lab=DATAN}
 C {lab_pin.sym} 3220 -920 0 0 {name=l56 lab=T1}
 C {lab_pin.sym} 3220 -950 0 0 {name=l57 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -750 0 0 {name=MDT l=0.5u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -750 0 0 {name=MDT l=0.5u w=4u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -780 0 0 {name=l58 lab=T1}
 C {lab_pin.sym} 2980 -750 0 0 {name=l59 lab=BT}
 C {lab_pin.sym} 3020 -720 0 0 {name=l60 lab=VSS}
 C {lab_pin.sym} 3020 -750 0 0 {name=l61 lab=VSS}
-T {8 units, ptat} 3050 -760 0 0 0.2 0.2 {}
+T {7 units, ptat} 3050 -760 0 0 0.2 0.2 {}
 C {capa.sym} 3600 -950 0 0 {name=CWD1P value=5f m=1}
 C {lab_pin.sym} 3600 -980 0 0 {name=l62 lab=D1P}
 C {lab_pin.sym} 3600 -920 0 0 {name=l63 lab=VSS}
@@ -130,11 +130,11 @@ C {lab_pin.sym} 4780 -1150 0 0 {name=l71 lab=PB0}
 C {lab_pin.sym} 4820 -1120 0 0 {name=l72 lab=LN0}
 C {lab_pin.sym} 4820 -1150 0 0 {name=l73 lab=VH}
 T {one a load, so the high side carries nothing through it and sits at vh} 4850 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4400 -950 0 0 {name=RLP0 w=0.5e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4400 -950 0 0 {name=RLP0 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4400 -980 0 0 {name=l74 lab=LP0}
 C {lab_pin.sym} 4400 -920 0 0 {name=l75 lab=TP0}
 T {the main gate driver's load scaled by the group's share} 4430 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4800 -950 0 0 {name=RLN0 w=0.5e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4800 -950 0 0 {name=RLN0 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 -980 0 0 {name=l76 lab=LN0}
 C {lab_pin.sym} 4800 -920 0 0 {name=l77 lab=TN0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -750 0 0 {name=MLP0 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -7,13 +7,14 @@ pre-emphasis tap weight at peset 1, 4 and 7, and its delay from the main gates o
 * 64, near the 10 ma of the 2.5 gb/s rows at typical
 .param modset=64 peset=7 tcstart=15 tcslope=0
 
-* data level, -1 low and 1 high, from 50 ohm per side. the weight sweep steps the static part, and the transient
-* adds three bits high, three low and three high at 2.5 gb/s with 60 ps edges to a low level
+* data level, -1 low and 1 high, from 50 ohm per side. the weight sweep steps the static part, whose cube sets
+* the pins, so that its steps are finest where the pair switches. the transient adds three bits high, three low
+* and three high at 2.5 gb/s with 60 ps edges to a low level
 vdata_static data_static 0 -1
 vdata_wave data_wave 0 pwl(0 0 570p 0 630p 2 1770p 2 1830p 0 2970p 0 3030p 2)
 bdata_cm data_cm 0 v=max(v(vddc) - 0.2, 0)
-bdata_p data_p_src 0 v=v(data_cm) + 0.1*(v(data_static) + v(data_wave))
-bdata_n data_n_src 0 v=v(data_cm) - 0.1*(v(data_static) + v(data_wave))
+bdata_p data_p_src 0 v=v(data_cm) + 0.1*(v(data_static)*v(data_static)*v(data_static) + v(data_wave))
+bdata_n data_n_src 0 v=v(data_cm) - 0.1*(v(data_static)*v(data_static)*v(data_static) + v(data_wave))
 rdata_p data_p_src dinp 50
 rdata_n data_n_src dinn 50
 
@@ -28,9 +29,12 @@ rtemperature temperature 0 1k
 .control
 set wr_singlescale
 set wr_vecnames
+* made ahead of every analysis, so that they outlast each analysis's own plot
+let imod_64 = 0
+let near = 0
+let code = 0
 
-* the bits, whose first point also gives imod at code 64 with data low. imod is close to linear in the code, so
-* the code for 6 ma follows from that point
+* the bits, whose first point also gives imod at code 64 with data low
 option maxord=2
 save v(xdut.gp) v(xdut.gn) v(xdut.tp0) v(xdut.tn0) v(xdut.tp1) v(xdut.tn1) v(xdut.tp2) v(xdut.tn2)
 save i(vmeas_n) v(temperature)
@@ -50,22 +54,41 @@ let tn2 = v(xdut.tn2)
 wrdata pe_tap_bits.txt gp gn tp0 tn0 tp1 tn1 tp2 tn2
 let analysis_temp = v(temperature)[0]
 echo "analysis_temp = $&analysis_temp"
-let code = floor(64 * 6m / i(vmeas_n)[0] + 0.5)
+let const.imod_64 = i(vmeas_n)[0]
+
+* modset for 6 ma on the line through code 64 and a point near the target, because above the start temperature
+* the compensation adds a share that does not follow the code
+let const.near = floor(64 * 6m / imod_64 + 0.5)
+if near gt 120
+  let const.near = 120
+end
+if near lt 1
+  let const.near = 1
+end
+if near eq 64
+  let const.near = 60
+end
+alterparam modset = $&near
+reset
+save i(vmeas_n) v(temperature)
+echo "analysis modset_near"
+op
+let const.code = floor(near + (6m - i(vmeas_n)) * (64 - near) / (imod_64 - i(vmeas_n)) + 0.5)
 if code gt 127
-  let code = 127
+  let const.code = 127
 end
 if code lt 1
-  let code = 1
+  let const.code = 1
 end
 echo "modset_code = $&code"
 
-* data from low to high at each code in steps of 50 mv at the pins, which continue from point to point. a step
-* of the code flips its down-shifters and is found from zero, even with 400 iterations allowed
+* data from low to high at each code, continued from point to point. a step of the code flips its down-shifters
+* and is found from zero, even with 400 iterations allowed
 alterparam modset = $&code
 reset
 save i(vmeas_n) v(temperature) v(peset_code) v(data_static)
 echo "analysis weight"
-dc vdata_static -1 1 0.5 vpeset 1 7 3
+dc vdata_static -1 1 0.25 vpeset 1 7 3
 let points = length(v(temperature))
 echo "weight sweep: $&points points"
 rusage totiter

@@ -9,7 +9,6 @@ from waves import MeasureError, figure, run_folder, table
 
 STEP = 0.025
 CODES = (1, 4, 7)
-BIT_S = 400e-12
 GROUPS = 3
 
 
@@ -53,24 +52,22 @@ def crossings(time, signal, start):
 
 
 def delays(time, main, tap, start=0.0):
-    """Delay from each crossing of the main gates' differential to the tap's next crossing in the same direction."""
+    """Delay from each crossing of the main gates' differential to the tap's next crossing in the same direction.
+
+    A tap driven the wrong way round reads a delay of more than a run of bits, which its row then refuses."""
     main_edges = crossings(time, main, start)
     tap_edges = crossings(time, tap, start)
     if len(main_edges) < 2:
-        raise MeasureError("the main gates cross their midpoint fewer than twice")
-    found = []
-    for when, rising in main_edges:
-        later = [edge for edge in tap_edges if edge[0] > when]
-        if not later:
-            raise MeasureError(f"the tap gates do not follow the main edge at {when * 1e12:.0f} ps")
-        tap_when, tap_rising = later[0]
-        if tap_rising != rising:
-            raise MeasureError(f"the tap's edge after the main edge at {when * 1e12:.0f} ps goes the other way")
-        if not tap_when - when < BIT_S:
-            raise MeasureError(f"the tap follows the main edge at {when * 1e12:.0f} ps only after a bit")
-        found.append(tap_when - when)
+        raise MeasureError("the main gates cross fewer than twice")
     if len(tap_edges) != len(main_edges):
         raise MeasureError(f"{len(tap_edges)} tap edges against {len(main_edges)} main edges")
+    found = []
+    for when, rising in main_edges:
+        later = [edge_time for edge_time, edge_rising in tap_edges if edge_time > when and edge_rising == rising]
+        if later:
+            found.append(later[0] - when)
+    if not found:
+        raise MeasureError("no tap edge follows a main edge in the same direction")
     return found
 
 

@@ -108,7 +108,7 @@ C {lab_pin.sym} 3020 -780 0 0 {name=l58 lab=T1}
 C {lab_pin.sym} 2980 -750 0 0 {name=l59 lab=BT}
 C {lab_pin.sym} 3020 -720 0 0 {name=l60 lab=VSS}
 C {lab_pin.sym} 3020 -750 0 0 {name=l61 lab=VSS}
-T {7 units, ptat} 3050 -760 0 0 0.2 0.2 {}
+T {7 units of the ptat copy} 3050 -760 0 0 0.2 0.2 {}
 C {capa.sym} 3600 -950 0 0 {name=CWD1P value=5f m=1}
 C {lab_pin.sym} 3600 -980 0 0 {name=l62 lab=D1P}
 C {lab_pin.sym} 3600 -920 0 0 {name=l63 lab=VSS}
@@ -129,11 +129,11 @@ C {lab_pin.sym} 4820 -1180 0 0 {name=l70 lab=VH}
 C {lab_pin.sym} 4780 -1150 0 0 {name=l71 lab=PB0}
 C {lab_pin.sym} 4820 -1120 0 0 {name=l72 lab=LN0}
 C {lab_pin.sym} 4820 -1150 0 0 {name=l73 lab=VH}
-T {one a load, so the high side carries nothing through it and sits at vh} 4850 -1160 0 0 0.2 0.2 {}
+T {one for each load, so that the high side carries nothing through its switch and sits at vh} 4850 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4400 -950 0 0 {name=RLP0 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4400 -980 0 0 {name=l74 lab=LP0}
 C {lab_pin.sym} 4400 -920 0 0 {name=l75 lab=TP0}
-T {the main gate driver's load scaled by the group's share} 4430 -960 0 0 0.2 0.2 {}
+T {sets a swing near the main gates' 0.52 v} 4430 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4800 -950 0 0 {name=RLN0 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 -980 0 0 {name=l76 lab=LN0}
 C {lab_pin.sym} 4800 -920 0 0 {name=l77 lab=TN0}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 4620 -580 0 0 {name=l86 lab=TL0}
 C {lab_pin.sym} 4580 -550 0 0 {name=l87 lab=BT}
 C {lab_pin.sym} 4620 -520 0 0 {name=l88 lab=VSS}
 C {lab_pin.sym} 4620 -550 0 0 {name=l89 lab=VSS}
-T {13 units, the main driver's current by the group's share} 4650 -560 0 0 0.2 0.2 {}
+T {13 units, over the group's share, so that its gates keep pace with the largest group's} 4650 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -350 0 0 {name=MZP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -380 0 0 {name=l90 lab=TP0}
 C {lab_pin.sym} 4380 -350 0 0 {name=l91 lab=PB0}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 6020 -580 0 0 {name=l122 lab=TL1}
 C {lab_pin.sym} 5980 -550 0 0 {name=l123 lab=BT}
 C {lab_pin.sym} 6020 -520 0 0 {name=l124 lab=VSS}
 C {lab_pin.sym} 6020 -550 0 0 {name=l125 lab=VSS}
-T {19 units, the main driver's current by the group's share} 6050 -560 0 0 0.2 0.2 {}
+T {19 units, over the group's share, so that its gates keep pace with the largest group's} 6050 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -350 0 0 {name=MZP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5820 -380 0 0 {name=l126 lab=TP1}
 C {lab_pin.sym} 5780 -350 0 0 {name=l127 lab=PB1}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 7420 -580 0 0 {name=l158 lab=TL2}
 C {lab_pin.sym} 7380 -550 0 0 {name=l159 lab=BT}
 C {lab_pin.sym} 7420 -520 0 0 {name=l160 lab=VSS}
 C {lab_pin.sym} 7420 -550 0 0 {name=l161 lab=VSS}
-T {32 units, the main driver's current by the group's share} 7450 -560 0 0 0.2 0.2 {}
+T {32 units, the main gate driver's current by the group's share} 7450 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7200 -350 0 0 {name=MZP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 -380 0 0 {name=l162 lab=TP2}
 C {lab_pin.sym} 7180 -350 0 0 {name=l163 lab=PB2}

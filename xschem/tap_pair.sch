@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 -980 0 0 {name=l8 lab=TT0}
 C {lab_pin.sym} 180 -950 0 0 {name=l9 lab=VBN}
 C {lab_pin.sym} 220 -920 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 220 -950 0 0 {name=l11 lab=VSS}
-T {37 fingers of the tail unit, 2.5 units rounded down to a whole finger, since the slices run about 1 % over the tail per finger} 250 -960 0 0 0.2 0.2 {}
+T {37 fingers of the tail unit, 2.5 units rounded down, because a slice carries about 1 % more than the tail per finger} 250 -960 0 0 0.2 0.2 {}
 C {capa.sym} 200 -750 0 0 {name=CWTT0 value=10f m=1}
 C {lab_pin.sym} 200 -780 0 0 {name=l12 lab=TT0}
 C {lab_pin.sym} 200 -720 0 0 {name=l13 lab=VSS}

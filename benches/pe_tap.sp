@@ -7,14 +7,13 @@ pre-emphasis tap weight at peset 1, 4 and 7, and its delay from the main gates o
 * 64, near the 10 ma of the 2.5 gb/s rows at typical
 .param modset=64 peset=7 tcstart=15 tcslope=0
 
-* data level, -1 low and 1 high, from 50 ohm per side. the weight sweep steps the static part, whose cube sets
-* the pins, so that its steps are finest where the pair switches. the transient adds three bits high, three low
-* and three high at 2.5 gb/s with 60 ps edges to a low level
+* data level, -1 low and 1 high, from 50 ohm per side. the weight sweep steps the static part, and the transient
+* adds three bits high, three low and three high at 2.5 gb/s with 60 ps edges to a low level
 vdata_static data_static 0 -1
 vdata_wave data_wave 0 pwl(0 0 570p 0 630p 2 1770p 2 1830p 0 2970p 0 3030p 2)
 bdata_cm data_cm 0 v=max(v(vddc) - 0.2, 0)
-bdata_p data_p_src 0 v=v(data_cm) + 0.1*(v(data_static)*v(data_static)*v(data_static) + v(data_wave))
-bdata_n data_n_src 0 v=v(data_cm) - 0.1*(v(data_static)*v(data_static)*v(data_static) + v(data_wave))
+bdata_p data_p_src 0 v=v(data_cm) + 0.1*(v(data_static) + v(data_wave))
+bdata_n data_n_src 0 v=v(data_cm) - 0.1*(v(data_static) + v(data_wave))
 rdata_p data_p_src dinp 50
 rdata_n data_n_src dinn 50
 
@@ -82,13 +81,13 @@ if code lt 1
 end
 echo "modset_code = $&code"
 
-* data from low to high at each code, continued from point to point. a step of the code flips its down-shifters
-* and is found from zero, even with 400 iterations allowed
+* data from low to high at each code in steps of 50 mv at the pins, continued from point to point. a step of the
+* code flips its down-shifters and is found from zero, even with 400 iterations allowed
 alterparam modset = $&code
 reset
 save i(vmeas_n) v(temperature) v(peset_code) v(data_static)
 echo "analysis weight"
-dc vdata_static -1 1 0.25 vpeset 1 7 3
+dc vdata_static -1 1 0.5 vpeset 1 7 3
 let points = length(v(temperature))
 echo "weight sweep: $&points points"
 rusage totiter

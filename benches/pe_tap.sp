@@ -33,10 +33,11 @@ let imod_64 = 0
 let near = 0
 let code = 0
 
-* the bits, whose first point also gives imod at code 64 with data low
+* the bits, whose first point also gives imod at code 64. the code search reads imod as the main pair's own
+* current, which a tap steered the wrong way cannot reach, so that such a tap still gets its weight read
 option maxord=2
 save v(xdut.gp) v(xdut.gn) v(xdut.tp0) v(xdut.tn0) v(xdut.tp1) v(xdut.tn1) v(xdut.tp2) v(xdut.tn2)
-save i(vmeas_n) v(temperature)
+save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids] v(temperature)
 echo "analysis bits"
 tran 10p 3.8n 0 10p
 let points = length(v(temperature))
@@ -53,7 +54,8 @@ let tn2 = v(xdut.tn2)
 wrdata pe_tap_bits.txt gp gn tp0 tn0 tp1 tn1 tp2 tn2
 let analysis_temp = v(temperature)[0]
 echo "analysis_temp = $&analysis_temp"
-let const.imod_64 = i(vmeas_n)[0]
+let pair_current = @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] + @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
+let const.imod_64 = pair_current[0]
 
 * modset for 6 ma on the line through code 64 and a point near the target, because above the start temperature
 * the compensation adds a share that does not follow the code
@@ -69,10 +71,11 @@ if near eq 64
 end
 alterparam modset = $&near
 reset
-save i(vmeas_n) v(temperature)
+save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids] v(temperature)
 echo "analysis modset_near"
 op
-let const.code = floor(near + (6m - i(vmeas_n)) * (64 - near) / (imod_64 - i(vmeas_n)) + 0.5)
+let imod_near = @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] + @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
+let const.code = floor(near + (6m - imod_near) * (64 - near) / (imod_64 - imod_near) + 0.5)
 if code gt 127
   let const.code = 127
 end
@@ -86,6 +89,7 @@ echo "modset_code = $&code"
 alterparam modset = $&code
 reset
 save i(vmeas_n) v(temperature) v(peset_code) v(data_static)
+save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
 echo "analysis weight"
 dc vdata_static -1 1 0.5 vpeset 1 7 3
 let points = length(v(temperature))
@@ -95,7 +99,8 @@ let peset = v(peset_code)
 let data = v(data_static)
 let i_outn = i(vmeas_n)
 wrdata pe_tap_dc.txt peset data i_outn
-let modset_error_pct = 100 * abs(i_outn[0] / 6m - 1)
+let imod = @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] + @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
+let modset_error_pct = 100 * abs(imod[0] / 6m - 1)
 echo "modset_error_pct = $&modset_error_pct"
 .endc
 .end

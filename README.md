@@ -85,6 +85,56 @@ ngspice cuts trtol from 7 to 1 in every transient of a circuit with XSPICE devic
 every transient bench. signoff's start-up file therefore sets xtrtol=7 (`[spice] init` in
 `signoff/vcsel_driver.toml`).
 
+## Pre-emphasis tap
+
+The 2.5 Gb/s mode adds a post-cursor tap to the output stage. A second, smaller current switch, the tap pair,
+sits under the same hv cascodes as the main pair (output_stage's MIDP and MIDN) and steers I_T = w·IMOD between
+OUTN and OUTP, driven by the data delayed by tau and inverted, so that I(OUTP) = IBIAS + IMOD·d + I_T·(1 - d_T).
+At PESET 0 the tap's slices, delay stage and driver carry no current and its pair conducts nothing.
+
+| Pin | Level | Function |
+|---|---|---|
+| PESET[2:0] | VDDA CMOS | tap weight w = PESET x 2.5 % of IMOD, 0 off |
+
+The tap is two leaf cells. `xschem/tap_pair.sch` holds, for each PESET bit, a group of tail slices of the main
+tail's unit (6 um fingers of 1.5 um on VBN) and the group's own section of the tap pair at the main switch's
+density (5 um a tail unit), so that the group's tail node sits where the main tail's does and every slice keeps
+its drain at the tail's. The on half of each section is that group's switch slice, with its gate at the pair's
+high level. `xschem/tap_driver.sch` holds the code's down-shifters, the bias switches, one delay stage and a last
+stage split with the groups.
+
+| Group | Bit | Tail fingers | Share of IMOD | Pair section | Last-stage tail at 27 C |
+|---|---|---|---|---|---|
+| 0 | PESET0 | 37 | 2.47 % | 12.5 um | 130 uA |
+| 1 | PESET1 | 75 | 5 % | 25 um | 190 uA |
+| 2 | PESET2 | 150 | 10 % | 50 um | 320 uA |
+
+The driver takes the main gate driver's inputs (predriver's SH1P and SH1N), and not DINP and DINN. Its last stage
+is loaded on VH through the same RC as the main gate driver, so the two last stages' delays cancel and the delay
+stage alone sets tau. Taken from DINP and DINN, the tap would have to repeat the predriver's first stage and level
+shift, and tau would move with any change to them. The delay stage carries 70 uA of a PTAT copy (IP_TAP, an output
+of ptat_gen) and is loaded on VH, so that its levels are those of the main gates. A group that is off has both of
+its loads cut from VH by series pmos switches and both of its tap gates pulled to VSS, so its last stage carries
+nothing, its slices' drains fall to VSS and its pair section conducts nothing. At PESET 0, hv switches also stop
+IP_TAP. The code reaches the thin gates through hv inverters on VDDC.
+
+The testbench `benches/pe_tap.sp` reads the weight in dc at MODSET for 6 mA: IMOD as I(OUTN) with data low and
+I_T as I(OUTN) with data high, at PESET 1, 4 and 7. It reads tau in a transient at PESET 7 and MODSET 64, three
+bits high, three low and three high, between the zero crossings of the main pair's gate differential and of each
+group's, because a pair splits its current in half where its gates are equal. A code step flips the down-shifters
+in one dc step, so each code is found from zero, and a run takes 50 to 70 CPU s at typical and slow_hot and about
+100 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit f888a0b, one corner at a
+time:
+
+| row (limit) | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| pe_tap_weight (max 5 %) | 1.18 | 1.13 | 1.14 | 1.12 |
+| pe_tap_delay (150 to 260 ps) | 184 to 215 | 188 to 219 | 200 to 239 | 168 to 200 |
+
+With the tap present at PESET 0, the test-pin bench at typical reads 0.2466 % (0.2464 % without it) and the PRBS
+bench's supply current 4.377 mA (4.381 mA). The driver's inputs load the gate driver's, which delays the main
+gates by about 6 ps, and prbs.edge_ps reads 68.0 ps in place of 72.0 ps.
+
 ## Drawn core
 
 tcc_core is drawn by `layout/tcc_core.tcl`, a Magic script that places the kit's own devices and wires them. The

@@ -116,14 +116,15 @@ shift, and tau would move with any change to them. The delay stage carries 70 uA
 of ptat_gen) and is loaded on VH, so that its levels are those of the main gates. A group that is off has both of
 its loads cut from VH by series pmos switches and both of its tap gates pulled to VSS, so its last stage carries
 nothing, its slices' drains fall to VSS and its pair section conducts nothing. At PESET 0, hv switches also stop
-IP_TAP. The code reaches the thin gates through hv inverters on VDDC.
+IP_TAP. The code reaches the thin gates through hv inverters on VDDC. At typical the tap path draws 0.30 mA at
+PESET 4 and 0.53 mA at PESET 7, the 10 uA of IP_TAP from VDDA included, and nothing at PESET 0.
 
 The testbench `benches/pe_tap.sp` reads the weight in dc at MODSET for 6 mA: IMOD as I(OUTN) with data low and
 I_T as I(OUTN) with data high, at PESET 1, 4 and 7. It reads tau in a transient at PESET 7 and MODSET 64, three
 bits high, three low and three high, between the zero crossings of the main pair's gate differential and of each
 group's, because a pair splits its current in half where its gates are equal. A code step flips the down-shifters
 in one dc step, so each code is found from zero, and a run takes 50 to 70 CPU s at typical and slow_hot and about
-100 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit f888a0b, one corner at a
+100 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit c15fbc6, one corner at a
 time:
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold |

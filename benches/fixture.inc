@@ -88,7 +88,8 @@ rcs1 cs1_drive cs1 1k
 rcs2 cs2_drive cs2 1k
 rcs3 cs3_drive cs3 1k
 rcs4 cs4_drive cs4 1k
-* peset from one code node too, 0 (no pre-emphasis) unless a deck sets it
+
+* peset from one code node, 0 (the tap off) unless a deck sets it
 vpeset peset_code 0 {peset}
 bps0 ps0_drive 0 v=v(vdda)*(floor(v(peset_code)+0.25) - 2*floor((v(peset_code)+0.25)/2))
 bps1 ps1_drive 0 v=v(vdda)*(floor((v(peset_code)+0.25)/2) - 2*floor((v(peset_code)+0.25)/4))
@@ -135,5 +136,4 @@ rtck tck_drive tck 100
 rtdi tdi_drive tdi 100
 
 xdut vdda vddc 0 dinp dinn outp outn mpd capc vbg en ts0 ts1 ts2 ts3 sl0 sl1 sl2 sl3
-+ ms0 ms1 ms2 ms3 ms4 ms5 ms6 as0 as1 as2 as3 as4 cs0 cs1 cs2 cs3 cs4 ps0 ps1 ps2 tck tdi atest vcsel_driver
-+ held_select={select}
++ ms0 ms1 ms2 ms3 ms4 ms5 ms6 as0 as1 as2 as3 as4 cs0 cs1 cs2 cs3 cs4 ps0 ps1 ps2 tck tdi atest vcsel_driver held_select={select}

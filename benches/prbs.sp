@@ -27,13 +27,14 @@ let target = 10m
 alterparam modset = $&code
 alterparam hold = 0
 reset
-save time i(vmeas_p) v(light) i(vdda) i(vddc)
+save time i(vmeas_p) i(vmeas_n) v(light) i(vdda) i(vddc)
 tran 5p 111n 0 20p
 let i_outp = i(vmeas_p)
+let i_outn = i(vmeas_n)
 let idd = -i(vdda) - i(vddc)
 set wr_singlescale
 set wr_vecnames
 let light = v(light)
-wrdata prbs.txt i_outp light idd
+wrdata prbs.txt i_outp i_outn light idd
 .endc
 .end

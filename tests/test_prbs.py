@@ -64,7 +64,7 @@ def test_edge_time_of_first_order_edge():
     bits = prbs7.prbs7(136)
     tau = 30e-12
     time, current = optical(bits, 100e-12, tau, step=1e-12)
-    edges = prbs.edge_times(time, current, bits, START, BIT, 100e-12)
+    edges = prbs.edge_times(time, current, bits, START, BIT)
     assert len(edges) == 3
     assert max(edges) == pytest.approx(tau * numpy.log(4), rel=0.05)
 
@@ -76,8 +76,52 @@ def test_slower_fall_is_the_worst_in_either_order():
     rising = numpy.gradient(fast) > 0
     for first, second in ((fast, slow), (slow, fast)):
         mixed = numpy.where(rising, first, second)
-        worst = max(prbs.edge_times(time, mixed, bits, START, BIT, 100e-12))
+        worst = max(prbs.edge_times(time, mixed, bits, START, BIT))
         assert worst == pytest.approx(60e-12 * numpy.log(4), rel=0.15)
+
+
+def skewed(bits, rise_delay, fall_delay, tau, step=1e-12):
+    """Current whose falling edges come fall_delay after their data edges and rising ones rise_delay after."""
+    time = numpy.arange(0, START + (len(bits) + 2) * BIT, step)
+    level = numpy.zeros_like(time)
+    previous = 0
+    for index, value in enumerate(bits):
+        if value != previous:
+            level[time >= START + index * BIT + (rise_delay if value else fall_delay)] = value
+            previous = value
+    out = numpy.empty_like(level)
+    out[0] = level[0]
+    for index in range(1, len(time)):
+        out[index] = out[index - 1] + (level[index] - out[index - 1]) * (step / tau)
+    return time, out
+
+
+def test_edges_read_between_held_levels_whatever_the_latency():
+    bits = prbs7.prbs7(136)
+    for rise_delay, fall_delay in ((430e-12, 260e-12), (260e-12, 430e-12)):
+        time, current = skewed(bits, rise_delay, fall_delay, 60e-12)
+        edges = prbs.edge_times(time, current, bits, START, BIT)
+        assert max(edges) == pytest.approx(60e-12 * numpy.log(4), rel=0.05)
+        assert min(edges) == pytest.approx(60e-12 * numpy.log(4), rel=0.05)
+
+
+def test_unsettled_run_fails():
+    bits = prbs7.prbs7(136)
+    time, current = skewed(bits, 100e-12, 100e-12, 500e-12)
+    with pytest.raises(MeasureError):
+        prbs.edge_times(time, current, bits, START, BIT)
+
+
+def test_overshoot_of_a_peaked_rise():
+    bits = prbs7.prbs7(136)
+    time, current = skewed(bits, 100e-12, 100e-12, 20e-12)
+    for index, value in enumerate(bits):
+        if value and not bits[index - 1]:
+            after = (time > START + index * BIT + 150e-12) & (time < START + index * BIT + 250e-12)
+            current[after] += 0.12
+    assert prbs.overshoot(time, current, bits, START, BIT) == pytest.approx(0.12, abs=0.005)
+    plain = skewed(bits, 100e-12, 100e-12, 20e-12)[1]
+    assert prbs.overshoot(time, plain, bits, START, BIT) == pytest.approx(0.0, abs=0.002)
 
 
 def test_long_runs_of_prbs7():

@@ -48,41 +48,72 @@ def long_run_edges(bits, shortest=6):
     return found
 
 
-def edge_times(time, current, bits, start, bit, delay):
-    """20 to 80 % times of the edges after the long runs, between the levels settled at the ends of those runs."""
-    edges = long_run_edges(bits)
-    if not any(level for _, level in edges) or all(level for _, level in edges):
-        raise MeasureError("the pattern has no long run of each level")
-    settled = {}
+def settled_levels(time, current, start, bit, edges):
+    """Low and high current read at the data edges that end the long runs, before the driver responds.
+
+    Each level must hold within 5 % of the swing over the bit before its edge.
+    """
+    settled = {0: [], 1: []}
+    spans = []
     for index, level in edges:
-        settled.setdefault(1 - level, []).append(numpy.interp(start + (index - 0.1) * bit + delay, time, current))
+        edge = start + index * bit
+        if edge > time[-1]:
+            raise MeasureError(f"the run ends before the data edge after bit {index - 1}")
+        before = numpy.interp(numpy.linspace(edge - bit, edge, 41), time, current)
+        settled[1 - level].append(before[-1])
+        spans.append((index, numpy.ptp(before)))
+    if not settled[0] or not settled[1]:
+        raise MeasureError("the pattern has no long run of each level")
     low, high = numpy.mean(settled[0]), numpy.mean(settled[1])
     if not high > low:
         raise MeasureError("the current is not higher during ones than during zeros")
+    for index, span in spans:
+        if span > 0.05 * (high - low):
+            raise MeasureError(f"the current has not settled over the bit before the data edge after bit {index - 1}")
+    return low, high
+
+
+def edge_times(time, current, bits, start, bit):
+    """20 to 80 % times of the edges after the long runs, between the levels held at the ends of those runs."""
+    edges = long_run_edges(bits)
+    low, high = settled_levels(time, current, start, bit, edges)
     twenty, eighty = low + 0.2 * (high - low), low + 0.8 * (high - low)
     times = []
     for index, level in edges:
-        begin = start + (index - 0.5) * bit + delay
+        begin = start + index * bit
         if level:
             first, second = crossing(time, current, twenty, begin, True), crossing(time, current, eighty, begin, True)
         else:
             first, second = crossing(time, current, eighty, begin, False), crossing(time, current, twenty, begin, False)
-        if not (first < second < begin + 1.5 * bit):
-            raise MeasureError(f"the edge after bit {index - 1} does not cross 20 and 80 % within a bit")
+        if not (begin < first < second < begin + 1.5 * bit):
+            raise MeasureError(f"the edge after bit {index - 1} does not cross 20 and 80 % within 1.5 bits of its data edge")
         times.append(second - first)
     return times
 
 
+def overshoot(time, current, bits, start, bit):
+    """Largest rise of the current above its steady one over the pattern, as a fraction of the swing."""
+    low, high = settled_levels(time, current, start, bit, long_run_edges(bits))
+    window = (time >= start) & (time <= start + PATTERN * bit)
+    if not window.any():
+        raise MeasureError("the run does not cover the pattern")
+    return (numpy.max(current[window]) - high) / (high - low)
+
+
 def main():
-    data = table(os.path.join(run_folder(), "prbs.txt"), ["time", "i_outp", "light", "idd"])
+    data = table(os.path.join(run_folder(), "prbs.txt"), ["time", "i_outp", "i_outn", "light", "idd"])
     time = data["time"]
     bits = prbs7.prbs7(PATTERN + 9)
     errors, delay = bit_errors(time, data["light"], bits, prbs7.START_S, prbs7.BIT_S)
-    edges = edge_times(time, data["i_outp"], bits, prbs7.START_S, prbs7.BIT_S, delay)
+    edges = edge_times(time, data["i_outp"], bits, prbs7.START_S, prbs7.BIT_S)
+    rise = overshoot(time, data["i_outp"], bits, prbs7.START_S, prbs7.BIT_S)
     begin, end = prbs7.START_S, prbs7.START_S + PATTERN * prbs7.BIT_S
     grid = numpy.linspace(begin, end, 20 * PATTERN)
+    window = (time >= begin) & (time <= end)
     figure("bit_errors", errors)
     figure("edge_ps", max(edges) * 1e12)
+    figure("overshoot_pct", rise * 100)
+    figure("peak_total_ma", numpy.max(data["i_outp"][window] + data["i_outn"][window]) * 1e3)
     figure("idd_ma", numpy.mean(numpy.interp(grid, time, data["idd"])) * 1e3)
     figure("latency_ps", delay * 1e12)
 

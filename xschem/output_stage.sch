@@ -32,13 +32,13 @@ C {lab_pin.sym} -20 -950 0 0 {name=l20 lab=VCAS}
 C {lab_pin.sym} 20 -920 0 0 {name=l21 lab=MIDN}
 C {lab_pin.sym} 20 -950 0 0 {name=l22 lab=VSS}
 T {matches outp side} 50 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=5u ng=2 m=100 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -750 0 0 {name=MSWP l=0.13u w=4u ng=2 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -780 0 0 {name=l23 lab=MIDP}
 C {lab_pin.sym} -20 -750 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 20 -720 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 20 -750 0 0 {name=l26 lab=VSS}
-T {switch, 100 units of the slice, as wide as the edges allow, 1.1 pf of gate} 50 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=5u ng=2 m=100 model=sg13_lv_nmos spiceprefix=X}
+T {switch, 100 units of the slice, 0.9 pf of gate. the gate charge sets the edge, and vh rises as the switch narrows: at 0.75 of the first width the vh loop opened at the clamp at slow_hot, so the switch stops at 0.8} 50 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -550 0 0 {name=MSWN l=0.13u w=4u ng=2 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -580 0 0 {name=l27 lab=MIDN}
 C {lab_pin.sym} -20 -550 0 0 {name=l28 lab=GN}
 C {lab_pin.sym} 20 -520 0 0 {name=l29 lab=TAIL}
@@ -99,7 +99,7 @@ C {sg13g2_pr/cap_cmim.sym} 900 -350 0 0 {name=CVBB model=cap_cmim w=20u l=20u m=
 C {lab_pin.sym} 900 -380 0 0 {name=l61 lab=VBB}
 C {lab_pin.sym} 900 -320 0 0 {name=l62 lab=VSS}
 T {gate decoupling} 930 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -350 0 0 {name=CVCASB model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -350 0 0 {name=CVCASB model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -380 0 0 {name=l155 lab=IBIASREF}
 C {lab_pin.sym} 1300 -320 0 0 {name=l156 lab=VSS}
 T {cascode gate decoupling, takes the kick of outp through mcasb} 1330 -360 0 0 0.2 0.2 {}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1780 -1150 0 0 {name=l202 lab=VH}
 C {lab_pin.sym} 1820 -1120 0 0 {name=l203 lab=DREF}
 C {lab_pin.sym} 1820 -1150 0 0 {name=l204 lab=VSS}
 T {follower on vh at mswfollow's density, so the switch slice's drain sits at the pair's drain level} 1850 -1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -950 0 0 {name=MSWREF l=0.13u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -980 0 0 {name=l205 lab=DREF}
 C {lab_pin.sym} 1780 -950 0 0 {name=l206 lab=VH}
 C {lab_pin.sym} 1820 -920 0 0 {name=l207 lab=TREF}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2680 -750 0 0 {name=l86 lab=VDDC}
 C {lab_pin.sym} 2720 -720 0 0 {name=l87 lab=PDROP}
 C {lab_pin.sym} 2720 -750 0 0 {name=l88 lab=VSS}
 T {hv cascode on vddc, so the slice drain sits a threshold under vddc and never beyond the core supply, also while vddc is absent. wide, for a small vgs at slow_cold} 2750 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -550 0 0 {name=MSWCOPY l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -580 0 0 {name=l89 lab=PDROP}
 C {lab_pin.sym} 2680 -550 0 0 {name=l90 lab=VH}
 C {lab_pin.sym} 2720 -520 0 0 {name=l91 lab=PTAIL}
@@ -198,16 +198,16 @@ C {lab_pin.sym} 3480 -550 0 0 {name=l108 lab=VBN}
 C {lab_pin.sym} 3520 -520 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 3520 -550 0 0 {name=l110 lab=VSS}
 T {tail slice, the follower's current} 3550 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3500 -350 0 0 {name=CVCAS model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 -350 0 0 {name=CVCAS model=cap_cmim w=71u l=71u m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 -380 0 0 {name=l111 lab=VCAS}
 C {lab_pin.sym} 3500 -320 0 0 {name=l112 lab=VSS}
-T {cascode gate decoupling} 3530 -360 0 0 0.2 0.2 {}
+T {cascode gate decoupling, twice the first area, since the pair's edges kick vcas through the cascodes} 3530 -360 0 0 0.2 0.2 {}
 C {capa.sym} 3900 -350 0 0 {name=CWVCAS value=50f m=1}
 C {lab_pin.sym} 3900 -380 0 0 {name=l113 lab=VCAS}
 C {lab_pin.sym} 3900 -320 0 0 {name=l114 lab=VSS}
 T {wire estimate} 3930 -360 0 0 0.2 0.2 {}
 T {test replicas} 4400 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -1150 0 0 {name=MSWRT l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 -1180 0 0 {name=l115 lab=RTAIL}
 C {lab_pin.sym} 4380 -1150 0 0 {name=l116 lab=VH}
 C {lab_pin.sym} 4420 -1120 0 0 {name=l117 lab=TRT}

@@ -23,30 +23,30 @@ C {lab_pin.sym} -280 -420 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -280 -450 0 0 {name=l11 lab=VSS}
 T {ip_pd diode, one unit} -250 -460 0 0 0.2 0.2 {}
 T {input stage} 300 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -950 0 0 {name=R1P w=1e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -950 0 0 {name=R1P w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -980 0 0 {name=l12 lab=VDDC}
 C {lab_pin.sym} 300 -920 0 0 {name=l13 lab=S1N}
-T {1.65 kohm, 0.74 v swing at 0.45 ma, so that the second pair's off side stays off with vh well under vddc} 330 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -950 0 0 {name=R1N w=1e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 0.8 kohm, 0.74 v swing at 0.9 ma, so that the second pair's off side stays off with vh well under vddc. half the load of 1.65 kohm at twice the current, since this node's rc set the gate driver's input edge} 330 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -950 0 0 {name=R1N w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -980 0 0 {name=l14 lab=VDDC}
 C {lab_pin.sym} 700 -920 0 0 {name=l15 lab=S1P}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -750 0 0 {name=M1P l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -750 0 0 {name=M1P l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -780 0 0 {name=l16 lab=S1N}
 C {lab_pin.sym} 280 -750 0 0 {name=l17 lab=DINP}
 C {lab_pin.sym} 320 -720 0 0 {name=l18 lab=T1}
 C {lab_pin.sym} 320 -750 0 0 {name=l19 lab=VSS}
-T {input pair} 350 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -750 0 0 {name=M1N l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, wide so that 0.4 vppd steers the whole tail. at 10 um the off side kept about a fifth of it at slow_hot} 350 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -750 0 0 {name=M1N l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -780 0 0 {name=l20 lab=S1P}
 C {lab_pin.sym} 680 -750 0 0 {name=l21 lab=DINN}
 C {lab_pin.sym} 720 -720 0 0 {name=l22 lab=T1}
 C {lab_pin.sym} 720 -750 0 0 {name=l23 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -550 0 0 {name=M1TAIL l=0.5u w=1u ng=1 m=45 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -550 0 0 {name=M1TAIL l=0.5u w=1u ng=1 m=90 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -580 0 0 {name=l24 lab=T1}
 C {lab_pin.sym} 480 -550 0 0 {name=l25 lab=IP_PD}
 C {lab_pin.sym} 520 -520 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 520 -550 0 0 {name=l27 lab=VSS}
-T {0.45 ma, 45 units} 550 -560 0 0 0.2 0.2 {}
+T {0.9 ma, 90 units} 550 -560 0 0 0.2 0.2 {}
 C {capa.sym} 900 -750 0 0 {name=CWS1P value=10f m=1}
 C {lab_pin.sym} 900 -780 0 0 {name=l28 lab=S1P}
 C {lab_pin.sym} 900 -720 0 0 {name=l29 lab=VSS}
@@ -56,11 +56,11 @@ C {lab_pin.sym} 1050 -780 0 0 {name=l30 lab=S1N}
 C {lab_pin.sym} 1050 -720 0 0 {name=l31 lab=VSS}
 T {wire estimate} 1080 -760 0 0 0.2 0.2 {}
 T {gate driver} 1500 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -950 0 0 {name=R2P w=6e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -950 0 0 {name=R2P w=6e-6 l=5.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -980 0 0 {name=l32 lab=VH}
 C {lab_pin.sym} 1500 -920 0 0 {name=l33 lab=GP}
-T {about 200 ohm on vh, 0.64 v swing at 3.2 ma, 0.4 v when cold, for the switch's 1.1 pf of gate} 1530 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 -950 0 0 {name=R2N w=6e-6 l=4.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 250 ohm on vh, 0.58 v swing at 2.6 ma, 0.41 v when cold, for the switch's 0.9 pf of gate} 1530 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -950 0 0 {name=R2N w=6e-6 l=5.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -980 0 0 {name=l34 lab=VH}
 C {lab_pin.sym} 1900 -920 0 0 {name=l35 lab=GN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -750 0 0 {name=M2P l=0.13u w=36u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -74,12 +74,12 @@ C {lab_pin.sym} 1920 -780 0 0 {name=l40 lab=GN}
 C {lab_pin.sym} 1880 -750 0 0 {name=l41 lab=SH1P}
 C {lab_pin.sym} 1920 -720 0 0 {name=l42 lab=T2}
 C {lab_pin.sym} 1920 -750 0 0 {name=l43 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -550 0 0 {name=M2TAIL l=0.5u w=1u ng=1 m=320 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -550 0 0 {name=M2TAIL l=0.5u w=1u ng=1 m=260 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -580 0 0 {name=l44 lab=T2}
 C {lab_pin.sym} 1680 -550 0 0 {name=l45 lab=IP_PD}
 C {lab_pin.sym} 1720 -520 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1720 -550 0 0 {name=l47 lab=VSS}
-T {3.2 ma, 320 units} 1750 -560 0 0 0.2 0.2 {}
+T {2.6 ma, 260 units, scaled with the switch's gate so that the gate's rc stays as it was} 1750 -560 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -750 0 0 {name=CWGP value=20f m=1}
 C {lab_pin.sym} 2200 -780 0 0 {name=l48 lab=GP}
 C {lab_pin.sym} 2200 -720 0 0 {name=l49 lab=VSS}
@@ -89,12 +89,12 @@ C {lab_pin.sym} 2350 -780 0 0 {name=l50 lab=GN}
 C {lab_pin.sym} 2350 -720 0 0 {name=l51 lab=VSS}
 T {wire estimate} 2380 -760 0 0 0.2 0.2 {}
 T {vh regulator} 2800 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -950 0 0 {name=MPASS l=0.13u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -950 0 0 {name=MPASS l=0.13u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -980 0 0 {name=l1000 lab=VDDC}
 C {lab_pin.sym} 2780 -950 0 0 {name=l1001 lab=VH_GATE}
 C {lab_pin.sym} 2820 -920 0 0 {name=l1002 lab=VH}
 C {lab_pin.sym} 2820 -950 0 0 {name=l1003 lab=VDDC}
-T {pass device, wide so that vh reaches its target at the clamp with 84 mv across it at slow_hot and its gate at 0.46 v, off the rail} 2850 -960 0 0 0.2 0.2 {}
+T {pass device, wide so that vh reaches its target at the clamp with 31 mv across it at slow_hot and its gate at 0.45 v, off the rail. at 400 um the loop gain there was 1.5 at 100 hz, at 800 um 1.8} 2850 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 -750 0 0 {name=CVH model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -780 0 0 {name=l1004 lab=VH}
 C {lab_pin.sym} 2800 -720 0 0 {name=l1005 lab=VSS}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 2820 -320 0 0 {name=l1010 lab=VSS}
 C {lab_pin.sym} 2820 -350 0 0 {name=l1011 lab=VSS}
 T {about 1 ua, the amplifier output's dc path when the amplifier carries nothing, which puts the pass gate at vss and vh at vddc while en is low. with en high the amplifier's floor sources as much, so mpasshold holds the gate while vbn is held} 2850 -360 0 0 0.2 0.2 {}
 T {tail replica} 3600 -1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -950 0 0 {name=MSWVH l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -950 0 0 {name=MSWVH l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -980 0 0 {name=l1016 lab=DRV}
 C {lab_pin.sym} 3580 -950 0 0 {name=l1017 lab=VH}
 C {lab_pin.sym} 3620 -920 0 0 {name=l1018 lab=TRV}
@@ -230,34 +230,34 @@ C {sg13g2_pr/rppd.sym} 1500 -1700 0 0 {name=RSHP w=1e-6 l=11e-6 model=rppd body=
 C {lab_pin.sym} 1500 -1730 0 0 {name=l5139 lab=S1P}
 C {lab_pin.sym} 1500 -1670 0 0 {name=l5140 lab=SH1P}
 T {about 3 kohm, the shift is its current times this} 1530 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 -1700 0 0 {name=CSHP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -1700 0 0 {name=CSHP model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -1730 0 0 {name=l5141 lab=S1P}
 C {lab_pin.sym} 1900 -1670 0 0 {name=l5142 lab=SH1P}
-T {16x16 um, 0.4 pf, carries the edges past the shift} 1930 -1710 0 0 0.2 0.2 {}
+T {32x32 um, 1.5 pf, carries the edges past the shift. at 0.4 pf about a quarter of the step was left to the shift resistor's slow rc} 1930 -1710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 -1700 0 0 {name=RSHN w=1e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -1730 0 0 {name=l5143 lab=S1N}
 C {lab_pin.sym} 2300 -1670 0 0 {name=l5144 lab=SH1N}
-C {sg13g2_pr/cap_cmim.sym} 2700 -1700 0 0 {name=CSHN model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 -1700 0 0 {name=CSHN model=cap_cmim w=32e-6 l=32e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -1730 0 0 {name=l5145 lab=S1N}
 C {lab_pin.sym} 2700 -1670 0 0 {name=l5146 lab=SH1N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1500 0 0 {name=MSRCP l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -1500 0 0 {name=MSRCP l=0.25u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -1530 0 0 {name=l5147 lab=VDDC}
 C {lab_pin.sym} 1480 -1500 0 0 {name=l5148 lab=VH}
 C {lab_pin.sym} 1520 -1470 0 0 {name=l5149 lab=S1P}
 C {lab_pin.sym} 1520 -1500 0 0 {name=l5150 lab=VDDC}
-T {source of the shift current, so the first stage keeps its levels} 1550 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -1500 0 0 {name=MSRCN l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {source of the shift current, so the first stage keeps its levels. small and short, since its drain loads the first stage: at 4/1 um the shift's sources and sinks cost about 10 ps of the fall} 1550 -1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -1500 0 0 {name=MSRCN l=0.25u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -1530 0 0 {name=l5151 lab=VDDC}
 C {lab_pin.sym} 2280 -1500 0 0 {name=l5152 lab=VH}
 C {lab_pin.sym} 2320 -1470 0 0 {name=l5153 lab=S1N}
 C {lab_pin.sym} 2320 -1500 0 0 {name=l5154 lab=VDDC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1300 0 0 {name=MSNKP l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1300 0 0 {name=MSNKP l=0.25u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -1330 0 0 {name=l5155 lab=SH1P}
 C {lab_pin.sym} 1480 -1300 0 0 {name=l5156 lab=SHB}
 C {lab_pin.sym} 1520 -1270 0 0 {name=l5157 lab=VSS}
 C {lab_pin.sym} 1520 -1300 0 0 {name=l5158 lab=VSS}
 T {sink of the shift current, 8 units} 1550 -1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -1300 0 0 {name=MSNKN l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -1300 0 0 {name=MSNKN l=0.25u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -1330 0 0 {name=l5159 lab=SH1N}
 C {lab_pin.sym} 2280 -1300 0 0 {name=l5160 lab=SHB}
 C {lab_pin.sym} 2320 -1270 0 0 {name=l5161 lab=VSS}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 3080 -1300 0 0 {name=l5168 lab=VSS}
 C {lab_pin.sym} 3120 -1270 0 0 {name=l5169 lab=SHB}
 C {lab_pin.sym} 3120 -1300 0 0 {name=l5170 lab=VDDC}
 T {floor of a few hundred na, so shb never rests on leakage} 3150 -1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -1100 0 0 {name=MSHD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -1100 0 0 {name=MSHD l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -1130 0 0 {name=l5171 lab=SHB}
 C {lab_pin.sym} 3080 -1100 0 0 {name=l5172 lab=SHB}
 C {lab_pin.sym} 3120 -1070 0 0 {name=l5173 lab=VSS}

@@ -10,7 +10,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 LAYOUTS := build/layout/tcc_core.gds build/layout/tcc_core.spice
 comma := ,
 
-.PHONY: all netlist stimulus cosim layout picture sim opcheck prbs25 logic test unit signoff clean
+.PHONY: all netlist stimulus cosim layout picture sim opcheck prbs25 prbs25_codes logic test unit signoff clean
 
 all: netlist stimulus cosim layout
 
@@ -121,6 +121,16 @@ prbs25: all
 	@rm -rf $(PRBS25_OUT)
 	@mkdir -p $(dir $(PRBS25_OUT))
 	$(call corner_sim,prbs25,$(PRBS25_CORNERS),$(PRBS25_OUT),$(PRBS25_JOBS))
+
+PRBS25_CODES_OUT ?= build/prbs25_codes
+PRBS25_CODES_JOBS ?= 4
+
+# the 2.5 gb/s pattern at every pre-emphasis code at slow_hot, where the datasheet's code is chosen
+prbs25_codes: all
+	@rm -rf $(PRBS25_CODES_OUT)
+	@mkdir -p $(dir $(PRBS25_CODES_OUT))
+	signoff sim signoff/vcsel_driver.toml prbs25_codes --corner slow_hot --samples 0 --at peset=0,1,2,3,4,5,6,7 \
+		--out $(PRBS25_CODES_OUT) -j $(PRBS25_CODES_JOBS)
 
 LOGIC_OUT ?= build/logic
 

@@ -157,7 +157,7 @@ def test_nrz_through_the_receiver_has_an_open_eye():
     assert found["latency_ps"] == pytest.approx((DELAY + 2.11391767 / (2 * math.pi * 0.75 * RATE)) * 1e12, abs=15)
 
 
-def write_table(folder, rows, header="time i_laser light temp_c", name="prbs25.txt"):
+def write_table(folder, rows, header="time i_laser light temp_c idd", name="prbs25.txt"):
     with open(folder / name, "w") as handle:
         handle.write(header + "\n")
         handle.writelines(" ".join(str(value) for value in row) + "\n" for row in rows)
@@ -175,11 +175,12 @@ def run_script(folder, arguments=(), corner=None):
 def test_script_prints_every_figure_and_the_eye(tmp_path):
     time, light = waveform(edge=60e-12, step=2e-12)
     current = 2.5e-3 + 10e-3 * light
-    write_table(tmp_path, zip(time, current, 1e-3 * light, numpy.full_like(time, 27.0)))
+    write_table(tmp_path, zip(time, current, 1e-3 * light, numpy.full_like(time, 27.0), 4e-3 + 1e-3 * light))
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert set(figures) >= {"bit_errors", "eye_pct", "jitter_ps", "floor_ma"}
+    assert set(figures) >= {"bit_errors", "eye_pct", "jitter_ps", "floor_ma", "idd_ma"}
+    assert float(figures["idd_ma"]) == pytest.approx(4.0 + 64 / 127 * 1.0, abs=0.02)
     assert float(figures["floor_ma"]) == pytest.approx(2.5 - eye.threshold_ma(27.0), abs=1e-6)
     assert float(figures["bit_errors"]) == 0
     lines = (tmp_path / "eye.txt").read_text().splitlines()
@@ -195,11 +196,14 @@ def test_script_fails_without_a_column(tmp_path):
     write_table(tmp_path, [(0, 1, 2), (1, 1, 2)], header="time i_laser light")
     done = run_script(tmp_path)
     assert done.returncode != 0 and "temp_c" in done.stderr
+    write_table(tmp_path, [(0, 1, 2, 27), (1, 1, 2, 27)], header="time i_laser light temp_c")
+    done = run_script(tmp_path)
+    assert done.returncode != 0 and "idd" in done.stderr
 
 
 def test_script_fails_on_nan(tmp_path):
     time, light = waveform()
-    rows = [list(row) for row in zip(time, light, light, numpy.full_like(time, 27.0))]
+    rows = [list(row) for row in zip(time, light, light, numpy.full_like(time, 27.0), light)]
     rows[500][2] = "nan"
     write_table(tmp_path, rows)
     done = run_script(tmp_path)
@@ -207,7 +211,7 @@ def test_script_fails_on_nan(tmp_path):
 
 
 def test_script_fails_on_garbled_rows(tmp_path):
-    write_table(tmp_path, [(0, 1, 2, 27), (1, "x", 2, 27)])
+    write_table(tmp_path, [(0, 1, 2, 27, 4), (1, "x", 2, 27, 4)])
     done = run_script(tmp_path)
     assert done.returncode != 0 and "unreadable" in done.stderr
 
@@ -215,7 +219,7 @@ def test_script_fails_on_garbled_rows(tmp_path):
 def test_script_fails_on_too_few_bits(tmp_path):
     time, light = waveform()
     keep = time < START + 60 * BIT
-    write_table(tmp_path, zip(time[keep], light[keep], 1e-3 * light[keep], numpy.full(keep.sum(), 27.0)))
+    write_table(tmp_path, zip(time[keep], light[keep], 1e-3 * light[keep], numpy.full(keep.sum(), 27.0), light[keep]))
     done = run_script(tmp_path)
     assert done.returncode != 0 and "eye:" in done.stderr
 
@@ -227,7 +231,7 @@ def gain_tables(folder, first, second):
     """The main table with its ones lowered to first and the one at pre-emphasis off lowered to second."""
     for name, level in (("prbs25.txt", first), ("prbs25_off.txt", second)):
         time, light = waveform(levels={index: level for index in edges(1)})
-        write_table(folder, zip(time, 10e-3 * light, 1e-3 * light, numpy.full_like(time, 105.0)), name=name)
+        write_table(folder, zip(time, 10e-3 * light, 1e-3 * light, numpy.full_like(time, 105.0), 4e-3 + 0 * light), name=name)
 
 
 def test_gain_is_the_difference_of_the_eyes_in_either_order(tmp_path):

@@ -149,6 +149,14 @@ def floor(time, current, celsius, bits, start, bit):
     return float(numpy.min(current[window])) * 1e3 - threshold_ma(celsius)
 
 
+def supply(time, idd, bits, start, bit):
+    """Mean supply current over the analysed pattern, in mA."""
+    grid = numpy.linspace(start + FIRST * bit, start + (FIRST + PATTERN) * bit, 20 * PATTERN)
+    if grid[-1] > time[-1]:
+        raise MeasureError("the run does not cover the analysed pattern")
+    return float(numpy.mean(numpy.interp(grid, time, idd))) * 1e3
+
+
 def traces(time, light, start, bit, delay, sample):
     """Two-bit traces of the received light, centred on the best sampling instant, for the eye diagram."""
     rows = []
@@ -172,7 +180,7 @@ def main(argv=None):
     rate = args.rate * 1e9
     bit = 1.0 / rate
     folder = run_folder()
-    data = table(os.path.join(folder, args.data), ["time", "i_laser", "light", "temp_c"])
+    data = table(os.path.join(folder, args.data), ["time", "i_laser", "light", "temp_c", "idd"])
     celsius = float(numpy.median(data["temp_c"]))
     bits = prbs7.prbs7(FIRST + PATTERN + 1)
     time, light = received(data["time"], data["light"], rate)
@@ -192,6 +200,7 @@ def main(argv=None):
     for name, value in found.items():
         figure(name, value)
     figure("floor_ma", floor(data["time"], data["i_laser"], celsius, bits, prbs7.START_S, bit))
+    figure("idd_ma", supply(data["time"], data["idd"], bits, prbs7.START_S, bit))
     rows = traces(time, light, prbs7.START_S, bit, found["latency_ps"] * 1e-12, found["sample_ps"] * 1e-12)
     with open(os.path.join(folder, "eye.txt"), "w") as handle:
         handle.write("bit phase_ps light_mw\n")

@@ -124,7 +124,7 @@ I_T as I(OUTN) with data high, at PESET 1, 4 and 7. It reads tau in a transient 
 bits high, three low and three high, between the zero crossings of the main pair's gate differential and of each
 group's, because a pair splits its current in half where its gates are equal. A code step flips the down-shifters
 in one dc step, so each code is found from zero, and a run takes 50 to 70 CPU s at typical and slow_hot and about
-100 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit c15fbc6, one corner at a
+100 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit 59e0061, one corner at a
 time:
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold |

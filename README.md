@@ -117,7 +117,8 @@ of ptat_gen) and is loaded on VH, so that its levels are those of the main gates
 its loads cut from VH by series pmos switches and both of its tap gates pulled to VSS, so its last stage carries
 nothing, its slices' drains fall to VSS and its pair section conducts nothing. At PESET 0, hv switches also stop
 IP_TAP. The code reaches the thin gates through hv inverters on VDDC. At typical the tap path draws 0.30 mA at
-PESET 4 and 0.53 mA at PESET 7, the 10 uA of IP_TAP from VDDA included, and nothing at PESET 0.
+PESET 4 and 0.53 mA at PESET 7, the 10 uA of IP_TAP from VDDA included. At PESET 0 only the code lines' keepers
+draw about 0.2 uA each, which hold each line a few millivolts under VDDC.
 
 The testbench `benches/pe_tap.sp` reads the weight in dc at MODSET for 6 mA: IMOD as I(OUTN) with data low and
 I_T as I(OUTN) with data high, at PESET 1, 4 and 7. It reads tau in a transient at PESET 7 and MODSET 64, three

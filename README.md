@@ -124,17 +124,17 @@ The testbench `benches/pe_tap.sp` reads the weight in dc at MODSET for 6 mA: IMO
 I_T as I(OUTN) with data high, at PESET 1, 4 and 7. It reads tau in a transient at PESET 7 and MODSET 64, three
 bits high, three low and three high, between the zero crossings of the main pair's gate differential and of each
 group's, because a pair splits its current in half where its gates are equal. A code step flips the down-shifters
-in one dc step, so each code is found from zero, and a run takes 50 to 70 CPU s at typical and slow_hot and about
-100 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit 59e0061, one corner at a
+in one dc step, so each code is found from zero, and a run takes 50 to 75 CPU s at typical and slow_hot and about
+80 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit 0852bd5, one corner at a
 time:
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | pe_tap_weight (max 5 %) | 1.18 | 1.13 | 1.14 | 1.12 |
-| pe_tap_delay (150 to 260 ps) | 184 to 215 | 188 to 219 | 200 to 239 | 168 to 200 |
+| pe_tap_delay (150 to 260 ps) | 181 to 212 | 185 to 216 | 198 to 236 | 164 to 196 |
 
 With the tap present at PESET 0, the test-pin bench at typical reads 0.2466 % (0.2464 % without it) and the PRBS
-bench's supply current 4.377 mA (4.381 mA). The driver's inputs load the gate driver's, which delays the main
+bench's supply current 4.378 mA (4.381 mA). The driver's inputs load the gate driver's, which delays the main
 gates by about 6 ps, and prbs.edge_ps reads 68.0 ps in place of 72.0 ps.
 
 ## Drawn core

@@ -117,23 +117,24 @@ of ptat_gen) and is loaded on VH, so that its levels are those of the main gates
 its loads cut from VH by series pmos switches and both of its tap gates pulled to VSS, so its last stage carries
 nothing, its slices' drains fall to VSS and its pair section conducts nothing. At PESET 0, hv switches also stop
 IP_TAP. The code reaches the thin gates through hv inverters on VDDC. At typical the tap path draws 0.30 mA at
-PESET 4 and 0.53 mA at PESET 7, the 10 uA of IP_TAP from VDDA included, and nothing at PESET 0.
+PESET 4 and 0.53 mA at PESET 7, the 10 uA of IP_TAP from VDDA included. At PESET 0 only the code lines' keepers
+draw about 0.2 uA each, which hold each line a few millivolts under VDDC.
 
 The testbench `benches/pe_tap.sp` reads the weight in dc at MODSET for 6 mA: IMOD as I(OUTN) with data low and
 I_T as I(OUTN) with data high, at PESET 1, 4 and 7. It reads tau in a transient at PESET 7 and MODSET 64, three
 bits high, three low and three high, between the zero crossings of the main pair's gate differential and of each
 group's, because a pair splits its current in half where its gates are equal. A code step flips the down-shifters
-in one dc step, so each code is found from zero, and a run takes 50 to 70 CPU s at typical and slow_hot and about
-100 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit c15fbc6, one corner at a
+in one dc step, so each code is found from zero, and a run takes 50 to 75 CPU s at typical and slow_hot and about
+80 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit 0852bd5, one corner at a
 time:
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | pe_tap_weight (max 5 %) | 1.18 | 1.13 | 1.14 | 1.12 |
-| pe_tap_delay (150 to 260 ps) | 184 to 215 | 188 to 219 | 200 to 239 | 168 to 200 |
+| pe_tap_delay (150 to 260 ps) | 181 to 212 | 185 to 216 | 198 to 236 | 164 to 196 |
 
 With the tap present at PESET 0, the test-pin bench at typical reads 0.2466 % (0.2464 % without it) and the PRBS
-bench's supply current 4.377 mA (4.381 mA). The driver's inputs load the gate driver's, which delays the main
+bench's supply current 4.378 mA (4.381 mA). The driver's inputs load the gate driver's, which delays the main
 gates by about 6 ps, and prbs.edge_ps reads 68.0 ps in place of 72.0 ps.
 
 ## Drawn core

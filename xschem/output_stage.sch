@@ -191,7 +191,7 @@ C {lab_pin.sym} 3520 -780 0 0 {name=l103 lab=VDDC}
 C {lab_pin.sym} 3480 -750 0 0 {name=l104 lab=VH}
 C {lab_pin.sym} 3520 -720 0 0 {name=l105 lab=TFOLLOW}
 C {lab_pin.sym} 3520 -750 0 0 {name=l106 lab=VSS}
-T {follower on vh at an eighth of the switch's density, so the pair's drains sit at the edge of the switch's saturation at every corner and level. the switch's own vdsat of 0.2 to 0.27 v leaves no room for more at slow_hot} 3550 -760 0 0 0.2 0.2 {}
+T {follower on vh at a tenth of the switch's density (an eighth at the switch's first width), so the pair's drains sit near the edge of the switch's saturation at every corner and level. the switch's own vdsat of 0.2 to 0.27 v leaves no room for more at slow_hot} 3550 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -550 0 0 {name=MTFOLLOW l=1.5u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -580 0 0 {name=l107 lab=TFOLLOW}
 C {lab_pin.sym} 3480 -550 0 0 {name=l108 lab=VBN}

@@ -224,7 +224,7 @@ C {lab_pin.sym} 3620 -1180 0 0 {name=l1200 lab=VDDC}
 C {lab_pin.sym} 3580 -1150 0 0 {name=l1201 lab=VH}
 C {lab_pin.sym} 3620 -1120 0 0 {name=l1202 lab=DRV}
 C {lab_pin.sym} 3620 -1150 0 0 {name=l1203 lab=VSS}
-T {follower on vh at a twentieth of the switch's density, holds the slice's drain near the switch's own, 0.05 v above its vdsat} 3650 -1160 0 0 0.2 0.2 {}
+T {follower on vh at a twenty-fifth of the switch's density (a twentieth at the switch's first width), holds the slice's drain near the switch's own, 0.05 v above its vdsat} 3650 -1160 0 0 0.2 0.2 {}
 T {level shift} 1500 -1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -1700 0 0 {name=RSHP w=1e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -1730 0 0 {name=l5139 lab=S1P}

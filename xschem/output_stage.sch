@@ -102,7 +102,7 @@ T {gate decoupling} 930 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -350 0 0 {name=CVCASB model=cap_cmim w=42u l=42u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -380 0 0 {name=l155 lab=IBIASREF}
 C {lab_pin.sym} 1300 -320 0 0 {name=l156 lab=VSS}
-T {cascode gate decoupling, takes the kick of outp through mcasb} 1330 -360 0 0 0.2 0.2 {}
+T {cascode gate decoupling, takes the kick of outp through mcasb. twice the first area, as cvcas} 1330 -360 0 0 0.2 0.2 {}
 T {modulation reference} 1800 -1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1150 0 0 {name=MCREF l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -1180 0 0 {name=l201 lab=IMODREF}

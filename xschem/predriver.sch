@@ -35,7 +35,7 @@ C {lab_pin.sym} 320 -780 0 0 {name=l16 lab=S1N}
 C {lab_pin.sym} 280 -750 0 0 {name=l17 lab=DINP}
 C {lab_pin.sym} 320 -720 0 0 {name=l18 lab=T1}
 C {lab_pin.sym} 320 -750 0 0 {name=l19 lab=VSS}
-T {input pair, wide so that 0.4 vppd steers the whole tail. at 10 um the off side kept about a fifth of it at slow_hot} 350 -760 0 0 0.2 0.2 {}
+T {input pair, wide so that the on side's drain falls to about 0.36 v at slow_hot, against 0.46 v at 10 um} 350 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -750 0 0 {name=M1N l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -780 0 0 {name=l20 lab=S1P}
 C {lab_pin.sym} 680 -750 0 0 {name=l21 lab=DINN}

@@ -59,7 +59,7 @@ T {gate driver} 1500 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -950 0 0 {name=R2P w=6e-6 l=5.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -980 0 0 {name=l32 lab=VH}
 C {lab_pin.sym} 1500 -920 0 0 {name=l33 lab=GP}
-T {about 250 ohm on vh, 0.58 v swing at 2.6 ma, 0.41 v when cold, for the switch's 0.9 pf of gate} 1530 -960 0 0 0.2 0.2 {}
+T {about 230 ohm on vh, for the switch's 0.9 pf of gate. the swing at imod 2 ma reads 0.51 v at typical and slow_hot and 0.41 v when cold, where the off switch still carries under 0.02 % of imod} 1530 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -950 0 0 {name=R2N w=6e-6 l=5.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -980 0 0 {name=l34 lab=VH}
 C {lab_pin.sym} 1900 -920 0 0 {name=l35 lab=GN}

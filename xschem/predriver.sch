@@ -35,7 +35,7 @@ C {lab_pin.sym} 320 -780 0 0 {name=l16 lab=S1N}
 C {lab_pin.sym} 280 -750 0 0 {name=l17 lab=DINP}
 C {lab_pin.sym} 320 -720 0 0 {name=l18 lab=T1}
 C {lab_pin.sym} 320 -750 0 0 {name=l19 lab=VSS}
-T {input pair, wide so that 0.4 vppd steers the whole tail. at 10 um the off side kept about a fifth of it at slow_hot} 350 -760 0 0 0.2 0.2 {}
+T {input pair, wide so that the on side's drain falls to about 0.36 v at slow_hot, against 0.46 v at 10 um} 350 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -750 0 0 {name=M1N l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -780 0 0 {name=l20 lab=S1P}
 C {lab_pin.sym} 680 -750 0 0 {name=l21 lab=DINN}
@@ -59,7 +59,7 @@ T {gate driver} 1500 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -950 0 0 {name=R2P w=6e-6 l=5.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -980 0 0 {name=l32 lab=VH}
 C {lab_pin.sym} 1500 -920 0 0 {name=l33 lab=GP}
-T {about 250 ohm on vh, 0.58 v swing at 2.6 ma, 0.41 v when cold, for the switch's 0.9 pf of gate} 1530 -960 0 0 0.2 0.2 {}
+T {about 230 ohm on vh, for the switch's 0.9 pf of gate. the swing at imod 2 ma reads 0.51 v at typical and slow_hot and 0.41 v when cold, where the off switch still carries under 0.02 % of imod} 1530 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -950 0 0 {name=R2N w=6e-6 l=5.17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -980 0 0 {name=l34 lab=VH}
 C {lab_pin.sym} 1900 -920 0 0 {name=l35 lab=GN}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 3620 -1180 0 0 {name=l1200 lab=VDDC}
 C {lab_pin.sym} 3580 -1150 0 0 {name=l1201 lab=VH}
 C {lab_pin.sym} 3620 -1120 0 0 {name=l1202 lab=DRV}
 C {lab_pin.sym} 3620 -1150 0 0 {name=l1203 lab=VSS}
-T {follower on vh at a twentieth of the switch's density, holds the slice's drain near the switch's own, 0.05 v above its vdsat} 3650 -1160 0 0 0.2 0.2 {}
+T {follower on vh at a twenty-fifth of the switch's density (a twentieth at the switch's first width), holds the slice's drain near the switch's own, 0.05 v above its vdsat} 3650 -1160 0 0 0.2 0.2 {}
 T {level shift} 1500 -1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -1700 0 0 {name=RSHP w=1e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -1730 0 0 {name=l5139 lab=S1P}

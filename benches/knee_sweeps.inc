@@ -15,6 +15,10 @@ rtemperature temperature 0 1k
 * no transient fallback for a point that fails from zero: it never found a point of these sweeps, and after one
 * that failed ngspice freed a bad pointer at the next analysis, so the deck could not stop with its own message
 optran 1 1 1 0 10u 0
+* direct newton has never found the whole driver's point from zero, and gmin stepping clears the iterate before it
+* starts, so going to it at once takes the same path and saves up to 100 iterations a point. an .options card
+* with noopiter did not take effect in this deck, the command does
+option noopiter
 set wr_singlescale
 set wr_vecnames
 save i(vmeas_n) v(temperature) v(tcstart_code)

@@ -67,12 +67,18 @@ build/layout/tcc_core.gds: layout/tcc_core.tcl build/layout/devices.gds
 	@grep '^tcc_core:' build/layout/tcc_core.log || { grep -i error build/layout/tcc_core.log; echo "layout: magic stopped, see build/layout/tcc_core.log"; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
 
-# Magic's netlist with selft=0 on each npn13G2, as the schematic has it, since Magic's drops instance parameters
+# wiring capacitors below this are left out of the drawn core's netlist
+CAP_FLOOR := 0.5e-15
+
+# Magic's netlist with selft=0 on each npn13G2, as the schematic has it, since Magic's drops instance parameters.
+# Its 971 capacitors under 0.5 fF (80 of 1145 fF) are left out, because they move no figure and each one costs
+# matrix entries and a state in every run
 build/layout/tcc_core.spice: build/layout/tcc_core.gds build/xschem/tcc_core.spice
 	signoff extract signoff/tcc_core.toml tcc_core -D extracted= --to build/layout/magic > build/layout/extract.log 2>&1 \
 		|| { cat build/layout/extract.log; exit 1; }
-	sed -e '1s/.*/* tcc_core, extracted by Magic, with selft=0 on each npn13G2/' -e '/ npn13g2 /s/$$/ selft=0/' \
-		build/layout/magic/tcc_core.spice > $@
+	sed -e '1s/.*/* tcc_core, extracted by Magic, with selft=0 on each npn13G2 and no capacitor under $(CAP_FLOOR) F/' \
+		-e '/ npn13g2 /s/$$/ selft=0/' build/layout/magic/tcc_core.spice \
+		| awk -v floor=$(CAP_FLOOR) '!/^C/ || $$4 + 0 >= floor + 0' > $@
 
 picture: doc/tcc_core_layout.png
 

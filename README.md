@@ -98,7 +98,9 @@ moves none by more than 2.5 nm.
 `make layout` builds the GDS and the netlist that is simulated in place of the schematic, in the whole driver too.
 That netlist is Magic's capacitance-only extraction with selft=0 on each npn13G2, as the schematic has it, because
 Magic's netlist drops instance parameters, and with self-heating on the knee and loop decks lose their operating
-points. `signoff/tcc_core.toml` judges the drawn core by DRC, LVS, extraction and its knee at every corner. Its deck,
+points. Magic's capacitors under 0.5 fF are left out (971 of 1240, 80 of 1145 fF), because they moved no knee or
+test-pin figure by more than 0.005 % and each costs matrix entries and a state in every bench.
+`signoff/tcc_core.toml` judges the drawn core by DRC, LVS, extraction and its knee at every corner. Its deck,
 `benches/core_knee.sp`, runs the analysis of the knee bench with every other block as its schematic. The planted
 fault gives each pair of first-level tap switches the other's tap, and LVS finds it. The layout is in
 `doc/tcc_core_layout.png`.

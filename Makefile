@@ -139,17 +139,16 @@ logic:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once, so that the drawn core's few runs fill the cores that the driver's run leaves; on
-# more than four cores the driver leaves one core to the core's own run, on fewer they share
+# the driver's configuration on every core, then the drawn core's with a job for each of its three knee corners.
+# signoff writes a corner's deck before it waits for a core and keeps at least two corners started, so on one job
+# beside the driver the core's last corner waited through the other two runs, and its span counted the wait
 CORES ?= $(shell nproc)
-CORE_JOBS := 1
-DRIVER_JOBS := $(if $(filter-out 1 2 3 4,$(CORES)),$(shell expr $(CORES) - $(CORE_JOBS)),$(CORES))
+CORE_JOBS := $(if $(filter 1 2,$(CORES)),$(CORES),3)
 
 signoff: all
 	@rm -f build/*.signoff.log build/*.signoff.status
-	@{ signoff run signoff/tcc_core.toml -j $(CORE_JOBS) > build/tcc_core.signoff.log 2>&1; echo $$? > build/tcc_core.signoff.status; } & \
-	{ signoff run signoff/vcsel_driver.toml -j $(DRIVER_JOBS) > build/vcsel_driver.signoff.log 2>&1; echo $$? > build/vcsel_driver.signoff.status; }; \
-	wait
+	@{ signoff run signoff/vcsel_driver.toml -j $(CORES) > build/vcsel_driver.signoff.log 2>&1; echo $$? > build/vcsel_driver.signoff.status; }; \
+	{ signoff run signoff/tcc_core.toml -j $(CORE_JOBS) > build/tcc_core.signoff.log 2>&1; echo $$? > build/tcc_core.signoff.status; }
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		test -f build/$$name.signoff.log || { echo "signoff: no run of $$config"; status=1; continue; }; \

@@ -374,8 +374,11 @@ minutes), and on 2 cores this run would go past the CI cut-off of 120 minutes. T
 sweep to each ceiling run and the soft start to each sequence run; the supply deck at maxord 2 takes fewer points.
 The operating-point grid (`make opcheck`, four jobs) ran beside the faults check, which runs two runs at a time and
 took 662 s. An earlier whole run of commit 79567bd, with other simulations on the machine, took 62 minutes and
-413.9 CPU minutes and gave the same table of rows. `make test` runs the drawn core's configuration on one core
-beside the driver's on seven.
+413.9 CPU minutes and gave the same table of rows. In that run the drawn core's configuration ran on one core beside
+the driver's on seven. Its typical knee run started as the fast_cold run ended and took 5.6 minutes, as the others
+did, but signoff writes a corner's deck before it waits for a core and keeps two corners started, so that
+deck waited through the slow_cold and fast_cold runs and its span of 18.24 minutes counts the wait. `make test` now
+runs the driver's configuration on every core and then the drawn core's on three, one for each knee corner.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|

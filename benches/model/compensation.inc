@@ -38,6 +38,7 @@ rtemperature temperature 0 1k
 
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .control
+option noopiter
 set wr_singlescale
 set wr_vecnames
 save i(vicomp) v(case) v(temperature)

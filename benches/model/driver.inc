@@ -16,6 +16,7 @@ rtemperature temperature 0 1k
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .options maxord=1
 .control
+option noopiter
 set wr_singlescale
 set wr_vecnames
 save i(vmeas_n) v(temperature) v(tcstart_code) v(tcslope_code) v(modset_code) v(ceilset_code)

@@ -120,6 +120,7 @@ rtemperature temperature 0 1k
 .csparam supply={vdd}
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .control
+option noopiter
 set wr_singlescale
 set wr_vecnames
 save i(vimodref) i(vimodcopy) i(viclamp) i(vibiasref) i(vmeas_p) i(vmeas_n) i(bmpd) v(temperature)

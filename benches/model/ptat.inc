@@ -19,6 +19,9 @@ rtemperature temperature 0 1k
 
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .control
+* direct newton has found none of this bench's points from zero, and gmin stepping clears the iterate before it
+* starts, so every deck of this bench goes to it at once
+option noopiter
 set wr_singlescale
 set wr_vecnames
 save i(vip_dac) i(vip_start) i(vip_ref) v(temperature)

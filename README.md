@@ -422,6 +422,23 @@ maxord 1 the first step of every transient writes past the end of one of ngspice
 bridge holds analog state, which now and then stopped the deck on a heap error (design failures, Supply deck
 stopped by a heap error, the cause). A unit test holds every bench's transients at order 2 or more.
 
+A knee run at typical finds its 17 first points and its failed continuations from zero by dynamic gmin
+stepping, about 1,100 Newton iterations and 5 s each, and each of its 513 continued points costs about 0.24 s.
+Nearly all of that is the kit's PSP models set up again at the new temperature, since the kit's subcircuit gives
+each MOSFET its own copy of the model card, while a continued point of a source sweep costs about 1 ms. Without
+mismatch a knee run loses 4 steps across a knee at typical and 8 at slow_cold, and the 20 mismatch draws of the
+whole run lost 3 to 14 each. The knee and model benches go straight to gmin stepping at every point from zero (noopiter, given as a
+command in the control section, because the .options card had no effect there), since direct Newton found none of
+their points and gmin stepping clears the iterate before it starts. The points and figures are the same, with
+fewer Newton iterations:
+
+| Bench | corner | iterations before | iterations after |
+|---|---|---|---|
+| knee | typical | 27,465 | 25,735 |
+| knee | slow_cold | 30,573 | 28,893 |
+| model | typical | 60,256 | 56,380 |
+| model | slow_cold | 75,640 | 70,388 |
+
 ## Operating point
 
 `make opcheck` finds the whole driver's point from zero at 288 points (every corner, -40, 27 and 105 C, VDDC 1.08

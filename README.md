@@ -439,6 +439,10 @@ fewer Newton iterations:
 | model | typical | 60,256 | 56,380 |
 | model | slow_cold | 75,640 | 70,388 |
 
+The 17 first points of a knee run at typical, found one by one side by side with and without noopiter, took 106.7
+against 111.0 CPU s, so a knee run gains about 2 %, within the spread of single runs on a shared machine (4.8 to
+5.7 CPU minutes here).
+
 ## Operating point
 
 `make opcheck` finds the whole driver's point from zero at 288 points (every corner, -40, 27 and 105 C, VDDC 1.08

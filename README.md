@@ -440,8 +440,10 @@ fewer Newton iterations:
 | model | slow_cold | 75,640 | 70,388 |
 
 The 17 first points of a knee run at typical, found one by one side by side with and without noopiter, took 106.7
-against 111.0 CPU s, so a knee run gains about 2 %, within the spread of single runs on a shared machine (4.8 to
-5.7 CPU minutes here).
+against 111.0 CPU s. Run side by side with the decks and netlist of commit 25a8cc8, a knee run with noopiter and
+the drawn core's capacitor floor took 5.05 against 5.49 CPU minutes at typical and 5.29 against 5.73 at slow_cold
+(`signoff sim ... knee --samples 0`, timed with `/usr/bin/time`), with the same figures except knee.error_c at
+typical, 0.233613 against 0.233614. Single runs on this shared machine spread from 4.8 to 5.7 minutes.
 
 ## Operating point
 

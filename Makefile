@@ -67,12 +67,18 @@ build/layout/tcc_core.gds: layout/tcc_core.tcl build/layout/devices.gds
 	@grep '^tcc_core:' build/layout/tcc_core.log || { grep -i error build/layout/tcc_core.log; echo "layout: magic stopped, see build/layout/tcc_core.log"; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
 
-# Magic's netlist with selft=0 on each npn13G2, as the schematic has it, since Magic's drops instance parameters
+# wiring capacitors below this are left out of the drawn core's netlist
+CAP_FLOOR := 0.5e-15
+
+# Magic's netlist with selft=0 on each npn13G2, as the schematic has it, since Magic's drops instance parameters.
+# Its 971 capacitors under 0.5 fF (80 of 1145 fF) are left out, because they moved no knee or test-pin figure by
+# more than 0.005 % and each one costs matrix entries and a state in every run
 build/layout/tcc_core.spice: build/layout/tcc_core.gds build/xschem/tcc_core.spice
 	signoff extract signoff/tcc_core.toml tcc_core -D extracted= --to build/layout/magic > build/layout/extract.log 2>&1 \
 		|| { cat build/layout/extract.log; exit 1; }
-	sed -e '1s/.*/* tcc_core, extracted by Magic, with selft=0 on each npn13G2/' -e '/ npn13g2 /s/$$/ selft=0/' \
-		build/layout/magic/tcc_core.spice > $@
+	sed -e '1s/.*/* tcc_core, extracted by Magic, with selft=0 on each npn13G2 and no capacitor under $(CAP_FLOOR) F/' \
+		-e '/ npn13g2 /s/$$/ selft=0/' build/layout/magic/tcc_core.spice \
+		| awk -v floor=$(CAP_FLOOR) '!/^C/ || $$4 + 0 >= floor + 0' > $@
 
 picture: doc/tcc_core_layout.png
 
@@ -143,17 +149,16 @@ logic:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once, so that the drawn core's few runs fill the cores that the driver's run leaves; on
-# more than four cores the driver leaves one core to the core's own run, on fewer they share
+# the driver's configuration on every core, then the drawn core's with a job for each of its three knee corners.
+# signoff writes a corner's deck before it waits for a core and keeps at least two corners started, so on one job
+# beside the driver the core's last corner waited through the other two runs, and its span counted the wait
 CORES ?= $(shell nproc)
-CORE_JOBS := 1
-DRIVER_JOBS := $(if $(filter-out 1 2 3 4,$(CORES)),$(shell expr $(CORES) - $(CORE_JOBS)),$(CORES))
+CORE_JOBS := $(if $(filter 1 2,$(CORES)),$(CORES),3)
 
 signoff: all
 	@rm -f build/*.signoff.log build/*.signoff.status
-	@{ signoff run signoff/tcc_core.toml -j $(CORE_JOBS) > build/tcc_core.signoff.log 2>&1; echo $$? > build/tcc_core.signoff.status; } & \
-	{ signoff run signoff/vcsel_driver.toml -j $(DRIVER_JOBS) > build/vcsel_driver.signoff.log 2>&1; echo $$? > build/vcsel_driver.signoff.status; }; \
-	wait
+	@{ signoff run signoff/vcsel_driver.toml -j $(CORES) > build/vcsel_driver.signoff.log 2>&1; echo $$? > build/vcsel_driver.signoff.status; }; \
+	{ signoff run signoff/tcc_core.toml -j $(CORE_JOBS) > build/tcc_core.signoff.log 2>&1; echo $$? > build/tcc_core.signoff.status; }
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		test -f build/$$name.signoff.log || { echo "signoff: no run of $$config"; status=1; continue; }; \

@@ -150,7 +150,9 @@ moves none by more than 2.5 nm.
 `make layout` builds the GDS and the netlist that is simulated in place of the schematic, in the whole driver too.
 That netlist is Magic's capacitance-only extraction with selft=0 on each npn13G2, as the schematic has it, because
 Magic's netlist drops instance parameters, and with self-heating on the knee and loop decks lose their operating
-points. `signoff/tcc_core.toml` judges the drawn core by DRC, LVS, extraction and its knee at every corner. Its deck,
+points. Magic's capacitors under 0.5 fF are left out (971 of 1240, 80 of 1145 fF), because they moved no knee or
+test-pin figure by more than 0.005 % and each costs matrix entries and a state in every bench.
+`signoff/tcc_core.toml` judges the drawn core by DRC, LVS, extraction and its knee at every corner. Its deck,
 `benches/core_knee.sp`, runs the analysis of the knee bench with every other block as its schematic. The planted
 fault gives each pair of first-level tap switches the other's tap, and LVS finds it. The layout is in
 `doc/tcc_core_layout.png`.
@@ -424,8 +426,11 @@ minutes), and on 2 cores this run would go past the CI cut-off of 120 minutes. T
 sweep to each ceiling run and the soft start to each sequence run; the supply deck at maxord 2 takes fewer points.
 The operating-point grid (`make opcheck`, four jobs) ran beside the faults check, which runs two runs at a time and
 took 662 s. An earlier whole run of commit 79567bd, with other simulations on the machine, took 62 minutes and
-413.9 CPU minutes and gave the same table of rows. `make test` runs the drawn core's configuration on one core
-beside the driver's on seven.
+413.9 CPU minutes and gave the same table of rows. In that run the drawn core's configuration ran on one core beside
+the driver's on seven. Its typical knee run started as the fast_cold run ended and took 5.6 minutes, as the others
+did, but signoff writes a corner's deck before it waits for a core and keeps two corners started, so that
+deck waited through the slow_cold and fast_cold runs and its span of 18.24 minutes counts the wait. `make test` now
+runs the driver's configuration on every core and then the drawn core's on three, one for each knee corner.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
@@ -468,6 +473,29 @@ in, points of its earlier dc sweep failed from zero at slow_cold in every fallba
 maxord 1 the first step of every transient writes past the end of one of ngspice's state vectors once an XSPICE
 bridge holds analog state, which now and then stopped the deck on a heap error (design failures, Supply deck
 stopped by a heap error, the cause). A unit test holds every bench's transients at order 2 or more.
+
+A knee run at typical finds its 17 first points and its failed continuations from zero by dynamic gmin
+stepping, about 1,100 Newton iterations and 5 s each, and each of its 513 continued points costs about 0.24 s.
+Nearly all of that is the kit's PSP models set up again at the new temperature, since the kit's subcircuit gives
+each MOSFET its own copy of the model card, while a continued point of a source sweep costs about 1 ms. Without
+mismatch a knee run loses 4 steps across a knee at typical and 8 at slow_cold, and the 20 mismatch draws of the
+whole run lost 3 to 14 each. The knee and model benches go straight to gmin stepping at every point from zero (noopiter, given as a
+command in the control section, because the .options card had no effect there), since direct Newton found none of
+their points and gmin stepping clears the iterate before it starts. The points and figures are the same, with
+fewer Newton iterations:
+
+| Bench | corner | iterations before | iterations after |
+|---|---|---|---|
+| knee | typical | 27,465 | 25,735 |
+| knee | slow_cold | 30,573 | 28,893 |
+| model | typical | 60,256 | 56,380 |
+| model | slow_cold | 75,640 | 70,388 |
+
+The 17 first points of a knee run at typical, found one by one side by side with and without noopiter, took 106.7
+against 111.0 CPU s. Run side by side with the decks and netlist of commit 25a8cc8, a knee run with noopiter and
+the drawn core's capacitor floor took 5.05 against 5.49 CPU minutes at typical and 5.29 against 5.73 at slow_cold
+(`signoff sim ... knee --samples 0`, timed with `/usr/bin/time`), with the same figures except knee.error_c at
+typical, 0.233613 against 0.233614. Single runs on this shared machine spread from 4.8 to 5.7 minutes.
 
 ## Operating point
 

@@ -4,6 +4,7 @@ prbs7 at 2.5 gb/s and 10 ma modulation into the package and the dynamic laser, f
 
 .control
 let weight = deck_peset
+echo "peset = $&weight"
 set table = prbs25.txt
 .include prbs25_run.inc
 

@@ -37,3 +37,19 @@ def test_test_pin_case_left_out_by_the_bench(tmp_path):
         (tmp_path / "testpin" / corner / "post.log").write_text(text)
     datasheet_plots.draw_test_pin(str(tmp_path), str(tmp_path))
     assert (tmp_path / "test_pin_error.png").exists()
+
+
+def test_eye_needs_both_tables_and_the_code(tmp_path):
+    folder = tmp_path / "prbs25" / "slow_hot"
+    folder.mkdir(parents=True)
+    rows = "bit phase_ps light_mw\n" + "".join(f"{bit} {phase} {0.5 + 0.01 * bit}\n" for bit in (8, 9) for phase in (-400, 0, 400))
+    (folder / "eye.txt").write_text(rows)
+    (folder / "run.log").write_text("eye_pct = 80\n")
+    with pytest.raises(MeasureError, match="PESET code"):
+        datasheet_plots.draw_eye(str(tmp_path), str(tmp_path))
+    (folder / "run.log").write_text("peset = 3\n")
+    with pytest.raises(MeasureError, match="no such file"):
+        datasheet_plots.draw_eye(str(tmp_path), str(tmp_path))
+    (folder / "eye_off.txt").write_text(rows)
+    datasheet_plots.draw_eye(str(tmp_path), str(tmp_path))
+    assert (tmp_path / "prbs25_eye.png").exists()

@@ -127,6 +127,26 @@ def draw_prbs(spec, out, window_ns=40.0):
     save(figure, out, "prbs_current.png")
 
 
+def draw_eye(spec, out):
+    """Eye diagrams at 2.5 Gb/s at slow_hot after the reference receiver, at PESET 0 and at the recommended code."""
+    folder = folder_of(spec, "prbs25", "slow_hot")
+    code = printed(os.path.join(folder, "run.log")).get("peset")
+    if code is None:
+        raise MeasureError(f"{folder}: the run does not print its PESET code")
+    figure, panels = plt.subplots(1, 2, figsize=(6.0, 2.6), sharey=True)
+    for axes, name, title in ((panels[0], "eye_off.txt", "PESET 0"), (panels[1], "eye.txt", f"PESET {code:.0f}")):
+        data = table(os.path.join(folder, name), ["bit", "phase_ps", "light_mw"])
+        for index in numpy.unique(data["bit"]):
+            keep = data["bit"] == index
+            axes.plot(data["phase_ps"][keep], data["light_mw"][keep], color="C0", linewidth=0.4, alpha=0.5)
+        axes.set_xlabel("time from the sampling instant (ps)")
+        axes.set_title(title, fontsize=9)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("light after the receiver (mW)")
+    figure.suptitle("PRBS7 at 2.5 Gb/s, slow_hot, package and dynamic laser", fontsize=9)
+    save(figure, out, "prbs25_eye.png")
+
+
 def draw_test_pin(spec, out):
     found, notes = {}, {}
     for corner in CORNERS:
@@ -176,7 +196,7 @@ def main(argv=None):
     if not os.path.isdir(args.spec):
         raise MeasureError(f"{args.spec}: no such folder")
     os.makedirs(args.out, exist_ok=True)
-    for draw in (draw_imod, draw_knee_map, draw_prbs, draw_er, draw_test_pin):
+    for draw in (draw_imod, draw_knee_map, draw_prbs, draw_er, draw_test_pin, draw_eye):
         draw(args.spec, args.out)
 
 

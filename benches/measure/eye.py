@@ -168,6 +168,12 @@ def traces(time, light, start, bit, delay, sample):
     return rows
 
 
+def write_traces(path, rows):
+    with open(path, "w") as handle:
+        handle.write("bit phase_ps light_mw\n")
+        handle.writelines(f"{index} {phase:.2f} {value:.6g}\n" for index, phase, value in rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--rate", type=float, default=2.5, help="bit rate in Gb/s")
@@ -192,9 +198,13 @@ def main(argv=None):
         path = os.path.join(folder, args.against)
         if corner == args.against_corner:
             off = table(path, ["time", "i_laser", "light"])
-            off_eye = eye(*received(off["time"], off["light"], rate), bits, prbs7.START_S, bit)
+            off_time, off_light = received(off["time"], off["light"], rate)
+            off_eye = eye(off_time, off_light, bits, prbs7.START_S, bit)
             figure("eye_off_pct", off_eye["eye_pct"])
             figure("eye_gain_pct", found["eye_pct"] - off_eye["eye_pct"])
+            write_traces(os.path.join(folder, "eye_off.txt"), traces(off_time, off_light, prbs7.START_S, bit,
+                                                                     off_eye["latency_ps"] * 1e-12,
+                                                                     off_eye["sample_ps"] * 1e-12))
         elif os.path.exists(path):
             raise MeasureError(f"{args.against} was written at {corner}, not only at {args.against_corner}")
     for name, value in found.items():
@@ -202,9 +212,7 @@ def main(argv=None):
     figure("floor_ma", floor(data["time"], data["i_laser"], celsius, bits, prbs7.START_S, bit))
     figure("idd_ma", supply(data["time"], data["idd"], bits, prbs7.START_S, bit))
     rows = traces(time, light, prbs7.START_S, bit, found["latency_ps"] * 1e-12, found["sample_ps"] * 1e-12)
-    with open(os.path.join(folder, "eye.txt"), "w") as handle:
-        handle.write("bit phase_ps light_mw\n")
-        handle.writelines(f"{index} {phase:.2f} {value:.6g}\n" for index, phase, value in rows)
+    write_traces(os.path.join(folder, "eye.txt"), rows)
 
 
 if __name__ == "__main__":

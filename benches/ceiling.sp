@@ -28,13 +28,21 @@ set trim_total = "-i(vtrim)"
 * its own plot, and are made there first, because a let through the plot's prefix only changes a vector
 setplot const
 let total_ma = 0
-let reach_ma = 1e3
-let clamp_imod_min_ma = 1e3
+let reach_ma = 0
+let clamp_imod_min_ma = 0
 let clamp_imod_max_ma = 0
+let total_tap_ma = 0
+let reach_tap_ma = 0
+let clamp_tap_min_ma = 0
+let clamp_tap_max_ma = 0
 let sweep_hot_c = 0
 let sweep_cold_c = 0
 foreach weight 0 7
   alterparam peset = $weight
+  let pass_total_ma = 0
+  let pass_reach_ma = 1e3
+  let pass_clamp_min_ma = 1e3
+  let pass_clamp_max_ma = 0
 
   * modset 127, data high
   alterparam modset = 127
@@ -47,11 +55,11 @@ foreach weight 0 7
   let case_max_ma = 1000 * vecmax(total)
   let case_min_ma = 1000 * vecmin(total)
   echo "peset $weight modset 127 data high: total $&case_min_ma to $&case_max_ma ma"
-  if case_max_ma gt const.total_ma
-    let const.total_ma = case_max_ma
+  if case_max_ma gt const.pass_total_ma
+    let const.pass_total_ma = case_max_ma
   end
-  if case_min_ma lt const.reach_ma
-    let const.reach_ma = case_min_ma
+  if case_min_ma lt const.pass_reach_ma
+    let const.pass_reach_ma = case_min_ma
   end
   let const.sweep_hot_c = v(temperature)[0]
   let const.sweep_cold_c = v(temperature)[length(total) - 1]
@@ -65,11 +73,11 @@ foreach weight 0 7
   let case_max_ma = 1000 * vecmax(total)
   let case_min_ma = 1000 * vecmin(total)
   echo "peset $weight modset 13 data high: total $&case_min_ma to $&case_max_ma ma"
-  if case_max_ma gt const.total_ma
-    let const.total_ma = case_max_ma
+  if case_max_ma gt const.pass_total_ma
+    let const.pass_total_ma = case_max_ma
   end
-  if case_min_ma lt const.reach_ma
-    let const.reach_ma = case_min_ma
+  if case_min_ma lt const.pass_reach_ma
+    let const.pass_reach_ma = case_min_ma
   end
 
   * modset 127, data low, for the clamp
@@ -84,17 +92,31 @@ foreach weight 0 7
   let clamp_max_ma = 1000 * vecmax(imod)
   let clamp_min_ma = 1000 * vecmin(imod)
   echo "peset $weight modset 127 data low: total $&case_min_ma to $&case_max_ma ma, imod + i_t $&clamp_min_ma to $&clamp_max_ma ma"
-  if case_max_ma gt const.total_ma
-    let const.total_ma = case_max_ma
+  if case_max_ma gt const.pass_total_ma
+    let const.pass_total_ma = case_max_ma
   end
-  if case_min_ma lt const.reach_ma
-    let const.reach_ma = case_min_ma
+  if case_min_ma lt const.pass_reach_ma
+    let const.pass_reach_ma = case_min_ma
   end
-  if clamp_max_ma gt const.clamp_imod_max_ma
-    let const.clamp_imod_max_ma = clamp_max_ma
+  if clamp_max_ma gt const.pass_clamp_max_ma
+    let const.pass_clamp_max_ma = clamp_max_ma
   end
-  if clamp_min_ma lt const.clamp_imod_min_ma
-    let const.clamp_imod_min_ma = clamp_min_ma
+  if clamp_min_ma lt const.pass_clamp_min_ma
+    let const.pass_clamp_min_ma = clamp_min_ma
+  end
+
+  * pre-emphasis off gives the rows of the 1.25 gb/s driver, and the largest weight the tap's own
+  setplot const
+  if $weight = 0
+    let total_ma = pass_total_ma
+    let reach_ma = pass_reach_ma
+    let clamp_imod_min_ma = pass_clamp_min_ma
+    let clamp_imod_max_ma = pass_clamp_max_ma
+  else
+    let total_tap_ma = pass_total_ma
+    let reach_tap_ma = pass_reach_ma
+    let clamp_tap_min_ma = pass_clamp_min_ma
+    let clamp_tap_max_ma = pass_clamp_max_ma
   end
 end
 
@@ -105,5 +127,9 @@ echo "total_ma = $&total_ma"
 echo "reach_ma = $&reach_ma"
 echo "clamp_imod_min_ma = $&clamp_imod_min_ma"
 echo "clamp_imod_max_ma = $&clamp_imod_max_ma"
+echo "total_tap_ma = $&total_tap_ma"
+echo "reach_tap_ma = $&reach_tap_ma"
+echo "clamp_tap_min_ma = $&clamp_tap_min_ma"
+echo "clamp_tap_max_ma = $&clamp_tap_max_ma"
 .endc
 .end

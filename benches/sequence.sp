@@ -83,7 +83,6 @@ let case_ptat = 0
 let apc_code = 0
 let stepped = 0
 let enable_end = 0
-let weight = 0
 
 * vddc for the late case followed by the drop: late by 100 us, settled at 101 us, down from 151 to 152 us and
 * back from 181 to 182 us. each edge gets a vertex every 20 ns, because the glitch on atest near 0.9 v of vddc
@@ -166,34 +165,13 @@ foreach pass 0 1
     end
     let high_end = high_at[2] + high_holds[2]
 
-    * the settled point, with both supplies on. pre-emphasis runs at its largest weight in the worst-temperature
-    * case of each process, where the trimmed total peaks (typical, and every case at 105 c), and is off elsewhere.
-    * the weight follows the settled point's temperature, so at 105 c that point is found again at peset 7
-    alterparam peset = 0
+    * the settled point, with both supplies on
     alterparam vddc_start = 1
     reset
     if $pass = 1
       option temp=105
     end
     op
-    let const.weight = 0
-    if v(temperature) gt 100
-      let const.weight = 7
-    end
-    if supply_vdd gt 3.2
-      if supply_vdd lt 3.4
-        let const.weight = 7
-      end
-    end
-    if weight gt 0
-      alterparam peset = 7
-      reset
-      if $pass = 1
-        option temp=105
-      end
-      op
-    end
-    echo "{$tag}peset = $&weight"
     let const.case_temp_c = v(temperature)
     echo "lv_data lv_{$tag}settled settled point at $&case_temp_c C"
     wrdata lv_{$tag}settled $lv_nodes

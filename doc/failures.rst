@@ -2083,3 +2083,168 @@ Operating-point grid with the pass-gate hold
   gmin stepping. The three that fail in every fallback are the same as on the circuit of commit 3f15c95, all at
   -40 C and VDDC 1.32 V (TCSTART 0 at MODSET 40 and 127, TCSTART 7 at MODSET 8), and typical's point at TCSTART 0 and
   MODSET 40, which had failed there, converges. The largest sg13_lv difference stays 1.320 V, XMVHHOLD's gate.
+
+Predriver edges with the corrected measurement
+----------------------------------------------
+
+The entries below were measured with the edge script that reads its levels at the data edges that end the long
+runs, on fast decks cut from the PRBS bench and on the whole bench.
+
+Inverter gate driver without a CML stage
+  The first stage fed inverters on VDDC and a last inverter on VH (pMOS 160 um, nMOS 36 um) that drove the switch
+  gates between VSS and VH, with no gate driver pair. The whole driver's operating point from zero failed in every
+  fallback at typical (dynamic and true gmin stepping, source stepping, then the transient), with four or two
+  inverters a side, with a bleed of 0.5 or 3.2 mA on VH and without one, and with a 2 kohm resistor from each gate
+  to VH, each failure costing 4 to 6 minutes. The same inverters hung on the first stage's outputs with the CML
+  gate driver still on the gates converged in 14 s, so the failure follows the gates being driven by the
+  inverters. The transient that followed the failed point started with no bias current at OUTP. No change was
+  made.
+
+First inverter fed straight from the first stage
+  A pMOS-heavy inverter (8 um over 1 um) on the first stage's outputs did not switch at slow_cold: the first stage
+  swings only from 1.07 to 0.59 V there at VDDC 1.08 V, which leaves the pMOS 0.49 V, about its threshold when
+  cold. At fast_cold one side reached 0.48 V. The inverter needs a level shift that tracks VDDC, or a larger first
+  stage swing.
+
+Pull-up assist on the gates
+  A pMOS from VH on each gate, driven from the first stage through a level shift of its own (10 kohm, a 16 x 16 um
+  bypass capacitor, the shift set per corner from 0.18 to 0.52 V), cut the overshoot to 6 to 15 % but slowed the
+  fall from 233 to 276 ps at typical and to 296 to 343 ps at the slow corners. The assist's gate and bypass
+  capacitor loaded the first stage, whose output edge then set the fall. No change was made.
+
+Gate driver current traded for the first stage's
+  With the switches at 0.75 of their width, the first stage at 0.9 mA into 0.8 kohm, the shift capacitors at 32 x
+  32 um and the cascode decoupling at twice its area, the fast decks fell in 176 ps at typical and 200 ps at
+  slow_hot with the gate driver at 2.6 mA, and in 182 to 213 ps with it at 2.4 mA (the gate driver pair at 27 um
+  or the first stage at 0.7 mA). A 1.1 mA first stage with the gate driver at 2.4 mA fell in 199 ps at slow_hot,
+  and a pass device of 600 um changed nothing. With the first stage's input pair at 10 um its on side's drain fell
+  only to 0.46 V at slow_hot. At 20 to 30 um it falls to about 0.36 V, and slow_hot fell in 186 to 189 ps. On the
+  whole PRBS bench that design fell in 169 ps at typical, 188 at slow_hot, 202 at slow_cold and 173 at fast_cold
+  at 4.38 mA. At slow_cold the first stage's output settled over about 250 ps. Its load included the level shift's
+  sources and sinks (4 by 1 um and 2 by 1 um, eight of each), and at 1 by 0.25 um and 0.5 by 0.25 um the fall at
+  slow_cold came to 186 ps on the fast deck, with the shift's levels unchanged.
+
+Switches at 0.75 of their width with the faster first stage
+  With the switch pair and its slices at 0.75, the gate driver at 2.6 mA and the shift's devices made small, the
+  whole PRBS bench fell in 162 ps at typical, 180 at slow_hot, 193 at slow_cold and 166 at fast_cold at 4.39 mA.
+  At slow_hot with IMOD at the clamp VH sat 35 mV under VDDC, the pass gate at 0.33 V, and the VH loop gain was
+  0.95 at 100 Hz, so the vh_loop bench read the loop as open. A pass device of 800 um raised it to 1.10, and the
+  switch at 0.8 with the 400 um pass device to 1.46. The switch is at 0.8 and the pass device at 800 um, which
+  gives 1.82 with 31 mV across the pass device and its gate at 0.45 V.
+
+Overshoot after the balanced start
+  On the whole PRBS bench the overshoot reads 17 to 28 %, against 12 to 21 % on the fast decks. The largest peak
+  is at the first rising edge after the balanced start, and the modulation current then falls from 11.1 to 10.3 mA
+  over the pattern at typical while the bias holds at 3.45 mA, so the row counts about 7 points of that drift on
+  top of the tail-node dip at each rising edge. With the data balanced both gates sit half a swing under VH and
+  the tail node near 0.1 V, with the tail in triode. The likely cause is the tail's gate charge, shared onto VBN
+  when the tail node steps up at the first edge and restored by the modulation reference over some 100 ns. VBN was
+  not saved, so this is not confirmed. Neither part is changed by the CML gate driver's sizes. A driver that holds
+  both gates near VH with the data balanced should remove the drift.
+
+Operating points lost at ss, -40 C and 1.32 V
+  The operating-point grid on the committed design finds 276 of its 288 points by gmin stepping, against 282 on
+  the first cut. At ss, -40 C and VDDC 1.32 V six points fail in every fallback at each of slow_hot and slow_cold
+  (TCSTART 0 with MODSET 8, 40 and 127, TCSTART 7 with MODSET 0 and 40, TCSTART 15 with MODSET 40), where the
+  first cut failed three (TCSTART 0 with MODSET 40 and 127, TCSTART 7 with MODSET 8). Typical and fast_cold
+  converge at all 72 points, and the grid's largest sg13_lv difference is still 1.320 V. Run alone at ss, -40 C,
+  1.32 V, TCSTART 0 and MODSET 8, the first cut and the design without the 800 um pass device and without the
+  small shift devices both converge in about 20 s, and either change alone (the pass device at 800 um, or the
+  shift's sources and sinks at 1 by 0.25 um and 0.5 by 0.25 um) makes the point fail in every fallback. Both
+  changes are in the design. The small shift devices take about 10 ps off the fall at slow_cold, which without
+  them read 202 ps on the whole bench with the switch at 0.75, and the pass device raises the VH loop gain at the
+  clamp at slow_hot from 1.46 to 1.82. Shift devices of 2 by 0.5 um and 1 by 0.5 um with the 400 um pass device
+  also fail that point. The fix is not known.
+
+Pre-emphasis tap
+----------------
+
+Tap driven from the main pair's gates
+  The first tap driver took GP and GN into one delay stage (120 uA, 4.5 kohm loads on VH) ahead of a last stage
+  at the main gate driver's RC. tau at typical read 190 to 350 ps, and 130 to 290 ps on the edges of single bits,
+  because the tap's path held its own last stage's RC in series with the delay stage, while the main gates held
+  only theirs, so every pattern moved the crossings apart. The driver now takes the gate driver's own inputs
+  (SH1P and SH1N, new pins at the end of predriver), so that the two last stages' delays cancel and the delay
+  stage alone sets tau.
+
+Last-stage tails in triode
+  With last-stage inputs of 0.6, 1.2 and 2.4 um under a delay stage on VH, the tails sat at 0.06 V and the
+  smallest group's gates swung only 0.36 V against 0.52 V at the main gates. The inputs are now 3.2, 3.8 and
+  6.4 um. The tails still sit at 0.06 to 0.1 V, so the current follows the delay stage's high level, which the
+  predriver's shift offsets by about 20 mV between SH1P and SH1N (see the open problems of the tap).
+
+Tap taken ahead of the level shift
+  With the driver on S1P and S1N, ahead of the predriver's level shift, tau read 91 to 132 ps at fast_cold and
+  168 to 215 ps at slow_cold, because the shift's delay follows VDDC - VH. The driver went back to SH1P and SH1N.
+
+Tap delay read at the middle of each differential's levels
+  Read between the crossings of each differential's midpoint, tau of the 2.5-unit group reached 277 to 294 ps at
+  slow_cold, since its two gates' low levels differed by 0.14 V there and moved the midpoint by 70 mV on an edge
+  of about 1.4 mV/ps. A pair splits its current in half where its gates are equal, so the bench reads the zero
+  crossings of both differentials.
+
+Weight read across codes in one sweep
+  A dc sweep of PESET from 1 to 7 with the data stepped at each read code found a point from zero at every
+  group that switched (7 of them, 88 CPU s at typical), and with itl2 = 400 each of them first spent its 400
+  iterations (185 CPU s). A transient holding each code for 6 ns read IMOD 5.97, 6.19 and 6.39 mA at PESET 1, 4
+  and 7, since a group that switches on kicks VBN, which its loop restores in microseconds. The bench now sweeps
+  the data at each code in a nested dc sweep, one point from zero a code.
+
+Modulation code from one point
+  The code for 6 mA taken from IMOD at code 64 alone missed by 12.6 % at slow_hot, because above the start
+  temperature the compensation adds a share that does not follow the code. The bench now takes the line through
+  code 64 and a point near the target.
+
+Code search misled by an uninverted tap
+  In the planted fault's copy the code search read I(OUTN) with data low, to which a tap driven without the
+  inversion adds its own current, and chose MODSET 20 in place of 25 at slow_hot (13.3 % off, 12.0 % at
+  typical). The run then stopped at its 3 % check and gave the weight row no value, which does not count as a
+  catch. The search and its check now read IMOD as the main pair's own current, the two switches' drain currents,
+  which the tap cannot reach.
+
+Code lines kicked past the core supply
+  With the tap present at PESET 0, the sequence bench at fast_cold read lv_terminal_max at 1.32009 V, gate to
+  source of a group's pull-down and drain to gate of its cut switch, in the late and dropped VDDC cases and at
+  the MODSET steps with EN high. Each code line sits at VDDC through its hv down-shifter, and VH's steps couple
+  into it through the cut switches' gates by about 0.1 mV. A weak hv keeper (0.3/20 um, about 0.2 uA) now holds
+  each line a few millivolts under VDDC.
+
+Code pins drawn over the loop-probe pins
+  The first PESET pins of apc_amp were placed at the positions of VI and VIA, the VBG buffer's probe pins, so xschem
+  joined PESET0 to VI and PESET1 to VIA and exited with status 10 while still writing a netlist. The Makefile's rule
+  stopped on the status. The pins now sit below the others.
+
+Ceiling bench figures lost between sweeps
+  The first ceiling deck with both weights made its running worst figures with ``let const.NAME`` while another
+  plot was current. ngspice creates no vector through a plot prefix, only changes one, so every figure was empty
+  and the rows read "not measured". The figures are now made in the const plot first, and the data-high sweep's
+  OUTN current is read from its own plot by name.
+
+Run time
+--------
+
+noopiter as an .options card in the knee deck
+  The knee deck was given ``.options noopiter`` so that every point from zero would skip the direct Newton attempt,
+  which never converges on the whole driver. A knee run at typical and one at slow_cold took exactly the Newton
+  iterations of the run before it (27,465 and 30,573) with the same figures, so the card had no effect. The
+  same flag given with the ``option`` command in the control section skipped the attempt (101 iterations fewer
+  at the base point), and the deck now sets it that way.
+
+Other gmin-stepping factors for the points from zero
+  The 17 first points of a knee run at typical (the base point and each code's top, each found from zero alone)
+  took 18,670 Newton iterations in all with noopiter and gminfactor 10, 18,181 with gminfactor 3, 18,319 with
+  30 and 18,489 with 100. Single points moved by up to 40 % either way and the sums by under 3 %, so the factor
+  stays at 10, as in the earlier trials (Temperature sweeps over budget). At the base point alone an itl2 of
+  25 took 901 iterations and one of 100 took 1,397, against 1,109 at 50, but itl2 also bounds every continued
+  point of a sweep, where the steps across a knee need up to about 20, so it was not tried on whole runs.
+
+Capacitor floor on the drawn core in dc decks
+  Magic's 971 capacitors under 0.5 fF were left out of tcc_core's netlist (80 of 1145 fF). In a dc analysis a
+  capacitor loads nothing, and one operating point from zero took the same 18 s with and without every
+  capacitor of the core. Knee runs at typical and slow_cold took 300.6 and 342.4 s against 301.0 and 304.6 s
+  with the whole netlist, two side by side each time on a shared machine, so no saving shows in dc. The sweeps
+  moved by at most 4e-9 of IMOD, knee.error_c at typical went from 0.233614 to 0.233613 and one failed
+  continuation fewer was found there (24,868 iterations against 25,735), while slow_cold took 29,120 against
+  28,893. The floor is kept for the transients (test pin 62.7 against 67.8 s at typical and 95.8 against 100.8
+  s at slow_cold, 7 and 5 % less) and because a drawn block's netlist should keep only the capacitors that
+  change a figure.

@@ -8,14 +8,10 @@ echo "peset = $&weight"
 set table = prbs25.txt
 .include prbs25_run.inc
 
-* at slow_hot, the only corner at 3.0 v and 105 c, the pattern again at pre-emphasis off, for the eye's gain
-if deck_vdd lt 3.05
-  if mean(v(temperature)) gt 100
-    setplot const
-    let weight = 0
-    set table = prbs25_off.txt
-    .include prbs25_run.inc
-  end
-end
+* the pattern again at pre-emphasis off, for the eye's gain. it runs at every corner, because ngspice takes no
+* alias inside a control block, so a run inside an if would search the code at the corner's temperature
+let weight = 0
+set table = prbs25_off.txt
+.include prbs25_run.inc
 .endc
 .end

@@ -6,8 +6,9 @@
 .include ../build/stimulus/prbs7_2g5.inc
 
 * apcset 7 targets 310 ua of monitor current, 2.06 mw at 0.15 a/w
-* the start and slope codes fitted for the specification laser at typical
-.param apcset=7 hold=-1 tcstart=15 tcslope=0 peset=3
+* the start and slope codes fitted for the specification laser at typical. peset 4 is the datasheet's code: the
+* eye at slow_hot is flat within half a point from 4 up (make prbs25_codes), and each code step adds supply current
+.param apcset=7 hold=-1 tcstart=15 tcslope=0 peset=4
 .csparam deck_vdd = {vdd}
 .csparam deck_peset = {peset}
 vdata_cm data_cm 0 {vcore-0.2}

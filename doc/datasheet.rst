@@ -115,6 +115,10 @@ Pins
      - static
      - VDDA CMOS
      - total-current ceiling trim, 1.25 % steps
+   * - PESET[2:0]
+     - static
+     - VDDA CMOS
+     - pre-emphasis weight, 2.5 % of IMOD a step, 0 off
    * - TCK, TDI
      - input
      - VDDC CMOS
@@ -260,6 +264,100 @@ The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that 
    Error of ATEST against one hundredth of each selected current at every corner (bench testpin, transistors).
    The dashed line is the specification's 3 %.
 
+2.5 Gb/s mode
+-------------
+
+At 2.5 Gb/s a post-cursor tap can be added to the output current. A second, smaller current switch steers a tap
+current I_T = w x IMOD between OUTN and OUTP under the same cascodes as the main pair, driven by the data delayed
+by about 200 ps and inverted. With d the data and d_T the delayed data,
+
+.. math::
+
+   I(OUTP) = I_{BIAS} + I_{MOD}\,d + I_T\,(1 - d_T), \qquad I_T = 0.025 \times \mathrm{PESET} \times I_{MOD}
+
+A steady one carries IBIAS + IMOD and a steady zero IBIAS + I_T, so the steady modulation is IMOD - I_T, each
+rising edge peaks at IBIAS + IMOD + I_T and each falling edge drops to IBIAS for the tap's delay. MODSET is set for
+IMOD = I_steady / (1 - w). The ceiling holds IBIAS + IMOD + I_T and the clamp IMOD + I_T, both trimmed at PESET 0.
+At PESET 0 the tap carries no current and the driver is the 1.25 Gb/s driver, so every figure of the
+specification is measured there. PESET is a static trim, set before EN rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 16 16 24
+
+   * - PESET
+     - w
+     - MODSET for 10 mA steady
+     - eye (% of OMA)
+     - crossing spread (ps)
+     - supply (mA)
+   * - 0
+     - 0
+     - 68
+     - 83.2
+     - 95.3
+     - 4.47
+   * - 1
+     - 2.5 %
+     - 69
+     - 86.8
+     - 80.2
+     - 4.68
+   * - 2
+     - 5 %
+     - 71
+     - 88.3
+     - 74.8
+     - 4.76
+   * - 3
+     - 7.5 %
+     - 73
+     - 89.2
+     - 71.4
+     - 4.92
+   * - 4
+     - 10 %
+     - 75
+     - 89.5
+     - 71.1
+     - 4.93
+   * - 5
+     - 12.5 %
+     - 77
+     - 89.8
+     - 72.5
+     - 5.05
+   * - 6
+     - 15 %
+     - 80
+     - 90.0
+     - 73.9
+     - 5.10
+   * - 7
+     - 17.5 %
+     - 82
+     - 89.9
+     - 80.1
+     - 5.21
+
+The table is PRBS7 at 2.5 Gb/s at slow_hot (ss, 3.0 V, 1.08 V, 105 C) into a 0.7 nH bond wire with 0.3 pF of pad
+and a single-mode laser with the specification laser's threshold and slope efficiency, at 2 mW of average
+power, after the fourth-order Bessel-Thomson reference receiver at 1.875 GHz (``make prbs25_codes``, circuit of
+commit a634ebd, transistors). The eye is flat within half a point from PESET 4 up, while each step adds supply
+current, so PESET 4 is recommended for the specification's laser. The mode's rows are judged at that code at every
+corner (Electrical characteristics), where the crossing spread at typical and at the cold corners is still over
+the 80 ps that the mode aims at.
+
+For another laser, run ``make prbs25_codes`` with that laser's rate-equation figures in the bench's laser model
+and take the lowest code within half a point of the widest eye at the slow corner. After each falling edge the
+laser carries IBIAS alone, so the code must also leave IBIAS at least 0.5 mA above the laser's threshold at the
+coldest temperature and lowest power in use (the deck prints this floor as prbs25.floor_ma).
+
+.. figure:: prbs25_eye.png
+
+   Received light at 2.5 Gb/s at slow_hot after the reference receiver, at PESET 0 and at PESET 4, from the
+   run named under Typical curves (bench prbs25, transistors).
+
 Test mode
 ---------
 
@@ -309,7 +407,9 @@ start code, so a die's error at a test tap is its error at every start code.
 Trim procedure
 --------------
 
-The tester trims each die at 27 C with VDDA at 3.3 V and VDDC at 1.2 V, in this order.
+The tester trims each die at 27 C with VDDA at 3.3 V and VDDC at 1.2 V with PESET at 0, in this order. The
+ceiling and the power target must be trimmed at PESET 0, because with the tap on the reading at OUTP with data
+high leaves I_T out. The application's PESET is set after the trim, with MODSET raised by 1 / (1 - w).
 
 1. Ceiling. With the photodiode open, data high and OUTP held at 1.0 V, step CEILSET until the total current read
    at OUTP is nearest 20.5 mA. The current is read at OUTP and not at ATEST, because ATEST's 3 % is wider than the

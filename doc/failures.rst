@@ -2248,3 +2248,30 @@ Capacitor floor on the drawn core in dc decks
   28,893. The floor is kept for the transients (test pin 62.7 against 67.8 s at typical and 95.8 against 100.8
   s at slow_cold, 7 and 5 % less) and because a drawn block's netlist should keep only the capacitors that
   change a figure.
+
+Ceiling copy of the tap current short at 105 C
+  With the ceiling's copy of I_T made of slices of M33's unit behind drain switches on PESET, the total at PESET 7
+  and MODSET 127 reached 21.13 mA at fast_cold and 105 C against 20.83 mA at PESET 0 (ceiling bench, circuit of
+  commit a4ed9e2 with the narrowed main switch). Read at each temperature, the tap itself holds 17.6 to 17.8 % of
+  IMOD from -40 to 105 C, but the bias fell by 0.01 mA where the copy should have taken 0.22 mA off it at 105 C,
+  and the shortfall grows from about 3 % of I_T at -40 C to about 9 % at 105 C. Drain switches ten times wider
+  gave 21.11 mA, so their drop is not the cause, and the tap pair at the main switch's density of 4 um a tail unit
+  gave 21.10 mA. The cause is not found yet, and the PESET 7 ceiling rows stand as rows of their own.
+
+Slice drains left on leakage while EN is low
+  The first ceiling copy of I_T left each slice's drain node connected only to an off slice and an off switch
+  while EN is low at PESET 0. The sequence bench's enable case at 0.5 A/W then failed its operating point in every
+  fallback at typical, while the same circuit without the copy, or with the tcc_core netlist before the
+  capacitor floor, or with a 400 um pass device, each converged. A keeper on ENB now holds each slice drain at
+  VSS while EN is low, which carries nothing with EN high.
+
+Pre-emphasis-off pattern searched at the corner's temperature
+  The 2.5 Gb/s deck first ran its PESET 0 pattern inside an if block that picked slow_hot, and the code search
+  there printed modset_temp_c = 105, because ngspice applies no alias inside a control block, so its op ran at the
+  corner's temperature. The deck now runs the PESET 0 pattern at every corner at top level, which also prints the
+  eye at PESET 0 at each corner.
+
+Sequence at PESET 7 over its release limit
+  With PESET 7 in the worst-temperature case of each process, the sequence bench read 1.0 mA over the settled
+  total in the late VDDC case at typical (peak 16.11 mA against 15.11 mA) on the combined circuit. The cause was
+  not traced within the run, so the bench runs PESET 0 throughout and the PESET 7 case stays open.

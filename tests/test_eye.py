@@ -224,7 +224,7 @@ def test_script_fails_on_too_few_bits(tmp_path):
     assert done.returncode != 0 and "eye:" in done.stderr
 
 
-GAIN = ["--against", "prbs25_off.txt", "--against-corner", "slow_hot"]
+GAIN = ["--against", "prbs25_off.txt"]
 
 
 def gain_tables(folder, first, second):
@@ -237,21 +237,15 @@ def gain_tables(folder, first, second):
 def test_gain_is_the_difference_of_the_eyes_in_either_order(tmp_path):
     for first, second, gain in ((0.9, 0.6, 30.0), (0.6, 0.9, -30.0)):
         gain_tables(tmp_path, first, second)
-        done = run_script(tmp_path, GAIN, corner="slow_hot")
+        done = run_script(tmp_path, GAIN)
         assert done.returncode == 0, done.stderr
         figures = dict(line.split(" = ") for line in done.stdout.splitlines())
         assert float(figures["eye_gain_pct"]) == pytest.approx(gain, abs=1.0)
         assert float(figures["eye_off_pct"]) == pytest.approx(100 * second, abs=1.0)
 
 
-def test_gain_needs_its_table_at_its_corner_only(tmp_path):
+def test_gain_needs_its_table(tmp_path):
     gain_tables(tmp_path, 0.9, 0.6)
-    done = run_script(tmp_path, GAIN, corner="typical")
-    assert done.returncode != 0 and "not only at slow_hot" in done.stderr
     (tmp_path / "prbs25_off.txt").unlink()
-    done = run_script(tmp_path, GAIN, corner="typical")
-    assert done.returncode == 0 and "eye_gain_pct" not in done.stdout
-    done = run_script(tmp_path, GAIN, corner="slow_hot")
-    assert done.returncode != 0 and "no such file" in done.stderr
     done = run_script(tmp_path, GAIN)
-    assert done.returncode != 0 and "SIGNOFF_CORNER" in done.stderr
+    assert done.returncode != 0 and "no such file" in done.stderr

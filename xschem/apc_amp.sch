@@ -590,3 +590,19 @@ C {lab_pin.sym} 5060 3270 0 0 {name=l430 lab=IBIASREF}
 C {lab_pin.sym} 5020 3300 0 1 {name=l431 lab=PESET2}
 C {lab_pin.sym} 5060 3330 0 0 {name=l432 lab=CT2}
 C {lab_pin.sym} 5060 3300 0 0 {name=l433 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 3600 0 0 {name=MKT0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 3570 0 0 {name=l434 lab=CT0}
+C {lab_pin.sym} 4180 3600 0 1 {name=l435 lab=ENB}
+C {lab_pin.sym} 4220 3630 0 0 {name=l436 lab=VSS}
+C {lab_pin.sym} 4220 3600 0 0 {name=l437 lab=VSS}
+T {holds the slice drain at vss while en is low, when the slice and its switch are both off} 4270 3640 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4620 3600 0 0 {name=MKT1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4640 3570 0 0 {name=l438 lab=CT1}
+C {lab_pin.sym} 4600 3600 0 1 {name=l439 lab=ENB}
+C {lab_pin.sym} 4640 3630 0 0 {name=l440 lab=VSS}
+C {lab_pin.sym} 4640 3600 0 0 {name=l441 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5040 3600 0 0 {name=MKT2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5060 3570 0 0 {name=l442 lab=CT2}
+C {lab_pin.sym} 5020 3600 0 1 {name=l443 lab=ENB}
+C {lab_pin.sym} 5060 3630 0 0 {name=l444 lab=VSS}
+C {lab_pin.sym} 5060 3600 0 0 {name=l445 lab=VSS}

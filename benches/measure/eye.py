@@ -179,10 +179,7 @@ def main(argv=None):
     parser.add_argument("--rate", type=float, default=2.5, help="bit rate in Gb/s")
     parser.add_argument("--data", default="prbs25.txt", help="table in the run folder")
     parser.add_argument("--against", help="table of the same pattern at pre-emphasis off, for the eye's gain")
-    parser.add_argument("--against-corner", help="the only corner whose run writes that table")
     args = parser.parse_args(argv)
-    if bool(args.against) != bool(args.against_corner):
-        parser.error("--against and --against-corner go together")
     rate = args.rate * 1e9
     bit = 1.0 / rate
     folder = run_folder()
@@ -192,21 +189,15 @@ def main(argv=None):
     time, light = received(data["time"], data["light"], rate)
     found = eye(time, light, bits, prbs7.START_S, bit)
     if args.against:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise MeasureError("SIGNOFF_CORNER is not set, so the run's corner is unknown")
-        path = os.path.join(folder, args.against)
-        if corner == args.against_corner:
-            off = table(path, ["time", "i_laser", "light"])
-            off_time, off_light = received(off["time"], off["light"], rate)
-            off_eye = eye(off_time, off_light, bits, prbs7.START_S, bit)
-            figure("eye_off_pct", off_eye["eye_pct"])
-            figure("eye_gain_pct", found["eye_pct"] - off_eye["eye_pct"])
-            write_traces(os.path.join(folder, "eye_off.txt"), traces(off_time, off_light, prbs7.START_S, bit,
-                                                                     off_eye["latency_ps"] * 1e-12,
-                                                                     off_eye["sample_ps"] * 1e-12))
-        elif os.path.exists(path):
-            raise MeasureError(f"{args.against} was written at {corner}, not only at {args.against_corner}")
+        off = table(os.path.join(folder, args.against), ["time", "i_laser", "light"])
+        off_time, off_light = received(off["time"], off["light"], rate)
+        off_eye = eye(off_time, off_light, bits, prbs7.START_S, bit)
+        figure("eye_off_pct", off_eye["eye_pct"])
+        figure("jitter_off_ps", off_eye["jitter_ps"])
+        figure("eye_gain_pct", found["eye_pct"] - off_eye["eye_pct"])
+        write_traces(os.path.join(folder, "eye_off.txt"), traces(off_time, off_light, prbs7.START_S, bit,
+                                                                 off_eye["latency_ps"] * 1e-12,
+                                                                 off_eye["sample_ps"] * 1e-12))
     for name, value in found.items():
         figure(name, value)
     figure("floor_ma", floor(data["time"], data["i_laser"], celsius, bits, prbs7.START_S, bit))

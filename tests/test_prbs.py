@@ -22,17 +22,21 @@ def test_bad_state_is_refused():
         prbs7.prbs7(10, state=0)
 
 
+def first_order(level, step, tau):
+    out = numpy.empty_like(level)
+    out[0] = level[0]
+    for index in range(1, len(level)):
+        out[index] = out[index - 1] + (level[index] - out[index - 1]) * (step / tau)
+    return out
+
+
 def optical(bits, delay, rise, swap=False, step=5e-12):
     """Light that follows the bits after delay with a first-order edge of time constant rise."""
     time = numpy.arange(0, START + (len(bits) + 2) * BIT, step)
     level = numpy.zeros_like(time) + 0.5
     for index, value in enumerate(bits):
         level[time >= START + index * BIT + delay] = (1 - value) if swap else value
-    out = numpy.empty_like(level)
-    out[0] = level[0]
-    for index in range(1, len(time)):
-        out[index] = out[index - 1] + (level[index] - out[index - 1]) * (step / rise)
-    return time, out
+    return time, first_order(level, step, rise)
 
 
 def test_clean_pattern_has_no_errors_and_its_latency():
@@ -89,11 +93,7 @@ def skewed(bits, rise_delay, fall_delay, tau, step=1e-12):
         if value != previous:
             level[time >= START + index * BIT + (rise_delay if value else fall_delay)] = value
             previous = value
-    out = numpy.empty_like(level)
-    out[0] = level[0]
-    for index in range(1, len(time)):
-        out[index] = out[index - 1] + (level[index] - out[index - 1]) * (step / tau)
-    return time, out
+    return time, first_order(level, step, tau)
 
 
 def test_edges_read_between_held_levels_whatever_the_latency():

@@ -102,3 +102,25 @@ def test_unparsed_value_fails(tmp_path):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(TableError, match="no such file"):
         run_table.values_of(str(tmp_path / "values.csv"))
+
+
+def test_range_row_is_judged_at_both_bounds(tmp_path, capsys):
+    limits = LIMITS + '''
+[[spec]]
+name = "pe_tap_delay"
+figure = "pe_tap.tau_ps"
+min = 150
+max = 260
+unit = "ps"
+about = "Tap delay"
+'''
+    for low, high, verdict in ((171.0, 232.0, "met"), (140.0, 232.0, "missed"), (171.0, 270.0, "missed")):
+        args = setup(tmp_path, values=VALUES + f"pe_tap_delay,typical,{low},ps,schematic\npe_tap_delay,slow_cold,{high},ps,schematic\n", pending="")
+        (tmp_path / "signoff" / "rows.limits.toml").write_text(limits)
+        run_table.main([str(tmp_path / "spec")] + args)
+        line = [row for row in capsys.readouterr().out.splitlines() if row.startswith("| pe_tap_delay")][0]
+        assert line.startswith("| pe_tap_delay (150 to 260 ps) |") and line.endswith(f"| {verdict} |")
+        for folder in ("signoff", "spec"):
+            for path in sorted((tmp_path / folder).iterdir()):
+                path.unlink()
+            (tmp_path / folder).rmdir()

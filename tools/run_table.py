@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import os
 import re
 import sys
@@ -32,8 +33,8 @@ def rows_of(config):
         for key in ("name", "figure", "unit", "about"):
             if key not in row:
                 raise TableError(f"{config}: row {row.get('name', '?')} has no {key}")
-        if ("min" in row) == ("max" in row):
-            raise TableError(f"{config}: row {row['name']} needs exactly one of min and max")
+        if "min" not in row and "max" not in row:
+            raise TableError(f"{config}: row {row['name']} has neither min nor max")
         rows.append(row)
     return rows
 
@@ -80,13 +81,17 @@ def span(values):
     return number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
 
 
+def margin(row, value):
+    """How far a value lies inside its limits, negative outside."""
+    return min(row["max"] - value if "max" in row else math.inf, value - row["min"] if "min" in row else math.inf)
+
+
 def judged(row, value):
-    return value <= row["max"] if "max" in row else value >= row["min"]
+    return margin(row, value) >= 0
 
 
 def worst(row, entries):
-    pick = max if "max" in row else min
-    return pick(entries, key=lambda entry: entry[3])
+    return min(entries, key=lambda entry: margin(row, entry[3]))
 
 
 def state(row, entries, pending):
@@ -100,6 +105,8 @@ def state(row, entries, pending):
 
 
 def limit(row):
+    if "min" in row and "max" in row:
+        return f"{number(row['min'])} to {number(row['max'])} {row['unit']}"
     return f"{'max' if 'max' in row else 'min'} {number(row.get('max', row.get('min')))} {row['unit']}"
 
 

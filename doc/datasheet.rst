@@ -212,7 +212,7 @@ sequences is in the table below.
 Electrical characteristics
 --------------------------
 
-The figures below come from the clean-clone run of commit 79567bd (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
+The figures below come from the clean-clone run of commit f1005db (``bash .ci/run``), except the extinction ratio and the model's agreement, which come from ``signoff sim`` of the model bench on commit 4335af1, because that run's model bench lacked the tap's cells. Each row is a limit of the specification or of the project's own review,
 judged at every corner named in Verification, and "worst" is the worst value over the corners, swept conditions
 and mismatch draws. "Transistors" means the whole driver in ngspice, with tcc_core as its extracted layout and the
 other blocks as schematics; "model" means the real-number model fitted at the same corner; "RTL" means the
@@ -221,12 +221,10 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
 
 .. include:: characteristics.rst
 
-The rise and fall row and its stretch row print the figure of a script that reads its settled levels inside the
-next edge. Read between the levels at the data edges that end the long runs, the output current rises in 103 to
-139 ps and falls in 240 ps at typical, 272 ps at slow_hot, 276 ps at slow_cold and 248 ps at fast_cold (saved
-PRBS waveforms of the circuit of commit ce2dfc7), so the fall misses the 200 ps limit at every corner and the
-item stands in the pending list. Each rising edge also overshoots the settled current by 13.8 to 23.2 % of the
-swing. Every other row is met at every corner and mismatch draw.
+The rise and fall row is read between the current's levels at the data edges that end the long runs. It is met
+at every corner (165 to 198 ps) and its stretch row is not. Each rising edge overshoots the settled current by 18
+to 28 % of the swing, which stands in the pending list, as do the total at PESET 7 at fast_cold and the crossing
+spread at 2.5 Gb/s at typical and at the cold corners. Every other row is met at every corner and mismatch draw.
 
 The drawn tcc_core covers 20,805 um^2. The routed controller fits a 120 um square at 30 % utilisation. The other
 blocks are not drawn yet, so the macro's area is not known.
@@ -234,7 +232,7 @@ blocks are not drawn yet, so the macro's area is not known.
 Typical curves
 --------------
 
-The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit 6617327 (``bash .ci/run``)
+The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit f1005db (``bash .ci/run``), with the model bench's tables from ``signoff sim`` on commit 4335af1
 (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
@@ -476,8 +474,8 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in the clean-clone run of commit 79567bd (``bash .ci/run``), and the curves from the run
-of commit 6617327, whose output stage and predriver had no pass-gate hold. Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit f1005db (``bash .ci/run``), with the model bench and
+its curves from ``signoff sim`` on commit 4335af1. Every analog block is simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock

@@ -651,15 +651,18 @@ overshoot.
        gates cross. Reading it showed that the edge script takes its levels inside the next edge, and that the
        fall takes 240 to 276 ps against the 200 ps limit.
      - serious
-     - Not made. Neither the overshoot nor the fall came within its limit in the trials recorded in design
-       failures, and the corrected edge script is held out until the predriver meets 200 ps.
-     - pending items edge_measurement and output_overshoot
+     - The edge script now reads its levels at the data edges that end the long runs, and the predriver's first
+       stage runs at twice the current into half the load with a wider input pair, small level-shift devices and
+       the switches at 0.8 of their width, so the edges take 165 to 198 ps. The overshoot is not mended: its row
+       prbs_overshoot reads 18 to 28 % after three recorded attempts.
+     - row rise_fall and tests of the edge script in the whole run of commit f1005db; row prbs_overshoot
+       pending
 
 Review of the 2.5 Gb/s mode's plan
 ----------------------------------
 
 The plan's sections on the 2.5 Gb/s mode and the drawn blocks were reviewed by hand from the plan and the
-schematics. The tap is not built yet, so none of these rows is covered by a run.
+schematics. The rows below are covered by the whole run of commit f1005db, except where a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -676,25 +679,27 @@ schematics. The tap is not built yet, so none of these rows is covered by a run.
      - serious
      - MODSET set for 10 mA at 27 C and held, weights in 2.5 % steps up to 17.5 %, the current above threshold
        after a falling edge printed and bounded, the run failed if the power-control amplifier is railed.
-     - the 2.5 Gb/s deck prints the floor and checks the rail at PESET 0; the rows wait for the tap
+     - rows prbs25_bit_errors, prbs25_eye, prbs25_floor and the deck's rail check at PESET 4; row prbs25_jitter
+       pending
    * - W2
      - At PESET 0 an idle tap pair with both gates at VH bridges the main pair's drains and moves the test pin's
        bias reading by 5 to 10 %.
      - serious
      - The tap driver's loads cut from VH and the tap gates at VSS at PESET 0 and for each group that is off.
-     - not built
+     - rows test_pin and test_pin_mismatch with the tap present at PESET 0
    * - W3
      - DC benches never see the peak at OUTP, so a design that subtracts IMOD alone passes with a 24.5 mA peak.
      - serious
-     - Ceiling rows read I(OUTP) + I(OUTN), clamp rows IMOD + I_T, CEILSET chosen at PESET 0.
-     - not built
+     - Ceiling rows read I(OUTP) + I(OUTN), clamp rows IMOD + I_T, CEILSET chosen at PESET 0. The bias ceiling
+       subtracts a copy of IMOD + I_T and the clamp holds IMOD + I_T.
+     - rows ceiling_* and clamp_* at PESET 0 and their _tap rows at PESET 7; row ceiling_total_tap pending
    * - W4
      - A full-weight tap driver and its delay stages take the supply to about 5.8 mA.
      - serious
      - The tap driver scaled with the weight and the row at the recommended code.
-     - not built
+     - row pe_supply at PESET 4
    * - W5
      - Run-time allowances add past 230 CPU minutes once the output path is drawn.
      - serious
      - One total for the whole run with a 2-core estimate, and the tap's weight read in DC.
-     - README's run table
+     - README's run table; rows pe_tap_weight and pe_tap_delay, and the planted fault fault_tap

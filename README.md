@@ -98,16 +98,16 @@ At PESET 0 the tap's slices, delay stage and driver carry no current and its pai
 
 The tap is two leaf cells. `xschem/tap_pair.sch` holds, for each PESET bit, a group of tail slices of the main
 tail's unit (6 um fingers of 1.5 um on VBN) and the group's own section of the tap pair at the main switch's
-density (5 um a tail unit), so that the group's tail node sits where the main tail's does and every slice keeps
+density (4 um a tail unit), so that the group's tail node sits where the main tail's does and every slice keeps
 its drain at the tail's. The on half of each section is that group's switch slice, with its gate at the pair's
 high level. `xschem/tap_driver.sch` holds the code's down-shifters, the bias switches, one delay stage and a last
 stage split with the groups.
 
 | Group | Bit | Tail fingers | Share of IMOD | Pair section | Last-stage tail at 27 C |
 |---|---|---|---|---|---|
-| 0 | PESET0 | 37 | 2.47 % | 12.5 um | 130 uA |
-| 1 | PESET1 | 75 | 5 % | 25 um | 190 uA |
-| 2 | PESET2 | 150 | 10 % | 50 um | 320 uA |
+| 0 | PESET0 | 37 | 2.47 % | 10 um | 130 uA |
+| 1 | PESET1 | 75 | 5 % | 20 um | 190 uA |
+| 2 | PESET2 | 150 | 10 % | 40 um | 320 uA |
 
 The driver takes the main gate driver's inputs (predriver's SH1P and SH1N), and not DINP and DINN. Its last stage
 is loaded on VH through the same RC as the main gate driver, so the two last stages' delays cancel and the delay
@@ -124,20 +124,18 @@ The testbench `benches/pe_tap.sp` reads the weight in dc at MODSET for 6 mA: IMO
 I_T as I(OUTN) with data high, at PESET 1, 4 and 7. It reads tau in a transient at PESET 7 and MODSET 64, three
 bits high, three low and three high, between the zero crossings of the main pair's gate differential and of each
 group's, because a pair splits its current in half where its gates are equal. A code step flips the down-shifters
-in one dc step, so each code is found from zero, and a run takes 50 to 75 CPU s at typical and slow_hot and about
-80 s at the cold corners, over the planned 30 s. Figures from `signoff sim` of commit 0852bd5, one corner at a
-time:
+in one dc step, so each code is found from zero, and a run takes 50 to 85 CPU s, over the planned 30 s.
 
-| row (limit) | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| pe_tap_weight (max 5 %) | 1.18 | 1.13 | 1.14 | 1.12 |
-| pe_tap_delay (150 to 260 ps) | 181 to 212 | 185 to 216 | 198 to 236 | 164 to 196 |
+The peak total at OUTP is IBIAS + IMOD + I_T, so the bias reference's ceiling in apc_amp subtracts a copy of IMOD +
+I_T: beside M33, which copies IMOD, three slices of M33's unit (a half unit, one and two units, 2.5, 5 and 10 % of
+it) join through hv drain switches on PESET, and a keeper on ENB holds each slice's drain while EN is low. The
+modulation clamp in slope_shaper holds IMOD + I_T: its i_max sink, 12 of the 16 ICLAMP units at PESET 0, loses a
+quarter, a half and one unit as PESET0, PESET1 and PESET2 rise, which sets i_max to within 0.9 % of 12 / (1 + w)
+units at every code. The ceiling bench reads I(OUTP) + I(OUTN) with data high and low, and the clamp as I(OUTN)
+with data low plus I(OUTN) with data high, at PESET 0 for the rows of the 1.25 Gb/s driver and at PESET 7 for
+rows of their own. At PESET 0 every figure of the 1.25 Gb/s driver is read with the tap present.
 
-With the tap present at PESET 0, the test-pin bench at typical reads 0.2466 % (0.2464 % without it) and the PRBS
-bench's supply current 4.378 mA (4.381 mA). The driver's inputs load the gate driver's, which delays the main
-gates by about 6 ps, and prbs.edge_ps reads 68.0 ps in place of 72.0 ps.
-
-## Drawn core
+## Drawn core## Drawn core
 
 tcc_core is drawn by `layout/tcc_core.tcl`, a Magic script that places the kit's own devices and wires them. The
 transistors, resistors, ties and the Miller capacitor come from the kit's KLayout PCells (`layout/devices.py`), and
@@ -245,60 +243,72 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit 79567bd (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
-drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
+Figures from the clean-clone run of commit f1005db (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`),
+except extinction_ratio and model_agreement, which that run could not simulate (its model bench lacked the tap's
+cells) and which come from `signoff sim` of the model bench at the four corners on commit 4335af1. The drawn
+tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
 from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
-controller's Icarus testbench and its OpenROAD flow. Both configurations end in SIGNOFF PASS, and every row is met
-as its script reads it, but rise_fall's script reads its settled levels inside the next edge. Read between the
-levels at the data edges that end the long runs, the output current falls in 240 ps at typical, 272 ps at
-slow_hot, 276 ps at slow_cold and 248 ps at fast_cold, over the specification's 200 ps, and each rising edge
-overshoots by 13.8 to 23.2 % of the swing (design failures, Edge times read inside the next edge). Those items and
-the 2.5 Gb/s mode's tap, which is not built, stand in `signoff/pending`. Mismatch rows take 20 fixed-seed draws at
-typical. The temperature sweeps of the knee bench run at typical, slow_cold and fast_cold only, because slow_hot and
-slow_cold share their process and supplies and the bench sweeps the temperature itself. Ranges in a corner's cell
-span the responsivities or temperatures that the row takes there.
+controller's Icarus testbench and its OpenROAD flow. tcc_core ended in SIGNOFF PASS. rise_fall is read between the
+levels at the data edges that end the long runs. The rows marked pending stand in `signoff/pending` with their
+reasons. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps of the knee bench run at
+typical, slow_cold and fast_cold only, because slow_hot and slow_cold share their process and supplies and the
+bench sweeps the temperature itself. Ranges in a corner's cell span the responsivities, temperatures or cases that
+the row takes there. The 2.5 Gb/s rows run at PESET 4, and eye_gain compares it with PESET 0 at slow_hot.
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold | state |
 |---|---|---|---|---|---|
 | function_typical (max 0 bits) | 0 |  |  |  | met |
 | function (max 0 bits) | 0 | 0 | 0 | 0 | met |
-| rise_fall (max 200 ps) | 72 | 73.3 | 73.7 | 102 | met |
-| rise_fall_stretch (max 140 ps) | 72 | 73.3 | 73.7 | 102 | stretch, met |
-| supply_current (max 5 mA) | 4.38 |  |  |  | met |
-| knee (max 12 C) | 0.234 |  | 2.03 | 1.71 | met |
-| knee_mismatch (max 12 C) | 0.33 to 5.58 over 20 draws |  |  |  | met |
+| rise_fall (max 200 ps) | 166 | 184 | 198 | 170 | met |
+| rise_fall_stretch (max 140 ps) | 166 | 184 | 198 | 170 | stretch, missed |
+| supply_current (max 5 mA) | 4.39 |  |  |  | met |
+| knee (max 12 C) | 0.237 |  | 2.03 | 1.71 | met |
+| knee_mismatch (max 12 C) | 0.204 to 3.52 over 20 draws |  |  |  | met |
 | npn_vce (max 1.2 V) | 0.756 |  | 0.76 | 0.754 | met |
-| tempco (min 1.2 %/C) | 1.38 |  | 1.29 | 1.52 | met |
-| tempco_mismatch (min 1.2 %/C) | 1.36 to 1.42 over 20 draws |  |  |  | met |
-| tcc_stability (min 50 deg) | 89.7 to 91.4 | 89.8 to 92.3 | 89.8 to 92.3 | 89.3 to 90.3 | met |
-| compliance (max 2 %) | 0.272 | 0.285 | 0.325 | 0.303 | met |
-| modulation_supply_stretch (max 2 %) | 0.917 | 0.636 | 1.15 | 1.12 | stretch, met |
-| apc_stability (min 50 deg) | 88.2 to 88.7 | 89.4 to 89.6 | 88.5 to 88.8 | 87.8 to 88 | met |
-| ptat_stability (min 50 deg) | 66.3 | 68.7 | 68.6 | 64 | met |
+| tempco (min 1.2 %/C) | 1.38 |  | 1.29 | 1.51 | met |
+| tempco_mismatch (min 1.2 %/C) | 1.34 to 1.42 over 20 draws |  |  |  | met |
+| tcc_stability (min 50 deg) | 89.7 to 91.5 | 89.8 to 92.3 | 89.8 to 92.3 | 89.3 to 90.3 | met |
+| compliance (max 2 %) | 0.269 | 0.284 | 0.311 | 0.295 | met |
+| modulation_supply_stretch (max 2 %) | 0.883 | 0.666 | 1.13 | 1.09 | stretch, met |
+| apc_stability (min 50 deg) | 88.2 to 88.7 | 89.4 to 89.6 | 88.5 to 88.7 | 87.7 to 87.9 | met |
+| ptat_stability (min 50 deg) | 65.9 | 68.3 | 68.2 | 63.6 | met |
 | vbg_buffer_stability (min 50 deg) | 63.8 | 63.4 | 68.9 | 63.8 | met |
-| ptat_startup (max 20 us) | 0 to 3.31 | 0 to 5.16 | 0 to 4.24 | 0 to 3.01 | met |
-| test_pin (max 3 %) | 0.246 | 0.133 | 0.669 | 0.479 | met |
-| test_pin_mismatch (max 3 %) | 0.328 to 2.61 over 20 draws |  |  |  | met |
-| extinction_ratio (max 1.5 dB) | 0.617 | 0.511 | 0.511 | 0.802 | met |
-| model_agreement (max 4 %) | 0.614 | 0.701 | 0.701 | 0.601 | met |
+| ptat_startup (max 20 us) | 0 to 3.39 | 0 to 4.92 | 0 to 3.53 | 0 to 2.92 | met |
+| test_pin (max 3 %) | 0.247 | 0.134 | 0.669 | 0.48 | met |
+| test_pin_mismatch (max 3 %) | 0.237 to 2.11 over 20 draws |  |  |  | met |
+| extinction_ratio (max 1.5 dB) | 0.616 | 0.514 | 0.514 | 0.813 | met |
+| model_agreement (max 4 %) | 0.59 | 0.694 | 0.694 | 0.579 | met |
 | logic_bench (max 0 checks) | 0 |  |  |  | met |
 | logic_reset (max 0 bits) | 0 |  |  |  | met |
 | logic_setup (min 0 ns) | 1.5 |  |  |  | met |
 | logic_hold (min 0 ns) | 0.198 |  |  |  | met |
 | logic_route (max 0 markers) | 0 |  |  |  | met |
-| ceiling_total (max 21 mA) | 20.7 | 20.6 | 20.6 | 20.8 | met |
+| ceiling_total (max 21 mA) | 20.8 | 20.6 | 20.6 | 20.8 | met |
 | ceiling_reach (min 20 mA) | 20.3 | 20.2 | 20.2 | 20.3 | met |
-| clamp_imod_min (min 14 mA) | 15.8 | 14.4 | 14.4 | 15.9 | met |
-| clamp_imod_max (max 17 mA) | 16.3 | 16.2 | 16.2 | 16.5 | met |
-| test_pin_sequence (max 0.1 uA) | 0.0144 | 0.00656 | 0.0098 | 0.0299 | met |
-| sequence_peak (max 21 mA) | 14.9 | 20.5 | 10.8 | 20.6 | met |
-| sequence_overshoot (max 0.5 mA) | 4.89e-09 | 1.7e-08 | 0.000321 | 0.389 | met |
-| sequence_tail_gate (max 1.2 V) | 0.287 | 0.346 | 0.345 | 0.272 | met |
+| clamp_imod_min (min 14 mA) | 15.9 | 14.4 | 14.4 | 16 | met |
+| clamp_imod_max (max 17 mA) | 16.5 | 16.3 | 16.3 | 16.6 | met |
+| prbs_overshoot (max 5 %) | 27.6 | 18.5 | 18.1 | 22.5 | pending |
+| ceiling_total_tap (max 21 mA) | 20.9 | 20.7 | 20.7 | 21.1 | pending |
+| ceiling_reach_tap (min 20 mA) | 20.3 | 20.2 | 20.2 | 20.3 | met |
+| clamp_tap_min (min 14 mA) | 16 | 15.8 | 15.8 | 16.1 | met |
+| clamp_tap_max (max 17 mA) | 16.5 | 16.4 | 16.4 | 16.6 | met |
+| test_pin_sequence (max 0.1 uA) | 0.0151 | 0.0063 | 0.0107 | 0.0335 | met |
+| sequence_peak (max 21 mA) | 14.9 | 20.6 | 10.8 | 20.6 | met |
+| sequence_overshoot (max 0.5 mA) | 1.65e-08 | 2.04e-08 | 0.000322 | 0.367 | met |
+| sequence_tail_gate (max 1.2 V) | 0.286 | 0.348 | 0.345 | 0.272 | met |
 | lv_terminal_max (max 1.32 V) | 1.2 | 1.2 | 1.2 | 1.32 | met |
-| stack_margin (min 0.05 V) | 0.0976 | 0.0786 | 0.0634 | 0.117 | met |
-| vh_loop_stability (min 50 deg) | 79.1 | 86.7 | 81.1 | 76.1 | met |
-| modref_loop_stability (min 50 deg) | 105 | 105 | 107 | 105 | met |
+| stack_margin (min 0.05 V) | 0.105 | 0.0579 | 0.0689 | 0.123 | met |
+| vh_loop_stability (min 50 deg) | 79.9 | 86 | 82 | 76.5 | met |
+| modref_loop_stability (min 50 deg) | 106 | 106 | 107 | 105 | met |
+| pe_tap_weight (max 5 %) | 1.01 | 1.04 | 1.08 | 1.01 | met |
+| pe_tap_delay (150 to 260 ps) | 171 to 192 | 187 to 213 | 201 to 232 | 153 to 173 | met |
+| prbs25_bit_errors (max 0 bits) | 0 | 0 | 0 | 0 | met |
+| prbs25_eye (min 60 %) | 95.7 | 89.5 | 92 | 95.9 | met |
+| prbs25_jitter (max 80 ps) | 93.8 | 71.2 | 95.5 | 85.4 | pending |
+| prbs25_floor (min 0.5 mA) | 2.29 | 2.44 | 1.36 | 2.38 | met |
+| prbs25_eye_gain (min 5 %) |  | 6.37 |  |  | met |
+| pe_supply (max 5 mA) | 4.83 |  |  |  | met |
 
 The knee, tempco and collector-emitter voltage come from one set of sweeps: each start code at the MODSET that
 gives 6 mA at its knee, from 26 C below its coded temperature to 30 C above its knee, with code 0 carried on to
@@ -340,8 +350,9 @@ lost a point across its knee (design failures, Knee draw lost with the floors, a
 ## 2.5 Gb/s bench parts
 
 The 2.5 Gb/s mode is judged on a channel that closes the eye, so its testbench has a package and a laser with
-optical dynamics, and its eye is read after a reference receiver. The tap itself (PESET[2:0]) is not built yet, so
-`make prbs25` runs today's driver, which is the mode at PESET 0. No row judges it.
+optical dynamics, and its eye is read after a reference receiver. The rows prbs25_* and pe_supply judge it at PESET
+4, the datasheet's code for the specification's laser, and the deck runs PESET 0 too at every corner for the eye's
+gain.
 
 | Part | File | Model |
 |---|---|---|
@@ -358,18 +369,23 @@ and -40, 27 and 105 C and its resonance within 10 % of D sqrt(I - Ith) at two cu
 hold its response at its corner frequency.
 
 `benches/prbs25.sp` sends PRBS7 at 2.5 Gb/s from the power-control loop's operating point at 2 mW, with MODSET found
-for 10 mA of modulation at 27 C and then held at the corner's temperature, TCSTART 15 and TCSLOPE 0. The run fails
-if the power-control amplifier rests within 0.1 V of a rail. Figures of `make prbs25` at commit a45a605:
+for 10 mA of steady modulation (IMOD - I_T) at 27 C and then held at the corner's temperature, TCSTART 15 and
+TCSLOPE 0, at PESET 4 and then at PESET 0. The run fails if the power-control amplifier rests within 0.1 V of a
+rail. `make prbs25_codes` runs the pattern at every code at slow_hot, from which the code was chosen (datasheet,
+2.5 Gb/s mode). Figures of the clean-clone run of commit f1005db:
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| bit errors | 0 | 0 | 0 | 0 |
-| vertical eye after the receiver (% of steady OMA) | 59.8 | 48.4 | 39.7 | 67.1 |
-| crossing spread (ps) | 168 | 154 | 228 | 140 |
-| least laser current above threshold (mA) | 2.57 | 2.35 | 1.60 | 2.56 |
+| bit errors, PESET 4 | 0 | 0 | 0 | 0 |
+| vertical eye after the receiver, PESET 4 (% of steady OMA) | 95.7 | 89.5 | 92.0 | 95.9 |
+| vertical eye, PESET 0 | 89.9 | 83.2 | 83.4 | 90.7 |
+| crossing spread, PESET 4 (ps) | 93.8 | 71.2 | 95.5 | 85.4 |
+| crossing spread, PESET 0 (ps) | 117.9 | 95.3 | 123.7 | 107.8 |
+| least laser current above threshold, PESET 4 (mA) | 2.29 | 2.44 | 1.36 | 2.38 |
+| supply current over the pattern, PESET 4 (mA) | 4.83 | 4.93 | 3.36 | 4.42 |
 
-The eye is narrowest at slow_cold, where the driver's slow current fall (design failures, Slow fall of the output
-current) closes it more than the laser does. A run takes about 3.3 to 3.5 CPU minutes.
+The crossing spread misses its 80 ps at typical and at the cold corners and stands in `signoff/pending`. A run of
+the deck takes 6.8 to 7.6 CPU minutes, over the plan's 3, because it runs two patterns.
 
 ## Tools
 
@@ -415,47 +431,49 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-The last whole CI run took 61 minutes (3646 s) of wall time and ended with exit 0 (`bash .ci/run` on a clean
-clone of commit f36f4fa, 8 cores, empty HOME, CI=true). Its runs' spans add to 390.5 CPU minutes in 124 simulation
-and flow runs (`run_cost.py`), about 195 minutes on 2 cores. That misses both the plan's 230 CPU minutes and its 110
-minutes on 2 cores. The circuit costs what it did: a knee run at typical took 27,465 Newton iterations against
-27,562 in the run of commit 6617327, and a test-pin run 11,776 against 11,776, while their spans took 5.45 and 1.41
-minutes against 2.55 and 0.57. So the
-machine ran each iteration about 2.2 times slower than in the run of commit 6617327 (160.2 CPU minutes, 25
-minutes), and on 2 cores this run would go past the CI cut-off of 120 minutes. The changes since that run add one dc
-sweep to each ceiling run and the soft start to each sequence run; the supply deck at maxord 2 takes fewer points.
-The operating-point grid (`make opcheck`, four jobs) ran beside the faults check, which runs two runs at a time and
-took 662 s. An earlier whole run of commit 79567bd, with other simulations on the machine, took 62 minutes and
-413.9 CPU minutes and gave the same table of rows. In that run the drawn core's configuration ran on one core beside
-the driver's on seven. Its typical knee run started as the fast_cold run ended and took 5.6 minutes, as the others
-did, but signoff writes a corner's deck before it waits for a core and keeps two corners started, so that
-deck waited through the slow_cold and fast_cold runs and its span of 18.24 minutes counts the wait. `make test` now
-runs the driver's configuration on every core and then the drawn core's on three, one for each knee corner.
+The last whole CI run took 69 minutes (4132 s) of wall time and ended with exit 2 (`bash .ci/run` on a clean
+clone of commit f1005db, 8 cores, empty HOME, CI=true). tcc_core ended in SIGNOFF PASS, and vcsel_driver failed
+only on its model bench, whose cell list lacked the tap's two cells, so the model rows and the planted model fault
+gave no value. With that list mended (commit 4335af1), the model bench met both its rows at the four corners
+and its planted fault failed extinction_ratio at typical (2.02 dB), each run by `signoff sim` alone; the whole
+run was not repeated. Its runs' spans add to 441.9 CPU minutes in 136 simulation and flow runs (`run_cost.py`),
+at least 221 minutes on 2 cores, with the model bench's runs stopped at their first error, so a whole run with the
+model bench mended takes about 15 CPU minutes more. That misses the plan's 230 CPU minutes and 110 minutes on 2
+cores by about a factor of two, and on 2 cores the run would pass the 120-minute cut-off. The knee bench is the
+largest part (167.5 CPU minutes in 23 runs), and the 2.5 Gb/s deck runs its pattern at PESET 4 and at PESET 0 at
+every corner (28.0). `make test` runs the driver's configuration on every core and then the drawn core's on three,
+one for each knee corner, so the drawn core's knee spans now count no wait (5.58 and 6.63 minutes). The knee and
+model decks skip ngspice's direct Newton attempt for points from zero, which saves 6 to 8 % of their iterations,
+and the drawn core's netlist leaves out Magic's capacitors under 0.5 fF (971 of 1240, 80 of 1145 fF), which moved
+no knee figure beyond its printed digits.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
-| tcc_core/spec/knee | 3 | 18.24 | 6.22 | 36.5 |
-| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 5.46 | 5.94 | 16.6 |
+| tcc_core/spec/knee | 3 | 5.58 | 6.63 | 18.1 |
+| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 5.17 | 5.93 | 16.0 |
 | vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 5.47 | 5.19 | 21.6 |
-| vcsel_driver/spec/apc_loop | 8 |  |  | 12.2 |
-| vcsel_driver/spec/ceiling | 4 | 1.75 | 2.23 | 7.9 |
-| vcsel_driver/spec/compliance | 4 | 1.46 | 2.25 | 7.3 |
-| vcsel_driver/spec/knee | 23 | 5.45 | 6.31 | 144.8 |
-| vcsel_driver/spec/model | 4 | 3.77 | 4.66 | 17.1 |
-| vcsel_driver/spec/modref_loop | 4 | 1.47 | 1.40 | 6.2 |
-| vcsel_driver/spec/prbs | 4 | 4.62 | 4.30 | 17.2 |
-| vcsel_driver/spec/ptat_loop | 4 | 0.49 | 0.54 | 2.1 |
-| vcsel_driver/spec/sequence | 4 | 6.36 | 5.89 | 26.8 |
-| vcsel_driver/spec/startup | 8 |  |  | 14.5 |
-| vcsel_driver/spec/supply | 4 | 1.61 | 1.56 | 7.3 |
-| vcsel_driver/spec/tcc_loop | 8 |  |  | 5.1 |
-| vcsel_driver/spec/testpin | 24 | 1.41 | 1.92 | 34.0 |
-| vcsel_driver/spec/tmc_flow | 1 | 3.11 |  | 3.1 |
+| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 3.39 | 3.67 | 14.2 |
+| vcsel_driver/faults/fault_tap/run/spec/pe_tap | 4 | 1.85 | 2.16 | 7.0 |
+| vcsel_driver/spec/apc_loop | 8 |  |  | 13.6 |
+| vcsel_driver/spec/ceiling | 4 | 3.24 | 3.90 | 14.2 |
+| vcsel_driver/spec/compliance | 4 | 1.83 | 3.22 | 9.7 |
+| vcsel_driver/spec/knee | 23 | 6.79 | 7.79 | 167.5 |
+| vcsel_driver/spec/model | 4 | 1.80 | 2.67 | 8.9 |
+| vcsel_driver/spec/modref_loop | 4 | 1.79 | 1.80 | 7.8 |
+| vcsel_driver/spec/pe_tap | 4 | 1.34 | 2.11 | 6.2 |
+| vcsel_driver/spec/prbs | 4 | 6.01 | 5.60 | 22.0 |
+| vcsel_driver/spec/prbs25 | 4 | 7.57 | 6.79 | 28.0 |
+| vcsel_driver/spec/ptat_loop | 4 | 0.54 | 0.62 | 2.3 |
+| vcsel_driver/spec/sequence | 4 | 6.94 | 6.86 | 30.2 |
+| vcsel_driver/spec/startup | 8 |  |  | 13.3 |
+| vcsel_driver/spec/supply | 4 | 1.56 | 1.94 | 8.0 |
+| vcsel_driver/spec/tcc_loop | 8 |  |  | 6.1 |
+| vcsel_driver/spec/testpin | 24 | 1.31 | 1.87 | 34.6 |
+| vcsel_driver/spec/tmc_flow | 1 | 3.07 |  | 3.1 |
 | vcsel_driver/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/spec/vbg_loop | 4 | 0.51 | 0.56 | 2.2 |
-| vcsel_driver/spec/vh_loop | 4 | 1.85 | 2.00 | 8.1 |
-| all | 124 | | | 390.5 |
+| vcsel_driver/spec/vbg_loop | 4 | 0.58 | 0.60 | 2.4 |
+| vcsel_driver/spec/vh_loop | 4 | 2.00 | 1.96 | 8.7 |
+| all | 136 | | | 441.9 |
 
 A knee run at typical took 3.2 CPU minutes alone and 6.5 in the whole run, and a test-pin run 0.5 and 0.86,
 against 9.4 and 1.3 in the run of commit c0fa1a3. Each run finds the first point of each analysis from zero and
@@ -518,6 +536,14 @@ MODSET 8, as on the circuit of commit 3f15c95, which failed the same three and o
 40) that now converges. Which of these points needs a fallback belongs to the path from zero as much as to the
 circuit, and no bench of the whole run finds a point at -40 C and 1.32 V from zero. The grid's largest sg13_lv
 difference is 1.320 V, on XMVHHOLD's gate at VDDC.
+
+The predriver that meets the edge limit lost points there. On its circuit of commit 587bbb4, before the tap was
+joined, the grid found 276 of the 288 points (`make opcheck`, typical and fast_cold at all 72). Six points at ss,
+-40 C and VDDC 1.32 V fail in every fallback at each of slow_hot and slow_cold: TCSTART 0 with MODSET 8, 40 and 127,
+TCSTART 7 with MODSET 0 and 40, and TCSTART 15 with MODSET 40. Either of two of its changes alone, the 800 um pass
+device or the small level-shift devices, makes the point at TCSTART 0 and MODSET 8 fail, and the design needs both
+(design failures, Operating points lost at ss, -40 C and 1.32 V). The grid has not been run on the circuit with the
+tap.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

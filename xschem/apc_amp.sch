@@ -567,7 +567,7 @@ C {lab_pin.sym} 4220 3270 0 0 {name=l414 lab=IBIASREF}
 C {lab_pin.sym} 4180 3300 0 1 {name=l415 lab=PESET0}
 C {lab_pin.sym} 4220 3330 0 0 {name=l416 lab=CT0}
 C {lab_pin.sym} 4220 3300 0 0 {name=l417 lab=VSS}
-T {drain switch, a gate switch would leave the slice at the mirror} 4270 3340 0 0 0.16 0.16 {}
+T {drain switch, as for every slice trim here, since a trim switched at its gate failed once} 4270 3340 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4620 3000 0 0 {name=M33T1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4640 2970 0 0 {name=l418 lab=CT1}
 C {lab_pin.sym} 4600 3000 0 1 {name=l419 lab=IMODCOPY}

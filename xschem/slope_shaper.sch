@@ -343,7 +343,7 @@ T {clamp reference from apc_amp} 2960 1365 0 0 0.35 0.35 {}
 C {ipin.sym} -400 520 0 0 {name=p13 lab=PESET0}
 C {ipin.sym} -400 560 0 0 {name=p14 lab=PESET1}
 C {ipin.sym} -400 600 0 0 {name=p15 lab=PESET2}
-T {clamp with the tap, i_max cut to 12 / (1 + w) units of 16} 4200 405 0 0 0.35 0.35 {}
+T {clamp with the tap, i_max cut a quarter unit a code step, within 0.9 % of 12 / (1 + w) units of 16} 4200 405 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 480 0 0 {name=MPI0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 450 0 0 {name=l264 lab=VDDA}
 C {lab_pin.sym} 4180 480 0 1 {name=l265 lab=PESET0}

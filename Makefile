@@ -10,7 +10,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 LAYOUTS := build/layout/tcc_core.gds build/layout/tcc_core.spice
 comma := ,
 
-.PHONY: all netlist stimulus cosim layout picture sim opcheck prbs25 prbs25_codes logic test unit signoff clean
+.PHONY: all netlist stimulus cosim layout picture sim opcheck prbs25 prbs25_codes prbs25_wire logic test unit signoff clean
 
 all: netlist stimulus cosim layout
 
@@ -137,6 +137,16 @@ prbs25_codes: all
 	@mkdir -p $(dir $(PRBS25_CODES_OUT))
 	signoff sim signoff/vcsel_driver.toml prbs25_codes --corner slow_hot --samples 0 --at peset=0,1,2,3,4,5,6,7 \
 		--out $(PRBS25_CODES_OUT) -j $(PRBS25_CODES_JOBS)
+
+PRBS25_WIRE_OUT ?= build/prbs25_wire
+PRBS25_WIRE_JOBS ?= 4
+
+# the 2.5 gb/s deck at slow_hot over the bond wire's range, at the datasheet's code and at pre-emphasis off
+prbs25_wire: all
+	@rm -rf $(PRBS25_WIRE_OUT)
+	@mkdir -p $(dir $(PRBS25_WIRE_OUT))
+	signoff sim signoff/vcsel_driver.toml prbs25 --corner slow_hot --samples 0 --at wire_nh=0.3,0.5,0.7,1.0,1.5 \
+		--out $(PRBS25_WIRE_OUT) -j $(PRBS25_WIRE_JOBS)
 
 LOGIC_OUT ?= build/logic
 

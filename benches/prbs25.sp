@@ -5,6 +5,8 @@ prbs7 at 2.5 gb/s and 10 ma modulation into the package and the dynamic laser, f
 .control
 let weight = deck_peset
 echo "peset = $&weight"
+let wire = deck_wire_nh
+echo "wire_nh = $&wire"
 set table = prbs25.txt
 .include prbs25_run.inc
 

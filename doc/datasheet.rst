@@ -351,6 +351,58 @@ and take the lowest code within half a point of the widest eye at the slow corne
 laser carries IBIAS alone, so the code must also leave IBIAS at least 0.5 mA above the laser's threshold at the
 coldest temperature and lowest power in use (the deck prints this floor as prbs25.floor_ma).
 
+The bond wire moves these figures little over its usual range. ``make prbs25_wire`` runs the deck at slow_hot
+with both bond wires from 0.3 to 1.5 nH (circuit of commit 8ef0f7f, transistors). The wire and the pad's 0.3 pF
+peak the current into the laser slightly, so the eye opens as the wire grows at both codes, while the crossing
+spread and the floor after a falling edge get a little worse and the tap's gain falls from 6.7 to 5.8 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 16 16 12 14
+
+   * - bond wire (nH)
+     - eye at PESET 4 (%)
+     - eye at PESET 0 (%)
+     - spread at PESET 4 (ps)
+     - spread at PESET 0 (ps)
+     - eye gain (points)
+     - floor (mA)
+   * - 0.3
+     - 87.4
+     - 80.7
+     - 69.9
+     - 93.4
+     - 6.7
+     - 2.52
+   * - 0.5
+     - 88.5
+     - 81.9
+     - 70.6
+     - 94.3
+     - 6.5
+     - 2.49
+   * - 0.7
+     - 89.5
+     - 83.2
+     - 71.1
+     - 95.3
+     - 6.4
+     - 2.44
+   * - 1.0
+     - 91.0
+     - 85.0
+     - 72.0
+     - 96.9
+     - 6.0
+     - 2.38
+   * - 1.5
+     - 93.2
+     - 87.3
+     - 73.8
+     - 99.5
+     - 5.8
+     - 2.27
+
 .. figure:: prbs25_eye.png
 
    Received light at 2.5 Gb/s at slow_hot after the reference receiver, at PESET 0 and at PESET 4, from the

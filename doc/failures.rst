@@ -2256,7 +2256,17 @@ Ceiling copy of the tap current short at 105 C
   IMOD from -40 to 105 C, but the bias fell by 0.01 mA where the copy should have taken 0.22 mA off it at 105 C,
   and the shortfall grows from about 3 % of I_T at -40 C to about 9 % at 105 C. Drain switches ten times wider
   gave 21.11 mA, so their drop is not the cause, and the tap pair at the main switch's density of 4 um a tail unit
-  gave 21.10 mA. The cause is not found yet, and the PESET 7 ceiling rows stand as rows of their own.
+  gave 21.10 mA. The PESET 7 ceiling rows stand as rows of their own.
+
+  Traced at fast_cold and 105 C with ammeters on M33 and the copy's slices in a copy of the ceiling deck (CEILSET
+  12, MODSET 127): the slices carry exactly 17.5 % of M33 (23.27 of 133.07 uA), the copy is 156.3 uA at PESET 7
+  against 156.4 at PESET 0, and IBIAS is 4.857 mA at both codes, so the copy and the ceiling work. The excess is
+  the output's own IMOD + I_T, 16.24 mA against 15.98 mA at PESET 0, because the tap carries 17.8 % of IMOD
+  (2.454 of 13.787 mA) and the tail's current runs ahead of its copy under the clamp. At PESET 0 the ratio of
+  IMOD to the copy reads 100.5, 101.1 and 102.1 at MODSET 60, 90 and 127, all clamped at 15.9 to 16.0 mA, so the
+  deeper the clamp acts the further the copy falls behind the tail, by 1.6 % over that range. Not mended yet: a
+  copy taken after the clamp, from the current that the tail mirrors, would remove the second part, and the tap's
+  groups sized for 17.5 % at the clamp the first.
 
 Slice drains left on leakage while EN is low
   The first ceiling copy of I_T left each slice's drain node connected only to an off slice and an off switch

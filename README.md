@@ -135,7 +135,7 @@ units at every code. The ceiling bench reads I(OUTP) + I(OUTN) with data high an
 with data low plus I(OUTN) with data high, at PESET 0 for the rows of the 1.25 Gb/s driver and at PESET 7 for
 rows of their own. At PESET 0 every figure of the 1.25 Gb/s driver is read with the tap present.
 
-## Drawn core## Drawn core
+## Drawn core
 
 tcc_core is drawn by `layout/tcc_core.tcl`, a Magic script that places the kit's own devices and wires them. The
 transistors, resistors, ties and the Miller capacitor come from the kit's KLayout PCells (`layout/devices.py`), and
@@ -371,8 +371,9 @@ hold its response at its corner frequency.
 `benches/prbs25.sp` sends PRBS7 at 2.5 Gb/s from the power-control loop's operating point at 2 mW, with MODSET found
 for 10 mA of steady modulation (IMOD - I_T) at 27 C and then held at the corner's temperature, TCSTART 15 and
 TCSLOPE 0, at PESET 4 and then at PESET 0. The run fails if the power-control amplifier rests within 0.1 V of a
-rail. `make prbs25_codes` runs the pattern at every code at slow_hot, from which the code was chosen (datasheet,
-2.5 Gb/s mode). Figures of the clean-clone run of commit f1005db:
+rail. `make prbs25_codes` runs the pattern at every code at slow_hot, from which the code was chosen, and `make
+prbs25_wire` runs the deck at slow_hot with the bond wires at 0.3, 0.5, 0.7, 1.0 and 1.5 nH (datasheet, 2.5 Gb/s
+mode, for the figures of both). Figures of the clean-clone run of commit f1005db:
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|

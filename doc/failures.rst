@@ -2264,7 +2264,9 @@ Ceiling copy of the tap current short at 105 C
   the output's own IMOD + I_T, 16.24 mA against 15.98 mA at PESET 0, because the tap carries 17.8 % of IMOD
   (2.454 of 13.787 mA) and the tail's current runs ahead of its copy under the clamp. At PESET 0 the ratio of
   IMOD to the copy reads 100.5, 101.1 and 102.1 at MODSET 60, 90 and 127, all clamped at 15.9 to 16.0 mA, so the
-  deeper the clamp acts the further the copy falls behind the tail, by 1.6 % over that range. Not mended yet: a
+  deeper the clamp acts the further the copy falls behind the tail, by 1.6 % over that range. IMODREF sits at
+  0.66 V and IMODCOPY at 0.79 V there, so the clamp's sinks MNOA and MNOB, which take the same excess from each,
+  work at drains 135 mV apart, which would explain a gap that grows with the excess (not tried). Not mended yet: a
   copy taken after the clamp, from the current that the tail mirrors, would remove the second part, and the tap's
   groups sized for 17.5 % at the clamp the first.
 

@@ -36,19 +36,22 @@ let apc_resp = deck_resp
 set trim_total = "i(vmeas_p) - i(vtrim)"
 alterparam hold = 1m
 alterparam resp = 0
-.include ceilset_search.inc
+.include ceilset_bracket.inc
 alterparam hold = 1e12
 alterparam resp = $&apc_resp
-.include apcset_search.inc
+.include apcset_bracket.inc
 
 * the light at the corner against what the trimmed code gave at 27 c
 reset
+option noopiter
 op
+rusage totiter
 let light_mw = v(light) * 1000
 let light_error_pct = 100 * abs(light_mw / apc_trim_mw - 1)
 echo "light_mw = $&light_mw"
 echo "light_error_pct = $&light_error_pct"
 ac dec 20 1 100meg
+rusage totiter
 let gain = -v(light) / v(light_pd)
 let re = real(gain)
 let im = imag(gain)

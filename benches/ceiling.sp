@@ -19,7 +19,7 @@ rtemperature temperature 0 1k
 save i(vtrim) i(vmeas_n) v(temperature)
 set trim_total = "-i(vtrim)"
 
-.include ceilset_search.inc
+.include ceilset_bracket.inc
 
 * that code over temperature at the corner's supplies, swept down from the hot end, at pre-emphasis off and at
 * its largest weight. in dc the delayed data equals the data, so the peak at outp is never seen there: the total
@@ -48,7 +48,9 @@ foreach weight 0 7
   alterparam modset = 127
   alterparam data = 1
   reset
+  option noopiter
   dc temp 105 -40 -5
+  rusage totiter
   let total = -i(vtrim) + i(vmeas_n)
   let outn_high = i(vmeas_n)
   set high_plot = $curplot
@@ -68,7 +70,9 @@ foreach weight 0 7
   * diode at low codes
   alterparam modset = 13
   reset
+  option noopiter
   dc temp 105 -40 -5
+  rusage totiter
   let total = -i(vtrim) + i(vmeas_n)
   let case_max_ma = 1000 * vecmax(total)
   let case_min_ma = 1000 * vecmin(total)
@@ -84,7 +88,9 @@ foreach weight 0 7
   alterparam modset = 127
   alterparam data = -1
   reset
+  option noopiter
   dc temp 105 -40 -5
+  rusage totiter
   let total = -i(vtrim) + i(vmeas_n)
   let imod = i(vmeas_n) + {$high_plot}.outn_high
   let case_max_ma = 1000 * vecmax(total)

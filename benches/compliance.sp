@@ -28,7 +28,7 @@ let cathode_deck = deck_cathode
 set trim_total = "-i(vcathode)"
 alterparam force = 3.3
 alterparam cathode = 1.0
-.include ceilset_search.inc
+.include ceilset_bracket.inc
 alterparam force = $&force_deck
 alterparam cathode = $&cathode_deck
 
@@ -36,13 +36,15 @@ alterparam cathode = $&cathode_deck
 alterparam data = -1
 let target = 12m
 let force = 0
-.include modset_search.inc
+.include modset_bracket.inc
 
 * force for 20 ma into outp at 1.4 v, data high, swept down from the ceiling so that every branch starts on
 alterparam data = 1
 reset
+option noopiter
 save i(vcathode)
 dc vforce 3.0 0.4 -0.04
+rusage totiter
 meas dc force_20ma when i(vcathode)=-20m cross=1
 let const.force = force_20ma
 
@@ -54,6 +56,7 @@ save @n.xdut.xoutput.xmcasp.nsg13_hv_nmos[vds] @n.xdut.xoutput.xmcasp.nsg13_hv_n
 save @n.xdut.xoutput.xmbias.nsg13_lv_nmos[vds] @n.xdut.xoutput.xmbias.nsg13_lv_nmos[vdss]
 save @n.xdut.xoutput.xmcasb.nsg13_hv_nmos[vds] @n.xdut.xoutput.xmcasb.nsg13_hv_nmos[vdss]
 dc vcathode 1.4 0.8 -0.05
+rusage totiter
 let cathode = v(outp)
 let sink = -i(vcathode)
 let tail = @n.xdut.xoutput.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xoutput.xmtail.nsg13_lv_nmos[vdss]

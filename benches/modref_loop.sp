@@ -17,7 +17,7 @@ rtemperature temperature 0 1k
 set wr_singlescale
 set wr_vecnames
 let target = 2m
-.include modset_search.inc
+.include modset_bracket.inc
 
 * imod at 2 ma (low), then modset 127, where imod stands at the clamp or the dac's top
 set name = low
@@ -27,9 +27,11 @@ foreach case 0 1
     set name = clamp
   end
   reset
+  option noopiter
   save v(xdut.vbn) v(xdut.vbnref) v(xdut.imodref) v(xdut.xoutput.dref) v(xdut.xoutput.tref) v(xdut.xoutput.tail) v(temperature) i(vmeas_n)
 
   op
+  rusage totiter
   let imod_ma = 1e3 * i(vmeas_n)
   let vbn_v = v(xdut.vbn)
   let imodref_v = v(xdut.imodref)
@@ -42,6 +44,7 @@ foreach case 0 1
   * the probe drives the unit's gate, whose load is a fraction of vbn's, so one voltage injection reads the loop
   alter @v.xdut.vmodref_probe[acmag] = 1
   ac dec 20 100 10g
+  rusage totiter
   let gain = -v(xdut.vbn) / v(xdut.vbnref)
   let re = real(gain)
   let im = imag(gain)

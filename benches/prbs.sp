@@ -21,14 +21,17 @@ vatest atest 0 1.0
 .control
 * modset for 10 ma, data held low
 let target = 10m
-.include modset_search.inc
+.include modset_bracket.inc
 
 * pattern from the operating point with the data balanced
 alterparam modset = $&code
 alterparam hold = 0
 reset
+option noopiter
 save time i(vmeas_p) i(vmeas_n) v(light) i(vdda) i(vddc)
+echo "analysis pattern"
 tran 5p 111n 0 20p
+rusage totiter
 let i_outp = i(vmeas_p)
 let i_outn = i(vmeas_n)
 let idd = -i(vdda) - i(vddc)

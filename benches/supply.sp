@@ -18,8 +18,9 @@ vatest atest 0 1.0
 let index = 0
 let point = 0
 let target = 6m
-.include modset_search.inc
+.include modset_bracket.inc
 reset
+option noopiter
 
 * both supplies, at the corner's process and temperature, in one transient that visits the nine cases in a
 * serpentine, so that only its first point is found from zero. separate dc points failed from zero at slow_cold

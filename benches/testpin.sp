@@ -58,6 +58,10 @@ let starts[3] = reads[4]
 compose stream values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1 0 0 0 1 0 0 1 0 0 1 0 0 1 1 0 0
 let level = deck_vcore
 
+* every point from zero goes straight to gmin stepping, since direct newton never finds the whole driver's
+* point from zero and its diverging iterates cost more than the gmin steps that follow
+option noopiter
+
 * forces for 10 and 1 ma of bias, from the ceiling down, in steps fine enough for the bias's turn-on near 1 ma
 echo "analysis force_sweep"
 dc vforce 0.9 0.45 -0.002

@@ -19,7 +19,7 @@ rtemperature temperature 0 1k
 set wr_singlescale
 set wr_vecnames
 let target = 2m
-.include modset_search.inc
+.include modset_bracket.inc
 
 * imod at 2 ma (low), then modset 127, where imod stands at the clamp or the dac's top
 set name = low
@@ -29,11 +29,13 @@ foreach case 0 1
     set name = clamp
   end
   reset
+  option noopiter
   save v(xdut.vh_gate) v(xdut.vh_amp) v.xdut.vvh_probe#branch v(temperature) i(vmeas_n)
   save v(xdut.vh) v(xdut.vbn) v(xdut.xpredriver.trv) v(xdut.xpredriver.trvs) v(xdut.xpredriver.tgt) v(xdut.xoutput.tail) v(vddc)
   save v(xdut.gp) v(xdut.gn) @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmtail.nsg13_lv_nmos[vdss]
 
   op
+  rusage totiter
   let imod_ma = 1e3 * i(vmeas_n)
   let vh_v = v(xdut.vh)
   let tail_v = v(xdut.xoutput.tail)
@@ -54,6 +56,7 @@ foreach case 0 1
   alter @v.xdut.vvh_probe[acmag] = 1
   alter @ivh_probe[acmag] = 0
   ac dec 20 100 10g
+  rusage totiter
   let voltage_ratio = -v(xdut.vh_amp) / v(xdut.vh_gate)
   let re = real(voltage_ratio)
   let im = imag(voltage_ratio)
@@ -62,6 +65,7 @@ foreach case 0 1
   alter @v.xdut.vvh_probe[acmag] = 0
   alter @ivh_probe[acmag] = 1
   ac dec 20 100 10g
+  rusage totiter
   let into_amplifier = v.xdut.vvh_probe#branch
   let current_ratio = into_amplifier / (1 - into_amplifier)
   let re = real(current_ratio)

@@ -19,10 +19,15 @@ set wr_vecnames
 let code = 0
 let second = 10
 let index = 0
-save v(xdut.xmodulation.tcc_amp) v(xdut.xmodulation.tcc_drive) v(temperature)
-op
-if v(temperature) gt 80
-  let const.second = 15
+
+* the second start code follows the deck's temperature, taken from its .temp card, because an operating point
+* only to read it would cost a point from zero
+if $?temp eq 0
+  echo "tcc_loop: the deck sets no temperature"
+  quit 1
+end
+if $temp gt 80
+  let second = 15
 end
 
 * start codes 0 and 10 at 60 c, 0 and 15 at 105 c, then test tap a
@@ -34,8 +39,11 @@ while index lt 3
     alterparam select = 3
   end
   reset
+  option noopiter
+  save v(xdut.xmodulation.tcc_amp) v(xdut.xmodulation.tcc_drive)
   alter @v.xdut.xmodulation.vtcc_probe[acmag] = 1
   ac dec 20 10 1g
+  rusage totiter
   let gain = -v(xdut.xmodulation.tcc_amp) / v(xdut.xmodulation.tcc_drive)
   let re = real(gain)
   let im = imag(gain)

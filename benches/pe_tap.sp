@@ -36,7 +36,6 @@ let code = 0
 * the bits, whose first point also gives imod at code 64. the code search reads imod as the main pair's own
 * current, which a tap steered the wrong way cannot reach, so that such a tap still gets its weight read
 option maxord=2
-option noopiter
 save v(xdut.gp) v(xdut.gn) v(xdut.tp0) v(xdut.tn0) v(xdut.tp1) v(xdut.tn1) v(xdut.tp2) v(xdut.tn2)
 save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids] v(temperature)
 echo "analysis bits"
@@ -72,11 +71,9 @@ if near eq 64
 end
 alterparam modset = $&near
 reset
-option noopiter
 save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids] v(temperature)
 echo "analysis modset_near"
 op
-rusage totiter
 let imod_near = @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] + @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
 let const.code = floor(near + (6m - imod_near) * (64 - near) / (imod_64 - imod_near) + 0.5)
 if code gt 127
@@ -91,7 +88,6 @@ echo "modset_code = $&code"
 * code flips its down-shifters and is found from zero, even with 400 iterations allowed
 alterparam modset = $&code
 reset
-option noopiter
 save i(vmeas_n) v(temperature) v(peset_code) v(data_static)
 save @n.xdut.xoutput.xmswp.nsg13_lv_nmos[ids] @n.xdut.xoutput.xmswn.nsg13_lv_nmos[ids]
 echo "analysis weight"

@@ -525,10 +525,12 @@ failures, MODSET search as one dc sweep of the code). The searches are in `bench
 The sequence and 2.5 Gb/s decks still use the earlier searches. The TCC loop deck reads its temperature from the
 `.temp` card rather than from an operating point, and the decks below go straight to gmin stepping (noopiter)
 at every point from zero. Each run below was made with `signoff sim signoff/vcsel_driver.toml BENCH --corner C
---samples 0 -j 1`, before (commit 8ef0f7f) and after on the same day. Apart from the counts of points and
-Newton iterations, every figure that the runs print is the same within 1e-5 of its value: the codes and trims,
-the PRBS, test-pin, ceiling and compliance figures, the phase margins and the supply's IMOD. The CPU minutes are the span from the deck to its run.log, taken where
-`-j 1` ran a bench's runs one after another.
+--samples 0`, before (commit 8ef0f7f) and after on the same day. Apart from the
+counts of points and Newton iterations, every figure that the runs print is the same within 1e-5 of its value:
+the codes and trims, the PRBS, test-pin, ceiling and compliance figures, the phase margins and the supply's
+IMOD. The CPU minutes are each run's span from its deck to its run.log. The runs after the change of apc_loop,
+and both sets of tcc_loop, were made with `-j 1`, which runs a bench's cases one after another and writes every
+post log at the end, so their spans start at the end of the case before.
 
 | Bench | corner | CPU minutes before | after | points from zero before | after |
 |---|---|---|---|---|---|

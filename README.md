@@ -515,46 +515,54 @@ the drawn core's capacitor floor took 5.05 against 5.49 CPU minutes at typical a
 (`signoff sim ... knee --samples 0`, timed with `/usr/bin/time`), with the same figures except knee.error_c at
 typical, 0.233613 against 0.233614. Single runs on this shared machine spread from 4.8 to 5.7 minutes.
 
-The trim and code searches (MODSET, CEILSET and APCSET) stop as soon as two adjacent codes bracket the target,
-and each trial after the first lies on the line through the last two. The MODSET search starts at the code that
-0.163 mA a code foretells, and the CEILSET search foretells its second trial from code 31 alone, because code 0
-gives about 0.68 of code 31's total at typical and at slow_cold. Every trial is an operating point of its own: in
-a dc sweep of the code each code step lost its continuation and cost as much as a point from zero (design
-failures, MODSET search as one dc sweep of the code). The searches are in `benches/modset_bracket.inc`,
-`ceilset_bracket.inc` and `apcset_bracket.inc`, and `tests/test_code_search.py` runs them on stand-in circuits.
-The sequence and 2.5 Gb/s decks still use the earlier searches. The TCC loop deck reads its temperature from the
-`.temp` card rather than from an operating point, and the decks below go straight to gmin stepping (noopiter)
-at every point from zero. Each run below was made with `signoff sim signoff/vcsel_driver.toml BENCH --corner C
---samples 0`, before (commit 8ef0f7f) and after on the same day. Apart from the
-counts of points and Newton iterations, every figure that the runs print is the same within 1e-5 of its value:
-the codes and trims, the PRBS, test-pin, ceiling and compliance figures, the phase margins and the supply's
-IMOD. The CPU minutes are each run's span from its deck to its run.log. The runs after the change of apc_loop,
-and both sets of tcc_loop, were made with `-j 1`, which runs a bench's cases one after another and writes every
-post log at the end, so their spans start at the end of the case before.
+The trim and code searches (MODSET, CEILSET and APCSET) stop as soon as two adjacent codes bracket the target, and
+each trial after the first lies on the line through the last two. The MODSET search starts at the code that 0.163
+mA a code foretells, and the CEILSET search foretells its second trial from code 31 alone, because code 0 gives
+about 0.68 of code 31's total at typical and at slow_cold. Every trial is an operating point of its own: in a dc
+sweep of the code each code step lost its continuation and cost as much as a point from zero (design failures,
+MODSET search as one dc sweep of the code). The searches are in `benches/modset_bracket.inc`, `ceilset_bracket.inc`
+and `apcset_bracket.inc`, and `tests/test_code_search.py` runs them on stand-in circuits. The sequence and 2.5 Gb/s
+decks still use the earlier searches. The TCC loop deck reads its temperature from the `.temp` card rather than
+from an operating point, and the decks below go straight to gmin stepping (noopiter) at every point from zero.
+
+Each run below was made with `signoff sim signoff/vcsel_driver.toml BENCH --corner C --samples 0`, before (commit
+8ef0f7f) and after on the same day. Apart from the counts of points and Newton iterations, every figure that the
+runs print is the same within 5e-5 of its value: the codes and trims, the PRBS, test-pin, ceiling and compliance
+figures, the phase margins and the supply's IMOD. The one exception is trim_error_steps at fast_cold (0.498133
+against 0.49808), where the trimmed code lies nearly half a step from the target and the step is now read between
+the two codes that bracket it, not toward the code tried last. The CPU minutes are each run's span from its deck to
+its run.log. The runs of apc_loop after the change, both sets of tcc_loop and every run at fast_cold and slow_hot
+were made with `-j 1`, which runs a bench's cases one after another and writes every post log at the end, so their
+spans start at the end of the case before.
 
 | Bench | corner | CPU minutes before | after | points from zero before | after |
 |---|---|---|---|---|---|
-| prbs | typical | 4.89 | 3.35 | 5 | 3 |
-| prbs | slow_cold | 4.38 | 3.84 | 4 | 4 |
-| testpin | typical | 1.20 | 1.09 | 3 | 3 |
-| testpin | slow_cold | 1.48 | 1.40 | 5 | 5 |
-| ceiling | typical | 2.65 | 2.26 | 13 | 12 |
-| ceiling | slow_cold | 3.53 | 2.51 | 18 | 16 |
-| compliance | typical | 1.40 | 1.23 | 9 | 8 |
-| compliance | slow_cold | 2.85 | 2.03 | 15 | 13 |
-| apc_loop, resp 0.05 | typical | 1.55 | 1.09 | 8 | 7 |
-| apc_loop, resp 0.5 | typical | 1.56 | 1.12 | 8 | 7 |
-| apc_loop, resp 0.05 | slow_cold | 1.43 | 0.94 | 9 | 6 |
-| apc_loop, resp 0.5 | slow_cold | 1.37 | 1.09 | 9 | 7 |
-| vh_loop | typical | 1.34 | 1.11 | 9 | 8 |
-| modref_loop | typical | 1.13 | 0.88 | 7 | 6 |
-| supply | typical | 1.27 | 1.00 | 4 | 3 |
+| prbs | typical | 4.87 | 3.34 | 5 | 3 |
+| prbs | slow_cold | 4.36 | 3.82 | 4 | 4 |
+| prbs | slow_hot | 3.71 | 3.56 | 6 | 5 |
+| testpin | typical | 1.19 | 1.08 | 3 | 3 |
+| testpin | slow_cold | 1.46 | 1.39 | 5 | 5 |
+| ceiling | typical | 2.63 | 2.25 | 13 | 12 |
+| ceiling | slow_cold | 3.52 | 2.50 | 18 | 16 |
+| ceiling | fast_cold | 2.10 | 1.82 | 11 | 9 |
+| compliance | typical | 1.37 | 1.21 | 9 | 8 |
+| compliance | slow_cold | 2.83 | 2.02 | 15 | 13 |
+| compliance | fast_cold | 2.18 | 1.83 | 16 | 13 |
+| apc_loop, resp 0.05 | typical | 1.53 | 1.09 | 8 | 7 |
+| apc_loop, resp 0.5 | typical | 1.54 | 1.12 | 8 | 7 |
+| apc_loop, resp 0.05 | slow_cold | 1.41 | 0.94 | 9 | 6 |
+| apc_loop, resp 0.5 | slow_cold | 1.35 | 1.09 | 9 | 7 |
+| apc_loop, resp 0.05 | fast_cold | 1.32 | 0.97 | 9 | 7 |
+| apc_loop, resp 0.5 | fast_cold | 1.51 | 1.23 | 10 | 8 |
+| vh_loop | typical | 1.33 | 1.10 | 9 | 8 |
+| modref_loop | typical | 1.12 | 0.88 | 7 | 6 |
+| supply | typical | 1.26 | 0.99 | 4 | 3 |
 | tcc_loop, 60 C | typical | 0.52 | 0.37 | 4 | 3 |
 | tcc_loop, 105 C | typical | 0.53 | 0.30 | 4 | 3 |
 | tcc_loop, 60 C | slow_cold | 0.52 | 0.41 | 4 | 3 |
 | tcc_loop, 105 C | slow_cold | 0.41 | 0.33 | 4 | 3 |
 
-Scaled to the whole run of f1005db, these benches would take about 23 CPU minutes less, out of 441.9. The
+Scaled to the whole run of f1005db, these benches would take about 20 CPU minutes less, out of 441.9. The
 PRBS transient keeps its 20 ps largest step, because at 50 ps the overshoot moved by 0.35 and 0.50 points
 (design failures, PRBS pattern at a 50 ps largest time step).
 

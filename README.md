@@ -562,9 +562,22 @@ spans start at the end of the case before.
 | tcc_loop, 60 C | slow_cold | 0.52 | 0.41 | 4 | 3 |
 | tcc_loop, 105 C | slow_cold | 0.41 | 0.33 | 4 | 3 |
 
-Scaled to the whole run of f1005db, these benches would take about 20 CPU minutes less, out of 441.9. The
-PRBS transient keeps its 20 ps largest step, because at 50 ps the overshoot moved by 0.35 and 0.50 points
-(design failures, PRBS pattern at a 50 ps largest time step).
+Runs made at the same moment, the deck before beside the deck after, on the machine as it was loaded then, gave:
+
+| Bench | corner | CPU minutes before | after |
+|---|---|---|---|
+| prbs | typical | 4.82 | 4.20 |
+| ceiling | slow_cold | 3.40 | 3.02 |
+| compliance | slow_cold | 2.81 | 2.20 |
+| apc_loop, resp 0.05 | slow_cold | 1.50 | 1.11 |
+| apc_loop, resp 0.5 | slow_cold | 1.49 | 1.15 |
+| testpin | typical | 1.22 | 1.25 |
+
+The test-pin deck's saving, about 100 Newton iterations at each of its three points from zero (11,732 against
+12,035 at typical), lies within the spread of single runs. Scaled to the whole run of f1005db, the other benches
+would take roughly 12 to 20 CPU minutes less, out of 441.9. The PRBS transient keeps its 20 ps largest step, because
+at 30 and at 50 ps the overshoot moved by 0.35 to 0.50 points (design failures, PRBS pattern at a 50 ps largest
+time step).
 
 ## Operating point
 

@@ -2249,6 +2249,46 @@ Capacitor floor on the drawn core in dc decks
   s at slow_cold, 7 and 5 % less) and because a drawn block's netlist should keep only the capacitors that
   change a figure.
 
+MODSET search as one dc sweep of the code
+  The PRBS deck's MODSET search was tried as one dc sweep of vmodset_offset over codes 0 to 127, so that only the
+  first code would be found from zero. At typical every code step lost its continuation and was found again by
+  dynamic gmin stepping: a sweep of codes 56 to 64 took 22,441 Newton iterations and 147 s, about 2,500 and 16 s
+  a code, against 2,705 and 17 s for one operating point from zero with noopiter. A code step moves a code pin
+  by the whole of VDDA in one Newton step, and with no step limiting in the kit's PSP models that diverges, as
+  the first iterate from zero does. The searches now visit fewer codes instead: each one stops as soon as two
+  adjacent codes bracket the target, and later trials lie on the line through the last two.
+
+PRBS pattern at a 50 ps largest time step
+  The PRBS transient was run with a largest step of 50 ps in place of 20 ps, since 4,575 of its 6,965 points at
+  typical sat at the 20 ps limit between edges. The run took 3.57 against 4.89 CPU minutes at typical and 3.72
+  against 4.38 at slow_cold, with a bracketed MODSET search in both, and the bit errors, the supply current and the
+  MODSET code stayed as they were. The overshoot moved from 27.60 to 27.95 % at typical and from 18.05 to 18.55 %
+  at slow_cold, peak_total_ma by up to 0.4 %, the latency by 0.5 ps and the edge at slow_cold from 198.42 to
+  198.58 ps, beside its 200 ps limit. At 30 ps the overshoot read 27.96 and 18.43 %, as far off as at 50 ps,
+  and the edge at slow_cold 198.54 ps, while those runs took longer than the 20 ps runs of an hour before on the
+  loaded machine. The ringing after each edge is integrated with the larger steps, so the overshoot needs the
+  20 ps step, which the deck keeps. Whether 20 ps itself has converged on the overshoot was not checked.
+
+Slower TCK edges in the test-pin transient
+  The test-pin transient takes 1,923 points at typical, 1,292 of them under 1 ns apart, nearly all while the key
+  and the four commands are clocked in (533 points in the key and first command, 256, 476 and 245 around the
+  other three). TCK's edges were made 3 ns long in place of 1 ns, so that the breakpoints at its corners would lie
+  further apart. The run took 1,932 points and 11,816 Newton iterations against 1,923 and 11,732, so the short
+  steps follow the controller's events and the driver's answer to each selection, not the source corners, and
+  the edges stay at 1 ns.
+
+noopiter in the tap deck
+  With noopiter the tap deck's three points from zero took about 100 Newton iterations fewer each (2,312 against
+  2,413 for the bits transient at typical), and its runs took 1.02 against 0.96 CPU minutes at typical and 1.38
+  against 1.57 at slow_cold, side by side with the deck before. The change is within the spread of single runs
+  on this machine, so the deck was left as it was.
+
+Continuations lost after noopiter in the compliance deck
+  With noopiter at the first point of the compliance deck's force and cathode sweeps, the slow_cold run lost six
+  continuations against five before, the same in two runs, while fast_cold lost five against six. Direct Newton
+  never finds the first point there either, so gmin stepping ends on a slightly different iterate, and which
+  later step fails follows from it. The figures agree within 2e-5, and the deck keeps noopiter.
+
 Ceiling copy of the tap current short at 105 C
   With the ceiling's copy of I_T made of slices of M33's unit behind drain switches on PESET, the total at PESET 7
   and MODSET 127 reached 21.13 mA at fast_cold and 105 C against 20.83 mA at PESET 0 (ceiling bench, circuit of

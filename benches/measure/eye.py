@@ -86,6 +86,24 @@ def steady_levels(time, light, bits, start, bit, delay):
     return levels[1], levels[0]
 
 
+def threshold_crossings(time, light, threshold, begin, end, start, delay, bit):
+    """Times of the threshold crossings over the analysed pattern, and their offsets from the circular mean."""
+    window = (time >= begin + delay - 0.5 * bit) & (time <= end + delay - 0.5 * bit)
+    above = light[window] >= threshold
+    times = time[window]
+    values = light[window]
+    changes = numpy.nonzero(above[1:] != above[:-1])[0]
+    if len(changes) < 2:
+        raise MeasureError("the light crosses its threshold fewer than twice over the pattern")
+    fraction = (threshold - values[changes]) / (values[changes + 1] - values[changes])
+    crossings = times[changes] + fraction * (times[changes + 1] - times[changes])
+    # the crossings are folded about their circular mean, so a wide spread is not cut at an arbitrary phase
+    angles = 2 * numpy.pi * (crossings - start - delay) / bit
+    centre = numpy.arctan2(numpy.mean(numpy.sin(angles)), numpy.mean(numpy.cos(angles)))
+    offsets = numpy.angle(numpy.exp(1j * (angles - centre))) * bit / (2 * numpy.pi)
+    return crossings, offsets
+
+
 def eye(time, light, bits, start, bit):
     """Figures of the eye of bits FIRST to FIRST + PATTERN - 1 in light already through the receiver."""
     if len(bits) < FIRST + PATTERN:
@@ -114,20 +132,7 @@ def eye(time, light, bits, start, bit):
     best = int(numpy.argmax(openings))
     errors = int(numpy.sum((samples[best] > threshold) != expected))
 
-    # crossings of the threshold
-    window = (time >= begin + delay - 0.5 * bit) & (time <= end + delay - 0.5 * bit)
-    above = light[window] >= threshold
-    times = time[window]
-    values = light[window]
-    changes = numpy.nonzero(above[1:] != above[:-1])[0]
-    if len(changes) < 2:
-        raise MeasureError("the light crosses its threshold fewer than twice over the pattern")
-    fraction = (threshold - values[changes]) / (values[changes + 1] - values[changes])
-    crossings = times[changes] + fraction * (times[changes + 1] - times[changes])
-    # the crossings are folded about their circular mean, so a wide spread is not cut at an arbitrary phase
-    angles = 2 * numpy.pi * (crossings - start - delay) / bit
-    centre = numpy.arctan2(numpy.mean(numpy.sin(angles)), numpy.mean(numpy.cos(angles)))
-    offsets = numpy.angle(numpy.exp(1j * (angles - centre))) * bit / (2 * numpy.pi)
+    _, offsets = threshold_crossings(time, light, threshold, begin, end, start, delay, bit)
     return {
         "bit_errors": errors,
         "eye_pct": 100.0 * openings[best] / oma,

@@ -6,9 +6,7 @@ setplot const
 alterparam peset = $&weight
 alterparam hold = -1
 let target = 10m / (1 - 0.025 * weight)
-alias op dc temp 27 27 1
-.include modset_search.inc
-unalias op
+.include prbs25_search.inc
 let modset_temp_c = mean(v(temperature))
 echo "modset_temp_c = $&modset_temp_c"
 

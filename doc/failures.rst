@@ -2220,6 +2220,64 @@ Ceiling bench figures lost between sweeps
   and the rows read "not measured". The figures are now made in the const plot first, and the data-high sweep's
   OUTN current is read from its own plot by name.
 
+Gate driver loads unequal, balanced start moved
+  The crossings of the 2.5 Gb/s run at typical show that rising edges of the light cross late and falling edges
+  early by about 36 ps each at PESET 4 (the electrical current into the laser shows the same), because the main
+  tail node dips as the gates cross near 0.66 V and the pair's sum drops to about 4 mA of 12 mA, so the switch
+  that turns on rises late and the one that turns off falls early. R2P was cut from 5.17 to 4.14 um and R2N
+  raised to 6.2 um, which lifts GP's low level and offsets the gate differential by about 0.11 V. The spread at
+  typical fell from 93.8 to 69.2 ps (eye 93.9 %), but the deck's operating point, taken with the data balanced,
+  then put 7.75 mA in OUTP against 3.17 mA in OUTN, since the gates were 86 mV apart there, and the power loop
+  set the bias 2.2 mA lower for the pattern: floor 0.17 mA against 2.29 mA, threshold light 1.72 against 2.33
+  mW. The gate driver's pair was then made unequal as well, so that the gates are equal again with balanced data.
+
+Unequal gate driver without the tap's share
+  With R2P at 4.14 um and R2N at 6.2 um as above, and M2P at 41.4 um against M2N at 30.6 um, so that the gates are
+  within 2 mV of each other with balanced data (86 mV before), the spread at PESET 4 read 77.7 ps at typical, 78.9
+  at slow_cold and 72.5 at fast_cold (93.8, 95.5 and 85.4 before), with the floor back at 2.35, 1.50 and 2.52 mA.
+  The eye fell from 95.7 to 93.2 % at typical and the gain over PESET 0 from 5.8 to 3.9 points, and pe_tap read
+  tau from 139.2 to 182.0 ps at fast_cold against its 150 ps floor (182.2 to 245.4 ps at slow_cold), because the
+  main gates now cross zero earlier on rising data and later on falling data while the tap's gates do not.
+
+Tap's last stage unequal as well
+  The tap's last stages were given the mirror of the gate driver's change (RLPk 1.2 and RLNk 0.8 times their
+  length, MLPk 0.85 and MLNk 1.15 times their width), so that the tap's gates cross with the main gates' shift and
+  are within 14 mV of each other with balanced data. pe_tap read tau from 143.6 to 168.5 ps at fast_cold (139.2 to
+  182.0 before) and 183.1 to 234.0 ps at slow_cold, so the floor was still missed, and the whole delay had moved
+  about 4 ps shorter. The spread at typical read 77.3 ps (eye 93.8 %, gain 4.5 points). The delay stage's loads
+  went from 18.5 to 20 um, which gave 150.7 to 177.1 ps at fast_cold, and at 21 um 155.2 ps at fast_cold but
+  up to 259.1 ps at slow_cold against 260. They stand at 20.5 um (153.0 to 179.8 ps at fast_cold, 195.9 to 254.2
+  ps at slow_cold).
+
+Eye gain lost with the offset
+  With both offsets and the delay stage's loads at 21 um, slow_hot read a spread of 55.8 ps (71.2 before) and
+  an eye of 88.6 % at PESET 4, but 83.8 % at PESET 0 (83.2 before), so the gain came to 4.79 points against the
+  row's 5. Correcting the pulse width opens the eye at PESET 0 and leaves the tap less to gain.
+
+Recommended code moved to PESET 6
+  On the circuit with both offsets and the delay stage's loads at 20.5 um, slow_hot read eyes of 89.1, 89.9 and
+  89.9 % at PESET 5, 6 and 7 (make prbs25_codes's deck), so PESET 6 became the code of the widest eye. At PESET 6
+  slow_cold read a spread of 74.3 ps and a gain of 6.5 points, and typical 74.0 ps with an eye of 95.6 %, but the
+  supply over the pattern at typical came to 5.008 mA against pe_supply's 5 mA. The deck runs PESET 5, the widest
+  eye at slow_hot of the codes that keep the supply at typical within its limit.
+
+Operating-point grid at typical with both offsets
+  make opcheck on the final circuit failed its point at -40 C, VDDC 1.32 V, TCSTART 15 and MODSET 40 at typical in
+  dynamic and true gmin stepping and source stepping, where the circuit before the change converges by dynamic
+  gmin stepping. The predriver's change alone and the tap driver's change alone each converge there, so the point
+  follows the path from zero rather than a node left on leakage. At ss the grid failed -40 C, 1.08 V, TCSTART 15
+  and MODSET 127 within its first 17 points, while the three points that failed there before (1.32 V, TCSTART 0
+  at MODSET 40 and 127, TCSTART 7 at MODSET 8) converged.
+
+Offset gate drivers held out
+  On the circuit with both offsets, the delay stage's loads at 20.5 um and PESET 5, the crossing spread met its
+  80 ps at every corner (75.9, 57.3, 77.1 and 72.1 ps at typical, slow_hot, slow_cold and fast_cold, eye 94.7,
+  89.1, 89.8 and 94.4 %, gain 5.33 points at slow_hot, supply 4.94 mA at typical). The prbs bench then read
+  rise_fall 229.1 ps at slow_cold against its 200 ps limit (198.4 ps before) and 196.3 ps at slow_hot (183.9
+  ps), since the offset slows the gate that turns on, so the change is held out of the circuit and PESET 4 stays
+  the recommended code. The offset corrects the pulse width that the tail node's dip cuts; the dip itself, the
+  cause that prbs_overshoot names too, is what a lasting repair has to remove.
+
 Run time
 --------
 
@@ -2288,6 +2346,12 @@ Continuations lost after noopiter in the compliance deck
   continuations against five before, the same in two runs, while fast_cold lost five against six. Direct Newton
   never finds the first point there either, so gmin stepping ends on a slightly different iterate, and which
   later step fails follows from it. The figures agree within 2e-5, and the deck keeps noopiter.
+
+MODSET search of the 2.5 Gb/s deck as one continued sweep
+  The deck's search was replaced by one dc sweep of the code offset from 40 to 100 at 27 C (PESET 4, typical),
+  meant to find only its first point from zero. Five of its first six points took dynamic gmin stepping, since each
+  code step moves the code pins by VDDA and the DAC's switches with them, which Newton without step limiting does
+  not follow from the previous point. The run was stopped and the search kept as single points.
 
 Ceiling copy of the tap current short at 105 C
   With the ceiling's copy of I_T made of slices of M33's unit behind drain switches on PESET, the total at PESET 7

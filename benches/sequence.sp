@@ -32,10 +32,11 @@ set wr_vecnames
 set wr_singlescale
 save i(vmeas_p) i(vmeas_n) i(vtrim) v(capc) v(temperature)
 
-* the corner's supplies, read before the trim, whose reset evaluates corner_vdd and corner_vcore again at the
-* tester's supplies
+* the corner's supplies and temperature, read before the trim, whose reset evaluates corner_vdd and corner_vcore
+* again at the tester's supplies and whose option sets 27 c
 let supply_vdd = corner_vdd
 let supply_vcore = corner_vcore
+let supply_temp_c = $temp
 
 * ceilset as the tester sets it, then every case on that die
 set trim_total = "i(vmeas_p) - i(vtrim)"
@@ -83,6 +84,7 @@ let case_ptat = 0
 let apc_code = 0
 let stepped = 0
 let enable_end = 0
+let weight = 0
 
 * vddc for the late case followed by the drop: late by 100 us, settled at 101 us, down from 151 to 152 us and
 * back from 181 to 182 us. each edge gets a vertex every 20 ns, because the glitch on atest near 0.9 v of vddc
@@ -164,6 +166,21 @@ foreach pass 0 1
       let step = step + 1
     end
     let high_end = high_at[2] + high_holds[2]
+
+    * pre-emphasis at its largest weight in the hot case of each process, where the trimmed total peaks (typical,
+    * slow_hot and fast_cold's pass at 105 c), and off elsewhere. ceilset was trimmed at peset 0
+    let const.weight = 0
+    if $pass = 1
+      let const.weight = 7
+    end
+    if supply_temp_c gt 100
+      let const.weight = 7
+    end
+    if abs(supply_vdd - 3.3) lt 0.1
+      let const.weight = 7
+    end
+    alterparam peset = $&weight
+    echo "{$tag}peset = $&weight"
 
     * the settled point, with both supplies on
     alterparam vddc_start = 1

@@ -26,6 +26,8 @@ bsettle capc 0 i=v(settle_on) * (time < 1n ? 1 : 0) * (v(capc) - v(settled))
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
+* direct newton never finds the whole driver's point from zero, so every point goes to gmin stepping at once
+optran 0 1 1 100n 10u 0
 * every sg13_lv terminal, written after each analysis for the thin-oxide check of the post
 .include ../build/lv_nodes.inc
 set wr_vecnames
@@ -360,7 +362,11 @@ foreach pass 0 1
       if stepped gt 0
         alter @vmodset_offset[pwl] = low_wave
       end
+      * with en low, the point from zero failed gmin and source stepping in both cases and came from the transient
+      * op, so these cases go to it at once. each case's ptat figure checks the point
+      optran 0 0 0 100n 10u 0
       tran 100n $&enable_end 0 5u
+      optran 0 1 1 100n 10u 0
       let points = length(time)
       echo "{$tag}{$case} case: $&points points"
       rusage totiter

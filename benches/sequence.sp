@@ -362,9 +362,12 @@ foreach pass 0 1
       if stepped gt 0
         alter @vmodset_offset[pwl] = low_wave
       end
-      * with en low, the point from zero failed gmin and source stepping in both cases and came from the transient
-      * op, so these cases go to it at once. each case's ptat figure checks the point
-      optran 0 0 0 100n 10u 0
+      * with en low, the point from zero failed gmin and source stepping in both cases at typical and came from the
+      * transient op, so these cases go to it at once. it runs 50 us, because after the default 10 us the pair's
+      * drains, which rest on their floors and the cascodes with en low, still sat 0.84 v under their level at
+      * fast_cold and 105 c, and in 100 ns steps, since 1 us steps stopped on a timestep too small at typical. each
+      * case's ptat figure checks the point
+      optran 0 0 0 100n 50u 0
       tran 100n $&enable_end 0 5u
       optran 0 1 1 100n 10u 0
       let points = length(time)

@@ -26,8 +26,6 @@ bsettle capc 0 i=v(settle_on) * (time < 1n ? 1 : 0) * (v(capc) - v(settled))
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
-* direct newton never finds the whole driver's point from zero, so every point goes to gmin stepping at once
-optran 0 1 1 100n 10u 0
 * every sg13_lv terminal, written after each analysis for the thin-oxide check of the post
 .include ../build/lv_nodes.inc
 set wr_vecnames
@@ -369,7 +367,7 @@ foreach pass 0 1
       * case's ptat figure checks the point
       optran 0 0 0 100n 50u 0
       tran 100n $&enable_end 0 5u
-      optran 0 1 1 100n 10u 0
+      optran 1 1 1 100n 10u 0
       let points = length(time)
       echo "{$tag}{$case} case: $&points points"
       rusage totiter

@@ -205,7 +205,7 @@ modulation clamp follow the ceiling buffer's reference, which reached 90 % of it
 in the same bench. When VDDC returns after a drop, the controller and the test mirror's level shifters come back
 with selection 000, so no test replica turns on. While the tail's gate is held, VH is held at VDDC from the same
 hold signal and handed to its regulator just after the tail current has risen, so the total rises to its settled
-value with at most 0.37 mA of overshoot (the VDDC-drop case at fast_cold and -40 C, PESET 0) and at most 0.02 mA
+value with at most 0.37 mA of overshoot (the VDDC-drop case at fast_cold and -40 C, PESET 0) and at most 0.01 mA
 at PESET 7, which the sequence bench sets in the hot case of each process (typical, slow_hot and fast_cold at 105 C). When EN rises on settled
 supplies, the bias follows the power-control loop's soft start from an empty CAPC and reaches its settled value 0.5
 to 1.15 ms after EN, without overshoot, at responsivities of 0.05 and 0.5 A/W. The peak output current over these

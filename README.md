@@ -148,15 +148,15 @@ corner). fast_cold's figures are the worse of its -40 C pass at PESET 0 and its 
 
 | row (limit) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| test_pin_sequence (max 0.1 uA) | 0.0143 | 0.0065 | 0.0107 | 0.0335 |
-| sequence_peak (max 21 mA) | 14.96 | 20.60 | 10.77 | 20.65 |
-| sequence_overshoot (max 0.5 mA) | 0.017 | 8e-09 | 0.00033 | 0.367 |
+| test_pin_sequence (max 0.1 uA) | 0.0144 | 0.0052 | 0.0107 | 0.0335 |
+| sequence_peak (max 21 mA) | 14.95 | 20.60 | 10.77 | 20.65 |
+| sequence_overshoot (max 0.5 mA) | 0.0095 | 1.5e-08 | 0.00032 | 0.369 |
 | sequence_tail_gate (max 1.2 V) | 0.286 | 0.336 | 0.350 | 0.272 |
 | lv_terminal_max (max 1.32 V) | 1.200 | 1.200 | 1.200 | 1.320 |
 
-At PESET 7 the largest overshoot is 0.017 mA (the VDDC-drop case at typical), and at fast_cold and 105 C it is
-under 1e-7 mA, since the total sits at the trimmed ceiling there. fast_cold's 0.367 mA is the drop case at -40 C and
-PESET 0, as before the hold.
+At PESET 7 the largest overshoot is 0.0095 mA (the VDDC-drop case at typical), and at fast_cold and 105 C it is
+under 1e-7 mA, since the total sits at the trimmed ceiling there. fast_cold's 0.369 mA is the drop case at -40 C and
+PESET 0, 0.367 mA before the hold.
 
 ## Drawn core## Drawn core
 
@@ -348,8 +348,8 @@ level and the ceiling holds from -40 to 105 C at every corner. The VH amplifier'
 stays in regulation down to MODSET 0 when cold, and the pair's drains have a floor of about 1 uA each, so the stack
 settles while the tail is held. While the tail gate is held, MPASSHOLD holds VH's pass gate at VSS from the same
 hold signal (HOLDG), so VH sits within 20 mV of VDDC and is handed to its loop just after the tail has risen, and
-sequence_overshoot bounds each case's peak total over its settled total (0.367 mA in the drop case at fast_cold and
--40 C and 0.143 mA in the late case there, both at PESET 0). The enable case runs 2 ms after EN, through the
+sequence_overshoot bounds each case's peak total over its settled total (0.369 mA in the drop case at fast_cold and
+-40 C and 0.142 mA in the late case there, both at PESET 0). The enable case runs 2 ms after EN, through the
 power-control loop's soft start, at 0.05 and 0.5 A/W. The sequence bench runs fast_cold's cases at 105 C as well as at -40 C, drops VDDC
 to zero and back with VDDA and EN up, and steps MODSET through 0, 8, 40 and 127 with EN low and high, and it checks
 every terminal pair of every sg13_lv device over all of it. The code pins reach the macro through 1 kohm and 1 pF,
@@ -548,14 +548,15 @@ sum of the Newton iterations that the deck prints after each analysis.
 
 | corner | commit 8ef0f7f, PESET 0 | this circuit, PESET 7 in the hot case |
 |---|---|---|
-| typical | 282 s, 37,111 iterations | 241 s, 28,708 iterations |
-| slow_hot | | 205 s, 23,787 iterations |
-| slow_cold | | 249 to 320 s |
-| fast_cold (both passes) | 459 s, 58,825 iterations | 445 s, 55,919 iterations |
+| typical | 282 s, 37,111 iterations | 241 to 308 s, 29,123 iterations |
+| slow_hot | | 205 to 236 s, 24,953 iterations |
+| slow_cold | | 249 to 320 s, 30,695 iterations |
+| fast_cold (both passes) | 459 s, 58,825 iterations | 445 to 500 s, 55,381 iterations |
 
-The fast_cold runs ran side by side. The typical runs each ran beside one other run of this bench, and the
-slow_cold runs beside other benches. fast_cold runs every case twice and stays above the plan's 4 CPU minutes a
-run on the developers' machine, which is about 6.8 minutes here.
+The iterations are those of the last run at each corner. The fast_cold runs of 459 and 445 s ran side by side, and
+the others each beside one other run of this bench on a machine shared with other work, which moved single runs by
+up to 25 %. fast_cold runs every case twice and stays above the plan's 4 CPU minutes a run on the developers'
+machine, which is about 6.8 minutes here.
 
 ## Operating point
 
@@ -584,8 +585,12 @@ joined, the grid found 276 of the 288 points (`make opcheck`, typical and fast_c
 -40 C and VDDC 1.32 V fail in every fallback at each of slow_hot and slow_cold: TCSTART 0 with MODSET 8, 40 and 127,
 TCSTART 7 with MODSET 0 and 40, and TCSTART 15 with MODSET 40. Either of two of its changes alone, the 800 um pass
 device or the small level-shift devices, makes the point at TCSTART 0 and MODSET 8 fail, and the design needs both
-(design failures, Operating points lost at ss, -40 C and 1.32 V). The grid has not been run on the circuit with the
-tap.
+(design failures, Operating points lost at ss, -40 C and 1.32 V). On the circuit with the tap (commit 8ef0f7f)
+the grid found all 72 points at typical by gmin stepping (184,306 iterations), and at slow_hot the first 18, failing
+TCSTART 7 with MODSET 40 at -40 C and 1.32 V, where that run was stopped. The power-control hold (MHOLD in apc_amp)
+is off at every grid point, yet single points at -40 C and 1.32 V flip between gmin stepping and failure with its
+size and place in the cell. At 4/0.45 um, typical loses TCSTART 7 with MODSET 8 there, and the whole grid has not
+been run on that circuit.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

@@ -588,9 +588,11 @@ device or the small level-shift devices, makes the point at TCSTART 0 and MODSET
 (design failures, Operating points lost at ss, -40 C and 1.32 V). On the circuit with the tap (commit 8ef0f7f)
 the grid found all 72 points at typical by gmin stepping (184,306 iterations), and at slow_hot the first 18, failing
 TCSTART 7 with MODSET 40 at -40 C and 1.32 V, where that run was stopped. The power-control hold (MHOLD in apc_amp)
-is off at every grid point, yet single points at -40 C and 1.32 V flip between gmin stepping and failure with its
-size and place in the cell. At 4/0.45 um, typical loses TCSTART 7 with MODSET 8 there, and the whole grid has not
-been run on that circuit.
+is off at every grid point, yet single points at -40 C flip between gmin stepping and failure with its size and
+place in the cell. At 4/0.45 um, a partial grid found the first 30 points at fast_cold, and at slow_hot failed two
+of its first 37 (TCSTART 15 with MODSET 40 at 1.08 V and TCSTART 7 with MODSET 40 at 1.32 V), where the run before
+the hold failed TCSTART 7 with MODSET 40 and 127 at 1.32 V. At typical, single decks of the points at -40 C and
+1.32 V found TCSTART 7 with MODSET 40 but not with MODSET 8. The whole grid has not been run on that circuit.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

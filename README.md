@@ -591,7 +591,7 @@ TCSTART 7 with MODSET 40 at -40 C and 1.32 V, where that run was stopped. The po
 is off at every grid point, yet single points at -40 C flip between gmin stepping and failure with its size and
 place in the cell. At 4/0.45 um, a partial grid found the first 30 points at fast_cold, and at slow_hot failed two
 of its first 37 (TCSTART 15 with MODSET 40 at 1.08 V and TCSTART 7 with MODSET 40 at 1.32 V), where the run before
-the hold failed TCSTART 7 with MODSET 40 and 127 at 1.32 V. At typical, single decks of the points at -40 C and
+the hold failed TCSTART 7 with MODSET 40 at 1.32 V and was in its transient fallback at MODSET 127 when stopped. At typical, single decks of the points at -40 C and
 1.32 V found TCSTART 7 with MODSET 40 but not with MODSET 8. The whole grid has not been run on that circuit.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET

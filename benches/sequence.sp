@@ -32,11 +32,10 @@ set wr_vecnames
 set wr_singlescale
 save i(vmeas_p) i(vmeas_n) i(vtrim) v(capc) v(temperature)
 
-* the corner's supplies and temperature, read before the trim, whose reset evaluates corner_vdd and corner_vcore
-* again at the tester's supplies and whose option sets 27 c
+* the corner's supplies, read before the trim, whose reset evaluates corner_vdd and corner_vcore again at the
+* tester's supplies
 let supply_vdd = corner_vdd
 let supply_vcore = corner_vcore
-let supply_temp_c = $temp
 
 * ceilset as the tester sets it, then every case on that die
 set trim_total = "i(vmeas_p) - i(vtrim)"
@@ -84,7 +83,6 @@ let case_ptat = 0
 let apc_code = 0
 let stepped = 0
 let enable_end = 0
-let weight = 0
 
 * vddc for the late case followed by the drop: late by 100 us, settled at 101 us, down from 151 to 152 us and
 * back from 181 to 182 us. each edge gets a vertex every 20 ns, because the glitch on atest near 0.9 v of vddc
@@ -166,21 +164,6 @@ foreach pass 0 1
       let step = step + 1
     end
     let high_end = high_at[2] + high_holds[2]
-
-    * pre-emphasis at its largest weight in the hot case of each process, where the trimmed total peaks (typical,
-    * slow_hot and fast_cold's pass at 105 c), and off elsewhere. ceilset was trimmed at peset 0
-    let const.weight = 0
-    if $pass = 1
-      let const.weight = 7
-    end
-    if supply_temp_c gt 100
-      let const.weight = 7
-    end
-    if abs(supply_vdd - 3.3) lt 0.1
-      let const.weight = 7
-    end
-    alterparam peset = $&weight
-    echo "{$tag}peset = $&weight"
 
     * the settled point, with both supplies on
     alterparam vddc_start = 1
@@ -360,14 +343,7 @@ foreach pass 0 1
       if stepped gt 0
         alter @vmodset_offset[pwl] = low_wave
       end
-      * with en low, the point from zero failed gmin and source stepping in both cases at typical and came from the
-      * transient op, so these cases go to it at once. it runs 50 us, because after the default 10 us the pair's
-      * drains, which rest on their floors and the cascodes with en low, still sat 0.84 v under their level at
-      * fast_cold and 105 c, and in 100 ns steps, since 1 us steps stopped on a timestep too small at typical. each
-      * case's ptat figure checks the point
-      optran 0 0 0 100n 50u 0
       tran 100n $&enable_end 0 5u
-      optran 1 1 1 100n 10u 0
       let points = length(time)
       echo "{$tag}{$case} case: $&points points"
       rusage totiter

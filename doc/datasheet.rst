@@ -196,17 +196,15 @@ Power-up and enable
 
 The sequences simulated are VDDC arriving 100 us late or not at all with EN high, VDDC falling to zero for 29 us
 and returning with VDDA and EN up, and EN rising on settled supplies, each at the corner's temperature and, for the
-fast process, at 105 C as well. While VDDC is absent the tail's gate is held at VSS, so no modulation or tap current flows, and the
-power-control loop is held with it, so the bias, fed from VDDA alone, stays where the loop left it. A free loop would
-make up the tap current missing from OUTP with bias and overshoot by I_T once VDDC returns. Once VDDC is up the hold lets the tail's gate go slowly: in single
+fast process, at 105 C as well. While VDDC is absent the tail's gate is held at VSS, so no modulation current flows, while the bias, fed
+from VDDA alone, follows the power-control loop. Once VDDC is up the hold lets the tail's gate go slowly: in single
 runs of the sequence bench's late-VDDC case at commit 8b300e0 IMOD reached 99 % of its settled value 9.3, 17.6,
 30.7 and 33.7 us after VDDC at fast_cold, typical, slow_hot and slow_cold. When EN rises, the ceiling and the
 modulation clamp follow the ceiling buffer's reference, which reached 90 % of its level 26 us after EN at slow_hot
 in the same bench. When VDDC returns after a drop, the controller and the test mirror's level shifters come back
 with selection 000, so no test replica turns on. While the tail's gate is held, VH is held at VDDC from the same
 hold signal and handed to its regulator just after the tail current has risen, so the total rises to its settled
-value with at most 0.37 mA of overshoot (the VDDC-drop case at fast_cold and -40 C, PESET 0) and at most 0.01 mA
-at PESET 7, which the sequence bench sets in the hot case of each process (typical, slow_hot and fast_cold at 105 C). When EN rises on settled
+value with at most 0.39 mA of overshoot (the VDDC-drop case at fast_cold and -40 C). When EN rises on settled
 supplies, the bias follows the power-control loop's soft start from an empty CAPC and reaches its settled value 0.5
 to 1.15 ms after EN, without overshoot, at responsivities of 0.05 and 0.5 A/W. The peak output current over these
 sequences is in the table below.

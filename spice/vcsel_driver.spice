@@ -12,7 +12,7 @@ xmodulation VDDA VSS EN TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TC
 + MODSET0 MODSET1 MODSET2 MODSET3 MODSET4 MODSET5 MODSET6 imodref imodcopy ip_apc1 ip_apc2 ip_pd ip_test
 + iclamp tapa tapb ip_tap PESET0 PESET1 PESET2 modulation
 xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip_apc2 imodcopy ibiasref
-+ iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 vbg_gate vbg_drive PESET0 PESET1 PESET2 holdg apc_amp
++ iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 vbg_gate vbg_drive PESET0 PESET1 PESET2 apc_amp
 * vbg buffer loop probe, a wire in the macro, which the loop testbench drives with ac
 vvbg_probe vbg_gate vbg_drive 0
 xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh vh_amp vh_gate holdg sh1p sh1n predriver

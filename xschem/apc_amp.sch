@@ -606,11 +606,3 @@ C {lab_pin.sym} 5060 3570 0 0 {name=l442 lab=CT2}
 C {lab_pin.sym} 5020 3600 0 1 {name=l443 lab=ENB}
 C {lab_pin.sym} 5060 3630 0 0 {name=l444 lab=VSS}
 C {lab_pin.sym} 5060 3600 0 0 {name=l445 lab=VSS}
-C {ipin.sym} -600 1080 0 0 {name=p26 lab=HOLD}
-T {integrator held with the tail} 5460 2820 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5460 3000 0 0 {name=MHOLD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5480 2970 0 0 {name=l446 lab=VCN}
-C {lab_pin.sym} 5440 3000 0 1 {name=l447 lab=HOLD}
-C {lab_pin.sym} 5480 3030 0 0 {name=l448 lab=VSS}
-C {lab_pin.sym} 5480 3000 0 0 {name=l449 lab=VSS}
-T {pulls vcn to vss while the output stage holds vbn, which turns off both output cascodes, so that capc keeps its charge. a free loop at peset > 0 makes up the tap current missing from outp with bias, which the tail then adds on top at release. 4 um wide, since at 1 and 2 um more of make opcheck's points at -40 c and 1.32 v failed from zero} 5530 3040 0 0 0.16 0.16 {}

@@ -89,7 +89,7 @@ vimodref imodref_out imodref 0
 vimodcopy imodcopy_out imodcopy 0
 viclamp iclamp iclamp_in 0
 xapc vdda 0 en vbg mpd capc as0 as1 as2 as3 as4 ip_apc1 ip_apc2 imodcopy ibiasref_out iclamp cs0 cs1 cs2 cs3 cs4 vbg_gate vbg_gate
-+ 0 0 0 holdg apc_amp
++ 0 0 0 apc_amp
 vibiasref ibiasref_out ibiasref 0
 xpredriver vddc 0 dinp dinn ip_pd gp gn vbn vh vh_gate vh_gate holdg sh1p sh1n predriver
 xoutput vdda vddc 0 gp gn imodref ibiasref outp outn vcas rtail rbias vh vbn vbn holdg midp midn output_stage

@@ -135,29 +135,6 @@ units at every code. The ceiling bench reads I(OUTP) + I(OUTN) with data high an
 with data low plus I(OUTN) with data high, at PESET 0 for the rows of the 1.25 Gb/s driver and at PESET 7 for
 rows of their own. At PESET 0 every figure of the 1.25 Gb/s driver is read with the tap present.
 
-While VDDC is absent the tap carries nothing, so with data low OUTP lacks I_T at any PESET above 0. A free
-power-control loop makes up that light with bias, and at release the tail adds IMOD and I_T on top: the late-VDDC
-case at PESET 7 and typical peaked 1.0 mA over its settled total, since the bias had risen by I_T (1.27 mA) during
-the hold. The output stage's hold signal (HOLDG) therefore holds the loop as well. MHOLD in apc_amp pulls the
-amplifier's cascode gate VCN to VSS, which turns off both output legs, so CAPC keeps its charge until the tail is
-released. Pulling the amplifier's tail to VSS instead left the two legs unbalanced by about 190 nA, which moved the
-bias by 0.17 mA over the 100 us hold. The sequence bench runs PESET 7 in the hot case of each process (typical,
-slow_hot and fast_cold at 105 C) and PESET 0 in the others, with CEILSET trimmed at PESET 0 as the tester sets it.
-Its rows read as follows (`signoff sim signoff/vcsel_driver.toml sequence --corner CORNER --samples 0`, one run a
-corner). fast_cold's figures are the worse of its -40 C pass at PESET 0 and its 105 C pass at PESET 7.
-
-| row (limit) | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| test_pin_sequence (max 0.1 uA) | 0.0144 | 0.0052 | 0.0107 | 0.0335 |
-| sequence_peak (max 21 mA) | 14.95 | 20.60 | 10.77 | 20.65 |
-| sequence_overshoot (max 0.5 mA) | 0.0095 | 1.5e-08 | 0.00032 | 0.369 |
-| sequence_tail_gate (max 1.2 V) | 0.286 | 0.336 | 0.350 | 0.272 |
-| lv_terminal_max (max 1.32 V) | 1.200 | 1.200 | 1.200 | 1.320 |
-
-At PESET 7 the largest overshoot is 0.0095 mA (the VDDC-drop case at typical), and at fast_cold and 105 C it is
-under 1e-7 mA, since the total sits at the trimmed ceiling there. fast_cold's 0.369 mA is the drop case at -40 C and
-PESET 0, 0.367 mA before the hold.
-
 ## Drawn core
 
 tcc_core is drawn by `layout/tcc_core.tcl`, a Magic script that places the kit's own devices and wires them. The
@@ -348,8 +325,8 @@ level and the ceiling holds from -40 to 105 C at every corner. The VH amplifier'
 stays in regulation down to MODSET 0 when cold, and the pair's drains have a floor of about 1 uA each, so the stack
 settles while the tail is held. While the tail gate is held, MPASSHOLD holds VH's pass gate at VSS from the same
 hold signal (HOLDG), so VH sits within 20 mV of VDDC and is handed to its loop just after the tail has risen, and
-sequence_overshoot bounds each case's peak total over its settled total (0.369 mA in the drop case at fast_cold and
--40 C and 0.142 mA in the late case there, both at PESET 0). The enable case runs 2 ms after EN, through the
+sequence_overshoot bounds each case's peak total over its settled total (0.389 mA in the drop case at fast_cold and
+-40 C, 0 in the late case there, which read 0.72 mA before). The enable case runs 2 ms after EN, through the
 power-control loop's soft start, at 0.05 and 0.5 A/W. The sequence bench runs fast_cold's cases at 105 C as well as at -40 C, drops VDDC
 to zero and back with VDDA and EN up, and steps MODSET through 0, 8, 40 and 127 with EN low and high, and it checks
 every terminal pair of every sg13_lv device over all of it. The code pins reach the macro through 1 kohm and 1 pF,
@@ -603,26 +580,6 @@ would take roughly 12 to 20 CPU minutes less, out of 441.9. The PRBS transient k
 at 30 and at 50 ps the overshoot moved by 0.35 to 0.50 points (design failures, PRBS pattern at a 50 ps largest
 time step).
 
-The sequence bench pays for its PESET 7 cases inside its run. Its two enable cases start with EN low, where the
-point from zero failed dynamic and true gmin stepping and source stepping at typical before ngspice's transient
-operating point found it, so they go to the transient point at once, which the deck sets to 50 us in 100 ns steps
-(`optran 0 0 0 100n 50u 0`), and back to ngspice's defaults after them. PESET is set before each pass's
-settled point, so the PESET 7 cases find no point more than the PESET 0 ones. The table gives CPU seconds of
-`signoff sim signoff/vcsel_driver.toml sequence --corner CORNER --samples 0` (timed with `/usr/bin/time`) and the
-sum of the Newton iterations that the deck prints after each analysis.
-
-| corner | commit 8ef0f7f, PESET 0 | this circuit, PESET 7 in the hot case |
-|---|---|---|
-| typical | 282 s, 37,111 iterations | 241 to 308 s, 29,123 iterations |
-| slow_hot | | 205 to 236 s, 24,953 iterations |
-| slow_cold | | 249 to 320 s, 30,695 iterations |
-| fast_cold (both passes) | 459 s, 58,825 iterations | 445 to 500 s, 55,381 iterations |
-
-The iterations are those of the last run at each corner. The fast_cold runs of 459 and 445 s ran side by side, and
-the others each beside one other run of this bench on a machine shared with other work, which moved single runs by
-up to 25 %. fast_cold runs every case twice and stays above the plan's 4 CPU minutes a run on the developers'
-machine, which is about 6.8 minutes here.
-
 ## Operating point
 
 `make opcheck` finds the whole driver's point from zero at 288 points (every corner, -40, 27 and 105 C, VDDC 1.08
@@ -650,14 +607,8 @@ joined, the grid found 276 of the 288 points (`make opcheck`, typical and fast_c
 -40 C and VDDC 1.32 V fail in every fallback at each of slow_hot and slow_cold: TCSTART 0 with MODSET 8, 40 and 127,
 TCSTART 7 with MODSET 0 and 40, and TCSTART 15 with MODSET 40. Either of two of its changes alone, the 800 um pass
 device or the small level-shift devices, makes the point at TCSTART 0 and MODSET 8 fail, and the design needs both
-(design failures, Operating points lost at ss, -40 C and 1.32 V). On the circuit with the tap (commit 8ef0f7f)
-the grid found all 72 points at typical by gmin stepping (184,306 iterations), and at slow_hot the first 18, failing
-TCSTART 7 with MODSET 40 at -40 C and 1.32 V, where that run was stopped. The power-control hold (MHOLD in apc_amp)
-is off at every grid point, yet single points at -40 C flip between gmin stepping and failure with its size and
-place in the cell. At 4/0.45 um, a partial grid found the first 30 points at fast_cold, and at slow_hot failed two
-of its first 37 (TCSTART 15 with MODSET 40 at 1.08 V and TCSTART 7 with MODSET 40 at 1.32 V), where the run before
-the hold failed TCSTART 7 with MODSET 40 at 1.32 V and was in its transient fallback at MODSET 127 when stopped. At typical, single decks of the points at -40 C and
-1.32 V found TCSTART 7 with MODSET 40 but not with MODSET 8. The whole grid has not been run on that circuit.
+(design failures, Operating points lost at ss, -40 C and 1.32 V). The grid has not been run on the circuit with the
+tap.
 
 Direct Newton diverges at every point within about six iterations. The first iterate leaves nearly every MOSFET
 off, and the kit's PSP103 model has no step limiting, so the next step at any node that a saturated device drives

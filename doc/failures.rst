@@ -2391,3 +2391,81 @@ Sequence at PESET 7 over its release limit
   With PESET 7 in the worst-temperature case of each process, the sequence bench read 1.0 mA over the settled
   total in the late VDDC case at typical (peak 16.11 mA against 15.11 mA) on the combined circuit. The cause was
   not traced within the run, so the bench runs PESET 0 throughout and the PESET 7 case stays open.
+
+Sequence at PESET 7: cause of the overshoot
+  Traced in the late VDDC case at typical. While VDDC is absent the tap carries nothing, so OUTP with data low
+  lacks I_T, and the power-control loop, free during the hold, makes up the missing light with bias: IBIAS rose
+  from 6.48 to 7.75 mA over the 100 us, which is I_T (1.27 mA). At release the tail adds IMOD and I_T on top, so
+  the total peaked at 16.10 mA and fell back with the loop's time constant (15.10 mA at 151 us). Neither the tap's
+  slices, its gates nor its driver overshoot: the tail and the tap rose monotonically to 7.20 and 1.27 mA. At
+  PESET 0 OUTP carries IBIAS alone in both states, so the loop sees no change and the case does not show it.
+
+Integrator held by steering the amplifier's tail
+  The first hold pulled the APC amplifier's tail node (M14's drain) to VSS while HOLDG is high. The loop stopped
+  following the light, but the folded cascode's two output legs did not balance with the pair off (F1 at 0.194 V
+  and F2 at 0.184 V, from the drain voltages of M19 and M20 at 2.06 and 0.65 V), and about 190 nA charged CAPC.
+  The bias crept by 0.17 mA over the hold (peak 15.14 mA against 14.97 mA at 151 us, late case at typical), which
+  would have appeared at PESET 0 as well. The switch now pulls VCN to VSS, which turns off both output cascodes:
+  CAPC held within 0.1 mV and the late case read 14.96 mA against 14.95 mA.
+
+Enable cases on the default transient operating point
+  To save the failed gmin and source stepping of the EN-low points (both enable cases at typical fell back to the
+  transient op after failing both), the enable cases were sent to the transient op at once with ngspice's default
+  of 10 us in 100 ns steps. At fast_cold and 105 C, where gmin stepping had found the point, the post stopped the
+  run: MIDP moved by 25.4 mV over the last fifth of the MODSET 0 span with EN low, more than 10 mV. After 10 us
+  from zero the pair's drains and the tail node sat at 0.236 V against 1.073 V at the DC point, because VCAS,
+  which sets them through the cascodes with EN low, charges its 7.5 pF slowly. A transient op of 50 us in 1 us
+  steps reaches 1.07257 V (DC point 1.07259 V) in 768 iterations, against 1,809 for gmin stepping there.
+
+Direct Newton skipped through optran's first flag
+  The deck first set ``optran 0 1 1 100n 10u 0`` at its start, so that every point from zero would skip direct
+  Newton. The trim and settled points, the late, code and absent transients then took exactly the Newton
+  iterations of the run without it at typical (3,183, 7,253, 13,325 and 15,151 in sum), so the first flag had no
+  effect there, while the second and third did turn gmin and source stepping off. The line was taken out, and
+  the deck returns to ``optran 1 1 1 100n 10u 0`` after the enable cases. ``option noopiter``, which saved about
+  100 iterations a point in the knee deck, was not tried here.
+
+Transient operating point in 1 us steps
+  ``optran 0 0 0 1u 50u 0`` settled the pair's drains at fast_cold and 105 C in 768 iterations, but stopped on a
+  timestep too small in the enable case at typical, so that case gave no figures. In 100 ns steps the 50 us take
+  1,837 iterations at typical and 1,744 at fast_cold and 105 C, and the run met every row at all four corners.
+
+Operating points lost at -40 C and 1.32 V with the integrator hold
+  make opcheck on the circuit with MHOLD (2/0.45 um, VCN to VSS, off at every grid point) was stopped after 25
+  points at typical and 18 at slow_hot. Against the same grid on the circuit before it (commit 8ef0f7f, which
+  found all 72 points at typical by dynamic gmin stepping), typical lost TCSTART 7 with MODSET 8 and 40 and slow_hot
+  lost TCSTART 0 with MODSET 8, all at -40 C and VDDC 1.32 V, each failing every fallback with a singular matrix at
+  an npn13G2 of tcc_core. The same points alone, one deck each (typical TCSTART 7 at MODSET 8 and 40, ss TCSTART 0
+  at MODSET 8), gave the grid's counts again, and without MHOLD the base counts (2,262 and 4,255 iterations).
+
+  ===========================  =========  ==========  ==========
+  MHOLD                        typ 7/8    typ 7/40    ss 0/8
+  ===========================  =========  ==========  ==========
+  none (before)                2,262      4,255       2,889
+  2/0.45 um, end of the cell   failed     failed      failed
+  1/0.45 um                    failed     4,239       failed
+  2/1 um                       2,248      failed      not run
+  1/1 um                       failed     failed      2,853
+  4/0.45 um                    failed     4,239       2,853
+  2/0.45 um, start of the cell failed     4,253       2,856
+  ===========================  =========  ==========  ==========
+
+  A failed point costs 10,720 to 39,219 iterations against about 2,000 to 4,000 by gmin stepping. The device is
+  off at every one of these points, so the flip belongs to the path from zero. 4/0.45 um was kept, and make opcheck
+  has not been run in full on it.
+
+  On 4/0.45 um, a partial grid (stopped at hand-back) found the first 30 points at fast_cold and failed two of
+  the first 37 at slow_hot: TCSTART 15 with MODSET 40 at -40 C and 1.08 V (base 3,981 iterations by gmin) and
+  TCSTART 7 with MODSET 40 at 1.32 V (failed in the base too). The base's point at TCSTART 7 and MODSET 127 at
+  1.32 V, still failing when its run was stopped, converged (3,147 iterations). Typical was not reached.
+
+Integrator hold held out of the circuit
+  With MHOLD at 4/0.45 um and the sequence bench at PESET 7 in the hot case of each process, every sequence row
+  was met at every corner (largest overshoot at PESET 7 0.0095 mA). In the whole run of commit 47a2799, stopped once
+  this was seen, the knee
+  bench's mismatch draw 17 at typical then lost its sweep of start code 14 after 18 points: the continued point
+  and its fallbacks from zero (dynamic and true gmin stepping, source stepping) all failed, so knee_mismatch had
+  no value. MHOLD was the only change of the circuit since the whole run in which all 20 draws converged, and it
+  is off at every knee point, so it moves the path of the point from zero, as the grid showed. The hold and the
+  PESET 7 case are held out until a hold is found that keeps every knee draw, and the cause of the overshoot
+  stands as traced above.

@@ -212,7 +212,7 @@ sequences is in the table below.
 Electrical characteristics
 --------------------------
 
-The figures below come from the clean-clone run of commit f1005db (``bash .ci/run``), except the extinction ratio and the model's agreement, which come from ``signoff sim`` of the model bench on commit 4335af1, because that run's model bench lacked the tap's cells. Each row is a limit of the specification or of the project's own review,
+The figures below come from the clean-clone run of commit 61ff700 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
 judged at every corner named in Verification, and "worst" is the worst value over the corners, swept conditions
 and mismatch draws. "Transistors" means the whole driver in ngspice, with tcc_core as its extracted layout and the
 other blocks as schematics; "model" means the real-number model fitted at the same corner; "RTL" means the
@@ -232,8 +232,8 @@ blocks are not drawn yet, so the macro's area is not known.
 Typical curves
 --------------
 
-The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone run of commit f1005db (``bash .ci/run``), with the model bench's tables from ``signoff sim`` on commit 4335af1
-(``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
+The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone
+run of commit 61ff700 (``bash .ci/run``) (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
 
@@ -526,8 +526,7 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in the clean-clone run of commit f1005db (``bash .ci/run``), with the model bench and
-its curves from ``signoff sim`` on commit 4335af1. Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit 61ff700 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock

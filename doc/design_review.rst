@@ -655,14 +655,14 @@ overshoot.
        stage runs at twice the current into half the load with a wider input pair, small level-shift devices and
        the switches at 0.8 of their width, so the edges take 165 to 198 ps. The overshoot is not mended: its row
        prbs_overshoot reads 18 to 28 % after three recorded attempts.
-     - row rise_fall and tests of the edge script in the whole run of commit f1005db; row prbs_overshoot
+     - row rise_fall and tests of the edge script in the whole run of commit 61ff700; row prbs_overshoot
        pending
 
 Review of the 2.5 Gb/s mode's plan
 ----------------------------------
 
 The plan's sections on the 2.5 Gb/s mode and the drawn blocks were reviewed by hand from the plan and the
-schematics. The rows below are covered by the whole run of commit f1005db, except where a row says otherwise.
+schematics. The rows below are covered by the whole run of commit 61ff700, except where a row says otherwise.
 
 .. list-table::
    :header-rows: 1

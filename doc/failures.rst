@@ -2460,12 +2460,11 @@ Operating points lost at -40 C and 1.32 V with the integrator hold
   1.32 V, still failing when its run was stopped, converged (3,147 iterations). Typical was not reached.
 
 Integrator hold held out of the circuit
-  With MHOLD at 4/0.45 um and the sequence bench at PESET 7 in the hot case of each process, every sequence row
-  was met at every corner (largest overshoot at PESET 7 0.0095 mA). In the whole run of commit 47a2799, stopped once
-  this was seen, the knee
-  bench's mismatch draw 17 at typical then lost its sweep of start code 14 after 18 points: the continued point
-  and its fallbacks from zero (dynamic and true gmin stepping, source stepping) all failed, so knee_mismatch had
-  no value. MHOLD was the only change of the circuit since the whole run in which all 20 draws converged, and it
-  is off at every knee point, so it moves the path of the point from zero, as the grid showed. The hold and the
-  PESET 7 case are held out until a hold is found that keeps every knee draw, and the cause of the overshoot
-  stands as traced above.
+  With MHOLD at 4/0.45 um and the sequence bench at PESET 7 in the hot case of each process, every sequence row was
+  met at every corner (largest overshoot at PESET 7 0.0095 mA). In the whole run of commit 47a2799, stopped once
+  this was seen, the knee bench's mismatch draw 17 at typical then lost its sweep of start code 14 after 18 points:
+  the continued point and its fallbacks from zero (dynamic and true gmin stepping, source stepping) all failed, so
+  knee_mismatch had no value. MHOLD was the only change of the circuit since the whole run in which all 20 draws
+  converged, and it is off at every knee point, so it moves the path of the point from zero, as the grid showed. The
+  hold and the PESET 7 case are held out until a hold is found that keeps every knee draw, and the cause of the
+  overshoot stands as traced above.

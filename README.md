@@ -243,13 +243,12 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit f1005db (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`),
-except extinction_ratio and model_agreement, which that run could not simulate (its model bench lacked the tap's
-cells) and which come from `signoff sim` of the model bench at the four corners on commit 4335af1. The drawn
-tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
+Figures from the clean-clone run of commit 61ff700 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
 from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
-controller's Icarus testbench and its OpenROAD flow. tcc_core ended in SIGNOFF PASS. rise_fall is read between the
+controller's Icarus testbench and its OpenROAD flow. tcc_core ended in SIGNOFF PASS and vcsel_driver in SIGNOFF OPEN,
+with every row that failed in `signoff/pending`. rise_fall is read between the
 levels at the data edges that end the long runs. The rows marked pending stand in `signoff/pending` with their
 reasons. Mismatch rows take 20 fixed-seed draws at typical. The temperature sweeps of the knee bench run at
 typical, slow_cold and fast_cold only, because slow_hot and slow_cold share their process and supplies and the
@@ -373,7 +372,7 @@ for 10 mA of steady modulation (IMOD - I_T) at 27 C and then held at the corner'
 TCSLOPE 0, at PESET 4 and then at PESET 0. The run fails if the power-control amplifier rests within 0.1 V of a
 rail. `make prbs25_codes` runs the pattern at every code at slow_hot, from which the code was chosen, and `make
 prbs25_wire` runs the deck at slow_hot with the bond wires at 0.3, 0.5, 0.7, 1.0 and 1.5 nH (datasheet, 2.5 Gb/s
-mode, for the figures of both). Figures of the clean-clone run of commit f1005db:
+mode, for the figures of both). Figures of the clean-clone run of commit 61ff700:
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -386,7 +385,9 @@ mode, for the figures of both). Figures of the clean-clone run of commit f1005db
 | supply current over the pattern, PESET 4 (mA) | 4.83 | 4.93 | 3.36 | 4.42 |
 
 The crossing spread misses its 80 ps at typical and at the cold corners and stands in `signoff/pending`. A run of
-the deck takes 6.8 to 7.6 CPU minutes, over the plan's 3, because it runs two patterns.
+the deck takes 4.4 to 4.7 CPU minutes (6.8 to 7.6 before its MODSET search was foretold from a line through the two
+latest points, which finds 5 points from zero a run in place of 9), over the plan's 3, because it runs two
+patterns.
 
 ## Tools
 
@@ -432,49 +433,55 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-The last whole CI run took 69 minutes (4132 s) of wall time and ended with exit 2 (`bash .ci/run` on a clean
-clone of commit f1005db, 8 cores, empty HOME, CI=true). tcc_core ended in SIGNOFF PASS, and vcsel_driver failed
-only on its model bench, whose cell list lacked the tap's two cells, so the model rows and the planted model fault
-gave no value. With that list mended (commit 4335af1), the model bench met both its rows at the four corners
-and its planted fault failed extinction_ratio at typical (2.02 dB), each run by `signoff sim` alone; the whole
-run was not repeated. Its runs' spans add to 441.9 CPU minutes in 136 simulation and flow runs (`run_cost.py`),
-at least 221 minutes on 2 cores, with the model bench's runs stopped at their first error, so a whole run with the
-model bench mended takes about 15 CPU minutes more. That misses the plan's 230 CPU minutes and 110 minutes on 2
-cores by about a factor of two, and on 2 cores the run would pass the 120-minute cut-off. The knee bench is the
-largest part (167.5 CPU minutes in 23 runs), and the 2.5 Gb/s deck runs its pattern at PESET 4 and at PESET 0 at
-every corner (28.0). `make test` runs the driver's configuration on every core and then the drawn core's on three,
-one for each knee corner, so the drawn core's knee spans now count no wait (5.58 and 6.63 minutes). The knee and
-model decks skip ngspice's direct Newton attempt for points from zero, which saves 6 to 8 % of their iterations,
-and the drawn core's netlist leaves out Magic's capacitors under 0.5 fF (971 of 1240, 80 of 1145 fF), which moved
-no knee figure beyond its printed digits.
+The last whole CI run took 57 minutes (3414 s) of wall time and ended with exit 0 (`bash .ci/run` on a clean clone
+of commit 61ff700, 8 cores, empty HOME, CI=true): tcc_core in SIGNOFF PASS and vcsel_driver in SIGNOFF OPEN. Its
+runs' spans add to 364.5 CPU minutes in 136 simulation and flow runs (`run_cost.py`), at least 182 minutes on 2
+cores, against 441.9 and 221 in the run of commit f1005db. That still misses the plan's 230 CPU minutes and 110
+minutes on 2 cores, and on 2 cores the run would pass the 120-minute cut-off. The knee bench is the largest part
+(142.5 CPU minutes in 23 runs), and the drawn core's own knee row repeats the driver's knee at the same three
+corners on the same netlist (15.5 CPU minutes; both gave 0.236621, 2.03493 and 1.70883 C in this run and in that
+of f1005db).
+`make test` runs the driver's configuration on every core and then the drawn core's on three, one for each knee
+corner.
+
+This machine runs the same decks much slower than when the plan's budgets were set. A knee run of commit ce2dfc7
+at typical, alone on the machine, took 262 s and 27,562 Newton iterations, the count of its own whole run, where
+it took 153 s beside seven other runs, and that commit's PTAT loop run took 23.6 s alone against 14.4 s in its
+own whole run. Eight copies of one PTAT loop run side by side took 28.5 to 35.1 s each against about 23 s alone.
+A knee run of this circuit alone took 279 s and 24,905 iterations. About half of a knee run's iterations go to
+its 17 points from zero, and about a third of its time to the kit's PSP models set up again at each of its 515
+temperature steps (`perf record`: setup_model and setup_instance), since the kit's subcircuit gives each MOSFET its
+own model card. The bench's grid, its codes and its draws are those that the knee's definition needs, and no
+other stepping method finds the points from zero (source stepping and spice3 gmin stepping fail at once), so the
+knee's cost stays until ngspice can continue a point from one analysis to the next.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
-| tcc_core/spec/knee | 3 | 5.58 | 6.63 | 18.1 |
-| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 5.17 | 5.93 | 16.0 |
+| tcc_core/spec/knee | 3 | 5.01 | 5.62 | 15.5 |
+| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 4.52 | 5.11 | 14.6 |
 | vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 3.39 | 3.67 | 14.2 |
-| vcsel_driver/faults/fault_tap/run/spec/pe_tap | 4 | 1.85 | 2.16 | 7.0 |
-| vcsel_driver/spec/apc_loop | 8 |  |  | 13.6 |
-| vcsel_driver/spec/ceiling | 4 | 3.24 | 3.90 | 14.2 |
-| vcsel_driver/spec/compliance | 4 | 1.83 | 3.22 | 9.7 |
-| vcsel_driver/spec/knee | 23 | 6.79 | 7.79 | 167.5 |
-| vcsel_driver/spec/model | 4 | 1.80 | 2.67 | 8.9 |
-| vcsel_driver/spec/modref_loop | 4 | 1.79 | 1.80 | 7.8 |
-| vcsel_driver/spec/pe_tap | 4 | 1.34 | 2.11 | 6.2 |
-| vcsel_driver/spec/prbs | 4 | 6.01 | 5.60 | 22.0 |
-| vcsel_driver/spec/prbs25 | 4 | 7.57 | 6.79 | 28.0 |
-| vcsel_driver/spec/ptat_loop | 4 | 0.54 | 0.62 | 2.3 |
-| vcsel_driver/spec/sequence | 4 | 6.94 | 6.86 | 30.2 |
-| vcsel_driver/spec/startup | 8 |  |  | 13.3 |
-| vcsel_driver/spec/supply | 4 | 1.56 | 1.94 | 8.0 |
-| vcsel_driver/spec/tcc_loop | 8 |  |  | 6.1 |
-| vcsel_driver/spec/testpin | 24 | 1.31 | 1.87 | 34.6 |
-| vcsel_driver/spec/tmc_flow | 1 | 3.07 |  | 3.1 |
+| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 4.18 | 4.74 | 18.6 |
+| vcsel_driver/faults/fault_tap/run/spec/pe_tap | 4 | 1.52 | 1.64 | 5.8 |
+| vcsel_driver/spec/apc_loop | 8 |  |  | 8.6 |
+| vcsel_driver/spec/ceiling | 4 | 2.46 | 2.81 | 10.1 |
+| vcsel_driver/spec/compliance | 4 | 1.27 | 2.24 | 6.7 |
+| vcsel_driver/spec/knee | 23 | 5.48 | 6.20 | 142.5 |
+| vcsel_driver/spec/model | 4 | 2.97 | 3.71 | 13.7 |
+| vcsel_driver/spec/modref_loop | 4 | 0.99 | 1.20 | 4.3 |
+| vcsel_driver/spec/pe_tap | 4 | 1.21 | 1.55 | 4.9 |
+| vcsel_driver/spec/prbs | 4 | 4.35 | 4.64 | 18.3 |
+| vcsel_driver/spec/prbs25 | 4 | 4.74 | 4.36 | 17.9 |
+| vcsel_driver/spec/ptat_loop | 4 | 0.47 | 0.49 | 1.9 |
+| vcsel_driver/spec/sequence | 4 | 5.38 | 5.55 | 23.8 |
+| vcsel_driver/spec/startup | 8 |  |  | 10.9 |
+| vcsel_driver/spec/supply | 4 | 1.11 | 1.64 | 5.3 |
+| vcsel_driver/spec/tcc_loop | 8 |  |  | 3.4 |
+| vcsel_driver/spec/testpin | 24 | 1.12 | 1.44 | 28.7 |
+| vcsel_driver/spec/tmc_flow | 1 | 2.26 |  | 2.3 |
 | vcsel_driver/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/spec/vbg_loop | 4 | 0.58 | 0.60 | 2.4 |
-| vcsel_driver/spec/vh_loop | 4 | 2.00 | 1.96 | 8.7 |
-| all | 136 | | | 441.9 |
+| vcsel_driver/spec/vbg_loop | 4 | 0.46 | 0.49 | 1.9 |
+| vcsel_driver/spec/vh_loop | 4 | 1.22 | 1.28 | 5.1 |
+| all | 136 | | | 364.5 |
 
 A knee run at typical took 3.2 CPU minutes alone and 6.5 in the whole run, and a test-pin run 0.5 and 0.86,
 against 9.4 and 1.3 in the run of commit c0fa1a3. Each run finds the first point of each analysis from zero and

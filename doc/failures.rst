@@ -2370,9 +2370,11 @@ Ceiling copy of the tap current short at 105 C
   IMOD to the copy reads 100.5, 101.1 and 102.1 at MODSET 60, 90 and 127, all clamped at 15.9 to 16.0 mA, so the
   deeper the clamp acts the further the copy falls behind the tail, by 1.6 % over that range. IMODREF sits at
   0.66 V and IMODCOPY at 0.79 V there, so the clamp's sinks MNOA and MNOB, which take the same excess from each,
-  work at drains 135 mV apart, which would explain a gap that grows with the excess (not tried). Not mended yet: a
-  copy taken after the clamp, from the current that the tail mirrors, would remove the second part, and the tap's
-  groups sized for 17.5 % at the clamp the first.
+  work at drains 135 mV apart. In a copy of the deck with an ideal 0.135 V source between the shaper's copy
+  output and M33's diode, which puts that output at 0.663 V beside IMODREF's 0.661 V, the ratio read 99.91 at
+  MODSET 60 and 99.95 at 127, and at CEILSET 12 the total at PESET 7 exceeded PESET 0's by 0.10 mA against 0.27
+  mA, so the clamp outputs' unequal drains are the cause of the second part. Not mended yet: the copy's input
+  must sit at IMODREF's level in the circuit, and the tap's groups must be sized for 17.5 % at the clamp.
 
 Slice drains left on leakage while EN is low
   The first ceiling copy of I_T left each slice's drain node connected only to an off slice and an off switch

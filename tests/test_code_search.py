@@ -147,3 +147,47 @@ def test_apcset_is_the_nearest_code(tmp_path, gain):
     assert math.isclose(printed(result.stdout, "apc_trim_mw"), 1e3 * values[code], rel_tol=1e-5)
     assert math.isclose(printed(result.stdout, "apc_trim_steps"), abs(values[code] - 2e-3) / step, rel_tol=1e-5)
     assert trials(result.stdout) <= 3
+
+
+PATTERN_SEARCH = """modset search of the 2.5 gb/s deck on a stand-in dac
+.param modset=40
+vcode code 0 {{modset}}
+vmeas_n load 0 0
+bdac 0 load i={current}
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1k
+.control
+let target = {first}
+.include {include}
+let target = {second}
+.include {include}
+.endc
+.end
+"""
+
+
+def printed_all(output, name):
+    return [float(value) for value in re.findall(rf"^{name} = (\S+)\s*$", output, re.M)]
+
+
+@pytest.mark.parametrize("shape", [LINEAR, BENT], ids=["linear", "bent"])
+def test_pattern_search_takes_the_nearest_code_for_both_patterns(tmp_path, shape):
+    spice, python = shape
+    first, second = 10e-3 / (1 - 0.025 * 4), 10e-3
+    result = run(tmp_path, PATTERN_SEARCH.format(current=spice, first=first, second=second,
+                                                 include=os.path.join(BENCHES, "prbs25_search.inc")))
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = [python(code) for code in range(128)]
+    assert printed_all(result.stdout, "modset_code") == [nearest(values, first), nearest(values, second)]
+    # the second pattern starts from the first one's line, so it reads fewer codes
+    reads = printed_all(result.stdout, "modset_reads")
+    assert reads[1] < reads[0] <= 4
+
+
+def test_pattern_search_reports_a_target_out_of_reach(tmp_path):
+    # the dac tops out near 21 mA, so a 30 mA target ends at code 127 with its error printed for the post to judge
+    result = run(tmp_path, PATTERN_SEARCH.format(current=LINEAR[0], first=30e-3, second=30e-3,
+                                                 include=os.path.join(BENCHES, "prbs25_search.inc")))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert printed_all(result.stdout, "modset_code")[0] == 127
+    assert printed(result.stdout, "modset_error_pct") > 3

@@ -437,7 +437,8 @@ The last whole CI run took 57 minutes (3414 s) of wall time and ended with exit 
 of commit 61ff700, 8 cores, empty HOME, CI=true): tcc_core in SIGNOFF PASS and vcsel_driver in SIGNOFF OPEN. Its
 runs' spans add to 364.5 CPU minutes in 136 simulation and flow runs (`run_cost.py`), at least 182 minutes on 2
 cores, against 441.9 and 221 in the run of commit f1005db. That still misses the plan's 230 CPU minutes and 110
-minutes on 2 cores, and on 2 cores the run would pass the 120-minute cut-off. The knee bench is the largest part
+minutes on 2 cores, the 57 minutes of wall time are nearly twice the 30 that CI aims at, and on 2 cores the run
+would pass the 120-minute cut-off. The knee bench is the largest part
 (142.5 CPU minutes in 23 runs), and the drawn core's own knee row repeats the driver's knee at the same three
 corners on the same netlist (15.5 CPU minutes; both gave 0.236621, 2.03493 and 1.70883 C in this run and in that
 of f1005db).
@@ -524,14 +525,16 @@ the drawn core's capacitor floor took 5.05 against 5.49 CPU minutes at typical a
 typical, 0.233613 against 0.233614. Single runs on this shared machine spread from 4.8 to 5.7 minutes.
 
 The trim and code searches (MODSET, CEILSET and APCSET) stop as soon as two adjacent codes bracket the target, and
-each trial after the first lies on the line through the last two. The MODSET search starts at the code that 0.163
-mA a code foretells, and the CEILSET search foretells its second trial from code 31 alone, because code 0 gives
-about 0.68 of code 31's total at typical and at slow_cold. Every trial is an operating point of its own: in a dc
-sweep of the code each code step lost its continuation and cost as much as a point from zero (design failures,
-MODSET search as one dc sweep of the code). The searches are in `benches/modset_bracket.inc`, `ceilset_bracket.inc`
-and `apcset_bracket.inc`, and `tests/test_code_search.py` runs them on stand-in circuits. The sequence and 2.5 Gb/s
-decks still use the earlier searches. The TCC loop deck reads its temperature from the `.temp` card rather than
-from an operating point, and the decks below go straight to gmin stepping (noopiter) at every point from zero.
+each trial after the first lies on the line through the last two. The MODSET search starts at the code that 0.163 mA
+a code foretells, and the CEILSET search foretells its second trial from code 31 alone, because code 0 gives about
+0.68 of code 31's total at typical and at slow_cold. Every trial is an operating point of its own: in a dc sweep of
+the code each code step lost its continuation and cost as much as a point from zero (design failures, MODSET search
+as one dc sweep of the code). The searches are in `benches/modset_bracket.inc`, `ceilset_bracket.inc` and
+`apcset_bracket.inc`, and `tests/test_code_search.py` runs them and the 2.5 Gb/s deck's search on stand-in circuits.
+The sequence deck still trims CEILSET with the earlier stepping search (`ceilset_search.inc`), and the 2.5 Gb/s deck
+foretells MODSET from the line through its two latest points (`prbs25_search.inc`, shared by its two patterns). The
+TCC loop deck reads its temperature from the `.temp` card rather than from an operating point, and the decks below
+go straight to gmin stepping (noopiter) at every point from zero.
 
 Each run below was made with `signoff sim signoff/vcsel_driver.toml BENCH --corner C --samples 0`, before (commit
 8ef0f7f) and after on the same day. Apart from the counts of points and Newton iterations, every figure that the

@@ -10,9 +10,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 LAYOUTS := build/layout/tcc_core.gds build/layout/tcc_core.spice
 comma := ,
 
-.PHONY: all netlist stimulus cosim layout picture sim opcheck prbs25 prbs25_codes prbs25_wire logic test unit signoff clean
+.PHONY: all netlist loops stimulus cosim layout picture sim opcheck prbs25 prbs25_codes prbs25_wire logic test unit signoff clean
 
-all: netlist stimulus cosim layout
+all: netlist loops stimulus cosim layout
 
 netlist: $(NETLISTS) build/xschem/fixture.spice build/lv_nodes.inc
 
@@ -31,8 +31,21 @@ build/xschem/fixture.spice: $(filter-out build/xschem/tcc_core.spice,$(NETLISTS)
 
 # the terminals of every sg13_lv device of the driver as the benches instantiate it, saved by the decks that check
 # them; the cells come first, since ngspice keeps a subcircuit's first definition
-build/lv_nodes.inc: benches/measure/lv_terminals.py $(NETLISTS) benches/fixture.inc $(wildcard spice/*.spice)
+build/lv_nodes.inc: benches/measure/lv_terminals.py $(NETLISTS) benches/fixture.inc benches/harness.inc $(wildcard spice/*.spice)
 	$(PYTHON) benches/measure/lv_terminals.py save $@ $(NETLISTS) benches/fixture.inc
+
+# the levels as the loop testbenches simulate them, each loop broken at a zero-valued probe:
+# LEVEL/INSTANCE.PIN:PROBE:PLUS:MINUS, where the pin takes whichever of the two nets it does not share in the macro
+LOOP_BREAKS := modulation/xptat.VPGA:vptat_probe:ptat_gate:ptat_drive \
+	modulation/xtcc.MN_GATE:vtcc_probe:tcc_drive:tcc_amp \
+	vcsel_driver/xapc.VIA:vvbg_probe:vbg_gate:vbg_drive \
+	vcsel_driver/xpredriver.VH_AMP:vvh_probe:vh_gate:vh_amp \
+	vcsel_driver/xoutput.VBNREF:vmodref_probe:vbnref:vbn
+
+loops: build/loops/vcsel_driver.spice
+
+build/loops/vcsel_driver.spice: tools/loop_levels.py $(wildcard spice/*.spice) $(NETLISTS)
+	$(PYTHON) tools/loop_levels.py --levels spice --cells build/xschem --out $(@D) $(LOOP_BREAKS)
 
 # the controller's logic as a Verilator library for d_cosim, which, unlike Icarus, runs again in each analysis
 VLNGGEN = $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen

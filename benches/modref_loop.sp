@@ -1,6 +1,6 @@
 modulation reference loop gain, broken at the reference unit's gate
 
-.include fixture.inc
+.include loop_fixture.inc
 .include loads.inc
 .include data_static.inc
 

@@ -1,6 +1,6 @@
 temperature-compensation loop gain, broken at the amplifier output
 
-.include fixture.inc
+.include loop_fixture.inc
 .include loads.inc
 .include data_static.inc
 

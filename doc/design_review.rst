@@ -155,8 +155,8 @@ Review of the first cut
        deck replaced the neighbouring blocks by ideal sources.
      - serious
      - The test-pin deck runs every case at the corner's own temperature and prints it. The sequence deck runs
-       50 us past VDDC's arrival. The TCC loop deck runs the whole macro, with a zero-volt probe in the level above
-       tcc_core as its only addition.
+       50 us past VDDC's arrival. The TCC loop deck runs the whole macro, with a zero-volt probe in its own
+       derived level above tcc_core as its only addition.
      - rows test_pin, tcc_stability, project rows test_pin_sequence, sequence_peak and sequence_tail_gate
    * - C7
      - CI took 105 minutes, and its first step, signoff lock, fails in a clone with nothing beside it.
@@ -295,8 +295,8 @@ failed operating point.
    * - S7
      - The PTAT generator's loop and the VBG buffer are feedback amplifiers with no stability row.
      - serious
-     - Each loop has a zero-volt probe at its amplifier's output and an ac bench by double injection in the whole
-       driver. The VBG buffer had 47.6 to 51.1 degrees, because the ceiling and clamp mirrors on VI pull its second
+     - Each loop is broken at its amplifier's output by a zero-volt probe in the loop bench's own derived
+       level, and read by double injection in the whole driver. The VBG buffer had 47.6 to 51.1 degrees, because the ceiling and clamp mirrors on VI pull its second
        pole near the crossover, so R15 under the Miller capacitor went from 15 to 45 kohm.
      - rows ptat_stability and vbg_buffer_stability (benches ptat_loop and vbg_loop)
    * - S8
@@ -561,9 +561,9 @@ supply and two cases that no bench ran. The rows below give the fixes and the ru
      - The loop probes of the PTAT loop, the VBG buffer and the VH regulator were ideal sources inside leaf
        cells.
      - moderate
-     - Each block brings the two sides of its break out as pins, joined by a zero-valued source at the level
-       above, and each loop bench injects its test current there. The modulation reference's probe is placed
-       the same way.
+     - Each block brings the two sides of its break out as pins, which share one net at the level above. Each
+       loop bench simulates levels derived by make, in which a zero-valued probe joins the two pins, and injects
+       its test signals there. The modulation reference's break is placed the same way.
      - rows ptat_stability, vbg_buffer_stability, vh_loop_stability and modref_loop_stability in the whole run
        of commit 6617327
    * - T13
@@ -631,8 +631,11 @@ overshoot.
      - Five zero-valued loop probes stand in the macro's own SPICE levels, and the controller's output bridges
        drive a fixed 1.2 V.
      - moderate
-     - Not made yet, since it goes with the drawing of the output path.
-     - open
+     - The levels join each pair of break pins by one net, and the loop benches' levels with the probes are
+       derived from them by make. The output bridges' fixed level is not made yet, since it goes with the
+       drawing of the output path.
+     - unit tests test_levels and test_loop_levels, rows ptat_stability, tcc_stability, vbg_buffer_stability,
+       vh_loop_stability and modref_loop_stability; the bridges open
    * - U5
      - Comments that are wrong or carry trial history instead of reasons.
      - moderate

@@ -2470,3 +2470,12 @@ Integrator hold held out of the circuit
   converged, and it is off at every knee point, so it moves the path of the point from zero, as the grid showed. The
   hold and the PESET 7 case are held out until a hold is found that keeps every knee draw, and the cause of the
   overshoot stands as traced above.
+
+Loop probes as sources in the macro's levels
+  The loops of the PTAT generator, tcc_core, the VBG buffer, the VH regulator and the modulation reference were
+  broken for their loop benches by five zero-valued voltage sources in the modulation and vcsel_driver levels. They
+  were ideal sources inside the product's loops, which a chip-level LVS would read as devices without layout. No
+  figure moved, since each was 0 V, and the loop benches drove those very elements, so no bench flagged them. The
+  levels now give each pair of break pins one net, and make loops derives the loop benches' own levels in
+  build/loops from them (tools/loop_levels.py), with the probes at the same places and under the same names. A
+  unit test fails on any voltage, controlled or behavioural source in spice/.

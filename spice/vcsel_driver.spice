@@ -11,16 +11,11 @@
 xmodulation VDDA VSS EN TCSTART0 TCSTART1 TCSTART2 TCSTART3 TCSLOPE0 TCSLOPE1 TCSLOPE2 TCSLOPE3
 + MODSET0 MODSET1 MODSET2 MODSET3 MODSET4 MODSET5 MODSET6 imodref imodcopy ip_apc1 ip_apc2 ip_pd ip_test
 + iclamp tapa tapb ip_tap PESET0 PESET1 PESET2 modulation
+* each loop's two break pins share one net, which only the loop testbenches' netlists split
 xapc VDDA VSS EN VBG MPD CAPC APCSET0 APCSET1 APCSET2 APCSET3 APCSET4 ip_apc1 ip_apc2 imodcopy ibiasref
-+ iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 vbg_gate vbg_drive PESET0 PESET1 PESET2 apc_amp
-* vbg buffer loop probe, a wire in the macro, which the loop testbench drives with ac
-vvbg_probe vbg_gate vbg_drive 0
-xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh vh_amp vh_gate holdg sh1p sh1n predriver
-* vh loop probe, a wire in the macro, which the loop testbench drives with ac
-vvh_probe vh_gate vh_amp 0
-xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias vh vbn vbnref holdg midp midn output_stage
-* loop probe of the modulation reference, a wire in the macro, which the loop testbench drives with ac
-vmodref_probe vbnref vbn 0
++ iclamp CEILSET0 CEILSET1 CEILSET2 CEILSET3 CEILSET4 vbg_gate vbg_gate PESET0 PESET1 PESET2 apc_amp
+xpredriver VDDC VSS DINP DINN ip_pd gp gn vbn vh vh_gate vh_gate holdg sh1p sh1n predriver
+xoutput VDDA VDDC VSS gp gn imodref ibiasref OUTP OUTN vcas rtail rbias vh vbn vbn holdg midp midn output_stage
 * pre-emphasis tap, driven from the gate driver's inputs and steering into the main pair's drains
 xtapdriver VDDC VSS PESET0 PESET1 PESET2 ip_tap sh1p sh1n vh tp0 tn0 tp1 tn1 tp2 tn2 tap_driver
 xtappair VSS vbn midp midn tp0 tn0 tp1 tn1 tp2 tn2 tap_pair

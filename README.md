@@ -334,9 +334,12 @@ because each DAC bit's sink drain draws its charge from that line when its switc
 latch nodes carry about 100 fF each, so that the decoders' kick does not reach the controller's outputs.
 lv_terminal_max then reads 1.200 V at typical, slow_hot and slow_cold and 1.32 V at fast_cold, where the
 controller's and the test mirror's inverters span the core supply itself (XM15P in test_mirror, drain to gate, as
-EN rises). The loops of the PTAT generator, the VBG
-buffer, the VH regulator and the modulation reference are each broken at a zero-valued probe at the level above
-the block, and the first three are read by double injection. The planted faults fault_knee (the start-code bus
+EN rises). In the macro each loop's two break pins (the amplifier's output and the line that it drives) share one
+net at the level above the block. `make loops` derives the loop testbenches' own levels in `build/loops/` from
+`spice/`, in which each of those pins gets a net of its own and a zero-valued probe joins the two. The PTAT
+generator, the VBG buffer and the VH regulator are read there by double injection, the TCC loop and the modulation
+reference by one voltage injection. Every other testbench simulates the levels in `spice/`, which hold no
+voltage, controlled or behavioural source (tests/test_levels.py). The planted faults fault_knee (the start-code bus
 wired MSB first), fault_logic (the key compared one bit short), fault_model_circuit (the shaper's summing pair drawn
 from imod_ref) and tcc_core's layout fault are run by the faults check of the same run. In the start-up and
 sequence benches an operating point may converge only by ngspice's transient fallback (default settings). Both
@@ -405,6 +408,7 @@ A fresh machine is set up and tested with
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/xschem`, failing on any missing symbol |
+| `make loops` | derives the loop testbenches' levels, each loop broken at its probe, into `build/loops` |
 | `make cosim` | builds the controller's Verilator library for d_cosim into `build/cosim` |
 | `make layout` | draws tcc_core into `build/layout` and extracts it |
 | `make picture` | redraws `doc/tcc_core_layout.png` from the built layout |
@@ -427,7 +431,7 @@ A fresh machine is set up and tested with
 | `model/` | the real-number model of the driver, `vcsel_driver_model.sv` |
 | `benches/` | ngspice testbenches, the VCSEL, photodiode, package and dynamic-laser models, the measurement scripts in `measure/` and the model bench in `model/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tools/` | the PRBS7 stimulus generator, the layout picture, the datasheet's curves and the tables of a run's rows |
+| `tools/` | the PRBS7 stimulus generator, the loop testbenches' levels, the layout picture, the datasheet's curves and the tables of a run's rows |
 | `tests/` | tests of the measurement scripts, the stimulus, the VCSEL model and the real-number model, the controller's testbenches in `logic/`, and in `faults/` the planted faults |
 | `doc/` | datasheet, design review, design failures, the real-number model and the pictures |
 

@@ -46,7 +46,8 @@ def subcircuit_ports(paths):
                 else:
                     headers.append(None)
         for header in filter(None, headers):
-            ports.setdefault(header[0].lower(), [word for word in header[1:] if "=" not in word])
+            names = [word for word in header[1:] if "=" not in word and word.lower() != "params:"]
+            ports.setdefault(header[0].lower(), names)
     return ports
 
 
@@ -79,7 +80,8 @@ def apply_break(lines, cut, ports):
     if span is None:
         raise LevelError(f"no subcircuit {cut['level']}")
     start, end = span
-    body = [index for index in range(start + 1, end) if lines[index].strip() and not lines[index].lstrip().startswith("*")]
+    body = [index for index in range(start + 1, end)
+            if lines[index].strip() and not lines[index].lstrip().startswith("*")]
 
     # the instance and its continuation lines
     found = [index for index in body if lines[index].split()[0].lower() == cut["instance"].lower()]
@@ -118,8 +120,8 @@ def apply_break(lines, cut, ports):
         raise LevelError(f"{cut['level']}/{cut['instance']}.{cut['pin']} is on {nodes[position]}, "
                          f"not on {cut['plus']} or {cut['minus']}")
     other = cut["minus"] if held == sides[0] else cut["plus"]
-    level_words = {word.lower().lstrip("+") for index in range(start, end + 1) if not lines[index].lstrip().startswith("*")
-                   for word in lines[index].split()}
+    level_words = {word.lower().lstrip("+") for index in range(start, end + 1)
+                   if not lines[index].lstrip().startswith("*") for word in lines[index].split()}
     if other.lower() in level_words:
         raise LevelError(f"{cut['level']}: {other} is already a net or name in the level, so the break would join it")
     if cut["probe"].lower() in level_words:

@@ -324,17 +324,18 @@ foreach pass 0 1
       save i(vmeas_p) i(vmeas_n) i(vatest) v(capc) v(temperature) v(xdut.vbn) v(light)
       save @n.xdut.xmodulation.xptat.xmoc8.nsg13_hv_pmos[ids]
 
-      * a 5 us cap for the slow soft start, and en's waveform gets a vertex every 200 ns for 20 us after its edge,
-      * which bounds the steps through the ptat generator's start-up and the release. without the vertices the run
-      * stopped there on a timestep too small in the ptat generator's npn, at typical under a 5 us cap and at
-      * fast_cold under a 2 us one
+      * a 5 us cap for the slow soft start, and en's waveform gets a vertex every 200 ns for 40 us after its edge,
+      * which bounds the steps through the ptat generator's start-up, the vbg buffer's and the release. without the
+      * vertices the run stopped there on a timestep too small in the ptat generator's npn, at typical under a 5 us
+      * cap and at fast_cold under a 2 us one, and with them for 20 us alone the low case at slow_cold stopped 23 us
+      * after the edge at vbg
       let const.enable_end = en_rise + 2m
-      let en_wave = 0 * vector(4 + 2 * 100)
+      let en_wave = 0 * vector(4 + 2 * 200)
       let en_wave[2] = en_rise
       let en_wave[4] = en_rise + 10n
       let en_wave[5] = 1
       let vertex = 1
-      while vertex lt 100
+      while vertex lt 200
         let en_wave[4 + 2 * vertex] = en_rise + 200n * vertex
         let en_wave[5 + 2 * vertex] = 1
         let vertex = vertex + 1

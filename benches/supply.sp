@@ -13,6 +13,9 @@ vatest atest 0 1.0
 * states, and the first step of every transient copies the whole state into the fourth, past its end. that
 * overwrote the next heap block and stopped the deck now and then
 .options method=gear reltol=1e-4 rshunt=1e12 maxord=2
+* gmin stepped by 6 rather than 10, since with 10 a modset trial at fast_cold failed from zero in every fallback
+* once the loop probes left the macro's levels
+.options gminfactor=6
 .control
 * modset for 6 ma at the corner's supplies
 let index = 0

@@ -17,6 +17,9 @@ rtemperature temperature 0 1k
 .options method=gear reltol=1e-4 klu rshunt=1e12
 * order 1 in the force sweep, where order 2 finds more of its points from zero
 .options maxord=1
+* gmin stepped by 6 rather than 10, since with 10 the force sweep's first point of mismatch draw 13 failed from
+* zero in every fallback once the loop probes left the macro's levels
+.options gminfactor=6
 .control
 set wr_singlescale
 set wr_vecnames

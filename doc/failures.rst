@@ -2479,3 +2479,14 @@ Loop probes as sources in the macro's levels
   levels now give each pair of break pins one net, and make loops derives the loop benches' own levels in
   build/loops from them (tools/loop_levels.py), with the probes at the same places and under the same names. A
   unit test fails on any voltage, controlled or behavioural source in spice/.
+
+Points lost once the loop probes left the levels
+  With the five probes gone, the whole run of commit f4f99ba lost three runs, each at one point whose path from zero
+  moved. The test-pin deck's first point at mismatch draw 13 and a MODSET trial of the supply deck at fast_cold
+  failed from zero in every fallback, and the sequence deck's low enable case at slow_cold stopped 23 us after EN on
+  a timestep too small at VBG, 3 us past the end of EN's vertices. In the test-pin draw any one of the five probes
+  put back, or a gmin factor of 3, 5 or 20, or sparse in place of KLU, each found the point by dynamic gmin stepping,
+  so the fault lies in the path and not in the circuit. The supply deck then failed at slow_cold with a factor of 5,
+  while 4, 6, 8 and 20 found every corner. Both decks now step gmin by a factor of 6, which finds every run of the
+  test-pin deck at the four corners and its 20 draws, and every corner of the supply deck. EN's vertices in the
+  sequence deck now reach 40 us after its edge, which holds the slow_cold case with the same figures.

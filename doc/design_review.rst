@@ -665,7 +665,7 @@ Review of the 2.5 Gb/s mode's plan
 ----------------------------------
 
 The plan's sections on the 2.5 Gb/s mode and the drawn blocks were reviewed by hand from the plan and the
-schematics. The rows below are covered by the whole run of commit 61ff700, except where a row says otherwise.
+schematics. The rows below are covered by the whole run of commit f86ca37, except where a row says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -243,7 +243,7 @@ second.
 
 ## Results
 
-Figures from the clean-clone run of commit 61ff700 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
+Figures from the clean-clone run of commit f86ca37 (`bash .ci/run`, `signoff run signoff/vcsel_driver.toml`). The
 drawn tcc_core is simulated as its extracted netlist in every bench, and every other block as its schematic with
 junction areas and estimated wire loads. extinction_ratio comes from the real-number model and model_agreement
 from the model against the transistors, both fitted at each corner in the same run. The logic rows come from the
@@ -273,7 +273,7 @@ the row takes there. The 2.5 Gb/s rows run at PESET 4, and eye_gain compares it 
 | apc_stability (min 50 deg) | 88.2 to 88.7 | 89.4 to 89.6 | 88.5 to 88.7 | 87.7 to 87.9 | met |
 | ptat_stability (min 50 deg) | 65.9 | 68.3 | 68.2 | 63.6 | met |
 | vbg_buffer_stability (min 50 deg) | 63.8 | 63.4 | 68.9 | 63.8 | met |
-| ptat_startup (max 20 us) | 0 to 3.39 | 0 to 4.92 | 0 to 3.53 | 0 to 2.92 | met |
+| ptat_startup (max 20 us) | 0 to 3.38 | 0 to 4.92 | 0 to 3.5 | 0 to 2.51 | met |
 | test_pin (max 3 %) | 0.247 | 0.134 | 0.669 | 0.48 | met |
 | test_pin_mismatch (max 3 %) | 0.237 to 2.11 over 20 draws |  |  |  | met |
 | extinction_ratio (max 1.5 dB) | 0.616 | 0.514 | 0.514 | 0.813 | met |
@@ -294,7 +294,7 @@ the row takes there. The 2.5 Gb/s rows run at PESET 4, and eye_gain compares it 
 | clamp_tap_max (max 17 mA) | 16.5 | 16.4 | 16.4 | 16.6 | met |
 | test_pin_sequence (max 0.1 uA) | 0.0151 | 0.0063 | 0.0107 | 0.0335 | met |
 | sequence_peak (max 21 mA) | 14.9 | 20.6 | 10.8 | 20.6 | met |
-| sequence_overshoot (max 0.5 mA) | 1.65e-08 | 2.04e-08 | 0.000322 | 0.367 | met |
+| sequence_overshoot (max 0.5 mA) | 3.79e-08 | 1.83e-08 | 0.000319 | 0.367 | met |
 | sequence_tail_gate (max 1.2 V) | 0.286 | 0.348 | 0.345 | 0.272 | met |
 | lv_terminal_max (max 1.32 V) | 1.2 | 1.2 | 1.2 | 1.32 | met |
 | stack_margin (min 0.05 V) | 0.105 | 0.0579 | 0.0689 | 0.123 | met |
@@ -304,9 +304,9 @@ the row takes there. The 2.5 Gb/s rows run at PESET 4, and eye_gain compares it 
 | pe_tap_delay (150 to 260 ps) | 171 to 192 | 187 to 213 | 201 to 232 | 153 to 173 | met |
 | prbs25_bit_errors (max 0 bits) | 0 | 0 | 0 | 0 | met |
 | prbs25_eye (min 60 %) | 95.7 | 89.5 | 92 | 95.9 | met |
-| prbs25_jitter (max 80 ps) | 93.8 | 71.2 | 95.5 | 85.4 | pending |
+| prbs25_jitter (max 80 ps) | 93.8 | 71.1 | 95.5 | 85.4 | pending |
 | prbs25_floor (min 0.5 mA) | 2.29 | 2.44 | 1.36 | 2.38 | met |
-| prbs25_eye_gain (min 5 %) |  | 6.37 |  |  | met |
+| prbs25_eye_gain (min 5 %) |  | 6.38 |  |  | met |
 | pe_supply (max 5 mA) | 4.83 |  |  |  | met |
 
 The knee, tempco and collector-emitter voltage come from one set of sweeps: each start code at the MODSET that
@@ -375,14 +375,14 @@ for 10 mA of steady modulation (IMOD - I_T) at 27 C and then held at the corner'
 TCSLOPE 0, at PESET 4 and then at PESET 0. The run fails if the power-control amplifier rests within 0.1 V of a
 rail. `make prbs25_codes` runs the pattern at every code at slow_hot, from which the code was chosen, and `make
 prbs25_wire` runs the deck at slow_hot with the bond wires at 0.3, 0.5, 0.7, 1.0 and 1.5 nH (datasheet, 2.5 Gb/s
-mode, for the figures of both). Figures of the clean-clone run of commit 61ff700:
+mode, for the figures of both). Figures of the clean-clone run of commit f86ca37:
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | bit errors, PESET 4 | 0 | 0 | 0 | 0 |
 | vertical eye after the receiver, PESET 4 (% of steady OMA) | 95.7 | 89.5 | 92.0 | 95.9 |
 | vertical eye, PESET 0 | 89.9 | 83.2 | 83.4 | 90.7 |
-| crossing spread, PESET 4 (ps) | 93.8 | 71.2 | 95.5 | 85.4 |
+| crossing spread, PESET 4 (ps) | 93.8 | 71.1 | 95.5 | 85.4 |
 | crossing spread, PESET 0 (ps) | 117.9 | 95.3 | 123.7 | 107.8 |
 | least laser current above threshold, PESET 4 (mA) | 2.29 | 2.44 | 1.36 | 2.38 |
 | supply current over the pattern, PESET 4 (mA) | 4.83 | 4.93 | 3.36 | 4.42 |
@@ -437,56 +437,56 @@ A fresh machine is set up and tested with
 
 ## Run times
 
-The last whole CI run took 57 minutes (3414 s) of wall time and ended with exit 0 (`bash .ci/run` on a clean clone
-of commit 61ff700, 8 cores, empty HOME, CI=true): tcc_core in SIGNOFF PASS and vcsel_driver in SIGNOFF OPEN. Its
-runs' spans add to 364.5 CPU minutes in 136 simulation and flow runs (`run_cost.py`), at least 182 minutes on 2
-cores, against 441.9 and 221 in the run of commit f1005db. That still misses the plan's 230 CPU minutes and 110
-minutes on 2 cores, the 57 minutes of wall time are nearly twice the 30 that CI aims at, and on 2 cores the run
-would pass the 120-minute cut-off. The knee bench is the largest part
-(142.5 CPU minutes in 23 runs), and the drawn core's own knee row repeats the driver's knee at the same three
-corners on the same netlist (15.5 CPU minutes; both gave 0.236621, 2.03493 and 1.70883 C in this run and in that
-of f1005db).
+The last whole CI run took 33 minutes (1960 s) of wall time and ended with exit 0 (`bash .ci/run` on a clean clone
+of commit f86ca37, 8 cores, empty HOME, CI=true): tcc_core in SIGNOFF PASS and vcsel_driver in SIGNOFF OPEN. Its
+runs' spans add to 205.0 CPU minutes in 136 simulation and flow runs (`run_cost.py`), at least 103 minutes on 2
+cores, within the plan's 230 CPU minutes and 110 minutes on 2 cores, against 364.5 and 182 in the run of commit
+61ff700. The circuit and the benches changed little between the two, and the machine ran faster: a knee run at
+typical took 2.94 CPU minutes for 25,040 Newton iterations, where a knee run of commit 61ff700 alone had taken 279 s
+for 24,905. The knee bench is the largest part (70.9 CPU minutes in 23 runs), and the drawn core's own knee row
+repeats the driver's knee at the same three corners on the same netlist (8.8 CPU minutes; both gave 0.236623,
+2.03493 and 1.70883 C in this run).
 `make test` runs the driver's configuration on every core and then the drawn core's on three, one for each knee
 corner.
 
-This machine runs the same decks much slower than when the plan's budgets were set. A knee run of commit ce2dfc7
-at typical, alone on the machine, took 262 s and 27,562 Newton iterations, the count of its own whole run, where
-it took 153 s beside seven other runs, and that commit's PTAT loop run took 23.6 s alone against 14.4 s in its
-own whole run. Eight copies of one PTAT loop run side by side took 28.5 to 35.1 s each against about 23 s alone.
-A knee run of this circuit alone took 279 s and 24,905 iterations. About half of a knee run's iterations go to
-its 17 points from zero, and about a third of its time to the kit's PSP models set up again at each of its 515
-temperature steps (`perf record`: setup_model and setup_instance), since the kit's subcircuit gives each MOSFET its
-own model card. The bench's grid, its codes and its draws are those that the knee's definition needs, and no
-other stepping method finds the points from zero (source stepping and spice3 gmin stepping fail at once), so the
-knee's cost stays until ngspice can continue a point from one analysis to the next.
+On slower days this machine ran the same decks much slower than when the plan's budgets were set. A knee run of
+commit ce2dfc7 at typical, alone on the machine, took 262 s and 27,562 Newton iterations, the count of its own whole
+run, where it took 153 s beside seven other runs, and that commit's PTAT loop run took 23.6 s alone against 14.4 s
+in its own whole run. Eight copies of one PTAT loop run side by side took 28.5 to 35.1 s each against about 23 s
+alone. About half of a knee run's iterations go to its 17 points from zero, and about a third of its time to the
+kit's PSP models set up again at each of its 515 temperature steps (`perf record`: setup_model and setup_instance),
+since the kit's subcircuit gives each MOSFET its own model card. The bench's grid, its codes and its draws are those
+that the knee's definition needs, and no other stepping method finds the points from zero (source stepping and
+spice3 gmin stepping fail at once), so the knee's cost stays until ngspice can continue a point from one analysis
+to the next.
 
 | Runs (folder) | runs | typical | slow_cold | CPU minutes in the run |
 |---|---|---|---|---|
-| tcc_core/spec/knee | 3 | 5.01 | 5.62 | 15.5 |
-| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 4.52 | 5.11 | 14.6 |
-| vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 4.18 | 4.74 | 18.6 |
-| vcsel_driver/faults/fault_tap/run/spec/pe_tap | 4 | 1.52 | 1.64 | 5.8 |
-| vcsel_driver/spec/apc_loop | 8 |  |  | 8.6 |
-| vcsel_driver/spec/ceiling | 4 | 2.46 | 2.81 | 10.1 |
-| vcsel_driver/spec/compliance | 4 | 1.27 | 2.24 | 6.7 |
-| vcsel_driver/spec/knee | 23 | 5.48 | 6.20 | 142.5 |
-| vcsel_driver/spec/model | 4 | 2.97 | 3.71 | 13.7 |
-| vcsel_driver/spec/modref_loop | 4 | 0.99 | 1.20 | 4.3 |
-| vcsel_driver/spec/pe_tap | 4 | 1.21 | 1.55 | 4.9 |
-| vcsel_driver/spec/prbs | 4 | 4.35 | 4.64 | 18.3 |
-| vcsel_driver/spec/prbs25 | 4 | 4.74 | 4.36 | 17.9 |
-| vcsel_driver/spec/ptat_loop | 4 | 0.47 | 0.49 | 1.9 |
-| vcsel_driver/spec/sequence | 4 | 5.38 | 5.55 | 23.8 |
-| vcsel_driver/spec/startup | 8 |  |  | 10.9 |
-| vcsel_driver/spec/supply | 4 | 1.11 | 1.64 | 5.3 |
-| vcsel_driver/spec/tcc_loop | 8 |  |  | 3.4 |
-| vcsel_driver/spec/testpin | 24 | 1.12 | 1.44 | 28.7 |
-| vcsel_driver/spec/tmc_flow | 1 | 2.26 |  | 2.3 |
-| vcsel_driver/spec/tmc_sim | 1 | 0.01 |  | 0.0 |
-| vcsel_driver/spec/vbg_loop | 4 | 0.46 | 0.49 | 1.9 |
-| vcsel_driver/spec/vh_loop | 4 | 1.22 | 1.28 | 5.1 |
-| all | 136 | | | 364.5 |
+| tcc_core/spec/knee | 3 | 3.03 | 2.89 | 8.8 |
+| vcsel_driver/faults/fault_knee/run/spec/knee | 3 | 3.15 | 3.74 | 10.2 |
+| vcsel_driver/faults/fault_logic/run/spec/tmc_sim | 1 | 0.00 |  | 0.0 |
+| vcsel_driver/faults/fault_model_circuit/run/spec/model | 4 | 2.53 | 3.37 | 12.2 |
+| vcsel_driver/faults/fault_tap/run/spec/pe_tap | 4 | 1.14 | 1.29 | 4.3 |
+| vcsel_driver/spec/apc_loop | 8 |  |  | 4.8 |
+| vcsel_driver/spec/ceiling | 4 | 1.60 | 1.93 | 6.7 |
+| vcsel_driver/spec/compliance | 4 | 0.62 | 1.07 | 3.4 |
+| vcsel_driver/spec/knee | 23 | 2.94 | 2.88 | 70.9 |
+| vcsel_driver/spec/model | 4 | 1.67 | 2.23 | 8.0 |
+| vcsel_driver/spec/modref_loop | 4 | 0.61 | 0.67 | 2.5 |
+| vcsel_driver/spec/pe_tap | 4 | 0.64 | 0.99 | 2.8 |
+| vcsel_driver/spec/prbs | 4 | 2.45 | 2.50 | 10.0 |
+| vcsel_driver/spec/prbs25 | 4 | 3.36 | 3.09 | 12.7 |
+| vcsel_driver/spec/ptat_loop | 4 | 0.26 | 0.26 | 1.0 |
+| vcsel_driver/spec/sequence | 4 | 3.31 | 3.30 | 14.8 |
+| vcsel_driver/spec/startup | 8 |  |  | 5.3 |
+| vcsel_driver/spec/supply | 4 | 0.54 | 0.92 | 2.9 |
+| vcsel_driver/spec/tcc_loop | 8 |  |  | 2.0 |
+| vcsel_driver/spec/testpin | 24 | 0.61 | 0.75 | 15.8 |
+| vcsel_driver/spec/tmc_flow | 1 | 1.46 |  | 1.5 |
+| vcsel_driver/spec/tmc_sim | 1 | 0.00 |  | 0.0 |
+| vcsel_driver/spec/vbg_loop | 4 | 0.25 | 0.28 | 1.1 |
+| vcsel_driver/spec/vh_loop | 4 | 0.80 | 0.88 | 3.4 |
+| all | 136 | | | 205.0 |
 
 A knee run at typical took 3.2 CPU minutes alone and 6.5 in the whole run, and a test-pin run 0.5 and 0.86,
 against 9.4 and 1.3 in the run of commit c0fa1a3. Each run finds the first point of each analysis from zero and

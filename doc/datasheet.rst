@@ -69,8 +69,8 @@ Pins
      -
    * - DINP, DINN
      - input
-     - CML, 400 mVppd, common mode VDDC - 0.2 V
-     - NRZ data
+     - CML, 400 mVppd from 50 ohm a side, common mode VDDC - 0.2 V
+     - NRZ data, with 60 ps edges (0 to 100 %) for the rise and fall figures
    * - OUTP
      - output
      - 0.8 to 2.1 V
@@ -94,7 +94,8 @@ Pins
    * - EN
      - static
      - VDDA CMOS
-     - low turns every current off and resets the test-mode controller
+     - low turns the bias, modulation and test currents off and resets the test-mode controller, leaving the
+       leakage at OUTP and OUTN given below
    * - TCSTART[3:0]
      - static
      - VDDA CMOS
@@ -106,11 +107,12 @@ Pins
    * - MODSET[6:0]
      - static
      - VDDA CMOS
-     - modulation current, 0.15 mA a step at 27 C, PTAT
+     - modulation current, PTAT, 10 mA at code 60 at 27 C on a typical die (about 0.167 mA a step), set by
+       trim step 2
    * - APCSET[4:0]
      - static
      - VDDA CMOS
-     - monitor current target, 50 uA + code x 37.1 uA
+     - monitor current target, 50 uA + code x 37.1 uA on a typical die, following the die's rppd (trim step 3)
    * - CEILSET[4:0]
      - static
      - VDDA CMOS
@@ -130,6 +132,11 @@ Pins
 
 OUTN carries the modulation current during zeros and returns it through a dummy load, so its current counts with
 IMOD and not with the supply current.
+
+The MODSET figure comes from the bench prbs (data low, TCSTART 15, TCSLOPE 0) and the EN figures from the bench
+sequence (both supplies up, MODSET 0, 8, 40 and 127), in the run named under Electrical characteristics. With EN
+low, OUTP and OUTN together sank 33 to 34 uA at typical, 47 to 49 uA at slow_hot, 17 uA at slow_cold, 39 to 41 uA
+at fast_cold and 245 to 246 uA with fast_cold's process and supplies at 105 C.
 
 Operating conditions
 --------------------
@@ -212,7 +219,8 @@ sequences is in the table below.
 Electrical characteristics
 --------------------------
 
-The figures below come from the clean-clone run of commit 61ff700 (``bash .ci/run``). Each row is a limit of the specification or of the project's own review,
+The figures below come from the clean-clone run of commit f86ca37 (``bash .ci/run``). Each row is a limit of the
+specification or of the project's own review,
 judged at every corner named in Verification, and "worst" is the worst value over the corners, swept conditions
 and mismatch draws. "Transistors" means the whole driver in ngspice, with tcc_core as its extracted layout and the
 other blocks as schematics; "model" means the real-number model fitted at the same corner; "RTL" means the
@@ -221,10 +229,12 @@ controller's Icarus testbench or its OpenROAD flow. A pending row is not met yet
 
 .. include:: characteristics.rst
 
-The rise and fall row is read between the current's levels at the data edges that end the long runs. It is met
-at every corner (165 to 198 ps) and its stretch row is not. Each rising edge overshoots the settled current by 18
-to 28 % of the swing, which stands in the pending list, as do the total at PESET 7 at fast_cold and the crossing
-spread at 2.5 Gb/s at typical and at the cold corners. Every other row is met at every corner and mismatch draw.
+The rise and fall row is read between the current's levels at the data edges that end the long runs, with the
+data driven from 50 ohm on each side with 60 ps edges (0 to 100 %). It is met at every corner (166 to 198 ps) and
+its stretch row is not. At the slow corner the output's fall follows the data's edge, so slower data edges
+lengthen it past 200 ps. Each rising edge overshoots the settled current by 18 to 28 % of the swing, which stands
+in the pending list, as do the total at PESET 7 at fast_cold and the crossing spread at 2.5 Gb/s at typical and at
+the cold corners. Every other row is met at every corner and mismatch draw.
 
 The drawn tcc_core covers 20,805 um^2. The routed controller fits a 120 um square at 30 % utilisation. The other
 blocks are not drawn yet, so the macro's area is not known.
@@ -233,7 +243,7 @@ Typical curves
 --------------
 
 The curves below are drawn by ``tools/datasheet_plots.py`` from the tables that the benches wrote in the clean-clone
-run of commit 61ff700 (``bash .ci/run``) (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
+run of commit f86ca37 (``bash .ci/run``) (``python3 tools/datasheet_plots.py build/signoff/vcsel_driver/spec doc``).
 
 .. figure:: imod_temperature.png
 
@@ -468,8 +478,12 @@ high leaves I_T out. The application's PESET is set after the trim, with MODSET 
    the VCSEL needs at 27 C (10 mA gives about 8.3 dB of extinction ratio at 2 mW with a slope efficiency of
    0.30 W/A).
 3. Average power. For the photodiode's responsivity r and the wanted average power P, the monitor current is
-   I_MPD = r x P, and APCSET = round((I_MPD - 50 uA) / 37.1 uA). At r = 0.15 A/W and P = 2 mW, I_MPD is 300 uA and
-   APCSET is 7.
+   I_MPD = r x P. Start at APCSET = round((I_MPD - 50 uA) / 37.1 uA), which holds on a typical die, and step
+   APCSET until the monitor current, read with the loop settled, is nearest r x P. At r = 0.15 A/W and P = 2 mW,
+   I_MPD is 300 uA and the search starts at APCSET 7. The target is a reference voltage across rppd resistors, so
+   it follows the die's resistor corner. For 2 mW at 0.5 A/W the formula gives 26, and the same search in the
+   bench apc_loop (27 C, 3.3 V and 1.2 V, run named under Electrical characteristics) ended at 26 on a typical
+   die, 23 on a fast die (ff, bcs passives) and 28 on a slow one (ss, wcs passives).
 4. Compensation. Set TCSLOPE to 0 and MODSET to 0, so that every reading stays below the clamp and carries the
    compensation alone. Read I_A = 100 x I(ATEST) after command 0100 and I_B = 100 x I(ATEST) after command 1100.
    A die whose compensation gain is g times the design's and whose loop closes d later than the design's gives
@@ -526,7 +540,8 @@ Verification
 ------------
 
 The figures of this datasheet come from ``signoff run`` on ``signoff/vcsel_driver.toml`` and
-``signoff/tcc_core.toml`` in the clean-clone run of commit 61ff700 (``bash .ci/run``). Every analog block is simulated in ngspice as transistors, with
+``signoff/tcc_core.toml`` in the clean-clone run of commit f86ca37 (``bash .ci/run``). Every analog block is
+simulated in ngspice as transistors, with
 junction areas and estimated wire loads. tcc_core, the compensation core, is drawn, and its extracted netlist
 (capacitance only) stands in place of its schematic in every bench. The other blocks are schematics and have no
 layout yet. The test-mode controller runs as its RTL through d_cosim in every analog bench, and through the stock
@@ -568,6 +583,4 @@ process and supplies. Mismatch rows take 20 fixed-seed draws at typical. Four pl
 designer could make, are run in every sign-off and must be caught: the start-code bus wired MSB first (knee), the
 shaper's summing pair drawn from imod_ref (extinction ratio, through the model), a crossed pair of tap switches in
 the drawn core (LVS) and the key compared one bit short (the controller's testbench). In the run named above
-the first, third and fourth were caught, and the model bench stopped under the second before it printed its
-figure. After the bench was mended, the faulted model bench gave 1.94 to 2.53 dB at the four corners against at
-most 1.5, in a faults check whose clean rerun was stopped before its verdict.
+all four were caught, the second with the faulted model bench at 2.01 to 2.23 dB against at most 1.5.

@@ -445,7 +445,8 @@ cores, within the plan's 230 CPU minutes and 110 minutes on 2 cores, against 364
 typical took 2.94 CPU minutes for 25,040 Newton iterations, where a knee run of commit 61ff700 alone had taken 279 s
 for 24,905. The knee bench is the largest part (70.9 CPU minutes in 23 runs), and the drawn core's own knee row
 repeats the driver's knee at the same three corners on the same netlist (8.8 CPU minutes; both gave 0.236623,
-2.03493 and 1.70883 C in this run).
+2.03493 and 1.70883 C in this run). The 33 minutes of wall time are just over the 30 that CI aims at, and on 2
+cores the run would take at least 103 minutes, within the 120-minute cut-off by little.
 `make test` runs the driver's configuration on every core and then the drawn core's on three, one for each knee
 corner.
 

@@ -2488,5 +2488,8 @@ Points lost once the loop probes left the levels
   put back, or a gmin factor of 3, 5 or 20, or sparse in place of KLU, each found the point by dynamic gmin stepping,
   so the fault lies in the path and not in the circuit. The supply deck then failed at slow_cold with a factor of 5,
   while 4, 6, 8 and 20 found every corner. Both decks now step gmin by a factor of 6, which finds every run of the
-  test-pin deck at the four corners and its 20 draws, and every corner of the supply deck. EN's vertices in the
-  sequence deck now reach 40 us after its edge, which holds the slow_cold case with the same figures.
+  test-pin deck at the four corners and its 20 draws at typical, and every corner of the supply deck. A trial of
+  20 draws at each of the other three corners, which no row judges, lost one (fast_cold, draw 17), so the path from
+  zero stays fragile and the factor only moves which points it loses. EN's vertices in the sequence deck now reach
+  40 us after its edge, which holds the slow_cold case (overshoot 0.000319 mA, 0.000322 in the run of 61ff700)
+  and leaves the other corners' figures as they were.
